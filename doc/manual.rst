@@ -1,0 +1,149 @@
+Mazarc reference manual
+=======================
+
+Mazarc turns a kit netlist into a characterised Liberty cell in seven stages.
+Each stage writes under build/ and the next reads it, so a stage can be rerun
+alone. The stages built so far are the netlist reader, function derivation,
+arc enumeration, the deck runner, NLDM timing with capacitance, leakage and
+internal power, and the Liberty writer. The noise stages are not built yet.
+
+Netlist reader
+--------------
+
+``::mazarc::netlist::read_cell`` reads one subcircuit from the hd SPICE file
+(X instances, sizes such as ``w=650000u`` that the kit's model files scale by
+1e-6) or from the hdll CDL file (M lines, bare model names, sizes in microns,
+``m`` and ``mult``, ``+`` continuation lines and ``*.PININFO``). The result is a
+channel graph with the ports, their direction and role, the raw instances and
+the devices after parallel fingers are merged.
+
+Roles come from the netlist alone.
+
+========================================  ==============
+port                                      role
+========================================  ==============
+on PMOS channels only                     primary_power
+on NMOS channels only                     primary_ground
+PMOS bulk only                            nwell
+NMOS bulk only                            pwell
+gates only                                input
+channels of both types                    output
+========================================  ==============
+
+The normalised netlist in build/netlists/LIB/CELL.spice is the kit's
+subcircuit unchanged for hd. For hdll each M line becomes an X instance of the
+``sky130_fd_pr__`` model with every instance parameter except topography, area
+and perim. The stress parameters sa, sb and sd must be kept, because dropping
+them moves the hdll inverter's rise delay by about 12%. A ``mult`` other than 1
+is refused, because the kit's ngspice models use it only in the mismatch
+terms.
+
+A bad netlist is refused with the file, the line and the cause: an unknown
+device model, a missing ``.ends``, a wrong node count, a dangling continuation
+line, a net that is both power and ground, a PININFO direction that disagrees,
+and a cell that is not in the file.
+
+Function and arcs
+-----------------
+
+Each output is traced back through its channel-connected stages. The pull-up
+and pull-down networks of a stage are reduced by series-parallel reduction,
+with a PMOS conducting on the complement of its gate, and a network that is
+not series-parallel falls back to path enumeration. Stages are solved in order
+from the inputs, so the function of an internal net is known before the next
+stage is tested. A stage where neither network conducts for some inputs is a
+three-state driver (einvp_1 gives ``!A`` and three_state ``!TE``), and a stage
+where both can conduct is refused.
+
+For every input and output the Boolean difference is evaluated over the states
+of the other inputs where the output is driven. Each state where it is true is
+a sensitising state, positive when the output follows the input. A default
+arc without ``when`` carries the sense over all states. The enable pin of a
+three-state output gets three_state_enable and three_state_disable arcs.
+
+Decks and runner
+----------------
+
+Templates in decks/ load ``libs.tech/combined/sky130.lib.spice`` once and loop
+over their points in a ``.control`` block with ``alterparam`` and ``reset``.
+Each point writes a ``point = K name = value ...`` line to measure.txt. The
+parser fails on a missing or repeated point, an empty value (a failed
+``.measure``), a line it cannot read, and any log line that starts with
+Error.
+
+A deck is keyed by the SHA-256 of its text, the digest of every file reached
+through ``.lib`` and ``.include``, and the ngspice version. Results go to a
+temporary folder and are renamed into build/cache/KEY/ after a clean exit and
+a full parse, and every hit is parsed again. At most ``nproc`` ngspice
+processes run at once (``MAZARC_JOBS`` overrides it), each on one thread in a
+folder of its own.
+
+Timing
+------
+
+Thresholds, slew derate and units are read from the shipped hd Liberty header
+of the same corner and written unchanged into every library, hdll included:
+50% delay thresholds, 20% and 80% slew thresholds, slew_derate_from_library 1,
+ns, pF, V, mA, nW and kohm. The input edge is a straight ramp from rail to rail
+over slew/0.6, which the written normalized_driver_waveform states.
+
+Each transient point applies a rising and then a falling input edge to the
+related pin, with the side inputs held at their sensitising levels. The
+window of each edge is the ramp, four times the expected output transition
+and 0.1 ns. The expected transition comes from two probe points at 50 fF and
+500 fF, which also set the end of the load axis where the output transition
+reaches 1.5 ns. The time step and the largest step are both
+max(1 ps, min(ramp, expected transition)/10). Against a 0.05 ps reference
+this step kept delay and slew of hd inv_8 within 0.2 ps at 16 points from 5 ps
+to 1.5 ns and 0.5 fF to 1 pF, while a step set by the slower of the two edges
+missed by up to 33 ps.
+
+The base grid has eight slews from 5 ps to 1.5 ns and eight loads from 0.5 fF
+to the end of the load axis, both geometric and rounded to four significant
+digits. Every interval midpoint along each axis and every cell centre is then
+simulated. Where linear or bilinear interpolation misses the simulated value
+by more than 2.5% or 1 ps, whichever is larger, the interval is split at its
+midpoint. A miss at a cell centre that neither axis check explains splits both
+axes. Rounds repeat until nothing misses or an axis holds 16 points, and the
+timing report gives the worst remaining miss and where it lies.
+
+Pin capacitance is the charge delivered by the input source over the swing,
+rise and fall apart, with a 50 ps input slew and 5 fF on every output.
+Leakage is the power drawn from VPWR and VPB at DC for every input state.
+Internal power is the supply energy of each output edge less leakage over the
+window, and less the load's CV² on a rising output.
+
+Liberty
+-------
+
+``bin/mazarc characterise`` writes build/liberty/mazarc_LIB__CORNER.lib with
+cells under their kit names. Each cell carries its area from the kit's LEF
+SIZE, four pg_pin groups, pins with direction, capacitance, function and
+related supply pins, timing groups with cell_rise, cell_fall, rise_transition
+and fall_transition, internal_power, and leakage_power per input state. Every
+grid in use gets its own lu_table_template and power_lut_template. Where an arc
+has several sensitising states, each gets a timing group with its ``when``, and
+the default group holds the state with the largest mean delay. ``make`` copies
+the files to liberty/.
+
+Checks
+------
+
+``bin/mazarc offgrid`` reads the written Liberty back and simulates each timing
+group at eight fixed positions (tests/cases/offgrid_points.tcl) and one point
+in the last interval of both axes. No point is a grid point or an interval
+midpoint that the fit simulated. The table must agree with the slowest state
+its ``when`` allows within 5% or 2 ps, whichever is larger, at every point.
+This is an accuracy gate, so a miss fails CI.
+
+``bin/mazarc pending`` prints signoff/pending and fails when a built accuracy
+gate (kit median, delay and slew against ngspice, unseen points) stands on it,
+or when an unbuilt one stands there for any reason other than not being built.
+
+Sign-off of each Liberty is ``signoff run`` on signoff/hd.toml and
+signoff/hdll.toml. It reads the files with OpenSTA and Yosys, compares the
+logic, delay and slew against its own ngspice runs, compares the median error
+against the kit's tables, and compares capacitance, leakage and energy within
+a factor of 1.35. The project's tests compare capacitance, leakage and energy
+at one point with a hand calculation or a second simulation, because a factor
+of 1.35 cannot see two swapped states whose values differ by less.

@@ -1,0 +1,6 @@
+package ifneeded mazarc 0.1 [list apply {{dir} {
+    foreach file {kit netlist logic arcs liberty_read deck run timing liberty flow check_offgrid check_pending} {
+        source [file join $dir $file.tcl]
+    }
+    package provide mazarc 0.1
+}} $dir]

@@ -1,0 +1,604 @@
+namespace eval ::mazarc::timing {
+    # table units are the Liberty's: ns and pF
+    variable slew_min 0.005
+    variable slew_max 1.5
+    variable load_min 0.0005
+    variable max_transition 1.5
+    variable base_points 8
+    variable max_points 16
+    variable refine_pct 2.5
+    variable refine_ns 0.001
+    variable points_per_deck 48
+    variable quantities {cell_rise rise_transition cell_fall fall_transition}
+}
+
+# benches
+
+proc ::mazarc::timing::supplies {graph} {
+    set found {}
+    dict for {port pin} [dict get $graph pins] {
+        set role [dict get $pin role]
+        if {$role ne "signal"} {
+            dict set found $role $port
+        }
+    }
+    foreach role {primary_power primary_ground nwell pwell} {
+        if {![dict exists $found $role]} {
+            error "[dict get $graph cell]: no port with role $role"
+        }
+    }
+    return $found
+}
+
+proc ::mazarc::timing::common_values {bench} {
+    set supplies [dict get $bench supplies]
+    dict create \
+        cell [dict get $bench cell] \
+        models [::mazarc::kit::model_file] \
+        section [dict get $bench section] \
+        netlist [dict get $bench netlist] \
+        temp [dict get $bench temp] \
+        vdd [dict get $bench vdd] \
+        power [dict get $supplies primary_power] \
+        ground [dict get $supplies primary_ground] \
+        nwell [dict get $supplies nwell] \
+        pwell [dict get $supplies pwell] \
+        connections [dict get $bench ports]
+}
+
+# one bench per arc state; sides holds the other inputs' levels
+proc ::mazarc::timing::arc_bench {lib corner graph netlist arc state} {
+    set settings [::mazarc::kit::corner $corner]
+    dict create \
+        lib $lib corner $corner cell [dict get $graph cell] netlist [file normalize $netlist] \
+        ports [dict get $graph ports] supplies [supplies $graph] \
+        section [dict get $settings section] vdd [dict get $settings vdd] temp [dict get $settings temp] \
+        related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
+        sense [dict get $state sense] sides [dict get $state sides] when [dict get $state when]
+}
+
+proc ::mazarc::timing::bench_name {bench} {
+    set name "[dict get $bench lib]/[dict get $bench cell]/[dict get $bench related_pin]-[dict get $bench pin]"
+    if {[dict get $bench when] ne ""} {
+        append name "/[dict get $bench when]"
+    }
+    return $name
+}
+
+proc ::mazarc::timing::side_sources {bench} {
+    set vdd [dict get $bench vdd]
+    set lines {}
+    dict for {pin level} [dict get $bench sides] {
+        lappend lines "vside_$pin $pin 0 [expr {$level ? $vdd : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# delay decks
+
+proc ::mazarc::timing::number {value} {
+    return [format %.6g $value]
+}
+
+# output transition guess in ns from the load search, used for the window and step
+proc ::mazarc::timing::transition_guess {bench load} {
+    if {![dict exists $bench drive]} {
+        return 20.0
+    }
+    lassign [dict get $bench drive] intercept slope
+    return [expr {max(0.005, $intercept + $slope * $load)}]
+}
+
+proc ::mazarc::timing::point_lines {bench index slew load {transition ""}} {
+    set vdd [dict get $bench vdd]
+    set ramp [expr {$slew / 0.6}]
+    if {$transition eq ""} {
+        set transition [transition_guess $bench $load]
+    }
+    set window [expr {$ramp + 4.0 * $transition + 0.1}]
+    set t1 0.02
+    set t2 [expr {$t1 + $window}]
+    set stop [expr {$t2 + $window}]
+    set step [expr {max(0.001, min($ramp, $transition) / 10.0)}]
+
+    set half [number [expr {0.5 * $vdd}]]
+    set low [number [expr {0.2 * $vdd}]]
+    set high [number [expr {0.8 * $vdd}]]
+    if {[dict get $bench sense] eq "positive_unate"} {
+        lassign {rise fall} first second
+    } else {
+        lassign {fall rise} first second
+    }
+    set lines [list \
+        "alterparam ramp = [number [expr {$ramp * 1e-9}]]" \
+        "alterparam load = [number [expr {$load * 1e-12}]]" \
+        "alterparam t2 = [number [expr {$t2 * 1e-9}]]" \
+        reset \
+        "tran [number [expr {$step * 1e-9}]] [number [expr {$stop * 1e-9}]] 0 [number [expr {$step * 1e-9}]]"]
+    set pin [dict get $bench pin]
+    set input [dict get $bench related_pin]
+    foreach {input_edge output_edge} [list rise $first fall $second] {
+        lappend lines "meas tran cell_$output_edge trig v($input) val=$half $input_edge=1 targ v($pin) val=$half $output_edge=1"
+        if {$output_edge eq "rise"} {
+            lappend lines "meas tran rise_transition trig v($pin) val=$low rise=1 targ v($pin) val=$high rise=1"
+        } else {
+            lappend lines "meas tran fall_transition trig v($pin) val=$high fall=1 targ v($pin) val=$low fall=1"
+        }
+    }
+    lappend lines \
+        "meas tran charge_$first integ i(vsupply) from=[number [expr {$t1 * 1e-9}]] to=[number [expr {$t2 * 1e-9}]]" \
+        "meas tran charge_$second integ i(vsupply) from=[number [expr {$t2 * 1e-9}]] to=[number [expr {$stop * 1e-9}]]" \
+        "echo \"point = $index cell_rise = \$&cell_rise rise_transition = \$&rise_transition cell_fall = \$&cell_fall fall_transition = \$&fall_transition charge_rise = \$&charge_rise charge_fall = \$&charge_fall window = [number [expr {$window * 1e-9}]]\" >> measure.txt"
+    return [join $lines \n]
+}
+
+proc ::mazarc::timing::delay_deck {bench points} {
+    set blocks {}
+    set index 0
+    foreach point $points {
+        lassign $point slew load transition
+        lappend blocks [point_lines $bench $index $slew $load $transition]
+        incr index
+    }
+    set values [common_values $bench]
+    dict set values related_pin [dict get $bench related_pin]
+    dict set values pin [dict get $bench pin]
+    dict set values when [dict get $bench when]
+    dict set values side_sources [side_sources $bench]
+    dict set values points [join $blocks \n\n]
+    return [::mazarc::deck::fill [::mazarc::deck::template delay] $values]
+}
+
+# results in Liberty units; energies in pJ per edge with the load's share left in
+proc ::mazarc::timing::point_result {bench measured} {
+    set vdd [dict get $bench vdd]
+    set result {}
+    foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
+        dict set result $quantity [expr {[dict get $measured $quantity] * 1e9}]
+    }
+    foreach edge {rise fall} {
+        dict set result supply_$edge [expr {-[dict get $measured charge_$edge] * $vdd * 1e12}]
+    }
+    dict set result window [expr {[dict get $measured window] * 1e9}]
+    return $result
+}
+
+# the driver: one batch of decks for every bench's missing points
+
+proc ::mazarc::timing::point_key {slew load} {
+    return [list [number $slew] [number $load]]
+}
+
+proc ::mazarc::timing::simulate {benches wanted} {
+    variable points_per_deck
+    set jobs {}
+    set plan {}
+    dict for {id points} $wanted {
+        set bench [dict get $benches $id]
+        set chunk 0
+        for {set first 0} {$first < [llength $points]} {incr first $points_per_deck} {
+            set part [lrange $points $first [expr {$first + $points_per_deck - 1}]]
+            set name "[bench_name $bench]/delay.[llength $points].$chunk"
+            lappend jobs [dict create name $name text [delay_deck $bench $part] points [llength $part]]
+            dict set plan $name [list $id $part]
+            incr chunk
+        }
+    }
+    if {![llength $jobs]} {
+        return {}
+    }
+    set results [::mazarc::run::batch $jobs]
+    set found {}
+    dict for {name entry} $plan {
+        lassign $entry id part
+        set bench [dict get $benches $id]
+        foreach point $part measured [dict get $results $name] {
+            dict set found $id [point_key {*}$point] [point_result $bench $measured]
+        }
+    }
+    return $found
+}
+
+# output drive from two loads at a middle slew, for the load axis end and the deck windows
+proc ::mazarc::timing::find_drive {benches} {
+    variable max_transition
+    set probe {{0.1 0.05} {0.1 0.5}}
+    set wanted {}
+    foreach id [dict keys $benches] {
+        dict set wanted $id $probe
+    }
+    set found [simulate $benches $wanted]
+    dict for {id bench} $benches {
+        set limits {}
+        set slopes {}
+        set intercepts {}
+        foreach edge {rise fall} {
+            lassign [lmap point $probe {dict get $found $id [point_key {*}$point] ${edge}_transition}] near far
+            set slope [expr {($far - $near) / 0.45}]
+            if {$slope <= 0} {
+                error "[bench_name $bench]: $edge transition does not grow with load ($near ns at 50 fF, $far ns at 500 fF)"
+            }
+            set intercept [expr {$near - $slope * 0.05}]
+            lappend limits [expr {($max_transition - $intercept) / $slope}]
+            lappend slopes $slope
+            lappend intercepts $intercept
+        }
+        dict set benches $id drive [list [tcl::mathfunc::max {*}$intercepts] [tcl::mathfunc::max {*}$slopes]]
+        dict set benches $id load_max [significant [tcl::mathfunc::min {*}$limits]]
+    }
+    return $benches
+}
+
+proc ::mazarc::timing::significant {value {digits 4}} {
+    return [expr {double([format %.${digits}g $value])}]
+}
+
+proc ::mazarc::timing::geometric {low high count} {
+    set ratio [expr {pow($high / $low, 1.0 / ($count - 1))}]
+    set axis {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend axis [significant [expr {$low * pow($ratio, $i)}]]
+    }
+    lset axis end [significant $high]
+    return $axis
+}
+
+proc ::mazarc::timing::midpoints {axis} {
+    set middles {}
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        lappend middles [significant [expr {0.5 * ($low + $high)}]]
+    }
+    return $middles
+}
+
+# interpolation
+
+proc ::mazarc::timing::interval {axis value} {
+    set last [expr {[llength $axis] - 2}]
+    if {$last < 0} {
+        error "an axis needs two points, got [llength $axis]"
+    }
+    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        error "value $value lies outside the axis [lindex $axis 0] to [lindex $axis end]"
+    }
+    for {set i 0} {$i < $last} {incr i} {
+        if {$value <= [lindex $axis [expr {$i + 1}]]} {
+            break
+        }
+    }
+    return $i
+}
+
+# bilinear lookup in a table given as a list of rows (index_1 down, index_2 across)
+proc ::mazarc::timing::lookup {index_1 index_2 rows x y} {
+    if {[llength $rows] != [llength $index_1]} {
+        error "table has [llength $rows] rows for [llength $index_1] index_1 points"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $index_2]} {
+            error "table row has [llength $row] values for [llength $index_2] index_2 points"
+        }
+    }
+    set i [interval $index_1 $x]
+    set j [interval $index_2 $y]
+    set x0 [lindex $index_1 $i]
+    set x1 [lindex $index_1 [expr {$i + 1}]]
+    set y0 [lindex $index_2 $j]
+    set y1 [lindex $index_2 [expr {$j + 1}]]
+    set u [expr {($x - $x0) / double($x1 - $x0)}]
+    set v [expr {($y - $y0) / double($y1 - $y0)}]
+    set f00 [lindex $rows $i $j]
+    set f01 [lindex $rows $i [expr {$j + 1}]]
+    set f10 [lindex $rows [expr {$i + 1}] $j]
+    set f11 [lindex $rows [expr {$i + 1}] [expr {$j + 1}]]
+    return [expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01 + $u * (1 - $v) * $f10 + $u * $v * $f11}]
+}
+
+proc ::mazarc::timing::misses {measured predicted} {
+    variable refine_pct
+    variable refine_ns
+    return [expr {abs($measured - $predicted) > max($refine_pct / 100.0 * abs($measured), $refine_ns)}]
+}
+
+# worst excess over the refinement bound, as a ratio (above 1 is a miss)
+proc ::mazarc::timing::excess {measured predicted} {
+    variable refine_pct
+    variable refine_ns
+    return [expr {abs($measured - $predicted) / max($refine_pct / 100.0 * abs($measured), $refine_ns)}]
+}
+
+# grid refinement
+
+proc ::mazarc::timing::checks {slews loads} {
+    set wanted {}
+    set slew_middles [midpoints $slews]
+    set load_middles [midpoints $loads]
+    foreach slew $slews {
+        foreach load $loads {
+            lappend wanted [list $slew $load]
+        }
+        foreach load $load_middles {
+            lappend wanted [list $slew $load]
+        }
+    }
+    foreach slew $slew_middles {
+        foreach load [concat $loads $load_middles] {
+            lappend wanted [list $slew $load]
+        }
+    }
+    return $wanted
+}
+
+proc ::mazarc::timing::value {points slew load quantity} {
+    return [dict get $points [point_key $slew $load] $quantity]
+}
+
+# which intervals of each axis to split, and the worst excess seen
+proc ::mazarc::timing::judge {points slews loads} {
+    variable quantities
+    set split_slews {}
+    set split_loads {}
+    set worst 0.0
+    set where {}
+    set slew_middles [midpoints $slews]
+    set load_middles [midpoints $loads]
+
+    foreach quantity $quantities {
+        # along the slew axis
+        foreach i [lsearch -all $slew_middles *] {
+            set middle [lindex $slew_middles $i]
+            set low [lindex $slews $i]
+            set high [lindex $slews [expr {$i + 1}]]
+            set u [expr {($middle - $low) / ($high - $low)}]
+            foreach load $loads {
+                set predicted [expr {(1 - $u) * [value $points $low $load $quantity] + $u * [value $points $high $load $quantity]}]
+                set ratio [excess [value $points $middle $load $quantity] $predicted]
+                if {$ratio > $worst} {
+                    set worst $ratio
+                    set where [list $quantity $middle $load]
+                }
+                if {$ratio > 1} {
+                    dict set split_slews $i 1
+                }
+            }
+        }
+
+        # along the load axis
+        foreach j [lsearch -all $load_middles *] {
+            set middle [lindex $load_middles $j]
+            set low [lindex $loads $j]
+            set high [lindex $loads [expr {$j + 1}]]
+            set v [expr {($middle - $low) / ($high - $low)}]
+            foreach slew $slews {
+                set predicted [expr {(1 - $v) * [value $points $slew $low $quantity] + $v * [value $points $slew $high $quantity]}]
+                set ratio [excess [value $points $slew $middle $quantity] $predicted]
+                if {$ratio > $worst} {
+                    set worst $ratio
+                    set where [list $quantity $slew $middle]
+                }
+                if {$ratio > 1} {
+                    dict set split_loads $j 1
+                }
+            }
+        }
+
+        # cell centres, split both axes where neither edge check did
+        foreach i [lsearch -all $slew_middles *] {
+            foreach j [lsearch -all $load_middles *] {
+                set rows {}
+                foreach slew [lrange $slews $i [expr {$i + 1}]] {
+                    lappend rows [lmap load [lrange $loads $j [expr {$j + 1}]] {value $points $slew $load $quantity}]
+                }
+                set predicted [lookup [lrange $slews $i [expr {$i + 1}]] [lrange $loads $j [expr {$j + 1}]] $rows \
+                    [lindex $slew_middles $i] [lindex $load_middles $j]]
+                set ratio [excess [value $points [lindex $slew_middles $i] [lindex $load_middles $j] $quantity] $predicted]
+                if {$ratio > $worst} {
+                    set worst $ratio
+                    set where [list $quantity [lindex $slew_middles $i] [lindex $load_middles $j]]
+                }
+                if {$ratio > 1 && ![dict exists $split_slews $i] && ![dict exists $split_loads $j]} {
+                    dict set split_slews $i 1
+                    dict set split_loads $j 1
+                }
+            }
+        }
+    }
+    return [list [lsort -integer [dict keys $split_slews]] [lsort -integer [dict keys $split_loads]] $worst $where]
+}
+
+# splits the chosen intervals while the axis stays within max_points
+proc ::mazarc::timing::refine_axis {axis intervals} {
+    variable max_points
+    set middles [midpoints $axis]
+    set room [expr {$max_points - [llength $axis]}]
+    set chosen [lrange $intervals 0 [expr {$room - 1}]]
+    set refined {}
+    foreach value $axis index [lsearch -all $axis *] {
+        lappend refined $value
+        if {$index in $chosen} {
+            lappend refined [lindex $middles $index]
+        }
+    }
+    return [list $refined [expr {[llength $chosen] < [llength $intervals]}]]
+}
+
+# NLDM tables of many arc states, refined together so that each round is one batch
+proc ::mazarc::timing::characterise {benches} {
+    variable slew_min
+    variable slew_max
+    variable load_min
+    variable base_points
+
+    set benches [find_drive $benches]
+    set grids {}
+    dict for {id bench} $benches {
+        dict set grids $id [dict create \
+            slews [geometric $slew_min $slew_max $base_points] \
+            loads [geometric $load_min [dict get $bench load_max] $base_points] \
+            points {} done 0 capped 0 worst 0.0 where {} rounds 0]
+    }
+
+    while 1 {
+        set wanted {}
+        dict for {id grid} $grids {
+            if {[dict get $grid done]} {
+                continue
+            }
+            set missing {}
+            foreach point [checks [dict get $grid slews] [dict get $grid loads]] {
+                if {![dict exists $grid points [point_key {*}$point]]} {
+                    lappend missing $point
+                }
+            }
+            if {[llength $missing]} {
+                dict set wanted $id $missing
+            }
+        }
+        dict for {id found} [simulate $benches $wanted] {
+            dict set grids $id points [dict merge [dict get $grids $id points] $found]
+        }
+
+        set open 0
+        dict for {id grid} $grids {
+            if {[dict get $grid done]} {
+                continue
+            }
+            lassign [judge [dict get $grid points] [dict get $grid slews] [dict get $grid loads]] split_slews split_loads worst where
+            dict set grids $id worst $worst
+            dict set grids $id where $where
+            dict set grids $id rounds [expr {[dict get $grids $id rounds] + 1}]
+            lassign [refine_axis [dict get $grid slews] $split_slews] slews capped_slews
+            lassign [refine_axis [dict get $grid loads] $split_loads] loads capped_loads
+            set grown [expr {[llength $slews] != [llength [dict get $grid slews]] || [llength $loads] != [llength [dict get $grid loads]]}]
+            dict set grids $id slews $slews
+            dict set grids $id loads $loads
+            if {$grown} {
+                incr open
+            } else {
+                dict set grids $id done 1
+                dict set grids $id capped [expr {$capped_slews || $capped_loads}]
+            }
+        }
+        if {!$open} {
+            break
+        }
+    }
+
+    set tables {}
+    dict for {id grid} $grids {
+        dict set tables $id [table [dict get $benches $id] $grid]
+    }
+    return $tables
+}
+
+proc ::mazarc::timing::table {bench grid} {
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set points [dict get $grid points]
+    set table [dict create bench $bench index_1 $slews index_2 $loads \
+        rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] worst_where [dict get $grid where] capped [dict get $grid capped] \
+        simulated [dict size $points]]
+    foreach quantity {cell_rise rise_transition cell_fall fall_transition supply_rise supply_fall window} {
+        set rows {}
+        foreach slew $slews {
+            lappend rows [lmap load $loads {value $points $slew $load $quantity}]
+        }
+        dict set table $quantity $rows
+    }
+    return $table
+}
+
+# pin capacitance, charge over swing from the input source
+
+namespace eval ::mazarc::timing {
+    variable capacitance_slew 0.05
+    variable capacitance_load 0.005
+}
+
+proc ::mazarc::timing::capacitance_bench {lib corner graph netlist pin sides} {
+    set settings [::mazarc::kit::corner $corner]
+    set outputs {}
+    dict for {port info} [dict get $graph pins] {
+        if {[dict get $info direction] eq "output"} {
+            lappend outputs $port
+        }
+    }
+    dict create \
+        lib $lib corner $corner cell [dict get $graph cell] netlist [file normalize $netlist] \
+        ports [dict get $graph ports] supplies [supplies $graph] \
+        section [dict get $settings section] vdd [dict get $settings vdd] temp [dict get $settings temp] \
+        related_pin $pin pin "" outputs $outputs sides $sides when [arc_when $sides]
+}
+
+proc ::mazarc::timing::arc_when {sides} {
+    set terms {}
+    dict for {pin level} $sides {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+proc ::mazarc::timing::capacitance_deck {bench} {
+    variable capacitance_slew
+    variable capacitance_load
+    set vdd [dict get $bench vdd]
+    set ramp [expr {$capacitance_slew / 0.6 * 1e-9}]
+    set t1 20e-12
+    set t2 [expr {$t1 + $ramp + 2e-9}]
+    set stop [expr {$t2 + $ramp + 2e-9}]
+    set step [expr {$ramp / 20.0}]
+    set loads [lmap output [dict get $bench outputs] {
+        format "cload_%s %s 0 %s" $output $output [number [expr {$capacitance_load * 1e-12}]]
+    }]
+    set lines [list \
+        "alterparam ramp = [number $ramp]" \
+        "alterparam t2 = [number $t2]" \
+        reset \
+        "tran [number $step] [number $stop] 0 [number $step]" \
+        "meas tran charge_rise integ i(vin) from=[number $t1] to=[number $t2]" \
+        "meas tran charge_fall integ i(vin) from=[number $t2] to=[number $stop]" \
+        "echo \"point = 0 charge_rise = \$&charge_rise charge_fall = \$&charge_fall\" >> measure.txt"]
+    set values [common_values $bench]
+    dict set values related_pin [dict get $bench related_pin]
+    dict set values when [dict get $bench when]
+    dict set values side_sources [side_sources $bench]
+    dict set values loads [join $loads \n]
+    dict set values points [join $lines \n]
+    return [::mazarc::deck::fill [::mazarc::deck::template capacitance] $values]
+}
+
+# rise and fall capacitance in pF; the source current into the pin is negative while it charges the gate
+proc ::mazarc::timing::capacitance_result {bench measured} {
+    set vdd [dict get $bench vdd]
+    dict create \
+        rise_capacitance [expr {-[dict get $measured charge_rise] / $vdd * 1e12}] \
+        fall_capacitance [expr {[dict get $measured charge_fall] / $vdd * 1e12}]
+}
+
+# leakage power in nW of every input state, from every supply source
+
+proc ::mazarc::timing::leakage_deck {lib corner graph netlist inputs} {
+    set settings [::mazarc::kit::corner $corner]
+    set vdd [dict get $settings vdd]
+    set bench [dict create cell [dict get $graph cell] netlist [file normalize $netlist] \
+        ports [dict get $graph ports] supplies [supplies $graph] \
+        section [dict get $settings section] vdd $vdd temp [dict get $settings temp]]
+    set parameters [lmap pin $inputs {format "level_%s=0" $pin}]
+    set sources [lmap pin $inputs {format "vinput_%s %s 0 {level_%s}" $pin $pin $pin}]
+    set lines {}
+    set count [expr {1 << [llength $inputs]}]
+    for {set state 0} {$state < $count} {incr state} {
+        foreach pin $inputs position [lsearch -all $inputs *] {
+            set bit [expr {($state >> ([llength $inputs] - 1 - $position)) & 1}]
+            lappend lines "alterparam level_$pin = [expr {$bit ? $vdd : 0}]"
+        }
+        lappend lines reset op \
+            "let leakage = -(i(vsupply) + i(vnwell)) * $vdd" \
+            "echo \"point = $state leakage = \$&leakage\" >> measure.txt"
+    }
+    set values [common_values $bench]
+    dict set values state_params [join $parameters]
+    dict set values input_sources [join $sources \n]
+    dict set values points [join $lines \n]
+    return [::mazarc::deck::fill [::mazarc::deck::template leakage] $values]
+}

@@ -1,0 +1,16 @@
+cell pseudo_nmos
+ports {A B VGND VNB VPB VPWR Y}
+pins {
+    A {direction input role signal}
+    B {direction input role signal}
+    VGND {direction supply role primary_ground}
+    VNB {direction supply role pwell}
+    VPB {direction supply role nwell}
+    VPWR {direction supply role primary_power}
+    Y {direction output role signal}
+}
+devices {
+    {name MP0 type pmos gate VGND nets {VPWR Y}}
+    {name MN0 type nmos gate A nets {Y middle}}
+    {name MN1 type nmos gate B nets {middle VGND}}
+}

@@ -1,0 +1,2 @@
+* load on the rc output
+cload out 0 1p

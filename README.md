@@ -1,0 +1,48 @@
+# Mazarc
+
+Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | characterises the cells built so far (inv_8 in both libraries) at tt_025C_1v80, checks them at unseen points, and copies the Liberty files to liberty/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI sample afresh, checks it at unseen points, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
+
+`.ci/run` installs the Debian packages it needs and calls `make test` with an empty HOME. Every stage prints its wall time.
+
+## Tools
+
+| tool | use |
+|---|---|
+| tclsh 8.6, tcllib 2.0 and tcllib-critcl | the tool itself (tcllib-critcl makes SHA-256 of the deck cache fast) |
+| ngspice 45 | every simulation, in batch mode, one thread a run |
+| OpenSTA | reads every Liberty written, inside `signoff` |
+| Yosys | reads every Liberty written, inside `signoff` (mapping of a small design is not built yet) |
+| signoff | the project's sign-off of each written Liberty |
+| sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers |
+
+Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. A built accuracy gate (kit median, delay and slew against ngspice, unseen points) never stands there, and `bin/mazarc pending` fails CI if one does.
+
+## Results
+
+The figures below come from `make test` on a clean build at tt_025C_1v80, with the reports in reports/.
+
+| figure | hd inv_8 | hdll inv_8 | bound |
+|---|---|---|---|
+| signoff items passed | 5 checks, 22 items | 5 checks, 22 items | SIGNOFF PASS |
+| median error against the kit's tables (signoff reference) | 10.3% | 17.7% | 25% |
+| worst error at 72 unseen points (reports/offgrid_tt_025C_1v80.md) | see report | see report | 5% or 2 ps |
+
+## Layout
+
+| folder | holds |
+|---|---|
+| bin/mazarc | the command line: `characterise`, `offgrid`, `twins`, `pending` |
+| src/ | the Tcl package, one file a stage |
+| decks/ | ngspice deck templates with `{{name}}` placeholders |
+| liberty/ | the committed Liberty samples, written by `make` |
+| reports/ | short committed reports, each naming the command that made it |
+| signoff/ | the sign-off configurations and the pending list |
+| tests/ | tcltest files, tests/cases (inputs written here) and tests/fixtures (files taken from elsewhere) |
+| doc/ | the reference manual and the design review |
