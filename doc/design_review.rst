@@ -7,9 +7,11 @@ errors and mode changes, and the budgets. Every fault kept here comes with the
 case that shows it. The plan was changed for each one, and the last column names
 the test or run that covers the change.
 
-This landing builds the netlist reader, the inverter function and arc, the
-deck cache and runner, NLDM timing of inv_8, the Liberty writer, and
-``signoff run`` on signoff/hd.toml and signoff/hdll.toml in CI. Coverage that
+This landing builds the netlist reader, function derivation and arc
+enumeration (proved on inv_8 against the shipped Liberty), the deck cache and
+runner, NLDM timing, capacitance, leakage and internal power of inv_8, the
+Liberty writer, the check at unseen points, and ``signoff run`` on
+signoff/hd.toml and signoff/hdll.toml in CI. Coverage that
 belongs to a later part is marked "not built yet", and that part stands on the
 pending list until it is built.
 
@@ -125,8 +127,12 @@ First review
      - medium
      - A budget table, a fixed CI sample, CharLib under ``make`` only, decks
        batched across arcs, and a target of 0.2 s a point.
-     - The CI time is printed by .ci/run. Not built yet: the 0.2 s point
-       cost and the CI sample beyond inv_8, so the budget is not yet
+     - .ci/run prints the wall time of every stage. With a time step taken
+       from the slew and the expected output transition, a transient point
+       costs 0.084 s on one core (timing report of the CI run on two cores,
+       1740 points in 42 decks), and the whole of .ci/run took 279 s on two
+       cores with inv_8 in both libraries. Not built yet: the CI sample
+       beyond inv_8, so the budget for all 62 arc states is not yet
        exercised.
 
 Second review

@@ -1,4 +1,5 @@
 namespace eval ::mazarc::check_offgrid {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable bound_pct 5.0
     variable bound_ns 0.002
     variable quantities {cell_rise rise_transition cell_fall fall_transition}
@@ -8,7 +9,7 @@ proc ::mazarc::check_offgrid::numbers {text context} {
     set values {}
     foreach word [split $text ,] {
         set word [string trim $word]
-        if {![string is double -strict $word]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word] || abs(double($word)) > 1e300} {
             error "$context: '$word' is not a number"
         }
         lappend values [expr {double($word)}]
@@ -17,15 +18,22 @@ proc ::mazarc::check_offgrid::numbers {text context} {
 }
 
 # one NLDM table of a timing group as index_1, index_2 and rows
-proc ::mazarc::check_offgrid::table {group kind context} {
+proc ::mazarc::check_offgrid::table {group kind context {path ""}} {
     set found [::mazarc::liberty::children $group $kind]
     if {[llength $found] != 1} {
         error "$context: [llength $found] $kind tables, expected one"
     }
     set child [lindex $found 0]
-    set index_1 [numbers [join [::mazarc::liberty::attribute $child index_1] ,] "$context $kind index_1"]
-    set index_2 [numbers [join [::mazarc::liberty::attribute $child index_2] ,] "$context $kind index_2"]
-    set rows [lmap row [::mazarc::liberty::attribute $child values] {numbers $row "$context $kind values"}]
+    set where {}
+    foreach key {index_1 index_2 values} {
+        dict set where $key $context
+        if {$path ne ""} {
+            dict set where $key "$path:[::mazarc::liberty::attribute_line $path $child $key]: $context"
+        }
+    }
+    set index_1 [numbers [join [::mazarc::liberty::attribute $child index_1] ,] "[dict get $where index_1] $kind index_1"]
+    set index_2 [numbers [join [::mazarc::liberty::attribute $child index_2] ,] "[dict get $where index_2] $kind index_2"]
+    set rows [lmap row [::mazarc::liberty::attribute $child values] {numbers $row "[dict get $where values] $kind values"}]
     if {[llength $rows] != [llength $index_1]} {
         error "$context: $kind has [llength $rows] rows for [llength $index_1] slews"
     }
@@ -95,12 +103,12 @@ proc ::mazarc::check_offgrid::worst {results} {
 }
 
 proc ::mazarc::check_offgrid::positions {} {
-    set path [file join [file dirname [file dirname [file normalize [info script]]]] tests cases offgrid_points.tcl]
-    return [source $path]
+    variable root
+    return [source [file join $root tests cases offgrid_points.tcl]]
 }
 
 # timing groups of the written Liberty, each with the arc states its when allows
-proc ::mazarc::check_offgrid::groups {liberty view} {
+proc ::mazarc::check_offgrid::groups {liberty view {path ""}} {
     set context "[dict get $view name] in the written Liberty"
     set cell [lindex [::mazarc::liberty::children $liberty cell [dict get $view name]] 0]
     if {$cell eq ""} {
@@ -134,7 +142,7 @@ proc ::mazarc::check_offgrid::groups {liberty view} {
             }
             set tables {}
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                dict set tables $kind [table $group $kind "$context $related to [dict get $pin name] when \"$when\""]
+                dict set tables $kind [table $group $kind "$context $related to [dict get $pin name] when \"$when\"" $path]
             }
             lappend found [dict create arc $arc states $states when $when tables $tables]
         }
@@ -159,7 +167,8 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator} {
         set liberty [::mazarc::liberty::parse [::mazarc::liberty::read_file $path] $path]
         foreach cell $cells {
             set view [::mazarc::flow::cell_view $lib $cell $build]
-            foreach group [groups $liberty $view] number [lsearch -all [groups $liberty $view] *] {
+            set found [groups $liberty $view $path]
+            foreach group $found number [lsearch -all $found *] {
                 set tables [dict get $group tables]
                 set cell_rise [dict get $tables cell_rise]
                 set points [points [dict get $cell_rise index_1] [dict get $cell_rise index_2] [positions]]

@@ -247,7 +247,10 @@ proc ::mazarc::liberty::reader::group_body {stateVar type arguments offset} {
         fail $state $offset "group $type is not closed before the end of the file"
     }
     set name [expr {[llength $arguments] == 1 ? [lindex $arguments 0] : $arguments}]
-    return [dict create kind group type $type name $name attributes $attributes groups $groups]
+    if {[dict exists $state source_offset]} {
+        incr offset [dict get $state source_offset]
+    }
+    return [dict create kind group type $type name $name attributes $attributes groups $groups offset $offset]
 }
 
 proc ::mazarc::liberty::library_header {path} {
@@ -365,4 +368,18 @@ proc ::mazarc::liberty::children {group type args} {
         lappend found $child
     }
     return $found
+}
+
+# line of a parsed group in its file, counted only when asked because it is slow on the shipped files
+proc ::mazarc::liberty::group_line {path group} {
+    return [reader::line_at [read_file $path] [dict get $group offset] 1]
+}
+
+# line of the first attribute KEY inside a parsed group
+proc ::mazarc::liberty::attribute_line {path group key} {
+    set text [read_file $path]
+    if {![regexp -indices -start [dict get $group offset] "\\m$key\\s*\[(:\]" $text match]} {
+        return [group_line $path $group]
+    }
+    return [reader::line_at $text [lindex $match 0] 1]
 }

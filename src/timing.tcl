@@ -234,12 +234,18 @@ proc ::mazarc::timing::significant {value {digits 4}} {
 }
 
 proc ::mazarc::timing::geometric {low high count} {
+    if {!($low > 0 && $high > $low && $count >= 2)} {
+        error "a geometric axis needs 0 < low < high and two points or more, got $low to $high in $count"
+    }
     set ratio [expr {pow($high / $low, 1.0 / ($count - 1))}]
     set axis {}
     for {set i 0} {$i < $count} {incr i} {
         lappend axis [significant [expr {$low * pow($ratio, $i)}]]
     }
     lset axis end [significant $high]
+    if {[llength [lsort -unique -real $axis]] != $count} {
+        error "a geometric axis from $low to $high in $count points repeats a value at four significant digits"
+    }
     return $axis
 }
 
@@ -330,7 +336,11 @@ proc ::mazarc::timing::checks {slews loads} {
 }
 
 proc ::mazarc::timing::value {points slew load quantity} {
-    return [dict get $points [point_key $slew $load] $quantity]
+    set key [point_key $slew $load]
+    if {![dict exists $points $key $quantity]} {
+        error "no simulated $quantity at slew $slew ns, load $load pF"
+    }
+    return [dict get $points $key $quantity]
 }
 
 # which intervals of each axis to split, and the worst excess seen
@@ -382,7 +392,10 @@ proc ::mazarc::timing::judge {points slews loads} {
             }
         }
 
-        # cell centres, split both axes where neither edge check did
+    }
+
+    # cell centres, split both axes where no edge check of any table did
+    foreach quantity $quantities {
         foreach i [lsearch -all $slew_middles *] {
             foreach j [lsearch -all $load_middles *] {
                 set rows {}

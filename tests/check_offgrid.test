@@ -1,0 +1,289 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file join $::root tests cases timing]
+set scratch [file join /tmp mazarc-check-offgrid-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc near_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {[string is double -strict $want] && [string is double -strict $got]} {
+            if {abs($want - $got) > 1e-6 * max(abs($want), 1e-9)} {
+                return 0
+            }
+        } elseif {$want ne $got} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near_match
+
+# lookup through the tables dict
+proc surface {x y} {
+    expr {3 + 2 * $x + 5 * $y + 7 * $x * $y + $x ** 2 + 2 * $y ** 2}
+}
+
+proc expected_lookup {x0 x1 y0 y1 x y} {
+    expr {3 + 2 * $x + 5 * $y + 7 * $x * $y + ($x0 + $x1) * $x - $x0 * $x1 + 2 * (($y0 + $y1) * $y - $y0 * $y1)}
+}
+
+set index_1 {1 2 4}
+set index_2 {0.5 1 3}
+set tables [dict create \
+    cell_rise [dict create index_1 $index_1 index_2 $index_2 rows [lmap x $index_1 {lmap y $index_2 {surface $x $y}}]] \
+    cell_fall [dict create index_1 $index_1 index_2 $index_2 rows [lmap x $index_1 {lmap y $index_2 {expr {-[surface $x $y]}}}]]]
+
+test check_offgrid-lookup-1 {off the grid in both axes and in the last interval} -body {
+    list \
+        [mazarc::check_offgrid::lookup $tables cell_rise 1.5 0.75] \
+        [mazarc::check_offgrid::lookup $tables cell_rise 1.25 2.5] \
+        [mazarc::check_offgrid::lookup $tables cell_rise 3 2] \
+        [mazarc::check_offgrid::lookup $tables cell_fall 3.5 0.6]
+} -match near -result [list \
+    [expected_lookup 1 2 0.5 1 1.5 0.75] \
+    [expected_lookup 1 2 1 3 1.25 2.5] \
+    [expected_lookup 2 4 1 3 3 2] \
+    [expr {-[expected_lookup 2 4 0.5 1 3.5 0.6]}]]
+
+test check_offgrid-lookup-2 {grid corners return the table value} -body {
+    lmap point {{1 0.5} {4 3} {2 1} {4 0.5}} {
+        mazarc::check_offgrid::lookup $tables cell_rise {*}$point
+    }
+} -match near -result [lmap point {{1 0.5} {4 3} {2 1} {4 0.5}} {surface {*}$point}]
+
+test check_offgrid-lookup-3 {points outside either axis are errors} -body {
+    list [catch {mazarc::check_offgrid::lookup $tables cell_rise 4.01 1} slew] $slew \
+        [catch {mazarc::check_offgrid::lookup $tables cell_rise 2 0.49} load] $load
+} -result {1 {value 4.01 lies outside the axis 1 to 4} 1 {value 0.49 lies outside the axis 0.5 to 3}}
+
+test check_offgrid-lookup-4 {tables that do not fit their index are errors} -body {
+    set rows [dict get $tables cell_rise rows]
+    set short [dict replace $tables cell_rise [dict create index_1 $index_1 index_2 $index_2 rows [lrange $rows 1 end]]]
+    set narrow [dict replace $tables cell_rise [dict create index_1 $index_1 index_2 $index_2 rows [lmap row $rows {lrange $row 0 1}]]]
+    list [catch {mazarc::check_offgrid::lookup $short cell_rise 2 1} rows_message] $rows_message \
+        [catch {mazarc::check_offgrid::lookup $narrow cell_rise 2 1} row_message] $row_message
+} -result {1 {table has 2 rows for 3 index_1 points} 1 {table row has 2 values for 3 index_2 points}}
+
+# judging against the bound
+test check_offgrid-judge-1 {5% of 0.1 ns, just past and just inside} -body {
+    list [dict get [mazarc::check_offgrid::judge 0.1051 0.1] pass] [dict get [mazarc::check_offgrid::judge 0.1049 0.1] pass] \
+        [dict get [mazarc::check_offgrid::judge 0.0949 0.1] pass] [dict get [mazarc::check_offgrid::judge 0.0951 0.1] pass]
+} -result {0 1 0 1}
+
+test check_offgrid-judge-2 {2 ps rules at 0.02 ns} -body {
+    list [dict get [mazarc::check_offgrid::judge 0.0221 0.02] pass] [dict get [mazarc::check_offgrid::judge 0.0219 0.02] pass] \
+        [dict get [mazarc::check_offgrid::judge 0.0179 0.02] pass] [dict get [mazarc::check_offgrid::judge 0.0181 0.02] pass]
+} -result {0 1 0 1}
+
+test check_offgrid-judge-3 {a negative delay takes the bound from its size} -body {
+    list [dict get [mazarc::check_offgrid::judge -0.1051 -0.1] pass] [dict get [mazarc::check_offgrid::judge -0.1049 -0.1] pass] \
+        [dict get [mazarc::check_offgrid::judge 0.00111 -0.0009] pass] [dict get [mazarc::check_offgrid::judge 0.00109 -0.0009] pass]
+} -result {0 1 0 1}
+
+test check_offgrid-judge-4 {error, bound and excess of one result} -body {
+    set result [mazarc::check_offgrid::judge 0.11 0.1]
+    lmap key {predicted measured error bound excess pass} {dict get $result $key}
+} -match near -result {0.11 0.1 0.01 0.005 2.0 0}
+
+test check_offgrid-worst-1 {the larger excess, given second} -body {
+    dict get [mazarc::check_offgrid::worst [list [mazarc::check_offgrid::judge 0.101 0.1] [mazarc::check_offgrid::judge 0.12 0.1]]] predicted
+} -result 0.12
+
+test check_offgrid-worst-2 {the larger excess, given first} -body {
+    dict get [mazarc::check_offgrid::worst [list [mazarc::check_offgrid::judge 0.12 0.1] [mazarc::check_offgrid::judge 0.101 0.1]]] predicted
+} -result 0.12
+
+test check_offgrid-worst-3 {an empty list fails} -body {
+    mazarc::check_offgrid::worst {}
+} -returnCodes error -result {no results to judge}
+
+# unseen points
+set slews [mazarc::timing::geometric 0.005 1.5 8]
+set loads [mazarc::timing::geometric 0.0005 0.3 8]
+
+proc expected_place {axis fraction} {
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    format %.5g [expr {$low * ($high / $low) ** $fraction}]
+}
+
+# relative distance to the nearest index value or unrounded midpoint
+proc clearance {axis value} {
+    set seen $axis
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        lappend seen [expr {0.5 * ($low + $high)}]
+    }
+    tcl::mathfunc::min {*}[lmap point $seen {expr {abs($value - $point) / $point}}]
+}
+
+test check_offgrid-positions-1 {the fixed positions file} -body {
+    set positions [mazarc::check_offgrid::positions]
+    list [llength $positions] [lsort -unique [lmap position $positions {llength $position}]]
+} -result {8 2}
+
+test check_offgrid-positions-2 {the positions do not depend on the calling script} -setup {
+    set script [info script]
+    info script [file join $scratch elsewhere run.tcl]
+} -body {
+    llength [mazarc::check_offgrid::positions]
+} -cleanup {
+    info script $script
+} -result 8
+
+test check_offgrid-points-1 {the fixed positions and one point in the last interval} -body {
+    set positions [mazarc::check_offgrid::positions]
+    set points [mazarc::check_offgrid::points $slews $loads $positions]
+    set expected [lmap position $positions {
+        lassign $position u v
+        list [expected_place $slews $u] [expected_place $loads $v]
+    }]
+    lappend expected [list [format %.5g [expr {0.7 * [lindex $slews 6] + 0.3 * [lindex $slews 7]}]] \
+        [format %.5g [expr {0.7 * [lindex $loads 6] + 0.3 * [lindex $loads 7]}]]]
+    list [llength $points] [expr {[llength $positions] + 1}] [near_match [concat {*}$expected] [concat {*}$points]]
+} -result {9 9 1}
+
+test check_offgrid-points-2 {the last point lies inside the last interval of both axes} -body {
+    lassign [lindex [mazarc::check_offgrid::points $slews $loads [mazarc::check_offgrid::positions]] end] slew load
+    list [expr {$slew > [lindex $slews end-1] && $slew < [lindex $slews end]}] \
+        [expr {$load > [lindex $loads end-1] && $load < [lindex $loads end]}]
+} -result {1 1}
+
+test check_offgrid-points-3 {no point lies on an index value or a midpoint} -body {
+    set close {}
+    foreach point [mazarc::check_offgrid::points $slews $loads [mazarc::check_offgrid::positions]] {
+        lassign $point slew load
+        if {[clearance $slews $slew] < 0.005 || [clearance $loads $load] < 0.005} {
+            lappend close $point
+        }
+    }
+    set close
+} -result {}
+
+test check_offgrid-points-4 {a position on a slew midpoint fails} -body {
+    mazarc::check_offgrid::points {1 4} {0.01 0.04} {{0.661 0.3}}
+} -returnCodes error -match glob -result {point slew 2.50* ns, load 0.0151* pF lies on a grid point or midpoint that the fit simulated}
+
+test check_offgrid-points-5 {a position on a load midpoint fails} -body {
+    mazarc::check_offgrid::points {1 4} {0.01 0.04} {{0.3 0.661}}
+} -returnCodes error -match glob -result {point slew 1.51* ns, load 0.0250* pF lies on a grid point or midpoint that the fit simulated}
+
+test check_offgrid-points-6 {positions on index values fail} -body {
+    list [catch {mazarc::check_offgrid::points {1 4 16} {0.01 0.04 0.16} {{0.5 0.5}}} middle] $middle \
+        [catch {mazarc::check_offgrid::points {1 4 16} {0.01 0.04 0.16} {{0.3 0}}} end]
+} -result {1 {point slew 4.0 ns, load 0.04 pF lies on a grid point or midpoint that the fit simulated} 1}
+
+# numbers and tables of a Liberty
+set cases_lib [file join $cases tables.lib]
+set liberty [mazarc::liberty::parse [mazarc::liberty::read_file $cases_lib] $cases_lib]
+
+proc timing_group {related} {
+    foreach group [mazarc::liberty::children [lindex [mazarc::liberty::children [lindex [mazarc::liberty::children $::liberty cell] 0] pin] 0] timing] {
+        if {[mazarc::liberty::attribute $group related_pin] eq $related} {
+            return $group
+        }
+    }
+    error "no timing group for $related"
+}
+
+proc case_table {related} {
+    mazarc::check_offgrid::table [timing_group $related] cell_rise "tables.lib $related"
+}
+
+test check_offgrid-numbers-1 {a list of numbers} -body {
+    mazarc::check_offgrid::numbers " 0.1, 1e-3 ,-2" here
+} -result {0.1 0.001 -2.0}
+
+test check_offgrid-numbers-2 {a garbled value and an empty one are named} -body {
+    list [catch {mazarc::check_offgrid::numbers "0.1, 0.2x" here} garbled] $garbled \
+        [catch {mazarc::check_offgrid::numbers "0.1,,0.3" here} empty] $empty
+} -result {1 {here: '0.2x' is not a number} 1 {here: '' is not a number}}
+
+test check_offgrid-numbers-3 {infinity and not-a-number are refused with the context} -body {
+    list [catch {mazarc::check_offgrid::numbers "0.1, inf" here} infinite] $infinite \
+        [catch {mazarc::check_offgrid::numbers "0.1, nan" here} undefined] $undefined
+} -result {1 {here: 'inf' is not a number} 1 {here: 'nan' is not a number}}
+
+test check_offgrid-table-1 {a good table} -body {
+    case_table GOOD
+} -result {index_1 {0.01 0.5} index_2 {0.001 0.01 0.1} rows {{0.011 0.012 0.013} {0.021 0.022 0.023}}}
+
+test check_offgrid-table-2 {a garbled value} -body {
+    case_table VALUE
+} -returnCodes error -result {tables.lib VALUE cell_rise values: '0.0x12' is not a number}
+
+test check_offgrid-table-3 {an empty index entry} -body {
+    case_table INDEX
+} -returnCodes error -result {tables.lib INDEX cell_rise index_2: '' is not a number}
+
+test check_offgrid-table-4 {a missing table and a doubled one} -body {
+    list [catch {case_table MISSING} missing] $missing [catch {case_table TWICE} twice] $twice
+} -result {1 {tables.lib MISSING: 0 cell_rise tables, expected one} 1 {tables.lib TWICE: 2 cell_rise tables, expected one}}
+
+test check_offgrid-table-5 {a row too many and a short row} -body {
+    list [catch {case_table ROWS} rows] $rows [catch {case_table SHORT} short] $short
+} -result {1 {tables.lib ROWS: cell_rise has 3 rows for 2 slews} 1 {tables.lib SHORT: cell_rise has a row of 2 values for 3 loads}}
+
+test check_offgrid-table-6 {an infinite value} -body {
+    case_table INFINITE
+} -returnCodes error -result {tables.lib INFINITE cell_rise values: 'inf' is not a number}
+
+# timing groups against the derived arcs
+set inverter_view {name sky130_fd_sc_hd__inv_8 arcs {{pin Y related_pin A timing_type combinational timing_sense negative_unate
+    states {{when {} sides {} sense negative_unate}}}}}
+
+proc inverter_liberty {when} {
+    set table "index_1 (\"0.01, 0.5\"); index_2 (\"0.001, 0.1\"); values (\"0.01, 0.02\", \"0.03, 0.04\");"
+    set text "library (x) { cell (\"sky130_fd_sc_hd__inv_8\") { pin (Y) { timing () { related_pin : \"A\"; timing_type : combinational;"
+    if {$when ne ""} {
+        append text " when : \"$when\";"
+    }
+    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        append text " $kind (\"delay_2x2\") { $table }"
+    }
+    append text " } } } }"
+    mazarc::liberty::parse $text
+}
+
+test check_offgrid-groups-1 {one group with its state and four tables} -body {
+    set group [lindex [mazarc::check_offgrid::groups [inverter_liberty ""] $inverter_view] 0]
+    list [dict get $group when] [llength [dict get $group states]] [dict keys [dict get $group tables]] \
+        [dict get $group tables cell_fall rows]
+} -result {{} 1 {cell_rise rise_transition cell_fall fall_transition} {{0.01 0.02} {0.03 0.04}}}
+
+test check_offgrid-groups-2 {a when that no sensitising state has} -body {
+    mazarc::check_offgrid::groups [inverter_liberty B] $inverter_view
+} -returnCodes error -result {sky130_fd_sc_hd__inv_8 in the written Liberty: when "B" of A to Y matches no sensitising state}
+
+test check_offgrid-groups-3 {a cell missing from the written Liberty} -body {
+    mazarc::check_offgrid::groups [inverter_liberty ""] {name sky130_fd_sc_hd__inv_4 arcs {}}
+} -returnCodes error -result {sky130_fd_sc_hd__inv_4 in the written Liberty: cell missing}
+
+test check_offgrid-groups-4 {a timing group with no derived arc} -body {
+    mazarc::check_offgrid::groups [inverter_liberty ""] {name sky130_fd_sc_hd__inv_8 arcs {}}
+} -returnCodes error -result {sky130_fd_sc_hd__inv_8 in the written Liberty: no derived arc A to Y (combinational)}
+
+# run on a build folder
+test check_offgrid-run-1 {a missing written Liberty is named} -setup {
+    set build [file join $scratch empty]
+    file mkdir $build
+} -body {
+    mazarc::check_offgrid::run {hd {inv_8}} tt_025C_1v80 $build test
+} -returnCodes error -result "[file join $scratch empty liberty mazarc_hd__tt_025C_1v80.lib]: missing, run the characterisation first"
+
+test check_offgrid-run-2 {a garbled table in the written Liberty names the file, the line and the cause} -setup {
+    set build [file join $scratch garbled]
+    file mkdir [file join $build liberty]
+    set path [file join $build liberty mazarc_hd__tt_025C_1v80.lib]
+    file copy -force [file join $cases garbled_inv_8.lib] $path
+} -body {
+    catch {mazarc::check_offgrid::run {hd {inv_8}} tt_025C_1v80 $build test} message
+    list [expr {[string first $path $message] >= 0}] [regexp {(:| line )18\M} $message] \
+        [expr {[string first {'0.0x12' is not a number} $message] >= 0}]
+} -result {1 1 1}
+
+file delete -force $scratch
+cleanupTests

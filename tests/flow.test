@@ -1,0 +1,156 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set scratch [file join /tmp mazarc-flow-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc near_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {[string is double -strict $want] && [string is double -strict $got]} {
+            if {abs($want - $got) > 1e-6 * max(abs($want), 1e-9)} {
+                return 0
+            }
+        } elseif {$want ne $got} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near_match
+
+# input states, most significant bit first
+test flow-state-1 {state text per input, first input most significant} -body {
+    list [mazarc::flow::state_text {A B} 2] [mazarc::flow::state_text {A B} 0] [mazarc::flow::state_text {A B} 1] \
+        [mazarc::flow::state_text {A B C} 5] [mazarc::flow::state_text {A} 1]
+} -result {A&!B !A&!B !A&B A&!B&C A}
+
+test flow-state-2 {the leakage deck sets the levels that the state text names} -body {
+    set graph [mazarc::netlist::read_cell [mazarc::kit::netlist_file hd] sky130_fd_sc_hd__xnor2_1]
+    set text [mazarc::timing::leakage_deck hd tt_025C_1v80 $graph [file join $scratch xnor2_1.spice] {A B}]
+    set levels [regexp -all -inline {alterparam level_(\w+) = (\S+)} $text]
+    set states {}
+    foreach {line_a pin_a level_a line_b pin_b level_b} $levels {
+        lappend states [join [list [expr {$level_a > 0 ? $pin_a : "!$pin_a"}] [expr {$level_b > 0 ? $pin_b : "!$pin_b"}]] &]
+    }
+    list $states [lmap state {0 1 2 3} {mazarc::flow::state_text {A B} $state}]
+} -result {{!A&!B !A&B A&!B A&B} {!A&!B !A&B A&!B A&B}}
+
+# side inputs for pin capacitance
+set views [dict create]
+foreach cell {einvp_1 xnor2_1} {
+    dict set views $cell [mazarc::flow::cell_view hd $cell [file join $scratch build]]
+}
+
+test flow-sides-1 {a pin with a combinational arc takes its first sensitising state} -body {
+    list [mazarc::flow::capacitance_sides [dict get $views einvp_1] A] \
+        [mazarc::flow::capacitance_sides [dict get $views xnor2_1] A] \
+        [mazarc::flow::capacitance_sides [dict get $views xnor2_1] B]
+} -result {{TE 1} {B 0} {A 0}}
+
+test flow-sides-2 {an enable pin holds every other input low} -body {
+    mazarc::flow::capacitance_sides [dict get $views einvp_1] TE
+} -result {A 0}
+
+# internal power in pJ
+set energy_table {
+    index_1 {0.1 0.5} index_2 {0.01 0.05}
+    supply_rise {{0.05 0.12} {0.09 0.21}}
+    supply_fall {{0.03 0.04} {0.035 0.045}}
+    window {{2.0 3.0} {2.5 3.5}}
+}
+
+test flow-power-1 {one entry worked out by hand} -body {
+    set power [mazarc::flow::internal_power $energy_table 1.8 10000.0]
+    list [lindex [dict get $power rise_power] 1 1] [lindex [dict get $power fall_power] 1 1]
+} -match near -result [list [expr {0.21 - 0.05 * 1.8 * 1.8 - 10000e-9 * 3.5e-9 / 1e-12}] [expr {0.045 - 10000e-9 * 3.5e-9 / 1e-12}]]
+
+test flow-power-2 {each entry takes the load of its own column and the window of its own entry} -body {
+    set power [mazarc::flow::internal_power $energy_table 1.8 10000.0]
+    concat [dict get $power index_1] [dict get $power index_2] {*}[dict get $power rise_power] {*}[dict get $power fall_power]
+} -match near -result [list 0.1 0.5 0.01 0.05 \
+    [expr {0.05 - 0.0324 - 0.02}] [expr {0.12 - 0.162 - 0.03}] [expr {0.09 - 0.0324 - 0.025}] [expr {0.21 - 0.162 - 0.035}] \
+    [expr {0.03 - 0.02}] [expr {0.04 - 0.03}] [expr {0.035 - 0.025}] [expr {0.045 - 0.035}]]
+
+test flow-power-3 {no leakage leaves the supply energy on a fall} -body {
+    concat {*}[dict get [mazarc::flow::internal_power $energy_table 1.8 0.0] fall_power]
+} -match near -result {0.03 0.04 0.035 0.045}
+
+# the slowest state goes to the default timing group
+proc delay_table {sense when scale} {
+    set rows [list [list [expr {0.1 * $scale}] [expr {0.2 * $scale}]] [list [expr {0.3 * $scale}] [expr {0.4 * $scale}]]]
+    dict create bench [dict create sense $sense when $when] index_1 {0.01 0.5} index_2 {0.001 0.05} \
+        cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows \
+        supply_rise {{0.01 0.02} {0.03 0.04}} supply_fall {{0.01 0.02} {0.03 0.04}} window {{1.0 1.0} {1.0 1.0}}
+}
+
+set xnor_tables [dict create \
+    hd/xnor2_1/A/Y/0 [delay_table negative_unate !B 1.0] \
+    hd/xnor2_1/A/Y/1 [delay_table positive_unate B 2.0] \
+    hd/xnor2_1/B/Y/0 [delay_table negative_unate !A 3.0] \
+    hd/xnor2_1/B/Y/1 [delay_table positive_unate A 1.5]]
+set xnor_capacitances {A {rise_capacitance 0.004 fall_capacitance 0.0042} B {rise_capacitance 0.005 fall_capacitance 0.0052}}
+set xnor_leakages {{when !A&!B value 1.0} {when !A&B value 2.0} {when A&!B value 3.0} {when A&B value 4.0}}
+
+proc default_group {model related} {
+    foreach group [dict get $model pins Y timing] {
+        if {[dict get $group related_pin] eq $related && [dict get $group when] eq ""} {
+            return $group
+        }
+    }
+    error "no default group for $related"
+}
+
+test flow-model-1 {the slower state is the default, second for A and first for B} -body {
+    set model [mazarc::flow::cell_model [dict get $views xnor2_1] tt_025C_1v80 $xnor_tables $xnor_capacitances $xnor_leakages 1.8]
+    list [lindex [dict get [default_group $model A] cell_rise] 0 0] [lindex [dict get [default_group $model B] cell_rise] 0 0]
+} -match near -result {0.2 0.3}
+
+test flow-model-2 {groups per state plus a default, with the arc sense on the default} -body {
+    set model [mazarc::flow::cell_model [dict get $views xnor2_1] tt_025C_1v80 $xnor_tables $xnor_capacitances $xnor_leakages 1.8]
+    list [lmap group [dict get $model pins Y timing] {list [dict get $group related_pin] [dict get $group when] [dict get $group timing_sense]}] \
+        [llength [dict get $model pins Y internal_power]] [dict get $model pins Y max_capacitance]
+} -result {{{A !B negative_unate} {A B positive_unate} {A {} non_unate} {B !A negative_unate} {B A positive_unate} {B {} non_unate}} 6 0.05}
+
+test flow-mean-1 {mean delay over cell_rise and cell_fall} -body {
+    mazarc::flow::mean_delay {cell_rise {{1 2} {3 4}} cell_fall {{5 6} {7 8}} rise_transition {{100 100} {100 100}}}
+} -result 4.5
+
+# cost per transient point from the runner's timings
+set fitted_timings {
+    {name hd/sky130_fd_sc_hd__inv_8/A-Y/delay.10.0 seconds 9.0 points 10}
+    {name hd/sky130_fd_sc_hd__inv_8/A/capacitance seconds 50.0 points 1}
+    {name hdll/sky130_fd_sc_hdll__xnor2_1/A-Y/B/delay.40.0 seconds 15.0 points 40}
+    {name hd/sky130_fd_sc_hd__inv_8/leakage seconds 100.0 points 2}
+    {name hd/sky130_fd_sc_hd__xnor2_1/B-Y/!A/delay.20.0 seconds 11.0 points 20}
+    {name hd/sky130_fd_sc_hd__xnor2_1/B-Y/!A/offgrid.0.0 seconds 80.0 points 9}
+}
+
+test flow-cost-1 {slope and intercept over the delay decks only} -setup {
+    set saved $mazarc::run::timings
+    set mazarc::run::timings $fitted_timings
+} -body {
+    set cost [mazarc::flow::point_cost]
+    lmap key {decks points seconds per_point load} {dict get $cost $key}
+} -cleanup {
+    set mazarc::run::timings $saved
+} -match near -result {3 70 35.0 0.2 7.0}
+
+test flow-cost-2 {fewer than two deck sizes give no figure} -setup {
+    set saved $mazarc::run::timings
+} -body {
+    set results {}
+    foreach timings [list {} [lrange $fitted_timings 0 1] \
+            {{name a/delay.10.0 seconds 9.0 points 10} {name b/delay.10.1 seconds 9.5 points 10}}] {
+        set mazarc::run::timings $timings
+        lappend results [mazarc::flow::point_cost]
+    }
+    set results
+} -cleanup {
+    set mazarc::run::timings $saved
+} -result {{} {} {}}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,409 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set scratch [file join /tmp mazarc-timing-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# numbers within a relative 1e-6, anything else equal
+proc near_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {[string is double -strict $want] && [string is double -strict $got]} {
+            if {abs($want - $got) > 1e-6 * max(abs($want), 1e-9)} {
+                return 0
+            }
+        } elseif {$want ne $got} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near_match
+
+# interpolation table
+set index_1 {1 2 4}
+set index_2 {0.5 1 3}
+
+proc surface {x y} {
+    expr {3 + 2 * $x + 5 * $y + 7 * $x * $y + $x ** 2 + 2 * $y ** 2}
+}
+
+# bilinear interpolation keeps the bilinear terms and turns each square into its chord over the interval
+proc expected_lookup {x0 x1 y0 y1 x y} {
+    expr {3 + 2 * $x + 5 * $y + 7 * $x * $y + ($x0 + $x1) * $x - $x0 * $x1 + 2 * (($y0 + $y1) * $y - $y0 * $y1)}
+}
+
+set rows [lmap x $index_1 {lmap y $index_2 {surface $x $y}}]
+
+test timing-lookup-1 {points off the grid in both axes, by hand} -body {
+    list \
+        [mazarc::timing::lookup $index_1 $index_2 $rows 1.5 0.75] \
+        [mazarc::timing::lookup $index_1 $index_2 $rows 1.25 2.5] \
+        [mazarc::timing::lookup $index_1 $index_2 $rows 3.5 0.6]
+} -match near -result [list \
+    [expected_lookup 1 2 0.5 1 1.5 0.75] \
+    [expected_lookup 1 2 1 3 1.25 2.5] \
+    [expected_lookup 2 4 0.5 1 3.5 0.6]]
+
+test timing-lookup-2 {a point in the last interval of both axes} -body {
+    mazarc::timing::lookup $index_1 $index_2 $rows 3 2
+} -match near -result [expected_lookup 2 4 1 3 3 2]
+
+test timing-lookup-3 {the chord differs from the surface off the grid} -body {
+    expr {abs([mazarc::timing::lookup $index_1 $index_2 $rows 3 2] - [surface 3 2]) > 1.0}
+} -result 1
+
+test timing-lookup-4 {grid corners return the table value} -body {
+    lmap point {{1 0.5} {4 3} {2 1} {1 3} {4 0.5} {2 3}} {
+        mazarc::timing::lookup $index_1 $index_2 $rows {*}$point
+    }
+} -match near -result [lmap point {{1 0.5} {4 3} {2 1} {1 3} {4 0.5} {2 3}} {surface {*}$point}]
+
+test timing-lookup-5 {a slew below the axis is an error} -body {
+    mazarc::timing::lookup $index_1 $index_2 $rows 0.99 1
+} -returnCodes error -result {value 0.99 lies outside the axis 1 to 4}
+
+test timing-lookup-6 {a load above the axis is an error} -body {
+    mazarc::timing::lookup $index_1 $index_2 $rows 2 3.01
+} -returnCodes error -result {value 3.01 lies outside the axis 0.5 to 3}
+
+test timing-lookup-7 {a table with a row missing is an error} -body {
+    mazarc::timing::lookup $index_1 $index_2 [lrange $rows 0 1] 2 1
+} -returnCodes error -result {table has 2 rows for 3 index_1 points}
+
+test timing-lookup-8 {a short row is an error} -body {
+    mazarc::timing::lookup $index_1 $index_2 [lreplace $rows 1 1 {1 2}] 2 1
+} -returnCodes error -result {table row has 2 values for 3 index_2 points}
+
+# axes
+test timing-interval-1 {interval of every kind of value} -body {
+    lmap value {1 1.5 2 2.0001 3 4} {mazarc::timing::interval {1 2 4} $value}
+} -result {0 0 0 1 1 1}
+
+test timing-interval-2 {values outside the axis and a one-point axis} -body {
+    list [catch {mazarc::timing::interval {1 2 4} 0.5} low] $low \
+        [catch {mazarc::timing::interval {1 2 4} 4.5} high] $high \
+        [catch {mazarc::timing::interval {1} 1} single] $single
+} -result {1 {value 0.5 lies outside the axis 1 to 4} 1 {value 4.5 lies outside the axis 1 to 4} 1 {an axis needs two points, got 1}}
+
+test timing-significant-1 {four significant digits unless told} -body {
+    list [mazarc::timing::significant 1.23456] [mazarc::timing::significant 1.23456 5] \
+        [mazarc::timing::significant 0.000123456] [mazarc::timing::significant -2.34567] \
+        [mazarc::timing::significant 2] [mazarc::timing::significant 123456]
+} -result {1.235 1.2346 0.0001235 -2.346 2.0 123500.0}
+
+test timing-geometric-1 {slew axis ends, count and growth} -body {
+    set axis [mazarc::timing::geometric 0.005 1.5 8]
+    set rising 1
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        if {$high <= $low} {
+            set rising 0
+        }
+    }
+    list [llength $axis] [lindex $axis 0] [lindex $axis end] $rising
+} -result {8 0.005 1.5 1}
+
+test timing-geometric-2 {each value is the geometric step to four digits} -body {
+    set axis [mazarc::timing::geometric 0.005 1.5 8]
+    set wrong {}
+    foreach value $axis position [lsearch -all $axis *] {
+        set exact [expr {0.005 * 300.0 ** ($position / 7.0)}]
+        if {[format %.4g $value] != $value || abs($value - $exact) > 0.0005 * $exact} {
+            lappend wrong $position $value $exact
+        }
+    }
+    set wrong
+} -result {}
+
+test timing-geometric-3 {an upper end with more digits is rounded} -body {
+    lindex [mazarc::timing::geometric 0.0005 0.312749 8] end
+} -result 0.3127
+
+test timing-geometric-4 {ends in the wrong order are refused} -body {
+    mazarc::timing::geometric 0.0005 0.0004 8
+} -returnCodes error -match glob -result *
+
+test timing-geometric-5 {a range too narrow for distinct four-digit values is refused} -body {
+    mazarc::timing::geometric 1.0 1.002 8
+} -returnCodes error -match glob -result *
+
+test timing-midpoints-1 {midpoints to four digits} -body {
+    list [mazarc::timing::midpoints {1 2 4}] [mazarc::timing::midpoints {0.005 0.01128}] \
+        [mazarc::timing::midpoints {1 1.2345}] [mazarc::timing::midpoints {1}]
+} -result {{1.5 3.0} 0.00814 1.117 {}}
+
+test timing-checks-1 {grid, midpoints and centres of a 2 by 2 grid} -body {
+    lsort [mazarc::timing::checks {1 2} {10 20}]
+} -result [lsort {{1 10} {1 20} {1 15.0} {2 10} {2 20} {2 15.0} {1.5 10} {1.5 20} {1.5 15.0}}]
+
+# refinement bound
+test timing-misses-1 {just past and just inside 2.5%} -body {
+    list [mazarc::timing::misses 0.2 0.1949] [mazarc::timing::misses 0.2 0.1951] \
+        [mazarc::timing::misses -0.2 -0.1949] [mazarc::timing::misses -0.2 -0.1951]
+} -result {1 0 1 0}
+
+test timing-misses-2 {just past and just inside 1 ps on a short delay} -body {
+    list [mazarc::timing::misses 0.01 0.0111] [mazarc::timing::misses 0.01 0.0109] \
+        [mazarc::timing::misses 0.0 0.0011] [mazarc::timing::misses 0.0 -0.0009]
+} -result {1 0 1 0}
+
+test timing-excess-1 {excess as a share of the bound} -body {
+    list [mazarc::timing::excess 0.2 0.195] [mazarc::timing::excess 0.2 0.21] \
+        [mazarc::timing::excess 0.01 0.0105] [mazarc::timing::excess 0.0 0.002]
+} -match near -result {1.0 2.0 0.5 2.0}
+
+# bilinear values everywhere, so only the planted misses show
+set slews {0.1 0.2 0.4}
+set loads {0.01 0.02 0.04}
+set slew_middles {0.15 0.3}
+set load_middles {0.015 0.03}
+
+proc plain {quantity slew load} {
+    set base [dict get {cell_rise 0.05 rise_transition 0.002 cell_fall 0.04 fall_transition 0.07} $quantity]
+    if {$quantity eq "rise_transition"} {
+        return [expr {$base + 0.01 * $slew + 0.1 * $load}]
+    }
+    expr {$base + 0.8 * $slew + 3.0 * $load + 5.0 * $slew * $load}
+}
+
+proc plain_points {} {
+    set points {}
+    foreach slew [concat $::slews $::slew_middles] {
+        foreach load [concat $::loads $::load_middles] {
+            foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
+                dict set points [mazarc::timing::point_key $slew $load] $quantity [plain $quantity $slew $load]
+            }
+        }
+    }
+    return $points
+}
+
+# measured value whose miss is ratio times 2.5% of itself
+proc missed {points quantity slew load ratio} {
+    set predicted [plain $quantity $slew $load]
+    dict set points [mazarc::timing::point_key $slew $load] $quantity [expr {$predicted / (1.0 - 0.025 * $ratio)}]
+    return $points
+}
+
+proc shifted {points quantity slew load shift} {
+    dict set points [mazarc::timing::point_key $slew $load] $quantity [expr {[plain $quantity $slew $load] + $shift}]
+    return $points
+}
+
+proc splits {points} {
+    lrange [mazarc::timing::judge $points $::slews $::loads] 0 1
+}
+
+test timing-judge-1 {a bilinear grid splits nothing} -body {
+    lassign [mazarc::timing::judge [plain_points] $slews $loads] split_slews split_loads worst
+    list $split_slews $split_loads [expr {$worst < 1e-6}]
+} -result {{} {} 1}
+
+test timing-judge-2 {slew midpoints just past and just inside the bound} -body {
+    set points [missed [plain_points] cell_rise 0.15 0.01 1.01]
+    splits [missed $points cell_fall 0.3 0.04 0.99]
+} -result {0 {}}
+
+test timing-judge-3 {slew midpoints with the two misses swapped} -body {
+    set points [missed [plain_points] cell_rise 0.15 0.01 0.99]
+    splits [missed $points cell_fall 0.3 0.04 1.01]
+} -result {1 {}}
+
+test timing-judge-4 {load midpoints just past and just inside the bound} -body {
+    set points [missed [plain_points] fall_transition 0.2 0.015 1.01]
+    splits [missed $points cell_rise 0.4 0.03 0.99]
+} -result {{} 0}
+
+test timing-judge-5 {load midpoints with the two misses swapped} -body {
+    set points [missed [plain_points] fall_transition 0.2 0.015 0.99]
+    splits [missed $points cell_rise 0.4 0.03 1.01]
+} -result {{} 1}
+
+test timing-judge-6 {the miss is more than 1 ps where 2.5% rules} -body {
+    set points [missed [plain_points] cell_rise 0.15 0.01 1.01]
+    set measured [dict get $points [mazarc::timing::point_key 0.15 0.01] cell_rise]
+    expr {$measured - [plain cell_rise 0.15 0.01] > 0.001}
+} -result 1
+
+test timing-judge-7 {1 ps floor on a short transition: 0.9 ps passes} -body {
+    splits [shifted [plain_points] rise_transition 0.15 0.02 0.0009]
+} -result {{} {}}
+
+test timing-judge-8 {1 ps floor on a short transition: 1.1 ps splits} -body {
+    splits [shifted [plain_points] rise_transition 0.15 0.02 0.0011]
+} -result {0 {}}
+
+test timing-judge-9 {1 ps floor along the load axis} -body {
+    list [splits [shifted [plain_points] rise_transition 0.4 0.03 -0.0009]] \
+        [splits [shifted [plain_points] rise_transition 0.4 0.03 -0.0011]]
+} -result {{{} {}} {{} 1}}
+
+test timing-judge-10 {a miss at a cell centre alone splits both axes} -body {
+    list [splits [missed [plain_points] cell_rise 0.3 0.03 1.2]] \
+        [splits [missed [plain_points] cell_fall 0.15 0.03 1.2]]
+} -result {{1 1} {0 1}}
+
+test timing-judge-11 {a centre inside an interval already split adds no load split} -body {
+    set points [missed [plain_points] cell_rise 0.15 0.01 1.2]
+    splits [missed $points cell_rise 0.15 0.015 1.2]
+} -result {0 {}}
+
+test timing-judge-12 {the centre rule does not depend on which quantity missed at the edge} -body {
+    set edge_in_rise [missed [missed [plain_points] cell_rise 0.15 0.01 1.2] cell_fall 0.15 0.015 1.2]
+    set edge_in_fall [missed [missed [plain_points] cell_fall 0.15 0.01 1.2] cell_rise 0.15 0.015 1.2]
+    list [splits $edge_in_rise] [splits $edge_in_fall]
+} -result {{0 {}} {0 {}}}
+
+test timing-judge-13 {worst excess and its place, larger miss second} -body {
+    set points [missed [plain_points] cell_rise 0.15 0.02 1.3]
+    lrange [mazarc::timing::judge [missed $points cell_rise 0.3 0.04 1.6] $slews $loads] 2 3
+} -match near -result {1.6 {cell_rise 0.3 0.04}}
+
+test timing-judge-14 {worst excess and its place, larger miss first} -body {
+    set points [missed [plain_points] cell_rise 0.15 0.02 1.6]
+    lrange [mazarc::timing::judge [missed $points cell_rise 0.3 0.04 1.3] $slews $loads] 2 3
+} -match near -result {1.6 {cell_rise 0.15 0.02}}
+
+test timing-judge-15 {worst excess across quantities, in both orders} -body {
+    set first [missed [missed [plain_points] cell_rise 0.2 0.03 1.6] fall_transition 0.3 0.01 1.3]
+    set second [missed [missed [plain_points] cell_rise 0.2 0.03 1.3] fall_transition 0.3 0.01 1.6]
+    concat [lrange [mazarc::timing::judge $first $slews $loads] 2 3] \
+        [lrange [mazarc::timing::judge $second $slews $loads] 2 3]
+} -match near -result {1.6 {cell_rise 0.2 0.03} 1.6 {fall_transition 0.3 0.01}}
+
+test timing-judge-16 {a missing point is an error} -body {
+    mazarc::timing::judge [dict remove [plain_points] [mazarc::timing::point_key 0.3 0.03]] $slews $loads
+} -returnCodes error -match glob -result *
+
+test timing-refine-1 {chosen intervals gain their midpoints} -body {
+    mazarc::timing::refine_axis {1 2 4 8} {0 2}
+} -result {{1 1.5 2 4 6.0 8} 0}
+
+test timing-refine-2 {an axis of 15 points takes one more and reports the cap} -body {
+    set axis {}
+    for {set i 1} {$i <= 15} {incr i} {
+        lappend axis $i
+    }
+    lassign [mazarc::timing::refine_axis $axis {3 7}] refined capped
+    list [llength $refined] [lrange $refined 3 5] [lsearch $refined 8.5] $capped
+} -result {16 {4 4.5 5} -1 1}
+
+test timing-refine-3 {an axis that fills exactly 16 points is not capped} -body {
+    set axis {}
+    for {set i 1} {$i <= 14} {incr i} {
+        lappend axis $i
+    }
+    lassign [mazarc::timing::refine_axis $axis {0 12}] refined capped
+    list [llength $refined] $capped
+} -result {16 0}
+
+test timing-refine-4 {a full axis stays as it is} -body {
+    set axis {}
+    for {set i 1} {$i <= 16} {incr i} {
+        lappend axis $i
+    }
+    lassign [mazarc::timing::refine_axis $axis {0}] refined capped
+    list [expr {$refined eq $axis}] $capped
+} -result {1 1}
+
+test timing-refine-5 {repeated splitting never passes 16 points} -body {
+    set axis [mazarc::timing::geometric 0.005 1.5 8]
+    set sizes {}
+    set caps {}
+    for {set round 0} {$round < 3} {incr round} {
+        lassign [mazarc::timing::refine_axis $axis [lsearch -all [lrange $axis 1 end] *]] axis capped
+        lappend sizes [llength $axis]
+        lappend caps $capped
+    }
+    list $sizes $caps
+} -result {{15 16 16} {0 1 1}}
+
+test timing-refine-6 {no intervals leave the axis alone} -body {
+    mazarc::timing::refine_axis {1 2 4} {}
+} -result {{1 2 4} 0}
+
+# results in Liberty units
+test timing-point-result-1 {seconds to ns and supply charge to pJ} -body {
+    set measured {cell_rise 1.25e-10 rise_transition 2.5e-10 cell_fall 8e-11 fall_transition 1.5e-10
+        charge_rise -5e-14 charge_fall -2e-14 window 3e-9}
+    set result [mazarc::timing::point_result {vdd 1.8} $measured]
+    lmap key {cell_rise rise_transition cell_fall fall_transition supply_rise supply_fall window} {dict get $result $key}
+} -match near -result [list 0.125 0.25 0.08 0.15 [expr {5e-14 * 1.8 / 1e-12}] [expr {2e-14 * 1.8 / 1e-12}] 3.0]
+
+test timing-capacitance-1 {charge over swing, each edge on its own} -body {
+    set result [mazarc::timing::capacitance_result {vdd 1.8} {charge_rise -1.8e-14 charge_fall 3.6e-14}]
+    list [dict get $result rise_capacitance] [dict get $result fall_capacitance]
+} -match near -result {0.01 0.02}
+
+# leakage from the supply side and from the ground side
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# progress lines of the runner are kept out of the test log
+namespace eval capture {
+    proc initialize {handle mode} {
+        return {initialize finalize write}
+    }
+    proc finalize {handle} {}
+    proc write {handle bytes} {
+        return ""
+    }
+    namespace export *
+    namespace ensemble create
+}
+
+proc quiet_batch {jobs root} {
+    chan push stdout capture
+    try {
+        return [mazarc::run::batch $jobs -workers 2 -root $root]
+    } finally {
+        chan pop stdout
+    }
+}
+
+proc leakage_runs {} {
+    global scratch
+    set name sky130_fd_sc_hdll__inv_8
+    set graph [mazarc::netlist::read_cell [mazarc::kit::netlist_file hdll] $name]
+    set netlist [mazarc::netlist::write_normalised $graph [file join $scratch netlists $name.spice]]
+    set product [mazarc::timing::leakage_deck hdll tt_025C_1v80 $graph $netlist {A}]
+    set ground [mazarc::deck::fill [read_text [file join $::root tests cases timing leakage_ground.sp]] \
+        [dict create models [mazarc::kit::model_file] netlist $netlist]]
+    set jobs [list \
+        [dict create name leakage/product text $product points 2] \
+        [dict create name leakage/ground text $ground points 2]]
+    set results [quiet_batch $jobs [file join $scratch runs]]
+    lmap name {leakage/product leakage/ground} {
+        lmap point [dict get $results $name] {dict get $point leakage}
+    }
+}
+
+test timing-leakage-1 {supply side and ground side agree within 2% in both states} -setup {
+    lassign [leakage_runs] product ground
+} -body {
+    set far {}
+    foreach state {0 1} {
+        set supply [lindex $product $state]
+        set sunk [lindex $ground $state]
+        if {!($sunk > 0) || abs($supply - $sunk) > 0.02 * $sunk} {
+            lappend far [format "state %d: %.4g W from the supplies, %.4g W into ground" $state $supply $sunk]
+        }
+    }
+    set far
+} -result {}
+
+test timing-leakage-2 {the states differ by more than the 2% agreement, so a swap shows} -body {
+    lassign $ground low high
+    list [expr {abs($high - $low) > 0.04 * max($low, $high)}] \
+        [expr {abs([lindex $product 0] - $low) < abs([lindex $product 0] - $high)}] \
+        [expr {abs([lindex $product 1] - $high) < abs([lindex $product 1] - $low)}]
+} -result {1 1 1}
+
+file delete -force $scratch
+cleanupTests
