@@ -45,12 +45,7 @@ proc ::mazarc::flow::capacitance_sides {view pin} {
 }
 
 proc ::mazarc::flow::state_text {inputs state} {
-    set terms {}
-    foreach pin $inputs position [lsearch -all $inputs *] {
-        set bit [expr {($state >> ([llength $inputs] - 1 - $position)) & 1}]
-        lappend terms [expr {$bit ? $pin : "!$pin"}]
-    }
-    return [join $terms &]
+    return [::mazarc::arcs::arc_when [::mazarc::logic::vector $state $inputs]]
 }
 
 # supply energy less the load's CV2 on a rising output and less leakage over the window
@@ -238,8 +233,10 @@ proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd} {
             dict lappend timings $output [dict remove $group table]
             dict lappend powers $output $power
         }
-        set loads [dict get $slowest index_2]
-        dict set pins $output max_capacitance [lindex $loads end]
+        set load_end [lindex [dict get $slowest index_2] end]
+        if {![dict exists $pins $output max_capacitance] || $load_end < [dict get $pins $output max_capacitance]} {
+            dict set pins $output max_capacitance $load_end
+        }
         dict set pins $output max_transition 1.5
     }
     dict for {output groups} $timings {

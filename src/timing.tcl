@@ -540,16 +540,9 @@ proc ::mazarc::timing::capacitance_bench {lib corner graph netlist pin sides} {
         lib $lib corner $corner cell [dict get $graph cell] netlist [file normalize $netlist] \
         ports [dict get $graph ports] supplies [supplies $graph] \
         section [dict get $settings section] vdd [dict get $settings vdd] temp [dict get $settings temp] \
-        related_pin $pin pin "" outputs $outputs sides $sides when [arc_when $sides]
+        related_pin $pin pin "" outputs $outputs sides $sides when [::mazarc::arcs::arc_when $sides]
 }
 
-proc ::mazarc::timing::arc_when {sides} {
-    set terms {}
-    dict for {pin level} $sides {
-        lappend terms [expr {$level ? $pin : "!$pin"}]
-    }
-    return [join $terms &]
-}
 
 proc ::mazarc::timing::capacitance_deck {bench} {
     variable capacitance_slew
@@ -601,8 +594,7 @@ proc ::mazarc::timing::leakage_deck {lib corner graph netlist inputs} {
     set lines {}
     set count [expr {1 << [llength $inputs]}]
     for {set state 0} {$state < $count} {incr state} {
-        foreach pin $inputs position [lsearch -all $inputs *] {
-            set bit [expr {($state >> ([llength $inputs] - 1 - $position)) & 1}]
+        dict for {pin bit} [::mazarc::logic::vector $state $inputs] {
             lappend lines "alterparam level_$pin = [expr {$bit ? $vdd : 0}]"
         }
         lappend lines reset op \
