@@ -391,7 +391,6 @@ proc ::mazarc::timing::judge {points slews loads} {
                 }
             }
         }
-
     }
 
     # cell centres, split both axes where no edge check of any table did
