@@ -129,9 +129,9 @@ First review
        batched across arcs, and a target of 0.2 s a point.
      - .ci/run prints the wall time of every stage. With a time step taken
        from the slew and the expected output transition, a transient point
-       costs 0.084 s on one core (timing report of the CI run on two cores,
-       1740 points in 42 decks), and the whole of .ci/run took 279 s on two
-       cores with inv_8 in both libraries. Not built yet: the CI sample
+       costs 0.099 s on one core (timing report of a clean .ci/run on two
+       cores, 1740 points in 41 decks), and the whole of .ci/run took 327 s
+       on two cores with inv_8 in both libraries. Not built yet: the CI sample
        beyond inv_8, so the budget for all 62 arc states is not yet
        exercised.
 
