@@ -343,6 +343,29 @@ proc ::mazarc::timing::value {points slew load quantity} {
     return [dict get $points $key $quantity]
 }
 
+# excess of linear interpolation at every interval midpoint of one axis, at each value of the other
+proc ::mazarc::timing::edge_excess {points quantity slews loads axis} {
+    if {$axis eq "slew"} {
+        lassign [list $slews $loads] along across
+    } else {
+        lassign [list $loads $slews] along across
+    }
+    set found {}
+    foreach i [lsearch -all [lrange $along 1 end] *] middle [midpoints $along] {
+        set low [lindex $along $i]
+        set high [lindex $along [expr {$i + 1}]]
+        set u [expr {($middle - $low) / ($high - $low)}]
+        foreach other $across {
+            set places [lmap position [list $low $high $middle] {
+                expr {$axis eq "slew" ? [list $position $other] : [list $other $position]}
+            }]
+            lassign [lmap place $places {value $points {*}$place $quantity}] at_low at_high at_middle
+            lappend found [list $i [excess $at_middle [expr {(1 - $u) * $at_low + $u * $at_high}]] [lindex $places 2]]
+        }
+    }
+    return $found
+}
+
 # which intervals of each axis to split, and the worst excess seen
 proc ::mazarc::timing::judge {points slews loads} {
     variable quantities
@@ -354,40 +377,15 @@ proc ::mazarc::timing::judge {points slews loads} {
     set load_middles [midpoints $loads]
 
     foreach quantity $quantities {
-        # along the slew axis
-        foreach i [lsearch -all $slew_middles *] {
-            set middle [lindex $slew_middles $i]
-            set low [lindex $slews $i]
-            set high [lindex $slews [expr {$i + 1}]]
-            set u [expr {($middle - $low) / ($high - $low)}]
-            foreach load $loads {
-                set predicted [expr {(1 - $u) * [value $points $low $load $quantity] + $u * [value $points $high $load $quantity]}]
-                set ratio [excess [value $points $middle $load $quantity] $predicted]
+        foreach {axis split} {slew split_slews load split_loads} {
+            foreach miss [edge_excess $points $quantity $slews $loads $axis] {
+                lassign $miss interval ratio place
                 if {$ratio > $worst} {
                     set worst $ratio
-                    set where [list $quantity $middle $load]
+                    set where [list $quantity {*}$place]
                 }
                 if {$ratio > 1} {
-                    dict set split_slews $i 1
-                }
-            }
-        }
-
-        # along the load axis
-        foreach j [lsearch -all $load_middles *] {
-            set middle [lindex $load_middles $j]
-            set low [lindex $loads $j]
-            set high [lindex $loads [expr {$j + 1}]]
-            set v [expr {($middle - $low) / ($high - $low)}]
-            foreach slew $slews {
-                set predicted [expr {(1 - $v) * [value $points $slew $low $quantity] + $v * [value $points $slew $high $quantity]}]
-                set ratio [excess [value $points $slew $middle $quantity] $predicted]
-                if {$ratio > $worst} {
-                    set worst $ratio
-                    set where [list $quantity $slew $middle]
-                }
-                if {$ratio > 1} {
-                    dict set split_loads $j 1
+                    dict set $split $interval 1
                 }
             }
         }
