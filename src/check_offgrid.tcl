@@ -17,6 +17,22 @@ proc ::mazarc::check_offgrid::numbers {text context} {
     return $values
 }
 
+# numbers of one attribute; the file line is counted only for the error, because counting is slow
+proc ::mazarc::check_offgrid::attribute_numbers {child key context path args} {
+    if {[llength $args]} {
+        set text [lindex $args 0]
+    } else {
+        set text [join [::mazarc::liberty::attribute $child $key] ,]
+    }
+    if {[catch {numbers $text $context} values]} {
+        if {$path ne ""} {
+            error "$path:[::mazarc::liberty::attribute_line $path $child $key]: $values"
+        }
+        error $values
+    }
+    return $values
+}
+
 # one NLDM table of a timing group as index_1, index_2 and rows
 proc ::mazarc::check_offgrid::table {group kind context {path ""}} {
     set found [::mazarc::liberty::children $group $kind]
@@ -24,16 +40,11 @@ proc ::mazarc::check_offgrid::table {group kind context {path ""}} {
         error "$context: [llength $found] $kind tables, expected one"
     }
     set child [lindex $found 0]
-    set where {}
-    foreach key {index_1 index_2 values} {
-        dict set where $key $context
-        if {$path ne ""} {
-            dict set where $key "$path:[::mazarc::liberty::attribute_line $path $child $key]: $context"
-        }
-    }
-    set index_1 [numbers [join [::mazarc::liberty::attribute $child index_1] ,] "[dict get $where index_1] $kind index_1"]
-    set index_2 [numbers [join [::mazarc::liberty::attribute $child index_2] ,] "[dict get $where index_2] $kind index_2"]
-    set rows [lmap row [::mazarc::liberty::attribute $child values] {numbers $row "[dict get $where values] $kind values"}]
+    set index_1 [attribute_numbers $child index_1 "$context $kind index_1" $path]
+    set index_2 [attribute_numbers $child index_2 "$context $kind index_2" $path]
+    set rows [lmap row [::mazarc::liberty::attribute $child values] {
+        attribute_numbers $child values "$context $kind values" $path $row
+    }]
     if {[llength $rows] != [llength $index_1]} {
         error "$context: $kind has [llength $rows] rows for [llength $index_1] slews"
     }

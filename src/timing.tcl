@@ -540,7 +540,6 @@ proc ::mazarc::timing::capacitance_bench {lib corner graph netlist pin sides} {
         related_pin $pin pin "" outputs $outputs sides $sides when [::mazarc::arcs::arc_when $sides]
 }
 
-
 proc ::mazarc::timing::capacitance_deck {bench} {
     variable capacitance_slew
     variable capacitance_load
