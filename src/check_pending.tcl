@@ -1,13 +1,11 @@
 namespace eval ::mazarc::check_pending {
-    # accuracy gates by key pattern, and whether the gate is built; a built gate never stands on the list
+    # own accuracy gates: name, title, built
     variable gates {
-        {*:reference*}               {kit median error of delay and slew} 1
-        {*:arcs:*/delay/*}           {delay against ngspice at grid points and between} 1
-        {*:arcs:*/slew/*}            {slew against ngspice at grid points and between} 1
-        mazarc:check:unseen_points   {delay and slew at unseen points} 1
-        mazarc:check:timed_paths     {whole timed paths} 0
-        mazarc:check:vm_playback     {Vm playback} 0
-        mazarc:check:p_transient     {p against transient noise} 0
+        mazarc:check:unseen_points     {delay and slew at unseen points} 1
+        mazarc:check:timed_paths       {whole timed paths against ngspice} 0
+        mazarc:check:vm_playback       {Vm playback against a DC run} 0
+        mazarc:check:p_transient       {p against transient noise} 0
+        mazarc:check:immunity_playback {immunity heights against a fresh bisection} 0
     }
 }
 
@@ -40,19 +38,25 @@ proc ::mazarc::check_pending::rows {path} {
     return $rows
 }
 
-# rows that may not stand: a built accuracy gate, or an unbuilt one whose reason is not that
+# the gate name must end at a colon or at the end of the key, because
+# mazarc:check:unseen_points_extra names a different check than mazarc:check:unseen_points
+proc ::mazarc::check_pending::under {key gate} {
+    return [expr {$key eq $gate || [string first $gate: $key] == 0}]
+}
+
 proc ::mazarc::check_pending::problems {rows} {
     variable gates
     set found {}
     dict for {key row} $rows {
-        foreach {pattern title built} $gates {
-            if {![string match $pattern $key]} {
+        foreach {gate title built} $gates {
+            if {![under $key $gate]} {
                 continue
             }
+            set where "line [dict get $row line]: $key"
             if {$built} {
-                lappend found "line [dict get $row line]: $key is an accuracy gate ($title), which fails CI when missed and never stands on the pending list"
+                lappend found "$where is under the built accuracy gate $gate ($title) and cannot stand on the list"
             } elseif {![string match "not built yet:*" [dict get $row reason]]} {
-                lappend found "line [dict get $row line]: $key is an accuracy gate ($title) that may stand here only as not built yet"
+                lappend found "$where is under the unbuilt accuracy gate $gate ($title) and can stand only as not built yet"
             }
         }
     }

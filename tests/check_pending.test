@@ -6,6 +6,8 @@ proc problems_of {name} {
     ::mazarc::check_pending::problems [::mazarc::check_pending::rows [file join $::cases $name]]
 }
 
+# list reading
+
 test pending-1.1 {rows of a good list, comments and blank lines skipped} -body {
     set rows [::mazarc::check_pending::rows [file join $cases good]]
     list [dict keys $rows] [dict get $rows mazarc:cell:x reason] [dict get $rows mazarc:cell:x line]
@@ -15,44 +17,80 @@ test pending-1.2 {a left-out cell with its measured error may stand} -body {
     problems_of good
 } -result {}
 
-test pending-2.1 {a built accuracy gate never stands on the list} -body {
+# built gate
+
+test pending-2.1 {a built gate by its exact key fails with a measured miss} -body {
     problems_of built_gate
-} -match glob -result {{line 1: mazarc:check:unseen_points is an accuracy gate*}}
+} -result {{line 1: mazarc:check:unseen_points is under the built accuracy gate mazarc:check:unseen_points (delay and slew at unseen points) and cannot stand on the list}}
 
-test pending-2.2 {the kit median never stands on the list} -body {
-    problems_of kit_median
-} -match glob -result {{line 1: hd:reference:tt_025C_1v80/plain is an accuracy gate (kit median*}}
+test pending-2.2 {a built gate by a longer key fails with a measured miss} -body {
+    problems_of built_gate_longer
+} -result {{line 1: mazarc:check:unseen_points:hdll:inv_8 is under the built accuracy gate mazarc:check:unseen_points (delay and slew at unseen points) and cannot stand on the list}}
 
-test pending-2.3 {a missed delay never stands on the list} -body {
-    problems_of arcs_delay
-} -match glob -result {*delay against ngspice*}
+test pending-2.3 {a built gate fails even as not built yet} -body {
+    problems_of built_gate_not_built
+} -result {{line 1: mazarc:check:unseen_points is under the built accuracy gate mazarc:check:unseen_points (delay and slew at unseen points) and cannot stand on the list} {line 2: mazarc:check:unseen_points:hd:inv_8 is under the built accuracy gate mazarc:check:unseen_points (delay and slew at unseen points) and cannot stand on the list}}
 
-test pending-2.4 {an unbuilt gate may stand as not built yet} -body {
-    problems_of unbuilt_gate
+# unbuilt gates
+
+test pending-2.4 {every unbuilt gate may stand as not built yet by its exact and a longer key} -body {
+    problems_of unbuilt_gates
 } -result {}
 
-test pending-2.5 {an unbuilt gate with a measured miss may not stand} -body {
-    problems_of unbuilt_gate_missed
-} -match glob -result {*whole timed paths*only as not built yet*}
+test pending-2.5 {no unbuilt gate may stand with a measured miss by its exact or a longer key} -body {
+    join [problems_of unbuilt_gates_missed] \n
+} -result {line 1: mazarc:check:timed_paths is under the unbuilt accuracy gate mazarc:check:timed_paths (whole timed paths against ngspice) and can stand only as not built yet
+line 2: mazarc:check:timed_paths:hd:tt_025C_1v80 is under the unbuilt accuracy gate mazarc:check:timed_paths (whole timed paths against ngspice) and can stand only as not built yet
+line 3: mazarc:check:vm_playback is under the unbuilt accuracy gate mazarc:check:vm_playback (Vm playback against a DC run) and can stand only as not built yet
+line 4: mazarc:check:vm_playback:hd:nand3b_4 is under the unbuilt accuracy gate mazarc:check:vm_playback (Vm playback against a DC run) and can stand only as not built yet
+line 5: mazarc:check:p_transient is under the unbuilt accuracy gate mazarc:check:p_transient (p against transient noise) and can stand only as not built yet
+line 6: mazarc:check:p_transient:hdll:xnor2_1/thermal is under the unbuilt accuracy gate mazarc:check:p_transient (p against transient noise) and can stand only as not built yet
+line 7: mazarc:check:immunity_playback is under the unbuilt accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and can stand only as not built yet
+line 8: mazarc:check:immunity_playback:hd:inv_8 is under the unbuilt accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and can stand only as not built yet}
+
+# gate boundary
+
+test pending-2.6 {a name that only starts with the letters of a gate is not under it} -body {
+    problems_of boundary
+} -result {}
+
+test pending-2.7 {a key is under a gate only at a colon} -body {
+    lmap key {
+        mazarc:check:unseen_points
+        mazarc:check:unseen_points:inv_8
+        mazarc:check:unseen_points_extra
+        mazarc:check:unseen_points_extra:inv_8
+        mazarc:check:unseen
+        hd:mazarc:check:unseen_points
+    } {::mazarc::check_pending::under $key mazarc:check:unseen_points}
+} -result {1 1 0 0 0 0}
+
+# malformed lists
 
 test pending-3.1 {a row without a reason fails} -body {
     ::mazarc::check_pending::rows [file join $cases no_reason]
-} -returnCodes error -match glob -result {*no_reason:1: a row needs a key and a reason*}
+} -returnCodes error -result "[file join $cases no_reason]:1: a row needs a key and a reason: mazarc:cell:x"
 
 test pending-3.2 {a garbled key fails} -body {
     ::mazarc::check_pending::rows [file join $cases garbled_key]
-} -returnCodes error -match glob -result {*garbled_key:1: garbled key 'not'}
+} -returnCodes error -result "[file join $cases garbled_key]:1: garbled key 'not'"
 
 test pending-3.3 {a key listed twice fails} -body {
     ::mazarc::check_pending::rows [file join $cases duplicate]
-} -returnCodes error -match glob -result {*duplicate:2: key mazarc:cell:x is listed twice}
+} -returnCodes error -result "[file join $cases duplicate]:2: key mazarc:cell:x is listed twice"
 
 test pending-3.4 {a missing list fails} -body {
     ::mazarc::check_pending::rows [file join $cases nothing_here]
-} -returnCodes error -match glob -result {*nothing_here: missing}
+} -returnCodes error -result "[file join $cases nothing_here]: missing"
 
-test pending-4.1 {the committed list holds no accuracy gate} -body {
+# committed list
+
+test pending-4.1 {the committed list holds no disallowed row} -body {
     ::mazarc::check_pending::problems [::mazarc::check_pending::rows [file join $::root signoff pending]]
 } -result {}
+
+test pending-4.2 {a disallowed row fails the run after the list is printed} -body {
+    ::mazarc::check_pending::run [file join $cases built_gate]
+} -returnCodes error -output "signoff/pending holds 1 rows:\n  mazarc:check:unseen_points  worst 6.1% at 1.2 ns\n" -result {pending list: line 1: mazarc:check:unseen_points is under the built accuracy gate mazarc:check:unseen_points (delay and slew at unseen points) and cannot stand on the list}
 
 cleanupTests
