@@ -3,6 +3,8 @@ namespace eval ::mazarc::check_offgrid {
     variable bound_pct 5.0
     variable bound_ns 0.002
     variable quantities {cell_rise rise_transition cell_fall fall_transition}
+    variable inside {0.2 0.8}
+    variable middle {0.45 0.55}
 }
 
 proc ::mazarc::check_offgrid::numbers {text context} {
@@ -56,37 +58,62 @@ proc ::mazarc::check_offgrid::table {group kind context {path ""}} {
     dict create index_1 $index_1 index_2 $index_2 rows $rows
 }
 
-# points the fit never simulated: off every index value and every interval midpoint
-proc ::mazarc::check_offgrid::unseen {axis value} {
-    foreach seen [concat $axis [::mazarc::timing::midpoints $axis]] {
-        if {abs($value - $seen) <= 0.005 * abs($seen)} {
-            return 0
-        }
+# linear fraction of a value inside its interval of the axis
+proc ::mazarc::check_offgrid::fraction {axis value} {
+    set index [::mazarc::timing::interval $axis $value]
+    set low [lindex $axis $index]
+    set high [lindex $axis [expr {$index + 1}]]
+    expr {($value - $low) / double($high - $low)}
+}
+
+# a point in the interval at SHARE of the axis' intervals, at FRACTION of that interval
+proc ::mazarc::check_offgrid::place {axis share fraction} {
+    set intervals [expr {[llength $axis] - 1}]
+    if {$intervals < 1} {
+        error "an axis needs two points, got [llength $axis]"
     }
-    return 1
+    if {!($share >= 0.0 && $share <= 1.0)} {
+        error "share $share lies outside 0 to 1"
+    }
+    set index [expr {min(int($share * $intervals), $intervals - 1)}]
+    set low [lindex $axis $index]
+    set high [lindex $axis [expr {$index + 1}]]
+    return [::mazarc::timing::significant [expr {$low + $fraction * ($high - $low)}] 5]
 }
 
-proc ::mazarc::check_offgrid::place {axis fraction} {
-    set low [lindex $axis 0]
-    set high [lindex $axis end]
-    return [::mazarc::timing::significant [expr {$low * pow($high / $low, $fraction)}] 5]
+# refuses a point too close to an index value or to the midpoint that the fit simulated
+proc ::mazarc::check_offgrid::check_place {context name axis value} {
+    variable inside
+    variable middle
+    set where [fraction $axis $value]
+    set interval [::mazarc::timing::interval $axis $value]
+    set span "the interval [lindex $axis $interval] to [lindex $axis [expr {$interval + 1}]]"
+    lassign $inside low high
+    if {$where < $low || $where > $high} {
+        error "$context: $name lies at [format %.3g $where] of $span, outside $low to $high"
+    }
+    lassign $middle low high
+    if {$where > $low && $where < $high} {
+        error "$context: $name lies at [format %.3g $where] of $span, inside $low to $high around the simulated midpoint"
+    }
 }
 
-# the fixed positions, plus one point inside the last interval of both axes
+# the fixed positions, plus one point at 0.3 of the last interval of both axes
 proc ::mazarc::check_offgrid::points {index_1 index_2 positions} {
     set points {}
     foreach position $positions {
-        lassign $position u v
-        lappend points [list [place $index_1 $u] [place $index_2 $v]]
+        lassign $position slew load
+        if {[llength $position] != 2 || [llength $slew] != 2 || [llength $load] != 2} {
+            error "position \"$position\" must hold a share and a fraction for the slew and for the load"
+        }
+        lappend points [list [place $index_1 {*}$slew] [place $index_2 {*}$load]]
     }
-    set last_slew [expr {[lindex $index_1 end-1] + 0.3 * ([lindex $index_1 end] - [lindex $index_1 end-1])}]
-    set last_load [expr {[lindex $index_2 end-1] + 0.3 * ([lindex $index_2 end] - [lindex $index_2 end-1])}]
-    lappend points [list [::mazarc::timing::significant $last_slew 5] [::mazarc::timing::significant $last_load 5]]
+    lappend points [list [place $index_1 1.0 0.3] [place $index_2 1.0 0.3]]
     foreach point $points {
         lassign $point slew load
-        if {![unseen $index_1 $slew] || ![unseen $index_2 $load]} {
-            error "point slew $slew ns, load $load pF lies on a grid point or midpoint that the fit simulated"
-        }
+        set name "point slew $slew ns, load $load pF"
+        check_place $name slew $index_1 $slew
+        check_place $name load $index_2 $load
     }
     return $points
 }
@@ -113,9 +140,30 @@ proc ::mazarc::check_offgrid::worst {results} {
     return $chosen
 }
 
+# reference of a default group at one point: the slowest of its allowed states
+proc ::mazarc::check_offgrid::slowest {state_values} {
+    if {![dict size $state_values]} {
+        error "no allowed state to compare"
+    }
+    set chosen {}
+    dict for {state value} $state_values {
+        if {![string is double -strict $value]} {
+            error "state $state has no value"
+        }
+        if {$chosen eq "" || $value > $chosen} {
+            set chosen $value
+        }
+    }
+    return $chosen
+}
+
 proc ::mazarc::check_offgrid::positions {} {
     variable root
     return [source [file join $root tests cases offgrid_points.tcl]]
+}
+
+proc ::mazarc::check_offgrid::arc_name {arc} {
+    return "[dict get $arc related_pin] to [dict get $arc pin] ([dict get $arc timing_type])"
 }
 
 # timing groups of the written Liberty, each with the arc states its when allows
@@ -126,6 +174,7 @@ proc ::mazarc::check_offgrid::groups {liberty view {path ""}} {
         error "$context: cell missing"
     }
     set found {}
+    set covered {}
     foreach pin [::mazarc::liberty::children $cell pin] {
         foreach group [::mazarc::liberty::children $pin timing] {
             set related [::mazarc::liberty::attribute $group related_pin]
@@ -144,6 +193,7 @@ proc ::mazarc::check_offgrid::groups {liberty view {path ""}} {
             if {$arc eq ""} {
                 error "$context: no derived arc $related to [dict get $pin name] ($type)"
             }
+            lappend covered [arc_name $arc]
             set states [lmap state [dict get $arc states] {
                 if {$when ne "" && [dict get $state when] ne $when} continue
                 set state
@@ -151,11 +201,27 @@ proc ::mazarc::check_offgrid::groups {liberty view {path ""}} {
             if {![llength $states]} {
                 error "$context: when \"$when\" of $related to [dict get $pin name] matches no sensitising state"
             }
+            set where "$context $related to [dict get $pin name] when \"$when\""
             set tables {}
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                dict set tables $kind [table $group $kind "$context $related to [dict get $pin name] when \"$when\"" $path]
+                dict set tables $kind [table $group $kind $where $path]
+            }
+
+            # the points are placed on the cell_rise grid, so every other table must share it
+            foreach kind {rise_transition cell_fall fall_transition} {
+                foreach axis {index_1 index_2} {
+                    if {[dict get $tables $kind $axis] ne [dict get $tables cell_rise $axis]} {
+                        error "$where: $axis of $kind differs from that of cell_rise"
+                    }
+                }
             }
             lappend found [dict create arc $arc states $states when $when tables $tables]
+        }
+    }
+
+    foreach arc [dict get $view arcs] {
+        if {[arc_name $arc] ni $covered} {
+            error "$context: derived arc [arc_name $arc] has no timing group"
         }
     }
     return $found
@@ -168,6 +234,8 @@ proc ::mazarc::check_offgrid::lookup {tables kind slew load} {
 
 proc ::mazarc::check_offgrid::run {chosen corner build generator} {
     variable quantities
+    variable inside
+    variable middle
     set jobs {}
     set plan {}
     dict for {lib cells} $chosen {
@@ -198,6 +266,9 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator} {
             }
         }
     }
+    if {![dict size $plan]} {
+        error "no unseen points to judge, because the chosen cells have no timing group"
+    }
     set measured [::mazarc::run::batch $jobs]
 
     # slowest allowed state at every point, against the table
@@ -212,15 +283,12 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator} {
             set results {}
             foreach point $points index [lsearch -all $points *] {
                 lassign $point slew load
-                set slowest {}
+                set values {}
                 foreach run $runs {
                     lassign $run name bench
-                    set value [dict get [::mazarc::timing::point_result $bench [lindex [dict get $measured $name] $index]] $quantity]
-                    if {$slowest eq "" || $value > $slowest} {
-                        set slowest $value
-                    }
+                    dict set values $name [dict get [::mazarc::timing::point_result $bench [lindex [dict get $measured $name] $index]] $quantity]
                 }
-                set result [judge [lookup [dict get $group tables] $quantity $slew $load] $slowest]
+                set result [judge [lookup [dict get $group tables] $quantity $slew $load] [slowest $values]]
                 dict set result slew $slew
                 dict set result load $load
                 lappend results $result
@@ -241,7 +309,7 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator} {
     set lines [list "# Delay and slew at unseen points, $corner" "" \
         "| library | cell | arc | when | table | slew (ns) | load (pF) | Liberty (ps) | ngspice (ps) | error (ps) | result |" \
         "|---|---|---|---|---|---|---|---|---|---|---|" {*}$rows "" \
-        "Made by `$generator`. Each row is the worst of [llength [positions]] fixed positions (tests/cases/offgrid_points.tcl) and one point in the last interval of both axes, none of them a grid point or an interval midpoint that the fit simulated. The bound is 5% or 2 ps, whichever is larger, on every point; $misses of $count points miss it."]
+        "Made by `$generator`. Each row is the worst of [llength [positions]] fixed positions (tests/cases/offgrid_points.tcl) and one point at 0.3 of the last interval of both axes. A position picks an interval of each axis by its share of the intervals and a fraction inside it. In both axes of the written grid every point lies between [lindex $inside 0] and [lindex $inside 1] of its interval and outside [lindex $middle 0] to [lindex $middle 1], where the fit simulated the midpoint. The bound is 5% or 2 ps, whichever is larger, on every point, and $misses of $count points miss it."]
     ::mazarc::flow::write_text [file join $build reports offgrid_$corner.md] [join $lines \n]\n
     puts "unseen points: $misses of $count miss 5% or 2 ps; wrote [file join $build reports offgrid_$corner.md]"
     if {$misses} {

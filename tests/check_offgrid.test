@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set cases [file join $::root tests cases timing]
+set offgrid_cases [file join $::root tests cases offgrid]
 set scratch [file join /tmp mazarc-check-offgrid-[pid]]
 file delete -force $scratch
 file mkdir $scratch
@@ -101,29 +102,76 @@ test check_offgrid-worst-3 {an empty list fails} -body {
     mazarc::check_offgrid::worst {}
 } -returnCodes error -result {no results to judge}
 
-# unseen points
+# the slowest allowed state
+test check_offgrid-slowest-1 {the slower state, given last} -body {
+    mazarc::check_offgrid::slowest {A-Y/B=0 0.101 A-Y/B=1 0.12}
+} -result 0.12
+
+test check_offgrid-slowest-2 {the slower state, given first} -body {
+    mazarc::check_offgrid::slowest {A-Y/B=1 0.12 A-Y/B=0 0.101}
+} -result 0.12
+
+test check_offgrid-slowest-3 {a state without a value fails, first or last} -body {
+    list [catch {mazarc::check_offgrid::slowest {A-Y/B=0 {} A-Y/B=1 0.12}} first] $first \
+        [catch {mazarc::check_offgrid::slowest {A-Y/B=0 0.12 A-Y/B=1 {}}} last] $last
+} -result {1 {state A-Y/B=0 has no value} 1 {state A-Y/B=1 has no value}}
+
+test check_offgrid-slowest-4 {no allowed state fails} -body {
+    mazarc::check_offgrid::slowest {}
+} -returnCodes error -result {no allowed state to compare}
+
+# placing the unseen points
 set slews [mazarc::timing::geometric 0.005 1.5 8]
 set loads [mazarc::timing::geometric 0.0005 0.3 8]
+set refined_slews [lsort -real [concat $slews [lmap index {0 3 6} {lindex [mazarc::timing::midpoints $slews] $index}]]]
+set refined_loads [lsort -real [concat $loads [lmap index {1 2 5} {lindex [mazarc::timing::midpoints $loads] $index}]]]
+set unequal_slews {1 2 5 6}
+set unequal_loads {0.001 0.004 0.005 0.02}
 
-proc expected_place {axis fraction} {
-    set low [lindex $axis 0]
-    set high [lindex $axis end]
-    format %.5g [expr {$low * ($high / $low) ** $fraction}]
+proc expected_place {axis share fraction} {
+    set intervals [expr {[llength $axis] - 1}]
+    set index [expr {min(int($share * $intervals), $intervals - 1)}]
+    set low [lindex $axis $index]
+    set high [lindex $axis $index+1]
+    format %.5g [expr {$low + $fraction * ($high - $low)}]
 }
 
-# relative distance to the nearest index value or unrounded midpoint
-proc clearance {axis value} {
-    set seen $axis
-    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
-        lappend seen [expr {0.5 * ($low + $high)}]
+# interval and linear fraction of a value, counted afresh
+proc interval_fraction {axis value} {
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] index [lsearch -all [lrange $axis 1 end] *] {
+        if {$value >= $low && $value <= $high} {
+            return [list $index [expr {($value - $low) / ($high - $low)}]]
+        }
     }
-    tcl::mathfunc::min {*}[lmap point $seen {expr {abs($value - $point) / $point}}]
+    error "$value lies outside $axis"
+}
+
+proc placed_well {axis value} {
+    set fraction [lindex [interval_fraction $axis $value] 1]
+    expr {$fraction >= 0.2 && $fraction <= 0.8 && ($fraction <= 0.45 || $fraction >= 0.55)}
+}
+
+# positions that break the rule in one axis, each with a good position in the other
+proc limit_results {axis fractions} {
+    lmap fraction $fractions {
+        if {$axis eq "slew"} {
+            set position [list [list 0.5 $fraction] {0.5 0.3}]
+        } else {
+            set position [list {0.5 0.3} [list 0.9 $fraction]]
+        }
+        if {[catch {mazarc::check_offgrid::points $::unequal_slews $::unequal_loads [list $position]} result]} {
+            set result
+        } else {
+            lindex $result 0
+        }
+    }
 }
 
 test check_offgrid-positions-1 {the fixed positions file} -body {
     set positions [mazarc::check_offgrid::positions]
-    list [llength $positions] [lsort -unique [lmap position $positions {llength $position}]]
-} -result {8 2}
+    list [llength $positions] [lsort -unique [lmap position $positions {llength $position}]] \
+        [lsort -unique [concat {*}[lmap position $positions {lmap axis $position {llength $axis}}]]]
+} -result {8 2 2}
 
 test check_offgrid-positions-2 {the positions do not depend on the calling script} -setup {
     set script [info script]
@@ -134,12 +182,33 @@ test check_offgrid-positions-2 {the positions do not depend on the calling scrip
     info script $script
 } -result 8
 
-test check_offgrid-points-1 {the fixed positions and one point in the last interval} -body {
+test check_offgrid-positions-3 {the positions reach every interval of both base axes} -body {
+    set points [lrange [mazarc::check_offgrid::points $slews $loads [mazarc::check_offgrid::positions]] 0 end-1]
+    list [lsort -unique -integer [lmap point $points {lindex [interval_fraction $slews [lindex $point 0]] 0}]] \
+        [lsort -unique -integer [lmap point $points {lindex [interval_fraction $loads [lindex $point 1]] 0}]]
+} -result {{0 1 2 3 4 5 6} {0 1 2 3 4 5 6}}
+
+test check_offgrid-fraction-1 {linear fraction inside intervals of unequal width} -body {
+    lmap value {1.25 3.5 4.4 5.9 2 1} {mazarc::check_offgrid::fraction $unequal_slews $value}
+} -match near -result {0.25 0.5 0.8 0.9 1.0 0.0}
+
+test check_offgrid-place-1 {a share picks the interval by count, a fraction places the point inside it} -body {
+    lmap position {{0 0.3} {0.33 0.3} {0.34 0.7} {0.67 0.25} {1 0.75}} {
+        mazarc::check_offgrid::place $unequal_slews {*}$position
+    }
+} -match near -result {1.3 1.3 4.1 5.25 5.75}
+
+test check_offgrid-place-2 {a share outside 0 to 1 and a one-value axis fail} -body {
+    list [catch {mazarc::check_offgrid::place $unequal_slews 1.2 0.3} share] $share \
+        [catch {mazarc::check_offgrid::place {1} 0.5 0.3} axis] $axis
+} -result {1 {share 1.2 lies outside 0 to 1} 1 {an axis needs two points, got 1}}
+
+test check_offgrid-points-1 {the fixed positions and one point at 0.3 of the last interval} -body {
     set positions [mazarc::check_offgrid::positions]
     set points [mazarc::check_offgrid::points $slews $loads $positions]
     set expected [lmap position $positions {
-        lassign $position u v
-        list [expected_place $slews $u] [expected_place $loads $v]
+        lassign $position slew load
+        list [expected_place $slews {*}$slew] [expected_place $loads {*}$load]
     }]
     lappend expected [list [format %.5g [expr {0.7 * [lindex $slews 6] + 0.3 * [lindex $slews 7]}]] \
         [format %.5g [expr {0.7 * [lindex $loads 6] + 0.3 * [lindex $loads 7]}]]]
@@ -152,29 +221,35 @@ test check_offgrid-points-2 {the last point lies inside the last interval of bot
         [expr {$load > [lindex $loads end-1] && $load < [lindex $loads end]}]
 } -result {1 1}
 
-test check_offgrid-points-3 {no point lies on an index value or a midpoint} -body {
-    set close {}
-    foreach point [mazarc::check_offgrid::points $slews $loads [mazarc::check_offgrid::positions]] {
-        lassign $point slew load
-        if {[clearance $slews $slew] < 0.005 || [clearance $loads $load] < 0.005} {
-            lappend close $point
+test check_offgrid-points-3 {every point keeps to the rule on the base and on refined axes} -body {
+    set broken {}
+    foreach {index_1 index_2} [list $slews $loads $refined_slews $refined_loads] {
+        foreach point [mazarc::check_offgrid::points $index_1 $index_2 [mazarc::check_offgrid::positions]] {
+            lassign $point slew load
+            if {![placed_well $index_1 $slew] || ![placed_well $index_2 $load]} {
+                lappend broken $point
+            }
         }
     }
-    set close
-} -result {}
+    list [llength $refined_slews] [llength $refined_loads] $broken
+} -result {11 11 {}}
 
-test check_offgrid-points-4 {a position on a slew midpoint fails} -body {
-    mazarc::check_offgrid::points {1 4} {0.01 0.04} {{0.661 0.3}}
-} -returnCodes error -match glob -result {point slew 2.50* ns, load 0.0151* pF lies on a grid point or midpoint that the fit simulated}
+test check_offgrid-points-4 {slew fractions just past each limit} -body {
+    limit_results slew {0.19 0.21 0.44 0.46 0.54 0.56 0.79 0.81}
+} -result {{point slew 2.57 ns, load 0.0043 pF: slew lies at 0.19 of the interval 2 to 5, outside 0.2 to 0.8} {2.63 0.0043} {3.32 0.0043} {point slew 3.38 ns, load 0.0043 pF: slew lies at 0.46 of the interval 2 to 5, inside 0.45 to 0.55 around the simulated midpoint} {point slew 3.62 ns, load 0.0043 pF: slew lies at 0.54 of the interval 2 to 5, inside 0.45 to 0.55 around the simulated midpoint} {3.68 0.0043} {4.37 0.0043} {point slew 4.43 ns, load 0.0043 pF: slew lies at 0.81 of the interval 2 to 5, outside 0.2 to 0.8}}
 
-test check_offgrid-points-5 {a position on a load midpoint fails} -body {
-    mazarc::check_offgrid::points {1 4} {0.01 0.04} {{0.3 0.661}}
-} -returnCodes error -match glob -result {point slew 1.51* ns, load 0.0250* pF lies on a grid point or midpoint that the fit simulated}
+test check_offgrid-points-5 {load fractions just past each limit} -body {
+    limit_results load {0.19 0.21 0.44 0.46 0.54 0.56 0.79 0.81}
+} -result {{point slew 2.9 ns, load 0.00785 pF: load lies at 0.19 of the interval 0.005 to 0.02, outside 0.2 to 0.8} {2.9 0.00815} {2.9 0.0116} {point slew 2.9 ns, load 0.0119 pF: load lies at 0.46 of the interval 0.005 to 0.02, inside 0.45 to 0.55 around the simulated midpoint} {point slew 2.9 ns, load 0.0131 pF: load lies at 0.54 of the interval 0.005 to 0.02, inside 0.45 to 0.55 around the simulated midpoint} {2.9 0.0134} {2.9 0.01685} {point slew 2.9 ns, load 0.01715 pF: load lies at 0.81 of the interval 0.005 to 0.02, outside 0.2 to 0.8}}
 
-test check_offgrid-points-6 {positions on index values fail} -body {
-    list [catch {mazarc::check_offgrid::points {1 4 16} {0.01 0.04 0.16} {{0.5 0.5}}} middle] $middle \
-        [catch {mazarc::check_offgrid::points {1 4 16} {0.01 0.04 0.16} {{0.3 0}}} end]
-} -result {1 {point slew 4.0 ns, load 0.04 pF lies on a grid point or midpoint that the fit simulated} 1}
+test check_offgrid-points-6 {a midpoint and an index value are refused} -body {
+    list [catch {mazarc::check_offgrid::points $unequal_slews $unequal_loads {{{0.5 0.5} {0.5 0.3}}}} middle] $middle \
+        [catch {mazarc::check_offgrid::points $unequal_slews $unequal_loads {{{0.5 0.3} {0.5 1.0}}}} index] $index
+} -result {1 {point slew 3.5 ns, load 0.0043 pF: slew lies at 0.5 of the interval 2 to 5, inside 0.45 to 0.55 around the simulated midpoint} 1 {point slew 2.9 ns, load 0.005 pF: load lies at 1 of the interval 0.004 to 0.005, outside 0.2 to 0.8}}
+
+test check_offgrid-points-7 {a position in the old form, one share per axis, is refused} -body {
+    mazarc::check_offgrid::points $unequal_slews $unequal_loads {{0.3 0.7}}
+} -returnCodes error -result {position "0.3 0.7" must hold a share and a fraction for the slew and for the load}
 
 # numbers and tables of a Liberty
 set cases_lib [file join $cases tables.lib]
@@ -235,15 +310,16 @@ test check_offgrid-table-6 {an infinite value} -body {
 set inverter_view {name sky130_fd_sc_hd__inv_8 arcs {{pin Y related_pin A timing_type combinational timing_sense negative_unate
     states {{when {} sides {} sense negative_unate}}}}}
 
-proc inverter_liberty {when} {
+proc inverter_liberty {when {loads "0.001, 0.1"}} {
     set table "index_1 (\"0.01, 0.5\"); index_2 (\"0.001, 0.1\"); values (\"0.01, 0.02\", \"0.03, 0.04\");"
     set text "library (x) { cell (\"sky130_fd_sc_hd__inv_8\") { pin (Y) { timing () { related_pin : \"A\"; timing_type : combinational;"
     if {$when ne ""} {
         append text " when : \"$when\";"
     }
-    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+    foreach kind {cell_rise rise_transition cell_fall} {
         append text " $kind (\"delay_2x2\") { $table }"
     }
+    append text " fall_transition (\"delay_2x2\") { [string map [list {"0.001, 0.1"} "\"$loads\""] $table] }"
     append text " } } } }"
     mazarc::liberty::parse $text
 }
@@ -266,7 +342,21 @@ test check_offgrid-groups-4 {a timing group with no derived arc} -body {
     mazarc::check_offgrid::groups [inverter_liberty ""] {name sky130_fd_sc_hd__inv_8 arcs {}}
 } -returnCodes error -result {sky130_fd_sc_hd__inv_8 in the written Liberty: no derived arc A to Y (combinational)}
 
+test check_offgrid-groups-5 {a derived arc without a timing group} -body {
+    mazarc::check_offgrid::groups [mazarc::liberty::parse [mazarc::liberty::read_file [file join $offgrid_cases inv_8_no_timing.lib]]] \
+        $inverter_view
+} -returnCodes error -result {sky130_fd_sc_hd__inv_8 in the written Liberty: derived arc A to Y (combinational) has no timing group}
+
+test check_offgrid-groups-6 {a table whose grid differs from that of cell_rise} -body {
+    mazarc::check_offgrid::groups [inverter_liberty "" "0.001, 0.2"] $inverter_view
+} -returnCodes error -result {sky130_fd_sc_hd__inv_8 in the written Liberty A to Y when "": index_2 of fall_transition differs from that of cell_rise}
+
 # run on a build folder
+proc written_liberty {build case} {
+    file mkdir [file join $build liberty]
+    file copy -force [file join $::offgrid_cases $case] [file join $build liberty mazarc_hd__tt_025C_1v80.lib]
+}
+
 test check_offgrid-run-1 {a missing written Liberty is named} -setup {
     set build [file join $scratch empty]
     file mkdir $build
@@ -280,10 +370,32 @@ test check_offgrid-run-2 {a garbled table in the written Liberty names the file,
     set path [file join $build liberty mazarc_hd__tt_025C_1v80.lib]
     file copy -force [file join $cases garbled_inv_8.lib] $path
 } -body {
-    catch {mazarc::check_offgrid::run {hd {inv_8}} tt_025C_1v80 $build test} message
-    list [expr {[string first $path $message] >= 0}] [regexp {(:| line )18\M} $message] \
-        [expr {[string first {'0.0x12' is not a number} $message] >= 0}]
-} -result {1 1 1}
+    mazarc::check_offgrid::run {hd {inv_8}} tt_025C_1v80 $build test
+} -returnCodes error -result "[file join $scratch garbled liberty mazarc_hd__tt_025C_1v80.lib]:18: sky130_fd_sc_hd__inv_8 in the written Liberty A to Y when \"\" cell_rise values: '0.0x12' is not a number"
+
+test check_offgrid-run-3 {a written cell without timing groups fails} -setup {
+    set build [file join $scratch no_timing]
+    written_liberty $build inv_8_no_timing.lib
+} -body {
+    mazarc::check_offgrid::run {hd {inv_8}} tt_025C_1v80 $build test
+} -returnCodes error -result {sky130_fd_sc_hd__inv_8 in the written Liberty: derived arc A to Y (combinational) has no timing group}
+
+test check_offgrid-run-4 {an empty cell list and no library judge no point and fail} -setup {
+    set build [file join $scratch empty_selection]
+    written_liberty $build inv_8_no_timing.lib
+} -body {
+    list [catch {mazarc::check_offgrid::run [dict create hd {}] tt_025C_1v80 $build test} cells] $cells \
+        [catch {mazarc::check_offgrid::run {} tt_025C_1v80 $build test} libraries] $libraries \
+        [file exists [file join $build reports offgrid_tt_025C_1v80.md]]
+} -result {1 {no unseen points to judge, because the chosen cells have no timing group} 1 {no unseen points to judge, because the chosen cells have no timing group} 0}
+
+test check_offgrid-run-5 {a written library without cells fails for a requested cell and for none} -setup {
+    set build [file join $scratch no_cells]
+    written_liberty $build no_cells.lib
+} -body {
+    list [catch {mazarc::check_offgrid::run {hd {inv_8}} tt_025C_1v80 $build test} requested] $requested \
+        [catch {mazarc::check_offgrid::run {hd {}} tt_025C_1v80 $build test} none] $none
+} -result {1 {sky130_fd_sc_hd__inv_8 in the written Liberty: cell missing} 1 {no unseen points to judge, because the chosen cells have no timing group}}
 
 file delete -force $scratch
 cleanupTests
