@@ -644,9 +644,10 @@ proc ::mazarc::netlist::twins_table {} {
 proc ::mazarc::netlist::twins_report {} {
     set hd [::mazarc::kit::library_name hd]
     set hdll [::mazarc::kit::library_name hdll]
+    set netlists [lmap lib {hd hdll} {string cat {$PDK_ROOT/} [dict get [::mazarc::kit::library $lib] netlist]}]
     set lines [list "# Twins of the working set" ""]
     lappend lines "This report is written by `bin/mazarc twins`, which reads the $hd netlist\
-        [::mazarc::kit::netlist_file hd] and the $hdll netlist [::mazarc::kit::netlist_file hdll]." ""
+        [lindex $netlists 0] and the $hdll netlist [lindex $netlists 1]." ""
     lappend lines "| cell | $hd | $hdll |" "|---|---|---|"
     set missing {}
     foreach row [twins_table] {

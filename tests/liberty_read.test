@@ -5,8 +5,8 @@ set scratch [file join /tmp mazarc_liberty_read_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-set hd_tt /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set hdll_tt /opt/pdk/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
+set hd_tt [::mazarc::kit::liberty_file hd tt_025C_1v80]
+set hdll_tt [::mazarc::kit::liberty_file hdll tt_025C_1v80]
 
 proc sample {} {
     return [::mazarc::liberty::parse [::mazarc::liberty::read_file [file join $::cases sample.lib]]]

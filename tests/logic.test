@@ -1,9 +1,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set cases [file join $::root tests cases logic]
-set shipped {
-    hd /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-    hdll /opt/pdk/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
+set shipped [dict create]
+foreach lib {hd hdll} {
+    dict set shipped $lib [::mazarc::kit::liberty_file $lib tt_025C_1v80]
 }
 
 # hand-written channel graphs hold only what the function needs, the rest is filled in here

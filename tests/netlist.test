@@ -414,16 +414,17 @@ test netlist-twins-table {every working cell has both twins} -body {
     ::mazarc::netlist::twins_table
 } -result {{cell o2bb2ai_1 hd 1 hdll 1} {cell mux2i_1 hd 1 hdll 1} {cell xnor2_1 hd 1 hdll 1} {cell nand3b_4 hd 1 hdll 1} {cell einvp_1 hd 1 hdll 1} {cell inv_8 hd 1 hdll 1}}
 
-test netlist-twins-report {twins report names its command, the netlists and every cell} -body {
+test netlist-twins-report {twins report names its command, the netlists under PDK_ROOT and every cell} -body {
     set text [::mazarc::netlist::twins_report]
     list [string match "# *" $text] \
         [string match "*`bin/mazarc twins`*" $text] \
-        [string match "*[::mazarc::kit::netlist_file hd]*" $text] \
-        [string match "*[::mazarc::kit::netlist_file hdll]*" $text] \
+        [string match {*netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice *} $text] \
+        [string match {*netlist $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl.*} $text] \
+        [string first [::mazarc::kit::pdk_root] $text] \
         [string match "*| cell | sky130_fd_sc_hd | sky130_fd_sc_hdll |*" $text] \
         [regexp -all -line {^\| [a-z0-9_]+ \| present \| present \|$} $text] \
         [string match "*No cell of the working set is missing from either library.\n" $text]
-} -result {1 1 1 1 1 6 1}
+} -result {1 1 1 1 -1 1 6 1}
 
 test netlist-twins-missing {a missing twin is listed} -setup {
     set saved [set ::mazarc::kit::cells]

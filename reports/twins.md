@@ -1,6 +1,6 @@
 # Twins of the working set
 
-This report is written by `bin/mazarc twins`, which reads the sky130_fd_sc_hd netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice and the sky130_fd_sc_hdll netlist /opt/pdk/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl.
+This report is written by `bin/mazarc twins`, which reads the sky130_fd_sc_hd netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice and the sky130_fd_sc_hdll netlist $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl.
 
 | cell | sky130_fd_sc_hd | sky130_fd_sc_hdll |
 |---|---|---|
