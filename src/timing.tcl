@@ -200,33 +200,56 @@ proc ::mazarc::timing::simulate {benches wanted} {
 }
 
 # output drive from two loads at a middle slew, for the load axis end and the deck windows
+namespace eval ::mazarc::timing {
+    variable probe_slew 0.1
+    variable probe_loads {0.05 0.5}
+}
+
 proc ::mazarc::timing::find_drive {benches} {
-    variable max_transition
-    set probe {{0.1 0.05} {0.1 0.5}}
+    variable probe_slew
+    variable probe_loads
+    set probe [lmap load $probe_loads {list $probe_slew $load}]
     set wanted {}
     foreach id [dict keys $benches] {
         dict set wanted $id $probe
     }
     set found [simulate $benches $wanted]
     dict for {id bench} $benches {
-        set limits {}
-        set slopes {}
-        set intercepts {}
+        set transitions {}
         foreach edge {rise fall} {
-            lassign [lmap point $probe {dict get $found $id [point_key {*}$point] ${edge}_transition}] near far
-            set slope [expr {($far - $near) / 0.45}]
-            if {$slope <= 0} {
-                error "[bench_name $bench]: $edge transition does not grow with load ($near ns at 50 fF, $far ns at 500 fF)"
-            }
-            set intercept [expr {$near - $slope * 0.05}]
-            lappend limits [expr {($max_transition - $intercept) / $slope}]
-            lappend slopes $slope
-            lappend intercepts $intercept
+            dict set transitions $edge [lmap point $probe {dict get $found $id [point_key {*}$point] ${edge}_transition}]
         }
-        dict set benches $id drive [list [tcl::mathfunc::max {*}$intercepts] [tcl::mathfunc::max {*}$slopes]]
-        dict set benches $id load_max [significant [tcl::mathfunc::min {*}$limits]]
+        set benches [dict replace $benches $id [dict merge $bench [drive [bench_name $bench] $transitions]]]
     }
     return $benches
+}
+
+# straight line of output transition against load per edge: the largest intercept and slope
+# set the deck windows, and the smaller load at which either edge reaches max_transition ends the axis
+proc ::mazarc::timing::drive {name transitions} {
+    variable max_transition
+    variable probe_loads
+    lassign $probe_loads near_load far_load
+    set limits {}
+    set slopes {}
+    set intercepts {}
+    foreach edge {rise fall} {
+        if {![dict exists $transitions $edge] || [llength [dict get $transitions $edge]] != 2} {
+            error "$name: no $edge transition at both probe loads"
+        }
+        lassign [dict get $transitions $edge] near far
+        set slope [expr {($far - $near) / ($far_load - $near_load)}]
+        if {$slope <= 0} {
+            error [format "%s: %s transition does not grow with load (%s ns at %g fF, %s ns at %g fF)" \
+                $name $edge $near [expr {$near_load * 1000}] $far [expr {$far_load * 1000}]]
+        }
+        set intercept [expr {$near - $slope * $near_load}]
+        lappend limits [expr {($max_transition - $intercept) / $slope}]
+        lappend slopes $slope
+        lappend intercepts $intercept
+    }
+    dict create drive [list [tcl::mathfunc::max {*}$intercepts] [tcl::mathfunc::max {*}$slopes]] \
+        load_max [significant [tcl::mathfunc::min {*}$limits]]
 }
 
 proc ::mazarc::timing::significant {value {digits 4}} {
@@ -283,6 +306,13 @@ proc ::mazarc::timing::lookup {index_1 index_2 rows x y} {
     foreach row $rows {
         if {[llength $row] != [llength $index_2]} {
             error "table row has [llength $row] values for [llength $index_2] index_2 points"
+        }
+    }
+    foreach axis [list $index_1 $index_2] {
+        foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+            if {!($high > $low)} {
+                error "the axis $axis does not rise at every point"
+            }
         }
     }
     set i [interval $index_1 $x]
@@ -367,8 +397,11 @@ proc ::mazarc::timing::edge_excess {points quantity slews loads axis} {
 }
 
 # which intervals of each axis to split, and the worst excess seen
-proc ::mazarc::timing::judge {points slews loads} {
+proc ::mazarc::timing::judge {points slews loads {names ""}} {
     variable quantities
+    if {$names eq ""} {
+        set names $quantities
+    }
     set split_slews {}
     set split_loads {}
     set worst 0.0
@@ -376,7 +409,7 @@ proc ::mazarc::timing::judge {points slews loads} {
     set slew_middles [midpoints $slews]
     set load_middles [midpoints $loads]
 
-    foreach quantity $quantities {
+    foreach quantity $names {
         foreach {axis split} {slew split_slews load split_loads} {
             foreach miss [edge_excess $points $quantity $slews $loads $axis] {
                 lassign $miss interval ratio place
@@ -392,7 +425,7 @@ proc ::mazarc::timing::judge {points slews loads} {
     }
 
     # cell centres, split both axes where no edge check of any table did
-    foreach quantity $quantities {
+    foreach quantity $names {
         foreach i [lsearch -all $slew_middles *] {
             foreach j [lsearch -all $load_middles *] {
                 set rows {}
@@ -432,6 +465,130 @@ proc ::mazarc::timing::refine_axis {axis intervals} {
     return [list $refined [expr {[llength $chosen] < [llength $intervals]}]]
 }
 
+# slowest state, entry by entry
+
+# each output edge takes the transition and energy of the state whose delay it takes
+namespace eval ::mazarc::timing {
+    variable edge_keys {
+        rise {cell_rise rise_transition supply_rise rise_power}
+        fall {cell_fall fall_transition supply_fall fall_power}
+    }
+}
+
+# one entry of the slowest state from the entries of every state at one point
+proc ::mazarc::timing::slowest_entry {entries} {
+    variable edge_keys
+    if {![llength $entries]} {
+        error "no state to take the slowest of"
+    }
+    set chosen {}
+    dict for {edge keys} $edge_keys {
+        set delay [lindex $keys 0]
+        set slowest ""
+        foreach entry $entries {
+            if {![dict exists $entry $delay]} {
+                error "a state has no $delay"
+            }
+            if {$slowest eq "" || [dict get $entry $delay] > [dict get $slowest $delay]} {
+                set slowest $entry
+            }
+        }
+        foreach key $keys {
+            if {[dict exists $slowest $key]} {
+                dict set chosen $key [dict get $slowest $key]
+            }
+        }
+    }
+    return $chosen
+}
+
+# the default table of an arc from its states' tables on their common grid
+proc ::mazarc::timing::slowest_table {tables} {
+    variable edge_keys
+    if {![llength $tables]} {
+        error "no state to take the slowest of"
+    }
+    set first [lindex $tables 0]
+    set keys [lmap key [concat {*}[dict values $edge_keys]] {
+        if {![dict exists $first $key]} continue
+        set key
+    }]
+    foreach table $tables {
+        foreach axis {index_1 index_2} {
+            if {[dict get $table $axis] ne [dict get $first $axis]} {
+                error "the states' tables differ in $axis ([dict get $first $axis] and [dict get $table $axis]), so they share no grid"
+            }
+        }
+        foreach key $keys {
+            if {![dict exists $table $key]} {
+                error "a state's table has no $key"
+            }
+        }
+    }
+    set result [dict create index_1 [dict get $first index_1] index_2 [dict get $first index_2]]
+    foreach key $keys {
+        dict set result $key {}
+    }
+    foreach i [lsearch -all [dict get $first index_1] *] {
+        set rows [dict create]
+        foreach j [lsearch -all [dict get $first index_2] *] {
+            set entries [lmap table $tables {
+                set entry {}
+                foreach key $keys {
+                    dict set entry $key [lindex [dict get $table $key] $i $j]
+                }
+                set entry
+            }]
+            dict for {key value} [slowest_entry $entries] {
+                dict lappend rows $key $value
+            }
+        }
+        dict for {key row} $rows {
+            dict lappend result $key $row
+        }
+    }
+    return $result
+}
+
+# arc of a bench id lib/cell/related/pin/position
+proc ::mazarc::timing::arc_key {id} {
+    return [join [lrange [split $id /] 0 3] /]
+}
+
+# the states of one arc share a grid, so each quantity is judged per state and on the slowest state
+# at every point, which is what the default timing group holds
+proc ::mazarc::timing::arc_points {grid} {
+    variable quantities
+    set states [dict get $grid states]
+    if {[llength $states] == 1} {
+        return [list [dict get $grid points [lindex $states 0]] $quantities]
+    }
+    set merged {}
+    dict for {key values} [dict get $grid points [lindex $states 0]] {
+        set per_state [lmap id $states {
+            if {![dict exists $grid points $id $key]} continue
+            dict get $grid points $id $key
+        }]
+        if {[llength $per_state] != [llength $states]} {
+            continue
+        }
+        set entry [slowest_entry $per_state]
+        foreach when [dict get $grid whens] values $per_state {
+            foreach quantity $quantities {
+                dict set entry "$when $quantity" [dict get $values $quantity]
+            }
+        }
+        dict set merged $key $entry
+    }
+    set names $quantities
+    foreach when [dict get $grid whens] {
+        foreach quantity $quantities {
+            lappend names "$when $quantity"
+        }
+    }
+    return [list $merged $names]
+}
+
 # NLDM tables of many arc states, refined together so that each round is one batch
 proc ::mazarc::timing::characterise {benches} {
     variable slew_min
@@ -442,51 +599,66 @@ proc ::mazarc::timing::characterise {benches} {
     set benches [find_drive $benches]
     set grids {}
     dict for {id bench} $benches {
-        dict set grids $id [dict create \
+        dict update grids [arc_key $id] grid {
+            dict lappend grid states $id
+            dict lappend grid whens [dict get $bench when]
+            dict set grid points $id {}
+            set load_max [dict get $bench load_max]
+            if {![dict exists $grid load_max] || $load_max < [dict get $grid load_max]} {
+                dict set grid load_max $load_max
+            }
+        }
+    }
+    dict for {arc grid} $grids {
+        dict set grids $arc [dict merge $grid [dict create \
             slews [geometric $slew_min $slew_max $base_points] \
-            loads [geometric $load_min [dict get $bench load_max] $base_points] \
-            points {} done 0 capped 0 worst 0.0 where {} rounds 0]
+            loads [geometric $load_min [dict get $grid load_max] $base_points] \
+            done 0 capped 0 worst 0.0 where {} rounds 0]]
     }
 
     while 1 {
         set wanted {}
-        dict for {id grid} $grids {
+        dict for {arc grid} $grids {
             if {[dict get $grid done]} {
                 continue
             }
-            set missing {}
-            foreach point [checks [dict get $grid slews] [dict get $grid loads]] {
-                if {![dict exists $grid points [point_key {*}$point]]} {
-                    lappend missing $point
+            foreach id [dict get $grid states] {
+                set missing {}
+                foreach point [checks [dict get $grid slews] [dict get $grid loads]] {
+                    if {![dict exists $grid points $id [point_key {*}$point]]} {
+                        lappend missing $point
+                    }
                 }
-            }
-            if {[llength $missing]} {
-                dict set wanted $id $missing
+                if {[llength $missing]} {
+                    dict set wanted $id $missing
+                }
             }
         }
         dict for {id found} [simulate $benches $wanted] {
-            dict set grids $id points [dict merge [dict get $grids $id points] $found]
+            set arc [arc_key $id]
+            dict set grids $arc points $id [dict merge [dict get $grids $arc points $id] $found]
         }
 
         set open 0
-        dict for {id grid} $grids {
+        dict for {arc grid} $grids {
             if {[dict get $grid done]} {
                 continue
             }
-            lassign [judge [dict get $grid points] [dict get $grid slews] [dict get $grid loads]] split_slews split_loads worst where
-            dict set grids $id worst $worst
-            dict set grids $id where $where
-            dict set grids $id rounds [expr {[dict get $grids $id rounds] + 1}]
+            lassign [arc_points $grid] points names
+            lassign [judge $points [dict get $grid slews] [dict get $grid loads] $names] split_slews split_loads worst where
+            dict set grids $arc worst $worst
+            dict set grids $arc where $where
+            dict set grids $arc rounds [expr {[dict get $grids $arc rounds] + 1}]
             lassign [refine_axis [dict get $grid slews] $split_slews] slews capped_slews
             lassign [refine_axis [dict get $grid loads] $split_loads] loads capped_loads
             set grown [expr {[llength $slews] != [llength [dict get $grid slews]] || [llength $loads] != [llength [dict get $grid loads]]}]
-            dict set grids $id slews $slews
-            dict set grids $id loads $loads
+            dict set grids $arc slews $slews
+            dict set grids $arc loads $loads
             if {$grown} {
                 incr open
             } else {
-                dict set grids $id done 1
-                dict set grids $id capped [expr {$capped_slews || $capped_loads}]
+                dict set grids $arc done 1
+                dict set grids $arc capped [expr {$capped_slews || $capped_loads}]
             }
         }
         if {!$open} {
@@ -495,19 +667,19 @@ proc ::mazarc::timing::characterise {benches} {
     }
 
     set tables {}
-    dict for {id grid} $grids {
-        dict set tables $id [table [dict get $benches $id] $grid]
+    dict for {id bench} $benches {
+        dict set tables $id [table $bench [dict get $grids [arc_key $id]] $id]
     }
     return $tables
 }
 
-proc ::mazarc::timing::table {bench grid} {
+proc ::mazarc::timing::table {bench grid id} {
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
-    set points [dict get $grid points]
+    set points [dict get $grid points $id]
     set table [dict create bench $bench index_1 $slews index_2 $loads \
         rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] worst_where [dict get $grid where] capped [dict get $grid capped] \
-        simulated [dict size $points]]
+        simulated [dict size $points] states [llength [dict get $grid states]]]
     foreach quantity {cell_rise rise_transition cell_fall fall_transition supply_rise supply_fall window} {
         set rows {}
         foreach slew $slews {
@@ -579,7 +751,37 @@ proc ::mazarc::timing::capacitance_result {bench measured} {
 
 # leakage power in nW of every input state, from every supply source
 
+# ngspice puts gmin across every junction, which at its default of 1e-12 S gives most of the
+# leakage of an inverter, so each state is solved at a lower gmin and again at a tenth of it
+namespace eval ::mazarc::timing {
+    variable leakage_gmin 1e-17
+    variable leakage_settled_pct 1.0
+}
+
+# power in nW, refused where a tenfold lower gmin still moves it by 1% or more
+proc ::mazarc::timing::leakage_result {name measured} {
+    variable leakage_gmin
+    variable leakage_settled_pct
+    foreach key {leakage leakage_lower} {
+        if {![dict exists $measured $key]} {
+            error "$name: no $key in the measure"
+        }
+    }
+    set value [dict get $measured leakage]
+    set lower [dict get $measured leakage_lower]
+    if {!($lower > 0)} {
+        error "$name: leakage of [format %.4g $lower] W at gmin [expr {$leakage_gmin / 10.0}] is not positive"
+    }
+    set moved [expr {100.0 * abs($value - $lower) / $lower}]
+    if {$moved >= $leakage_settled_pct} {
+        error [format "%s: leakage moves by %.2f%% (%.4g W at gmin %g, %.4g W at %g), so gmin still sets it" \
+            $name $moved $value $leakage_gmin $lower [expr {$leakage_gmin / 10.0}]]
+    }
+    dict create value [expr {$value * 1e9}] moved_pct $moved
+}
+
 proc ::mazarc::timing::leakage_deck {lib corner graph netlist inputs} {
+    variable leakage_gmin
     set settings [::mazarc::kit::corner $corner]
     set vdd [dict get $settings vdd]
     set bench [dict create cell [dict get $graph cell] netlist [file normalize $netlist] \
@@ -593,9 +795,10 @@ proc ::mazarc::timing::leakage_deck {lib corner graph netlist inputs} {
         dict for {pin bit} [::mazarc::logic::vector $state $inputs] {
             lappend lines "alterparam level_$pin = [expr {$bit ? $vdd : 0}]"
         }
-        lappend lines reset op \
-            "let leakage = -(i(vsupply) + i(vnwell)) * $vdd" \
-            "echo \"point = $state leakage = \$&leakage\" >> measure.txt"
+        lappend lines reset \
+            "option gmin=$leakage_gmin" op "let leakage = -(i(vsupply) + i(vnwell)) * $vdd" "set leakage = \$&leakage" \
+            "option gmin=[expr {$leakage_gmin / 10.0}]" op "let leakage_lower = -(i(vsupply) + i(vnwell)) * $vdd" \
+            "echo \"point = $state leakage = \$leakage leakage_lower = \$&leakage_lower\" >> measure.txt"
     }
     set values [common_values $bench]
     dict set values state_params [join $parameters]

@@ -114,9 +114,84 @@ test flow-model-2 {groups per state plus a default, with the arc sense on the de
         [llength [dict get $model pins Y internal_power]] [dict get $model pins Y max_capacitance]
 } -result {{{A !B negative_unate} {A B positive_unate} {A {} non_unate} {B !A negative_unate} {B A positive_unate} {B {} non_unate}} 6 0.05}
 
-test flow-mean-1 {mean delay over cell_rise and cell_fall} -body {
-    mazarc::flow::mean_delay {cell_rise {{1 2} {3 4}} cell_fall {{5 6} {7 8}} rise_transition {{100 100} {100 100}}}
-} -result 4.5
+# crossing states: the default takes the slower at every entry
+proc crossing_table {sense when cell_rise supply_rise} {
+    set table [delay_table $sense $when 1.0]
+    dict set table cell_rise $cell_rise
+    dict set table supply_rise $supply_rise
+    return $table
+}
+set not_b [crossing_table negative_unate !B {{0.30 0.40} {0.50 0.60}} {{0.01 0.02} {0.03 0.04}}]
+set b [crossing_table positive_unate B {{0.10 0.90} {0.20 0.95}} {{0.11 0.12} {0.13 0.14}}]
+
+proc crossing_model {first second} {
+    set tables [dict merge $::xnor_tables [dict create hd/xnor2_1/A/Y/0 $first hd/xnor2_1/A/Y/1 $second]]
+    mazarc::flow::cell_model [dict get $::views xnor2_1] tt_025C_1v80 $tables $::xnor_capacitances $::xnor_leakages 1.8
+}
+
+proc default_power {model related} {
+    foreach power [dict get $model pins Y internal_power] {
+        if {[dict get $power related_pin] eq $related && [dict get $power when] eq ""} {
+            return $power
+        }
+    }
+    error "no default internal_power for $related"
+}
+
+test flow-model-3 {crossing tables give the slower state at every entry, in both orders} -body {
+    set results {}
+    foreach order [list [list $not_b $b] [list $b $not_b]] {
+        set model [crossing_model {*}$order]
+        lappend results [dict get [default_group $model A] cell_rise]
+    }
+    set results
+} -result [lrepeat 2 {{0.30 0.90} {0.50 0.95}}]
+
+test flow-model-4 {the default rise_power follows the state whose cell_rise it takes} -body {
+    set model [crossing_model $not_b $b]
+    set power [mazarc::flow::internal_power $not_b 1.8 2.5]
+    set other [mazarc::flow::internal_power $b 1.8 2.5]
+    set rows [dict get [default_power $model A] rise_power]
+    list [expr {[lindex $rows 0 0] == [lindex [dict get $power rise_power] 0 0]}] \
+        [expr {[lindex $rows 0 1] == [lindex [dict get $other rise_power] 0 1]}] \
+        [expr {[lindex [dict get $power rise_power] 0 0] != [lindex [dict get $other rise_power] 0 0]}]
+} -result {1 1 1}
+
+# max_capacitance
+test flow-max-capacitance-1 {the smallest load end over every group, in both orders} -body {
+    set near {index_2 {0.001 0.04}}
+    set far {index_2 {0.001 0.01 0.05}}
+    list [mazarc::flow::max_capacitance [list $near $far]] [mazarc::flow::max_capacitance [list $far $near]]
+} -result {0.04 0.04}
+
+test flow-max-capacitance-2 {a pin without timing groups fails} -body {
+    mazarc::flow::max_capacitance {}
+} -returnCodes error -result {no timing group to take a load end from}
+
+test flow-max-capacitance-3 {the written pin takes the smaller load end of its two arcs} -body {
+    set tables $xnor_tables
+    dict set tables hd/xnor2_1/B/Y/0 index_2 {0.001 0.03}
+    dict set tables hd/xnor2_1/B/Y/1 index_2 {0.001 0.03}
+    set model [mazarc::flow::cell_model [dict get $views xnor2_1] tt_025C_1v80 $tables $xnor_capacitances $xnor_leakages 1.8]
+    dict get $model pins Y max_capacitance
+} -result 0.03
+
+# shipped leakage of the same state
+set shipped_leakages {{when A&!B value 0.003} {when !A&!B value 0.001} {when A&B value 0.004} {when !A&B value 0.002}}
+
+test flow-kit-leakage-1 {each vector finds the one shipped state whose when holds} -body {
+    lmap vector {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {mazarc::flow::kit_leakage $shipped_leakages $vector}
+} -result {0.001 0.002 0.003 0.004}
+
+test flow-kit-leakage-2 {no state or two states that hold fail} -body {
+    list [catch {mazarc::flow::kit_leakage [lrange $shipped_leakages 0 0] {A 0 B 0}} none] $none \
+        [catch {mazarc::flow::kit_leakage [concat $shipped_leakages {{when !B value 0.1}}] {A 0 B 0}} two] $two
+} -result {1 {0 shipped leakage states hold for the inputs A 0 B 0, expected one} 1 {2 shipped leakage states hold for the inputs A 0 B 0, expected one}}
+
+test flow-kit-leakage-3 {hd inv_8 shipped states are read in nW from the kit's Liberty} -body {
+    set shipped [mazarc::flow::kit_leakages hd tt_025C_1v80 inv_8]
+    list [llength $shipped] [expr {[mazarc::flow::kit_leakage $shipped {A 0}] != [mazarc::flow::kit_leakage $shipped {A 1}]}]
+} -result {2 1}
 
 # cost per transient point from the runner's timings
 set fitted_timings {

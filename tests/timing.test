@@ -77,6 +77,11 @@ test timing-lookup-8 {a short row is an error} -body {
     mazarc::timing::lookup $index_1 $index_2 [lreplace $rows 1 1 {1 2}] 2 1
 } -returnCodes error -result {table row has 2 values for 3 index_2 points}
 
+test timing-lookup-9 {a repeated or falling index value is an error} -body {
+    list [catch {mazarc::timing::lookup {1 2 2} $index_2 $rows 1.5 1} repeated] $repeated \
+        [catch {mazarc::timing::lookup $index_1 {0.5 3 1} $rows 1.5 1} falling] $falling
+} -result {1 {the axis 1 2 2 does not rise at every point} 1 {the axis 0.5 3 1 does not rise at every point}}
+
 # axes
 test timing-interval-1 {interval of every kind of value} -body {
     lmap value {1 1.5 2 2.0001 3 4} {mazarc::timing::interval {1 2 4} $value}
@@ -123,11 +128,11 @@ test timing-geometric-3 {an upper end with more digits is rounded} -body {
 
 test timing-geometric-4 {ends in the wrong order are refused} -body {
     mazarc::timing::geometric 0.0005 0.0004 8
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {a geometric axis needs 0 < low < high and two points or more, got 0.0005 to 0.0004 in 8}
 
 test timing-geometric-5 {a range too narrow for distinct four-digit values is refused} -body {
     mazarc::timing::geometric 1.0 1.002 8
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {a geometric axis from 1.0 to 1.002 in 8 points repeats a value at four significant digits}
 
 test timing-midpoints-1 {midpoints to four digits} -body {
     list [mazarc::timing::midpoints {1 2 4}] [mazarc::timing::midpoints {0.005 0.01128}] \
@@ -275,7 +280,112 @@ test timing-judge-15 {worst excess across quantities, in both orders} -body {
 
 test timing-judge-16 {a missing point is an error} -body {
     mazarc::timing::judge [dict remove [plain_points] [mazarc::timing::point_key 0.3 0.03]] $slews $loads
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {no simulated cell_rise at slew 0.3 ns, load 0.03 pF}
+
+# slowest state at every entry
+proc state_entry {rise fall {rise_transition 0.5} {fall_transition 0.6}} {
+    dict create cell_rise $rise rise_transition $rise_transition cell_fall $fall fall_transition $fall_transition \
+        supply_rise [expr {10 * $rise}] supply_fall [expr {10 * $fall}] window 3.0
+}
+
+test timing-slowest-entry-1 {each edge takes the slower state, with its own transition and energy, in both orders} -body {
+    set early [state_entry 0.30 0.20 0.11 0.21]
+    set late [state_entry 0.10 0.40 0.12 0.22]
+    list [mazarc::timing::slowest_entry [list $early $late]] [mazarc::timing::slowest_entry [list $late $early]]
+} -result [lrepeat 2 {cell_rise 0.30 rise_transition 0.11 supply_rise 3.0 cell_fall 0.40 fall_transition 0.22 supply_fall 4.0}]
+
+test timing-slowest-entry-2 {no state, and a state without a delay, fail} -body {
+    list [catch {mazarc::timing::slowest_entry {}} none] $none \
+        [catch {mazarc::timing::slowest_entry [list [state_entry 0.1 0.2] {cell_fall 0.3}]} missing] $missing
+} -result {1 {no state to take the slowest of} 1 {a state has no cell_rise}}
+
+# crossing tables of two states of one arc
+proc state_table {cell_rise cell_fall} {
+    dict create index_1 {0.01 0.5} index_2 {0.001 0.05} cell_rise $cell_rise cell_fall $cell_fall \
+        rise_transition [lmap row $cell_rise {lmap value $row {expr {$value + 1.0}}}] \
+        fall_transition [lmap row $cell_fall {lmap value $row {expr {$value + 2.0}}}]
+}
+set not_b [state_table {{0.30 0.40} {0.50 0.60}} {{0.25 0.35} {0.45 0.55}}]
+set b [state_table {{0.10 0.90} {0.20 0.95}} {{0.30 0.30} {0.40 0.50}}]
+
+test timing-slowest-table-1 {crossing tables give the slower state at every entry, in both orders} -body {
+    set results {}
+    foreach order [list [list $not_b $b] [list $b $not_b]] {
+        set slowest [mazarc::timing::slowest_table $order]
+        lappend results [lmap kind {cell_rise rise_transition cell_fall fall_transition} {dict get $slowest $kind}]
+    }
+    set results
+} -result [lrepeat 2 {{{0.30 0.90} {0.50 0.95}} {{1.3 1.9} {1.5 1.95}} {{0.30 0.35} {0.45 0.55}} {{2.3 2.35} {2.45 2.55}}}]
+
+test timing-slowest-table-2 {states on different grids are refused} -body {
+    mazarc::timing::slowest_table [list $not_b [dict replace $b index_2 {0.001 0.06}]]
+} -returnCodes error -result {the states' tables differ in index_2 (0.001 0.05 and 0.001 0.06), so they share no grid}
+
+test timing-slowest-table-3 {a state without a table the first has is refused} -body {
+    mazarc::timing::slowest_table [list $not_b [dict remove $b fall_transition]]
+} -returnCodes error -result {a state's table has no fall_transition}
+
+# the judge sees every state and the slowest one
+proc arc_grid {whens scales} {
+    set grid [dict create states {} whens $whens points {}]
+    foreach when $whens scale $scales position [lsearch -all $whens *] {
+        set id hd/cell/A/Y/$position
+        dict lappend grid states $id
+        set points {}
+        dict for {key values} [plain_points] {
+            dict set points $key [dict map {quantity value} $values {expr {$value * $scale}}]
+        }
+        dict set grid points $id $points
+    }
+    return $grid
+}
+
+test timing-arc-points-1 {one state is judged on its own quantities} -body {
+    lassign [mazarc::timing::arc_points [arc_grid {{}} {1.0}]] points names
+    list $names [dict get $points [mazarc::timing::point_key 0.2 0.02] cell_rise]
+} -match near -result [list {cell_rise rise_transition cell_fall fall_transition} [plain cell_rise 0.2 0.02]]
+
+test timing-arc-points-2 {two states add their own quantities and the slowest, in both orders} -body {
+    set results {}
+    foreach scales {{1.0 2.0} {2.0 1.0}} {
+        lassign [mazarc::timing::arc_points [arc_grid {!B B} $scales]] points names
+        set entry [dict get $points [mazarc::timing::point_key 0.2 0.02]]
+        lappend results [llength $names] [dict get $entry cell_rise] [dict get $entry "!B cell_rise"] [dict get $entry "B cell_rise"]
+    }
+    set results
+} -match near -result [list 12 [expr {2 * [plain cell_rise 0.2 0.02]}] [plain cell_rise 0.2 0.02] [expr {2 * [plain cell_rise 0.2 0.02]}] \
+    12 [expr {2 * [plain cell_rise 0.2 0.02]}] [expr {2 * [plain cell_rise 0.2 0.02]}] [plain cell_rise 0.2 0.02]]
+
+test timing-arc-points-3 {a low miss in the faster state alone, unseen by the slowest, splits its interval} -body {
+    set grid [arc_grid {!B B} {1.0 1.0}]
+    set key [mazarc::timing::point_key 0.15 0.01]
+    dict set grid points hd/cell/A/Y/1 $key cell_fall [expr {[plain cell_fall 0.15 0.01] / (1.0 + 0.025 * 1.2)}]
+    lassign [mazarc::timing::arc_points $grid] points names
+    lassign [mazarc::timing::judge $points $slews $loads $names] split_slews split_loads worst where
+    list $split_slews $split_loads [lindex $where 0]
+} -result {0 {} {B cell_fall}}
+
+# output drive from the two probe loads, 0.05 pF and 0.5 pF
+test timing-drive-1 {the smaller load limit of rise and fall ends the axis, in both orders} -body {
+    set first [mazarc::timing::drive arc {rise {0.1 0.55} fall {0.1 1.0}}]
+    set second [mazarc::timing::drive arc {rise {0.1 1.0} fall {0.1 0.55}}]
+    list [dict get $first load_max] [dict get $second load_max]
+} -match near -result {0.75 0.75}
+
+test timing-drive-2 {the largest intercept and the largest slope, from different edges, in both orders} -body {
+    set first [mazarc::timing::drive arc {rise {0.3 0.75} fall {0.1 1.0}}]
+    set second [mazarc::timing::drive arc {rise {0.1 1.0} fall {0.3 0.75}}]
+    list {*}[dict get $first drive] {*}[dict get $second drive]
+} -match near -result {0.25 2.0 0.25 2.0}
+
+test timing-drive-3 {a transition that does not grow with load fails, on either edge} -body {
+    list [catch {mazarc::timing::drive arc {rise {0.2 0.2} fall {0.1 1.0}}} rise] $rise \
+        [catch {mazarc::timing::drive arc {rise {0.1 1.0} fall {0.3 0.25}}} fall] $fall
+} -result {1 {arc: rise transition does not grow with load (0.2 ns at 50 fF, 0.2 ns at 500 fF)} 1 {arc: fall transition does not grow with load (0.3 ns at 50 fF, 0.25 ns at 500 fF)}}
+
+test timing-drive-4 {a missing edge fails} -body {
+    mazarc::timing::drive arc {rise {0.1 1.0}}
+} -returnCodes error -result {arc: no fall transition at both probe loads}
 
 test timing-refine-1 {chosen intervals gain their midpoints} -body {
     mazarc::timing::refine_axis {1 2 4 8} {0 2}
@@ -374,24 +484,25 @@ proc leakage_runs {} {
     set netlist [mazarc::netlist::write_normalised $graph [file join $scratch netlists $name.spice]]
     set product [mazarc::timing::leakage_deck hdll tt_025C_1v80 $graph $netlist {A}]
     set ground [mazarc::deck::fill [read_text [file join $::root tests cases timing leakage_ground.sp]] \
-        [dict create models [mazarc::kit::model_file] netlist $netlist]]
+        [dict create models [mazarc::kit::model_file] netlist $netlist gmin [expr {$mazarc::timing::leakage_gmin / 10.0}]]]
     set jobs [list \
         [dict create name leakage/product text $product points 2] \
         [dict create name leakage/ground text $ground points 2]]
     set results [quiet_batch $jobs [file join $scratch runs]]
-    lmap name {leakage/product leakage/ground} {
-        lmap point [dict get $results $name] {dict get $point leakage}
-    }
+    list [lmap point [dict get $results leakage/product] {dict get $point leakage}] \
+        [lmap point [dict get $results leakage/ground] {dict get $point leakage}] \
+        [lmap point [dict get $results leakage/product] {mazarc::timing::leakage_result product $point}]
 }
 
-test timing-leakage-1 {supply side and ground side agree within 2% in both states} -setup {
-    lassign [leakage_runs] product ground
+# the ground-side deck is a second simulation at a tenth of the product's gmin
+test timing-leakage-1 {supply side and ground side at a tenth of gmin agree within 1% in both states} -setup {
+    lassign [leakage_runs] product ground results
 } -body {
     set far {}
     foreach state {0 1} {
         set supply [lindex $product $state]
         set sunk [lindex $ground $state]
-        if {!($sunk > 0) || abs($supply - $sunk) > 0.02 * $sunk} {
+        if {!($sunk > 0) || abs($supply - $sunk) > 0.01 * $sunk} {
             lappend far [format "state %d: %.4g W from the supplies, %.4g W into ground" $state $supply $sunk]
         }
     }
@@ -404,6 +515,37 @@ test timing-leakage-2 {the states differ by more than the 2% agreement, so a swa
         [expr {abs([lindex $product 0] - $low) < abs([lindex $product 0] - $high)}] \
         [expr {abs([lindex $product 1] - $high) < abs([lindex $product 1] - $low)}]
 } -result {1 1 1}
+
+test timing-leakage-3 {hdll inv_8 leakage is its own, not the default gmin's} -body {
+    list [lmap result $results {expr {[dict get $result moved_pct] < 1.0}}] \
+        [lmap result $results {expr {[dict get $result value] < 10e-3}}]
+} -result {{1 1} {1 1}}
+
+# settled leakage limit
+test timing-leakage-4 {a move just under 1% passes, at and past it fails, from either side} -body {
+    set results {}
+    foreach value {1.0099e-12 0.9901e-12 1.0101e-12 0.9899e-12} {
+        lappend results [catch {mazarc::timing::leakage_result deck [dict create leakage $value leakage_lower 1e-12]} message]
+    }
+    lappend results $message
+} -result {0 0 1 1 {deck: leakage moves by 1.01% (9.899e-13 W at gmin 1e-17, 1e-12 W at 1e-18), so gmin still sets it}}
+
+test timing-leakage-5 {power in nW and the move in percent} -body {
+    set result [mazarc::timing::leakage_result deck {leakage 2.5e-12 leakage_lower 2.49e-12}]
+    list [dict get $result value] [dict get $result moved_pct]
+} -match near -result [list 0.0025 [expr {100 * 0.01 / 2.49}]]
+
+test timing-leakage-6 {a missing or non-positive value fails} -body {
+    list [catch {mazarc::timing::leakage_result deck {leakage 1e-12}} missing] $missing \
+        [catch {mazarc::timing::leakage_result deck {leakage 1e-12 leakage_lower 0.0}} zero] $zero
+} -result {1 {deck: no leakage_lower in the measure} 1 {deck: leakage of 0 W at gmin 1e-18 is not positive}}
+
+test timing-leakage-7 {the deck solves every state at gmin and at a tenth of it, after each reset} -body {
+    set graph [mazarc::netlist::read_cell [mazarc::kit::netlist_file hd] sky130_fd_sc_hd__inv_8]
+    set text [mazarc::timing::leakage_deck hd tt_025C_1v80 $graph [file join $scratch inv_8.spice] {A}]
+    regexp -all -inline {reset\noption gmin=\S+\nop\n[^\n]+\n[^\n]+\noption gmin=\S+\nop} $text
+} -result [list "reset\noption gmin=1e-17\nop\nlet leakage = -(i(vsupply) + i(vnwell)) * 1.8\nset leakage = \$&leakage\noption gmin=1e-18\nop" \
+    "reset\noption gmin=1e-17\nop\nlet leakage = -(i(vsupply) + i(vnwell)) * 1.8\nset leakage = \$&leakage\noption gmin=1e-18\nop"]
 
 file delete -force $scratch
 cleanupTests

@@ -2,6 +2,7 @@
 .lib {{models}} tt
 .include {{netlist}}
 .temp 25
+.option gmin={{gmin}}
 
 * A low, where the input source sinks the gate current at 0 V
 vpower_low power_low 0 1.8
