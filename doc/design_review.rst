@@ -8,12 +8,18 @@ case that shows it. The plan was changed for each one, and the last column names
 the test or run that covers the change.
 
 This landing builds the netlist reader, function derivation and arc
-enumeration (proved on inv_8 against the shipped Liberty), the deck cache and
-runner, NLDM timing, capacitance, leakage and internal power of inv_8, the
-Liberty writer, the check at unseen points, and ``signoff run`` on
-signoff/hd.toml and signoff/hdll.toml in CI. Coverage that
+enumeration, the deck cache and runner, NLDM timing, capacitance, leakage and
+internal power of inv_8, the Liberty writer, the check at unseen points, and
+``signoff run`` on signoff/hd.toml and signoff/hdll.toml in CI. Coverage that
 belongs to a later part is marked "not built yet", and that part stands on the
 pending list until it is built.
+
+The derived function and three_state of all six cells in both libraries are
+compared with the shipped tt Liberty by full truth table. The arcs are not
+compared with the shipped Liberty but with results written into the tests:
+the number of combinational and three-state arc states of all six
+cells, the whole arc of inv_8, the senses and when conditions of nand3b_4, and
+the single state (TE high) of einvp_1 A to Z, each in both libraries.
 
 Eq. (26) below is the supply-and-output model of the reference work
 (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical
@@ -32,10 +38,14 @@ First review
      - Fix
      - Covered by
    * - 1
-     - The hdll inv_8 netlist normalised without sa, sb and sd has a rise
-       delay of 76.0 ps against 68.1 ps (+11.7%), a rise slew 14% high, and
-       an inverter Vm of 777 mV against 827 mV. Every hdll table would miss
-       the 5% bound of signoff.
+     - The hdll inv_8 netlist normalised without sa, sb and sd has, at a
+       100 ps input slew and 20 fF, a rise delay of 80.1 ps against 72.7 ps
+       (+10.1%), a fall delay 8.8% low and a rise slew 3.0% high, and its Vm
+       at 1.8 V is 776 mV against 826 mV. Both delay tables would miss the
+       5% bound of signoff. Probe run: tests/cases/review/stress_hdll_inv_8.sp.
+       The plan review gave 76.0 ps against 68.1 ps (+11.7%) and a rise slew
+       14% high at a slew and load it did not record, and Vm of 777 mV
+       against 827 mV.
      - high
      - Every instance parameter of an M line reaches the X line, except
        topography, area and perim.
@@ -54,9 +64,10 @@ First review
        is not characterised.
    * - 3
      - Vm read as the point where Vout equals Vin fails on a positive arc.
-       hd xnor2_1 A to Y with B high crosses at 20 nV, 798 mV and 1.8 V, so
-       Vm reads 0, p is capped at 0.75, and a bisection over 0 to Vdd walks
-       to a rail.
+       In a DC sweep at 1.8 V, hd xnor2_1 A to Y with B high crosses at
+       20 nV, 798 mV and 1.8 V, so Vm reads 0, p is capped at 0.75, and a
+       bisection over 0 to Vdd walks to a rail. At 0.3 V the middle crossing
+       is 105 mV. Probe run: tests/cases/review/vm_xnor2_1.sp.
      - high
      - Vm is the crossing that lies between VIL and VIH, and the playback
        bisection is bracketed by them.
@@ -75,9 +86,13 @@ First review
        sigma, and the linear-sum fault entry (0.797 against 0.938 at Vdd
        1.0 V, sigma 0.2 V, sigma_p 0.4 V).
    * - 5
-     - trnoise ignores rndseed in ngspice 45. One deck gave v(a) of 0.046,
-       0.001 and -0.007 on three runs, so the p check and its cache entries
-       would change with no change to the code.
+     - trnoise ignores rndseed in ngspice 45. Under ``.options rndseed=7``,
+       three runs of one deck gave a trnoise source 0.067, -0.054 and
+       0.014 V at 10.5 ns, while a trrandom source gave 0.041 V each time, so
+       the p check and its cache entries would change with no change to the
+       code. Probe run: tests/cases/review/noise_seed.sp, whose trnoise values
+       differ on every run. The plan review's deck gave v(a) of 0.046, 0.001
+       and -0.007.
      - high
      - Gated runs use trrandom type 2 with TS equal to NT, which holds each
        value and repeats under the seed. One trnoise run per coupling is kept
@@ -87,7 +102,9 @@ First review
    * - 6
      - Input coupling at 0.5 V with NT of 20 delays (91 us) does not settle.
        An input within 84 mV of Vm leaves the output short of its level at
-       the end of the hold, which moves simulated p by 0.04 to 0.09.
+       the end of the hold, which moves simulated p by 0.04 to 0.09. These
+       figures are the plan review's and were not rerun here, because they
+       need the transient-noise method, which is not built.
      - high
      - NT is taken from the crossing time after a 10 mV overdrive step, the
        time step is NT/100, the input toggles at every instant, and the
@@ -95,17 +112,21 @@ First review
      - Not built yet: the p check with input coupling at 0.5 V and the
        settled NT, and the reported validated range.
    * - 7
-     - With A and TE low, einvp_1 Z rests at 1.345 V. The enable arc never
-       crosses 50%, and a Vm on TE would be set by leakage.
+     - With A and TE low, hd einvp_1 Z rests at 1.345 V at the DC operating
+       point at 1.8 V. The enable arc never crosses 50%, and a Vm on TE would
+       be set by leakage. Probe run: tests/cases/review/float_einvp_1.sp.
      - high
      - Three-state arcs get no DC, p or noise-immunity figures, and every
        enable deck starts the output at the opposite rail.
      - Not built yet: signoff arcs on the enable arc of einvp_1, and a unit
        test that no noise figure is written for TE.
    * - 8
-     - On inv_8 at 20 ps with 1.035 pF, a full 1.8 V glitch leaves Y at
-       1.765 V, yet a 12-step bisection reports 1.7996 V. On xnor2_1, linear
-       interpolation in width misses by 5.7% at 156.6 ps.
+     - On hd inv_8 with 1.035 pF, a full 1.8 V glitch with 10 ps edges and
+       20 ps width at half height leaves Y at 1.765 V, yet a 12-step
+       bisection reports 1.7996 V. On xnor2_1, linear interpolation in width
+       misses by 5.7% at 156.6 ps. Probe run for the 1.765 V:
+       tests/cases/review/glitch_inv_8.sp. The bisection and xnor2_1 figures
+       are the plan review's and were not rerun here.
      - medium
      - Both ends of each bracket are simulated first, no flip is recorded as
        such, and heights are interpolated in 1/width on a refined width axis.
@@ -123,7 +144,8 @@ First review
    * - 10
      - At 0.73 s a transient point, NLDM alone for the 62 arc states at tt
        takes about 82 CPU minutes, so CI on two cores closes for only about
-       eight arc states.
+       eight arc states. The 0.73 s, at a 1 ps step, is the plan review's
+       figure and was not rerun here, and the other two follow from it.
      - medium
      - A budget table, a fixed CI sample, CharLib under ``make`` only, decks
        batched across arcs, and a target of 0.2 s a point.
@@ -179,3 +201,83 @@ which are not built in this landing.
        read from the written side model, at off-grid points with unequal
        sigma and sigma_p, for both p tables.
      - Not built yet: the side model, its p tables and the p check.
+
+Review of the inv_8 slice
+-------------------------
+
+The first slice was run from a clean clone and its code and signoff report
+were read. The cases below were found there and repaired at their cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Leakage was solved at ngspice's default gmin of 1e-12 S, which is
+       placed across every junction. The signoff report gave hd inv_8 with
+       A low 27.69 pW at that gmin and 1.799 pW at 1e-15 S, and A high
+       47.72 pW against 21.82 pW, so the written figure was the simulator's.
+     - high
+     - Every state is solved at a gmin of 1e-17 S and again at 1e-18 S after
+       each reset, and a state that moves by 1% or more is refused. The
+       timing report lists the kit's shipped figure of each state beside
+       it, as a comparison that gates nothing.
+     - tests/timing.test: the ground-side deck at 1e-18 S agrees with the
+       product deck within 1% in both states of hdll inv_8, the product's
+       own move is under 1%, and moves of 0.99% and 1.01% are tested from
+       both sides. Signoff arcs compares each state.
+   * - 14
+     - The default timing group took the whole table of the state with the
+       largest mean delay. Where two states' tables cross (cell_rise
+       {{0.30 0.40} {0.50 0.60}} for !B and {{0.10 0.90} {0.20 0.95}} for B),
+       the default entry at the first slew and load was 0.10 ns, faster
+       than the allowed 0.30 ns.
+     - high
+     - The states of an arc share one grid, refined on every state and on
+       the slowest state at every point. The default group takes the slowest
+       state entry by entry, with the transition and energy of the same
+       state for each output edge.
+     - tests/timing.test and tests/flow.test with those crossing tables in
+       both orders, and tests/check_offgrid.test for the slowest state of
+       the unseen-point check in both orders.
+   * - 15
+     - The unseen-point gate passed on nothing. A written inv_8 with pins and
+       no timing group, an empty cell list and a library with no cells each
+       gave "0 of 0 miss" and exit 0.
+     - high
+     - The gate fails when it judges no point, and when a derived arc has
+       no timing group in the written Liberty.
+     - tests/check_offgrid.test, one case each.
+   * - 16
+     - A point counted as unseen when it lay 0.5% away from every grid value
+       and midpoint, so a point 0.02 into an interval passed.
+     - medium
+     - Every point lies between 0.2 and 0.8 of its interval in both axes of
+       the written grid, and outside 0.45 to 0.55. A position names an
+       interval and a fraction inside it.
+     - tests/check_offgrid.test at 0.19, 0.21, 0.44, 0.46, 0.54, 0.56, 0.79
+       and 0.81 in each axis.
+   * - 17
+     - The pending check matched signoff's own item names, which signoff
+       already refuses, and matched the project's gates by one exact key, so
+       a row mazarc:check:unseen_points:inv_8 with a measured miss passed.
+     - medium
+     - signoff's patterns are gone. Every key under an own gate is matched by
+       prefix up to a colon, and a row under a built gate fails whatever its
+       reason says.
+     - tests/check_pending.test for each own gate, by exact and longer key.
+   * - 18
+     - max_capacitance took the load end of the slowest state's table only,
+       and the load search, several error paths and two limits of the timing
+       stage had no test.
+     - medium
+     - max_capacitance is the smallest load end over every group of the
+       pin, and the load search is a procedure of its own on the two probe
+       transitions.
+     - tests/flow.test and tests/timing.test, with unequal values in both
+       orders and error messages matched.

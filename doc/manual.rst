@@ -34,9 +34,10 @@ The normalised netlist in build/netlists/LIB/CELL.spice is the kit's
 subcircuit unchanged for hd. For hdll each M line becomes an X instance of the
 ``sky130_fd_pr__`` model with every instance parameter except topography, area
 and perim. The stress parameters sa, sb and sd must be kept, because dropping
-them moves the hdll inverter's rise delay by about 12%. A ``mult`` other than 1
-is refused, because the kit's ngspice models use it only in the mismatch
-terms.
+them raises the rise delay of hdll inv_8 by 10.1% and lowers its fall delay by
+8.8% at a 100 ps input slew and 20 fF (tests/cases/review/stress_hdll_inv_8.sp).
+A ``mult`` other than 1 is refused, because the kit's ngspice models use it
+only in the mismatch terms.
 
 A bad netlist is refused with the file, the line and the cause: an unknown
 device model, a missing ``.ends``, a wrong node count, a dangling continuation
@@ -93,10 +94,12 @@ window of each edge is the ramp, four times the expected output transition
 and 0.1 ns. The expected transition comes from two probe points at 50 fF and
 500 fF, which also set the end of the load axis where the output transition
 reaches 1.5 ns. The time step and the largest step are both
-max(1 ps, min(ramp, expected transition)/10). Against a 0.05 ps reference
-this step kept delay and slew of hd inv_8 within 0.2 ps at 16 points from 5 ps
-to 1.5 ns and 0.5 fF to 1 pF, while a step set by the slower of the two edges
-missed by up to 33 ps.
+max(1 ps, min(ramp, expected transition)/10). Against a 0.05 ps step this
+step moved delay and slew of hd inv_8 by at most 6.3 ps or 1.8% at five points
+from 5 ps to 1.5 ns and 0.5 fF to 1 pF, while a step set by the slower of the
+two edges moved them by up to 191 ps (tests/cases/review/step_inv_8.sp). A
+study of the first slice, whose deck was not kept, gave 0.2 ps and 33 ps at 16
+points.
 
 The base grid has eight slews from 5 ps to 1.5 ns and eight loads from 0.5 fF
 to the end of the load axis, both geometric and rounded to four significant
@@ -107,9 +110,19 @@ midpoint. A miss at a cell centre that neither axis check explains splits both
 axes. Rounds repeat until nothing misses or an axis holds 16 points, and the
 timing report gives the worst remaining miss and where it lies.
 
+The states of one arc share a grid, whose load axis ends at the smallest end
+of its states. Each quantity is judged for every state and for the slowest
+state at every point, which the default timing group holds, and an interval is
+split where any of them misses.
+
 Pin capacitance is the charge delivered by the input source over the swing,
 rise and fall apart, with a 50 ps input slew and 5 fF on every output.
 Leakage is the power drawn from VPWR and VPB at DC for every input state.
+It is solved at a gmin of 1e-17 S and again at 1e-18 S, and a state whose
+figure moves by 1% or more between the two is refused. At ngspice's default
+gmin of 1e-12 S the conductance placed across every junction sets the figure
+(hd inv_8 with A low gives 27.69 pW there and 1.774 pW at 1e-17 S, from the
+signoff report and the timing report of the CI sample).
 Internal power is the supply energy of each output edge less leakage over the
 window, and less the load's CV² on a rising output.
 
@@ -123,22 +136,36 @@ related supply pins, timing groups with cell_rise, cell_fall, rise_transition
 and fall_transition, internal_power, and leakage_power per input state. Every
 grid in use gets its own lu_table_template and power_lut_template. Where an arc
 has several sensitising states, each gets a timing group with its ``when``, and
-the default group holds the state with the largest mean delay. ``make`` copies
-the files to liberty/.
+the default group holds the slowest state at every table entry. Each output
+edge takes the transition and internal energy of the state whose delay it
+takes, so cell_rise, rise_transition and rise_power come from one state at an
+entry. The states' tables can cross, so a default built from one whole state
+would be faster than an allowed state at some entries. max_capacitance of an
+output is the smallest load end over its timing groups. ``make`` copies the
+files to liberty/.
 
 Checks
 ------
 
 ``bin/mazarc offgrid`` reads the written Liberty back and simulates each timing
 group at eight fixed positions (tests/cases/offgrid_points.tcl) and one point
-in the last interval of both axes. No point is a grid point or an interval
-midpoint that the fit simulated. The table must agree with the slowest state
-its ``when`` allows within 5% or 2 ps, whichever is larger, at every point.
-This is an accuracy gate, so a miss fails CI.
+at 0.3 of the last interval of both axes. A position names an interval of each
+axis by its share of the intervals and a fraction inside it. In both axes of
+the written grid every point must lie between 0.2 and 0.8 of its interval and
+outside 0.45 to 0.55, where the fit simulated the midpoint, and a point that
+breaks this is refused. The table must agree with the slowest state its
+``when`` allows within 5% or 2 ps, whichever is larger, at every point. This
+is an accuracy gate, so a miss fails CI. The check also fails when it judges
+no point, and when an arc derived from the netlist has no timing group in the
+written Liberty.
 
-``bin/mazarc pending`` prints signoff/pending and fails when a built accuracy
-gate (kit median, delay and slew against ngspice, unseen points) stands on it,
-or when an unbuilt one stands there for any reason other than not being built.
+``bin/mazarc pending`` prints signoff/pending and fails when a row stands
+under one of the project's own accuracy gates that is built (unseen points), or
+under an unbuilt one (timed paths, Vm playback, p against transient noise,
+noise-immunity playback) for any reason other than not being built yet. A row
+is under a gate when its key is the gate's name, or that name followed by a
+colon and an item. The kit median and the delay and slew of signoff's arcs
+check are refused as pending rows by signoff itself.
 
 Sign-off of each Liberty is ``signoff run`` on signoff/hd.toml and
 signoff/hdll.toml. It reads the files with OpenSTA and Yosys, compares the

@@ -22,7 +22,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 | signoff | the project's sign-off of each written Liberty |
 | sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers |
 
-Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. A built accuracy gate (kit median, delay and slew against ngspice, unseen points) never stands there, and `bin/mazarc pending` fails CI if one does.
+Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, which is built, and timed paths, Vm playback, p against transient noise and noise-immunity playback, which may stand only as not built yet).
 
 ## Results
 
