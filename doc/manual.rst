@@ -154,7 +154,8 @@ axis by its share of the intervals and a fraction inside it. In both axes of
 the written grid every point must lie between 0.2 and 0.8 of its interval and
 outside 0.45 to 0.55, where the fit simulated the midpoint, and a point that
 breaks this is refused. The table must agree with the slowest state its
-``when`` allows within 5% or 2 ps, whichever is larger, at every point. This
+``when`` allows within 5% or 2 ps, whichever is larger, at every point, where
+each transition is that of the state whose delay of the same edge is taken. This
 is an accuracy gate, so a miss fails CI. The check also fails when it judges
 no point, and when an arc derived from the netlist has no timing group in the
 written Liberty.

@@ -140,21 +140,21 @@ proc ::mazarc::check_offgrid::worst {results} {
     return $chosen
 }
 
-# reference of a default group at one point: the slowest of its allowed states
-proc ::mazarc::check_offgrid::slowest {state_values} {
-    if {![dict size $state_values]} {
+# reference of a group at one point from its allowed states' results: each output edge takes the
+# delay of the slowest state and that state's transition, as the default group is written
+proc ::mazarc::check_offgrid::slowest {state_results} {
+    variable quantities
+    if {![dict size $state_results]} {
         error "no allowed state to compare"
     }
-    set chosen {}
-    dict for {state value} $state_values {
-        if {![string is double -strict $value]} {
-            error "state $state has no value"
-        }
-        if {$chosen eq "" || $value > $chosen} {
-            set chosen $value
+    dict for {state result} $state_results {
+        foreach quantity $quantities {
+            if {![dict exists $result $quantity] || ![string is double -strict [dict get $result $quantity]]} {
+                error "state $state has no $quantity"
+            }
         }
     }
-    return $chosen
+    ::mazarc::timing::slowest_entry [dict values $state_results]
 }
 
 proc ::mazarc::check_offgrid::positions {} {
@@ -279,16 +279,19 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator} {
         lassign $entry group points runs
         lassign [split $id /] lib cell
         set arc [dict get $group arc]
+        set references [lmap point $points index [lsearch -all $points *] {
+            set state_results {}
+            foreach run $runs {
+                lassign $run name bench
+                dict set state_results $name [::mazarc::timing::point_result $bench [lindex [dict get $measured $name] $index]]
+            }
+            slowest $state_results
+        }]
         foreach quantity $quantities {
             set results {}
-            foreach point $points index [lsearch -all $points *] {
+            foreach point $points reference $references {
                 lassign $point slew load
-                set values {}
-                foreach run $runs {
-                    lassign $run name bench
-                    dict set values $name [dict get [::mazarc::timing::point_result $bench [lindex [dict get $measured $name] $index]] $quantity]
-                }
-                set result [judge [lookup [dict get $group tables] $quantity $slew $load] [slowest $values]]
+                set result [judge [lookup [dict get $group tables] $quantity $slew $load] [dict get $reference $quantity]]
                 dict set result slew $slew
                 dict set result load $load
                 lappend results $result

@@ -102,19 +102,22 @@ test check_offgrid-worst-3 {an empty list fails} -body {
     mazarc::check_offgrid::worst {}
 } -returnCodes error -result {no results to judge}
 
-# the slowest allowed state
-test check_offgrid-slowest-1 {the slower state, given last} -body {
-    mazarc::check_offgrid::slowest {A-Y/B=0 0.101 A-Y/B=1 0.12}
-} -result 0.12
+# the slowest allowed state, each edge with its own transition
+set faster_rise {cell_rise 0.101 rise_transition 0.09 cell_fall 0.2 fall_transition 0.05}
+set slower_rise {cell_rise 0.12 rise_transition 0.07 cell_fall 0.15 fall_transition 0.06}
 
-test check_offgrid-slowest-2 {the slower state, given first} -body {
-    mazarc::check_offgrid::slowest {A-Y/B=1 0.12 A-Y/B=0 0.101}
-} -result 0.12
+test check_offgrid-slowest-1 {each edge takes the slower state and its transition, slower rise given last} -body {
+    mazarc::check_offgrid::slowest [dict create A-Y/B=0 $faster_rise A-Y/B=1 $slower_rise]
+} -result {cell_rise 0.12 rise_transition 0.07 cell_fall 0.2 fall_transition 0.05}
+
+test check_offgrid-slowest-2 {each edge takes the slower state and its transition, slower rise given first} -body {
+    mazarc::check_offgrid::slowest [dict create A-Y/B=1 $slower_rise A-Y/B=0 $faster_rise]
+} -result {cell_rise 0.12 rise_transition 0.07 cell_fall 0.2 fall_transition 0.05}
 
 test check_offgrid-slowest-3 {a state without a value fails, first or last} -body {
-    list [catch {mazarc::check_offgrid::slowest {A-Y/B=0 {} A-Y/B=1 0.12}} first] $first \
-        [catch {mazarc::check_offgrid::slowest {A-Y/B=0 0.12 A-Y/B=1 {}}} last] $last
-} -result {1 {state A-Y/B=0 has no value} 1 {state A-Y/B=1 has no value}}
+    list [catch {mazarc::check_offgrid::slowest [dict create A-Y/B=0 [dict replace $faster_rise cell_fall {}] A-Y/B=1 $slower_rise]} first] $first \
+        [catch {mazarc::check_offgrid::slowest [dict create A-Y/B=0 $faster_rise A-Y/B=1 [dict remove $slower_rise fall_transition]]} last] $last
+} -result {1 {state A-Y/B=0 has no cell_fall} 1 {state A-Y/B=1 has no fall_transition}}
 
 test check_offgrid-slowest-4 {no allowed state fails} -body {
     mazarc::check_offgrid::slowest {}
