@@ -32,10 +32,11 @@ The figures below come from a clean run of `.ci/run` on two cores at tt_025C_1v8
 |---|---|---|---|---|
 | signoff | SIGNOFF PASS, 23 items in 5 checks | SIGNOFF PASS, 23 items in 5 checks | SIGNOFF PASS | .ci/run |
 | median error against the kit's tables (signoff reference) | 10.3% of 780 entries | 17.7% of 672 entries | 25% | .ci/run |
-| worst error at 72 unseen points | 3.8 ps on 435 ps | 4.3 ps on 436 ps | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md) |
+| worst error at 72 unseen points | 4.9 ps on 466.6 ps (cell_rise) | 5.6 ps on 460.7 ps (cell_rise) | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md) |
 | grid (slews by loads) | 14 by 16 | 15 by 16 | 16 points an axis | `make` (reports/timing_tt_025C_1v80.md) |
+| leakage with A low, A high (gmin 1e-17 S) | 1.774 pW, 21.8 pW | 0.781 pW, 5.017 pW | moves under 1% at 1e-18 S | `make` (reports/timing_tt_025C_1v80.md) |
 
-A transient point costs 0.102 s on one core in the `make` run with eight workers and 0.099 s in the CI run with two (plan target 0.2 s). The whole of `.ci/run` took 327 s on two cores.
+A transient point costs 0.141 s on one core in the CI run with two workers (plan target 0.2 s), and the code before this change gave 0.143 s on the same machine with eight. The whole of `.ci/run` took 459 s on two cores.
 
 ## Layout
 
