@@ -128,3 +128,448 @@ proc ::mazarc::arcs::pg_pins {graph} {
     }
     return $result
 }
+
+# comparison with the shipped Liberty
+
+proc ::mazarc::arcs::type_family {timing_type} {
+    regsub {_(rise|fall)$} $timing_type {} family
+    return $family
+}
+
+proc ::mazarc::arcs::when_key {when inputs} {
+    if {$when eq ""} {
+        return default
+    }
+    return [join [::mazarc::logic::truth_table $when $inputs] ""]
+}
+
+# timing groups of a parsed shipped cell, one entry per related pin
+proc ::mazarc::arcs::shipped_timing {cell_group} {
+    set cell [dict get $cell_group name]
+    set entries {}
+    foreach pin [::mazarc::liberty::children $cell_group pin] {
+        foreach output [dict get $pin name] {
+            foreach timing [::mazarc::liberty::children $pin timing] {
+                set related [lindex [::mazarc::liberty::attributes $timing related_pin] 0]
+                if {![regexp -all {\S+} $related]} {
+                    error "$cell: a timing group of pin $output has no related_pin"
+                }
+
+                # Liberty takes a missing timing_type as combinational
+                set timing_type [lindex [::mazarc::liberty::attributes $timing timing_type] 0]
+                if {$timing_type eq ""} {
+                    set timing_type combinational
+                }
+                set sense [lindex [::mazarc::liberty::attributes $timing timing_sense] 0]
+                set when [lindex [::mazarc::liberty::attributes $timing when] 0]
+                foreach related_pin [regexp -all -inline {\S+} $related] {
+                    lappend entries [dict create related_pin $related_pin pin $output \
+                        timing_type $timing_type timing_sense $sense when $when]
+                }
+            }
+        }
+    }
+    return $entries
+}
+
+# a group per state with its when, then the default group
+proc ::mazarc::arcs::discovered_entries {arcs} {
+    set entries {}
+    foreach arc $arcs {
+        set common [dict create related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
+            timing_type [dict get $arc timing_type]]
+
+        # the one state of a single-input cell has no when, so the default group stands for it
+        foreach state [dict get $arc states] {
+            if {[dict get $state when] eq ""} {
+                continue
+            }
+            lappend entries [dict merge $common [dict create timing_sense [dict get $state sense] \
+                when [dict get $state when] role state]]
+        }
+        lappend entries [dict merge $common [dict create timing_sense [dict get $arc timing_sense] when "" role default]]
+    }
+    return $entries
+}
+
+# same timing_sense first, then by timing_type and when, so that the order of the candidates does not matter
+proc ::mazarc::arcs::pick_candidate {shipped candidates} {
+    set ranked [lmap candidate $candidates {
+        list [expr {[dict get $candidate timing_sense] ne [dict get $shipped timing_sense]}] \
+            [dict get $candidate timing_type] [dict get $candidate when] $candidate
+    }]
+    set ranked [lsort -index 2 $ranked]
+    set ranked [lsort -index 1 $ranked]
+    set ranked [lsort -integer -index 0 $ranked]
+    return [lindex $ranked 0 3]
+}
+
+proc ::mazarc::arcs::difference {entry kind discovered shipped words} {
+    return [dict create related_pin [dict get $entry related_pin] pin [dict get $entry pin] \
+        timing_type [dict get $entry timing_type] when [dict get $entry when] \
+        discovered $discovered shipped $shipped kind $kind words $words]
+}
+
+proc ::mazarc::arcs::shown_sense {sense} {
+    return [expr {$sense eq "" ? "none" : $sense}]
+}
+
+proc ::mazarc::arcs::type_difference {found shipped} {
+    set discovered_type [dict get $found timing_type]
+    set shipped_type [dict get $shipped timing_type]
+    if {$discovered_type eq $shipped_type} {
+        return {}
+    }
+    set words "timing_type differs"
+    if {[type_family $shipped_type] eq $discovered_type} {
+        set words "the shipped timing_type carries the suffix [string range $shipped_type [string length $discovered_type] end]"
+    }
+    return [list [difference $found timing_type $discovered_type $shipped_type $words]]
+}
+
+proc ::mazarc::arcs::compare_entry {found shipped} {
+    set rows [type_difference $found $shipped]
+    set discovered_sense [dict get $found timing_sense]
+    set shipped_sense [dict get $shipped timing_sense]
+    if {$discovered_sense ne $shipped_sense} {
+        lappend rows [difference $found timing_sense $discovered_sense [shown_sense $shipped_sense] "timing_sense differs"]
+    }
+    return $rows
+}
+
+# several shipped groups for one discovered entry, each named with the discovered states that carry its sense
+proc ::mazarc::arcs::several_differences {found group entries} {
+    set count [llength $group]
+    set rows {}
+    foreach shipped $group {
+        set sense [dict get $shipped timing_sense]
+        if {[dict get $found role] eq "state"} {
+            set words "one of $count shipped groups with this when"
+        } else {
+            set carriers {}
+            foreach entry $entries {
+                if {[dict get $entry role] eq "state" && [dict get $entry timing_type] eq [dict get $found timing_type]
+                        && [dict get $entry timing_sense] eq $sense} {
+                    lappend carriers [dict get $entry when]
+                }
+            }
+            switch -- [llength $carriers] {
+                0 {
+                    set carried "no discovered state carries [shown_sense $sense]"
+                }
+                1 {
+                    set carried "the discovered state [lindex $carriers 0] carries $sense"
+                }
+                default {
+                    set carried "the discovered states [join $carriers {, }] carry $sense"
+                }
+            }
+            set words "one of $count shipped groups without when, and $carried"
+        }
+        lappend rows [difference $found several [dict get $found timing_sense] [shown_sense $sense] $words]
+        lappend rows {*}[type_difference $found $shipped]
+    }
+    return $rows
+}
+
+# differences of one related pin and output, discovered entries first in their order, then unmatched shipped groups
+proc ::mazarc::arcs::pair_differences {inputs found shipped} {
+    set keyed {}
+    foreach entries [list $found $shipped] {
+        lappend keyed [lmap entry $entries {
+            set when_key [when_key [dict get $entry when] $inputs]
+            dict merge $entry [dict create when_key $when_key key [list [type_family [dict get $entry timing_type]] $when_key]]
+        }]
+    }
+    lassign $keyed found shipped
+    set rows_of {}
+    set used_shipped {}
+
+    # same timing_type family and the same when
+    for {set index 0} {$index < [llength $found]} {incr index} {
+        set entry [lindex $found $index]
+        set group {}
+        for {set position 0} {$position < [llength $shipped]} {incr position} {
+            if {[dict get [lindex $shipped $position] key] eq [dict get $entry key]} {
+                lappend group $position
+            }
+        }
+        if {![llength $group]} {
+            continue
+        }
+        lappend used_shipped {*}$group
+        set groups [lmap position $group {lindex $shipped $position}]
+        if {[llength $groups] == 1} {
+            dict set rows_of $index [compare_entry $entry [lindex $groups 0]]
+        } else {
+            dict set rows_of $index [several_differences $entry $groups $found]
+        }
+    }
+
+    # same when under another timing_type
+    set leftover {}
+    for {set position 0} {$position < [llength $shipped]} {incr position} {
+        if {$position ni $used_shipped} {
+            set item [lindex $shipped $position]
+            lappend leftover [list [dict get $item timing_type] [dict get $item timing_sense] [dict get $item when] $position]
+        }
+    }
+    set leftover [lsort -index 0 [lsort -index 1 [lsort -index 2 $leftover]]]
+
+    # where shipped groups compete for one state, a pair of equal senses goes first, then the fixed order above
+    while 1 {
+        set best {}
+        foreach item $leftover {
+            set position [lindex $item end]
+            set item [lindex $shipped $position]
+            set candidates {}
+            for {set index 0} {$index < [llength $found]} {incr index} {
+                set entry [lindex $found $index]
+                if {![dict exists $rows_of $index] && [dict get $entry when_key] eq [dict get $item when_key]} {
+                    lappend candidates [dict merge $entry [dict create index $index]]
+                }
+            }
+            if {![llength $candidates]} {
+                continue
+            }
+            set chosen [pick_candidate $item $candidates]
+            set miss [expr {[dict get $chosen timing_sense] ne [dict get $item timing_sense]}]
+            if {![llength $best] || $miss < [lindex $best 0]} {
+                set best [list $miss $position $chosen]
+            }
+        }
+        if {![llength $best]} {
+            break
+        }
+        lassign $best miss position chosen
+        dict set rows_of [dict get $chosen index] [compare_entry $chosen [lindex $shipped $position]]
+        lappend used_shipped $position
+        set leftover [lsearch -all -inline -not -exact -index end $leftover $position]
+    }
+
+    # unmatched on either side
+    set rows {}
+    for {set index 0} {$index < [llength $found]} {incr index} {
+        set entry [lindex $found $index]
+        if {[dict exists $rows_of $index]} {
+            lappend rows {*}[dict get $rows_of $index]
+        } elseif {[dict get $entry role] eq "state"} {
+            lappend rows [difference $entry not_shipped [dict get $entry timing_sense] none "no shipped group has this when"]
+        } else {
+            lappend rows [difference $entry not_shipped [dict get $entry timing_sense] none "no shipped group without when"]
+        }
+    }
+    for {set position 0} {$position < [llength $shipped]} {incr position} {
+        if {$position in $used_shipped} {
+            continue
+        }
+        set item [lindex $shipped $position]
+        if {![llength $found]} {
+            set words "no discovered arc from [dict get $item related_pin] to [dict get $item pin]"
+        } elseif {[dict get $item when] eq ""} {
+            set words "no discovered arc of this timing_type"
+        } else {
+            set words "no discovered state of this timing_type has this when"
+        }
+        lappend rows [difference $item not_discovered none [shown_sense [dict get $item timing_sense]] $words]
+    }
+    return $rows
+}
+
+proc ::mazarc::arcs::arc_differences {cell inputs arcs shipped} {
+    set found [discovered_entries $arcs]
+    set pairs {}
+    foreach entry [concat $found $shipped] {
+        set pair [list [dict get $entry related_pin] [dict get $entry pin]]
+        if {$pair ni $pairs} {
+            lappend pairs $pair
+        }
+    }
+
+    set rows {}
+    foreach pair $pairs {
+        lassign $pair related output
+        set selected {}
+        foreach entries [list $found $shipped] {
+            lappend selected [lmap entry $entries {
+                if {[dict get $entry related_pin] ne $related || [dict get $entry pin] ne $output} continue
+                set entry
+            }]
+        }
+        try {
+            set pair_rows [pair_differences $inputs {*}$selected]
+        } on error {message} {
+            error "$cell, $related to $output: $message"
+        }
+        foreach row $pair_rows {
+            lappend rows [dict merge [dict create cell $cell] $row]
+        }
+    }
+    return $rows
+}
+
+# twin comparison
+
+proc ::mazarc::arcs::twin_row {cell arc when first second words} {
+    return [dict create cell $cell related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
+        timing_type [dict get $arc timing_type] when $when first $first second $second words $words]
+}
+
+proc ::mazarc::arcs::twin_differences {cell inputs first_lib first_arcs second_lib second_arcs} {
+    set keyed {}
+    foreach arcs [list $first_arcs $second_arcs] {
+        set table {}
+        foreach arc $arcs {
+            dict set table [list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc timing_type]] $arc
+        }
+        lappend keyed $table
+    }
+    lassign $keyed first second
+
+    set keys [dict keys $first]
+    foreach key [dict keys $second] {
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+    }
+    set rows {}
+    foreach key $keys {
+        if {![dict exists $second $key]} {
+            lappend rows [twin_row $cell [dict get $first $key] "" [dict get $first $key timing_sense] none "no such arc in $second_lib"]
+            continue
+        }
+        if {![dict exists $first $key]} {
+            lappend rows [twin_row $cell [dict get $second $key] "" none [dict get $second $key timing_sense] "no such arc in $first_lib"]
+            continue
+        }
+        set arc [dict get $first $key]
+        set first_sense [dict get $arc timing_sense]
+        set second_sense [dict get $second $key timing_sense]
+        if {$first_sense ne $second_sense} {
+            lappend rows [twin_row $cell $arc "" $first_sense $second_sense "timing_sense differs"]
+        }
+
+        # states by the truth table of their when
+        set states {}
+        foreach side {first second} arcs [list $first $second] {
+            foreach state [dict get $arcs $key states] {
+                dict set states [when_key [dict get $state when] $inputs] $side $state
+            }
+        }
+        dict for {when_key pair} $states {
+            if {![dict exists $pair second]} {
+                set state [dict get $pair first]
+                lappend rows [twin_row $cell $arc [dict get $state when] [dict get $state sense] none "no state with this when in $second_lib"]
+            } elseif {![dict exists $pair first]} {
+                set state [dict get $pair second]
+                lappend rows [twin_row $cell $arc [dict get $state when] none [dict get $state sense] "no state with this when in $first_lib"]
+            } elseif {[dict get $pair first sense] ne [dict get $pair second sense]} {
+                lappend rows [twin_row $cell $arc [dict get $pair first when] [dict get $pair first sense] \
+                    [dict get $pair second sense] "state timing_sense differs"]
+            }
+        }
+    }
+    return $rows
+}
+
+# kit cells
+
+proc ::mazarc::arcs::kit_view {lib cell} {
+    set graph [::mazarc::netlist::read_cell [::mazarc::kit::netlist_file $lib] [::mazarc::kit::cell_name $lib $cell]]
+    return [dict create inputs [::mazarc::logic::ports_with $graph direction input] \
+        arcs [cell_arcs $graph [::mazarc::logic::cell_functions $graph]]]
+}
+
+proc ::mazarc::arcs::kit_differences {lib cell corner} {
+    set view [kit_view $lib $cell]
+    set group [::mazarc::liberty::cell_group [::mazarc::kit::liberty_file $lib $corner] [::mazarc::kit::cell_name $lib $cell]]
+    return [arc_differences $cell [dict get $view inputs] [dict get $view arcs] [shipped_timing $group]]
+}
+
+proc ::mazarc::arcs::kit_twin_differences {cell} {
+    lassign [::mazarc::kit::libraries] first_lib second_lib
+    set first [kit_view $first_lib $cell]
+    set second [kit_view $second_lib $cell]
+    set inputs [dict get $first inputs]
+    foreach input [dict get $second inputs] {
+        if {$input ni $inputs} {
+            lappend inputs $input
+        }
+    }
+    return [twin_differences $cell $inputs $first_lib [dict get $first arcs] $second_lib [dict get $second arcs]]
+}
+
+# report
+
+proc ::mazarc::arcs::table_cell {text} {
+    if {$text eq ""} {
+        return none
+    }
+    return [string map {| \\|} $text]
+}
+
+proc ::mazarc::arcs::arc_name {row} {
+    return "[dict get $row related_pin] to [dict get $row pin]"
+}
+
+proc ::mazarc::arcs::table_line {values} {
+    return "| [join [lmap value $values {table_cell $value}] { | }] |"
+}
+
+proc ::mazarc::arcs::shipped_report {lib corner command} {
+    ::mazarc::kit::corner $corner
+    set name [::mazarc::kit::library_name $lib]
+    set liberty [string cat {$PDK_ROOT/} [format [dict get [::mazarc::kit::library $lib] liberty] $corner]]
+    set netlists [lmap twin [::mazarc::kit::libraries] {string cat {$PDK_ROOT/} [dict get [::mazarc::kit::library $twin] netlist]}]
+    lassign [::mazarc::kit::libraries] first_lib second_lib
+
+    set lines [list "# Discovered arcs of $name against its shipped Liberty" ""]
+    lappend lines "This report is written by `$command`, which reads the netlists [join $netlists { and }]\
+        and the shipped Liberty $liberty." ""
+    lappend lines "Every discovered arc is compared as a timing group per state with its when, and a default group\
+        without when that carries the timing_sense of the arc, as the written Liberty will hold them.\
+        A shipped when matches the state whose when has the same truth table over the cell's inputs.\
+        A timing_type matches once a `_rise` or `_fall` suffix is dropped, and the suffix is still listed as a difference." ""
+
+    # differences from the shipped file
+    set counts {}
+    set rows {}
+    foreach cell [::mazarc::kit::cells] {
+        set differences [kit_differences $lib $cell $corner]
+        dict set counts $cell [llength $differences]
+        lappend rows {*}$differences
+    }
+    lappend lines "## Differences from $name" ""
+    if {[llength $rows]} {
+        lappend lines "| cell | arc | timing_type | when | discovered | shipped | difference |" "|---|---|---|---|---|---|---|"
+        foreach row $rows {
+            lappend lines [table_line [list [dict get $row cell] [arc_name $row] [dict get $row timing_type] [dict get $row when] \
+                [dict get $row discovered] [dict get $row shipped] [dict get $row words]]]
+        }
+    } else {
+        lappend lines "No difference was found."
+    }
+    lappend lines "" "| cell | differences |" "|---|---|"
+    dict for {cell count} $counts {
+        lappend lines "| $cell | $count |"
+    }
+    lappend lines "| total | [llength $rows] |" ""
+
+    # twins
+    set twins {}
+    foreach cell [::mazarc::kit::cells] {
+        lappend twins {*}[kit_twin_differences $cell]
+    }
+    lappend lines "## $first_lib against $second_lib" ""
+    if {[llength $twins]} {
+        lappend lines "| cell | arc | timing_type | when | $first_lib | $second_lib | difference |" "|---|---|---|---|---|---|---|"
+        foreach row $twins {
+            lappend lines [table_line [list [dict get $row cell] [arc_name $row] [dict get $row timing_type] [dict get $row when] \
+                [dict get $row first] [dict get $row second] [dict get $row words]]]
+        }
+    } else {
+        lappend lines "The discovered arcs of $first_lib and $second_lib agree for every cell in related_pin, timing_type\
+            and timing_sense, and in the when and sense of every state. There is no twin difference."
+    }
+    return [join $lines \n]\n
+}

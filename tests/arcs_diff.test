@@ -1,0 +1,264 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file join $::root tests cases arcs]
+
+# hand-written discovered arcs
+set xnor2_a {pin Y related_pin A timing_type combinational timing_sense non_unate states {{when !B sides {B 0} sense negative_unate} {when B sides {B 1} sense positive_unate}}}
+set mux2i_a0 {pin Y related_pin A0 timing_type combinational timing_sense negative_unate states {{when !A1&!S sides {A1 0 S 0} sense negative_unate} {when A1&!S sides {A1 1 S 0} sense negative_unate}}}
+set nand2_arcs {
+    {pin Y related_pin A timing_type combinational timing_sense negative_unate states {{when B sides {B 1} sense negative_unate}}}
+    {pin Y related_pin B timing_type combinational timing_sense negative_unate states {{when A sides {A 1} sense negative_unate}}}
+}
+set einvp_te {
+    {pin Z related_pin TE timing_type three_state_enable timing_sense positive_unate states {{when !A sides {A 0} sense positive_unate} {when A sides {A 1} sense positive_unate}}}
+    {pin Z related_pin TE timing_type three_state_disable timing_sense negative_unate states {{when !A sides {A 0} sense negative_unate} {when A sides {A 1} sense negative_unate}}}
+}
+set inv {pin Y related_pin A timing_type combinational timing_sense negative_unate states {{when {} sides {} sense negative_unate}}}
+
+proc shipped {name cell} {
+    return [::mazarc::arcs::shipped_timing [::mazarc::liberty::cell_group [file join $::cases $name.lib] $cell]]
+}
+
+proc differences {cell inputs arcs name} {
+    return [::mazarc::arcs::arc_differences $cell $inputs $arcs [shipped $name $cell]]
+}
+
+# arc, timing_type, when, discovered, shipped and kind of each difference
+proc summary {rows} {
+    return [lmap row $rows {
+        list "[dict get $row related_pin] to [dict get $row pin]" [dict get $row timing_type] [dict get $row when] \
+            [dict get $row discovered] [dict get $row shipped] [dict get $row kind]
+    }]
+}
+
+proc words {rows} {
+    return [lmap row $rows {dict get $row words}]
+}
+
+# small procs
+
+test arcs_diff-1.1 {timing_type family drops a _rise or _fall suffix at the end only} -body {
+    lmap type {three_state_enable_rise three_state_disable_fall combinational three_state_enable rise_fall rising_edge} {
+        ::mazarc::arcs::type_family $type
+    }
+} -result {three_state_enable three_state_disable combinational three_state_enable rise rising_edge}
+
+test arcs_diff-1.2 {when key is the truth table over the inputs, or default} -body {
+    list [::mazarc::arcs::when_key "(!B)" {A B}] [::mazarc::arcs::when_key "!B" {A B}] \
+        [::mazarc::arcs::when_key "(B&A)" {A B}] [::mazarc::arcs::when_key "" {A B}]
+} -result {1010 1010 0001 default}
+
+test arcs_diff-1.3 {discovered entries, states then the default} -body {
+    lmap entry [::mazarc::arcs::discovered_entries [list $xnor2_a]] {
+        list [dict get $entry timing_type] [dict get $entry when] [dict get $entry timing_sense] [dict get $entry role]
+    }
+} -result {{combinational !B negative_unate state} {combinational B positive_unate state} {combinational {} non_unate default}}
+
+test arcs_diff-1.4 {a single-input cell has the default entry only} -body {
+    lmap entry [::mazarc::arcs::discovered_entries [list $inv]] {
+        list [dict get $entry when] [dict get $entry timing_sense] [dict get $entry role]
+    }
+} -result {{{} negative_unate default}}
+
+test arcs_diff-1.5 {shipped entries of a hand-written cell} -body {
+    shipped einvp_suffix einvp
+} -result {{related_pin TE pin Z timing_type three_state_enable_rise timing_sense positive_unate when (!A)} {related_pin TE pin Z timing_type three_state_enable_fall timing_sense positive_unate when (A)} {related_pin TE pin Z timing_type three_state_disable_rise timing_sense negative_unate when (A)} {related_pin TE pin Z timing_type three_state_disable_fall timing_sense negative_unate when (!A)} {related_pin TE pin Z timing_type three_state_enable timing_sense positive_unate when {}} {related_pin TE pin Z timing_type three_state_disable timing_sense negative_unate when {}}}
+
+test arcs_diff-1.6 {two related pins in one group, no timing_type and no timing_sense} -body {
+    shipped nand2_defaults nand2
+} -result {{related_pin A pin Y timing_type combinational timing_sense {} when (B)} {related_pin B pin Y timing_type combinational timing_sense {} when (B)}}
+
+# candidates in both orders
+
+set enable_low {related_pin TE pin Z timing_type three_state_enable timing_sense positive_unate when !A}
+set disable_low {related_pin TE pin Z timing_type three_state_disable timing_sense negative_unate when !A}
+set combinational_low {related_pin TE pin Z timing_type combinational timing_sense negative_unate when (!A)}
+
+test arcs_diff-2.1 {pick_candidate takes the same timing_sense, candidates in one order} -body {
+    dict get [::mazarc::arcs::pick_candidate $combinational_low [list $enable_low $disable_low]] timing_type
+} -result three_state_disable
+
+test arcs_diff-2.2 {pick_candidate takes the same timing_sense, candidates in the other order} -body {
+    dict get [::mazarc::arcs::pick_candidate $combinational_low [list $disable_low $enable_low]] timing_type
+} -result three_state_disable
+
+test arcs_diff-2.3 {pick_candidate with no sense to choose by takes the first timing_type, in both orders} -body {
+    set shipped [dict replace $combinational_low timing_sense non_unate]
+    list [dict get [::mazarc::arcs::pick_candidate $shipped [list $enable_low $disable_low]] timing_type] \
+        [dict get [::mazarc::arcs::pick_candidate $shipped [list $disable_low $enable_low]] timing_type]
+} -result {three_state_disable three_state_disable}
+
+test arcs_diff-2.4 {a shipped when under another timing_type pairs with the same state, discovered arcs in one order} -body {
+    summary [differences einvp {A TE} $einvp_te einvp_cross]
+} -result {{{TE to Z} three_state_enable !A positive_unate none not_shipped} {{TE to Z} three_state_enable A positive_unate none not_shipped} {{TE to Z} three_state_enable {} positive_unate none not_shipped} {{TE to Z} three_state_disable !A three_state_disable combinational timing_type} {{TE to Z} three_state_disable A negative_unate none not_shipped} {{TE to Z} three_state_disable {} negative_unate none not_shipped}}
+
+test arcs_diff-2.5 {a shipped when under another timing_type pairs with the same state, discovered arcs in the other order} -body {
+    summary [differences einvp {A TE} [lreverse $einvp_te] einvp_cross]
+} -result {{{TE to Z} three_state_disable !A three_state_disable combinational timing_type} {{TE to Z} three_state_disable A negative_unate none not_shipped} {{TE to Z} three_state_disable {} negative_unate none not_shipped} {{TE to Z} three_state_enable !A positive_unate none not_shipped} {{TE to Z} three_state_enable A positive_unate none not_shipped} {{TE to Z} three_state_enable {} positive_unate none not_shipped}}
+
+test arcs_diff-2.6 {two shipped groups compete for one state, the one of equal sense takes it, file in one order} -body {
+    set rows [differences einvp {A TE} [lrange $einvp_te 0 0] einvp_compete]
+    list [summary $rows] [words $rows]
+} -result {{{{TE to Z} three_state_enable !A three_state_enable combinational timing_type} {{TE to Z} three_state_enable A positive_unate none not_shipped} {{TE to Z} three_state_enable {} positive_unate none not_shipped} {{TE to Z} combinational (!A) none negative_unate not_discovered}} {{timing_type differs} {no shipped group has this when} {no shipped group without when} {no discovered state of this timing_type has this when}}}
+
+test arcs_diff-2.7 {two shipped groups compete for one state, file in the other order} -body {
+    set rows [differences einvp {A TE} [lrange $einvp_te 0 0] einvp_compete_reversed]
+    list [summary $rows] [words $rows]
+} -result {{{{TE to Z} three_state_enable !A three_state_enable combinational timing_type} {{TE to Z} three_state_enable A positive_unate none not_shipped} {{TE to Z} three_state_enable {} positive_unate none not_shipped} {{TE to Z} combinational (!A) none negative_unate not_discovered}} {{timing_type differs} {no shipped group has this when} {no shipped group without when} {no discovered state of this timing_type has this when}}}
+
+# hand-written shipped cells
+
+test arcs_diff-3.1 {every state and the default match} -body {
+    differences xnor2 {A B} [list $xnor2_a] xnor2_match
+} -result {}
+
+test arcs_diff-3.2 {a state sense that differs} -body {
+    set rows [differences xnor2 {A B} [list $xnor2_a] xnor2_sense]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Y} combinational B positive_unate negative_unate timing_sense}} {{timing_sense differs}}}
+
+test arcs_diff-3.3 {a type suffix is listed, and the defaults match} -body {
+    set rows [differences einvp {A TE} $einvp_te einvp_suffix]
+    list [summary $rows] [words $rows]
+} -result {{{{TE to Z} three_state_enable !A three_state_enable three_state_enable_rise timing_type} {{TE to Z} three_state_enable A three_state_enable three_state_enable_fall timing_type} {{TE to Z} three_state_disable !A three_state_disable three_state_disable_fall timing_type} {{TE to Z} three_state_disable A three_state_disable three_state_disable_rise timing_type}} {{the shipped timing_type carries the suffix _rise} {the shipped timing_type carries the suffix _fall} {the shipped timing_type carries the suffix _fall} {the shipped timing_type carries the suffix _rise}}}
+
+test arcs_diff-3.4 {when written differently but equal, as !(A1 | S) and (S' A1)} -body {
+    differences mux2i {A0 A1 S} [list $mux2i_a0] mux2i_rewritten
+} -result {}
+
+test arcs_diff-3.5 {shipped groups with no discovered state or arc} -body {
+    set rows [differences nand2 {A B C} [lrange $nand2_arcs 0 0] nand2_extra]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Y} combinational (!B) none negative_unate not_discovered} {{C to Y} combinational {} none negative_unate not_discovered}} {{no discovered state of this timing_type has this when} {no discovered arc from C to Y}}}
+
+test arcs_diff-3.6 {a discovered state with no shipped group, and a discovered default with none} -body {
+    set rows [differences nand2 {A B} $nand2_arcs nand2_partial]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Y} combinational B negative_unate none not_shipped} {{B to Y} combinational {} negative_unate none not_shipped}} {{no shipped group has this when} {no shipped group without when}}}
+
+test arcs_diff-3.7 {several shipped groups without when, each named with the state that carries its sense} -body {
+    set rows [differences xnor2 {A B} [list $xnor2_a] xnor2_split]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Y} combinational !B negative_unate none not_shipped} {{A to Y} combinational B positive_unate none not_shipped} {{A to Y} combinational {} non_unate negative_unate several} {{A to Y} combinational {} non_unate positive_unate several}} {{no shipped group has this when} {no shipped group has this when} {one of 2 shipped groups without when, and the discovered state !B carries negative_unate} {one of 2 shipped groups without when, and the discovered state B carries positive_unate}}}
+
+test arcs_diff-3.8 {several shipped groups without when in the other order} -body {
+    set rows [differences xnor2 {A B} [list $xnor2_a] xnor2_split_reversed]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Y} combinational !B negative_unate none not_shipped} {{A to Y} combinational B positive_unate none not_shipped} {{A to Y} combinational {} non_unate positive_unate several} {{A to Y} combinational {} non_unate negative_unate several}} {{no shipped group has this when} {no shipped group has this when} {one of 2 shipped groups without when, and the discovered state B carries positive_unate} {one of 2 shipped groups without when, and the discovered state !B carries negative_unate}}}
+
+test arcs_diff-3.9 {a group for two related pins without timing_sense, matched on A and matching no state on B} -body {
+    set rows [differences nand2 {A B} $nand2_arcs nand2_defaults]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Y} combinational B negative_unate none timing_sense} {{A to Y} combinational {} negative_unate none not_shipped} {{B to Y} combinational A negative_unate none not_shipped} {{B to Y} combinational {} negative_unate none not_shipped} {{B to Y} combinational (B) none none not_discovered}} {{timing_sense differs} {no shipped group without when} {no shipped group has this when} {no shipped group without when} {no discovered state of this timing_type has this when}}}
+
+test arcs_diff-3.10 {a single-input cell against a default group} -body {
+    ::mazarc::arcs::arc_differences inv {A} [list $inv] {{related_pin A pin Y timing_type combinational timing_sense negative_unate when {}}}
+} -result {}
+
+test arcs_diff-3.11 {several shipped groups with one when} -body {
+    set arc {pin Z related_pin TE timing_type combinational timing_sense positive_unate states {{when !A sides {A 0} sense positive_unate} {when A sides {A 1} sense positive_unate}}}
+    set rows [differences einvp {A TE} [list $arc] einvp_compete]
+    list [summary $rows] [words $rows]
+} -result {{{{TE to Z} combinational !A positive_unate negative_unate several} {{TE to Z} combinational !A positive_unate positive_unate several} {{TE to Z} combinational A positive_unate none not_shipped} {{TE to Z} combinational {} positive_unate none not_shipped}} {{one of 2 shipped groups with this when} {one of 2 shipped groups with this when} {no shipped group has this when} {no shipped group without when}}}
+
+# missing or garbled input
+
+test arcs_diff-4.1 {garbled when} -body {
+    differences xnor2 {A B} [list $xnor2_a] garbled_when
+} -returnCodes error -result {xnor2, A to Y: garbled expression "(!B&&)": unexpected '&' at character 5}
+
+test arcs_diff-4.2 {when on a pin the cell does not have} -body {
+    differences xnor2 {A B} [list $xnor2_a] unknown_pin
+} -returnCodes error -result {xnor2, A to Y: expression uses pin D, which is not among the inputs (A, B)}
+
+test arcs_diff-4.3 {timing group without related_pin} -body {
+    shipped no_related_pin xnor2
+} -returnCodes error -result {xnor2: a timing group of pin Y has no related_pin}
+
+test arcs_diff-4.4 {cell missing from the shipped file} -body {
+    shipped xnor2_match nand2
+} -returnCodes error -result "[file join $cases xnor2_match.lib]: no cell nand2"
+
+test arcs_diff-4.5 {missing shipped file} -body {
+    shipped absent xnor2
+} -returnCodes error -result "[file join $cases absent.lib]: Liberty file not found or not readable"
+
+test arcs_diff-4.6 {cell group not closed} -body {
+    shipped unclosed_cell xnor2
+} -returnCodes error -result "[file join $cases unclosed_cell.lib]:2: cell group is not closed before the end of the file"
+
+test arcs_diff-4.7 {unknown library} -body {
+    ::mazarc::arcs::kit_differences nokit xnor2_1 tt_025C_1v80
+} -returnCodes error -result {unknown library 'nokit' (known: hd, hdll)}
+
+# twins
+
+set xnor2_b {pin Y related_pin B timing_type combinational timing_sense non_unate states {{when !A sides {A 0} sense negative_unate} {when A sides {A 1} sense positive_unate}}}
+
+test arcs_diff-5.1 {identical twins, and a when written in another order} -body {
+    set reordered [list [dict replace $mux2i_a0 states {{when !S&A1 sides {S 0 A1 1} sense negative_unate} {when !S&!A1 sides {S 0 A1 0} sense negative_unate}}]]
+    list [::mazarc::arcs::twin_differences xnor2 {A B} hd [list $xnor2_a $xnor2_b] hdll [list $xnor2_a $xnor2_b]] \
+        [::mazarc::arcs::twin_differences mux2i {A0 A1 S} hd [list $mux2i_a0] hdll $reordered]
+} -result {{} {}}
+
+test arcs_diff-5.2 {twin arc sense, state sense, missing state and missing arc} -body {
+    set changed [dict replace $xnor2_a timing_sense negative_unate states {{when !B sides {B 0} sense negative_unate}}]
+    set rows [::mazarc::arcs::twin_differences xnor2 {A B} hd [list $xnor2_a $xnor2_b] hdll [list $changed]]
+    lmap row $rows {
+        list [dict get $row related_pin] [dict get $row timing_type] [dict get $row when] [dict get $row first] [dict get $row second] [dict get $row words]
+    }
+} -result {{A combinational {} non_unate negative_unate {timing_sense differs}} {A combinational B positive_unate none {no state with this when in hdll}} {B combinational {} non_unate none {no such arc in hdll}}}
+
+test arcs_diff-5.3 {a state sense that differs between twins} -body {
+    set flipped [dict replace $xnor2_a states {{when !B sides {B 0} sense negative_unate} {when B sides {B 1} sense negative_unate}}]
+    set rows [::mazarc::arcs::twin_differences xnor2 {A B} hd [list $flipped] hdll [list $xnor2_a]]
+    lmap row $rows {list [dict get $row when] [dict get $row first] [dict get $row second] [dict get $row words]}
+} -result {{B negative_unate positive_unate {state timing_sense differs}}}
+
+# kit cells, worked out from the shipped files
+
+test arcs_diff-6.1 {hd xnor2_1 against its shipped tt Liberty} -body {
+    set rows [::mazarc::arcs::kit_differences hd xnor2_1 tt_025C_1v80]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Y} combinational !B negative_unate none not_shipped} {{A to Y} combinational B positive_unate none not_shipped} {{A to Y} combinational {} non_unate negative_unate several} {{A to Y} combinational {} non_unate positive_unate several} {{B to Y} combinational !A negative_unate none not_shipped} {{B to Y} combinational A positive_unate none not_shipped} {{B to Y} combinational {} non_unate negative_unate several} {{B to Y} combinational {} non_unate positive_unate several}} {{no shipped group has this when} {no shipped group has this when} {one of 2 shipped groups without when, and the discovered state !B carries negative_unate} {one of 2 shipped groups without when, and the discovered state B carries positive_unate} {no shipped group has this when} {no shipped group has this when} {one of 2 shipped groups without when, and the discovered state !A carries negative_unate} {one of 2 shipped groups without when, and the discovered state A carries positive_unate}}}
+
+test arcs_diff-6.2 {hdll einvp_1 against its shipped tt Liberty} -body {
+    set rows [::mazarc::arcs::kit_differences hdll einvp_1 tt_025C_1v80]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Z} combinational {} negative_unate none not_shipped} {{TE to Z} three_state_enable !A three_state_enable three_state_enable_rise timing_type} {{TE to Z} three_state_enable A three_state_enable three_state_enable_fall timing_type} {{TE to Z} three_state_enable {} positive_unate none not_shipped} {{TE to Z} three_state_disable !A three_state_disable three_state_disable_fall timing_type} {{TE to Z} three_state_disable A three_state_disable three_state_disable_rise timing_type} {{TE to Z} three_state_disable {} negative_unate none not_shipped}} {{no shipped group without when} {the shipped timing_type carries the suffix _rise} {the shipped timing_type carries the suffix _fall} {no shipped group without when} {the shipped timing_type carries the suffix _fall} {the shipped timing_type carries the suffix _rise} {no shipped group without when}}}
+
+# hd: every state of every arc is missing from the file, and mux2i_1 S and xnor2_1 carry two groups without when
+# hdll: every default is missing except inv_8, and einvp_1 adds four suffixes
+foreach {lib counts} {
+    hd {o2bb2ai_1 12 mux2i_1 8 xnor2_1 8 nand3b_4 3 einvp_1 5 inv_8 0}
+    hdll {o2bb2ai_1 4 mux2i_1 3 xnor2_1 2 nand3b_4 3 einvp_1 7 inv_8 0}
+} {
+    dict for {cell count} $counts {
+        test arcs_diff-6.$lib.$cell "$lib $cell difference count" -body {
+            llength [::mazarc::arcs::kit_differences $lib $cell tt_025C_1v80]
+        } -result $count
+    }
+}
+
+test arcs_diff-6.3 {no twin differences in the working set} -body {
+    lmap cell [::mazarc::kit::cells] {::mazarc::arcs::kit_twin_differences $cell}
+} -result [lrepeat 6 {}]
+
+# report
+
+test arcs_diff-7.1 {report names kit files from PDK_ROOT and escapes a bar in a table cell} -body {
+    set text [::mazarc::arcs::shipped_report hdll tt_025C_1v80 {bin/mazarc arcs}]
+    list [string match "*\$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz*" $text] \
+        [string first [::mazarc::kit::pdk_root]/ $text] [::mazarc::arcs::table_line {A|B {} x}]
+} -result {1 -1 {| A\|B | none | x |}}
+
+test arcs_diff-7.2 {report count table} -body {
+    set text [::mazarc::arcs::shipped_report hd tt_025C_1v80 {bin/mazarc arcs}]
+    regexp -inline {\| total \| \d+ \|} $text
+} -result {{| total | 36 |}}
+
+test arcs_diff-7.3 {report of an unknown corner} -body {
+    ::mazarc::arcs::shipped_report hd nocorner {bin/mazarc arcs}
+} -returnCodes error -result {unknown corner 'nocorner' (known: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95)}
+
+cleanupTests

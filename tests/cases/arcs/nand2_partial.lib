@@ -1,0 +1,21 @@
+library (arcs_cases) {
+  cell (nand2) {
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
+    pin (Y) {
+      direction : output;
+      function : "(!A) | (!B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        when : "(A)";
+      }
+    }
+  }
+}
