@@ -1,0 +1,60 @@
+# Discovered arcs of sky130_fd_sc_hd against its shipped Liberty
+
+This report is written by `bin/mazarc arcs`, which reads the netlists $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice and $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl and the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib.
+
+Every discovered arc is compared as a timing group per state with its when, and a default group without when that carries the timing_sense of the arc, as the written Liberty will hold them. A shipped when matches the state whose when has the same truth table over the cell's inputs. A timing_type matches once a `_rise` or `_fall` suffix is dropped, and the suffix is still listed as a difference.
+
+## Differences from sky130_fd_sc_hd
+
+| cell | arc | timing_type | when | discovered | shipped | difference |
+|---|---|---|---|---|---|---|
+| o2bb2ai_1 | A1_N to Y | combinational | A2_N&!B1&B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A1_N to Y | combinational | A2_N&B1&!B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A1_N to Y | combinational | A2_N&B1&B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A2_N to Y | combinational | A1_N&!B1&B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A2_N to Y | combinational | A1_N&B1&!B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A2_N to Y | combinational | A1_N&B1&B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B1 to Y | combinational | !A1_N&!A2_N&!B2 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B1 to Y | combinational | !A1_N&A2_N&!B2 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B1 to Y | combinational | A1_N&!A2_N&!B2 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B2 to Y | combinational | !A1_N&!A2_N&!B1 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B2 to Y | combinational | !A1_N&A2_N&!B1 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B2 to Y | combinational | A1_N&!A2_N&!B1 | negative_unate | none | no shipped group has this when |
+| mux2i_1 | A0 to Y | combinational | !A1&!S | negative_unate | none | no shipped group has this when |
+| mux2i_1 | A0 to Y | combinational | A1&!S | negative_unate | none | no shipped group has this when |
+| mux2i_1 | A1 to Y | combinational | !A0&S | negative_unate | none | no shipped group has this when |
+| mux2i_1 | A1 to Y | combinational | A0&S | negative_unate | none | no shipped group has this when |
+| mux2i_1 | S to Y | combinational | !A0&A1 | negative_unate | none | no shipped group has this when |
+| mux2i_1 | S to Y | combinational | A0&!A1 | positive_unate | none | no shipped group has this when |
+| mux2i_1 | S to Y | combinational | none | non_unate | negative_unate | one of 2 shipped groups without when, and the discovered state !A0&A1 carries negative_unate |
+| mux2i_1 | S to Y | combinational | none | non_unate | positive_unate | one of 2 shipped groups without when, and the discovered state A0&!A1 carries positive_unate |
+| xnor2_1 | A to Y | combinational | !B | negative_unate | none | no shipped group has this when |
+| xnor2_1 | A to Y | combinational | B | positive_unate | none | no shipped group has this when |
+| xnor2_1 | A to Y | combinational | none | non_unate | negative_unate | one of 2 shipped groups without when, and the discovered state !B carries negative_unate |
+| xnor2_1 | A to Y | combinational | none | non_unate | positive_unate | one of 2 shipped groups without when, and the discovered state B carries positive_unate |
+| xnor2_1 | B to Y | combinational | !A | negative_unate | none | no shipped group has this when |
+| xnor2_1 | B to Y | combinational | A | positive_unate | none | no shipped group has this when |
+| xnor2_1 | B to Y | combinational | none | non_unate | negative_unate | one of 2 shipped groups without when, and the discovered state !A carries negative_unate |
+| xnor2_1 | B to Y | combinational | none | non_unate | positive_unate | one of 2 shipped groups without when, and the discovered state A carries positive_unate |
+| nand3b_4 | A_N to Y | combinational | B&C | positive_unate | none | no shipped group has this when |
+| nand3b_4 | B to Y | combinational | !A_N&C | negative_unate | none | no shipped group has this when |
+| nand3b_4 | C to Y | combinational | !A_N&B | negative_unate | none | no shipped group has this when |
+| einvp_1 | A to Z | combinational | TE | negative_unate | none | no shipped group has this when |
+| einvp_1 | TE to Z | three_state_enable | !A | positive_unate | none | no shipped group has this when |
+| einvp_1 | TE to Z | three_state_enable | A | positive_unate | none | no shipped group has this when |
+| einvp_1 | TE to Z | three_state_disable | !A | negative_unate | none | no shipped group has this when |
+| einvp_1 | TE to Z | three_state_disable | A | negative_unate | none | no shipped group has this when |
+
+| cell | differences |
+|---|---|
+| o2bb2ai_1 | 12 |
+| mux2i_1 | 8 |
+| xnor2_1 | 8 |
+| nand3b_4 | 3 |
+| einvp_1 | 5 |
+| inv_8 | 0 |
+| total | 36 |
+
+## hd against hdll
+
+The discovered arcs of hd and hdll agree for every cell in related_pin, timing_type and timing_sense, and in the when and sense of every state. There is no twin difference.

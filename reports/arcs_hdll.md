@@ -1,0 +1,43 @@
+# Discovered arcs of sky130_fd_sc_hdll against its shipped Liberty
+
+This report is written by `bin/mazarc arcs`, which reads the netlists $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice and $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl and the shipped Liberty $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz.
+
+Every discovered arc is compared as a timing group per state with its when, and a default group without when that carries the timing_sense of the arc, as the written Liberty will hold them. A shipped when matches the state whose when has the same truth table over the cell's inputs. A timing_type matches once a `_rise` or `_fall` suffix is dropped, and the suffix is still listed as a difference.
+
+## Differences from sky130_fd_sc_hdll
+
+| cell | arc | timing_type | when | discovered | shipped | difference |
+|---|---|---|---|---|---|---|
+| o2bb2ai_1 | A1_N to Y | combinational | none | positive_unate | none | no shipped group without when |
+| o2bb2ai_1 | A2_N to Y | combinational | none | positive_unate | none | no shipped group without when |
+| o2bb2ai_1 | B1 to Y | combinational | none | negative_unate | none | no shipped group without when |
+| o2bb2ai_1 | B2 to Y | combinational | none | negative_unate | none | no shipped group without when |
+| mux2i_1 | A0 to Y | combinational | none | negative_unate | none | no shipped group without when |
+| mux2i_1 | A1 to Y | combinational | none | negative_unate | none | no shipped group without when |
+| mux2i_1 | S to Y | combinational | none | non_unate | none | no shipped group without when |
+| xnor2_1 | A to Y | combinational | none | non_unate | none | no shipped group without when |
+| xnor2_1 | B to Y | combinational | none | non_unate | none | no shipped group without when |
+| nand3b_4 | A_N to Y | combinational | none | positive_unate | none | no shipped group without when |
+| nand3b_4 | B to Y | combinational | none | negative_unate | none | no shipped group without when |
+| nand3b_4 | C to Y | combinational | none | negative_unate | none | no shipped group without when |
+| einvp_1 | A to Z | combinational | none | negative_unate | none | no shipped group without when |
+| einvp_1 | TE to Z | three_state_enable | !A | three_state_enable | three_state_enable_rise | the shipped timing_type carries the suffix _rise |
+| einvp_1 | TE to Z | three_state_enable | A | three_state_enable | three_state_enable_fall | the shipped timing_type carries the suffix _fall |
+| einvp_1 | TE to Z | three_state_enable | none | positive_unate | none | no shipped group without when |
+| einvp_1 | TE to Z | three_state_disable | !A | three_state_disable | three_state_disable_fall | the shipped timing_type carries the suffix _fall |
+| einvp_1 | TE to Z | three_state_disable | A | three_state_disable | three_state_disable_rise | the shipped timing_type carries the suffix _rise |
+| einvp_1 | TE to Z | three_state_disable | none | negative_unate | none | no shipped group without when |
+
+| cell | differences |
+|---|---|
+| o2bb2ai_1 | 4 |
+| mux2i_1 | 3 |
+| xnor2_1 | 2 |
+| nand3b_4 | 3 |
+| einvp_1 | 7 |
+| inv_8 | 0 |
+| total | 19 |
+
+## hd against hdll
+
+The discovered arcs of hd and hdll agree for every cell in related_pin, timing_type and timing_sense, and in the when and sense of every state. There is no twin difference.
