@@ -59,9 +59,12 @@ First review
      - high
      - The Boolean difference is taken only over states where the output is
        driven.
-     - A unit test of src/arcs.tcl on a hand-built einvp graph expects one
-       sensitising state (TE high) for A to Z. Not built yet: einvp_1 itself
-       is not characterised.
+     - tests/arcs.test expects one sensitising state (TE high) for A to Z,
+       on a hand-built einvp graph and on the kit's einvp_1 in both
+       libraries. ``bin/mazarc sensitise`` solves every arc state of the
+       twelve cells at DC in CI, and finds Z driven with TE high and off
+       with TE low (reports/sensitise_tt_025C_1v80.md). Not built yet: the
+       timing of einvp_1.
    * - 3
      - Vm read as the point where Vout equals Vin fails on a positive arc.
        In a DC sweep at 1.8 V, hd xnor2_1 A to Y with B high crosses at

@@ -62,6 +62,44 @@ a sensitising state, positive when the output follows the input. A default
 arc without ``when`` carries the sense over all states. The enable pin of a
 three-state output gets three_state_enable and three_state_disable arcs.
 
+The arc states of the working set are listed below. They are the same in both
+libraries.
+
+==========  =============  ===========
+cell        combinational  three-state
+==========  =============  ===========
+inv_8       1              0
+xnor2_1     4              0
+nand3b_4    3              0
+o2bb2ai_1   12             0
+mux2i_1     6              0
+einvp_1     1              4
+==========  =============  ===========
+
+``bin/mazarc arcs`` compares the discovered arcs with the shipped tt Liberty of
+each library and writes reports/arcs_hd.md and reports/arcs_hdll.md. Each
+discovered arc is compared as a group per state with its ``when`` and a
+default group without ``when``. A shipped ``when`` matches the state with the
+same truth table, and a timing_type matches once a ``_rise`` or ``_fall``
+suffix is dropped, while the suffix is still listed. Every difference in
+related_pin, timing_sense, timing_type and ``when`` is listed, together with
+the differences between the hd and hdll twins.
+
+``bin/mazarc sensitise`` checks every arc state against the transistors. Each
+state is solved at DC with its side inputs at the levels of its ``when`` and
+the related pin low and then high, on one copy of the cell with its output
+open and one with its output held at vdd/2. An output within 10% of a rail is
+at that level, it is driven when more than 1 uA flows into vdd/2, and off
+below 10 nA. A combinational state must move its output between the rails in
+its sense, and an enable or disable state must switch the output between
+driven and off at the levels its sense names. Any disagreement fails CI.
+The deliberate test bug tests/faults/controlling_side_input.patch records the
+states of the first input's arcs with their first side input at the other
+level. It is the fault controlling_side_input of signoff/hd.toml, which runs
+the check on hd, and there 10 of the 62 points disagree (xnor2_1 A to Y
+changes its sense, and nand3b_4, o2bb2ai_1 and einvp_1 no longer follow the
+related pin).
+
 Decks and runner
 ----------------
 

@@ -6,8 +6,8 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 | command | what it does |
 |---|---|
-| `make` | characterises the cells built so far (inv_8 in both libraries) at tt_025C_1v80, checks them at unseen points, and copies the Liberty files to liberty/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI sample afresh, checks it at unseen points, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
+| `make` | characterises the cells built so far (inv_8 in both libraries) at tt_025C_1v80, checks them at unseen points, solves every arc state of the twelve cells at DC, writes the twin and arc-difference reports, and copies the Liberty files to liberty/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI sample afresh, checks it at unseen points, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
 
 `.ci/run` installs the Debian packages it needs and calls `make test` with an empty HOME. Every stage prints its wall time.
 
@@ -42,11 +42,11 @@ A transient point costs 0.141 s on one core in the CI run with two workers (plan
 
 | folder | holds |
 |---|---|
-| bin/mazarc | the command line: `characterise`, `offgrid`, `twins`, `pending` |
+| bin/mazarc | the command line: `characterise`, `offgrid`, `sensitise`, `twins`, `arcs`, `pending` |
 | src/ | the Tcl package, one file a stage |
 | decks/ | ngspice deck templates with `{{name}}` placeholders |
 | liberty/ | the committed Liberty samples, written by `make` |
 | reports/ | short committed reports, each naming the command that made it |
 | signoff/ | the sign-off configurations and the pending list |
-| tests/ | tcltest files, tests/cases (inputs written here) and tests/fixtures (files taken from elsewhere) |
+| tests/ | tcltest files, tests/cases (inputs written here), tests/fixtures (files taken from elsewhere) and tests/faults (deliberate test bugs) |
 | doc/ | the reference manual and the design review |
