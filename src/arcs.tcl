@@ -499,6 +499,40 @@ proc ::mazarc::arcs::kit_twin_differences {cell} {
     return [twin_differences $cell $inputs $first_lib [dict get $first arcs] $second_lib [dict get $second arcs]]
 }
 
+# functions against the shipped Liberty
+
+# equal when function and three_state both have the same truth table, and a three_state on one side only differs
+proc ::mazarc::arcs::function_equal {derived shipped inputs} {
+    if {![::mazarc::logic::equal_functions [dict get $derived function] [dict get $shipped function] $inputs]} {
+        return 0
+    }
+    set mine [dict get $derived three_state]
+    set theirs [dict get $shipped three_state]
+    if {$mine eq "" || $theirs eq ""} {
+        return [expr {$mine eq $theirs}]
+    }
+    return [::mazarc::logic::equal_functions $mine $theirs $inputs]
+}
+
+proc ::mazarc::arcs::function_rows {lib cell corner} {
+    set graph [::mazarc::netlist::read_cell [::mazarc::kit::netlist_file $lib] [::mazarc::kit::cell_name $lib $cell]]
+    set group [::mazarc::liberty::cell_group [::mazarc::kit::liberty_file $lib $corner] [::mazarc::kit::cell_name $lib $cell]]
+    set rows {}
+    dict for {output derived} [::mazarc::logic::cell_functions $graph] {
+        set pin [lindex [::mazarc::liberty::children $group pin $output] 0]
+        if {$pin eq ""} {
+            error "[::mazarc::kit::cell_name $lib $cell]: the shipped Liberty has no pin $output"
+        }
+        set shipped [dict create function [::mazarc::liberty::attribute $pin function] \
+            three_state [lindex [::mazarc::liberty::attributes $pin three_state] 0]]
+        lappend rows [dict create cell $cell output $output function [dict get $derived function] \
+            three_state [dict get $derived three_state] method [dict get $derived method] \
+            shipped_function [dict get $shipped function] shipped_three_state [dict get $shipped three_state] \
+            equal [function_equal $derived $shipped [dict get $derived inputs]]]
+    }
+    return $rows
+}
+
 # report
 
 proc ::mazarc::arcs::table_cell {text} {
@@ -530,6 +564,23 @@ proc ::mazarc::arcs::shipped_report {lib corner command} {
         without when that carries the timing_sense of the arc, as the written Liberty will hold them.\
         A shipped when matches the state whose when has the same truth table over the cell's inputs.\
         A timing_type matches once a `_rise` or `_fall` suffix is dropped, and the suffix is still listed as a difference." ""
+
+    # functions by full truth table
+    lappend lines "## Functions" "" \
+        "| cell | pin | function | three_state | derived by | shipped function | shipped three_state | equal by truth table |" \
+        "|---|---|---|---|---|---|---|---|"
+    set unequal 0
+    foreach cell [::mazarc::kit::cells] {
+        foreach row [function_rows $lib $cell $corner] {
+            if {![dict get $row equal]} {
+                incr unequal
+            }
+            lappend lines [table_line [list $cell [dict get $row output] [dict get $row function] [dict get $row three_state] \
+                [string map {_ " "} [dict get $row method]] [dict get $row shipped_function] [dict get $row shipped_three_state] \
+                [expr {[dict get $row equal] ? "yes" : "NO"}]]]
+        }
+    }
+    lappend lines "" "[llength [::mazarc::kit::cells]] cells were compared, and $unequal outputs differ from the shipped file." ""
 
     # differences from the shipped file
     set counts {}

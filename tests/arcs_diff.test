@@ -261,4 +261,28 @@ test arcs_diff-7.3 {report of an unknown corner} -body {
     ::mazarc::arcs::shipped_report hd nocorner {bin/mazarc arcs}
 } -returnCodes error -result {unknown corner 'nocorner' (known: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95)}
 
+# functions against the shipped file
+test arcs_diff-8.1 {equal function and three_state, written differently} -body {
+    ::mazarc::arcs::function_equal {function !A three_state !TE} {function (!A) three_state (TE')} {A TE}
+} -result 1
+
+test arcs_diff-8.2 {a function or a three_state that differs} -body {
+    list [::mazarc::arcs::function_equal {function A three_state !TE} {function (!A) three_state (TE')} {A TE}] \
+        [::mazarc::arcs::function_equal {function !A three_state TE} {function (!A) three_state (TE')} {A TE}]
+} -result {0 0}
+
+test arcs_diff-8.3 {a three_state on one side only differs, in both orders} -body {
+    list [::mazarc::arcs::function_equal {function !A three_state !TE} {function (!A) three_state {}} {A TE}] \
+        [::mazarc::arcs::function_equal {function !A three_state {}} {function (!A) three_state (TE')} {A TE}]
+} -result {0 0}
+
+test arcs_diff-8.4 {hd einvp_1 against its shipped pin} -body {
+    set row [lindex [::mazarc::arcs::function_rows hd einvp_1 tt_025C_1v80] 0]
+    lmap key {output function three_state method shipped_function shipped_three_state equal} {dict get $row $key}
+} -result {Z !A !TE series_parallel (!A) (TE') 1}
+
+test arcs_diff-8.5 {a garbled shipped function fails} -body {
+    ::mazarc::arcs::function_equal {function !A three_state {}} {function (!A&) three_state {}} {A}
+} -returnCodes error -result {garbled expression "(!A&)": unexpected ')' at character 5}
+
 cleanupTests

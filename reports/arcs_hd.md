@@ -4,6 +4,19 @@ This report is written by `bin/mazarc arcs`, which reads the netlists $PDK_ROOT/
 
 Every discovered arc is compared as a timing group per state with its when, and a default group without when that carries the timing_sense of the arc, as the written Liberty will hold them. A shipped when matches the state whose when has the same truth table over the cell's inputs. A timing_type matches once a `_rise` or `_fall` suffix is dropped, and the suffix is still listed as a difference.
 
+## Functions
+
+| cell | pin | function | three_state | derived by | shipped function | shipped three_state | equal by truth table |
+|---|---|---|---|---|---|---|---|
+| o2bb2ai_1 | Y | (A1_N&A2_N) \| (!B1&!B2) | none | series parallel | (!B1&!B2) \| (A1_N&A2_N) | none | yes |
+| mux2i_1 | Y | (!A0&!S) \| (!A1&S) | none | series parallel | (!A0&!S) \| (!A1&S) | none | yes |
+| xnor2_1 | Y | (A&B) \| (!A&!B) | none | series parallel | (!A&!B) \| (A&B) | none | yes |
+| nand3b_4 | Y | A_N \| !B \| !C | none | series parallel | (A_N) \| (!B) \| (!C) | none | yes |
+| einvp_1 | Z | !A | !TE | series parallel | (!A) | (TE') | yes |
+| inv_8 | Y | !A | none | series parallel | (!A) | none | yes |
+
+6 cells were compared, and 0 outputs differ from the shipped file.
+
 ## Differences from sky130_fd_sc_hd
 
 | cell | arc | timing_type | when | discovered | shipped | difference |
