@@ -7,19 +7,20 @@ errors and mode changes, and the budgets. Every fault kept here comes with the
 case that shows it. The plan was changed for each one, and the last column names
 the test or run that covers the change.
 
-This landing builds the netlist reader, function derivation and arc
-enumeration, the deck cache and runner, NLDM timing, capacitance, leakage and
-internal power of inv_8, the Liberty writer, the check at unseen points, and
-``signoff run`` on signoff/hd.toml and signoff/hdll.toml in CI. Coverage that
-belongs to a later part is marked "not built yet", and that part stands on the
-pending list until it is built.
+The landings so far build the netlist reader, function derivation and arc
+enumeration of the twelve cells, the arc diff against the shipped Liberty and
+the sensitisation check of every arc state at DC, the deck cache and runner,
+NLDM timing, capacitance, leakage and internal power of inv_8, the Liberty
+writer, the check at unseen points, and ``signoff run`` on signoff/hd.toml and
+signoff/hdll.toml in CI. Coverage that belongs to a later part is marked "not
+built yet", and that part stands on the pending list until it is built.
 
 The derived function and three_state of all six cells in both libraries are
-compared with the shipped tt Liberty by full truth table. The arcs are not
-compared with the shipped Liberty but with results written into the tests:
-the number of combinational and three-state arc states of all six
-cells, the whole arc of inv_8, the senses and when conditions of nand3b_4, and
-the single state (TE high) of einvp_1 A to Z, each in both libraries.
+compared with the shipped tt Liberty by full truth table (tests/logic.test and
+reports/arcs_hd.md and reports/arcs_hdll.md). The discovered arcs, senses and
+when strings are compared with the shipped tt Liberty in the same two reports,
+which list every difference, and the arc-state counts of all six cells are
+written by hand in tests/arcs.test.
 
 Eq. (26) below is the supply-and-output model of the reference work
 (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical
