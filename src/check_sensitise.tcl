@@ -136,7 +136,7 @@ proc ::mazarc::check_sensitise::run {chosen corner build generator} {
     if {![llength $jobs]} {
         error "no cell to sensitise"
     }
-    set measured [::mazarc::run::batch $jobs]
+    set measured [::mazarc::run::batch $jobs -root $build]
 
     set rows {}
     set misses 0
