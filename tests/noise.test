@@ -1,0 +1,196 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set scratch [file join /tmp mazarc-noise-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc near_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {[string is double -strict $want] && [string is double -strict $got]} {
+            if {abs($want - $got) > 1e-6 * max(abs($want), 1e-12)} {
+                return 0
+            }
+        } elseif {$want ne $got} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near_match
+
+# progress lines of the runner are kept out of the test log
+namespace eval capture {
+    proc initialize {handle mode} {
+        return {initialize finalize write}
+    }
+    proc finalize {handle} {}
+    proc write {handle bytes} {
+        return ""
+    }
+    namespace export *
+    namespace ensemble create
+}
+
+proc quiet_batch {jobs} {
+    chan push stdout capture
+    try {
+        return [mazarc::run::batch $jobs -workers 2 -root [file join $::scratch runs]]
+    } finally {
+        chan pop stdout
+    }
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# grids
+test noise-grid-1 {Vdd from 0.3 V to 1.95 V and sigma from 0.05 V to 0.8 V in 50 mV steps} -body {
+    set vdd [mazarc::noise::vdd_grid]
+    set sigma [mazarc::noise::sigma_grid]
+    list [llength $vdd] [lindex $vdd 0] [lindex $vdd 1] [lindex $vdd end] [llength $sigma] [lindex $sigma 0] [lindex $sigma end]
+} -result {34 0.3 0.35 1.95 16 0.05 0.8}
+
+# erfc against reference values, across the switch to the continued fraction at 3
+test noise-erfc-1 {erfc on both sides of 3 and far in the tail} -body {
+    lmap x {0.5 2.5 2.999 3.0 5.0 8.0 11.3 20.0} {mazarc::noise::erfc $x}
+} -match near -result {0.4795001221869535 0.0004069520174449589 2.2230168599834058e-05 2.2090496998585438e-05 1.5374597944280351e-12 1.1224297172982928e-29 1.7442148479967189e-57 5.3958656116079005e-176}
+
+test noise-erfc-2 {a negative argument} -body {
+    mazarc::noise::erfc -0.5
+} -match near -result [expr {2.0 - 0.4795001221869535}]
+
+# p by hand at Vdd 1.0 V, Vm 0.46 V, sigma 0.3 V:
+# Vm / (sqrt2 sigma) = 1.0842304, (Vm - Vdd) / (sqrt2 sigma) = -1.2727922,
+# erf of them 0.8748062544181864 and -0.9281393617741485, so p = 1/2 + 0.2187016 + 0.2320348
+test noise-p-1 {p by hand at one point} -body {
+    mazarc::noise::p_thermal 1.0 0.46 0.3
+} -match near -result [expr {0.5 + 0.25 * 0.8748062544181864 + 0.25 * 0.9281393617741485}]
+
+# a missing sqrt2 would give 1/2 + 1/4 erf(1.5333) + 1/4 erf(1.8) = 0.9789
+test noise-p-2 {p at a second point, and Vm and Vdd - Vm give the same p, which the formula is symmetric in} -body {
+    list [mazarc::noise::p_thermal 1.0 0.2 0.3] [mazarc::noise::p_thermal 1.0 0.8 0.3] [mazarc::noise::p_thermal 1.0 0.46 0.3]
+} -match near -result {0.8718385409427437 0.8718385409427437 0.9507364040480837}
+
+test noise-p-3 {sigma must be positive} -body {
+    mazarc::noise::p_thermal 1.0 0.46 0.0
+} -returnCodes error -result {sigma must be positive, got 0.0}
+
+# E by hand: 2p - 1 = 0.9014728, erfinv of it 1.1681659, so E = 4 x 0.08 pF x 0.09 V2 x 1.3646117 = 39.30082 fJ
+test noise-energy-1 {E by hand at one point} -body {
+    mazarc::noise::energy 0.08 1.0 0.46 0.3
+} -match near -result [expr {4 * 0.08 * 0.09 * 1.1681659289917081 ** 2 * 1000}]
+
+# 1 - p is 3.19e-58 here, where p itself rounds to 1
+test noise-energy-2 {E where p lies within the rounding of 1} -body {
+    mazarc::noise::energy 0.08 1.8 0.8 0.05
+} -match near -result 102.95238224966128
+
+test noise-energy-3 {E is refused where 1 - p underflows} -body {
+    mazarc::noise::energy 0.08 1.95 0.975 0.005
+} -returnCodes error -result {p of 1 at Vdd 1.95 V, Vm 0.975 V, sigma 0.005 V has no switching energy}
+
+# sweep figures by sense
+set negative {related_pin A pin Y when {} sense negative_unate cell c lib hd}
+set positive {related_pin A pin Y when B sense positive_unate cell c lib hd}
+set measured {pair 1 peak -9.0 vil 0.4 vih 0.6 at_vil 1.7 at_vih 0.05 vm 0.5}
+
+test noise-dc-result-1 {a negative arc takes VOH at VIL and VOL at VIH} -body {
+    set result [mazarc::noise::dc_result $negative 1.8 $measured]
+    lmap key {vol voh nml nmh vm} {dict get $result $key}
+} -match near -result {0.05 1.7 0.35 1.1 0.5}
+
+test noise-dc-result-2 {a positive arc takes VOL at VIL and VOH at VIH} -body {
+    set result [mazarc::noise::dc_result $positive 1.8 {pair 1 peak 9.0 vil 0.4 vih 0.6 at_vil 0.05 at_vih 1.7 vm 0.5}]
+    lmap key {vol voh nml nmh vm} {dict get $result $key}
+} -match near -result {0.05 1.7 0.35 1.1 0.5}
+
+test noise-dc-result-3 {no unity-gain pair carries no figure} -body {
+    mazarc::noise::dc_result $negative 0.3 {pair 0 peak -0.8 vil 0 vih 0 at_vil 0 at_vih 0 vm 0}
+} -result {pair 0 peak -0.8}
+
+test noise-dc-result-4 {Vm outside VIL to VIH, either side, and a missing measure fail} -body {
+    list [catch {mazarc::noise::dc_result $negative 1.8 [dict replace $measured vm 0.39]} below] $below \
+        [catch {mazarc::noise::dc_result $negative 1.8 [dict replace $measured vm 0.61]} above] $above \
+        [catch {mazarc::noise::dc_result $negative 1.8 [dict remove $measured at_vih]} missing] $missing
+} -result {1 {hd/c/A-Y at Vdd 1.8 V: Vm 0.39 V does not lie between VIL 0.4 V and VIH 0.6 V} 1 {hd/c/A-Y at Vdd 1.8 V: Vm 0.61 V does not lie between VIL 0.4 V and VIH 0.6 V} 1 {hd/c/A-Y at Vdd 1.8 V: no at_vih in the measure}}
+
+test noise-dc-result-5 {an output that does not swing fails} -body {
+    mazarc::noise::dc_result $positive 1.8 {pair 1 peak 9.0 vil 0.4 vih 0.6 at_vil 1.7 at_vih 0.05 vm 0.5}
+} -returnCodes error -result {hd/c/A-Y/B at Vdd 1.8 V: VOL 1.7 V is not below VOH 0.05 V}
+
+# side-model arc from the sweeps
+test noise-arc-model-1 {no pair at 0.3 V leaves it off the axis, and p, E and C follow the formulas} -body {
+    set bench [dict merge $negative {timing_type combinational}]
+    set sweeps {}
+    foreach vdd [mazarc::noise::vdd_grid] {
+        if {$vdd == 0.3} {
+            lappend sweeps {pair 0 peak -0.9}
+        } else {
+            set vm [expr {0.45 * $vdd}]
+            lappend sweeps [dict create pair 1 vm $vm vil [expr {$vm - 0.05}] vih [expr {$vm + 0.05}] \
+                vol 0.01 voh [expr {$vdd - 0.01}] nml [expr {$vm - 0.06}] nmh [expr {$vdd - $vm - 0.06}]]
+        }
+    }
+    set model [mazarc::noise::arc_model $bench $sweeps 0.016 0.007]
+    list [dict get $model no_pair] [lindex [dict get $model vdd] 0] [llength [dict get $model vdd]] \
+        [dict get $model fo4_capacitance] \
+        [expr {[lindex [dict get $model p_thermal] end 3] == [mazarc::noise::p_thermal 1.95 [expr {0.45 * 1.95}] 0.2]}] \
+        [expr {[lindex [dict get $model energy] 0 0] == [mazarc::noise::energy 0.071 0.35 [expr {0.45 * 0.35}] 0.05]}]
+} -match near -result {0.3 0.35 33 0.071 1 1}
+
+# decks
+set xnor [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]
+set xnor_a [lindex [dict get $xnor arcs] 0]
+set xnor_b_high [mazarc::noise::bench hd tt_025C_1v80 $xnor $xnor_a {when B sides {B 1} sense positive_unate}]
+
+test noise-deck-1 {a positive arc looks for a gain of +1, every supply in the grid, and B follows the supply} -body {
+    set text [mazarc::noise::dc_deck $xnor_b_high]
+    list [llength [regexp -all -inline -line {^alterparam vdd = .*$} $text]] [regexp -all -line {^meas dc \S+ when gain=1 } $text] \
+        [regexp -all -line {^let peak = vecmax\(gain\)$} $text] [regexp -inline -line {^vside_B .*$} $text]
+} -result {34 68 34 {{vside_B B 0 {vdd}}}}
+
+test noise-input-capacitance-1 {a missing cell model fails} -body {
+    mazarc::noise::input_capacitance [file join $scratch nothing] hd tt_025C_1v80 inv_8 A
+} -returnCodes error -result "[file join $scratch nothing models hd tt_025C_1v80 sky130_fd_sc_hd__inv_8.tcl]: missing, run bin/mazarc characterise for hd inv_8 at tt_025C_1v80 first"
+
+# ngspice: hd xnor2_1 A to Y with B high, a positive arc whose Vout = Vin also near 0 V and near Vdd
+test noise-xnor2-1 {Vm near 798 mV at 1.8 V and 105 mV at 0.3 V from the sweep and from the bisection} -setup {
+    set sweep [dict get [quiet_batch [list [dict create name sweep text [mazarc::noise::dc_deck $xnor_b_high] points 34]]] sweep]
+    set at_high [mazarc::noise::dc_result $xnor_b_high 1.8 [lindex $sweep 30]]
+    set at_low [mazarc::noise::dc_result $xnor_b_high 0.3 [lindex $sweep 0]]
+    set points [lmap {vdd figures} [list 1.8 $at_high 0.3 $at_low] {list $vdd [dict get $figures vil] [dict get $figures vih]}]
+    set bisected [dict get [quiet_batch [list [dict create name bisection text [mazarc::check_vm::bisection_deck $xnor_b_high $points] points 2]]] bisection]
+} -body {
+    set sweep_vm [list [dict get $at_high vm] [dict get $at_low vm]]
+    set bisection_vm [lmap point $bisected vdd {1.8 0.3} {mazarc::check_vm::bisection_result xnor2_1 $vdd $point}]
+    list [expr {abs([lindex $sweep_vm 0] - 0.798) < 0.003}] [expr {abs([lindex $sweep_vm 1] - 0.105) < 0.003}] \
+        [lmap sweep $sweep_vm bisection $bisection_vm {expr {abs($sweep - $bisection) < 0.001}}] \
+        [lmap figures [list $at_high $at_low] {expr {[dict get $figures vil] > 0.05 && [dict get $figures vm] > 0.05}}]
+} -result {1 1 {1 1} {1 1}}
+
+# output capacitance against a second simulation: the mean charge of a 10 mV ramp down and up on Y
+test noise-output-capacitance-1 {hd inv_8 with A low, AC against the charge of two ramps within 5%} -setup {
+    set inv [mazarc::flow::cell_view hd inv_8 [file join $scratch build]]
+    set arc [lindex [dict get $inv arcs] 0]
+    set bench [mazarc::noise::bench hd tt_025C_1v80 $inv $arc [lindex [dict get $arc states] 0]]
+    set ramp [mazarc::deck::fill [read_text [file join $::root tests cases noise output_ramp_inv_8.sp]] \
+        [dict create models [mazarc::kit::model_file] netlist [file normalize [dict get $inv netlist]]]]
+    set results [quiet_batch [list [dict create name ac text [mazarc::noise::capacitance_deck $bench] points 2] \
+        [dict create name ramp text $ramp points 1]]]
+} -body {
+    set ac [dict get [lindex [dict get $results ac] 0] output_capacitance]
+    set ramps [lindex [dict get $results ramp] 0]
+    set mean [expr {0.5 * ([dict get $ramps down_capacitance] + [dict get $ramps up_capacitance])}]
+    list [expr {abs($ac - $mean) < 0.05 * $mean}] [expr {$ac > 3e-15 && $ac < 20e-15}] \
+        [expr {abs([dict get $ramps down_capacitance] - [dict get $ramps up_capacitance]) > 0.2 * $mean}]
+} -result {1 1 1}
+
+file delete -force $scratch
+cleanupTests
