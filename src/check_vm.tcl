@@ -1,0 +1,222 @@
+namespace eval ::mazarc::check_vm {
+    variable bound 0.015
+    variable steps 30
+    # off the 50 mV grid, the last one inside its last interval
+    variable supplies {0.512 1.137 1.537 1.923}
+}
+
+# Vm by bisection on the input between a bracket, one point per supply
+proc ::mazarc::check_vm::bisection_deck {bench points} {
+    variable steps
+    set input [dict get $bench related_pin]
+    set output [dict get $bench pin]
+    set lines {}
+    foreach point $points index [lsearch -all $points *] {
+        lassign $point vdd low high
+        set vdd [::mazarc::noise::number $vdd]
+        lappend lines "alterparam vdd = $vdd"
+        foreach {end level} [list low $low high $high] {
+            lappend lines "alterparam level = [::mazarc::noise::number $level]" reset op \
+                "let difference = v($output) - v($input)" "set ${end}_difference = \"\$&difference\""
+        }
+        lappend lines \
+            "set low = [::mazarc::noise::number $low]" "set high = [::mazarc::noise::number $high]" \
+            "repeat $steps" \
+            "let middle = (\$low + \$high) / 2" "set middle = \"\$&middle\"" \
+            "alterparam level = \$middle" reset op \
+            "let difference = (v($output) - v($input)) * \$low_difference" \
+            "if difference > 0" "set low = \$middle" else "set high = \$middle" end \
+            end \
+            "echo \"point = $index vm = \$middle low_difference = \$low_difference high_difference = \$high_difference\" >> measure.txt"
+    }
+    ::mazarc::deck::fill [::mazarc::deck::template vm_bisection] [::mazarc::noise::deck_values $bench $lines]
+}
+
+# the bracket must hold one sign change, or the bisection has found nothing
+proc ::mazarc::check_vm::bisection_result {name vdd measured} {
+    foreach key {vm low_difference high_difference} {
+        if {![dict exists $measured $key]} {
+            error "$name at Vdd $vdd V: no $key in the measure"
+        }
+    }
+    if {[dict get $measured low_difference] * [dict get $measured high_difference] >= 0} {
+        error [format "%s at Vdd %g V: Vout - Vin is %.4g V and %.4g V at the ends of the bracket, so it holds no crossing" \
+            $name $vdd [dict get $measured low_difference] [dict get $measured high_difference]]
+    }
+    return [dict get $measured vm]
+}
+
+proc ::mazarc::check_vm::judge {model measured} {
+    variable bound
+    set error [expr {$model - $measured}]
+    dict create model $model measured $measured error $error pass [expr {abs($error) <= $bound}]
+}
+
+# playback supplies must lie off the grid and inside the axis, one of them in the last interval
+proc ::mazarc::check_vm::playback_supplies {axis supplies} {
+    if {[llength $supplies] < 3} {
+        error "Vm playback needs three supplies or more, got [llength $supplies]"
+    }
+    set last 0
+    foreach vdd $supplies {
+        if {$vdd <= [lindex $axis 0] || $vdd >= [lindex $axis end]} {
+            error "playback supply $vdd V lies outside the open axis [lindex $axis 0] to [lindex $axis end] V"
+        }
+        foreach grid $axis {
+            if {abs($vdd - $grid) < 0.005} {
+                error "playback supply $vdd V lies within 5 mV of the grid supply $grid V"
+            }
+        }
+        if {$vdd > [lindex $axis end-1]} {
+            set last 1
+        }
+    }
+    if {!$last} {
+        error "no playback supply lies in the last interval [lindex $axis end-1] to [lindex $axis end] V"
+    }
+    return $supplies
+}
+
+proc ::mazarc::check_vm::worst {results} {
+    if {![llength $results]} {
+        error "no results to judge"
+    }
+    set chosen [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        if {abs([dict get $result error]) > abs([dict get $chosen error])} {
+            set chosen $result
+        }
+    }
+    return $chosen
+}
+
+proc ::mazarc::check_vm::run {chosen corner build generator} {
+    variable supplies
+    variable bound
+    set jobs {}
+    set plan {}
+    set models {}
+    dict for {lib cells} $chosen {
+        foreach cell $cells {
+            set path [::mazarc::noise::sidemodel_path $build $lib $corner $cell]
+            if {![file isfile $path]} {
+                error "$path: missing, run bin/mazarc noise first"
+            }
+            set model [::mazarc::sidemodel::read $path]
+            dict set models $lib $cell $model
+            set benches [dict get [::mazarc::noise::benches [dict create $lib [list $cell]] $corner $build] "$lib $cell"]
+            foreach bench $benches {
+                set arc [::mazarc::sidemodel::find_arc $model [dict get $bench related_pin] [dict get $bench pin] [dict get $bench when]]
+                set points [lmap vdd [playback_supplies [dict get $arc vdd] $supplies] {
+                    list $vdd [::mazarc::sidemodel::vdd_value $arc vil $vdd] [::mazarc::sidemodel::vdd_value $arc vih $vdd]
+                }]
+                set name "[::mazarc::noise::bench_name $bench]/vm_bisection"
+                lappend jobs [dict create name $name text [bisection_deck $bench $points] points [llength $points]]
+                dict set plan $name [list $lib $cell $bench $arc $points]
+            }
+        }
+    }
+    if {![llength $jobs]} {
+        error "no arc state to play back"
+    }
+    set measured [::mazarc::run::batch $jobs -root $build]
+
+    set results {}
+    dict for {name entry} $plan {
+        lassign $entry lib cell bench arc points
+        foreach point $points result [dict get $measured $name] {
+            set vdd [lindex $point 0]
+            set judged [judge [::mazarc::sidemodel::vdd_value $arc vm $vdd] [bisection_result $name $vdd $result]]
+            lappend results [dict merge $judged [dict create lib $lib cell $cell vdd $vdd \
+                arc "[dict get $bench related_pin] to [dict get $bench pin]" when [dict get $bench when]]]
+        }
+    }
+    set misses [llength [lmap result $results {if {[dict get $result pass]} continue; set result}]]
+
+    foreach cell [lsort -unique [concat {*}[dict values $chosen]]] {
+        set path [file join $build reports noise_$cell.md]
+        ::mazarc::flow::write_text $path [report $cell $corner $models $results $generator]
+        puts "wrote $path"
+    }
+    puts "Vm playback: $misses of [llength $results] points miss 15 mV"
+    if {$misses} {
+        error "$misses of [llength $results] Vm playback points miss 15 mV"
+    }
+    return $results
+}
+
+proc ::mazarc::check_vm::millivolts {value} {
+    format %.2f [expr {$value * 1000.0}]
+}
+
+# figures of every library against Vdd side by side, then the playback
+proc ::mazarc::check_vm::report {cell corner models results generator} {
+    set libs [lmap lib [dict keys $models] {
+        if {![dict exists $models $lib $cell]} continue
+        set lib
+    }]
+    set lines [list "# Noise margins and Vm of $cell at $corner" ""]
+    set first [dict get $models [lindex $libs 0] $cell]
+    foreach reference [dict get $first arcs] {
+        set arc_name "[dict get $reference related_pin] to [dict get $reference pin]"
+        if {[dict get $reference when] ne ""} {
+            append arc_name " when [dict get $reference when]"
+        }
+        set header "| Vdd (V) |"
+        set rule "|---|"
+        foreach lib $libs {
+            foreach key {Vm VIL VIH NML NMH} {
+                append header " $lib $key (mV) |"
+                append rule "---|"
+            }
+        }
+        lappend lines "## $arc_name ([dict get $reference sense])" "" $header $rule
+        set arcs [lmap lib $libs {
+            ::mazarc::sidemodel::find_arc [dict get $models $lib $cell] [dict get $reference related_pin] \
+                [dict get $reference pin] [dict get $reference when]
+        }]
+        foreach vdd [::mazarc::noise::vdd_grid] {
+            set row "| $vdd |"
+            foreach arc $arcs {
+                set position [lsearch -real [dict get $arc vdd] $vdd]
+                foreach key {vm vil vih nml nmh} {
+                    if {$position < 0} {
+                        append row " no unity gain |"
+                    } else {
+                        append row " [millivolts [lindex [dict get $arc $key] $position]] |"
+                    }
+                }
+            }
+            lappend lines $row
+        }
+        lappend lines ""
+    }
+
+    lappend lines "## Vm playback" "" \
+        "| library | arc | when | Vdd (V) | side model (mV) | bisection (mV) | error (mV) | result |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach result $results {
+        if {[dict get $result cell] ne $cell} {
+            continue
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s |" [dict get $result lib] [dict get $result arc] \
+            [expr {[dict get $result when] eq "" ? "(none)" : [dict get $result when]}] [dict get $result vdd] \
+            [millivolts [dict get $result model]] [millivolts [dict get $result measured]] \
+            [millivolts [dict get $result error]] [expr {[dict get $result pass] ? "pass" : "MISS"}]]
+    }
+    set worst_lines {}
+    foreach lib $libs {
+        set own [lmap result $results {
+            if {[dict get $result cell] ne $cell || [dict get $result lib] ne $lib} continue
+            set result
+        }]
+        if {[llength $own]} {
+            set chosen [worst $own]
+            lappend worst_lines [format "The worst %s error is %s mV, on %s at %s V." $lib [millivolts [dict get $chosen error]] \
+                [dict get $chosen arc] [dict get $chosen vdd]]
+        }
+    }
+    lappend lines "" [join $worst_lines " "]
+    lappend lines "" "Made by `$generator` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV."
+    return [join $lines \n]\n
+}

@@ -1,0 +1,73 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set scratch [file join /tmp mazarc-check-vm-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# the 15 mV bound, just inside and just past, on both sides
+test check_vm-judge-1 {14.9 mV passes and 15.1 mV fails, above and below} -body {
+    lmap {model measured} {0.8149 0.8 0.7851 0.8 0.8151 0.8 0.7849 0.8} {
+        dict get [mazarc::check_vm::judge $model $measured] pass
+    }
+} -result {1 1 0 0}
+
+test check_vm-worst-1 {the larger error wins, given first or last, whatever its sign} -body {
+    set small {error 0.002}
+    set large {error -0.009}
+    list [dict get [mazarc::check_vm::worst [list $small $large]] error] [dict get [mazarc::check_vm::worst [list $large $small]] error]
+} -result {-0.009 -0.009}
+
+test check_vm-worst-2 {no results fail} -body {
+    mazarc::check_vm::worst {}
+} -returnCodes error -result {no results to judge}
+
+# playback supplies
+set axis [mazarc::noise::vdd_grid]
+
+test check_vm-supplies-1 {the fixed list lies off the grid, with one in the last interval} -body {
+    mazarc::check_vm::playback_supplies $axis $mazarc::check_vm::supplies
+} -result {0.512 1.137 1.537 1.923}
+
+test check_vm-supplies-2 {too few, on the grid, outside the axis and none in the last interval all fail} -body {
+    lmap supplies {{0.512 1.923} {0.512 1.803 1.923} {0.512 1.137 1.96} {0.512 1.137 1.537}} {
+        catch {mazarc::check_vm::playback_supplies $::axis $supplies} message
+        set message
+    }
+} -result {{Vm playback needs three supplies or more, got 2} {playback supply 1.803 V lies within 5 mV of the grid supply 1.8 V} {playback supply 1.96 V lies outside the open axis 0.3 to 1.95 V} {no playback supply lies in the last interval 1.9 to 1.95 V}}
+
+# bisection results
+test check_vm-bisection-1 {a bracket without a sign change fails, and so does a missing measure} -body {
+    list [catch {mazarc::check_vm::bisection_result deck 1.8 {vm 0.8 low_difference 0.3 high_difference 0.2}} same] $same \
+        [catch {mazarc::check_vm::bisection_result deck 1.8 {vm 0.8 low_difference 0.3}} missing] $missing \
+        [mazarc::check_vm::bisection_result deck 1.8 {vm 0.8 low_difference 0.3 high_difference -0.2}]
+} -result {1 {deck at Vdd 1.8 V: Vout - Vin is 0.3 V and 0.2 V at the ends of the bracket, so it holds no crossing} 1 {deck at Vdd 1.8 V: no high_difference in the measure} 0.8}
+
+test check_vm-deck-1 {each point holds the bracket, both end differences and the bisection} -body {
+    set view [mazarc::flow::cell_view hd inv_8 [file join $scratch build]]
+    set arc [lindex [dict get $view arcs] 0]
+    set bench [mazarc::noise::bench hd tt_025C_1v80 $view $arc [lindex [dict get $arc states] 0]]
+    set text [mazarc::check_vm::bisection_deck $bench {{1.923 0.72 0.95}}]
+    list [regexp -all -inline -line {^alterparam .*$} $text] [regexp -all -line {^repeat 30$} $text] \
+        [regexp -inline -line {^echo .*$} $text]
+} -result {{{alterparam vdd = 1.923} {alterparam level = 0.72} {alterparam level = 0.95} {alterparam level = $middle}} 1 {{echo "point = 0 vm = $middle low_difference = $low_difference high_difference = $high_difference" >> measure.txt}}}
+
+# missing and garbled side models
+test check_vm-run-1 {a missing side model fails} -body {
+    mazarc::check_vm::run {hd {inv_8}} tt_025C_1v80 [file join $scratch missing] test
+} -returnCodes error -result "[file join $scratch missing sidemodel sky130_fd_sc_hd__inv_8__tt_025C_1v80.lib]: missing, run bin/mazarc noise first"
+
+test check_vm-run-2 {a garbled side model fails} -setup {
+    set build [file join $scratch garbled]
+    file mkdir [file join $build sidemodel]
+    file copy -force [file join $::root tests cases sidemodel garbled_number.lib] \
+        [file join $build sidemodel sky130_fd_sc_hd__inv_8__tt_025C_1v80.lib]
+} -body {
+    mazarc::check_vm::run {hd {inv_8}} tt_025C_1v80 $build test
+} -returnCodes error -result "[file join $scratch garbled sidemodel sky130_fd_sc_hd__inv_8__tt_025C_1v80.lib]:29: arc B to Y when !A_N&C vih values: '0.5z2' is not a number"
+
+test check_vm-run-3 {no cell to play back fails} -body {
+    mazarc::check_vm::run {hd {}} tt_025C_1v80 [file join $scratch none] test
+} -returnCodes error -result {no arc state to play back}
+
+file delete -force $scratch
+cleanupTests
