@@ -3,7 +3,7 @@ namespace eval ::mazarc::check_pending {
     variable gates {
         mazarc:check:unseen_points     {delay and slew at unseen points} 1
         mazarc:check:timed_paths       {whole timed paths against ngspice} 0
-        mazarc:check:vm_playback       {Vm playback against a DC run} 0
+        mazarc:check:vm_playback       {Vm playback against a DC run} 1
         mazarc:check:p_transient       {p against transient noise} 0
         mazarc:check:immunity_playback {immunity heights against a fresh bisection} 0
     }
