@@ -75,9 +75,12 @@ First review
      - high
      - Vm is the crossing that lies between VIL and VIH, and the playback
        bisection is bracketed by them.
-     - Not built yet: the test on that arc (798 mV at 1.8 V and about 105 mV
-       at 0.3 V, from the sweep and from the bisection) comes with the noise
-       stage.
+     - tests/noise.test on that arc with B high given by hand: the sweep
+       gives Vm of 798.4 mV at 1.8 V and 105.1 mV at 0.3 V, VIL and Vm lie
+       above 50 mV, and the bisection between VIL and VIH agrees within
+       1 mV at both supplies. The Vm playback in CI uses the same bracket on
+       inv_8. Not built yet: the playback on every arc state, positive arcs
+       included.
    * - 4
      - With sigma_a placed in both terms of the thermal formula, inv_8 at
        1.8 V, sigma 0.3 V and sigma_p 0.6 V gives p = 0.908, while Eq. (26)

@@ -5,7 +5,9 @@ Mazarc turns a kit netlist into a characterised Liberty cell in seven stages.
 Each stage writes under build/ and the next reads it, so a stage can be rerun
 alone. The stages built so far are the netlist reader, function derivation,
 arc enumeration, the deck runner, NLDM timing with capacitance, leakage and
-internal power, and the Liberty writer. The noise stages are not built yet.
+internal power, the Liberty writer, and the DC noise stage with its side
+model on inv_8. Supply noise, transient-noise validation and noise immunity are
+not built yet.
 
 Netlist reader
 --------------
@@ -182,6 +184,64 @@ would be faster than an allowed state at some entries. max_capacitance of an
 output is the smallest load end over its timing groups. ``make`` copies the
 files to liberty/.
 
+Noise
+-----
+
+``bin/mazarc noise`` characterises every combinational arc state for noise by
+the probabilistic-inverter analysis of the reference work (Characterizing the
+Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its
+Verification Through Simulations, Sections 5 and 6). Three-state arcs get no
+noise figure, because a disabled output has no transfer curve.
+
+For each arc state the related pin is swept from 0 to Vdd in 1 mV steps, with
+the side inputs at the levels of its ``when``, at every supply from 0.3 V to
+1.95 V in 50 mV steps. VIL and VIH are the first and last input at which the
+gain crosses -1 on a negative arc or +1 on a positive one, and VOL and VOH are
+the outputs there. Vm is the crossing of Vout and Vin between VIL and VIH.
+Note that a positive arc meets Vout = Vin three times (hd xnor2_1 A to Y with B
+high, near 0 V, at 798 mV and at 1.8 V, in tests/noise.test), and only the
+middle crossing lies between its unity-gain points. NML is VIL - VOL and NMH is
+VOH - VIH. A supply at which the gain never reaches unity is listed as such and
+carries no figure.
+
+The probability of a correct output under thermal noise of RMS sigma at the
+input or output is
+
+    p = 1/2 + 1/4 erf(Vm/(sqrt(2) sigma)) - 1/4 erf((Vm - Vdd)/(sqrt(2) sigma))
+
+with Vm of that supply, and the energy per switch is
+E = 4 C sigma^2 [erfinv(2p - 1)]^2. Both are tabulated over the supplies with
+a unity-gain pair and sigma from 0.05 V to 0.8 V in 50 mV steps. 1 - p is
+formed from erfc of both terms, so that p close to 1 keeps its distance from 1
+in E, and erfc above 3 comes from its continued fraction because tcllib's
+erfc returns 0 from 8 on.
+
+C is the fanout-of-four load: four times the pin capacitance of the related
+pin, taken from the cell model that ``bin/mazarc characterise`` wrote, plus the
+output capacitance. The output capacitance is the imaginary part of the output
+admittance at 10 MHz over 2 pi f, with the output held at the rail it drives,
+averaged over both levels of the related pin. Note that the kit's transistor
+models change their charge partition where drain and source swap, which is
+exactly at the rail, so a transient charge measurement depends on the
+direction of the step. On hd inv_8 with A low, 10 mV ramps of Y give 10.17 fF
+below VPWR and 5.84 fF above it, and their mean lies within 1% of the AC
+figure (tests/cases/noise/output_ramp_inv_8.sp, run by tests/noise.test).
+
+Side model
+----------
+
+The side model holds the noise figures, which neither OpenSTA nor Yosys reads.
+It is one file per cell and corner, build/sidemodel/CELL__CORNER.lib, in
+Liberty syntax, so the project's own Liberty reader reads it back. Each
+combinational arc state is a ``noise_arc`` group under its output pin with
+related_pin, timing_type, timing_sense, ``when``, the input, output and
+fanout-of-four capacitances, the supplies without a unity-gain pair, 1-D
+tables of Vm, VIL, VIH, VOL, VOH, NML and NMH over Vdd, and 2-D tables of
+p_thermal and switching_energy over Vdd and sigma. Lookups interpolate
+linearly on each axis and refuse a point outside the grid. ``make`` copies the
+side models to sidemodel/, and signoff's rebuilt check compares the committed
+files with those just built.
+
 Checks
 ------
 
@@ -198,9 +258,18 @@ is an accuracy gate, so a miss fails CI. The check also fails when it judges
 no point, and when an arc derived from the netlist has no timing group in the
 written Liberty.
 
+``bin/mazarc vm`` plays the side model back against the transistors. At the
+supplies 0.512 V, 1.137 V, 1.537 V and 1.923 V, which lie off the 50 mV grid and
+include one in its last interval, Vm is solved again by a 30-step bisection on
+the related pin between the side model's VIL and VIH, and each must agree with
+the side model's interpolated Vm within 15 mV. A bracket without a sign change
+of Vout - Vin fails the check. This is an accuracy gate, so a miss fails CI.
+The check writes reports/noise_CELL.md with Vm, VIL, VIH and the margins of
+both libraries against Vdd and the playback errors.
+
 ``bin/mazarc pending`` prints signoff/pending and fails when a row stands
-under one of the project's own accuracy gates that is built (unseen points), or
-under an unbuilt one (timed paths, Vm playback, p against transient noise,
+under one of the project's own accuracy gates that is built (unseen points, Vm
+playback), or under an unbuilt one (timed paths, p against transient noise,
 noise-immunity playback) for any reason other than not being built yet. A row
 is under a gate when its key is the gate's name, or that name followed by a
 colon and an item. The kit median and the delay and slew of signoff's arcs
