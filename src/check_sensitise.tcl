@@ -6,16 +6,6 @@ namespace eval ::mazarc::check_sensitise {
     variable off_amps 1e-8
 }
 
-proc ::mazarc::check_sensitise::outputs {graph} {
-    set found {}
-    foreach port [dict get $graph ports] {
-        if {[dict get $graph pins $port direction] eq "output"} {
-            lappend found $port
-        }
-    }
-    return $found
-}
-
 # one point per arc state and level of the related pin
 proc ::mazarc::check_sensitise::plan {view} {
     set points {}
@@ -35,7 +25,7 @@ proc ::mazarc::check_sensitise::deck {lib corner view points} {
     set vdd [dict get $settings vdd]
     set graph [dict get $view graph]
     set inputs [::mazarc::flow::inputs $graph]
-    set outputs [outputs $graph]
+    set outputs [::mazarc::logic::ports_with $graph direction output]
     set bench [dict create cell [dict get $graph cell] netlist [file normalize [dict get $view netlist]] \
         ports [dict get $graph ports] supplies [::mazarc::timing::supplies $graph] \
         section [dict get $settings section] vdd $vdd temp [dict get $settings temp]]

@@ -19,13 +19,7 @@ proc ::mazarc::flow::cell_view {lib cell build} {
 }
 
 proc ::mazarc::flow::inputs {graph} {
-    set found {}
-    foreach port [dict get $graph ports] {
-        if {[dict get $graph pins $port direction] eq "input"} {
-            lappend found $port
-        }
-    }
-    return $found
+    ::mazarc::logic::ports_with $graph direction input
 }
 
 # side state for a pin's capacitance: its first sensitising state, else all others low
