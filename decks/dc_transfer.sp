@@ -1,15 +1,14 @@
-* mazarc dc_transfer {{cell}} {{related_pin}} to {{pin}} {{when}}
+* mazarc dc_transfer {{cell}}
 .lib {{models}} {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}}
+.param vdd={{vdd}} {{state_params}}
 
 vsupply {{power}} 0 {vdd}
 vnwell {{nwell}} 0 {vdd}
 vground {{ground}} 0 0
 vpwell {{pwell}} 0 0
-{{side_sources}}
-vin {{related_pin}} 0 0
+{{input_sources}}
 
 xcell {{connections}} {{cell}}
 

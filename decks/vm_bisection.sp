@@ -1,15 +1,14 @@
-* mazarc vm_bisection {{cell}} {{related_pin}} to {{pin}} {{when}}
+* mazarc vm_bisection {{cell}}
 .lib {{models}} {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} level=0
+.param vdd={{vdd}} {{state_params}}
 
 vsupply {{power}} 0 {vdd}
 vnwell {{nwell}} 0 {vdd}
 vground {{ground}} 0 0
 vpwell {{pwell}} 0 0
-{{side_sources}}
-vin {{related_pin}} 0 {level}
+{{input_sources}}
 
 xcell {{connections}} {{cell}}
 

@@ -5,39 +5,45 @@ namespace eval ::mazarc::check_vm {
     variable supplies {0.512 1.137 1.537 1.923}
 }
 
-# Vm by bisection on the input between a bracket, one point per supply
-proc ::mazarc::check_vm::bisection_deck {bench points} {
+# Vm by bisection on the related pin between VIL and VIH of a fresh sweep at the same supply;
+# supplies holds a list of supplies for every bench, and the points follow in that order
+proc ::mazarc::check_vm::bisection_deck {benches supplies} {
     variable steps
-    set input [dict get $bench related_pin]
-    set output [dict get $bench pin]
     set lines {}
-    foreach point $points index [lsearch -all $points *] {
-        lassign $point vdd low high
-        set vdd [::mazarc::noise::number $vdd]
-        lappend lines "alterparam vdd = $vdd"
-        foreach {end level} [list low $low high $high] {
-            lappend lines "alterparam level = [::mazarc::noise::number $level]" reset op \
-                "let difference = v($output) - v($input)" "set ${end}_difference = \"\$&difference\""
+    set index 0
+    foreach bench $benches own $supplies {
+        set input [dict get $bench related_pin]
+        set output [dict get $bench pin]
+        foreach vdd $own {
+            lappend lines {*}[::mazarc::noise::sweep_lines $bench $vdd] \
+                "set pair = \"\$&pair\"" "set low = \"\$&low_input\"" "set high = \"\$&high_input\""
+            foreach end {low high} {
+                lappend lines "alter vinput_$input = \$$end" op \
+                    "let difference = v($output) - v($input)" "set ${end}_difference = \"\$&difference\""
+            }
+            lappend lines \
+                "repeat $steps" \
+                "let middle = (\$low + \$high) / 2" "set middle = \"\$&middle\"" \
+                "alter vinput_$input = \$middle" op \
+                "let difference = (v($output) - v($input)) * \$low_difference" \
+                "if difference > 0" "set low = \$middle" else "set high = \$middle" end \
+                end \
+                "echo \"point = $index pair = \$pair vm = \$middle low_difference = \$low_difference high_difference = \$high_difference\" >> measure.txt"
+            incr index
         }
-        lappend lines \
-            "set low = [::mazarc::noise::number $low]" "set high = [::mazarc::noise::number $high]" \
-            "repeat $steps" \
-            "let middle = (\$low + \$high) / 2" "set middle = \"\$&middle\"" \
-            "alterparam level = \$middle" reset op \
-            "let difference = (v($output) - v($input)) * \$low_difference" \
-            "if difference > 0" "set low = \$middle" else "set high = \$middle" end \
-            end \
-            "echo \"point = $index vm = \$middle low_difference = \$low_difference high_difference = \$high_difference\" >> measure.txt"
     }
-    ::mazarc::deck::fill [::mazarc::deck::template vm_bisection] [::mazarc::noise::deck_values $bench $lines]
+    ::mazarc::deck::fill [::mazarc::deck::template vm_bisection] [::mazarc::noise::deck_values $benches $lines]
 }
 
-# the bracket must hold one sign change, or the bisection has found nothing
+# the fresh sweep must find a unity-gain pair, and its bracket one sign change, or the bisection has found nothing
 proc ::mazarc::check_vm::bisection_result {name vdd measured} {
-    foreach key {vm low_difference high_difference} {
+    foreach key {pair vm low_difference high_difference} {
         if {![dict exists $measured $key]} {
             error "$name at Vdd $vdd V: no $key in the measure"
         }
+    }
+    if {[dict get $measured pair] != 1} {
+        error "$name at Vdd $vdd V: the gain never reaches unity, so there is no bracket"
     }
     if {[dict get $measured low_difference] * [dict get $measured high_difference] >= 0} {
         error [format "%s at Vdd %g V: Vout - Vin is %.4g V and %.4g V at the ends of the bracket, so it holds no crossing" \
@@ -102,19 +108,20 @@ proc ::mazarc::check_vm::run {chosen corner build generator} {
             if {![file isfile $path]} {
                 error "$path: missing, run bin/mazarc noise first"
             }
-            set model [::mazarc::sidemodel::read $path]
-            dict set models $lib $cell $model
-            set benches [dict get [::mazarc::noise::benches [dict create $lib [list $cell]] $corner $build] "$lib $cell"]
-            foreach bench $benches {
-                set arc [::mazarc::sidemodel::find_arc $model [dict get $bench related_pin] [dict get $bench pin] [dict get $bench when]]
-                set points [lmap vdd [playback_supplies [dict get $arc vdd] $supplies] {
-                    list $vdd [::mazarc::sidemodel::vdd_value $arc vil $vdd] [::mazarc::sidemodel::vdd_value $arc vih $vdd]
-                }]
-                set name "[::mazarc::noise::bench_name $bench]/vm_bisection"
-                lappend jobs [dict create name $name text [bisection_deck $bench $points] points [llength $points]]
-                dict set plan $name [list $lib $cell $bench $arc $points]
-            }
+            dict set models $lib $cell [::mazarc::sidemodel::read $path]
         }
+    }
+    dict for {key entry} [::mazarc::noise::cells $chosen $corner $build 0] {
+        lassign $key lib cell
+        set model [dict get $models $lib $cell]
+        set benches [dict get $entry benches]
+        set arcs [lmap bench $benches {
+            ::mazarc::sidemodel::find_arc $model [dict get $bench related_pin] [dict get $bench pin] [dict get $bench when]
+        }]
+        set own [lmap arc $arcs {playback_supplies [dict get $arc vdd] $supplies}]
+        set name "$lib/[::mazarc::kit::cell_name $lib $cell]/vm_bisection"
+        lappend jobs [dict create name $name text [bisection_deck $benches $own] points [llength [concat {*}$own]]]
+        dict set plan $name [list $lib $cell $benches $arcs $own]
     }
     if {![llength $jobs]} {
         error "no arc state to play back"
@@ -123,12 +130,17 @@ proc ::mazarc::check_vm::run {chosen corner build generator} {
 
     set results {}
     dict for {name entry} $plan {
-        lassign $entry lib cell bench arc points
-        foreach point $points result [dict get $measured $name] {
-            set vdd [lindex $point 0]
-            set judged [judge [::mazarc::sidemodel::vdd_value $arc vm $vdd] [bisection_result $name $vdd $result]]
-            lappend results [dict merge $judged [dict create lib $lib cell $cell vdd $vdd \
-                arc "[dict get $bench related_pin] to [dict get $bench pin]" when [dict get $bench when]]]
+        lassign $entry lib cell benches arcs own
+        set points [dict get $measured $name]
+        set index 0
+        foreach bench $benches arc $arcs vdds $own {
+            foreach vdd $vdds {
+                set judged [judge [::mazarc::sidemodel::vdd_value $arc vm $vdd] \
+                    [bisection_result "$name [::mazarc::noise::bench_name $bench]" $vdd [lindex $points $index]]]
+                lappend results [dict merge $judged [dict create lib $lib cell $cell vdd $vdd \
+                    arc "[dict get $bench related_pin] to [dict get $bench pin]" when [dict get $bench when]]]
+                incr index
+            }
         }
     }
     set misses [llength [lmap result $results {if {[dict get $result pass]} continue; set result}]]
@@ -136,6 +148,12 @@ proc ::mazarc::check_vm::run {chosen corner build generator} {
     foreach cell [lsort -unique [concat {*}[dict values $chosen]]] {
         set path [file join $build reports noise_$cell.md]
         ::mazarc::flow::write_text $path [report $cell $corner $models $results $generator]
+        puts "wrote $path"
+    }
+    set libs [dict keys $models]
+    if {[llength $libs] == 2} {
+        set path [file join $build reports noise_$corner.md]
+        ::mazarc::flow::write_text $path [twin_report $corner $models $results $generator]
         puts "wrote $path"
     }
     puts "Vm playback: $misses of [llength $results] points miss 15 mV"
@@ -218,5 +236,76 @@ proc ::mazarc::check_vm::report {cell corner models results generator} {
     }
     lappend lines "" [join $worst_lines " "]
     lappend lines "" "Made by `$generator` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV."
+    return [join $lines \n]\n
+}
+
+# hd against hdll, one row per arc state at two supplies
+namespace eval ::mazarc::check_vm {
+    variable twin_supplies {1.8 0.6}
+    variable twin_limit 0.05
+}
+
+proc ::mazarc::check_vm::twin_report {corner models results generator} {
+    variable twin_supplies
+    variable twin_limit
+    lassign [dict keys $models] first second
+    set header "| cell | arc | when | sense |"
+    set rule "|---|---|---|---|"
+    foreach vdd $twin_supplies {
+        foreach lib [list $first $second] {
+            foreach key {Vm NML NMH} {
+                append header " $lib $key at $vdd V |"
+                append rule "---|"
+            }
+        }
+        append header " Vm $second - $first at $vdd V |"
+        append rule "---|"
+    }
+    append header " worst playback error (mV) |"
+    append rule "---|"
+    set lines [list "# Noise figures of the twins at $corner" "" $header $rule]
+    set large {}
+    dict for {cell model} [dict get $models $first] {
+        if {![dict exists $models $second $cell]} {
+            continue
+        }
+        foreach arc [dict get $model arcs] {
+            set twin [::mazarc::sidemodel::find_arc [dict get $models $second $cell] [dict get $arc related_pin] \
+                [dict get $arc pin] [dict get $arc when]]
+            set name "[dict get $arc related_pin] to [dict get $arc pin]"
+            set row "| $cell | $name | [expr {[dict get $arc when] eq "" ? "(none)" : [dict get $arc when]}] | [dict get $arc sense] |"
+            foreach vdd $twin_supplies {
+                foreach side [list $arc $twin] {
+                    foreach key {vm nml nmh} {
+                        append row " [millivolts [::mazarc::sidemodel::vdd_value $side $key $vdd]] |"
+                    }
+                }
+                set difference [expr {[::mazarc::sidemodel::vdd_value $twin vm $vdd] - [::mazarc::sidemodel::vdd_value $arc vm $vdd]}]
+                append row " [millivolts $difference] |"
+                if {abs($difference) > $twin_limit} {
+                    lappend large "$cell $name[expr {[dict get $arc when] eq "" ? "" : " when [dict get $arc when]"}] at $vdd V: [millivolts $difference] mV"
+                }
+            }
+            set own [lmap result $results {
+                if {[dict get $result cell] ne $cell || [dict get $result arc] ne $name || [dict get $result when] ne [dict get $arc when]} continue
+                set result
+            }]
+            if {[llength $own]} {
+                append row " [millivolts [dict get [worst $own] error]] |"
+            } else {
+                append row " not played back |"
+            }
+            lappend lines $row
+        }
+    }
+    lappend lines "" "Made by `$generator`. Figures are in mV, read from the side models of both libraries at each supply."
+    if {[llength $large]} {
+        lappend lines "" "Vm differs by more than [millivolts $twin_limit] mV between the twins on:" ""
+        foreach item $large {
+            lappend lines "- $item"
+        }
+    } else {
+        lappend lines "" "Vm differs by no more than [millivolts $twin_limit] mV between the twins on any arc state."
+    }
     return [join $lines \n]\n
 }

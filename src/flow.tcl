@@ -8,11 +8,17 @@ proc ::mazarc::flow::write_text {path text} {
     return $path
 }
 
-# reader, function and arcs of one cell
-proc ::mazarc::flow::cell_view {lib cell build} {
+# reader, function and arcs of one cell; a check that plays a model back reads the normalised
+# netlist that the stages wrote, so that it simulates the netlist as it is in the build
+proc ::mazarc::flow::cell_view {lib cell build {write 1}} {
     set name [::mazarc::kit::cell_name $lib $cell]
     set graph [::mazarc::netlist::read_cell [::mazarc::kit::netlist_file $lib] $name]
-    set netlist [::mazarc::netlist::write_normalised $graph [file join $build netlists $lib $name.spice]]
+    set netlist [file join $build netlists $lib $name.spice]
+    if {$write} {
+        ::mazarc::netlist::write_normalised $graph $netlist
+    } elseif {![file isfile $netlist]} {
+        error "$netlist: missing, run the characterisation first"
+    }
     set functions [::mazarc::logic::cell_functions $graph]
     set arcs [::mazarc::arcs::cell_arcs $graph $functions]
     dict create lib $lib cell $cell name $name graph $graph netlist $netlist functions $functions arcs $arcs

@@ -94,31 +94,60 @@ proc ::mazarc::noise::bench_name {bench} {
     ::mazarc::timing::bench_name $bench
 }
 
-# side inputs follow the swept supply
-proc ::mazarc::noise::side_sources {bench} {
-    set lines {}
-    dict for {pin level} [dict get $bench sides] {
-        lappend lines "vside_$pin $pin 0 [expr {$level ? "{vdd}" : 0}]"
+# inputs of the cell, each driven by its own parameter, in port order
+proc ::mazarc::noise::inputs {bench} {
+    set pins [concat [list [dict get $bench related_pin]] [dict keys [dict get $bench sides]]]
+    lmap port [dict get $bench ports] {
+        if {$port ni $pins} continue
+        set port
     }
-    return [join $lines \n]
 }
 
-proc ::mazarc::noise::deck_values {bench points} {
+# one deck per cell: every arc state of the cell shares its model load
+proc ::mazarc::noise::deck_values {benches points} {
+    set bench [lindex $benches 0]
+    foreach other $benches {
+        if {[dict get $other netlist] ne [dict get $bench netlist]} {
+            error "one deck holds one cell, not [dict get $bench cell] and [dict get $other cell]"
+        }
+    }
+    set pins [inputs $bench]
     set values [::mazarc::timing::common_values $bench]
-    dict set values related_pin [dict get $bench related_pin]
-    dict set values pin [dict get $bench pin]
-    dict set values when [dict get $bench when]
-    dict set values side_sources [side_sources $bench]
+    dict set values state_params [join [lmap pin $pins {format "level_%s=0" $pin}]]
+    dict set values input_sources [join [lmap pin $pins {format "vinput_%s %s 0 {level_%s}" $pin $pin $pin}] \n]
     dict set values points [join $points \n]
     return $values
+}
+
+# side inputs at their levels of the state, the related pin at the level given; the parameters
+# take effect at the next reset
+proc ::mazarc::noise::state_lines {bench vdd level} {
+    set lines {}
+    dict for {pin side} [dict get $bench sides] {
+        lappend lines "alterparam level_$pin = [expr {$side ? [number $vdd] : 0}]"
+    }
+    lappend lines "alterparam level_[dict get $bench related_pin] = [number $level]"
+    return $lines
+}
+
+# the same state set on the sources themselves, which needs no reset; a reset costs about 0.15 s
+# on mux2i_1, so a bisection of 30 steps with one reset a step took 5 s a point instead of 0.3 s
+proc ::mazarc::noise::state_alters {bench vdd level} {
+    set lines [list "alter vsupply = [number $vdd]" "alter vnwell = [number $vdd]"]
+    dict for {pin side} [dict get $bench sides] {
+        lappend lines "alter vinput_$pin = [expr {$side ? [number $vdd] : 0}]"
+    }
+    lappend lines "alter vinput_[dict get $bench related_pin] = [number $level]"
+    return $lines
 }
 
 proc ::mazarc::noise::number {value} {
     return [format %.6g $value]
 }
 
-# one dc sweep of the related pin per supply; a supply whose gain never reaches unity echoes pair = 0
-proc ::mazarc::noise::dc_deck {bench} {
+# a sweep of the related pin, with the unity-gain points and Vm between them measured;
+# a supply whose gain never reaches unity leaves pair = 0
+proc ::mazarc::noise::sweep_lines {bench vdd} {
     variable sweep_step
     set input [dict get $bench related_pin]
     set output [dict get $bench pin]
@@ -127,23 +156,30 @@ proc ::mazarc::noise::dc_deck {bench} {
     } else {
         lassign {-1 vecmin <} unity extreme compare
     }
+    list {*}[state_alters $bench $vdd 0] \
+        "dc vinput_$input 0 [number $vdd] $sweep_step" \
+        "let gain = deriv(v($output))" "let difference = v($output) - v($input)" "let peak = ${extreme}(gain)" \
+        "let pair = 0" "let low_input = 0" "let high_input = 0" "let low_output = 0" "let high_output = 0" "let vm = 0" \
+        "if peak $compare $unity" \
+        "meas dc low_input when gain=$unity cross=1" \
+        "meas dc high_input when gain=$unity cross=last" \
+        "meas dc low_output find v($output) when gain=$unity cross=1" \
+        "meas dc high_output find v($output) when gain=$unity cross=last" \
+        "meas dc vm when difference=0 cross=1 from=\$&low_input to=\$&high_input" \
+        "let pair = 1" \
+        end
+}
+
+proc ::mazarc::noise::dc_deck {benches} {
     set lines {}
-    foreach vdd [vdd_grid] index [lsearch -all [vdd_grid] *] {
-        lappend lines \
-            "alterparam vdd = [number $vdd]" reset "dc vin 0 [number $vdd] $sweep_step" \
-            "let gain = deriv(v($output))" "let difference = v($output) - v($input)" "let peak = ${extreme}(gain)" \
-            "if peak $compare $unity" \
-            "meas dc low_input when gain=$unity cross=1" \
-            "meas dc high_input when gain=$unity cross=last" \
-            "meas dc low_output find v($output) when gain=$unity cross=1" \
-            "meas dc high_output find v($output) when gain=$unity cross=last" \
-            "meas dc vm when difference=0 cross=1 from=\$&low_input to=\$&high_input" \
-            "echo \"point = $index pair = 1 peak = \$&peak vil = \$&low_input vih = \$&high_input at_vil = \$&low_output at_vih = \$&high_output vm = \$&vm\" >> measure.txt" \
-            else \
-            "echo \"point = $index pair = 0 peak = \$&peak vil = 0 vih = 0 at_vil = 0 at_vih = 0 vm = 0\" >> measure.txt" \
-            end
+    set count [llength [vdd_grid]]
+    foreach bench $benches state [lsearch -all $benches *] {
+        foreach vdd [vdd_grid] index [lsearch -all [vdd_grid] *] {
+            lappend lines {*}[sweep_lines $bench $vdd] \
+                "echo \"point = [expr {$state * $count + $index}] pair = \$&pair peak = \$&peak vil = \$&low_input vih = \$&high_input at_vil = \$&low_output at_vih = \$&high_output vm = \$&vm\" >> measure.txt"
+        }
     }
-    ::mazarc::deck::fill [::mazarc::deck::template dc_transfer] [deck_values $bench $lines]
+    ::mazarc::deck::fill [::mazarc::deck::template dc_transfer] [deck_values $benches $lines]
 }
 
 # figures of one supply; the output at VIL is VOH for a negative arc and VOL for a positive one
@@ -174,37 +210,45 @@ proc ::mazarc::noise::dc_result {bench vdd measured} {
 }
 
 # output capacitance from the imaginary part of the output admittance, at both levels of the related pin
-proc ::mazarc::noise::capacitance_deck {bench} {
+proc ::mazarc::noise::capacitance_deck {benches} {
     variable ac_frequency
-    set vdd [dict get $bench vdd]
-    set positive [expr {[dict get $bench sense] eq "positive_unate"}]
+    set pins [lsort -unique [lmap bench $benches {dict get $bench pin}]]
+    if {[llength $pins] != 1} {
+        error "[dict get [lindex $benches 0] cell]: outputs [join $pins {, }], and the noise stage handles one output a cell"
+    }
     set lines {}
-    foreach level {0 1} {
-        set high [expr {$level == $positive}]
-        lappend lines \
-            "alterparam level = [expr {$level ? $vdd : 0}]" "alterparam vout = [expr {$high ? $vdd : 0}]" reset \
-            "ac lin 1 $ac_frequency $ac_frequency" \
-            "let output_capacitance = abs(imag(i(vprobe))) / (2 * pi * $ac_frequency)" \
-            "echo \"point = $level output_capacitance = \$&output_capacitance\" >> measure.txt"
-    }
-    ::mazarc::deck::fill [::mazarc::deck::template output_capacitance] [deck_values $bench $lines]
-}
-
-# input capacitance of the related pin from the cell model that the characterisation wrote
-proc ::mazarc::noise::input_capacitance {build lib corner cell pin} {
-    set path [file join $build models $lib $corner [::mazarc::kit::cell_name $lib $cell].tcl]
-    if {![file isfile $path]} {
-        error "$path: missing, run bin/mazarc characterise for $lib $cell at $corner first"
-    }
-    set channel [open $path]
-    set model [read $channel]
-    close $channel
-    foreach key {rise_capacitance fall_capacitance} {
-        if {[catch {dict get $model pins $pin $key} value] || ![string is double -strict $value]} {
-            error "$path: no $key on pin $pin"
+    foreach bench $benches state [lsearch -all $benches *] {
+        set vdd [dict get $bench vdd]
+        set positive [expr {[dict get $bench sense] eq "positive_unate"}]
+        foreach level {0 1} {
+            set high [expr {$level == $positive}]
+            lappend lines {*}[state_lines $bench $vdd [expr {$level ? $vdd : 0}]] \
+                "alterparam vout = [expr {$high ? [number $vdd] : 0}]" reset \
+                "ac lin 1 $ac_frequency $ac_frequency" \
+                "let output_capacitance = abs(imag(i(vprobe))) / (2 * pi * $ac_frequency)" \
+                "echo \"point = [expr {2 * $state + $level}] output_capacitance = \$&output_capacitance\" >> measure.txt"
         }
     }
-    expr {0.5 * ([dict get $model pins $pin rise_capacitance] + [dict get $model pins $pin fall_capacitance])}
+    set values [deck_values $benches $lines]
+    dict set values pin [lindex $pins 0]
+    ::mazarc::deck::fill [::mazarc::deck::template output_capacitance] $values
+}
+
+# pin capacitance of every related pin by the timing stage's own bench, charge over swing
+proc ::mazarc::noise::input_jobs {lib corner view pins} {
+    set jobs {}
+    foreach pin $pins {
+        set bench [::mazarc::timing::capacitance_bench $lib $corner [dict get $view graph] [dict get $view netlist] \
+            $pin [::mazarc::flow::capacitance_sides $view $pin]]
+        lappend jobs [dict create name "$lib/[dict get $view name]/$pin/capacitance" \
+            text [::mazarc::timing::capacitance_deck $bench] points 1 bench $bench]
+    }
+    return $jobs
+}
+
+proc ::mazarc::noise::input_capacitance {job measured} {
+    set result [::mazarc::timing::capacitance_result [dict get $job bench] [lindex $measured 0]]
+    expr {0.5 * ([dict get $result rise_capacitance] + [dict get $result fall_capacitance])}
 }
 
 # side-model arc from the sweeps and the capacitances
@@ -238,19 +282,21 @@ proc ::mazarc::noise::arc_model {bench sweeps input output} {
 }
 
 # views and arc states of the chosen cells, combinational only
-proc ::mazarc::noise::benches {chosen corner build} {
+proc ::mazarc::noise::cells {chosen corner build {write 1}} {
     set found {}
-    dict for {lib cells} $chosen {
-        foreach cell $cells {
-            set view [::mazarc::flow::cell_view $lib $cell $build]
+    dict for {lib names} $chosen {
+        foreach cell $names {
+            set view [::mazarc::flow::cell_view $lib $cell $build $write]
+            set benches {}
             foreach arc [dict get $view arcs] {
                 if {[dict get $arc timing_type] ne "combinational"} {
                     continue
                 }
                 foreach state [dict get $arc states] {
-                    dict lappend found "$lib $cell" [bench $lib $corner $view $arc $state]
+                    lappend benches [bench $lib $corner $view $arc $state]
                 }
             }
+            dict set found "$lib $cell" [dict create view $view benches $benches]
         }
     }
     return $found
@@ -261,33 +307,46 @@ proc ::mazarc::noise::sidemodel_path {build lib corner cell} {
 }
 
 proc ::mazarc::noise::characterise {chosen corner build generator} {
-    set cells [benches $chosen $corner $build]
-    if {![dict size $cells]} {
-        error "no combinational arc state to characterise for noise"
-    }
+    set cells [cells $chosen $corner $build]
     set jobs {}
-    dict for {key benches} $cells {
-        foreach bench $benches {
-            set name [bench_name $bench]
-            lappend jobs [dict create name $name/dc_transfer text [dc_deck $bench] points [llength [vdd_grid]]]
-            lappend jobs [dict create name $name/output_capacitance text [capacitance_deck $bench] points 2]
+    set plan {}
+    dict for {key entry} $cells {
+        lassign $key lib cell
+        set benches [dict get $entry benches]
+        if {![llength $benches]} {
+            error "[::mazarc::kit::cell_name $lib $cell]: no combinational arc state to characterise for noise"
         }
+        set name "$lib/[::mazarc::kit::cell_name $lib $cell]"
+        lappend jobs [dict create name $name/dc_transfer text [dc_deck $benches] points [expr {[llength $benches] * [llength [vdd_grid]]}]]
+        lappend jobs [dict create name $name/output_capacitance text [capacitance_deck $benches] points [expr {2 * [llength $benches]}]]
+        set inputs [input_jobs $lib $corner [dict get $entry view] [lsort -unique [lmap bench $benches {dict get $bench related_pin}]]]
+        lappend jobs {*}[lmap job $inputs {dict remove $job bench}]
+        dict set plan $key [dict create name $name inputs $inputs]
     }
-    puts "noise: [llength $jobs] decks at $corner"
+    if {![llength $jobs]} {
+        error "no cell to characterise for noise"
+    }
+    puts "noise: [llength $jobs] decks for [dict size $cells] cells at $corner"
     set measured [::mazarc::run::batch $jobs -root $build]
 
     set written {}
-    dict for {key benches} $cells {
+    set count [llength [vdd_grid]]
+    dict for {key entry} $cells {
         lassign $key lib cell
+        set name [dict get $plan $key name]
+        set capacitances {}
+        foreach job [dict get $plan $key inputs] {
+            dict set capacitances [dict get $job bench related_pin] [input_capacitance $job [dict get $measured [dict get $job name]]]
+        }
+        set sweeps [dict get $measured $name/dc_transfer]
+        set outputs [dict get $measured $name/output_capacitance]
         set arcs {}
-        foreach bench $benches {
-            set name [bench_name $bench]
-            set sweeps [lmap vdd [vdd_grid] point [dict get $measured $name/dc_transfer] {dc_result $bench $vdd $point}]
-            set output [tcl::mathop::+ {*}[lmap point [dict get $measured $name/output_capacitance] {
-                expr {[dict get $point output_capacitance] * 1e12 / 2.0}
-            }]]
-            set input [input_capacitance $build $lib $corner $cell [dict get $bench related_pin]]
-            lappend arcs [arc_model $bench $sweeps $input $output]
+        foreach bench [dict get $entry benches] state [lsearch -all [dict get $entry benches] *] {
+            set own [lrange $sweeps [expr {$state * $count}] [expr {($state + 1) * $count - 1}]]
+            set figures [lmap vdd [vdd_grid] point $own {dc_result $bench $vdd $point}]
+            set output [expr {0.5e12 * ([dict get [lindex $outputs [expr {2 * $state}]] output_capacitance] \
+                + [dict get [lindex $outputs [expr {2 * $state + 1}]] output_capacitance])}]
+            lappend arcs [arc_model $bench $figures [dict get $capacitances [dict get $bench related_pin]] $output]
         }
         set path [sidemodel_path $build $lib $corner $cell]
         ::mazarc::sidemodel::write $path [dict create name [::mazarc::kit::cell_name $lib $cell] corner $corner \

@@ -36,20 +36,21 @@ test check_vm-supplies-2 {too few, on the grid, outside the axis and none in the
 } -result {{Vm playback needs three supplies or more, got 2} {playback supply 1.803 V lies within 5 mV of the grid supply 1.8 V} {playback supply 1.96 V lies outside the open axis 0.3 to 1.95 V} {no playback supply lies in the last interval 1.9 to 1.95 V}}
 
 # bisection results
-test check_vm-bisection-1 {a bracket without a sign change fails, and so does a missing measure} -body {
-    list [catch {mazarc::check_vm::bisection_result deck 1.8 {vm 0.8 low_difference 0.3 high_difference 0.2}} same] $same \
-        [catch {mazarc::check_vm::bisection_result deck 1.8 {vm 0.8 low_difference 0.3}} missing] $missing \
-        [mazarc::check_vm::bisection_result deck 1.8 {vm 0.8 low_difference 0.3 high_difference -0.2}]
-} -result {1 {deck at Vdd 1.8 V: Vout - Vin is 0.3 V and 0.2 V at the ends of the bracket, so it holds no crossing} 1 {deck at Vdd 1.8 V: no high_difference in the measure} 0.8}
+test check_vm-bisection-1 {no unity gain, a bracket without a sign change and a missing measure fail} -body {
+    list [catch {mazarc::check_vm::bisection_result deck 0.3 {pair 0 vm 0 low_difference 0 high_difference 0}} none] $none \
+        [catch {mazarc::check_vm::bisection_result deck 1.8 {pair 1 vm 0.8 low_difference 0.3 high_difference 0.2}} same] $same \
+        [catch {mazarc::check_vm::bisection_result deck 1.8 {pair 1 vm 0.8 low_difference 0.3}} missing] $missing \
+        [mazarc::check_vm::bisection_result deck 1.8 {pair 1 vm 0.8 low_difference 0.3 high_difference -0.2}]
+} -result {1 {deck at Vdd 0.3 V: the gain never reaches unity, so there is no bracket} 1 {deck at Vdd 1.8 V: Vout - Vin is 0.3 V and 0.2 V at the ends of the bracket, so it holds no crossing} 1 {deck at Vdd 1.8 V: no high_difference in the measure} 0.8}
 
-test check_vm-deck-1 {each point holds the bracket, both end differences and the bisection} -body {
+test check_vm-deck-1 {each point sweeps afresh for its bracket and then bisects} -body {
     set view [mazarc::flow::cell_view hd inv_8 [file join $scratch build]]
     set arc [lindex [dict get $view arcs] 0]
     set bench [mazarc::noise::bench hd tt_025C_1v80 $view $arc [lindex [dict get $arc states] 0]]
-    set text [mazarc::check_vm::bisection_deck $bench {{1.923 0.72 0.95}}]
-    list [regexp -all -inline -line {^alterparam .*$} $text] [regexp -all -line {^repeat 30$} $text] \
-        [regexp -inline -line {^echo .*$} $text]
-} -result {{{alterparam vdd = 1.923} {alterparam level = 0.72} {alterparam level = 0.95} {alterparam level = $middle}} 1 {{echo "point = 0 vm = $middle low_difference = $low_difference high_difference = $high_difference" >> measure.txt}}}
+    set text [mazarc::check_vm::bisection_deck [list $bench] {{1.923 0.512}}]
+    list [regexp -all -inline -line {^dc .*$} $text] [regexp -all -line {^repeat 30$} $text] \
+        [regexp -all -inline -line {^echo .*$} $text]
+} -result {{{dc vinput_A 0 1.923 0.001} {dc vinput_A 0 0.512 0.001}} 2 {{echo "point = 0 pair = $pair vm = $middle low_difference = $low_difference high_difference = $high_difference" >> measure.txt} {echo "point = 1 pair = $pair vm = $middle low_difference = $low_difference high_difference = $high_difference" >> measure.txt}}}
 
 # missing and garbled side models
 test check_vm-run-1 {a missing side model fails} -body {
@@ -68,6 +69,23 @@ test check_vm-run-2 {a garbled side model fails} -setup {
 test check_vm-run-3 {no cell to play back fails} -body {
     mazarc::check_vm::run {hd {}} tt_025C_1v80 [file join $scratch none] test
 } -returnCodes error -result {no arc state to play back}
+
+# twin report on two made-up side models
+proc flat_arc {vm_at_low vm_at_high} {
+    set vdd {0.3 1.95}
+    dict create related_pin A pin Y timing_type combinational when "" sense negative_unate vdd $vdd no_pair {} \
+        vm [list $vm_at_low $vm_at_high] vil {0.1 0.7} vih {0.2 0.9} vol {0.01 0.01} voh {0.29 1.94} \
+        nml {0.09 0.69} nmh {0.09 1.04}
+}
+
+test check_vm-twin-1 {a Vm difference past 50 mV is listed and one inside it is not, with the worst playback error} -body {
+    set models [dict create \
+        hd [dict create inv_8 [dict create arcs [list [flat_arc 0.1 0.9]]]] \
+        hdll [dict create inv_8 [dict create arcs [list [flat_arc 0.12 1.0]]]]]
+    set results {{cell inv_8 arc {A to Y} when {} error 0.0002} {cell inv_8 arc {A to Y} when {} error -0.0007}}
+    set text [mazarc::check_vm::twin_report tt_025C_1v80 $models $results test]
+    list [regexp -all -inline -line {^\| inv_8 .*$} $text] [regexp -all -inline -line {^- .*$} $text]
+} -result {{{| inv_8 | A to Y | (none) | negative_unate | 827.27 | 635.45 | 953.64 | 920.00 | 635.45 | 953.64 | 92.73 | 245.45 | 199.09 | 262.73 | 280.00 | 199.09 | 262.73 | 34.55 | -0.70 |}} {{- inv_8 A to Y at 1.8 V: 92.73 mV}}}
 
 file delete -force $scratch
 cleanupTests

@@ -150,23 +150,38 @@ set xnor [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]
 set xnor_a [lindex [dict get $xnor arcs] 0]
 set xnor_b_high [mazarc::noise::bench hd tt_025C_1v80 $xnor $xnor_a {when B sides {B 1} sense positive_unate}]
 
-test noise-deck-1 {a positive arc looks for a gain of +1, every supply in the grid, and B follows the supply} -body {
-    set text [mazarc::noise::dc_deck $xnor_b_high]
-    list [llength [regexp -all -inline -line {^alterparam vdd = .*$} $text]] [regexp -all -line {^meas dc \S+ when gain=1 } $text] \
-        [regexp -all -line {^let peak = vecmax\(gain\)$} $text] [regexp -inline -line {^vside_B .*$} $text]
-} -result {34 68 34 {{vside_B B 0 {vdd}}}}
+test noise-deck-1 {a positive arc looks for a gain of +1 at every supply of the grid, with B at the supply} -body {
+    set text [mazarc::noise::dc_deck [list $xnor_b_high]]
+    list [llength [regexp -all -inline -line {^alter vsupply = .*$} $text]] [regexp -all -line {^meas dc \S+ when gain=1 } $text] \
+        [regexp -all -line {^let peak = vecmax\(gain\)$} $text] [regexp -all -inline -line {^alter vinput_B = .*$} $text] \
+        [regexp -all -inline -line {^vinput_.*$} $text] [regexp -all -line {^dc vinput_A 0 } $text] \
+        [regexp -all -line {^reset$} $text]
+} -match glob -result {34 68 34 {{alter vinput_B = 0.3} {alter vinput_B = 0.35} * {alter vinput_B = 1.95}} {{vinput_A A 0 {level_A}} {vinput_B B 0 {level_B}}} 34 0}
 
-test noise-input-capacitance-1 {a missing cell model fails} -body {
-    mazarc::noise::input_capacitance [file join $scratch nothing] hd tt_025C_1v80 inv_8 A
-} -returnCodes error -result "[file join $scratch nothing models hd tt_025C_1v80 sky130_fd_sc_hd__inv_8.tcl]: missing, run bin/mazarc characterise for hd inv_8 at tt_025C_1v80 first"
+test noise-deck-2 {every state of a cell goes into one deck, and two cells are refused} -body {
+    set benches [lmap state [dict get $xnor_a states] {mazarc::noise::bench hd tt_025C_1v80 $xnor $xnor_a $state}]
+    set text [mazarc::noise::dc_deck $benches]
+    set inv [mazarc::flow::cell_view hd inv_8 [file join $scratch build]]
+    set inv_arc [lindex [dict get $inv arcs] 0]
+    set other [mazarc::noise::bench hd tt_025C_1v80 $inv $inv_arc [lindex [dict get $inv_arc states] 0]]
+    list [regexp -all -line {^echo "point = } $text] [regexp -inline -line {^echo "point = 67 .*$} $text] \
+        [catch {mazarc::noise::dc_deck [list $xnor_b_high $other]} message] $message
+} -match glob -result {68 {{echo "point = 67 pair = *}} 1 {one deck holds one cell, not sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__inv_8}}
+
+test noise-input-capacitance-1 {the pin capacitance is the timing stage's, half of rise plus fall} -body {
+    set jobs [mazarc::noise::input_jobs hd tt_025C_1v80 $xnor {A B}]
+    list [lmap job $jobs {dict get $job name}] [lmap job $jobs {dict get $job bench sides}] \
+        [mazarc::noise::input_capacitance [lindex $jobs 0] {{charge_rise -1.8e-14 charge_fall 3.6e-14}}]
+} -match near -result {{hd/sky130_fd_sc_hd__xnor2_1/A/capacitance hd/sky130_fd_sc_hd__xnor2_1/B/capacitance} {{B 0} {A 0}} 0.015}
 
 # ngspice: hd xnor2_1 A to Y with B high, a positive arc whose Vout = Vin also near 0 V and near Vdd
 test noise-xnor2-1 {Vm near 798 mV at 1.8 V and 105 mV at 0.3 V from the sweep and from the bisection} -setup {
-    set sweep [dict get [quiet_batch [list [dict create name sweep text [mazarc::noise::dc_deck $xnor_b_high] points 34]]] sweep]
+    set results [quiet_batch [list [dict create name sweep text [mazarc::noise::dc_deck [list $xnor_b_high]] points 34] \
+        [dict create name bisection text [mazarc::check_vm::bisection_deck [list $xnor_b_high] {{1.8 0.3}}] points 2]]]
+    set sweep [dict get $results sweep]
     set at_high [mazarc::noise::dc_result $xnor_b_high 1.8 [lindex $sweep 30]]
     set at_low [mazarc::noise::dc_result $xnor_b_high 0.3 [lindex $sweep 0]]
-    set points [lmap {vdd figures} [list 1.8 $at_high 0.3 $at_low] {list $vdd [dict get $figures vil] [dict get $figures vih]}]
-    set bisected [dict get [quiet_batch [list [dict create name bisection text [mazarc::check_vm::bisection_deck $xnor_b_high $points] points 2]]] bisection]
+    set bisected [dict get $results bisection]
 } -body {
     set sweep_vm [list [dict get $at_high vm] [dict get $at_low vm]]
     set bisection_vm [lmap point $bisected vdd {1.8 0.3} {mazarc::check_vm::bisection_result xnor2_1 $vdd $point}]
@@ -182,7 +197,7 @@ test noise-output-capacitance-1 {hd inv_8 with A low, AC against the charge of t
     set bench [mazarc::noise::bench hd tt_025C_1v80 $inv $arc [lindex [dict get $arc states] 0]]
     set ramp [mazarc::deck::fill [read_text [file join $::root tests cases noise output_ramp_inv_8.sp]] \
         [dict create models [mazarc::kit::model_file] netlist [file normalize [dict get $inv netlist]]]]
-    set results [quiet_batch [list [dict create name ac text [mazarc::noise::capacitance_deck $bench] points 2] \
+    set results [quiet_batch [list [dict create name ac text [mazarc::noise::capacitance_deck [list $bench]] points 2] \
         [dict create name ramp text $ramp points 1]]]
 } -body {
     set ac [dict get [lindex [dict get $results ac] 0] output_capacitance]
