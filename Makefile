@@ -1,6 +1,7 @@
 CORNER ?= tt_025C_1v80
 CELLS ?= inv_8
 SAMPLE := tests/cases/ci_sample.tcl
+NOISE_SAMPLE := tests/cases/ci_noise_sample.tcl
 STAGE := tests/stage.sh
 
 .PHONY: all test
@@ -8,23 +9,23 @@ STAGE := tests/stage.sh
 all:
 	bin/mazarc characterise -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc offgrid -cells $(CELLS) -corner $(CORNER)
-	bin/mazarc noise -cells $(CELLS) -corner $(CORNER)
-	bin/mazarc vm -cells $(CELLS) -corner $(CORNER)
+	bin/mazarc noise -corner $(CORNER)
+	bin/mazarc vm -corner $(CORNER)
 	bin/mazarc sensitise -corner $(CORNER)
 	bin/mazarc twins
 	bin/mazarc arcs
 	cp build/liberty/mazarc_*__$(CORNER).lib liberty/
 	mkdir -p sidemodel
-	cp build/sidemodel/*__$(CORNER).lib sidemodel/
-	cp build/reports/noise_*.md reports/
+	cp build/sidemodel/*__inv_8__$(CORNER).lib build/sidemodel/*__xnor2_1__$(CORNER).lib sidemodel/
+	cp build/reports/noise_inv_8.md build/reports/noise_xnor2_1.md build/reports/noise_$(CORNER).md reports/
 	cp build/reports/timing_$(CORNER).md build/reports/offgrid_$(CORNER).md build/reports/sensitise_$(CORNER).md reports/
 
 test:
 	$(STAGE) unit tclsh tests/all.tcl
 	$(STAGE) characterise bin/mazarc characterise -sample $(SAMPLE) -corner $(CORNER)
 	$(STAGE) offgrid bin/mazarc offgrid -sample $(SAMPLE) -corner $(CORNER)
-	$(STAGE) noise bin/mazarc noise -sample $(SAMPLE) -corner $(CORNER)
-	$(STAGE) vm bin/mazarc vm -sample $(SAMPLE) -corner $(CORNER)
+	$(STAGE) noise bin/mazarc noise -sample $(NOISE_SAMPLE) -corner $(CORNER)
+	$(STAGE) vm bin/mazarc vm -sample $(NOISE_SAMPLE) -corner $(CORNER)
 	$(STAGE) sensitise bin/mazarc sensitise -corner $(CORNER)
 	$(STAGE) signoff-hd signoff run signoff/hd.toml
 	$(STAGE) signoff-hdll signoff run signoff/hdll.toml

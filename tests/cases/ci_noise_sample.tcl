@@ -1,0 +1,2 @@
+# cells characterised afresh for noise in CI, the same on every commit
+dict create hd {inv_8 xnor2_1} hdll {inv_8 xnor2_1}

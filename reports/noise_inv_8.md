@@ -54,4 +54,4 @@
 
 The worst hd error is -0.04 mV, on A to Y at 1.137 V. The worst hdll error is -0.02 mV, on A to Y at 1.137 V.
 
-Made by `bin/mazarc vm -cells inv_8 -corner tt_025C_1v80` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV.
+Made by `bin/mazarc vm -corner tt_025C_1v80` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV.
