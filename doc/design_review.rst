@@ -78,9 +78,9 @@ First review
      - tests/noise.test on that arc with B high given by hand: the sweep
        gives Vm of 798.4 mV at 1.8 V and 105.1 mV at 0.3 V, VIL and Vm lie
        above 50 mV, and the bisection between VIL and VIH agrees within
-       1 mV at both supplies. The Vm playback in CI uses the same bracket on
-       inv_8. Not built yet: the playback on every arc state, positive arcs
-       included.
+       1 mV at both supplies. The Vm playback in CI brackets its bisection
+       the same way, from a fresh sweep, on every arc state of inv_8 and
+       xnor2_1, positive arcs included.
    * - 4
      - With sigma_a placed in both terms of the thermal formula, inv_8 at
        1.8 V, sigma 0.3 V and sigma_p 0.6 V gives p = 0.908, while Eq. (26)
@@ -207,7 +207,10 @@ which are not built in this landing.
      - The p axes end at 1.95 V. The transient-noise check also compares p
        read from the written side model, at off-grid points with unequal
        sigma and sigma_p, for both p tables.
-     - Not built yet: the side model, its p tables and the p check.
+     - The thermal p and energy tables of the side models run from 0.3 V
+       to 1.95 V (tests/noise.test checks the grid ends). Not built yet: the
+       supply p table with its sigma_p axis, and the p check that reads both
+       written tables.
 
 Review of the inv_8 slice
 -------------------------

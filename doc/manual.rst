@@ -6,8 +6,8 @@ Each stage writes under build/ and the next reads it, so a stage can be rerun
 alone. The stages built so far are the netlist reader, function derivation,
 arc enumeration, the deck runner, NLDM timing with capacitance, leakage and
 internal power, the Liberty writer, and the DC noise stage with its side
-model on inv_8. Supply noise, transient-noise validation and noise immunity are
-not built yet.
+models on all twelve cells. Supply noise, transient-noise validation and noise
+immunity are not built yet.
 
 Netlist reader
 --------------
@@ -195,7 +195,8 @@ noise figure, because a disabled output has no transfer curve.
 
 For each arc state the related pin is swept from 0 to Vdd in 1 mV steps, with
 the side inputs at the levels of its ``when``, at every supply from 0.3 V to
-1.95 V in 50 mV steps. VIL and VIH are the first and last input at which the
+1.95 V in 50 mV steps. Every input of a cell is driven by a source of its own,
+so the sweeps of all states of a cell run in one deck with one model load. VIL and VIH are the first and last input at which the
 gain crosses -1 on a negative arc or +1 on a positive one, and VOL and VOH are
 the outputs there. Vm is the crossing of Vout and Vin between VIL and VIH.
 Note that a positive arc meets Vout = Vin three times (hd xnor2_1 A to Y with B
@@ -217,8 +218,8 @@ in E, and erfc above 3 comes from its continued fraction because tcllib's
 erfc returns 0 from 8 on.
 
 C is the fanout-of-four load: four times the pin capacitance of the related
-pin, taken from the cell model that ``bin/mazarc characterise`` wrote, plus the
-output capacitance. The output capacitance is the imaginary part of the output
+pin, measured by the timing stage's own capacitance bench (charge over swing),
+plus the output capacitance. The output capacitance is the imaginary part of the output
 admittance at 10 MHz over 2 pi f, with the output held at the rail it drives,
 averaged over both levels of the related pin. Note that the kit's transistor
 models change their charge partition where drain and source swap, which is
@@ -260,12 +261,25 @@ written Liberty.
 
 ``bin/mazarc vm`` plays the side model back against the transistors. At the
 supplies 0.512 V, 1.137 V, 1.537 V and 1.923 V, which lie off the 50 mV grid and
-include one in its last interval, Vm is solved again by a 30-step bisection on
-the related pin between the side model's VIL and VIH, and each must agree with
-the side model's interpolated Vm within 15 mV. A bracket without a sign change
-of Vout - Vin fails the check. This is an accuracy gate, so a miss fails CI.
-The check writes reports/noise_CELL.md with Vm, VIL, VIH and the margins of
-both libraries against Vdd and the playback errors.
+include one in its last interval, a fresh sweep of the related pin finds VIL
+and VIH, and Vm is solved again by a 30-step bisection between them. Each must
+agree with the side model's interpolated Vm within 15 mV. A supply without a
+unity-gain pair, or a bracket without a sign change of Vout - Vin, fails the
+check. The bracket comes from the transistors and not from the side model, so
+a cell whose Vm has moved far is still judged on its distance. The check reads
+the normalised netlist in build/ as the stages left it, and does not write it
+again. This is an accuracy gate, so a miss fails CI. The check writes
+reports/noise_CELL.md with Vm, VIL, VIH and the margins of both libraries
+against Vdd and the playback errors, and reports/noise_CORNER.md with every arc
+state of the twins side by side at 1.8 V and 0.6 V, where differences in Vm
+above 50 mV are listed. In CI it runs on inv_8 and xnor2_1 of both libraries
+(tests/cases/ci_noise_sample.tcl), and under ``make`` on all twelve cells.
+
+The deliberate test bug tests/faults/xnor2_pmos_length.tcl doubles the length
+of the PMOS on A in the input NAND of hd xnor2_1 after the side model has been
+written. It is the fault xnor2_pmos_length of signoff/hd.toml, whose command is
+the Vm playback of hd xnor2_1. With it, Vm of A to Y with B high moves by 78 to
+94 mV at the four supplies (83.98 mV at 1.923 V), and 4 of the 16 points miss.
 
 ``bin/mazarc pending`` prints signoff/pending and fails when a row stands
 under one of the project's own accuracy gates that is built (unseen points, Vm

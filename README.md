@@ -1,13 +1,13 @@
 # Mazarc
 
-Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built for inv_8 at DC: Vm, noise margins, thermal p and switching energy over the supply and the noise RMS, written to a side model and played back against the transistors. Supply noise, the transient-noise validation of p and noise immunity are not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
+Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, thermal p and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. Supply noise, the transient-noise validation of p and noise immunity are not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | characterises the cells built so far (inv_8 in both libraries) at tt_025C_1v80 for timing and noise, checks them at unseen points and plays the side models back, solves every arc state of the twelve cells at DC, writes the twin and arc-difference reports, and copies the Liberty files to liberty/, the side models to sidemodel/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI sample afresh for timing and noise, checks it at unseen points, plays its side models back, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
+| `make` | characterises inv_8 in both libraries at tt_025C_1v80 for timing and the twelve cells for noise, checks the timing at unseen points and plays the side models back, solves every arc state of the twelve cells at DC, writes the twin and arc-difference reports, and copies the Liberty files to liberty/, the side models to sidemodel/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8 for timing, inv_8 and xnor2_1 for noise, both libraries), checks the timing at unseen points, plays the side models back, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
 
 `.ci/run` installs the Debian packages it needs and calls `make test` with an empty HOME. Every stage prints its wall time.
 
@@ -46,7 +46,7 @@ A transient point costs 0.141 s on one core in the CI run with two workers (plan
 | src/ | the Tcl package, one file a stage |
 | decks/ | ngspice deck templates with `{{name}}` placeholders |
 | liberty/ | the committed Liberty samples, written by `make` |
-| sidemodel/ | the committed side models of the CI sample, written by `make` |
+| sidemodel/ | the committed side models of the noise CI sample, written by `make` |
 | reports/ | short committed reports, each naming the command that made it |
 | signoff/ | the sign-off configurations and the pending list |
 | tests/ | tcltest files, tests/cases (inputs written here), tests/fixtures (files taken from elsewhere) and tests/faults (deliberate test bugs) |
