@@ -35,8 +35,11 @@ The figures below come from a clean run of `.ci/run` on two cores at tt_025C_1v8
 | worst error at 72 unseen points | 4.9 ps on 466.6 ps (cell_rise) | 5.6 ps on 460.7 ps (cell_rise) | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md) |
 | grid (slews by loads) | 14 by 16 | 15 by 16 | 16 points an axis | `make` (reports/timing_tt_025C_1v80.md) |
 | leakage with A low, A high (gmin 1e-17 S) | 1.774 pW, 21.8 pW | 0.781 pW, 5.017 pW | moves under 1% at 1e-18 S | `make` (reports/timing_tt_025C_1v80.md) |
+| Vm of inv_8 A to Y at 1.8 V and 0.6 V | 797.2 mV, 262.9 mV | 826.1 mV, 304.9 mV | | `make` (reports/noise_inv_8.md) |
+| worst Vm playback error over the 27 combinational arc states | 0.16 mV (mux2i_1 S to Y) | 0.22 mV (mux2i_1 S to Y) | 15 mV | `make` (`bin/mazarc vm`, 216 points) |
+| arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
 
-A transient point costs 0.141 s on one core in the CI run with two workers (plan target 0.2 s), and the code before this change gave 0.143 s on the same machine with eight. The whole of `.ci/run` took 459 s on two cores.
+A transient point costs 0.141 s on one core in the CI run with two workers (plan target 0.2 s), and the code before the gmin change gave 0.143 s on the same machine with eight. The whole of `.ci/run` took 789 s on two cores on commit 33309dd, before the noise CI sample gained xnor2_1.
 
 ## Layout
 
