@@ -133,6 +133,7 @@ proc ::mazarc::liberty::write_library {path name corner header cells {generator 
     set channel [open $path w]
     puts $channel [join $out \n]
     close $channel
+    forget $path
     return $path
 }
 

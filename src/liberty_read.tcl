@@ -3,6 +3,12 @@ namespace eval ::mazarc::liberty::reader {
     variable token_pattern {"(?:[^"\\]|\\.)*"|/\*[^*]*\*+(?:[^/*][^*]*\*+)*/|\\[ \t\r]*\n|[{}():;,]|(?:[^\s{}():;,"\\/]|/(?!\*))+|\S}
 }
 
+# a writer calls this, because the text of every file read is kept for the run
+proc ::mazarc::liberty::forget {path} {
+    namespace upvar reader texts texts
+    dict unset texts [file normalize $path]
+}
+
 proc ::mazarc::liberty::read_file {path} {
     namespace upvar reader texts texts
     set key [file normalize $path]

@@ -13,12 +13,6 @@ proc ::mazarc::sidemodel::describe {arc} {
     return $text
 }
 
-# the Liberty reader keeps every text it has read, and a side model is written and read again within one run
-proc ::mazarc::sidemodel::forget {path} {
-    namespace upvar ::mazarc::liberty::reader texts texts
-    dict unset texts [file normalize $path]
-}
-
 proc ::mazarc::sidemodel::count {number noun} {
     expr {$number == 1 ? "$number $noun" : "$number ${noun}s"}
 }

@@ -212,5 +212,17 @@ test liberty_read-4.5 {hdll tt header time unit} -body {
     ::mazarc::liberty::attribute [::mazarc::liberty::library_header $hdll_tt] time_unit
 } -result {1ns}
 
+test liberty_read-forget-1 {a file rewritten in the run reads anew once forgotten, and from the kept text before} -body {
+    set path [file join $scratch rewritten.lib]
+    foreach text {first second} {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend seen [::mazarc::liberty::read_file $path]
+    }
+    ::mazarc::liberty::forget $path
+    lappend seen [::mazarc::liberty::read_file $path]
+} -result {first first second}
+
 file delete -force $scratch
 cleanupTests
