@@ -214,6 +214,7 @@ test liberty_read-4.5 {hdll tt header time unit} -body {
 
 test liberty_read-forget-1 {a file rewritten in the run reads anew once forgotten, and from the kept text before} -body {
     set path [file join $scratch rewritten.lib]
+    set seen {}
     foreach text {first second} {
         set channel [open $path w]
         puts -nonewline $channel $text
