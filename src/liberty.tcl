@@ -129,12 +129,7 @@ proc ::mazarc::liberty::write_library {path name corner header cells {generator 
         lappend out {*}[cell_lines $cell]
     }
     lappend out "}"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $out \n]
-    close $channel
-    forget $path
-    return $path
+    store $path $out
 }
 
 proc ::mazarc::liberty::cell_lines {cell} {

@@ -9,6 +9,16 @@ proc ::mazarc::liberty::forget {path} {
     dict unset texts [file normalize $path]
 }
 
+# writes the lines of a Liberty file and drops its kept text
+proc ::mazarc::liberty::store {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    forget $path
+    return $path
+}
+
 proc ::mazarc::liberty::read_file {path} {
     namespace upvar reader texts texts
     set key [file normalize $path]

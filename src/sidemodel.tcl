@@ -79,12 +79,7 @@ proc ::mazarc::sidemodel::write {path model} {
     }
     lappend out "  }" "}"
 
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $out \n]
-    close $channel
-    forget $path
-    return $path
+    store $path $out
 }
 
 proc ::mazarc::sidemodel::arc_lines {arc} {
