@@ -622,9 +622,10 @@ proc ::mazarc::timing::characterise {benches} {
             if {[dict get $grid done]} {
                 continue
             }
+            set places [checks [dict get $grid slews] [dict get $grid loads]]
             foreach id [dict get $grid states] {
                 set missing {}
-                foreach point [checks [dict get $grid slews] [dict get $grid loads]] {
+                foreach point $places {
                     if {![dict exists $grid points $id [point_key {*}$point]]} {
                         lappend missing $point
                     }
