@@ -98,7 +98,6 @@ proc ::mazarc::check_vm::worst {results} {
 
 proc ::mazarc::check_vm::run {chosen corner build generator} {
     variable supplies
-    variable bound
     set jobs {}
     set plan {}
     set models {}
