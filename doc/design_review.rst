@@ -89,9 +89,14 @@ First review
      - high
      - Eq. (26), with sigma_a on the high-output terms and V_mp from a DC
        run, and a supply p table with a sigma_p axis.
-     - Not built yet: the p check on supply points where sigma_p exceeds
-       sigma, and the linear-sum fault entry (0.797 against 0.938 at Vdd
-       1.0 V, sigma 0.2 V, sigma_p 0.4 V).
+     - Eq. (26) and the supply p table of every combinational arc state
+       (tests/noise.test, by hand at one point). Not built yet: the p check
+       on supply points where sigma_p exceeds sigma, and the linear-sum
+       fault entry. The plan gave that fault as 0.797 against 0.938 at Vdd
+       1.0 V, sigma 0.2 V and sigma_p 0.4 V, which is sigma + sigma_p in both
+       terms. With the linear sum inside Eq. (26) only, hd inv_8 (Vm 458.7 mV,
+       V_mp 1.221 V at Vdd 1.0 V) gives 0.903 against 0.938, computed from
+       the formulas and not simulated.
    * - 5
      - trnoise ignores rndseed in ngspice 45. Under ``.options rndseed=7``,
        three runs of one deck gave a trnoise source 0.067, -0.054 and
@@ -194,7 +199,13 @@ which are not built in this landing.
      - For each arc and side state, VPWR is raised with the related input at
        both levels. Each flip voltage is used in the p term of the output
        state in which it was found. This replaces the V_mp run of finding 4.
-     - Not built yet: the DC runs for V_mp and the p check on positive arcs.
+     - The V_mp runs of ``bin/mazarc noise`` on every combinational arc
+       state, read against Vm, with the side inputs at their nominal levels
+       (tests/noise.test: hd nand3b_4 A_N to Y flips at VPWR 1.99 V with A_N
+       at 0 and never with A_N high, hd inv_8 flips at 2.22 V with A high),
+       and the supply p by hand at one point of the positive nand3b_4 arc.
+       Not built yet: the p check against transient noise on supply points
+       of a positive arc.
    * - 12
      - The p surfaces are never played back. Playback compares Vm and
        noise-immunity heights, and the transient-noise check tests the
@@ -207,10 +218,13 @@ which are not built in this landing.
      - The p axes end at 1.95 V. The transient-noise check also compares p
        read from the written side model, at off-grid points with unequal
        sigma and sigma_p, for both p tables.
-     - The thermal p and energy tables of the side models run from 0.3 V
-       to 1.95 V (tests/noise.test checks the grid ends). Not built yet: the
-       supply p table with its sigma_p axis, and the p check that reads both
-       written tables.
+     - The thermal p, energy and supply p tables of the side models run
+       from 0.3 V to 1.95 V (tests/noise.test checks the grid ends). The p
+       read-back of ``bin/mazarc vm`` reads both written tables at off-grid
+       points with unequal sigma and sigma_p against p computed afresh from
+       the side model's own Vm and V_mp, and fails a writer that swaps the
+       two axes (tests/check_vm.test). Not built yet: the transient-noise
+       check, which must read p through the same lookups.
 
 Review of the inv_8 slice
 -------------------------

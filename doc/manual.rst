@@ -5,9 +5,9 @@ Mazarc turns a kit netlist into a characterised Liberty cell in seven stages.
 Each stage writes under build/ and the next reads it, so a stage can be rerun
 alone. The stages built so far are the netlist reader, function derivation,
 arc enumeration, the deck runner, NLDM timing with capacitance, leakage and
-internal power, the Liberty writer, and the DC noise stage with its side
-models on all twelve cells. Supply noise, transient-noise validation and noise
-immunity are not built yet.
+internal power, the Liberty writer, and the DC noise stage with thermal and
+supply p and its side models on all twelve cells. Transient-noise validation
+and noise immunity are not built yet.
 
 Netlist reader
 --------------
@@ -228,6 +228,48 @@ direction of the step. On hd inv_8 with A low, 10 mV ramps of Y give 10.17 fF
 below VPWR and 5.84 fF above it, and their mean lies within 1% of the AC
 figure (tests/cases/noise/output_ramp_inv_8.sp, run by tests/noise.test).
 
+Supply noise of RMS sigma_p on VPWR, together with output noise of RMS sigma,
+follows Eq. (26) of the reference work (Section 5.2.2), with
+sigma_a = sqrt(sigma_p^2 + sigma^2). V_mp is the rise of VPWR above the nominal
+Vdd at which the output leaves its state. It is found in a DC run that sweeps
+VPWR, with the n-well tied to it, from the nominal Vdd to 3 V above it in
+10 mV steps, with the side inputs held at their levels of the nominal Vdd and
+the related pin once at 0 and once at Vdd. The output leaves its state where it
+crosses Vm of that supply, the level against which p reads it. A run whose
+output never crosses Vm up to the end of the search records no flip, and one
+whose output starts on the wrong side of Vm fails.
+
+Each flip is used in the term of the output state in which it was found. With
+w_low and w_high the probabilities that the supply noise rises above the V_mp
+of the low and of the high output, 1/2 erfc(V_mp/(sqrt(2) sigma_p)), or 0 where
+no flip was found or sigma_p is 0,
+
+    e_low  = (1 - w_low) 1/2 erfc(Vm/(sqrt(2) sigma)) + w_low 1/2 erfc(Vm/(sqrt(2) sigma_a))
+    e_high = (1 - w_high) 1/2 erfc((Vdd - Vm)/(sqrt(2) sigma_a)) + w_high/2
+    p = 1 - (e_low + e_high)/2
+
+With one V_mp in both terms this is Eq. (26) as printed (tests/noise.test
+checks the two agree), and with sigma_p = 0 it is the thermal p. A low output
+sits on VGND, so it sees sigma until the supply noise turns on its pull-up.
+A high output follows VPWR and sees sigma_a until the supply noise passes its
+own V_mp, after which it counts as a coin. In both libraries the high output
+flips only on the positive arcs whose related pin drives an inner stage
+(xnor2_1 A to Y with B high and B to Y with A high, and the six o2bb2ai_1
+states of A1_N and A2_N), because that stage's input stays at the nominal Vdd
+while its supply rises. The low output of 20 hd and 12 hdll states does not
+flip within the search at the upper supplies (hd xnor2_1 A to Y with B high
+from 1.55 V). Because the search ends 3 V above Vdd, a flip beyond it would
+move p by no more than 1/4 erfc(3/(sqrt(2) 0.8)) = 4.4e-5 at the largest
+sigma_p. A positive arc
+holds its low output with the related pin low. hd nand3b_4 A_N to Y with B and
+C at 1.0 V flips at VPWR 1.99 V with A_N at 0 and never with A_N at 1.0 V, and
+hd inv_8 flips at VPWR 2.22 V with A at 1.0 V (tests/noise.test, read against
+Vm of 458.7 mV). Read against VPWR/2 instead, the same nand3b_4 run flips at
+2.032 V (reports/review_probes.md).
+
+The supply p is tabulated over the supplies with a unity-gain pair, sigma from
+0.05 V to 0.8 V in 50 mV steps and sigma_p from 0 to 0.8 V in 0.1 V steps.
+
 Side model
 ----------
 
@@ -237,8 +279,14 @@ Liberty syntax, so the project's own Liberty reader reads it back. Each
 combinational arc state is a ``noise_arc`` group under its output pin with
 related_pin, timing_type, timing_sense, ``when``, the input, output and
 fanout-of-four capacitances, the supplies without a unity-gain pair, 1-D
-tables of Vm, VIL, VIH, VOL, VOH, NML and NMH over Vdd, and 2-D tables of
-p_thermal and switching_energy over Vdd and sigma. Lookups interpolate
+tables of Vm, VIL, VIH, VOL, VOH, NML and NMH over Vdd, 2-D tables of
+p_thermal and switching_energy over Vdd and sigma, and a 3-D table p_supply
+over Vdd, sigma and sigma_p, written as Liberty writes 3-D tables (one row per
+pair of Vdd and sigma). V_mp of each output state is a table vmp_low or
+vmp_high over the supplies where the output flipped, beside no_flip_low_vdd or
+no_flip_high_vdd for the others and supply_flip_limit for the end of the
+search. A lookup of V_mp between a supply that flipped and one that did not is
+refused. Lookups interpolate
 linearly on each axis and refuse a point outside the grid. ``make`` copies the
 side models to sidemodel/, and signoff's rebuilt check compares the committed
 files with those just built.
@@ -266,7 +314,13 @@ and VIH, and Vm is solved again by a 30-step bisection between them. Each must
 agree with the side model's interpolated Vm within 15 mV. A supply without a
 unity-gain pair, or a bracket without a sign change of Vout - Vin, fails the
 check. The bracket comes from the transistors and not from the side model, so
-a cell whose Vm has moved far is still judged on its distance. The check reads
+a cell whose Vm has moved far is still judged on its distance. At the same
+supplies the check reads p from both written p tables at sigma and sigma_p of
+(0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, which lie off
+both grids, differ in each pair, and include a pair in both last intervals.
+Each must agree within 0.03 with p computed afresh from the side model's own
+interpolated Vm and V_mp, so a writer that swaps the sigma and sigma_p axes
+fails even where the table keeps its shape (tests/check_vm.test). The check reads
 the normalised netlist in build/ as the stages left it, and does not write it
 again. This is an accuracy gate, so a miss fails CI. The check writes
 reports/noise_CELL.md with Vm, VIL, VIH and the margins of both libraries

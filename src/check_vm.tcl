@@ -3,6 +3,9 @@ namespace eval ::mazarc::check_vm {
     variable steps 30
     # off the 50 mV grid, the last one inside its last interval
     variable supplies {0.512 1.137 1.537 1.923}
+    variable p_bound 0.03
+    # sigma and sigma_p off their grids and unequal, the last pair inside both last intervals
+    variable noise_points {{0.125 0.55} {0.325 0.15} {0.575 0.35} {0.775 0.75}}
 }
 
 # Vm by bisection on the related pin between VIL and VIH of a fresh sweep at the same supply;
@@ -83,6 +86,68 @@ proc ::mazarc::check_vm::playback_supplies {axis supplies} {
     return $supplies
 }
 
+# read-back points of sigma and sigma_p must lie off both grids and differ, one pair in both last intervals
+proc ::mazarc::check_vm::noise_points {sigma_axis sigma_p_axis points} {
+    set last 0
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]] || ![string is double -strict [lindex $point 1]]} {
+            error "a read-back point is a sigma and a sigma_p, got '$point'"
+        }
+        lassign $point sigma sigma_p
+        if {abs($sigma - $sigma_p) < 0.005} {
+            error "read-back point sigma $sigma V and sigma_p $sigma_p V are equal, so a swap of the two would not show"
+        }
+        foreach name {sigma sigma_p} value [list $sigma $sigma_p] axis [list $sigma_axis $sigma_p_axis] {
+            if {$value <= [lindex $axis 0] || $value >= [lindex $axis end]} {
+                error "read-back $name $value V lies outside the open axis [lindex $axis 0] to [lindex $axis end] V"
+            }
+            foreach grid $axis {
+                if {abs($value - $grid) < 0.005} {
+                    error "read-back $name $value V lies within 5 mV of the grid point $grid V"
+                }
+            }
+        }
+        if {$sigma > [lindex $sigma_axis end-1] && $sigma_p > [lindex $sigma_p_axis end-1]} {
+            set last 1
+        }
+    }
+    if {!$last} {
+        error "no read-back point lies in the last interval of both sigma and sigma_p"
+    }
+    return $points
+}
+
+# p read from both written tables against p computed afresh from the side model's own Vm and V_mp
+proc ::mazarc::check_vm::p_readback {arc vdd sigma sigma_p} {
+    set vm [::mazarc::sidemodel::vdd_value $arc vm $vdd]
+    lassign [::mazarc::sidemodel::vmp_range $arc low $vdd] least_low most_low
+    lassign [::mazarc::sidemodel::vmp_range $arc high $vdd] least_high most_high
+    set thermal [::mazarc::noise::p_thermal $vdd $vm $sigma]
+    set supply [lmap low [list $least_low $most_low] high [list $least_high $most_high] {
+        ::mazarc::noise::p_supply $vdd $vm $sigma $sigma_p $low $high
+    }]
+    set results {}
+    foreach table {p_thermal p_supply} read [list [::mazarc::sidemodel::p_value $arc $vdd $sigma] \
+            [::mazarc::sidemodel::p_supply_value $arc $vdd $sigma $sigma_p]] fresh [list [list $thermal $thermal] $supply] {
+        lappend results [dict merge [p_judge $read {*}$fresh] [dict create table $table vdd $vdd sigma $sigma sigma_p $sigma_p]]
+    }
+    return $results
+}
+
+# FRESH is p at the least and the most V_mp the side model allows there, and the read p must lie
+# within the bound of both
+proc ::mazarc::check_vm::p_judge {read least {most ""}} {
+    variable p_bound
+    if {$most eq ""} {
+        set most $least
+    }
+    set error [expr {$read - $least}]
+    if {abs($read - $most) > abs($error)} {
+        set error [expr {$read - $most}]
+    }
+    dict create read $read fresh $least error $error pass [expr {abs($error) <= $p_bound}]
+}
+
 proc ::mazarc::check_vm::worst {results} {
     if {![llength $results]} {
         error "no results to judge"
@@ -144,9 +209,29 @@ proc ::mazarc::check_vm::run {chosen corner build generator} {
     }
     set misses [llength [lmap result $results {if {[dict get $result pass]} continue; set result}]]
 
+    # p read-back at the same supplies
+    variable noise_points
+    set readback {}
+    dict for {lib cells} $models {
+        dict for {cell model} $cells {
+            foreach arc [dict get $model arcs] {
+                noise_points [dict get $arc sigma] [dict get $arc sigma_p] $noise_points
+                foreach vdd [playback_supplies [dict get $arc vdd] $supplies] {
+                    foreach point $noise_points {
+                        foreach result [p_readback $arc $vdd {*}$point] {
+                            lappend readback [dict merge $result [dict create lib $lib cell $cell \
+                                arc "[dict get $arc related_pin] to [dict get $arc pin]" when [dict get $arc when]]]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set p_misses [llength [lmap result $readback {if {[dict get $result pass]} continue; set result}]]
+
     foreach cell [lsort -unique [concat {*}[dict values $chosen]]] {
         set path [file join $build reports noise_$cell.md]
-        ::mazarc::flow::write_text $path [report $cell $corner $models $results $generator]
+        ::mazarc::flow::write_text $path [report $cell $corner $models $results $readback $generator]
         puts "wrote $path"
     }
     set libs [dict keys $models]
@@ -156,10 +241,18 @@ proc ::mazarc::check_vm::run {chosen corner build generator} {
         puts "wrote $path"
     }
     puts "Vm playback: $misses of [llength $results] points miss 15 mV"
+    puts "p read-back: $p_misses of [llength $readback] points miss 0.03"
+    set found {}
     if {$misses} {
-        error "$misses of [llength $results] Vm playback points miss 15 mV"
+        lappend found "$misses of [llength $results] Vm playback points miss 15 mV"
     }
-    return $results
+    if {$p_misses} {
+        lappend found "$p_misses of [llength $readback] p read-back points miss 0.03"
+    }
+    if {[llength $found]} {
+        error [join $found {, }]
+    }
+    return [dict create vm $results p $readback]
 }
 
 proc ::mazarc::check_vm::millivolts {value} {
@@ -167,7 +260,7 @@ proc ::mazarc::check_vm::millivolts {value} {
 }
 
 # figures of every library against Vdd side by side, then the playback
-proc ::mazarc::check_vm::report {cell corner models results generator} {
+proc ::mazarc::check_vm::report {cell corner models results readback generator} {
     set libs [lmap lib [dict keys $models] {
         if {![dict exists $models $lib $cell]} continue
         set lib
@@ -182,7 +275,7 @@ proc ::mazarc::check_vm::report {cell corner models results generator} {
         set header "| Vdd (V) |"
         set rule "|---|"
         foreach lib $libs {
-            foreach key {Vm VIL VIH NML NMH} {
+            foreach key {Vm VIL VIH NML NMH {V_mp low} {V_mp high}} {
                 append header " $lib $key (mV) |"
                 append rule "---|"
             }
@@ -196,11 +289,16 @@ proc ::mazarc::check_vm::report {cell corner models results generator} {
             set row "| $vdd |"
             foreach arc $arcs {
                 set position [lsearch -real [dict get $arc vdd] $vdd]
-                foreach key {vm vil vih nml nmh} {
+                foreach key {vm vil vih nml nmh vmp_low vmp_high} {
                     if {$position < 0} {
                         append row " no unity gain |"
+                        continue
+                    }
+                    set value [lindex [dict get $arc $key] $position]
+                    if {$value eq "none"} {
+                        append row " no flip |"
                     } else {
-                        append row " [millivolts [lindex [dict get $arc $key] $position]] |"
+                        append row " [millivolts $value] |"
                     }
                 }
             }
@@ -234,7 +332,33 @@ proc ::mazarc::check_vm::report {cell corner models results generator} {
         }
     }
     lappend lines "" [join $worst_lines " "]
-    lappend lines "" "Made by `$generator` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV."
+
+    lappend lines "" "## p read-back" "" \
+        "| library | arc | when | table | points | worst error | at Vdd, sigma, sigma_p (V) | result |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach lib $libs {
+        foreach arc [dict get $models $lib $cell arcs] {
+            foreach table {p_thermal p_supply} {
+                set own [lmap result $readback {
+                    if {[dict get $result cell] ne $cell || [dict get $result lib] ne $lib || [dict get $result table] ne $table
+                        || [dict get $result arc] ne "[dict get $arc related_pin] to [dict get $arc pin]"
+                        || [dict get $result when] ne [dict get $arc when]} continue
+                    set result
+                }]
+                if {![llength $own]} {
+                    continue
+                }
+                set chosen [worst $own]
+                set misses [llength [lmap result $own {if {[dict get $result pass]} continue; set result}]]
+                lappend lines [format "| %s | %s to %s | %s | %s | %d | %.5f | %s, %s, %s | %s |" $lib \
+                    [dict get $arc related_pin] [dict get $arc pin] [expr {[dict get $arc when] eq "" ? "(none)" : [dict get $arc when]}] \
+                    $table [llength $own] [dict get $chosen error] [dict get $chosen vdd] [dict get $chosen sigma] \
+                    [dict get $chosen sigma_p] [expr {$misses ? "$misses MISS" : "pass"}]]
+            }
+        }
+    }
+
+    lappend lines "" "Made by `$generator` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. V_mp is the rise of VPWR and the n-well above the nominal Vdd at which the output leaves its state, read against Vm, with the related pin low or high and the side inputs at their nominal levels, searched up to 3 V. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV. The p read-back reads both p tables at the same supplies and at sigma, sigma_p of (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, and each must agree within 0.03 with p computed afresh from the side model's own Vm and V_mp."
     return [join $lines \n]\n
 }
 

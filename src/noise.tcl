@@ -8,6 +8,11 @@ namespace eval ::mazarc::noise {
     variable sigma_high 0.8
     variable sigma_step 0.05
     variable sweep_step 0.001
+    variable sigma_p_low 0.0
+    variable sigma_p_high 0.8
+    variable sigma_p_step 0.1
+    variable flip_limit 3.0
+    variable flip_step 0.01
     variable ac_frequency 1e7
     variable fanout 4
 }
@@ -33,6 +38,13 @@ proc ::mazarc::noise::sigma_grid {} {
     variable sigma_high
     variable sigma_step
     return [grid $sigma_low $sigma_high $sigma_step]
+}
+
+proc ::mazarc::noise::sigma_p_grid {} {
+    variable sigma_p_low
+    variable sigma_p_high
+    variable sigma_p_step
+    return [grid $sigma_p_low $sigma_p_high $sigma_p_step]
 }
 
 # probability and energy
@@ -64,6 +76,40 @@ proc ::mazarc::noise::error_probability {vdd vm sigma} {
 
 proc ::mazarc::noise::p_thermal {vdd vm sigma} {
     expr {1.0 - [error_probability $vdd $vm $sigma]}
+}
+
+proc ::mazarc::noise::combined_sigma {sigma sigma_p} {
+    expr {sqrt($sigma_p * $sigma_p + $sigma * $sigma)}
+}
+
+# Pr(Vp >= rise), the supply noise reaching a flip of VPWR; no flip and no supply noise give 0
+proc ::mazarc::noise::flip_probability {rise sigma_p} {
+    if {$rise eq "none" || $sigma_p == 0} {
+        return 0.0
+    }
+    if {![string is double -strict $rise] || !($rise > 0)} {
+        error "a V_mp must be a positive number or none, got '$rise'"
+    }
+    expr {0.5 * [erfc [expr {$rise / (sqrt(2.0) * $sigma_p)}]]}
+}
+
+# supply and output noise by Eq. (26) of the reference work, each output state weighted by the flip
+# found in that state: a low output sees sigma until the supply noise passes its V_mp and sigma_a
+# after, a high output sees sigma_a until its own V_mp and a coin after
+proc ::mazarc::noise::p_supply {vdd vm sigma sigma_p vmp_low vmp_high} {
+    if {!($sigma > 0)} {
+        error "sigma must be positive, got $sigma"
+    }
+    if {!($sigma_p >= 0)} {
+        error "sigma_p must not be negative, got $sigma_p"
+    }
+    set combined [combined_sigma $sigma $sigma_p]
+    set low [flip_probability $vmp_low $sigma_p]
+    set high [flip_probability $vmp_high $sigma_p]
+    set error_low [expr {(1.0 - $low) * 0.5 * [erfc [expr {$vm / (sqrt(2.0) * $sigma)}]] \
+        + $low * 0.5 * [erfc [expr {$vm / (sqrt(2.0) * $combined)}]]}]
+    set error_high [expr {(1.0 - $high) * 0.5 * [erfc [expr {($vdd - $vm) / (sqrt(2.0) * $combined)}]] + $high * 0.5}]
+    expr {1.0 - 0.5 * ($error_low + $error_high)}
 }
 
 # E = 4 C sigma^2 erfinv(2p - 1)^2 in fJ for C in pF, where erfinv(1 - 2q) = -invnorm(q) / sqrt(2)
@@ -133,7 +179,11 @@ proc ::mazarc::noise::state_lines {bench vdd level} {
 # the same state set on the sources themselves, which needs no reset; a reset costs about 0.15 s
 # on mux2i_1, so a bisection of 30 steps with one reset a step took 5 s a point instead of 0.3 s
 proc ::mazarc::noise::state_alters {bench vdd level} {
-    set lines [list "alter vsupply = [number $vdd]" "alter vnwell = [number $vdd]"]
+    list "alter vsupply = [number $vdd]" "alter vnwell = [number $vdd]" {*}[input_alters $bench $vdd $level]
+}
+
+proc ::mazarc::noise::input_alters {bench vdd level} {
+    set lines {}
     dict for {pin side} [dict get $bench sides] {
         lappend lines "alter vinput_$pin = [expr {$side ? [number $vdd] : 0}]"
     }
@@ -209,6 +259,71 @@ proc ::mazarc::noise::dc_result {bench vdd measured} {
         nml [expr {$vil - $vol}] nmh [expr {$voh - $vih}]
 }
 
+# V_mp runs
+
+proc ::mazarc::noise::output_high {bench level} {
+    expr {$level == ([dict get $bench sense] eq "positive_unate")}
+}
+
+# VPWR and the n-well raised from the nominal Vdd with the related pin at LEVEL (0 or 1) and the side
+# inputs held at their levels of the nominal Vdd; the output leaves its state where it crosses
+# THRESHOLD, the Vm against which p reads it
+proc ::mazarc::noise::flip_lines {bench vdd level threshold} {
+    variable flip_limit
+    variable flip_step
+    set output [dict get $bench pin]
+    if {[output_high $bench $level]} {
+        lassign {vecmin <} extreme compare
+    } else {
+        lassign {vecmax >} extreme compare
+    }
+    list {*}[input_alters $bench $vdd [expr {$level ? $vdd : 0}]] \
+        "dc vsupply [number $vdd] [number [expr {$vdd + $flip_limit}]] $flip_step" \
+        "let start = v($output)\[0\]" "let reach = ${extreme}(v($output))" "let flip = 0" "let found = 0" \
+        "if reach $compare [number $threshold]" \
+        "meas dc flip when v($output)=[number $threshold] cross=1" \
+        "let found = 1" \
+        end
+}
+
+# one deck per cell; each run is a dict of state (index into BENCHES), vdd, level and threshold
+proc ::mazarc::noise::flip_deck {benches runs} {
+    set lines {}
+    foreach run $runs point [lsearch -all $runs *] {
+        dict with run {}
+        lappend lines {*}[flip_lines [lindex $benches $state] $vdd $level $threshold] \
+            "echo \"point = $point start = \$&start reach = \$&reach found = \$&found flip = \$&flip\" >> measure.txt"
+    }
+    set values [deck_values $benches $lines]
+    ::mazarc::deck::fill [::mazarc::deck::template supply_flip] $values
+}
+
+# the rise of VPWR above the nominal Vdd at which the output left its state, or none
+proc ::mazarc::noise::flip_result {bench vdd level threshold measured} {
+    variable flip_limit
+    foreach key {start reach found flip} {
+        if {![dict exists $measured $key]} {
+            error "[bench_name $bench] at Vdd [format %g $vdd] V: no $key in the V_mp measure"
+        }
+    }
+    dict with measured {}
+    set high [output_high $bench $level]
+    set state [expr {$high ? "high" : "low"}]
+    if {$high ? !($start > $threshold) : !($start < $threshold)} {
+        error [format "%s at Vdd %g V, related pin %s: the %s output starts at %.6g V, on the wrong side of its threshold %.6g V" \
+            [bench_name $bench] $vdd [expr {$level ? "high" : "low"}] $state $start $threshold]
+    }
+    if {!$found} {
+        return none
+    }
+    set rise [expr {$flip - $vdd}]
+    if {!($rise > 0) || $rise > $flip_limit + 1e-9} {
+        error [format "%s at Vdd %g V: the %s output flips at VPWR %.6g V, outside the search from %g V to %g V" \
+            [bench_name $bench] $vdd $state $flip $vdd [expr {$vdd + $flip_limit}]]
+    }
+    return $rise
+}
+
 # output capacitance from the imaginary part of the output admittance, at both levels of the related pin
 proc ::mazarc::noise::capacitance_deck {benches} {
     variable ac_frequency
@@ -251,18 +366,20 @@ proc ::mazarc::noise::input_capacitance {job measured} {
     expr {0.5 * ([dict get $result rise_capacitance] + [dict get $result fall_capacitance])}
 }
 
-# side-model arc from the sweeps and the capacitances
-proc ::mazarc::noise::arc_model {bench sweeps input output} {
+# side-model arc from the sweeps, the V_mp runs and the capacitances; FLIPS holds a dict of low and
+# high V_mp for every Vdd that has a unity-gain pair
+proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
     variable fanout
+    variable flip_limit
     set model [dict create related_pin [dict get $bench related_pin] pin [dict get $bench pin] \
         timing_type [dict get $bench timing_type] when [dict get $bench when] sense [dict get $bench sense] \
         input_capacitance $input output_capacitance $output \
         fo4_capacitance [expr {$fanout * $input + $output}] \
-        vdd {} no_pair {} sigma [sigma_grid]]
-    foreach key {vm vil vih vol voh nml nmh p_thermal energy} {
+        vdd {} no_pair {} sigma [sigma_grid] sigma_p [sigma_p_grid] flip_limit $flip_limit]
+    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high p_thermal energy p_supply} {
         dict set model $key {}
     }
-    foreach vdd [vdd_grid] sweep $sweeps {
+    foreach vdd [vdd_grid] sweep $sweeps flip $flips {
         if {![dict get $sweep pair]} {
             dict lappend model no_pair $vdd
             continue
@@ -272,8 +389,15 @@ proc ::mazarc::noise::arc_model {bench sweeps input output} {
             dict lappend model $key [dict get $sweep $key]
         }
         set vm [dict get $sweep vm]
+        set low [dict get $flip low]
+        set high [dict get $flip high]
+        dict lappend model vmp_low $low
+        dict lappend model vmp_high $high
         dict lappend model p_thermal [lmap sigma [sigma_grid] {p_thermal $vdd $vm $sigma}]
         dict lappend model energy [lmap sigma [sigma_grid] {energy [dict get $model fo4_capacitance] $vdd $vm $sigma}]
+        dict lappend model p_supply [lmap sigma [sigma_grid] {
+            lmap sigma_p [sigma_p_grid] {p_supply $vdd $vm $sigma $sigma_p $low $high}
+        }]
     }
     if {[llength [dict get $model vdd]] < 2} {
         error "[bench_name $bench]: a unity-gain pair at [llength [dict get $model vdd]] supplies of the grid, too few for a table"
@@ -329,8 +453,34 @@ proc ::mazarc::noise::characterise {chosen corner build generator} {
     puts "noise: [llength $jobs] decks for [dict size $cells] cells at $corner"
     set measured [::mazarc::run::batch $jobs -root $build]
 
-    set written {}
+    # DC figures, then the V_mp runs read against each Vm
     set count [llength [vdd_grid]]
+    set figures {}
+    set flip_jobs {}
+    dict for {key entry} $cells {
+        set name [dict get $plan $key name]
+        set sweeps [dict get $measured $name/dc_transfer]
+        set benches [dict get $entry benches]
+        set runs {}
+        foreach bench $benches state [lsearch -all $benches *] {
+            set own [lrange $sweeps [expr {$state * $count}] [expr {($state + 1) * $count - 1}]]
+            set found [lmap vdd [vdd_grid] point $own {dc_result $bench $vdd $point}]
+            dict set figures $key $state $found
+            foreach vdd [vdd_grid] result $found {
+                if {[dict get $result pair]} {
+                    foreach level {0 1} {
+                        lappend runs [dict create state $state vdd $vdd level $level threshold [dict get $result vm]]
+                    }
+                }
+            }
+        }
+        dict set plan $key runs $runs
+        lappend flip_jobs [dict create name $name/supply_flip text [flip_deck $benches $runs] points [llength $runs]]
+    }
+    puts "noise: [llength $flip_jobs] V_mp decks"
+    set flipped [::mazarc::run::batch $flip_jobs -root $build]
+
+    set written {}
     dict for {key entry} $cells {
         lassign $key lib cell
         set name [dict get $plan $key name]
@@ -338,15 +488,31 @@ proc ::mazarc::noise::characterise {chosen corner build generator} {
         foreach job [dict get $plan $key inputs] {
             dict set capacitances [dict get $job bench related_pin] [input_capacitance $job [dict get $measured [dict get $job name]]]
         }
-        set sweeps [dict get $measured $name/dc_transfer]
+        set benches [dict get $entry benches]
         set outputs [dict get $measured $name/output_capacitance]
+
+        # V_mp of each state and supply, by the output state it was found in
+        set rises {}
+        foreach run [dict get $plan $key runs] point [dict get $flipped $name/supply_flip] {
+            dict with run {}
+            set bench [lindex $benches $state]
+            set side [expr {[output_high $bench $level] ? "high" : "low"}]
+            dict set rises $state $vdd $side [flip_result $bench $vdd $level $threshold $point]
+        }
+
         set arcs {}
-        foreach bench [dict get $entry benches] state [lsearch -all [dict get $entry benches] *] {
-            set own [lrange $sweeps [expr {$state * $count}] [expr {($state + 1) * $count - 1}]]
-            set figures [lmap vdd [vdd_grid] point $own {dc_result $bench $vdd $point}]
+        foreach bench $benches state [lsearch -all $benches *] {
+            set own [dict get $figures $key $state]
+            set flips [lmap vdd [vdd_grid] result $own {
+                if {![dict get $result pair]} {
+                    list
+                } else {
+                    dict get $rises $state $vdd
+                }
+            }]
             set output [expr {0.5e12 * ([dict get [lindex $outputs [expr {2 * $state}]] output_capacitance] \
                 + [dict get [lindex $outputs [expr {2 * $state + 1}]] output_capacitance])}]
-            lappend arcs [arc_model $bench $figures [dict get $capacitances [dict get $bench related_pin]] $output]
+            lappend arcs [arc_model $bench $own $flips [dict get $capacitances [dict get $bench related_pin]] $output]
         }
         set path [sidemodel_path $build $lib $corner $cell]
         ::mazarc::sidemodel::write $path [dict create name [::mazarc::kit::cell_name $lib $cell] corner $corner \

@@ -42,21 +42,30 @@ proc ::mazarc::sidemodel::write {path model} {
         "  energy_unit : \"1fJ\";"
 
     # templates
-    # Liberty has no table variable for the supply or for the input noise sigma, so supply_voltage and input_noise_sigma are added
+    # Liberty has no table variable for the supply or for either noise sigma, so supply_voltage, input_noise_sigma and supply_noise_sigma are added
     set templates {}
     foreach arc $arcs {
         set points [llength [dict get $arc vdd]]
+        set sigmas [llength [dict get $arc sigma]]
         dict set templates vdd_$points [list $points]
-        dict set templates vdd_sigma_${points}x[llength [dict get $arc sigma]] [list $points [llength [dict get $arc sigma]]]
+        foreach state {low high} {
+            set flipped [llength [lindex [flips $arc $state] 0]]
+            if {$flipped} {
+                dict set templates vdd_$flipped [list $flipped]
+            }
+        }
+        dict set templates vdd_sigma_${points}x$sigmas [list $points $sigmas]
+        set supplies [llength [dict get $arc sigma_p]]
+        dict set templates vdd_sigma_sigmap_${points}x${sigmas}x$supplies [list $points $sigmas $supplies]
     }
     dict for {template lengths} $templates {
         lappend out "  lu_table_template ([quote $template]) {"
-        foreach variable {supply_voltage input_noise_sigma} length $lengths number {1 2} {
+        foreach variable {supply_voltage input_noise_sigma supply_noise_sigma} length $lengths number {1 2 3} {
             if {$length ne ""} {
                 lappend out "    variable_$number : $variable;"
             }
         }
-        foreach length $lengths number {1 2} {
+        foreach length $lengths number {1 2 3} {
             if {$length ne ""} {
                 lappend out "    index_$number ([index [positions $length]]);"
             }
@@ -117,8 +126,54 @@ proc ::mazarc::sidemodel::arc_lines {arc} {
             "          values ([rows [dict get $arc $key] {            }]);" \
             "        }"
     }
+
+    # supply noise
+    lappend out "        supply_flip_limit : [value [dict get $arc flip_limit]];"
+    foreach state {low high} {
+        lappend out "        no_flip_${state}_vdd : [index [lindex [flips $arc $state] 2]];"
+    }
+    foreach state {low high} {
+        lassign [flips $arc $state] points figures
+        if {![llength $points]} {
+            continue
+        }
+        lappend out \
+            "        vmp_$state ([quote vdd_[llength $points]]) {" \
+            "          index_1 ([index $points]);" \
+            "          values ([index $figures]);" \
+            "        }"
+    }
+    set sigma_p [dict get $arc sigma_p]
+    lappend out \
+        "        p_supply ([quote vdd_sigma_sigmap_[llength $vdd]x[llength $sigma]x[llength $sigma_p]]) {" \
+        "          index_1 ([index $vdd]);" \
+        "          index_2 ([index $sigma]);" \
+        "          index_3 ([index $sigma_p]);" \
+        "          values ([rows [concat {*}[dict get $arc p_supply]] {            }]);" \
+        "        }"
     lappend out "      }"
     return $out
+}
+
+# Vdd points of one output state with a V_mp, those V_mp, and the Vdd points without a flip
+proc ::mazarc::sidemodel::flips {arc state} {
+    set vdd [dict get $arc vdd]
+    set entries [dict get $arc vmp_$state]
+    if {[llength $entries] != [llength $vdd]} {
+        error "arc [describe $arc]: vmp_$state has [count [llength $entries] value] for [count [llength $vdd] {Vdd point}]"
+    }
+    set points {}
+    set figures {}
+    set none {}
+    foreach point $vdd entry $entries {
+        if {$entry eq "none"} {
+            lappend none $point
+        } else {
+            lappend points $point
+            lappend figures $entry
+        }
+    }
+    list $points $figures $none
 }
 
 # reader
@@ -195,6 +250,18 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
         dict set tables $key [table $path $group $kind $context 2]
     }
     set sigma [dict get $tables p_thermal index_2]
+
+    # supply noise
+    set limit [numbers $path $group supply_flip_limit $context [text $path $group supply_flip_limit $context]]
+    if {[llength $limit] != 1} {
+        error "$path:[attribute_line $path $group supply_flip_limit]: $context supply_flip_limit holds [count [llength $limit] number], expected one"
+    }
+    foreach state {low high} {
+        dict set vmp $state [read_vmp $path $group $state $vdd $context]
+    }
+    dict set tables p_supply [table $path $group p_supply $context 3]
+    set sigma_p [dict get $tables p_supply index_3]
+
     dict for {key table} $tables {
         if {[dict get $table index_1] ne $vdd} {
             error "$path:[attribute_line $path [dict get $table group] index_1]: $context [dict get [dict get $table group] type] index_1 differs from the vm index_1"
@@ -210,6 +277,17 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
             }
         }
     }
+    set number 0
+    foreach point $vdd plane [dict get $tables p_supply values] {
+        foreach noise $sigma row $plane {
+            incr number
+            foreach supply $sigma_p p $row {
+                if {$p < 0.0 || $p > 1.0} {
+                    error "$path:[row_line $path [dict get $tables p_supply group] $number]: $context p_supply value [value $p] at Vdd [value $point] V, sigma [value $noise] V and sigma_p [value $supply] V lies outside 0 to 1"
+                }
+            }
+        }
+    }
 
     dict set arc vdd $vdd
     dict set arc no_pair $no_pair
@@ -220,7 +298,62 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
     foreach {key kind} $surfaces {
         dict set arc $key [dict get $tables $key values]
     }
+    dict set arc flip_limit [lindex $limit 0]
+    dict set arc vmp_low [dict get $vmp low]
+    dict set arc vmp_high [dict get $vmp high]
+    dict set arc sigma_p $sigma_p
+    dict set arc p_supply [dict get $tables p_supply values]
     return $arc
+}
+
+# V_mp of one output state over the vm axis, with none where no_flip_STATE_vdd lists the Vdd
+proc ::mazarc::sidemodel::read_vmp {path group state vdd context} {
+    set kind vmp_$state
+    set list_key no_flip_${state}_vdd
+    set none [numbers $path $group $list_key $context [text $path $group $list_key $context]]
+    set figures {}
+    if {[llength [children $group $kind]]} {
+        set table [table $path $group $kind $context 1]
+        set child [dict get $table group]
+        foreach point [dict get $table index_1] vmp [dict get $table values] {
+            set at [lsearch -exact -real $vdd $point]
+            if {$at < 0} {
+                error "$path:[attribute_line $path $child index_1]: $context $kind index_1 point [value $point] V is not on the vm index_1"
+            }
+            if {$vmp <= 0.0} {
+                error "$path:[attribute_line $path $child values]: $context $kind value [value $vmp] at Vdd [value $point] V is not positive"
+            }
+            dict set figures $at $vmp
+        }
+    }
+
+    set listed {}
+    foreach point $none {
+        set at [lsearch -exact -real $vdd $point]
+        if {$at < 0} {
+            error "$path:[attribute_line $path $group $list_key]: $context $list_key point [value $point] V is not on the vm index_1"
+        }
+        if {$at in $listed} {
+            error "$path:[attribute_line $path $group $list_key]: $context $list_key lists Vdd [value $point] V twice"
+        }
+        if {[dict exists $figures $at]} {
+            error "$path:[attribute_line $path $group $list_key]: $context lists Vdd [value $point] V both in the $kind index_1 and in $list_key"
+        }
+        lappend listed $at
+    }
+
+    set entries {}
+    foreach point $vdd {
+        set at [llength $entries]
+        if {[dict exists $figures $at]} {
+            lappend entries [dict get $figures $at]
+        } elseif {$at in $listed} {
+            lappend entries none
+        } else {
+            error "$path:[attribute_line $path $group $list_key]: $context has Vdd [value $point] V neither in the $kind index_1 nor in $list_key"
+        }
+    }
+    return $entries
 }
 
 proc ::mazarc::sidemodel::required {path group key context} {
@@ -250,7 +383,8 @@ proc ::mazarc::sidemodel::axis {path group key context} {
     return $points
 }
 
-# one table as its group, index_1, index_2 when it has two, and values
+# one table as its group, index_1, index_2 and index_3 as far as it has them, and values
+# a 3-D table is written as one row of index_3 values for each index_1 and index_2 pair, index_2 running fastest, and is returned nested as [index_1][index_2][index_3]
 proc ::mazarc::sidemodel::table {path group kind context dimensions} {
     set found [children $group $kind]
     if {[llength $found] != 1} {
@@ -269,6 +403,18 @@ proc ::mazarc::sidemodel::table {path group kind context dimensions} {
     }
 
     set index_2 [axis $path $child index_2 $context]
+    set across $index_2
+    set across_name {sigma point}
+    set expected [llength $index_1]
+    set counted [count [llength $index_1] {Vdd point}]
+    if {$dimensions == 3} {
+        set index_3 [axis $path $child index_3 $context]
+        set across $index_3
+        set across_name {sigma_p point}
+        set expected [expr {[llength $index_1] * [llength $index_2]}]
+        append counted " by [count [llength $index_2] {sigma point}]"
+    }
+
     required $path $child values $context
     set rows {}
     foreach written [attribute $child values] {
@@ -276,15 +422,24 @@ proc ::mazarc::sidemodel::table {path group kind context dimensions} {
         if {[catch {::mazarc::check_offgrid::numbers $written "$context values"} row]} {
             error "$path:[row_line $path $child $number]: $row"
         }
-        if {[llength $row] != [llength $index_2]} {
-            error "$path:[row_line $path $child $number]: $context row $number has [count [llength $row] value] for [count [llength $index_2] {sigma point}]"
+        if {[llength $row] != [llength $across]} {
+            error "$path:[row_line $path $child $number]: $context row $number has [count [llength $row] value] for [count [llength $across] $across_name]"
         }
         lappend rows $row
     }
-    if {[llength $rows] != [llength $index_1]} {
-        error "$path:[attribute_line $path $child values]: $context has [count [llength $rows] row] for [count [llength $index_1] {Vdd point}]"
+    if {[llength $rows] != $expected} {
+        error "$path:[attribute_line $path $child values]: $context has [count [llength $rows] row] for $counted"
     }
-    dict create group $child index_1 $index_1 index_2 $index_2 values $rows
+    if {$dimensions == 2} {
+        return [dict create group $child index_1 $index_1 index_2 $index_2 values $rows]
+    }
+
+    set planes {}
+    set width [llength $index_2]
+    for {set first 0} {$first < [llength $rows]} {incr first $width} {
+        lappend planes [lrange $rows $first [expr {$first + $width - 1}]]
+    }
+    dict create group $child index_1 $index_1 index_2 $index_2 index_3 $index_3 values $planes
 }
 
 # line of row NUMBER, counted from 1, of the values of a table group
@@ -379,4 +534,76 @@ proc ::mazarc::sidemodel::p_value {arc vdd sigma} {
 
 proc ::mazarc::sidemodel::energy_value {arc vdd sigma} {
     surface_value $arc energy $vdd $sigma
+}
+
+proc ::mazarc::sidemodel::vmp_value {arc state vdd} {
+    if {$state ni {low high}} {
+        error "unknown output state $state, expected low or high"
+    }
+    set axis [dict get $arc vdd]
+    set entries [dict get $arc vmp_$state]
+    if {[llength $entries] != [llength $axis]} {
+        error "arc [describe $arc]: vmp_$state has [count [llength $entries] value] for [count [llength $axis] {Vdd point}]"
+    }
+    check_vdd $arc $vdd
+    set at [lsearch -exact -real $axis $vdd]
+    if {$at >= 0} {
+        return [lindex $entries $at]
+    }
+
+    set interval [::mazarc::timing::interval $axis $vdd]
+    set low [lindex $axis $interval]
+    set high [lindex $axis [expr {$interval + 1}]]
+    lassign [lrange $entries $interval [expr {$interval + 1}]] below above
+    if {$below eq "none" && $above eq "none"} {
+        return none
+    }
+    if {$below eq "none" || $above eq "none"} {
+        set ends [lmap entry [list $below $above] {
+            expr {$entry eq "none" ? "none" : "[value $entry] V"}
+        }]
+        error "arc [describe $arc]: Vdd [value $vdd] V lies between [value $low] and [value $high] V, where vmp_$state is [lindex $ends 0] at [value $low] V and [lindex $ends 1] at [value $high] V"
+    }
+    set fraction [expr {($vdd - $low) / double($high - $low)}]
+    expr {(1.0 - $fraction) * $below + $fraction * $above}
+}
+
+# least and most V_mp at VDD; between a supply that flipped and one that did not, V_mp lies between
+# the interpolation that puts the search limit at the end without a flip and no flip at all
+proc ::mazarc::sidemodel::vmp_range {arc state vdd} {
+    set axis [dict get $arc vdd]
+    check_vdd $arc $vdd
+    if {[lsearch -exact -real $axis $vdd] < 0} {
+        set interval [::mazarc::timing::interval $axis $vdd]
+        set ends [lrange [dict get $arc vmp_$state] $interval [expr {$interval + 1}]]
+        if {[llength $ends] == 2 && [lsearch -exact $ends none] >= 0 && [lsearch -exact $ends none] == [lsearch -exact -all $ends none]} {
+            set limit [dict get $arc flip_limit]
+            lassign [lmap entry $ends {expr {$entry eq "none" ? $limit : $entry}}] below above
+            set fraction [expr {($vdd - [lindex $axis $interval]) / double([lindex $axis $interval+1] - [lindex $axis $interval])}]
+            return [list [expr {(1.0 - $fraction) * $below + $fraction * $above}] none]
+        }
+    }
+    set value [vmp_value $arc $state $vdd]
+    list $value $value
+}
+
+# linear in sigma_p between the bilinear lookups of the two sigma_p slices around it
+proc ::mazarc::sidemodel::p_supply_value {arc vdd sigma sigma_p} {
+    check_vdd $arc $vdd
+    check_axis $arc sigma [dict get $arc sigma] $sigma
+    set axis [dict get $arc sigma_p]
+    check_axis $arc sigma_p $axis $sigma_p
+
+    set interval [::mazarc::timing::interval $axis $sigma_p]
+    set slices {}
+    foreach k [list $interval [expr {$interval + 1}]] {
+        set slice [lmap plane [dict get $arc p_supply] {
+            lmap row $plane {lindex $row $k}
+        }]
+        lappend slices [::mazarc::timing::lookup [dict get $arc vdd] [dict get $arc sigma] $slice $vdd $sigma]
+    }
+    set low [lindex $axis $interval]
+    set high [lindex $axis [expr {$interval + 1}]]
+    set fraction [expr {($sigma_p - $low) / double($high - $low)}]
+    expr {(1.0 - $fraction) * [lindex $slices 0] + $fraction * [lindex $slices 1]}
 }

@@ -51,6 +51,11 @@ test pending-2.8 {the built Vm playback gate fails by its exact and a longer key
 } -result {line 1: mazarc:check:vm_playback is under the built accuracy gate mazarc:check:vm_playback (Vm playback against a DC run) and cannot stand on the list
 line 2: mazarc:check:vm_playback:hd:inv_8 is under the built accuracy gate mazarc:check:vm_playback (Vm playback against a DC run) and cannot stand on the list}
 
+test pending-2.9 {the built p read-back gate fails by its exact and a longer key, whatever the reason} -body {
+    join [problems_of built_p_readback] \n
+} -result {line 1: mazarc:check:p_readback is under the built accuracy gate mazarc:check:p_readback (p tables read back against p from the side model's own Vm and V_mp) and cannot stand on the list
+line 2: mazarc:check:p_readback:hd:xnor2_1 is under the built accuracy gate mazarc:check:p_readback (p tables read back against p from the side model's own Vm and V_mp) and cannot stand on the list}
+
 # gate boundary
 
 test pending-2.6 {a name that only starts with the letters of a gate is not under it} -body {

@@ -52,6 +52,79 @@ test check_vm-deck-1 {each point sweeps afresh for its bracket and then bisects}
         [regexp -all -inline -line {^echo .*$} $text]
 } -result {{{dc vinput_A 0 1.923 0.001} {dc vinput_A 0 0.512 0.001}} 2 {{echo "point = 0 pair = $pair vm = $middle low_difference = $low_difference high_difference = $high_difference" >> measure.txt} {echo "point = 1 pair = $pair vm = $middle low_difference = $low_difference high_difference = $high_difference" >> measure.txt}}}
 
+# p read-back
+test check_vm-p-judge-1 {0.0299 passes and 0.0301 fails, above and below} -body {
+    lmap {read fresh} {0.9299 0.9 0.8701 0.9 0.9301 0.9 0.8699 0.9} {
+        dict get [mazarc::check_vm::p_judge $read $fresh] pass
+    }
+} -result {1 1 0 0}
+
+test check_vm-p-judge-2 {between two fresh values the farther one is judged, whichever comes first} -body {
+    list [format %.4f [dict get [mazarc::check_vm::p_judge 0.9 0.92 0.935] error]] \
+        [format %.4f [dict get [mazarc::check_vm::p_judge 0.9 0.935 0.92] error]] \
+        [dict get [mazarc::check_vm::p_judge 0.9 0.935 0.92] pass] [dict get [mazarc::check_vm::p_judge 0.9 0.92 0.929] pass]
+} -result {-0.0350 -0.0350 0 1}
+
+test check_vm-noise-points-1 {the fixed list lies off both grids, unequal, with one pair in both last intervals} -body {
+    mazarc::check_vm::noise_points [mazarc::noise::sigma_grid] [mazarc::noise::sigma_p_grid] $mazarc::check_vm::noise_points
+} -result {{0.125 0.55} {0.325 0.15} {0.575 0.35} {0.775 0.75}}
+
+test check_vm-noise-points-2 {equal, on a grid, outside an axis, garbled and none in both last intervals all fail} -body {
+    lmap points {{{0.325 0.325} {0.775 0.75}} {{0.15 0.55} {0.775 0.75}} {{0.125 0.35} {0.775 0.702}}
+                 {{0.125 0.85} {0.775 0.75}} {{0.125 x} {0.775 0.75}} {{0.125 0.55} {0.775 0.65}}} {
+        catch {mazarc::check_vm::noise_points [mazarc::noise::sigma_grid] [mazarc::noise::sigma_p_grid] $points} message
+        set message
+    }
+} -result {{read-back point sigma 0.325 V and sigma_p 0.325 V are equal, so a swap of the two would not show} {read-back sigma 0.15 V lies within 5 mV of the grid point 0.15 V} {read-back sigma_p 0.702 V lies within 5 mV of the grid point 0.7 V} {read-back sigma_p 0.85 V lies outside the open axis 0.0 to 0.8 V} {a read-back point is a sigma and a sigma_p, got '0.125 x'} {no read-back point lies in the last interval of both sigma and sigma_p}}
+
+# a side model written and read back, with sigma and sigma_p on axes of the same length so that a
+# writer that swaps them keeps the shape of the table and only its values tell
+proc square_arc {swap} {
+    set sigma {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    set sigma_p {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    set vdd {0.9 1.0 1.1 1.2}
+    set arc [dict create related_pin A pin Y timing_type combinational when "" sense negative_unate \
+        input_capacitance 0.016 output_capacitance 0.007 fo4_capacitance 0.071 vdd $vdd no_pair {0.3} \
+        sigma $sigma sigma_p $sigma_p flip_limit 3.0]
+    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high p_thermal energy p_supply} {
+        dict set arc $key {}
+    }
+    foreach supply $vdd {
+        set vm [expr {0.46 * $supply}]
+        set low [expr {1.2 * $supply}]
+        foreach key {vm vil vih vol voh nml nmh} value [list $vm [expr {$vm - 0.05}] [expr {$vm + 0.05}] 0.01 \
+                [expr {$supply - 0.01}] [expr {$vm - 0.06}] [expr {$supply - $vm - 0.06}]] {
+            dict lappend arc $key $value
+        }
+        dict lappend arc vmp_low $low
+        dict lappend arc vmp_high none
+        dict lappend arc p_thermal [lmap noise $sigma {mazarc::noise::p_thermal $supply $vm $noise}]
+        dict lappend arc energy [lmap noise $sigma {mazarc::noise::energy 0.071 $supply $vm $noise}]
+        dict lappend arc p_supply [lmap first $sigma {
+            lmap second $sigma_p {
+                if {$swap} {
+                    mazarc::noise::p_supply $supply $vm $second $first $low none
+                } else {
+                    mazarc::noise::p_supply $supply $vm $first $second $low none
+                }
+            }
+        }]
+    }
+    set path [file join $::scratch square_$swap.lib]
+    mazarc::sidemodel::write $path [dict create name sky130_fd_sc_hd__inv_8 corner tt_025C_1v80 generator test arcs [list $arc]]
+    lindex [dict get [mazarc::sidemodel::read $path] arcs] 0
+}
+
+test check_vm-p-readback-1 {both tables read back within 0.03 of p afresh, and a writer that swaps sigma and sigma_p misses} -body {
+    set found {}
+    foreach swap {0 1} {
+        set arc [square_arc $swap]
+        set results [concat {*}[lmap point {{0.15 0.55} {0.45 0.25}} {mazarc::check_vm::p_readback $arc 1.05 {*}$point}]]
+        lappend found [lmap result $results {format "%s %d" [dict get $result table] [dict get $result pass]}]
+    }
+    set found
+} -result {{{p_thermal 1} {p_supply 1} {p_thermal 1} {p_supply 1}} {{p_thermal 1} {p_supply 0} {p_thermal 1} {p_supply 0}}}
+
 # missing and garbled side models
 test check_vm-run-1 {a missing side model fails} -body {
     mazarc::check_vm::run {hd {inv_8}} tt_025C_1v80 [file join $scratch missing] test

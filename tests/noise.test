@@ -96,6 +96,87 @@ test noise-energy-3 {E is refused where 1 - p underflows} -body {
     mazarc::noise::energy 0.08 1.95 0.975 0.005
 } -returnCodes error -result {p of 1 at Vdd 1.95 V, Vm 0.975 V, sigma 0.005 V has no switching energy}
 
+# supply p
+test noise-sigma-p-grid-1 {sigma_p from 0 to 0.8 V in 0.1 V steps} -body {
+    mazarc::noise::sigma_p_grid
+} -result {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+
+test noise-p-supply-1 {no supply noise gives the thermal p, whatever the flips} -body {
+    list [expr {[mazarc::noise::p_supply 1.0 0.46 0.3 0 0.5 none] == [mazarc::noise::p_thermal 1.0 0.46 0.3]}] \
+        [expr {[mazarc::noise::p_supply 1.8 0.7 0.2 0.0 none 0.3] == [mazarc::noise::p_thermal 1.8 0.7 0.2]}]
+} -result {1 1}
+
+# hd nand3b_4 A_N to Y with B and C high, a positive arc, at Vdd 1.0 V: Vm 458.655 mV, the low output
+# (A_N low) leaves its state at VPWR 1.98927 V, so V_mp 0.98927 V, and the high output never does.
+# sigma 0.25 V, sigma_p 0.35 V, sigma_a = sqrt(0.0625 + 0.1225) = 0.4301163:
+#   V_mp / (sqrt2 sigma_p)      = 1.9986272, erfc 0.0047061843, so Pr(Vp >= V_mp) = 0.0023530922
+#   Vm / (sqrt2 sigma)          = 1.2972722, erfc 0.0665620132
+#   Vm / (sqrt2 sigma_a)        = 0.7540242, erfc 0.2862649060
+#   (Vdd - Vm) / (sqrt2 sigma_a) = 0.8899657, erfc 0.2081742833
+#   e_low  = (1 - 0.0023530922) x 0.0332810066 + 0.0023530922 x 0.1431324530 = 0.0335394972
+#   e_high = 0.1040871417
+#   p = 1 - (0.0335394972 + 0.1040871417) / 2 = 0.9311866806
+test noise-p-supply-2 {supply p by hand at one point of a positive arc} -body {
+    mazarc::noise::p_supply 1.0 0.458655 0.25 0.35 0.98927 none
+} -match near -result 0.9311866806
+
+# sigma_a = 0.25 + 0.35 = 0.6 V gives e_high = 0.1834642527 and p = 0.8914049726, 0.0398 lower
+test noise-p-supply-3 {sigma and sigma_p added linearly move the same point by more than 0.03} -body {
+    set right [mazarc::noise::p_supply 1.0 0.458655 0.25 0.35 0.98927 none]
+    set low [mazarc::noise::flip_probability 0.98927 0.35]
+    set linear [expr {1.0 - 0.5 * ((1.0 - $low) * 0.5 * [mazarc::noise::erfc [expr {0.458655 / (sqrt(2.0) * 0.25)}]] \
+        + $low * 0.5 * [mazarc::noise::erfc [expr {0.458655 / (sqrt(2.0) * 0.6)}]] \
+        + 0.5 * [mazarc::noise::erfc [expr {0.541345 / (sqrt(2.0) * 0.6)}]])}]
+    list [format %.10f $linear] [expr {$right - $linear > 0.03}]
+} -result {0.8914049726 1}
+
+# Eq. (26) as the reference work prints it, with one V_mp in every term
+test noise-p-supply-4 {with the same V_mp in both output states the p is Eq. (26) as printed} -body {
+    set factor [expr {sqrt(2.0)}]
+    lassign {1.0 0.458655 0.25 0.35 0.98927} vdd vm sigma sigma_p vmp
+    set combined [expr {sqrt($sigma * $sigma + $sigma_p * $sigma_p)}]
+    set flip [expr {1.0 - [mazarc::noise::erfc [expr {$vmp / ($factor * $sigma_p)}]]}]
+    set thermal [expr {1.0 - [mazarc::noise::erfc [expr {$vm / ($factor * $sigma)}]]}]
+    set low [expr {1.0 - [mazarc::noise::erfc [expr {$vm / ($factor * $combined)}]]}]
+    set high [expr {1.0 - [mazarc::noise::erfc [expr {($vdd - $vm) / ($factor * $combined)}]]}]
+    set printed [expr {0.5 + $thermal / 8 + $low / 8 + $high / 8 + $flip * $thermal / 8 - $flip * $low / 8 + $flip * $high / 8}]
+    expr {abs([mazarc::noise::p_supply $vdd $vm $sigma $sigma_p $vmp $vmp] - $printed) < 1e-12}
+} -result 1
+
+test noise-p-supply-5 {a garbled or negative V_mp, a zero sigma and a negative sigma_p fail} -body {
+    list [catch {mazarc::noise::p_supply 1.0 0.46 0.25 0.35 abc none} garbled] $garbled \
+        [catch {mazarc::noise::p_supply 1.0 0.46 0.25 0.35 none -0.1} negative] $negative \
+        [catch {mazarc::noise::p_supply 1.0 0.46 0 0.35 none none} zero] $zero \
+        [catch {mazarc::noise::p_supply 1.0 0.46 0.25 -0.01 none none} below] $below
+} -result {1 {a V_mp must be a positive number or none, got 'abc'} 1 {a V_mp must be a positive number or none, got '-0.1'} 1 {sigma must be positive, got 0} 1 {sigma_p must not be negative, got -0.01}}
+
+test noise-p-supply-6 {a lower V_mp gives a lower p in either output state} -body {
+    set base [mazarc::noise::p_supply 1.0 0.46 0.25 0.35 none none]
+    list [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 0.5 none] < $base}] \
+        [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 none 0.5] < $base}] \
+        [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 0.5 none] < [mazarc::noise::p_supply 1.0 0.46 0.25 0.35 0.9 none]}]
+} -result {1 1 1}
+
+# V_mp results by output state
+set flip_negative {related_pin A pin Y when {} sense negative_unate cell c lib hd}
+set flip_positive {related_pin A pin Y when B sense positive_unate cell c lib hd}
+test noise-flip-result-1 {a flip gives the rise above the nominal Vdd, and no crossing gives none} -body {
+    list [mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 reach 3.6 found 1 flip 2.22141}] \
+        [mazarc::noise::flip_result $flip_negative 1.0 0 0.46 {start 1.0 reach 1.0 found 0 flip 0}] \
+        [mazarc::noise::flip_result $flip_positive 1.0 0 0.46 {start 4e-8 reach 3.9 found 1 flip 1.98927}]
+} -match near -result {1.22141 none 0.98927}
+
+test noise-flip-result-2 {an output that starts on the wrong side of its threshold fails, in either state} -body {
+    list [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 0.47 reach 3.6 found 1 flip 2.2}} low] $low \
+        [catch {mazarc::noise::flip_result $flip_positive 1.0 1 0.46 {start 0.45 reach 0.4 found 1 flip 2.2}} high] $high
+} -result {1 {hd/c/A-Y at Vdd 1 V, related pin high: the low output starts at 0.47 V, on the wrong side of its threshold 0.46 V} 1 {hd/c/A-Y/B at Vdd 1 V, related pin high: the high output starts at 0.45 V, on the wrong side of its threshold 0.46 V}}
+
+test noise-flip-result-3 {a flip outside the search and a missing measure fail} -body {
+    list [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 reach 3.6 found 1 flip 0.99}} below] $below \
+        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 reach 3.6 found 1 flip 4.01}} above] $above \
+        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 reach 3.6 found 1}} missing] $missing
+} -result {1 {hd/c/A-Y at Vdd 1 V: the low output flips at VPWR 0.99 V, outside the search from 1 V to 4 V} 1 {hd/c/A-Y at Vdd 1 V: the low output flips at VPWR 4.01 V, outside the search from 1 V to 4 V} 1 {hd/c/A-Y at Vdd 1 V: no flip in the V_mp measure}}
+
 # sweep figures by sense
 set negative {related_pin A pin Y when {} sense negative_unate cell c lib hd}
 set positive {related_pin A pin Y when B sense positive_unate cell c lib hd}
@@ -138,12 +219,19 @@ test noise-arc-model-1 {no pair at 0.3 V leaves it off the axis, and p, E and C 
                 vol 0.01 voh [expr {$vdd - 0.01}] nml [expr {$vm - 0.06}] nmh [expr {$vdd - $vm - 0.06}]]
         }
     }
-    set model [mazarc::noise::arc_model $bench $sweeps 0.016 0.007]
+    set flips [lmap vdd [mazarc::noise::vdd_grid] {
+        expr {$vdd == 0.3 ? "" : [list low [expr {0.9 * $vdd}] high none]}
+    }]
+    set model [mazarc::noise::arc_model $bench $sweeps $flips 0.016 0.007]
     list [dict get $model no_pair] [lindex [dict get $model vdd] 0] [llength [dict get $model vdd]] \
         [dict get $model fo4_capacitance] \
         [expr {[lindex [dict get $model p_thermal] end 3] == [mazarc::noise::p_thermal 1.95 [expr {0.45 * 1.95}] 0.2]}] \
-        [expr {[lindex [dict get $model energy] 0 0] == [mazarc::noise::energy 0.071 0.35 [expr {0.45 * 0.35}] 0.05]}]
-} -match near -result {0.3 0.35 33 0.071 1 1}
+        [expr {[lindex [dict get $model energy] 0 0] == [mazarc::noise::energy 0.071 0.35 [expr {0.45 * 0.35}] 0.05]}] \
+        [lindex [dict get $model vmp_low] 0] [lindex [dict get $model vmp_high] end] \
+        [llength [dict get $model p_supply]] [llength [lindex [dict get $model p_supply] 0]] [llength [lindex [dict get $model p_supply] 0 0]] \
+        [expr {[lindex [dict get $model p_supply] end 3 2] == [mazarc::noise::p_supply 1.95 [expr {0.45 * 1.95}] 0.2 0.2 [expr {0.9 * 1.95}] none]}] \
+        [expr {[lindex [dict get $model p_supply] 4 6 0] == [lindex [dict get $model p_thermal] 4 6]}]
+} -match near -result {0.3 0.35 33 0.071 1 1 0.315 none 33 16 9 1 1}
 
 # decks
 set xnor [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]
@@ -189,6 +277,36 @@ test noise-xnor2-1 {Vm near 798 mV at 1.8 V and 105 mV at 0.3 V from the sweep a
         [lmap sweep $sweep_vm bisection $bisection_vm {expr {abs($sweep - $bisection) < 0.001}}] \
         [lmap figures [list $at_high $at_low] {expr {[dict get $figures vil] > 0.05 && [dict get $figures vm] > 0.05}}]
 } -result {1 1 {1 1} {1 1}}
+
+test noise-flip-deck-1 {VPWR swept 3 V up from the nominal Vdd with the n-well tied to it, side inputs at the nominal levels} -body {
+    set runs [list [dict create state 0 vdd 1.0 level 0 threshold 0.4587] [dict create state 0 vdd 1.0 level 1 threshold 0.4587]]
+    set text [mazarc::noise::flip_deck [list $xnor_b_high] $runs]
+    list [regexp -all -inline -line {^dc vsupply .*$} $text] [regexp -all -inline -line {^vnwell .*$} $text] \
+        [regexp -all -inline -line {^alter vinput_.*$} $text] [regexp -all -inline -line {^if reach .*$} $text] \
+        [regexp -all -line {^alter vsupply} $text]
+} -result {{{dc vsupply 1 4 0.01} {dc vsupply 1 4 0.01}} {{vnwell VPB VPWR 0}} {{alter vinput_B = 1} {alter vinput_A = 0} {alter vinput_B = 1} {alter vinput_A = 1}} {{if reach > 0.4587} {if reach < 0.4587}} 0}
+
+# ngspice: V_mp at Vdd 1.0 V, read against Vm at 1.0 V from the sweep (458.7 mV on both cells)
+test noise-flip-1 {hd nand3b_4 A_N to Y with B and C at 1.0 V flips only with A_N low, near VPWR 2.0 V, and inv_8 only with A high} -setup {
+    set nand [mazarc::flow::cell_view hd nand3b_4 [file join $scratch build]]
+    set nand_arc [lindex [lmap arc [dict get $nand arcs] {expr {[dict get $arc related_pin] eq "A_N" ? $arc : [continue]}}] 0]
+    set nand_bench [dict replace [mazarc::noise::bench hd tt_025C_1v80 $nand $nand_arc [lindex [dict get $nand_arc states] 0]] vdd 1.0]
+    set inv [mazarc::flow::cell_view hd inv_8 [file join $scratch build]]
+    set inv_arc [lindex [dict get $inv arcs] 0]
+    set inv_bench [dict replace [mazarc::noise::bench hd tt_025C_1v80 $inv $inv_arc [lindex [dict get $inv_arc states] 0]] vdd 1.0]
+    set runs [list [dict create state 0 vdd 1.0 level 0 threshold 0.4587] [dict create state 0 vdd 1.0 level 1 threshold 0.4587]]
+    set results [quiet_batch [list [dict create name nand text [mazarc::noise::flip_deck [list $nand_bench] $runs] points 2] \
+        [dict create name inv text [mazarc::noise::flip_deck [list $inv_bench] $runs] points 2]]]
+} -body {
+    set found {}
+    foreach name {nand inv} bench [list $nand_bench $inv_bench] {
+        foreach run $runs point [dict get $results $name] {
+            set rise [mazarc::noise::flip_result $bench 1.0 [dict get $run level] 0.4587 $point]
+            lappend found [expr {$rise eq "none" ? "none" : [format %.2f [expr {1.0 + $rise}]]}]
+        }
+    }
+    list [dict get $nand_bench sense] [dict get $nand_bench sides] {*}$found
+} -result {positive_unate {B 1 C 1} 1.99 none none 2.22}
 
 # output capacitance against a second simulation: the mean charge of a 10 mV ramp down and up on Y
 test noise-output-capacitance-1 {hd inv_8 with A low, AC against the charge of two ramps within 5%} -setup {

@@ -3,15 +3,15 @@ library ("mazarc_side__sky130_fd_sc_hd__nand3b_4__ss_100C_1v60") {
   voltage_unit : "1V";
   capacitive_load_unit (1, "pf");
   energy_unit : "1fJ";
-  lu_table_template ("vdd_2") {
-    variable_1 : supply_voltage;
-    index_1 ("1, 2");
-  }
+  lu_table_template ("vdd_1") { variable_1 : supply_voltage; index_1 ("1"); }
+  lu_table_template ("vdd_2") { variable_1 : supply_voltage; index_1 ("1, 2"); }
   lu_table_template ("vdd_sigma_2x2") {
-    variable_1 : supply_voltage;
-    variable_2 : input_noise_sigma;
-    index_1 ("1, 2");
-    index_2 ("1, 2");
+    variable_1 : supply_voltage; variable_2 : input_noise_sigma;
+    index_1 ("1, 2"); index_2 ("1, 2");
+  }
+  lu_table_template ("vdd_sigma_sigmap_2x2x3") {
+    variable_1 : supply_voltage; variable_2 : input_noise_sigma; variable_3 : supply_noise_sigma;
+    index_1 ("1, 2"); index_2 ("1, 2"); index_3 ("1, 2, 3");
   }
   cell ("sky130_fd_sc_hd__nand3b_4") {
     pin ("Y") {
@@ -42,6 +42,20 @@ library ("mazarc_side__sky130_fd_sc_hd__nand3b_4__ss_100C_1v60") {
           index_2 ("0.1, 0.2");
           values ("0.8, 1.1", \
             "2.9, 3.4");
+        }
+        supply_flip_limit : 3;
+        no_flip_low_vdd : "0.4";
+        no_flip_high_vdd : "";
+        vmp_low ("vdd_1") { index_1 ("0.8"); values ("1.46"); }
+        vmp_high ("vdd_2") { index_1 ("0.4, 0.8"); values ("0.72, 1.18"); }
+        p_supply ("vdd_sigma_sigmap_2x2x3") {
+          index_1 ("0.4, 0.8");
+          index_2 ("0.1, 0.2");
+          index_3 ("0, 0.4, 0.8");
+          values ("0.61, 0.47, 0.31", \
+            "0.54, 0.42, 0.29", \
+            "0.93, 0.66, 0.38", \
+            "0.71, 0.55, 0.34");
         }
       }
     }

@@ -1,6 +1,6 @@
 # Mazarc
 
-Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, thermal p and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. Supply noise, the transient-noise validation of p and noise immunity are not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
+Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. The transient-noise validation of p and noise immunity are not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
 
 ## Commands
 
@@ -22,7 +22,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 | signoff | the project's sign-off of each written Liberty |
 | sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers |
 
-Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points and Vm playback, which are built, and timed paths, p against transient noise and noise-immunity playback, which may stand only as not built yet).
+Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, Vm playback and p read-back, which are built, and timed paths, p against transient noise and noise-immunity playback, which may stand only as not built yet).
 
 ## Results
 
@@ -37,6 +37,8 @@ The figures below come from a clean run of `.ci/run` on two cores at tt_025C_1v8
 | leakage with A low, A high (gmin 1e-17 S) | 1.774 pW, 21.8 pW | 0.781 pW, 5.017 pW | moves under 1% at 1e-18 S | `make` (reports/timing_tt_025C_1v80.md) |
 | Vm of inv_8 A to Y at 1.8 V and 0.6 V | 797.2 mV, 262.9 mV | 826.1 mV, 304.9 mV | | `make` (reports/noise_inv_8.md) |
 | worst Vm playback error over the 27 combinational arc states | 0.16 mV (mux2i_1 S to Y) | 0.22 mV (mux2i_1 S to Y) | 15 mV | `make` (`bin/mazarc vm`, 216 points) |
+| V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8.md) |
+| worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
 | arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
 
 A transient point costs 0.141 s on one core in the CI run with two workers (plan target 0.2 s), and the code before the gmin change gave 0.143 s on the same machine with eight. The whole of `.ci/run` took 789 s on two cores on commit 33309dd, before the noise CI sample gained xnor2_1.
@@ -45,7 +47,7 @@ A transient point costs 0.141 s on one core in the CI run with two workers (plan
 
 | folder | holds |
 |---|---|
-| bin/mazarc | the command line: `characterise`, `offgrid`, `sensitise`, `twins`, `arcs`, `pending` |
+| bin/mazarc | the command line: `characterise`, `offgrid`, `noise`, `vm`, `sensitise`, `twins`, `arcs`, `pending` |
 | src/ | the Tcl package, one file a stage |
 | decks/ | ngspice deck templates with `{{name}}` placeholders |
 | liberty/ | the committed Liberty samples, written by `make` |
