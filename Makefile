@@ -1,5 +1,5 @@
 CORNER ?= tt_025C_1v80
-CELLS ?= inv_8
+CELLS ?= o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8
 SAMPLE := tests/cases/ci_sample.tcl
 NOISE_SAMPLE := tests/cases/ci_noise_sample.tcl
 STAGE := tests/stage.sh
@@ -9,12 +9,15 @@ STAGE := tests/stage.sh
 all:
 	bin/mazarc characterise -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc offgrid -cells $(CELLS) -corner $(CORNER)
+	bin/mazarc sample -sample $(SAMPLE) -corner $(CORNER)
 	bin/mazarc noise -corner $(CORNER)
 	bin/mazarc vm -corner $(CORNER)
 	bin/mazarc sensitise -corner $(CORNER)
 	bin/mazarc twins
 	bin/mazarc arcs
-	cp build/liberty/mazarc_*__$(CORNER).lib liberty/
+	signoff run signoff/hd_full.toml
+	signoff run signoff/hdll_full.toml
+	cp build/sample/mazarc_*__$(CORNER).lib liberty/
 	mkdir -p sidemodel
 	cp build/sidemodel/*__inv_8__$(CORNER).lib build/sidemodel/*__xnor2_1__$(CORNER).lib sidemodel/
 	cp build/reports/noise_inv_8.md build/reports/noise_xnor2_1.md build/reports/noise_$(CORNER).md reports/

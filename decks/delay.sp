@@ -1,15 +1,14 @@
-* mazarc delay {{cell}} {{related_pin}} to {{pin}} {{when}}
+* mazarc delay {{cell}} {{pin}}
 .lib {{models}} {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} ramp=10p load=1f t1=20p t2=1n
+.param vdd={{vdd}} ramp=10p load=1f t1=20p t2=1n {{state_params}}
 
 vsupply {{power}} 0 {vdd}
 vnwell {{nwell}} 0 {vdd}
 vground {{ground}} 0 0
 vpwell {{pwell}} 0 0
-{{side_sources}}
-vin {{related_pin}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+{{input_sources}}
 
 xcell {{connections}} {{cell}}
 cload {{pin}} 0 {load}

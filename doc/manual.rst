@@ -150,6 +150,11 @@ midpoint. A miss at a cell centre that neither axis check explains splits both
 axes. Rounds repeat until nothing misses or an axis holds 16 points, and the
 timing report gives the worst remaining miss and where it lies.
 
+The points of every state of a cell go into the same decks, up to 300 points
+a deck, and every input is driven by a source whose levels each point sets
+before its reset. A deck then loads the models once for a whole refinement
+round of the cell, which costs about 10 s, where a point costs about 0.2 s.
+
 The states of one arc share a grid, whose load axis ends at the smallest end
 of its states. Each quantity is judged for every state and for the slowest
 state at every point, which the default timing group holds, and an interval is
@@ -166,6 +171,34 @@ signoff report and the timing report of the CI sample).
 Internal power is the supply energy of each output edge less leakage over the
 window, and less the load's CV² on a rising output.
 
+Three-state arcs are simulated on the grid of the combinational arc that
+drives the same output, with the other inputs at the levels of each state and
+one deck for all states of the cell. The capacitance of a three-state output
+is measured by the pin-capacitance bench on the output itself, with the inputs
+at the first vector that turns the driver off (TE low on einvp_1).
+
+An enable deck (three_state_enable) holds the output at the rail opposite to
+the one it will be driven to, through a 1 ohm switch that opens 150 ps before
+the enable input starts to move, so the operating point and every inner node
+are settled with the output at that rail. cell_rise and rise_transition come
+from the state whose output is driven high, cell_fall and fall_transition from
+the one driven low, at 50% and 20% to 80% of Vdd. Note that the inner node of
+the stack depends on how long the output was held, so the delay depends on
+the history: on hd einvp_1 with A high, 479 ps of slew and 1.016 fF, the
+settled state gives 43.96 ps, while holding the output for 1.5 ns from a
+floating start gives 41.4 ps and for 20 ns 42.4 ps.
+
+A disable deck (three_state_disable) starts with the output driven, and a
+100 kohm resistor to the opposite rail moves the released node. The delay runs
+from the enable input at 50% to the output having covered 10% of the swing from
+its loaded level towards the resistor's rail, and the transition is the time
+from 20% to 80% of that swing. cell_rise and rise_transition belong to the
+output that was low, as in the kit's own Liberty, where the released low output
+is the faster one because TE drives the pull-down directly. The disable
+transition is set by the resistor and the load, not by the cell, and exceeds
+max_transition at the larger loads (2.9 ns at 20 fF on hd einvp_1, from
+tests/tristate.test).
+
 Liberty
 -------
 
@@ -177,12 +210,20 @@ and fall_transition, internal_power, and leakage_power per input state. Every
 grid in use gets its own lu_table_template and power_lut_template. Where an arc
 has several sensitising states, each gets a timing group with its ``when``, and
 the default group holds the slowest state at every table entry. Each output
-edge takes the transition and internal energy of the state whose delay it
-takes, so cell_rise, rise_transition and rise_power come from one state at an
-entry. The states' tables can cross, so a default built from one whole state
-would be faster than an allowed state at some entries. max_capacitance of an
-output is the smallest load end over its timing groups. ``make`` copies the
-files to liberty/.
+edge takes the delay and internal energy of the slowest state there and the
+largest transition of any allowed state, because the transition of the slowest
+state jumps where two states' delays cross and no table could interpolate it
+(hd xnor2_1 missed the unseen-point bound by 4.3 ps that way). The states'
+tables can cross, so a default built from one whole state would be faster
+than an allowed state at some entries. max_capacitance of an output is the
+smallest load end over its timing groups.
+
+An arc that signoff/pending names as mazarc:arc:LIB:CELL:RELATED-PIN:TIMING_TYPE
+is characterised and reported but left out of the written Liberty, with its
+measured error in the row. ``bin/mazarc sample`` writes the Liberty of the CI
+sample cells to build/sample/ from the cell models a full run saved under
+build/models/, and ``make`` copies those files to liberty/. The full libraries
+stay under build/liberty/.
 
 Noise
 -----
@@ -302,10 +343,12 @@ the written grid every point must lie between 0.2 and 0.8 of its interval and
 outside 0.45 to 0.55, where the fit simulated the midpoint, and a point that
 breaks this is refused. The table must agree with the slowest state its
 ``when`` allows within 5% or 2 ps, whichever is larger, at every point, where
-each transition is that of the state whose delay of the same edge is taken. This
-is an accuracy gate, so a miss fails CI. The check also fails when it judges
-no point, and when an arc derived from the netlist has no timing group in the
-written Liberty.
+each transition is the largest of the allowed states. A three-state group is
+compared edge by edge with the state that gives that output edge, simulated by
+the same enable and disable decks as the tables. All states of a group share
+one deck. This is an accuracy gate, so a miss fails CI. The check also fails
+when it judges no point, when an arc derived from the netlist has no timing
+group in the written Liberty, and on a timing type it cannot judge.
 
 ``bin/mazarc vm`` plays the side model back against the transistors. At the
 supplies 0.512 V, 1.137 V, 1.537 V and 1.923 V, which lie off the 50 mV grid and

@@ -1,4 +1,6 @@
-namespace eval ::mazarc::arcs {}
+namespace eval ::mazarc::arcs {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 proc ::mazarc::arcs::arc_when {sides} {
     set terms {}
@@ -237,8 +239,8 @@ proc ::mazarc::arcs::compare_entry {found shipped} {
     return $rows
 }
 
-# several shipped groups for one discovered entry, each named with the discovered states that carry its sense
-proc ::mazarc::arcs::several_differences {found group entries} {
+# several shipped groups for one discovered or written entry, each named with the states that carry its sense
+proc ::mazarc::arcs::several_differences {found group entries {source discovered}} {
     set count [llength $group]
     set rows {}
     foreach shipped $group {
@@ -255,13 +257,13 @@ proc ::mazarc::arcs::several_differences {found group entries} {
             }
             switch -- [llength $carriers] {
                 0 {
-                    set carried "no discovered state carries [shown_sense $sense]"
+                    set carried "no $source state carries [shown_sense $sense]"
                 }
                 1 {
-                    set carried "the discovered state [lindex $carriers 0] carries $sense"
+                    set carried "the $source state [lindex $carriers 0] carries $sense"
                 }
                 default {
-                    set carried "the discovered states [join $carriers {, }] carry $sense"
+                    set carried "the $source states [join $carriers {, }] carry $sense"
                 }
             }
             set words "one of $count shipped groups without when, and $carried"
@@ -272,8 +274,8 @@ proc ::mazarc::arcs::several_differences {found group entries} {
     return $rows
 }
 
-# differences of one related pin and output, discovered entries first in their order, then unmatched shipped groups
-proc ::mazarc::arcs::pair_differences {inputs found shipped} {
+# differences of one related pin and output, discovered or written entries first in their order, then unmatched shipped groups
+proc ::mazarc::arcs::pair_differences {inputs found shipped {source discovered}} {
     set keyed {}
     foreach entries [list $found $shipped] {
         lappend keyed [lmap entry $entries {
@@ -302,7 +304,7 @@ proc ::mazarc::arcs::pair_differences {inputs found shipped} {
         if {[llength $groups] == 1} {
             dict set rows_of $index [compare_entry $entry [lindex $groups 0]]
         } else {
-            dict set rows_of $index [several_differences $entry $groups $found]
+            dict set rows_of $index [several_differences $entry $groups $found $source]
         }
     }
 
@@ -365,19 +367,22 @@ proc ::mazarc::arcs::pair_differences {inputs found shipped} {
         }
         set item [lindex $shipped $position]
         if {![llength $found]} {
-            set words "no discovered arc from [dict get $item related_pin] to [dict get $item pin]"
+            set words "no $source arc from [dict get $item related_pin] to [dict get $item pin]"
         } elseif {[dict get $item when] eq ""} {
-            set words "no discovered arc of this timing_type"
+            set words "no $source arc of this timing_type"
         } else {
-            set words "no discovered state of this timing_type has this when"
+            set words "no $source state of this timing_type has this when"
         }
-        lappend rows [difference $item not_discovered none [shown_sense [dict get $item timing_sense]] $words]
+        lappend rows [difference $item not_$source none [shown_sense [dict get $item timing_sense]] $words]
     }
     return $rows
 }
 
 proc ::mazarc::arcs::arc_differences {cell inputs arcs shipped} {
-    set found [discovered_entries $arcs]
+    return [entry_differences $cell $inputs [discovered_entries $arcs] $shipped discovered]
+}
+
+proc ::mazarc::arcs::entry_differences {cell inputs found shipped source} {
     set pairs {}
     foreach entry [concat $found $shipped] {
         set pair [list [dict get $entry related_pin] [dict get $entry pin]]
@@ -397,7 +402,7 @@ proc ::mazarc::arcs::arc_differences {cell inputs arcs shipped} {
             }]
         }
         try {
-            set pair_rows [pair_differences $inputs {*}$selected]
+            set pair_rows [pair_differences $inputs {*}$selected $source]
         } on error {message} {
             error "$cell, $related to $output: $message"
         }
@@ -533,6 +538,270 @@ proc ::mazarc::arcs::function_rows {lib cell corner} {
     return $rows
 }
 
+# written Liberty
+
+proc ::mazarc::arcs::written_file {lib corner} {
+    variable root
+    return [file join $root build liberty mazarc_${lib}__$corner.lib]
+}
+
+# a three-state arc or an arc of one state is written as its default group alone, which holds the slowest state
+proc ::mazarc::arcs::written_form {arcs} {
+    set entries {}
+    foreach arc $arcs {
+        set split [expr {[dict get $arc timing_type] eq "combinational" && [llength [dict get $arc states]] > 1}]
+        foreach entry [discovered_entries [list $arc]] {
+            if {$split || [dict get $entry role] eq "default"} {
+                lappend entries $entry
+            }
+        }
+    }
+    return $entries
+}
+
+proc ::mazarc::arcs::written_entries {timing} {
+    return [lmap entry $timing {
+        dict set entry role [expr {[dict get $entry when] eq "" ? "default" : "state"}]
+    }]
+}
+
+proc ::mazarc::arcs::written_row {cell entry kind derived written words} {
+    return [dict create cell $cell related_pin [dict get $entry related_pin] pin [dict get $entry pin] \
+        timing_type [dict get $entry timing_type] when [dict get $entry when] \
+        derived $derived written $written kind $kind words $words]
+}
+
+# written groups against the groups the derived arcs call for, matched on arc and the truth table of the when
+proc ::mazarc::arcs::written_differences {cell inputs arcs written} {
+    set keyed {}
+    foreach entries [list [written_form $arcs] [written_entries $written]] {
+        lappend keyed [lmap entry $entries {
+            set arc [list [dict get $entry related_pin] [dict get $entry pin] [dict get $entry timing_type]]
+            try {
+                set when_key [when_key [dict get $entry when] $inputs]
+            } on error {message} {
+                error "$cell, [dict get $entry related_pin] to [dict get $entry pin]: $message"
+            }
+            dict merge $entry [dict create arc $arc when_key $when_key]
+        }]
+    }
+    lassign $keyed expected written
+    set rows_of {}
+    set used {}
+
+    # same arc and the same when
+    for {set index 0} {$index < [llength $expected]} {incr index} {
+        set entry [lindex $expected $index]
+        for {set position 0} {$position < [llength $written]} {incr position} {
+            set item [lindex $written $position]
+            if {$position ni $used && [dict get $item arc] eq [dict get $entry arc]
+                    && [dict get $item when_key] eq [dict get $entry when_key]} {
+                break
+            }
+        }
+        if {$position == [llength $written]} {
+            continue
+        }
+        lappend used $position
+        set rows {}
+        if {[dict get $item timing_sense] ne [dict get $entry timing_sense]} {
+            lappend rows [written_row $cell $entry timing_sense [dict get $entry timing_sense] \
+                [shown_sense [dict get $item timing_sense]] "timing_sense differs"]
+        }
+        dict set rows_of $index $rows
+    }
+
+    # a state written under another when, the same sense first
+    for {set index 0} {$index < [llength $expected]} {incr index} {
+        set entry [lindex $expected $index]
+        if {[dict exists $rows_of $index] || [dict get $entry role] ne "state"} {
+            continue
+        }
+        set candidates {}
+        for {set position 0} {$position < [llength $written]} {incr position} {
+            set item [lindex $written $position]
+            if {$position ni $used && [dict get $item role] eq "state" && [dict get $item arc] eq [dict get $entry arc]} {
+                lappend candidates [list [expr {[dict get $item timing_sense] ne [dict get $entry timing_sense]}] $position]
+            }
+        }
+        if {![llength $candidates]} {
+            continue
+        }
+        set position [lindex [lsort -integer -index 0 $candidates] 0 1]
+        set item [lindex $written $position]
+        lappend used $position
+        set rows [list [written_row $cell $entry when [dict get $entry when] [dict get $item when] \
+            "the written when differs from the derived state"]]
+        if {[dict get $item timing_sense] ne [dict get $entry timing_sense]} {
+            lappend rows [written_row $cell $entry timing_sense [dict get $entry timing_sense] \
+                [shown_sense [dict get $item timing_sense]] "timing_sense differs"]
+        }
+        dict set rows_of $index $rows
+    }
+
+    # missing groups in the derived order, then extra groups in the written order
+    set rows {}
+    for {set index 0} {$index < [llength $expected]} {incr index} {
+        set entry [lindex $expected $index]
+        if {[dict exists $rows_of $index]} {
+            lappend rows {*}[dict get $rows_of $index]
+        } elseif {[dict get $entry role] eq "state"} {
+            lappend rows [written_row $cell $entry missing [dict get $entry timing_sense] none "no written group has this when"]
+        } else {
+            lappend rows [written_row $cell $entry missing [dict get $entry timing_sense] none "no written group without when"]
+        }
+    }
+    for {set position 0} {$position < [llength $written]} {incr position} {
+        if {$position in $used} {
+            continue
+        }
+        set item [lindex $written $position]
+        set same_arc [lmap entry $expected {
+            if {[dict get $entry arc] ne [dict get $item arc]} continue
+            set entry
+        }]
+        set same_pins [lmap entry $expected {
+            if {[lrange [dict get $entry arc] 0 1] ne [lrange [dict get $item arc] 0 1]} continue
+            set entry
+        }]
+        if {![llength $same_pins]} {
+            set words "no derived arc from [dict get $item related_pin] to [dict get $item pin]"
+        } elseif {![llength $same_arc]} {
+            set words "no derived arc of this timing_type"
+        } elseif {[dict get $item role] eq "default"} {
+            set words "a second written group without when"
+        } elseif {[dict get $item when_key] in [lmap entry $same_arc {dict get $entry when_key}]} {
+            set words "a second written group with this when"
+        } elseif {"state" ni [lmap entry $same_arc {dict get $entry role}]} {
+            set words "the derived arc is written as its default group alone"
+        } else {
+            set words "no derived state has this when"
+        }
+        lappend rows [written_row $cell $item extra none [shown_sense [dict get $item timing_sense]] $words]
+    }
+    return $rows
+}
+
+# cells of the working set by their kit names, and every other cell the file holds
+proc ::mazarc::arcs::written_library {path lib} {
+    ::mazarc::liberty::forget $path
+    set library [::mazarc::liberty::parse [::mazarc::liberty::read_file $path] $path]
+    set known {}
+    foreach cell [::mazarc::kit::cells] {
+        dict set known [::mazarc::kit::cell_name $lib $cell] $cell
+    }
+    set cells {}
+    set others {}
+    set seen {}
+    foreach group [::mazarc::liberty::children $library cell] {
+        set name [dict get $group name]
+        if {$name in $seen} {
+            error "$path:[::mazarc::liberty::group_line $path $group]: cell $name is written twice"
+        }
+        lappend seen $name
+        if {[dict exists $known $name]} {
+            dict set cells [dict get $known $name] $group
+        } else {
+            lappend others $name
+        }
+    }
+    return [dict create name [dict get $library name] cells $cells others $others]
+}
+
+proc ::mazarc::arcs::shown_path {path} {
+    variable root
+    set full [file normalize $path]
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return $path
+}
+
+proc ::mazarc::arcs::written_lines {lib corner path} {
+    set name [::mazarc::kit::library_name $lib]
+    set shown [shown_path $path]
+    set lines [list "## Written Liberty" ""]
+    if {![file isfile $path]} {
+        lappend lines "The written Liberty $shown was not found, so it is compared with neither the derived arcs nor\
+            the shipped file. It is written by `bin/mazarc characterise`."
+        return $lines
+    }
+
+    set library [written_library $path $lib]
+    lappend lines "The written Liberty $shown (library [dict get $library name]) is compared with the derived arcs\
+        and with $name. It must hold a default group without when for every derived arc, and a group per state\
+        with its when where a combinational arc has several states. A three-state arc and an arc of one state\
+        are written as their default group alone. The written groups are compared with the shipped file\
+        in the same way as the derived arcs above." ""
+    set absent [lmap cell [::mazarc::kit::cells] {
+        if {[dict exists $library cells $cell]} continue
+        set cell
+    }]
+    if {[llength $absent]} {
+        lappend lines "Not in the written Liberty: [join $absent {, }]." ""
+    }
+    if {[llength [dict get $library others]]} {
+        lappend lines "Outside the working set and not compared: [join [dict get $library others] {, }]." ""
+    }
+    if {![dict size [dict get $library cells]]} {
+        lappend lines "No cell of the working set is in the written Liberty, so nothing was compared."
+        return $lines
+    }
+
+    # both comparisons per cell
+    set derived_rows {}
+    set shipped_rows {}
+    set counts {}
+    foreach cell [::mazarc::kit::cells] {
+        if {![dict exists $library cells $cell]} {
+            continue
+        }
+        set group [dict get $library cells $cell]
+        set view [kit_view $lib $cell]
+        try {
+            set written [written_entries [shipped_timing $group]]
+            set against_derived [written_differences $cell [dict get $view inputs] [dict get $view arcs] $written]
+        } on error {message} {
+            error "$path:[::mazarc::liberty::group_line $path $group]: $message"
+        }
+        set shipped [shipped_timing [::mazarc::liberty::cell_group [::mazarc::kit::liberty_file $lib $corner] \
+            [::mazarc::kit::cell_name $lib $cell]]]
+        set against_shipped [entry_differences $cell [dict get $view inputs] $written $shipped written]
+        lappend derived_rows {*}$against_derived
+        lappend shipped_rows {*}$against_shipped
+        dict set counts $cell [list [llength $against_derived] [llength $against_shipped]]
+    }
+
+    lappend lines "### Written against the derived arcs" ""
+    if {[llength $derived_rows]} {
+        lappend lines "| cell | arc | timing_type | when | derived | written | difference |" "|---|---|---|---|---|---|---|"
+        foreach row $derived_rows {
+            lappend lines [table_line [list [dict get $row cell] [arc_name $row] [dict get $row timing_type] [dict get $row when] \
+                [dict get $row derived] [dict get $row written] [dict get $row words]]]
+        }
+    } else {
+        lappend lines "The written Liberty holds exactly the groups of the derived arcs."
+    }
+    lappend lines "" "### Written against $name" ""
+    if {[llength $shipped_rows]} {
+        lappend lines "| cell | arc | timing_type | when | written | shipped | difference |" "|---|---|---|---|---|---|---|"
+        foreach row $shipped_rows {
+            lappend lines [table_line [list [dict get $row cell] [arc_name $row] [dict get $row timing_type] [dict get $row when] \
+                [dict get $row discovered] [dict get $row shipped] [dict get $row words]]]
+        }
+    } else {
+        lappend lines "No difference was found."
+    }
+    lappend lines "" "| cell | against the derived arcs | against $name |" "|---|---|---|"
+    set totals {0 0}
+    dict for {cell pair} $counts {
+        lappend lines "| $cell | [join $pair { | }] |"
+        set totals [lmap total $totals count $pair {expr {$total + $count}}]
+    }
+    lappend lines "| total | [join $totals { | }] |"
+    return $lines
+}
+
 # report
 
 proc ::mazarc::arcs::table_cell {text} {
@@ -550,7 +819,7 @@ proc ::mazarc::arcs::table_line {values} {
     return "| [join [lmap value $values {table_cell $value}] { | }] |"
 }
 
-proc ::mazarc::arcs::shipped_report {lib corner command} {
+proc ::mazarc::arcs::shipped_report {lib corner command {written ""}} {
     ::mazarc::kit::corner $corner
     set name [::mazarc::kit::library_name $lib]
     set liberty [string cat {$PDK_ROOT/} [format [dict get [::mazarc::kit::library $lib] liberty] $corner]]
@@ -561,7 +830,7 @@ proc ::mazarc::arcs::shipped_report {lib corner command} {
     lappend lines "This report is written by `$command`, which reads the netlists [join $netlists { and }]\
         and the shipped Liberty $liberty." ""
     lappend lines "Every discovered arc is compared as a timing group per state with its when, and a default group\
-        without when that carries the timing_sense of the arc, as the written Liberty will hold them.\
+        without when that carries the timing_sense of the arc.\
         A shipped when matches the state whose when has the same truth table over the cell's inputs.\
         A timing_type matches once a `_rise` or `_fall` suffix is dropped, and the suffix is still listed as a difference." ""
 
@@ -622,5 +891,11 @@ proc ::mazarc::arcs::shipped_report {lib corner command} {
         lappend lines "The discovered arcs of $first_lib and $second_lib agree for every cell in related_pin, timing_type\
             and timing_sense, and in the when and sense of every state. There is no twin difference."
     }
+
+    # written Liberty
+    if {$written eq ""} {
+        set written [written_file $lib $corner]
+    }
+    lappend lines "" {*}[written_lines $lib $corner $written]
     return [join $lines \n]\n
 }

@@ -1,8 +1,10 @@
 namespace eval ::mazarc::check_offgrid {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pending [file join $root signoff pending]
     variable bound_pct 5.0
     variable bound_ns 0.002
     variable quantities {cell_rise rise_transition cell_fall fall_transition}
+    variable timing_types {combinational three_state_enable three_state_disable}
     variable inside {0.2 0.8}
     variable middle {0.45 0.55}
 }
@@ -157,6 +159,42 @@ proc ::mazarc::check_offgrid::slowest {state_results} {
     ::mazarc::timing::slowest_entry [dict values $state_results]
 }
 
+# reference of a three-state group at one point from each state's output edge and result, where an
+# edge takes the delay and transition of the slowest state that gives it, as the tables were built
+proc ::mazarc::check_offgrid::three_state_reference {state_results} {
+    if {![dict size $state_results]} {
+        error "no allowed state to compare"
+    }
+    dict for {state entry} $state_results {
+        set edge [dict get $entry edge]
+        foreach quantity [list cell_$edge ${edge}_transition] {
+            if {![dict exists $entry result $quantity] || ![string is double -strict [dict get $entry result $quantity]]} {
+                error "state $state has no $quantity"
+            }
+        }
+    }
+
+    set reference {}
+    foreach edge {rise fall} {
+        set slowest ""
+        dict for {state entry} $state_results {
+            if {[dict get $entry edge] ne $edge} {
+                continue
+            }
+            set result [dict get $entry result]
+            if {$slowest eq "" || [dict get $result cell_$edge] > [dict get $slowest cell_$edge]} {
+                set slowest $result
+            }
+        }
+        if {$slowest eq ""} {
+            error "no allowed state has a $edge output edge"
+        }
+        dict set reference cell_$edge [dict get $slowest cell_$edge]
+        dict set reference ${edge}_transition [dict get $slowest ${edge}_transition]
+    }
+    return $reference
+}
+
 proc ::mazarc::check_offgrid::positions {} {
     variable root
     return [source [file join $root tests cases offgrid_points.tcl]]
@@ -167,11 +205,17 @@ proc ::mazarc::check_offgrid::arc_name {arc} {
 }
 
 # timing groups of the written Liberty, each with the arc states its when allows
-proc ::mazarc::check_offgrid::groups {liberty view {path ""}} {
+proc ::mazarc::check_offgrid::groups {liberty view {path ""} {left {}}} {
+    variable timing_types
     set context "[dict get $view name] in the written Liberty"
     set cell [lindex [::mazarc::liberty::children $liberty cell [dict get $view name]] 0]
     if {$cell eq ""} {
         error "$context: cell missing"
+    }
+    foreach arc [dict get $view arcs] {
+        if {[dict get $arc timing_type] ni $timing_types} {
+            error "$context: derived arc [arc_name $arc] has a timing type that the unseen-point check cannot judge"
+        }
     }
     set found {}
     set covered {}
@@ -220,7 +264,15 @@ proc ::mazarc::check_offgrid::groups {liberty view {path ""}} {
     }
 
     foreach arc [dict get $view arcs] {
-        if {[arc_name $arc] ni $covered} {
+        set named [lmap out $left {
+            if {[dict get $out related_pin] ne [dict get $arc related_pin] || [dict get $out pin] ne [dict get $arc pin]
+                || [dict get $out timing_type] ne [dict get $arc timing_type]} continue
+            set out
+        }]
+        if {[llength $named] && [arc_name $arc] in $covered} {
+            error "$context: derived arc [arc_name $arc] is left out by the pending list and still has a timing group"
+        }
+        if {![llength $named] && [arc_name $arc] ni $covered} {
             error "$context: derived arc [arc_name $arc] has no timing group"
         }
     }
@@ -232,12 +284,73 @@ proc ::mazarc::check_offgrid::lookup {tables kind slew load} {
     ::mazarc::timing::lookup [dict get $table index_1] [dict get $table index_2] [dict get $table rows] $slew $load
 }
 
-proc ::mazarc::check_offgrid::run {chosen corner build generator} {
+# one deck per timing group holding every state's points, as {state slew load}, and for a
+# combinational state a transition guess from the tables
+proc ::mazarc::check_offgrid::group_deck {lib corner view group number points} {
+    set arc [dict get $group arc]
+    set type [dict get $arc timing_type]
+    set tables [dict get $group tables]
+    set name "$lib/[dict get $view name]/[dict get $arc related_pin]-[dict get $arc pin]/$type/offgrid.$number"
+    set benches {}
+    set deck_points {}
+    foreach state [dict get $group states] position [lsearch -all [dict get $group states] *] {
+        set bench_args [list $lib $corner [dict get $view graph] [dict get $view netlist] $arc $state]
+        foreach point $points {
+            lassign $point slew load
+            if {$type eq "combinational"} {
+                lappend deck_points [list $position $slew $load \
+                    [expr {max([lookup $tables rise_transition $slew $load], [lookup $tables fall_transition $slew $load], 0.005)}]]
+            } else {
+                lappend deck_points [list $position $slew $load]
+            }
+        }
+        if {$type eq "combinational"} {
+            lappend benches [::mazarc::timing::arc_bench {*}$bench_args]
+        } else {
+            lappend benches [::mazarc::tristate::bench {*}$bench_args]
+        }
+    }
+
+    if {$type eq "combinational"} {
+        set text [::mazarc::timing::cell_deck $benches $deck_points]
+    } else {
+        set text [::mazarc::tristate::deck $benches $deck_points]
+    }
+    dict create name $name text $text benches $benches deck_points $deck_points
+}
+
+# reference of a group at point INDEX from the deck's results, which hold the points state by state
+proc ::mazarc::check_offgrid::reference {group benches results points index} {
+    lassign [lindex $points $index] slew load
+    set state_results {}
+    try {
+        foreach bench $benches position [lsearch -all $benches *] {
+            set measured [lindex $results [expr {$position * [llength $points] + $index}]]
+            if {[dict get $group arc timing_type] eq "combinational"} {
+                dict set state_results [::mazarc::timing::bench_name $bench] [::mazarc::timing::point_result $bench $measured]
+            } else {
+                dict set state_results [::mazarc::tristate::bench_name $bench] \
+                    [dict create edge [dict get $bench output_edge] result [::mazarc::tristate::result $bench $measured]]
+            }
+        }
+        if {[dict get $group arc timing_type] eq "combinational"} {
+            return [slowest $state_results]
+        }
+        return [three_state_reference $state_results]
+    } on error message {
+        error "point slew $slew ns, load $load pF: $message"
+    }
+}
+
+proc ::mazarc::check_offgrid::run {chosen corner build generator args} {
     variable quantities
     variable inside
     variable middle
+    variable pending
     set jobs {}
     set plan {}
+    set left [::mazarc::flow::left_out $pending]
+    set left_lines {}
     dict for {lib cells} $chosen {
         set path [file join $build liberty mazarc_${lib}__$corner.lib]
         if {![file exists $path]} {
@@ -246,63 +359,71 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator} {
         set liberty [::mazarc::liberty::parse [::mazarc::liberty::read_file $path] $path]
         foreach cell $cells {
             set view [::mazarc::flow::cell_view $lib $cell $build]
-            set found [groups $liberty $view $path]
-            foreach group $found number [lsearch -all $found *] {
-                set tables [dict get $group tables]
-                set cell_rise [dict get $tables cell_rise]
-                set points [points [dict get $cell_rise index_1] [dict get $cell_rise index_2] [positions]]
-                set guesses [lmap point $points {
-                    lassign $point slew load
-                    list $slew $load [expr {max([lookup $tables rise_transition $slew $load], [lookup $tables fall_transition $slew $load], 0.005)}]
-                }]
-                foreach state [dict get $group states] position [lsearch -all [dict get $group states] *] {
-                    set bench [::mazarc::timing::arc_bench $lib $corner [dict get $view graph] [dict get $view netlist] \
-                        [dict get $group arc] $state]
-                    set name "[::mazarc::timing::bench_name $bench]/offgrid.$number.$position"
-                    lappend jobs [dict create name $name text [::mazarc::timing::delay_deck $bench $guesses] points [llength $points]]
-                    dict lappend plan "$lib/$cell/$number" [list $name $bench]
+            set out {}
+            if {[dict exists $left "$lib $cell"]} {
+                set out [dict get $left "$lib $cell"]
+                foreach arc $out {
+                    lappend left_lines "- $lib $cell [dict get $arc related_pin] to [dict get $arc pin] ([dict get $arc timing_type])"
                 }
-                dict set plan "$lib/$cell/$number" [list $group $points [dict get $plan "$lib/$cell/$number"]]
+            }
+            set found [groups $liberty $view $path $out]
+            foreach group $found number [lsearch -all $found *] {
+                set cell_rise [dict get $group tables cell_rise]
+                set points [points [dict get $cell_rise index_1] [dict get $cell_rise index_2] [positions]]
+                set deck [group_deck $lib $corner $view $group $number $points]
+                set name [dict get $deck name]
+                lappend jobs [dict create name $name text [dict get $deck text] points [llength [dict get $deck deck_points]]]
+                dict set plan $name [dict create lib $lib cell $cell group $group points $points \
+                    benches [dict get $deck benches] deck_points [dict get $deck deck_points]]
             }
         }
     }
     if {![dict size $plan]} {
         error "no unseen points to judge, because the chosen cells have no timing group"
     }
-    set measured [::mazarc::run::batch $jobs]
+
+    # a failed three-state point is named by its state, slew and load
+    try {
+        set measured [::mazarc::run::batch $jobs {*}$args]
+    } on error message {
+        dict for {name entry} $plan {
+            if {[dict get $entry group arc timing_type] ne "combinational"} {
+                set message [::mazarc::tristate::failure_text $message [dict get $entry benches] \
+                    [dict create $name [dict get $entry deck_points]]]
+            }
+        }
+        error $message
+    }
 
     # slowest allowed state at every point, against the table
     set rows {}
     set misses 0
     set count 0
-    dict for {id entry} $plan {
-        lassign $entry group points runs
-        lassign [split $id /] lib cell
+    dict for {name entry} $plan {
+        set group [dict get $entry group]
+        set points [dict get $entry points]
         set arc [dict get $group arc]
-        set references [lmap point $points index [lsearch -all $points *] {
-            set state_results {}
-            foreach run $runs {
-                lassign $run name bench
-                dict set state_results $name [::mazarc::timing::point_result $bench [lindex [dict get $measured $name] $index]]
-            }
-            slowest $state_results
+        set results [dict get $measured $name]
+        set references [lmap index [lsearch -all $points *] {
+            reference $group [dict get $entry benches] $results $points $index
         }]
         foreach quantity $quantities {
-            set results {}
+            set judged {}
             foreach point $points reference $references {
                 lassign $point slew load
                 set result [judge [lookup [dict get $group tables] $quantity $slew $load] [dict get $reference $quantity]]
                 dict set result slew $slew
                 dict set result load $load
-                lappend results $result
+                lappend judged $result
                 incr count
                 if {![dict get $result pass]} {
                     incr misses
                 }
             }
-            set chosen [worst $results]
-            lappend rows [format "| %s | %s | %s to %s | %s | %s | %.4g | %.4g | %.2f | %.2f | %.2f | %s |" \
-                $lib $cell [dict get $arc related_pin] [dict get $arc pin] [expr {[dict get $group when] eq "" ? "(default)" : [dict get $group when]}] \
+            set chosen [worst $judged]
+            lappend rows [format "| %s | %s | %s to %s | %s | %s | %s | %.4g | %.4g | %.2f | %.2f | %.2f | %s |" \
+                [dict get $entry lib] [dict get $entry cell] [dict get $arc related_pin] [dict get $arc pin] [dict get $arc timing_type] \
+                [expr {[dict get $group when] eq "" ? "(default)" : [dict get $group when]}] \
                 $quantity [dict get $chosen slew] [dict get $chosen load] \
                 [expr {[dict get $chosen predicted] * 1000}] [expr {[dict get $chosen measured] * 1000}] \
                 [expr {[dict get $chosen error] * 1000}] [expr {[dict get $chosen pass] ? "pass" : "MISS"}]]
@@ -310,9 +431,12 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator} {
     }
 
     set lines [list "# Delay and slew at unseen points, $corner" "" \
-        "| library | cell | arc | when | table | slew (ns) | load (pF) | Liberty (ps) | ngspice (ps) | error (ps) | result |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|" {*}$rows "" \
-        "Made by `$generator`. Each row is the worst of [llength [positions]] fixed positions (tests/cases/offgrid_points.tcl) and one point at 0.3 of the last interval of both axes. A position picks an interval of each axis by its share of the intervals and a fraction inside it. In both axes of the written grid every point lies between [lindex $inside 0] and [lindex $inside 1] of its interval and outside [lindex $middle 0] to [lindex $middle 1], where the fit simulated the midpoint. The bound is 5% or 2 ps, whichever is larger, on every point, and $misses of $count points miss it."]
+        "| library | cell | arc | timing type | when | table | slew (ns) | load (pF) | Liberty (ps) | ngspice (ps) | error (ps) | result |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|" {*}$rows "" \
+        "Made by `$generator`. Each row is the worst of [llength [positions]] fixed positions (tests/cases/offgrid_points.tcl) and one point at 0.3 of the last interval of both axes. A position picks an interval of each axis by its share of the intervals and a fraction inside it. In both axes of the written grid every point lies between [lindex $inside 0] and [lindex $inside 1] of its interval and outside [lindex $middle 0] to [lindex $middle 1], where the fit simulated the midpoint. A combinational group is compared with the slowest state its when allows. A three-state group is compared edge by edge with the slowest of the states that give that output edge, with that state's transition. The bound is 5% or 2 ps, whichever is larger, on every point, and $misses of $count points miss it."]
+    if {[llength $left_lines]} {
+        lappend lines "" "Arcs left out of the written Liberty by signoff/pending, so not judged here:" "" {*}$left_lines
+    }
     ::mazarc::flow::write_text [file join $build reports offgrid_$corner.md] [join $lines \n]\n
     puts "unseen points: $misses of $count miss 5% or 2 ps; wrote [file join $build reports offgrid_$corner.md]"
     if {$misses} {

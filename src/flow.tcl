@@ -30,6 +30,9 @@ proc ::mazarc::flow::inputs {graph} {
 
 # side state for a pin's capacitance: its first sensitising state, else all others low
 proc ::mazarc::flow::capacitance_sides {view pin} {
+    if {$pin in [three_state_outputs $view]} {
+        return [disabled_sides $view $pin]
+    }
     foreach arc [dict get $view arcs] {
         if {[dict get $arc related_pin] eq $pin && [dict get $arc timing_type] eq "combinational"} {
             return [dict get [lindex [dict get $arc states] 0] sides]
@@ -42,6 +45,45 @@ proc ::mazarc::flow::capacitance_sides {view pin} {
         }
     }
     return $sides
+}
+
+# outputs with a three_state function, whose capacitance is measured with the driver off
+proc ::mazarc::flow::three_state_outputs {view} {
+    set found {}
+    dict for {port function} [dict get $view functions] {
+        if {[dict get $function three_state] ne ""} {
+            lappend found $port
+        }
+    }
+    return $found
+}
+
+# inputs of the first vector that turns the driver off
+proc ::mazarc::flow::disabled_sides {view pin} {
+    set inputs [inputs [dict get $view graph]]
+    set three_state [dict get $view functions $pin three_state]
+    for {set state 0} {$state < (1 << [llength $inputs])} {incr state} {
+        set vector [::mazarc::logic::vector $state $inputs]
+        if {[::mazarc::logic::evaluate $three_state $vector]} {
+            return $vector
+        }
+    }
+    error "[dict get $view name]: no input vector turns $pin off"
+}
+
+# slews and loads of the first combinational arc that drives the output of the three-state arcs
+proc ::mazarc::flow::three_state_grid {view tables} {
+    set outputs [lsort -unique [lmap arc [dict get $view arcs] {
+        if {[dict get $arc timing_type] eq "combinational"} continue
+        dict get $arc pin
+    }]]
+    dict for {id table} $tables {
+        lassign [split $id /] lib cell related output
+        if {$lib eq [dict get $view lib] && $cell eq [dict get $view cell] && $output in $outputs} {
+            return [list [dict get $table index_1] [dict get $table index_2]]
+        }
+    }
+    error "[dict get $view name]: no combinational table on [join $outputs {, }] to take the three-state grid from"
 }
 
 proc ::mazarc::flow::state_text {inputs state} {
@@ -78,6 +120,7 @@ proc ::mazarc::flow::characterise {chosen corner build generator} {
     # views and benches
     set views {}
     set benches {}
+    set three_state {}
     set extra_jobs {}
     set extra_plan {}
     dict for {lib cells} $chosen {
@@ -86,15 +129,20 @@ proc ::mazarc::flow::characterise {chosen corner build generator} {
             dict set views $lib $cell $view
             set graph [dict get $view graph]
             foreach arc [dict get $view arcs] {
-                if {[dict get $arc timing_type] ne "combinational"} {
-                    error "[dict get $view name]: [dict get $arc timing_type] arcs are not characterised yet"
+                set type [dict get $arc timing_type]
+                if {$type in {three_state_enable three_state_disable}} {
+                    dict set three_state $lib $cell 1
+                    continue
+                }
+                if {$type ne "combinational"} {
+                    error "[dict get $view name]: $type arcs are not characterised yet"
                 }
                 foreach state [dict get $arc states] position [lsearch -all [dict get $arc states] *] {
                     set bench [::mazarc::timing::arc_bench $lib $corner $graph [dict get $view netlist] $arc $state]
                     dict set benches "$lib/$cell/[dict get $arc related_pin]/[dict get $arc pin]/$position" $bench
                 }
             }
-            foreach pin [inputs $graph] {
+            foreach pin [concat [inputs $graph] [three_state_outputs $view]] {
                 set bench [::mazarc::timing::capacitance_bench $lib $corner $graph [dict get $view netlist] \
                     $pin [capacitance_sides $view $pin]]
                 set name "$lib/[dict get $view name]/$pin/capacitance"
@@ -134,19 +182,31 @@ proc ::mazarc::flow::characterise {chosen corner build generator} {
     # delay, slew and energy tables
     set tables [::mazarc::timing::characterise $benches]
 
+    # three-state arcs on the grid of the combinational arc that drives the same output
+    set three_state_groups {}
+    dict for {lib cells} $three_state {
+        foreach cell [dict keys $cells] {
+            set view [dict get $views $lib $cell]
+            set grid [three_state_grid $view $tables]
+            puts "characterise: three-state arcs of [dict get $view name] on [llength [lindex $grid 0]] slews by [llength [lindex $grid 1]] loads"
+            dict set three_state_groups $lib $cell [::mazarc::tristate::tables $lib $corner $view {*}$grid]
+        }
+    }
+
     # assemble and write
     dict for {lib cells} $chosen {
         set models {}
         foreach cell $cells {
             set view [dict get $views $lib $cell]
-            set model [cell_model $view $corner $tables [dict get $capacitances $lib $cell] [dict get $leakages $lib $cell] $vdd]
+            set groups {}
+            if {[dict exists $three_state_groups $lib $cell]} {
+                set groups [dict get $three_state_groups $lib $cell]
+            }
+            set model [cell_model $view $corner $tables [dict get $capacitances $lib $cell] [dict get $leakages $lib $cell] $vdd $groups]
             lappend models $model
             write_text [file join $build models $lib $corner [dict get $view name].tcl] $model\n
         }
-        set name mazarc_${lib}__$corner
-        set path [file join $build liberty $name.lib]
-        ::mazarc::liberty::write_library $path $name $corner [::mazarc::liberty::matched_header $corner] $models \
-            "generated by $generator"
+        set path [write_library $lib $corner $models [file join $build liberty] $generator]
         puts "wrote $path"
     }
     write_text [file join $build reports timing_$corner.md] [timing_report $tables $leakages $corner $generator \
@@ -155,7 +215,87 @@ proc ::mazarc::flow::characterise {chosen corner build generator} {
     return $tables
 }
 
-proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd} {
+# arcs that signoff/pending names as left out, mazarc:arc:LIB:CELL:RELATED-PIN:TIMING_TYPE
+proc ::mazarc::flow::left_out {path} {
+    set found {}
+    dict for {key row} [::mazarc::check_pending::rows $path] {
+        set fields [split $key :]
+        if {[lrange $fields 0 1] ne {mazarc arc}} {
+            continue
+        }
+        if {[llength $fields] != 6 || ![regexp {^[^-]+-[^-]+$} [lindex $fields 4]]} {
+            error "$path:[dict get $row line]: an arc left out is mazarc:arc:LIB:CELL:RELATED-PIN:TIMING_TYPE, not $key"
+        }
+        lassign $fields - - lib cell pins type
+        lassign [split $pins -] related pin
+        dict lappend found "$lib $cell" [dict create related_pin $related pin $pin timing_type $type]
+    }
+    return $found
+}
+
+# the model without the timing groups of the arcs left out; each must match a group
+proc ::mazarc::flow::without_arcs {model arcs} {
+    foreach arc $arcs {
+        set pin [dict get $arc pin]
+        if {![dict exists $model pins $pin timing]} {
+            error "[dict get $model name]: pin $pin has no timing group to leave out"
+        }
+        set kept {}
+        set dropped 0
+        foreach group [dict get $model pins $pin timing] {
+            if {[dict get $group related_pin] eq [dict get $arc related_pin] && [dict get $group timing_type] eq [dict get $arc timing_type]} {
+                incr dropped
+                continue
+            }
+            lappend kept $group
+        }
+        if {!$dropped} {
+            error "[dict get $model name]: no [dict get $arc timing_type] group from [dict get $arc related_pin] to $pin to leave out"
+        }
+        dict set model pins $pin timing $kept
+    }
+    return $model
+}
+
+# one Liberty of the given cell models, less the arcs signoff/pending leaves out
+proc ::mazarc::flow::write_library {lib corner models folder generator} {
+    variable ::mazarc::run::root
+    set left [left_out [file join $root signoff pending]]
+    set written [lmap model $models {
+        set prefix "[::mazarc::kit::library_name $lib]__"
+        set key "$lib [string range [dict get $model name] [string length $prefix] end]"
+        if {[dict exists $left $key]} {
+            set model [without_arcs $model [dict get $left $key]]
+        }
+        set model
+    }]
+    set name mazarc_${lib}__$corner
+    set path [file join $folder $name.lib]
+    ::mazarc::liberty::write_library $path $name $corner [::mazarc::liberty::matched_header $corner] $written \
+        "generated by $generator"
+    return $path
+}
+
+# the Liberty of a sample of cells from the models a full run saved
+proc ::mazarc::flow::write_sample {chosen corner build folder generator} {
+    set written {}
+    dict for {lib cells} $chosen {
+        set models [lmap cell $cells {
+            set path [file join $build models $lib $corner [::mazarc::kit::cell_name $lib $cell].tcl]
+            if {![file isfile $path]} {
+                error "$path: missing, run bin/mazarc characterise on $cell first"
+            }
+            set channel [open $path]
+            set model [string trim [read $channel]]
+            close $channel
+            set model
+        }]
+        lappend written [write_library $lib $corner $models $folder $generator]
+    }
+    return $written
+}
+
+proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd {three_state_groups {}}} {
     set lib [dict get $view lib]
     set cell [dict get $view cell]
     set graph [dict get $view graph]
@@ -180,6 +320,10 @@ proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd} {
             set function [dict get $view functions $port]
             dict set pin function [dict get $function function]
             dict set pin three_state [dict get $function three_state]
+            if {[dict get $function three_state] ne ""} {
+                dict set pin rise_capacitance [dict get $capacitances $port rise_capacitance]
+                dict set pin fall_capacitance [dict get $capacitances $port fall_capacitance]
+            }
         }
         set pin [dict merge $pin [dict get $power_pins $port]]
         dict set pins $port $pin
@@ -199,6 +343,14 @@ proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd} {
     foreach arc [dict get $view arcs] {
         set related [dict get $arc related_pin]
         set output [dict get $arc pin]
+        set type [dict get $arc timing_type]
+        if {$type ne "combinational"} {
+            if {![dict exists $three_state_groups $type]} {
+                error "[dict get $view name]: no table for the $type arc $related to $output"
+            }
+            dict lappend timings $output [dict merge [dict get $three_state_groups $type] {when ""}]
+            continue
+        }
         if {![dict exists $grouped "$related/$output"]} {
             error "[dict get $view name]: no table for the arc $related to $output"
         }
@@ -297,6 +449,19 @@ proc ::mazarc::flow::kit_leakage {shipped vector} {
     return [lindex $found 0]
 }
 
+# every deck that ran in this process, with the transient points of delay and three-state decks
+proc ::mazarc::flow::deck_seconds {} {
+    set seconds 0.0
+    set points 0
+    foreach timing $::mazarc::run::timings {
+        set seconds [expr {$seconds + [dict get $timing seconds]}]
+        if {[string match */delay.* [dict get $timing name]] || [string match */three_state.* [dict get $timing name]]} {
+            incr points [dict get $timing points]
+        }
+    }
+    dict create decks [llength $::mazarc::run::timings] seconds $seconds points $points
+}
+
 proc ::mazarc::flow::timing_report {tables leakages corner generator seconds} {
     set lines [list "# NLDM grids at $corner" "" \
         "| arc | states | slews | loads | max load (pF) | rounds | simulated points a state | worst midpoint / bound | at (table, slew ns, load pF) |" \
@@ -319,8 +484,14 @@ proc ::mazarc::flow::timing_report {tables leakages corner generator seconds} {
     lappend lines "" "Made by `$generator` in [format %.0f $seconds] s of wall time."
     set cost [point_cost]
     if {[dict size $cost]} {
-        lappend lines "" [format "Cost per transient point: %.3f s on one core (plan target 0.2 s), fitted over %d delay decks of %d points in all that ran in this run, with %.1f s of model load per deck." \
-            [dict get $cost per_point] [dict get $cost decks] [dict get $cost points] [dict get $cost load]]
+        set spent [deck_seconds]
+        lappend lines "" "| figure | value |" "|---|---|" \
+            [format "| wall time | %.0f s |" $seconds] \
+            [format "| CPU time of the decks that ran (ngspice, one thread each) | %.0f s in %d decks |" [dict get $spent seconds] [dict get $spent decks]] \
+            [format "| transient points simulated (delay and three-state decks) | %d |" [dict get $spent points]] \
+            [format "| cost per transient point, fitted over %d delay decks | %.3f s (plan target 0.2 s) |" [dict get $cost decks] [dict get $cost per_point]] \
+            [format "| model load a deck, fitted | %.1f s |" [dict get $cost load]] \
+            [format "| share of the CPU time spent loading models | %.1f%% |" [expr {100.0 * [dict get $spent decks] * [dict get $cost load] / [dict get $spent seconds]}]]
     } else {
         lappend lines "" "Cost per transient point: not measured in this run, because too few delay decks ran (the rest came from the cache)."
     }

@@ -8,7 +8,8 @@ namespace eval ::mazarc::timing {
     variable max_points 16
     variable refine_pct 2.5
     variable refine_ns 0.001
-    variable points_per_deck 48
+    variable points_per_deck 300
+    variable points_floor 60
     variable quantities {cell_rise rise_transition cell_fall fall_transition}
 }
 
@@ -89,6 +90,17 @@ proc ::mazarc::timing::transition_guess {bench load} {
     return [expr {max(0.005, $intercept + $slope * $load)}]
 }
 
+# the related pin ramps up at t1 and down at t2, and every other input holds its level of the state
+proc ::mazarc::timing::level_lines {bench} {
+    set vdd [number [dict get $bench vdd]]
+    set lines [list "alterparam low_[dict get $bench related_pin] = 0" "alterparam high_[dict get $bench related_pin] = $vdd"]
+    dict for {pin level} [dict get $bench sides] {
+        set value [expr {$level ? $vdd : 0}]
+        lappend lines "alterparam low_$pin = $value" "alterparam high_$pin = $value"
+    }
+    return $lines
+}
+
 proc ::mazarc::timing::point_lines {bench index slew load {transition ""}} {
     set vdd [dict get $bench vdd]
     set ramp [expr {$slew / 0.6}]
@@ -109,7 +121,7 @@ proc ::mazarc::timing::point_lines {bench index slew load {transition ""}} {
     } else {
         lassign {fall rise} first second
     }
-    set lines [list \
+    set lines [list {*}[level_lines $bench] \
         "alterparam ramp = [number [expr {$ramp * 1e-9}]]" \
         "alterparam load = [number [expr {$load * 1e-12}]]" \
         "alterparam t2 = [number [expr {$t2 * 1e-9}]]" \
@@ -132,21 +144,48 @@ proc ::mazarc::timing::point_lines {bench index slew load {transition ""}} {
     return [join $lines \n]
 }
 
-proc ::mazarc::timing::delay_deck {bench points} {
-    set blocks {}
-    set index 0
-    foreach point $points {
-        lassign $point slew load transition
-        lappend blocks [point_lines $bench $index $slew $load $transition]
-        incr index
+# inputs of a bench's cell in port order
+proc ::mazarc::timing::bench_inputs {bench} {
+    set inputs [concat [list [dict get $bench related_pin]] [dict keys [dict get $bench sides]]]
+    lmap port [dict get $bench ports] {
+        if {$port ni $inputs} continue
+        set port
     }
-    set values [common_values $bench]
-    dict set values related_pin [dict get $bench related_pin]
-    dict set values pin [dict get $bench pin]
-    dict set values when [dict get $bench when]
-    dict set values side_sources [side_sources $bench]
+}
+
+# one deck for points of several arc states of one cell, each point a list of
+# bench index, slew, load and transition guess, so the states share one model load
+proc ::mazarc::timing::cell_deck {benches points} {
+    set first [lindex $benches 0]
+    set inputs [bench_inputs $first]
+    foreach bench $benches {
+        foreach key {netlist pin} {
+            if {[dict get $bench $key] ne [dict get $first $key]} {
+                error "one delay deck holds one cell and output, not [bench_name $first] and [bench_name $bench]"
+            }
+        }
+        if {[bench_inputs $bench] ne $inputs} {
+            error "[bench_name $bench]: inputs [join [bench_inputs $bench] {, }] differ from [join $inputs {, }]"
+        }
+    }
+    set blocks {}
+    foreach point $points index [lsearch -all $points *] {
+        lassign $point bench slew load transition
+        lappend blocks [point_lines [lindex $benches $bench] $index $slew $load $transition]
+    }
+    set values [common_values $first]
+    dict set values pin [dict get $first pin]
+    dict set values state_params [join [lmap pin $inputs {format "low_%s=0 high_%s=0" $pin $pin}]]
+    dict set values input_sources [join [lmap pin $inputs {
+        format "vinput_%s %s 0 pwl(0 {low_%s} {t1} {low_%s} {t1+ramp} {high_%s} {t2} {high_%s} {t2+ramp} {low_%s})" \
+            $pin $pin $pin $pin $pin $pin $pin
+    }] \n]
     dict set values points [join $blocks \n\n]
     return [::mazarc::deck::fill [::mazarc::deck::template delay] $values]
+}
+
+proc ::mazarc::timing::delay_deck {bench points} {
+    cell_deck [list $bench] [lmap point $points {list 0 {*}$point}]
 }
 
 # results in Liberty units; energies in pJ per edge with the load's share left in
@@ -169,18 +208,44 @@ proc ::mazarc::timing::point_key {slew load} {
     return [list [number $slew] [number $load]]
 }
 
-proc ::mazarc::timing::simulate {benches wanted} {
+# the missing points of every state of a cell go into the same decks, chunked by count; a round with
+# few points left is cut into smaller decks, down to a floor, so that the workers share it
+proc ::mazarc::timing::deck_size {total workers} {
     variable points_per_deck
-    set jobs {}
-    set plan {}
+    variable points_floor
+    expr {max($points_floor, min($points_per_deck, ($total + $workers - 1) / $workers))}
+}
+
+proc ::mazarc::timing::simulate {benches wanted} {
+    set total 0
+    dict for {id points} $wanted {
+        incr total [llength $points]
+    }
+    set points_per_deck [deck_size $total [::mazarc::run::default_workers]]
+    set cells {}
     dict for {id points} $wanted {
         set bench [dict get $benches $id]
+        dict lappend cells "[dict get $bench lib]/[dict get $bench cell]" $id
+    }
+    set jobs {}
+    set plan {}
+    dict for {cell ids} $cells {
+        set points {}
+        set owners {}
+        foreach id $ids position [lsearch -all $ids *] {
+            foreach point [dict get $wanted $id] {
+                lappend points [list $position {*}$point]
+                lappend owners $id
+            }
+        }
+        set cell_benches [lmap id $ids {dict get $benches $id}]
         set chunk 0
         for {set first 0} {$first < [llength $points]} {incr first $points_per_deck} {
-            set part [lrange $points $first [expr {$first + $points_per_deck - 1}]]
-            set name "[bench_name $bench]/delay.[llength $points].$chunk"
-            lappend jobs [dict create name $name text [delay_deck $bench $part] points [llength $part]]
-            dict set plan $name [list $id $part]
+            set last [expr {$first + $points_per_deck - 1}]
+            set part [lrange $points $first $last]
+            set name "$cell/delay.[llength $points].$chunk"
+            lappend jobs [dict create name $name text [cell_deck $cell_benches $part] points [llength $part]]
+            dict set plan $name [lmap point $part owner [lrange $owners $first $last] {list $owner {*}[lrange $point 1 2]}]
             incr chunk
         }
     }
@@ -189,11 +254,10 @@ proc ::mazarc::timing::simulate {benches wanted} {
     }
     set results [::mazarc::run::batch $jobs]
     set found {}
-    dict for {name entry} $plan {
-        lassign $entry id part
-        set bench [dict get $benches $id]
+    dict for {name part} $plan {
         foreach point $part measured [dict get $results $name] {
-            dict set found $id [point_key {*}$point] [point_result $bench $measured]
+            lassign $point id slew load
+            dict set found $id [point_key $slew $load] [point_result [dict get $benches $id] $measured]
         }
     }
     return $found
@@ -467,7 +531,7 @@ proc ::mazarc::timing::refine_axis {axis intervals} {
 
 # slowest state, entry by entry
 
-# each output edge takes the transition and energy of the state whose delay it takes
+# each output edge takes the delay and energy of the slowest state and the largest transition
 namespace eval ::mazarc::timing {
     variable edge_keys {
         rise {cell_rise rise_transition supply_rise rise_power}
@@ -496,6 +560,15 @@ proc ::mazarc::timing::slowest_entry {entries} {
         foreach key $keys {
             if {[dict exists $slowest $key]} {
                 dict set chosen $key [dict get $slowest $key]
+            }
+        }
+
+        # the largest transition of any state, because the transition of the slowest state jumps
+        # where two states' delays cross and could not be interpolated there
+        set transition [lindex $keys 1]
+        foreach entry $entries {
+            if {[dict exists $entry $transition] && [dict get $entry $transition] > [dict get $chosen $transition]} {
+                dict set chosen $transition [dict get $entry $transition]
             }
         }
     }
@@ -702,7 +775,7 @@ proc ::mazarc::timing::capacitance_bench {lib corner graph netlist pin sides} {
     set settings [::mazarc::kit::corner $corner]
     set outputs {}
     dict for {port info} [dict get $graph pins] {
-        if {[dict get $info direction] eq "output"} {
+        if {[dict get $info direction] eq "output" && $port ne $pin} {
             lappend outputs $port
         }
     }

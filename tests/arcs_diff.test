@@ -285,4 +285,115 @@ test arcs_diff-8.5 {a garbled shipped function fails} -body {
     ::mazarc::arcs::function_equal {function !A three_state {}} {function (!A&) three_state {}} {A}
 } -returnCodes error -result {garbled expression "(!A&)": unexpected ')' at character 5}
 
+# written Liberty
+
+set mux2i_arcs [list $mux2i_a0 \
+    {pin Y related_pin A1 timing_type combinational timing_sense negative_unate states {{when !A0&S sides {A0 0 S 1} sense negative_unate} {when A0&S sides {A0 1 S 1} sense negative_unate}}} \
+    {pin Y related_pin S timing_type combinational timing_sense non_unate states {{when !A0&A1 sides {A0 0 A1 1} sense negative_unate} {when A0&!A1 sides {A0 1 A1 0} sense positive_unate}}}]
+
+proc written {name cell} {
+    return [::mazarc::arcs::written_entries [shipped $name $cell]]
+}
+
+proc written_differences {cell inputs arcs name} {
+    return [::mazarc::arcs::written_differences $cell $inputs $arcs [written $name $cell]]
+}
+
+# arc, timing_type, when, derived, written and kind of each difference
+proc written_summary {rows} {
+    return [lmap row $rows {
+        list "[dict get $row related_pin] to [dict get $row pin]" [dict get $row timing_type] [dict get $row when] \
+            [dict get $row derived] [dict get $row written] [dict get $row kind]
+    }]
+}
+
+proc written_report {lib name} {
+    return [::mazarc::arcs::shipped_report $lib tt_025C_1v80 {bin/mazarc arcs} [file join $::cases $name.lib]]
+}
+
+test arcs_diff-9.1 {written form, states only where a combinational arc has several} -body {
+    lmap entry [::mazarc::arcs::written_form [concat [list $xnor2_a] $nand2_arcs $einvp_te [list $inv]]] {
+        list [dict get $entry related_pin] [dict get $entry timing_type] [dict get $entry when] [dict get $entry role]
+    }
+} -result {{A combinational !B state} {A combinational B state} {A combinational {} default} {A combinational {} default} {B combinational {} default} {TE three_state_enable {} default} {TE three_state_disable {} default} {A combinational {} default}}
+
+test arcs_diff-9.2 {a written group per state and a default that match the derived arc} -body {
+    written_differences xnor2 {A B} [list $xnor2_a] written_xnor2
+} -result {}
+
+test arcs_diff-9.3 {a when that differs, a sense that differs, a missing group and an extra group} -body {
+    set rows [written_differences mux2i {A0 A1 S} $mux2i_arcs written_mux2i]
+    list [written_summary $rows] [words $rows]
+} -result {{{{A0 to Y} combinational A1&!S A1&!S A1&S when} {{S to Y} combinational A0&!A1 positive_unate negative_unate timing_sense} {{S to Y} combinational {} non_unate none missing} {{A1 to Y} combinational {} none negative_unate extra}} {{the written when differs from the derived state} {timing_sense differs} {no written group without when} {a second written group without when}}}
+
+test arcs_diff-9.4 {extra groups on an arc of one state, under another timing_type and from a pin with no arc} -body {
+    set rows [written_differences nand2 {A B} $nand2_arcs written_nand2]
+    list [written_summary $rows] [words $rows]
+} -result {{{{A to Y} combinational B none negative_unate extra} {{B to Y} three_state_enable {} none positive_unate extra} {{C to Y} combinational {} none negative_unate extra}} {{the derived arc is written as its default group alone} {no derived arc of this timing_type} {no derived arc from C to Y}}}
+
+test arcs_diff-9.5 {written groups against shipped groups without when} -body {
+    set rows [::mazarc::arcs::entry_differences xnor2 {A B} [written written_xnor2 xnor2] [shipped xnor2_split xnor2] written]
+    list [summary $rows] [words $rows]
+} -result {{{{A to Y} combinational !B negative_unate none not_shipped} {{A to Y} combinational B positive_unate none not_shipped} {{A to Y} combinational {} non_unate negative_unate several} {{A to Y} combinational {} non_unate positive_unate several}} {{no shipped group has this when} {no shipped group has this when} {one of 2 shipped groups without when, and the written state !B carries negative_unate} {one of 2 shipped groups without when, and the written state B carries positive_unate}}}
+
+test arcs_diff-9.6 {a shipped when that no written group has} -body {
+    set rows [::mazarc::arcs::entry_differences mux2i {A0 A1 S} [written written_mux2i mux2i] [shipped mux2i_rewritten mux2i] written]
+    lrange [lmap row $rows {list [::mazarc::arcs::arc_name $row] [dict get $row when] [dict get $row kind] [dict get $row words]}] 0 1
+} -result {{{A0 to Y} A1&S not_shipped {no shipped group has this when}} {{A0 to Y} {(S' A1)} not_written {no written state of this timing_type has this when}}}
+
+test arcs_diff-9.7 {cells missing from the written Liberty are named in one line, and cells outside the working set in another} -body {
+    set text [written_report hd written_hd]
+    list [regexp -all -inline -line {^Not in the written Liberty: .*$} $text] \
+        [regexp -all -inline -line {^Outside the working set.*$} $text] \
+        [string range $text [string first "| cell | against the derived arcs" $text] end]
+} -result {{{Not in the written Liberty: o2bb2ai_1, mux2i_1, nand3b_4.}} {{Outside the working set and not compared: sky130_fd_sc_hd__inv_1.}} {| cell | against the derived arcs | against sky130_fd_sc_hd |
+|---|---|---|
+| xnor2_1 | 0 | 8 |
+| einvp_1 | 0 | 0 |
+| inv_8 | 0 | 0 |
+| total | 0 | 8 |
+}}
+
+test arcs_diff-9.8 {a missing written Liberty is reported and the rest of the report is still written} -body {
+    set text [written_report hdll absent]
+    list [regexp -inline {\| total \| \d+ \|} $text] [string range $text [string first "## Written Liberty" $text] end]
+} -result {{{| total | 19 |}} {## Written Liberty
+
+The written Liberty tests/cases/arcs/absent.lib was not found, so it is compared with neither the derived arcs nor the shipped file. It is written by `bin/mazarc characterise`.
+}}
+
+test arcs_diff-9.9 {a written Liberty that cannot be parsed fails with its file and line} -body {
+    written_report hd written_garbled
+} -returnCodes error -result "[file join $cases written_garbled.lib]:12: missing ';' after attribute timing_sense"
+
+test arcs_diff-9.10 {a cell written twice fails at its second group} -body {
+    written_report hd written_twice
+} -returnCodes error -result "[file join $cases written_twice.lib]:18: cell sky130_fd_sc_hd__inv_8 is written twice"
+
+test arcs_diff-9.11 {a garbled written when fails with the file and the line of its cell} -body {
+    written_report hd written_garbled_when
+} -returnCodes error -result "[file join $cases written_garbled_when.lib]:3: inv_8, A to Y: garbled expression \"(!A&&)\": unexpected '&' at character 5"
+
+test arcs_diff-9.12 {a written Liberty rewritten under the same path is read again} -setup {
+    set channel [file tempfile path arcs_written.lib]
+    puts $channel "library (\"mazarc_hd__tt_025C_1v80\") {\n}"
+    close $channel
+} -body {
+    set first [dict get [::mazarc::arcs::written_library $path hd] cells]
+    file copy -force [file join $cases written_hd.lib] $path
+    list $first [dict keys [dict get [::mazarc::arcs::written_library $path hd] cells]]
+} -cleanup {
+    file delete $path
+} -result {{} {xnor2_1 einvp_1 inv_8}}
+
+test arcs_diff-9.13 {a written Liberty without a cell of the working set} -body {
+    set text [written_report hd written_nand2]
+    string range $text [string first "Not in the written Liberty" $text] end
+} -result {Not in the written Liberty: o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1, inv_8.
+
+Outside the working set and not compared: nand2.
+
+No cell of the working set is in the written Liberty, so nothing was compared.
+}
+
 cleanupTests

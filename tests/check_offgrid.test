@@ -6,6 +6,9 @@ set scratch [file join /tmp mazarc-check-offgrid-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
+# the runs below judge every derived arc, whatever the project's own pending list leaves out
+set mazarc::check_offgrid::pending [file join $offgrid_cases pending_none]
+
 proc near_match {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0
@@ -102,17 +105,17 @@ test check_offgrid-worst-3 {an empty list fails} -body {
     mazarc::check_offgrid::worst {}
 } -returnCodes error -result {no results to judge}
 
-# the slowest allowed state, each edge with its own transition
+# the slowest allowed state on each edge, with the largest transition of the states
 set faster_rise {cell_rise 0.101 rise_transition 0.09 cell_fall 0.2 fall_transition 0.05}
 set slower_rise {cell_rise 0.12 rise_transition 0.07 cell_fall 0.15 fall_transition 0.06}
 
-test check_offgrid-slowest-1 {each edge takes the slower state and its transition, slower rise given last} -body {
+test check_offgrid-slowest-1 {each edge takes the slower delay and the larger transition, slower rise given last} -body {
     mazarc::check_offgrid::slowest [dict create A-Y/B=0 $faster_rise A-Y/B=1 $slower_rise]
-} -result {cell_rise 0.12 rise_transition 0.07 cell_fall 0.2 fall_transition 0.05}
+} -result {cell_rise 0.12 rise_transition 0.09 cell_fall 0.2 fall_transition 0.06}
 
-test check_offgrid-slowest-2 {each edge takes the slower state and its transition, slower rise given first} -body {
+test check_offgrid-slowest-2 {each edge takes the slower delay and the larger transition, slower rise given first} -body {
     mazarc::check_offgrid::slowest [dict create A-Y/B=1 $slower_rise A-Y/B=0 $faster_rise]
-} -result {cell_rise 0.12 rise_transition 0.07 cell_fall 0.2 fall_transition 0.05}
+} -result {cell_rise 0.12 rise_transition 0.09 cell_fall 0.2 fall_transition 0.06}
 
 test check_offgrid-slowest-3 {a state without a value fails, first or last} -body {
     list [catch {mazarc::check_offgrid::slowest [dict create A-Y/B=0 [dict replace $faster_rise cell_fall {}] A-Y/B=1 $slower_rise]} first] $first \
@@ -122,6 +125,47 @@ test check_offgrid-slowest-3 {a state without a value fails, first or last} -bod
 test check_offgrid-slowest-4 {no allowed state fails} -body {
     mazarc::check_offgrid::slowest {}
 } -returnCodes error -result {no allowed state to compare}
+
+# three-state states, each giving one output edge
+set enable_low {edge rise result {cell_rise 0.3 rise_transition 0.2 supply_rise 0.01 start_level 0.0}}
+set enable_high {edge fall result {cell_fall 0.25 fall_transition 0.15 supply_fall 0.004 start_level 1.8}}
+set slower_high {edge fall result {cell_fall 0.4 fall_transition 0.1 supply_fall 0.005 start_level 1.8}}
+
+test check_offgrid-three-state-1 {one state for each edge gives all four quantities} -body {
+    mazarc::check_offgrid::three_state_reference [dict create TE-Z/!A $enable_low TE-Z/A $enable_high]
+} -result {cell_rise 0.3 rise_transition 0.2 cell_fall 0.25 fall_transition 0.15}
+
+test check_offgrid-three-state-2 {two states of one edge give the slower delay and its own transition, in both orders} -body {
+    list [mazarc::check_offgrid::three_state_reference [dict create first $enable_high second $slower_high low $enable_low]] \
+        [mazarc::check_offgrid::three_state_reference [dict create first $slower_high second $enable_high low $enable_low]]
+} -result {{cell_rise 0.3 rise_transition 0.2 cell_fall 0.4 fall_transition 0.1} {cell_rise 0.3 rise_transition 0.2 cell_fall 0.4 fall_transition 0.1}}
+
+# each edge loses its delay and then its transition, in the first state and in the last
+proc three_state_missing {edge quantity} {
+    set broken [dict create edge $edge result [dict remove [dict get [expr {$edge eq "rise" ? $::enable_low : $::enable_high}] result] $quantity]]
+    set other [expr {$edge eq "rise" ? $::enable_high : $::enable_low}]
+    list [catch {mazarc::check_offgrid::three_state_reference [dict create broken $broken other $other]} first] $first \
+        [catch {mazarc::check_offgrid::three_state_reference [dict create other $other broken $broken]} last] $last
+}
+
+test check_offgrid-three-state-3 {a missing rise delay or transition fails, first or last} -body {
+    list [three_state_missing rise cell_rise] [three_state_missing rise rise_transition]
+} -result {{1 {state broken has no cell_rise} 1 {state broken has no cell_rise}} {1 {state broken has no rise_transition} 1 {state broken has no rise_transition}}}
+
+test check_offgrid-three-state-4 {a missing fall delay or transition fails, first or last} -body {
+    list [three_state_missing fall cell_fall] [three_state_missing fall fall_transition]
+} -result {{1 {state broken has no cell_fall} 1 {state broken has no cell_fall}} {1 {state broken has no fall_transition} 1 {state broken has no fall_transition}}}
+
+test check_offgrid-three-state-5 {an empty measure is not taken as a value} -body {
+    set empty [dict replace $enable_low result [dict replace [dict get $enable_low result] cell_rise {}]]
+    mazarc::check_offgrid::three_state_reference [dict create low $empty high $enable_high]
+} -returnCodes error -result {state low has no cell_rise}
+
+test check_offgrid-three-state-6 {an edge that no state gives fails, and so does no state} -body {
+    list [catch {mazarc::check_offgrid::three_state_reference [dict create first $enable_high second $slower_high]} rise] $rise \
+        [catch {mazarc::check_offgrid::three_state_reference [dict create low $enable_low]} fall] $fall \
+        [catch {mazarc::check_offgrid::three_state_reference {}} none] $none
+} -result {1 {no allowed state has a rise output edge} 1 {no allowed state has a fall output edge} 1 {no allowed state to compare}}
 
 # placing the unseen points
 set slews [mazarc::timing::geometric 0.005 1.5 8]
@@ -354,6 +398,40 @@ test check_offgrid-groups-6 {a table whose grid differs from that of cell_rise} 
     mazarc::check_offgrid::groups [inverter_liberty "" "0.001, 0.2"] $inverter_view
 } -returnCodes error -result {sky130_fd_sc_hd__inv_8 in the written Liberty A to Y when "": index_2 of fall_transition differs from that of cell_rise}
 
+test check_offgrid-groups-7 {a derived arc of a timing type the check cannot judge} -body {
+    mazarc::check_offgrid::groups [inverter_liberty ""] \
+        [dict replace $inverter_view arcs [list [dict replace [lindex [dict get $inverter_view arcs] 0] timing_type rising_edge]]]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_8 in the written Liberty: derived arc A to Y (rising_edge) has a timing type that the unseen-point check cannot judge}
+
+# three-state groups of einvp_1 against its derived arcs
+set corner tt_025C_1v80
+set einvp_view [mazarc::flow::cell_view hd einvp_1 [file join $scratch einvp_view]]
+
+proc case_groups {case {left {}}} {
+    set path [file join $::offgrid_cases $case]
+    mazarc::check_offgrid::groups [mazarc::liberty::parse [mazarc::liberty::read_file $path] $path] $::einvp_view $path $left
+}
+
+test check_offgrid-groups-8 {both three-state groups with their arcs, states and own tables} -body {
+    lmap group [case_groups einvp_1_three_state.lib] {
+        set arc [dict get $group arc]
+        list [dict get $arc related_pin] [dict get $arc timing_type] [dict get $arc timing_sense] [dict get $group when] \
+            [lmap state [dict get $group states] {list [dict get $state when] [dict get $state sense]}] \
+            [lmap kind {cell_rise rise_transition cell_fall fall_transition} {concat {*}[dict get $group tables $kind rows]}]
+    }
+} -result {{A combinational negative_unate {} {{TE negative_unate}} {{0.0111 0.0112 0.0113 0.0114} {0.0121 0.0122 0.0123 0.0124} {0.0131 0.0132 0.0133 0.0134} {0.0141 0.0142 0.0143 0.0144}}} {TE three_state_enable positive_unate {} {{!A positive_unate} {A positive_unate}} {{0.0211 0.0212 0.0213 0.0214} {0.0221 0.0222 0.0223 0.0224} {0.0231 0.0232 0.0233 0.0234} {0.0241 0.0242 0.0243 0.0244}}} {TE three_state_disable negative_unate {} {{!A negative_unate} {A negative_unate}} {{0.0311 0.0312 0.0313 0.0314} {0.0321 0.0322 0.0323 0.0324} {0.0331 0.0332 0.0333 0.0334} {0.0341 0.0342 0.0343 0.0344}}}}
+
+test check_offgrid-groups-9 {a derived three-state arc without a timing group} -body {
+    case_groups einvp_1_no_disable.lib
+} -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty: derived arc TE to Z (three_state_disable) has no timing group}
+
+test check_offgrid-groups-10 {an arc left out by the pending list may lack its group, and must lack it} -body {
+    set disable {{related_pin TE pin Z timing_type three_state_disable}}
+    set enable {{related_pin TE pin Z timing_type three_state_enable}}
+    list [llength [case_groups einvp_1_no_disable.lib $disable]] \
+        [catch {case_groups einvp_1_three_state.lib $enable} message] $message
+} -result {2 1 {sky130_fd_sc_hd__einvp_1 in the written Liberty: derived arc TE to Z (three_state_enable) is left out by the pending list and still has a timing group}}
+
 # run on a build folder
 proc written_liberty {build case} {
     file mkdir [file join $build liberty]
@@ -399,6 +477,126 @@ test check_offgrid-run-5 {a written library without cells fails for a requested 
     list [catch {mazarc::check_offgrid::run {hd {inv_8}} tt_025C_1v80 $build test} requested] $requested \
         [catch {mazarc::check_offgrid::run {hd {}} tt_025C_1v80 $build test} none] $none
 } -result {1 {sky130_fd_sc_hd__inv_8 in the written Liberty: cell missing} 1 {no unseen points to judge, because the chosen cells have no timing group}}
+
+# run on hd einvp_1 with tables simulated on a small grid
+namespace eval capture {
+    proc initialize {handle mode} {
+        return {initialize finalize write}
+    }
+    proc finalize {handle} {}
+    proc write {handle bytes} {
+        return ""
+    }
+    namespace export *
+    namespace ensemble create
+}
+
+proc quiet {script} {
+    chan push stdout capture
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        chan pop stdout
+    }
+}
+
+proc table_text {kind index_1 index_2 rows} {
+    set values [join [lmap row $rows {format {"%s"} [join $row ", "]}] ", "]
+    format {%s ("offgrid") { index_1 ("%s"); index_2 ("%s"); values (%s); }} $kind [join $index_1 ", "] [join $index_2 ", "] $values
+}
+
+proc group_text {related type sense index_1 index_2 tables} {
+    set text "timing () { related_pin : \"$related\"; timing_type : $type; timing_sense : $sense;"
+    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        append text " [table_text $kind $index_1 $index_2 [dict get $tables $kind]]"
+    }
+    return "$text }"
+}
+
+# the combinational arc takes the slowest of its states, with a generous transition guess for the window
+proc combinational_tables {view arc slews loads runs} {
+    set benches [lmap state [dict get $arc states] {
+        mazarc::timing::arc_bench hd $::corner [dict get $view graph] [dict get $view netlist] $arc $state
+    }]
+    set grid {}
+    foreach position [lsearch -all $benches *] {
+        foreach slew $slews {
+            foreach load $loads {
+                lappend grid [list $position $slew $load 2.0]
+            }
+        }
+    }
+    set name offgrid/einvp_1/combinational
+    set measured [dict get [quiet {mazarc::run::batch [list [dict create name $name \
+        text [mazarc::timing::cell_deck $benches $grid] points [llength $grid]]] -workers 3 -root $runs}] $name]
+    set count [expr {[llength $slews] * [llength $loads]}]
+    set tables {}
+    foreach slew $slews row [lsearch -all $slews *] {
+        set rows {}
+        foreach load $loads column [lsearch -all $loads *] {
+            set index [expr {$row * [llength $loads] + $column}]
+            lappend rows [mazarc::timing::slowest_entry [lmap bench $benches position [lsearch -all $benches *] {
+                mazarc::timing::point_result $bench [lindex $measured [expr {$position * $count + $index}]]
+            }]]
+        }
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            dict lappend tables $kind [lmap entry $rows {dict get $entry $kind}]
+        }
+    }
+    return $tables
+}
+
+set slews {0.01 0.1 1.0}
+set loads {0.001 0.01 0.05}
+set runs [file join $scratch runs]
+set einvp_build [file join $scratch einvp_run]
+set text ""
+foreach arc [dict get $einvp_view arcs] {
+    if {[dict get $arc timing_type] eq "combinational"} {
+        append text " " [group_text [dict get $arc related_pin] combinational [dict get $arc timing_sense] $slews $loads \
+            [combinational_tables $einvp_view $arc $slews $loads $runs]]
+    }
+}
+dict for {type group} [quiet {mazarc::tristate::tables hd $corner $einvp_view $slews $loads -workers 3 -root $runs}] {
+    append text " " [group_text [dict get $group related_pin] $type [dict get $group timing_sense] $slews $loads $group]
+}
+file mkdir [file join $einvp_build liberty]
+set channel [open [file join $einvp_build liberty mazarc_hd__$corner.lib] w]
+puts $channel "library (\"mazarc_hd__$corner\") { cell (\"sky130_fd_sc_hd__einvp_1\") { pin (Z) { direction : output;$text } } }"
+close $channel
+
+set einvp_status [catch {quiet {mazarc::check_offgrid::run {hd {einvp_1}} $corner $einvp_build test -workers 3 -root $runs}} einvp_result]
+set report [read [set channel [open [file join $einvp_build reports offgrid_$corner.md]]]][close $channel]
+set einvp_rows [lmap line [split $report \n] {
+    if {![string match "| hd |*" $line]} continue
+    lmap field [lrange [split $line |] 1 end-1] {string trim $field}
+}]
+puts [join [lmap row $einvp_rows {join $row " | "}] \n]
+puts "offgrid run on hd einvp_1: $einvp_result"
+
+test check_offgrid-run-6 {every judged row of einvp_1 is listed, and the run fails exactly when a row misses} -body {
+    set misses [llength [lsearch -all -index end $einvp_rows MISS]]
+    regexp {and (\d+) of (\d+) points miss it} $report -> missed judged
+    list [lmap row $einvp_rows {lrange $row 2 5}] $judged [expr {$einvp_status == ($missed > 0)}] [expr {($misses > 0) == ($missed > 0)}] \
+        [expr {$einvp_status ? $einvp_result eq "$missed of $judged unseen points miss 5% or 2 ps" : $einvp_result == $judged}]
+} -result [list [concat {*}[lmap group {{A combinational} {TE three_state_enable} {TE three_state_disable}} {
+    lmap kind {cell_rise rise_transition cell_fall fall_transition} {list "[lindex $group 0] to Z" [lindex $group 1] (default) $kind}
+}]] 108 1 1 1]
+
+test check_offgrid-run-7 {every ngspice value of einvp_1 is a positive time} -body {
+    lsort -unique [lmap row $einvp_rows {expr {[lindex $row 9] > 0}}]
+} -result 1
+
+test check_offgrid-run-8 {a three-state point that never reaches its threshold is named by its state, slew and load} -setup {
+    set saved [list $mazarc::tristate::enable_floor $mazarc::tristate::enable_slope]
+    set mazarc::tristate::enable_floor 0.001
+    set mazarc::tristate::enable_slope 0.0
+} -body {
+    catch {quiet {mazarc::check_offgrid::run {hd {einvp_1}} $corner $einvp_build test -workers 3 -root $runs}} message
+    lsearch -all -inline [split $message \n] {point *}
+} -cleanup {
+    lassign $saved mazarc::tristate::enable_floor mazarc::tristate::enable_slope
+} -result {{point 0 of hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/offgrid.1 is hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A at slew 0.037 ns, load 0.036 pF}}
 
 file delete -force $scratch
 cleanupTests

@@ -227,5 +227,40 @@ test flow-cost-2 {fewer than two deck sizes give no figure} -setup {
     set mazarc::run::timings $saved
 } -result {{} {} {}}
 
+test flow-deck-seconds-1 {every deck's seconds, and points of delay and three-state decks only} -setup {
+    set saved $mazarc::run::timings
+    set mazarc::run::timings [concat $fitted_timings {{name hd/sky130_fd_sc_hd__einvp_1/three_state.30.0 seconds 12.0 points 30}}]
+} -body {
+    set spent [mazarc::flow::deck_seconds]
+    lmap key {decks seconds points} {dict get $spent $key}
+} -cleanup {
+    set mazarc::run::timings $saved
+} -match near -result {7 277.0 100}
+
 file delete -force $scratch
+# arcs left out of the written Liberty
+test flow-left-out-1 {arc rows of the pending list by library and cell, other rows passed over} -body {
+    mazarc::flow::left_out [file join $::root tests cases flow left_out_good]
+} -result {{hd einvp_1} {{related_pin TE pin Z timing_type three_state_enable}} {hdll einvp_1} {{related_pin TE pin Z timing_type three_state_disable}}}
+
+test flow-left-out-2 {a garbled arc key fails with its line} -body {
+    mazarc::flow::left_out [file join $::root tests cases flow left_out_garbled]
+} -returnCodes error -result "[file join $::root tests cases flow left_out_garbled]:1: an arc left out is mazarc:arc:LIB:CELL:RELATED-PIN:TIMING_TYPE, not mazarc:arc:hd:einvp_1:TEZ:three_state_enable"
+
+set einvp_model {name sky130_fd_sc_hd__einvp_1 pins {Z {timing {
+    {related_pin A timing_type combinational when {}}
+    {related_pin TE timing_type three_state_enable when {}}
+    {related_pin TE timing_type three_state_disable when {}}}}}}
+
+test flow-without-arcs-1 {only the named group goes, first or last in the pin} -body {
+    list [lmap group [dict get [mazarc::flow::without_arcs $einvp_model {{related_pin TE pin Z timing_type three_state_enable}}] pins Z timing] {dict get $group timing_type}] \
+        [lmap group [dict get [mazarc::flow::without_arcs $einvp_model {{related_pin A pin Z timing_type combinational}}] pins Z timing] {dict get $group timing_type}] \
+        [lmap group [dict get [mazarc::flow::without_arcs $einvp_model {{related_pin TE pin Z timing_type three_state_disable}}] pins Z timing] {dict get $group timing_type}]
+} -result {{combinational three_state_disable} {three_state_enable three_state_disable} {combinational three_state_enable}}
+
+test flow-without-arcs-2 {an arc with no group to leave out, and a pin without timing, fail} -body {
+    list [catch {mazarc::flow::without_arcs $einvp_model {{related_pin A pin Z timing_type three_state_enable}}} none] $none \
+        [catch {mazarc::flow::without_arcs $einvp_model {{related_pin TE pin Y timing_type three_state_enable}}} pin] $pin
+} -result {1 {sky130_fd_sc_hd__einvp_1: no three_state_enable group from A to Z to leave out} 1 {sky130_fd_sc_hd__einvp_1: pin Y has no timing group to leave out}}
+
 cleanupTests

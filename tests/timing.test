@@ -288,11 +288,20 @@ proc state_entry {rise fall {rise_transition 0.5} {fall_transition 0.6}} {
         supply_rise [expr {10 * $rise}] supply_fall [expr {10 * $fall}] window 3.0
 }
 
-test timing-slowest-entry-1 {each edge takes the slower state, with its own transition and energy, in both orders} -body {
+test timing-slowest-entry-1 {each edge takes the slower state with its energy, in both orders, and a larger transition too} -body {
     set early [state_entry 0.30 0.20 0.11 0.21]
     set late [state_entry 0.10 0.40 0.12 0.22]
     list [mazarc::timing::slowest_entry [list $early $late]] [mazarc::timing::slowest_entry [list $late $early]]
-} -result [lrepeat 2 {cell_rise 0.30 rise_transition 0.11 supply_rise 3.0 cell_fall 0.40 fall_transition 0.22 supply_fall 4.0}]
+} -result [lrepeat 2 {cell_rise 0.30 rise_transition 0.12 supply_rise 3.0 cell_fall 0.40 fall_transition 0.22 supply_fall 4.0}]
+
+test timing-slowest-entry-3 {the transition is the largest of every state, whichever state is slower} -body {
+    set slow [state_entry 0.30 0.40 0.10 0.20]
+    set fast [state_entry 0.10 0.20 0.15 0.25]
+    lmap order [list [list $slow $fast] [list $fast $slow]] {
+        set chosen [mazarc::timing::slowest_entry $order]
+        list [dict get $chosen cell_rise] [dict get $chosen rise_transition] [dict get $chosen cell_fall] [dict get $chosen fall_transition]
+    }
+} -result {{0.30 0.15 0.40 0.25} {0.30 0.15 0.40 0.25}}
 
 test timing-slowest-entry-2 {no state, and a state without a delay, fail} -body {
     list [catch {mazarc::timing::slowest_entry {}} none] $none \
@@ -546,6 +555,41 @@ test timing-leakage-7 {the deck solves every state at gmin and at a tenth of it,
     regexp -all -inline {reset\noption gmin=\S+\nop\n[^\n]+\n[^\n]+\noption gmin=\S+\nop} $text
 } -result [list "reset\noption gmin=1e-17\nop\nlet leakage = -(i(vsupply) + i(vnwell)) * 1.8\nset leakage = \$&leakage\noption gmin=1e-18\nop" \
     "reset\noption gmin=1e-17\nop\nlet leakage = -(i(vsupply) + i(vnwell)) * 1.8\nset leakage = \$&leakage\noption gmin=1e-18\nop"]
+
+test timing-deck-size-1 {300 points a deck until the round is short, then shared by the workers down to 60} -body {
+    lmap {total workers} {5000 8 2400 8 2401 8 1000 8 100 8 1000 2 0 8} {mazarc::timing::deck_size $total $workers}
+} -result {300 300 300 125 60 300 60}
+
+# several states of one cell in one deck
+test timing-cell-deck-1 {two states of xnor2_1 share a deck, each point setting every input level before its reset} -body {
+    set view [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]
+    set arc [lindex [dict get $view arcs] 0]
+    set benches [lmap state [dict get $arc states] {
+        dict merge [mazarc::timing::arc_bench hd tt_025C_1v80 [dict get $view graph] [dict get $view netlist] $arc $state] {drive {0.01 2.0}}
+    }]
+    set text [mazarc::timing::cell_deck $benches {{0 0.1 0.01 0.05} {1 0.1 0.01 0.05}}]
+    list [regexp -all -inline -line {^vinput_.*$} $text] [regexp -all -inline -line {^\.param .*$} $text] \
+        [regexp -all -inline {(?:alterparam (?:low|high)_\w+ = \S+\n){4}} $text] [regexp -all -line {^reset$} $text] \
+        [regexp -all -inline -line {^cload .*$} $text]
+} -result {{{vinput_A A 0 pwl(0 {low_A} {t1} {low_A} {t1+ramp} {high_A} {t2} {high_A} {t2+ramp} {low_A})} {vinput_B B 0 pwl(0 {low_B} {t1} {low_B} {t1+ramp} {high_B} {t2} {high_B} {t2+ramp} {low_B})}} {{.param vdd=1.8 ramp=10p load=1f t1=20p t2=1n low_A=0 high_A=0 low_B=0 high_B=0}} {{alterparam low_A = 0
+alterparam high_A = 1.8
+alterparam low_B = 0
+alterparam high_B = 0
+} {alterparam low_A = 0
+alterparam high_A = 1.8
+alterparam low_B = 1.8
+alterparam high_B = 1.8
+}} 2 {{cload Y 0 {load}}}}
+
+test timing-cell-deck-2 {states of two cells are refused in one deck} -body {
+    set xnor [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]
+    set inv [mazarc::flow::cell_view hd inv_8 [file join $scratch build]]
+    set benches [lmap view [list $xnor $inv] {
+        set arc [lindex [dict get $view arcs] 0]
+        mazarc::timing::arc_bench hd tt_025C_1v80 [dict get $view graph] [dict get $view netlist] $arc [lindex [dict get $arc states] 0]
+    }]
+    mazarc::timing::cell_deck $benches {{0 0.1 0.01 0.05} {1 0.1 0.01 0.05}}
+} -returnCodes error -result {one delay deck holds one cell and output, not hd/sky130_fd_sc_hd__xnor2_1/A-Y/!B and hd/sky130_fd_sc_hd__inv_8/A-Y}
 
 file delete -force $scratch
 cleanupTests

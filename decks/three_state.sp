@@ -1,0 +1,34 @@
+* mazarc three_state {{cell}} {{related_pins}} to {{pin}}
+.lib {{models}} {{section}}
+.include {{netlist}}
+.temp {{temp}}
+.param vdd={{vdd}} ramp=10p load=1f t1={{t1}} release={{release}} {{level_params}}
+.param precharge_on=0 precharge_level=0 pull_on=0 pull_level=0 pull_resistance={{pull_resistance}}
+
+vsupply {{power}} 0 {vdd}
+vnwell {{nwell}} 0 {vdd}
+vground {{ground}} 0 0
+vpwell {{pwell}} 0 0
+{{input_sources}}
+
+xcell {{connections}} {{cell}}
+cload {{pin}} 0 {load}
+
+* enable precharge, held at the rail opposite the driven one until release
+vprecharge precharge 0 {precharge_level}
+vprecharge_control precharge_control 0 pwl(0 {precharge_on} {release} {precharge_on} {release+1p} 0)
+sprecharge {{pin}} precharge precharge_control 0 hold
+
+* disable pull towards the rail opposite the driven one
+vpull pull 0 {pull_level}
+vpull_control pull_control 0 {pull_on}
+rpull {{pin}} pull_switch {pull_resistance}
+spull pull_switch pull pull_control 0 hold
+
+.model hold sw vt=0.5 vh=0 ron=1 roff=1e14
+
+.control
+set num_threads=1
+{{points}}
+.endc
+.end

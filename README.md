@@ -6,8 +6,15 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 | command | what it does |
 |---|---|
-| `make` | characterises inv_8 in both libraries at tt_025C_1v80 for timing and the twelve cells for noise, checks the timing at unseen points and plays the side models back, solves every arc state of the twelve cells at DC, writes the twin and arc-difference reports, and copies the Liberty files to liberty/, the side models to sidemodel/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8 for timing, inv_8 and xnor2_1 for noise, both libraries), checks the timing at unseen points, plays the side models back, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
+| `make` | characterises the six cells of both libraries at tt_025C_1v80 for timing and noise, checks the timing at unseen points, plays the side models back, solves every arc state at DC, writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml), and copies the CI sample's Liberty to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1 and einvp_1 for timing, inv_8 and xnor2_1 for noise, both libraries), checks the timing at unseen points, plays the side models back, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
+
+| file | written by | committed |
+|---|---|---|
+| build/liberty/mazarc_LIB__CORNER.lib | `bin/mazarc characterise`, every cell it was given | no |
+| build/sample/mazarc_LIB__CORNER.lib | `bin/mazarc sample`, the CI sample cells from the saved cell models | as liberty/, by `make` |
+| build/sidemodel/CELL__CORNER.lib | `bin/mazarc noise` | inv_8 and xnor2_1 as sidemodel/, by `make` |
+| build/reports/*.md | `bin/mazarc characterise`, `offgrid`, `vm`, `sensitise` | as reports/, by `make` |
 
 `.ci/run` installs the Debian packages it needs and calls `make test` with an empty HOME. Every stage prints its wall time.
 
@@ -22,7 +29,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 | signoff | the project's sign-off of each written Liberty |
 | sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers |
 
-Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, Vm playback and p read-back, which are built, and timed paths, p against transient noise and noise-immunity playback, which may stand only as not built yet).
+Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, Vm playback and p read-back, which are built, and timed paths, p against transient noise and noise-immunity playback, which may stand only as not built yet).
 
 ## Results
 
@@ -47,7 +54,7 @@ A transient point costs 0.141 s on one core in the CI run with two workers (plan
 
 | folder | holds |
 |---|---|
-| bin/mazarc | the command line: `characterise`, `offgrid`, `noise`, `vm`, `sensitise`, `twins`, `arcs`, `pending` |
+| bin/mazarc | the command line: `characterise`, `sample`, `offgrid`, `noise`, `vm`, `sensitise`, `twins`, `arcs`, `pending` |
 | src/ | the Tcl package, one file a stage |
 | decks/ | ngspice deck templates with `{{name}}` placeholders |
 | liberty/ | the committed Liberty samples, written by `make` |
