@@ -142,11 +142,7 @@ proc ::mazarc::noise::bench_name {bench} {
 
 # inputs of the cell, each driven by its own parameter, in port order
 proc ::mazarc::noise::inputs {bench} {
-    set pins [concat [list [dict get $bench related_pin]] [dict keys [dict get $bench sides]]]
-    lmap port [dict get $bench ports] {
-        if {$port ni $pins} continue
-        set port
-    }
+    ::mazarc::timing::bench_inputs $bench
 }
 
 # one deck per cell: every arc state of the cell shares its model load
@@ -168,11 +164,16 @@ proc ::mazarc::noise::deck_values {benches points} {
 # side inputs at their levels of the state, the related pin at the level given; the parameters
 # take effect at the next reset
 proc ::mazarc::noise::state_lines {bench vdd level} {
+    level_lines $bench $vdd $level "alterparam level_%s = %s"
+}
+
+# one line an input from FORM, which takes the pin and its level
+proc ::mazarc::noise::level_lines {bench vdd level form} {
     set lines {}
     dict for {pin side} [dict get $bench sides] {
-        lappend lines "alterparam level_$pin = [expr {$side ? [number $vdd] : 0}]"
+        lappend lines [format $form $pin [expr {$side ? [number $vdd] : 0}]]
     }
-    lappend lines "alterparam level_[dict get $bench related_pin] = [number $level]"
+    lappend lines [format $form [dict get $bench related_pin] [number $level]]
     return $lines
 }
 
@@ -183,12 +184,7 @@ proc ::mazarc::noise::state_alters {bench vdd level} {
 }
 
 proc ::mazarc::noise::input_alters {bench vdd level} {
-    set lines {}
-    dict for {pin side} [dict get $bench sides] {
-        lappend lines "alter vinput_$pin = [expr {$side ? [number $vdd] : 0}]"
-    }
-    lappend lines "alter vinput_[dict get $bench related_pin] = [number $level]"
-    return $lines
+    level_lines $bench $vdd $level "alter vinput_%s = %s"
 }
 
 proc ::mazarc::noise::number {value} {
