@@ -264,8 +264,11 @@ were read. The cases below were found there and repaired at their cause.
      - high
      - The states of an arc share one grid, refined on every state and on
        the slowest state at every point. The default group takes the slowest
-       state entry by entry, with the transition and energy of the same
-       state for each output edge.
+       state entry by entry, with the energy of the same state for each
+       output edge and the largest transition of the allowed states. The
+       transition of the slowest state alone jumped where two states' delays
+       cross, and hd xnor2_1 then missed the unseen-point bound by 4.3 ps on
+       fall_transition.
      - tests/timing.test and tests/flow.test with those crossing tables in
        both orders, and tests/check_offgrid.test for the slowest state of
        the unseen-point check in both orders.
@@ -305,3 +308,30 @@ were read. The cases below were found there and repaired at their cause.
        transitions.
      - tests/flow.test and tests/timing.test, with unequal values in both
        orders and error messages matched.
+   * - 19
+     - A timing deck held 48 points of one arc state, so its model load of
+       about 8 s was 65% of the CPU of the first slice (41 decks for 1740
+       points), and the six cells would not fit three corners.
+     - medium
+     - A deck holds the points of every state of a cell for one refinement
+       round, up to 300 points, and a short round is shared among the
+       workers down to 60 points a deck. Every input is a source whose
+       levels each point sets before its reset.
+     - tests/timing.test for the deck text and the deck size, and the cost
+       table of reports/timing_tt_025C_1v80.md.
+   * - 20
+     - The einvp_1 enable delay depends on how long the output was held at
+       the opposite rail, because the inner node of the NMOS stack charges
+       slowly. On hd with A high, 479 ps of slew and 1.016 fF, the settled
+       state gives 44.0 ps, holding the output for 20 ns from a floating
+       start gives 42.4 ps, and for 1.5 ns 41.4 ps, which is what signoff's
+       enable deck does (41.66 ps in its run). The released low output of a
+       disable arc starts to move while TE still ramps, so its delay bends
+       between grid points.
+     - high
+     - The enable deck settles every node with the output held at the
+       opposite rail. The hd enable arc and both disable arcs are left out
+       of the written Liberty and stand on signoff/pending with their
+       measured errors.
+     - tests/tristate.test against a .ic deck at the same point, and the
+       unseen-point check on every three-state group written.

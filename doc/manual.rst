@@ -85,7 +85,12 @@ default group without ``when``. A shipped ``when`` matches the state with the
 same truth table, and a timing_type matches once a ``_rise`` or ``_fall``
 suffix is dropped, while the suffix is still listed. Every difference in
 related_pin, timing_sense, timing_type and ``when`` is listed, together with
-the differences between the hd and hdll twins.
+the differences between the hd and hdll twins. The timing groups of the
+written Liberty in build/liberty/ are compared in the same way, once with the
+derived arcs, where a missing or extra group is a difference of its own, and
+once with the shipped file. Arcs that signoff/pending leaves out are named and
+not compared, cells the written file lacks are named in one line, and a
+written file that cannot be parsed fails the command.
 
 ``bin/mazarc sensitise`` checks every arc state against the transistors. Each
 state is solved at DC with its side inputs at the levels of its ``when`` and
@@ -97,10 +102,15 @@ its sense, and an enable or disable state must switch the output between
 driven and off at the levels its sense names. Any disagreement fails CI.
 The deliberate test bug tests/faults/controlling_side_input.patch records the
 states of the first input's arcs with their first side input at the other
-level. It is the fault controlling_side_input of signoff/hd.toml, which runs
-the check on hd, and there 10 of the 62 points disagree (xnor2_1 A to Y
+level. It is the fault controlling_side_input_dc of signoff/hd.toml, which
+runs the check on hd, and there 10 of the 62 points disagree (xnor2_1 A to Y
 changes its sense, and nand3b_4, o2bb2ai_1 and einvp_1 no longer follow the
-related pin).
+related pin). The same patch is the fault controlling_side_input, whose build
+characterises hd xnor2_1 from the patched arcs, and signoff's liberty check
+must then fail on its item senses, because the written senses of A to Y go
+against the function. On nand3b_4, o2bb2ai_1 and einvp_1 the patched states
+do not switch the output, so a characterisation stops with an error, which a
+fault may not count as a catch.
 
 Decks and runner
 ----------------

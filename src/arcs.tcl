@@ -1,5 +1,6 @@
 namespace eval ::mazarc::arcs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pending [file join $root signoff pending]
 }
 
 proc ::mazarc::arcs::arc_when {sides} {
@@ -748,19 +749,33 @@ proc ::mazarc::arcs::written_lines {lib corner path} {
         return $lines
     }
 
-    # both comparisons per cell
+    # both comparisons per cell, less the arcs that the pending list leaves out
+    variable pending
+    set left [::mazarc::flow::left_out $pending]
     set derived_rows {}
     set shipped_rows {}
     set counts {}
+    set left_lines {}
     foreach cell [::mazarc::kit::cells] {
         if {![dict exists $library cells $cell]} {
             continue
         }
         set group [dict get $library cells $cell]
         set view [kit_view $lib $cell]
+        set arcs [dict get $view arcs]
+        if {[dict exists $left "$lib $cell"]} {
+            foreach out [dict get $left "$lib $cell"] {
+                lappend left_lines "- $cell [dict get $out related_pin] to [dict get $out pin] ([dict get $out timing_type])"
+                set arcs [lmap arc $arcs {
+                    if {[dict get $arc related_pin] eq [dict get $out related_pin] && [dict get $arc pin] eq [dict get $out pin]
+                        && [dict get $arc timing_type] eq [dict get $out timing_type]} continue
+                    set arc
+                }]
+            }
+        }
         try {
             set written [written_entries [shipped_timing $group]]
-            set against_derived [written_differences $cell [dict get $view inputs] [dict get $view arcs] $written]
+            set against_derived [written_differences $cell [dict get $view inputs] $arcs $written]
         } on error {message} {
             error "$path:[::mazarc::liberty::group_line $path $group]: $message"
         }
@@ -772,6 +787,9 @@ proc ::mazarc::arcs::written_lines {lib corner path} {
         dict set counts $cell [list [llength $against_derived] [llength $against_shipped]]
     }
 
+    if {[llength $left_lines]} {
+        lappend lines "Arcs left out of the written Liberty by signoff/pending, so not compared:" "" {*}$left_lines ""
+    }
     lappend lines "### Written against the derived arcs" ""
     if {[llength $derived_rows]} {
         lappend lines "| cell | arc | timing_type | when | derived | written | difference |" "|---|---|---|---|---|---|---|"

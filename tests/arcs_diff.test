@@ -1,5 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# the written Liberty is compared with every derived arc, whatever the project's own pending list leaves out
+set mazarc::arcs::pending [file join $::root tests cases arcs pending_none]
+
 set cases [file join $::root tests cases arcs]
 
 # hand-written discovered arcs
@@ -395,5 +398,15 @@ Outside the working set and not compared: nand2.
 
 No cell of the working set is in the written Liberty, so nothing was compared.
 }
+
+test arcs_diff-9.14 {an arc the pending list leaves out is named and not counted as missing} -setup {
+    set saved $mazarc::arcs::pending
+    set mazarc::arcs::pending [file join $::root tests cases flow left_out_good]
+} -body {
+    set text [written_report hd written_hd]
+    list [regexp -all -inline -line {^- einvp_1 .*$} $text] [regexp -inline -line {^\| einvp_1 \| \d+ \| \d+ \|$} $text]
+} -cleanup {
+    set mazarc::arcs::pending $saved
+} -result {{{- einvp_1 TE to Z (three_state_enable)}} {{| einvp_1 | 1 | 0 |}}}
 
 cleanupTests

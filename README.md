@@ -33,22 +33,22 @@ Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on
 
 ## Results
 
-The figures below come from a clean run of `.ci/run` on two cores at tt_025C_1v80 (CI sample: inv_8 in both libraries) and from a clean run of `make` on eight cores, whose reports are committed in reports/.
+The figures below come from a run of `make` on eight cores at tt_025C_1v80 over the six cells of both libraries, whose reports are committed in reports/, and from a clean run of `.ci/run` on two cores (CI sample: inv_8, xnor2_1 and einvp_1 in both libraries).
 
-| figure | hd inv_8 | hdll inv_8 | bound | run |
+| figure | hd | hdll | bound | run |
 |---|---|---|---|---|
-| signoff | SIGNOFF PASS, 23 items in 5 checks | SIGNOFF PASS, 23 items in 5 checks | SIGNOFF PASS | .ci/run |
-| median error against the kit's tables (signoff reference) | 10.3% of 780 entries | 17.7% of 672 entries | 25% | .ci/run |
-| worst error at 72 unseen points | 4.9 ps on 466.6 ps (cell_rise) | 5.6 ps on 460.7 ps (cell_rise) | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md) |
-| grid (slews by loads) | 14 by 16 | 15 by 16 | 16 points an axis | `make` (reports/timing_tt_025C_1v80.md) |
-| leakage with A low, A high (gmin 1e-17 S) | 1.774 pW, 21.8 pW | 0.781 pW, 5.017 pW | moves under 1% at 1e-18 S | `make` (reports/timing_tt_025C_1v80.md) |
+| signoff on the full library | SIGNOFF PASS, 331 arcs items | SIGNOFF PASS, 338 arcs items | SIGNOFF PASS | `make` (signoff/hd_full.toml, signoff/hdll_full.toml) |
+| median error against the kit's tables (signoff reference) | 9.4% | 13.7% | 25% | `make` |
+| worst unseen point, as a share of the delay or slew | 3.1% (inv_8 cell_fall, 3.83 ps on 123.07 ps) | 2.6% (nand3b_4 C to Y rise_transition, 21.58 ps on 833.17 ps) | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md, 2628 points) |
+| einvp_1 Z capacitance, A and TE low | 1.555 fF | 1.738 fF | | `make` (build/liberty) |
+| arcs left out of the written Liberty | einvp_1 TE to Z enable and disable | einvp_1 TE to Z disable | | signoff/pending |
 | Vm of inv_8 A to Y at 1.8 V and 0.6 V | 797.2 mV, 262.9 mV | 826.1 mV, 304.9 mV | | `make` (reports/noise_inv_8.md) |
 | worst Vm playback error over the 27 combinational arc states | 0.16 mV (mux2i_1 S to Y) | 0.22 mV (mux2i_1 S to Y) | 15 mV | `make` (`bin/mazarc vm`, 216 points) |
 | V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8.md) |
 | worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
 | arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
 
-A transient point costs 0.141 s on one core in the CI run with two workers (plan target 0.2 s), and the code before the gmin change gave 0.143 s on the same machine with eight. The whole of `.ci/run` took 789 s on two cores on commit 33309dd, before the noise CI sample gained xnor2_1.
+The cost of the timing stage (wall and CPU time, points, cost per point and the share of model load) is in reports/timing_tt_025C_1v80.md.
 
 ## Layout
 

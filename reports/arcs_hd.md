@@ -2,7 +2,7 @@
 
 This report is written by `bin/mazarc arcs`, which reads the netlists $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice and $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl and the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib.
 
-Every discovered arc is compared as a timing group per state with its when, and a default group without when that carries the timing_sense of the arc, as the written Liberty will hold them. A shipped when matches the state whose when has the same truth table over the cell's inputs. A timing_type matches once a `_rise` or `_fall` suffix is dropped, and the suffix is still listed as a difference.
+Every discovered arc is compared as a timing group per state with its when, and a default group without when that carries the timing_sense of the arc. A shipped when matches the state whose when has the same truth table over the cell's inputs. A timing_type matches once a `_rise` or `_fall` suffix is dropped, and the suffix is still listed as a difference.
 
 ## Functions
 
@@ -71,3 +71,61 @@ Every discovered arc is compared as a timing group per state with its when, and 
 ## hd against hdll
 
 The discovered arcs of hd and hdll agree for every cell in related_pin, timing_type and timing_sense, and in the when and sense of every state. There is no twin difference.
+
+## Written Liberty
+
+The written Liberty build/liberty/mazarc_hd__tt_025C_1v80.lib (library mazarc_hd__tt_025C_1v80) is compared with the derived arcs and with sky130_fd_sc_hd. It must hold a default group without when for every derived arc, and a group per state with its when where a combinational arc has several states. A three-state arc and an arc of one state are written as their default group alone. The written groups are compared with the shipped file in the same way as the derived arcs above.
+
+Arcs left out of the written Liberty by signoff/pending, so not compared:
+
+- einvp_1 TE to Z (three_state_enable)
+- einvp_1 TE to Z (three_state_disable)
+
+### Written against the derived arcs
+
+The written Liberty holds exactly the groups of the derived arcs.
+
+### Written against sky130_fd_sc_hd
+
+| cell | arc | timing_type | when | written | shipped | difference |
+|---|---|---|---|---|---|---|
+| o2bb2ai_1 | A1_N to Y | combinational | A2_N&!B1&B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A1_N to Y | combinational | A2_N&B1&!B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A1_N to Y | combinational | A2_N&B1&B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A2_N to Y | combinational | A1_N&!B1&B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A2_N to Y | combinational | A1_N&B1&!B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | A2_N to Y | combinational | A1_N&B1&B2 | positive_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B1 to Y | combinational | !A1_N&!A2_N&!B2 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B1 to Y | combinational | !A1_N&A2_N&!B2 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B1 to Y | combinational | A1_N&!A2_N&!B2 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B2 to Y | combinational | !A1_N&!A2_N&!B1 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B2 to Y | combinational | !A1_N&A2_N&!B1 | negative_unate | none | no shipped group has this when |
+| o2bb2ai_1 | B2 to Y | combinational | A1_N&!A2_N&!B1 | negative_unate | none | no shipped group has this when |
+| mux2i_1 | A0 to Y | combinational | !A1&!S | negative_unate | none | no shipped group has this when |
+| mux2i_1 | A0 to Y | combinational | A1&!S | negative_unate | none | no shipped group has this when |
+| mux2i_1 | A1 to Y | combinational | !A0&S | negative_unate | none | no shipped group has this when |
+| mux2i_1 | A1 to Y | combinational | A0&S | negative_unate | none | no shipped group has this when |
+| mux2i_1 | S to Y | combinational | !A0&A1 | negative_unate | none | no shipped group has this when |
+| mux2i_1 | S to Y | combinational | A0&!A1 | positive_unate | none | no shipped group has this when |
+| mux2i_1 | S to Y | combinational | none | non_unate | negative_unate | one of 2 shipped groups without when, and the written state !A0&A1 carries negative_unate |
+| mux2i_1 | S to Y | combinational | none | non_unate | positive_unate | one of 2 shipped groups without when, and the written state A0&!A1 carries positive_unate |
+| xnor2_1 | A to Y | combinational | !B | negative_unate | none | no shipped group has this when |
+| xnor2_1 | A to Y | combinational | B | positive_unate | none | no shipped group has this when |
+| xnor2_1 | A to Y | combinational | none | non_unate | negative_unate | one of 2 shipped groups without when, and the written state !B carries negative_unate |
+| xnor2_1 | A to Y | combinational | none | non_unate | positive_unate | one of 2 shipped groups without when, and the written state B carries positive_unate |
+| xnor2_1 | B to Y | combinational | !A | negative_unate | none | no shipped group has this when |
+| xnor2_1 | B to Y | combinational | A | positive_unate | none | no shipped group has this when |
+| xnor2_1 | B to Y | combinational | none | non_unate | negative_unate | one of 2 shipped groups without when, and the written state !A carries negative_unate |
+| xnor2_1 | B to Y | combinational | none | non_unate | positive_unate | one of 2 shipped groups without when, and the written state A carries positive_unate |
+| einvp_1 | TE to Z | three_state_enable | none | none | positive_unate | no written arc from TE to Z |
+| einvp_1 | TE to Z | three_state_disable | none | none | negative_unate | no written arc from TE to Z |
+
+| cell | against the derived arcs | against sky130_fd_sc_hd |
+|---|---|---|
+| o2bb2ai_1 | 0 | 12 |
+| mux2i_1 | 0 | 8 |
+| xnor2_1 | 0 | 8 |
+| nand3b_4 | 0 | 0 |
+| einvp_1 | 0 | 2 |
+| inv_8 | 0 | 0 |
+| total | 0 | 30 |
