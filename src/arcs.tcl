@@ -791,25 +791,10 @@ proc ::mazarc::arcs::written_lines {lib corner path} {
         lappend lines "Arcs left out of the written Liberty by signoff/pending, so not compared:" "" {*}$left_lines ""
     }
     lappend lines "### Written against the derived arcs" ""
-    if {[llength $derived_rows]} {
-        lappend lines "| cell | arc | timing_type | when | derived | written | difference |" "|---|---|---|---|---|---|---|"
-        foreach row $derived_rows {
-            lappend lines [table_line [list [dict get $row cell] [arc_name $row] [dict get $row timing_type] [dict get $row when] \
-                [dict get $row derived] [dict get $row written] [dict get $row words]]]
-        }
-    } else {
-        lappend lines "The written Liberty holds exactly the groups of the derived arcs."
-    }
+    lappend lines {*}[difference_lines $derived_rows {derived written} {derived written} \
+        "The written Liberty holds exactly the groups of the derived arcs."]
     lappend lines "" "### Written against $name" ""
-    if {[llength $shipped_rows]} {
-        lappend lines "| cell | arc | timing_type | when | written | shipped | difference |" "|---|---|---|---|---|---|---|"
-        foreach row $shipped_rows {
-            lappend lines [table_line [list [dict get $row cell] [arc_name $row] [dict get $row timing_type] [dict get $row when] \
-                [dict get $row discovered] [dict get $row shipped] [dict get $row words]]]
-        }
-    } else {
-        lappend lines "No difference was found."
-    }
+    lappend lines {*}[difference_lines $shipped_rows {written shipped} {discovered shipped} "No difference was found."]
     lappend lines "" "| cell | against the derived arcs | against $name |" "|---|---|---|"
     set totals {0 0}
     dict for {cell pair} $counts {
@@ -831,6 +816,20 @@ proc ::mazarc::arcs::table_cell {text} {
 
 proc ::mazarc::arcs::arc_name {row} {
     return "[dict get $row related_pin] to [dict get $row pin]"
+}
+
+# a table of difference rows under two column headings read from two keys of each row, or EMPTY
+proc ::mazarc::arcs::difference_lines {rows headings keys empty} {
+    if {![llength $rows]} {
+        return [list $empty]
+    }
+    lassign $headings first second
+    set lines [list "| cell | arc | timing_type | when | $first | $second | difference |" "|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lappend lines [table_line [list [dict get $row cell] [arc_name $row] [dict get $row timing_type] [dict get $row when] \
+            {*}[lmap key $keys {dict get $row $key}] [dict get $row words]]]
+    }
+    return $lines
 }
 
 proc ::mazarc::arcs::table_line {values} {
@@ -878,15 +877,7 @@ proc ::mazarc::arcs::shipped_report {lib corner command {written ""}} {
         lappend rows {*}$differences
     }
     lappend lines "## Differences from $name" ""
-    if {[llength $rows]} {
-        lappend lines "| cell | arc | timing_type | when | discovered | shipped | difference |" "|---|---|---|---|---|---|---|"
-        foreach row $rows {
-            lappend lines [table_line [list [dict get $row cell] [arc_name $row] [dict get $row timing_type] [dict get $row when] \
-                [dict get $row discovered] [dict get $row shipped] [dict get $row words]]]
-        }
-    } else {
-        lappend lines "No difference was found."
-    }
+    lappend lines {*}[difference_lines $rows {discovered shipped} {discovered shipped} "No difference was found."]
     lappend lines "" "| cell | differences |" "|---|---|"
     dict for {cell count} $counts {
         lappend lines "| $cell | $count |"

@@ -58,8 +58,9 @@ proc ::mazarc::tristate::bench {lib corner graph netlist arc state} {
     dict merge $bench [dict create input_edge $input_edge driven $driven output_edge $output_edge]
 }
 
+# the timing stage's name with the timing type before the when
 proc ::mazarc::tristate::bench_name {bench} {
-    set name "[dict get $bench lib]/[dict get $bench cell]/[dict get $bench related_pin]-[dict get $bench pin]/[dict get $bench timing_type]"
+    set name "[::mazarc::timing::bench_name [dict replace $bench when {}]]/[dict get $bench timing_type]"
     if {[dict get $bench when] ne ""} {
         append name "/[dict get $bench when]"
     }
