@@ -48,7 +48,12 @@ The figures below come from a run of `make` on eight cores at tt_025C_1v80 over 
 | worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
 | arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
 
-The cost of the timing stage (wall and CPU time, points, cost per point and the share of model load) is in reports/timing_tt_025C_1v80.md.
+| figure | hd sample | hdll sample | bound | run |
+|---|---|---|---|---|
+| signoff on the CI sample | SIGNOFF PASS, 6 checks, faults 3 of 3 | SIGNOFF PASS, 5 checks | SIGNOFF PASS | .ci/run on fca372a |
+| median error against the kit's tables (signoff reference) | 12.4% | 16.3% | 25% | .ci/run on fca372a |
+
+The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers: 1163 s of wall time, 7501 s of CPU in 191 decks, 25918 transient points at 0.223 s each, and 24.2% of the CPU spent loading models. The whole of `.ci/run` took 1727 s on two cores on commit fca372a.
 
 ## Layout
 
