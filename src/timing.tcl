@@ -58,8 +58,12 @@ proc ::mazarc::timing::arc_bench {lib corner graph netlist arc state} {
         sense [dict get $state sense] sides [dict get $state sides] when [dict get $state when]
 }
 
-proc ::mazarc::timing::bench_name {bench} {
+# a three-state bench names its timing type before its when
+proc ::mazarc::timing::bench_name {bench {type ""}} {
     set name "[dict get $bench lib]/[dict get $bench cell]/[dict get $bench related_pin]-[dict get $bench pin]"
+    if {$type ne ""} {
+        append name /$type
+    }
     if {[dict get $bench when] ne ""} {
         append name "/[dict get $bench when]"
     }

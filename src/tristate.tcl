@@ -58,17 +58,12 @@ proc ::mazarc::tristate::bench {lib corner graph netlist arc state} {
     dict merge $bench [dict create input_edge $input_edge driven $driven output_edge $output_edge]
 }
 
-# the timing stage's name with the timing type before the when
 proc ::mazarc::tristate::bench_name {bench} {
-    set name "[::mazarc::timing::bench_name [dict replace $bench when {}]]/[dict get $bench timing_type]"
-    if {[dict get $bench when] ne ""} {
-        append name "/[dict get $bench when]"
-    }
-    return $name
+    ::mazarc::timing::bench_name $bench [dict get $bench timing_type]
 }
 
 proc ::mazarc::tristate::inputs {bench} {
-    lsort [list [dict get $bench related_pin] {*}[dict keys [dict get $bench sides]]]
+    ::mazarc::timing::bench_inputs $bench
 }
 
 # decks
