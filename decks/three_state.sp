@@ -14,15 +14,18 @@ vpwell {{pwell}} 0 0
 xcell {{connections}} {{cell}}
 cload {{pin}} 0 {load}
 
+* the bench's switch and pull hang on node bench, so that vbench measures the charge they draw
+vbench {{pin}} bench 0
+
 * enable precharge, held at the rail opposite the driven one until release
 vprecharge precharge 0 {precharge_level}
 vprecharge_control precharge_control 0 pwl(0 {precharge_on} {release} {precharge_on} {release+1p} 0)
-sprecharge {{pin}} precharge precharge_control 0 hold
+sprecharge bench precharge precharge_control 0 hold
 
 * disable pull towards the rail opposite the driven one
 vpull pull 0 {pull_level}
 vpull_control pull_control 0 {pull_on}
-rpull {{pin}} pull_switch {pull_resistance}
+rpull bench pull_switch {pull_resistance}
 spull pull_switch pull pull_control 0 hold
 
 .model hold sw vt=0.5 vh=0 ron=1 roff=1e14

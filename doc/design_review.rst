@@ -10,9 +10,13 @@ the test or run that covers the change.
 The landings so far build the netlist reader, function derivation and arc
 enumeration of the twelve cells, the arc diff against the shipped Liberty and
 the sensitisation check of every arc state at DC, the deck cache and runner,
-NLDM timing, capacitance, leakage and internal power of inv_8, the Liberty
-writer, the check at unseen points, and ``signoff run`` on signoff/hd.toml and
-signoff/hdll.toml in CI. Coverage that belongs to a later part is marked "not
+NLDM timing, pin capacitance, leakage and internal power of all twelve cells
+at tt_025C_1v80 (the three-state arcs of einvp_1 on grids of their own), the
+Liberty writer, the check at unseen points, the DC noise stage of every
+combinational arc state (Vm, noise margins, V_mp, thermal and supply p and
+energy) with its side models and their playback, and ``signoff run`` on the
+CI sample (signoff/hd.toml and signoff/hdll.toml) in CI and on the full
+libraries under ``make``. Coverage that belongs to a later part is marked "not
 built yet", and that part stands on the pending list until it is built.
 
 The derived function and three_state of all six cells in both libraries are
@@ -20,7 +24,7 @@ compared with the shipped tt Liberty by full truth table (tests/logic.test and
 reports/arcs_hd.md and reports/arcs_hdll.md). The discovered arcs, senses and
 when strings are compared with the shipped tt Liberty in the same two reports,
 which list every difference, and the arc-state counts of all six cells are
-written by hand in tests/arcs.test.
+fixed as expected values in tests/arcs.test.
 
 Eq. (26) below is the supply-and-output model of the reference work
 (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical
@@ -330,8 +334,56 @@ were read. The cases below were found there and repaired at their cause.
        between grid points.
      - high
      - The enable deck settles every node with the output held at the
-       opposite rail. The hd enable arc and both disable arcs are left out
-       of the written Liberty and stand on signoff/pending with their
-       measured errors.
+       opposite rail. The hd enable arc and both disable arcs were left out
+       of the written Liberty and stood on signoff/pending with their
+       measured errors; rows 21 and 22 take both cases further.
      - tests/tristate.test against a .ic deck at the same point, and the
        unseen-point check on every three-state group written.
+
+Review of the twelve-cell landing
+---------------------------------
+
+The landing of all twelve cells at tt was run again from a clean clone, and
+the three-state arcs, the review probe decks and the wording of the reports
+were read. The two cases below concern the three-state arcs of einvp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The three-state arcs were simulated on the grid of the A to Z arc,
+       with no refinement of their own. A disable delay falls as the TE slew
+       grows, because the released output starts to move while TE still
+       ramps, and bends between the points of that grid: cell_rise missed
+       the unseen-point bound by +2.58 ps (8.3%) at 0.946 ns and 1.383 fF on
+       hd and by -5.26 ps (21%) at 1.427 ns and 4.912 fF on hdll, so both
+       disable arcs were left out.
+     - high
+     - Each three-state arc has slew and load axes of its own, from the same
+       base axes, refined by the midpoint rule on the slowest state of each
+       output edge, with one batch a round for every cell.
+     - tests/tristate.test (tristate-refine-1 to 4: a miss at a slew midpoint
+       adds that slew and no load, a miss at a load midpoint adds that load,
+       a grid that holds gains nothing), and the unseen-point gate on the
+       three-state groups of einvp_1 in CI and under ``make``.
+   * - 22
+     - The enable delay depends on how long the output was held at the
+       opposite rail before the edge, because the inner node of the NMOS
+       stack charges slowly. On hd einvp_1 with A high, 479 ps of slew and
+       1.016 fF, the settled state gives 43.96 ps, a hold of 1.5 ns from a
+       floating start 41.4 ps and a hold of 20 ns 42.4 ps. signoff's enable
+       deck holds the output for 1.5 ns and gave 41.66 ps in its run.
+     - high
+     - The enable deck precharges the output through a switch from the
+       operating point on, so every node is settled when the switch opens.
+       The hd enable arc stays out of the written Liberty under a 'tool:'
+       row of signoff/pending that states what signoff's deck does.
+     - tests/tristate.test (tristate-run-11: the settled enable fall at
+       0.479 ns and 1.016 fF is 44.0 ps in the product's deck and in a .ic
+       deck, tests/cases/tristate/enable_fall_ic.sp, within 1%).

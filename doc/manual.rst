@@ -181,9 +181,24 @@ signoff report and the timing report of the CI sample).
 Internal power is the supply energy of each output edge less leakage over the
 window, and less the load's CV² on a rising output.
 
-Three-state arcs are simulated on the grid of the combinational arc that
-drives the same output, with the other inputs at the levels of each state and
-one deck for all states of the cell. The capacitance of a three-state output
+Each three-state arc has a grid of its own, refined by the same midpoint rule
+from the same base axes, with the load axis ending where the combinational
+arcs to the same output end, so that max_capacitance stays theirs. The rule
+judges the slowest state of each output edge, which the arc's one timing
+group holds, because a disable delay falls as the enable slew grows and bends
+between points that suit the data arc (on the grid of the A to Z arc, hd
+einvp_1 missed the unseen-point bound on cell_rise by +2.58 ps at 0.946 ns
+and 1.383 fF). The points of every three-state state of all cells go into one
+batch a round, with the other inputs at the levels of each state. The
+timing report lists each three-state grid beside the combinational ones. The
+time step of a three-state point is a tenth of the ramp or of the expected
+output transition, at least 1 ps and at most 5 ps. Without the 5 ps bound the
+step followed the pull's time constant, and the disable delays of hd einvp_1
+moved by up to 5.8 ps from one slew to the next, so every three-state axis
+ran to 16 points with midpoints still missing; with it, steps of 5 ps and 1 ps
+agree within 0.1 ps at 20 probe points. The combinational decks keep their
+own rule, a tenth of the ramp or of the expected transition with no upper
+bound. The capacitance of a three-state output
 is measured by the pin-capacitance bench on the output itself, with the inputs
 at the first vector that turns the driver off (TE low on einvp_1).
 
@@ -209,6 +224,29 @@ transition is set by the resistor and the load, not by the cell, and exceeds
 max_transition at the larger loads (2.9 ns at 20 fF on hd einvp_1, from
 tests/tristate.test).
 
+Internal power of a three-state output is written per state of the other
+inputs, with related_pin TE: with A low the enable gives rise_power and the
+disable fall_power, and with A high the other way round, each table on the
+grid of the arc that gives it, as the kit's own Liberty groups them. The
+energy is the supply's over the window less leakage, less the load's CV² on an
+enable rise, where the cell charges the load, and less what the bench draws
+through the cell. The switch and the pull hang on one node behind a 0 V
+source, which measures the charge they draw from the output. The enable
+switch opens before the window starts, so its share is its off-state current.
+Where the cell holds the output high (an enable rise or a disable fall), the
+charge drawn through the pull-up is the bench's charge less what the output
+node's capacitance, the load's and the pin's own fall capacitance as measured
+with the driver off, gave up as the output fell, and vdd times that charge is
+removed. A low
+output's bench current flows to ground through the pull-down and never
+through the supply, so nothing is removed there. tests/tristate.test compares
+an enable rise and a disable fall of hd einvp_1 with A low with the same
+quantities integrated by hand from the run's own supply current and output
+voltage, the pull's current taken as the output voltage over the resistor and
+switch: 7.128 fJ against 7.129 fJ at 0.5 ns and 5 fF, and 4.107 fJ against
+4.107 fJ at 1.5 ns and 5 fF, where the supply energy with the pull's charge
+left in is 51.594 fJ.
+
 Liberty
 -------
 
@@ -230,7 +268,9 @@ smallest load end over its timing groups.
 
 An arc that signoff/pending names as mazarc:arc:LIB:CELL:RELATED-PIN:TIMING_TYPE
 is characterised and reported but left out of the written Liberty, with its
-measured error in the row. ``bin/mazarc sample`` writes the Liberty of the CI
+measured error in the row. Only its timing groups go: the internal power of a
+three-state state holds an edge of the enable arc and an edge of the disable
+arc in one group, and the energy is not what missed. ``bin/mazarc sample`` writes the Liberty of the CI
 sample cells to build/sample/ from the cell models a full run saved under
 build/models/, and ``make`` copies those files to liberty/. The full libraries
 stay under build/liberty/.
@@ -355,7 +395,9 @@ breaks this is refused. The table must agree with the slowest state its
 ``when`` allows within 5% or 2 ps, whichever is larger, at every point, where
 each transition is the largest of the allowed states. A three-state group is
 compared edge by edge with the state that gives that output edge, simulated by
-the same enable and disable decks as the tables. All states of a group share
+the same enable and disable decks as the tables. signoff notes that it does
+not simulate three_state_disable entries, so for the disable tables this check
+is the only comparison with ngspice at points the fit never saw. All states of a group share
 one deck. This is an accuracy gate, so a miss fails CI. The check also fails
 when it judges no point, when an arc derived from the netlist has no timing
 group in the written Liberty, and on a timing type it cannot judge.

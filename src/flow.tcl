@@ -71,19 +71,24 @@ proc ::mazarc::flow::disabled_sides {view pin} {
     error "[dict get $view name]: no input vector turns $pin off"
 }
 
-# slews and loads of the first combinational arc that drives the output of the three-state arcs
-proc ::mazarc::flow::three_state_grid {view tables} {
+# load axis end of the three-state arcs of a view: the smallest load end of the combinational
+# arcs that drive their output, so that max_capacitance stays that of the combinational arcs
+proc ::mazarc::flow::three_state_load_end {view tables} {
     set outputs [lsort -unique [lmap arc [dict get $view arcs] {
         if {[dict get $arc timing_type] eq "combinational"} continue
         dict get $arc pin
     }]]
+    set ends {}
     dict for {id table} $tables {
         lassign [split $id /] lib cell related output
         if {$lib eq [dict get $view lib] && $cell eq [dict get $view cell] && $output in $outputs} {
-            return [list [dict get $table index_1] [dict get $table index_2]]
+            lappend ends [lindex [dict get $table index_2] end]
         }
     }
-    error "[dict get $view name]: no combinational table on [join $outputs {, }] to take the three-state grid from"
+    if {![llength $ends]} {
+        error "[dict get $view name]: no combinational table on [join $outputs {, }] to take the three-state load end from"
+    }
+    tcl::mathfunc::min {*}$ends
 }
 
 proc ::mazarc::flow::state_text {inputs state} {
@@ -182,15 +187,20 @@ proc ::mazarc::flow::characterise {chosen corner build generator} {
     # delay, slew and energy tables
     set tables [::mazarc::timing::characterise $benches]
 
-    # three-state arcs on the grid of the combinational arc that drives the same output
-    set three_state_groups {}
+    # three-state arcs on grids of their own, up to the load end of the combinational arcs
+    set three_state_views {}
+    set load_ends {}
     dict for {lib cells} $three_state {
         foreach cell [dict keys $cells] {
             set view [dict get $views $lib $cell]
-            set grid [three_state_grid $view $tables]
-            puts "characterise: three-state arcs of [dict get $view name] on [llength [lindex $grid 0]] slews by [llength [lindex $grid 1]] loads"
-            dict set three_state_groups $lib $cell [::mazarc::tristate::tables $lib $corner $view {*}$grid]
+            dict set three_state_views "$lib $cell" $view
+            dict set load_ends "$lib $cell" [three_state_load_end $view $tables]
         }
+    }
+    set three_state_arcs {}
+    if {[dict size $three_state_views]} {
+        puts "characterise: three-state arcs of [dict size $three_state_views] cells"
+        set three_state_arcs [::mazarc::tristate::characterise $corner $three_state_views $load_ends]
     }
 
     # assemble and write
@@ -198,18 +208,18 @@ proc ::mazarc::flow::characterise {chosen corner build generator} {
         set models {}
         foreach cell $cells {
             set view [dict get $views $lib $cell]
-            set groups {}
-            if {[dict exists $three_state_groups $lib $cell]} {
-                set groups [dict get $three_state_groups $lib $cell]
+            set arcs {}
+            if {[dict exists $three_state_arcs "$lib $cell"]} {
+                set arcs [dict get $three_state_arcs "$lib $cell"]
             }
-            set model [cell_model $view $corner $tables [dict get $capacitances $lib $cell] [dict get $leakages $lib $cell] $vdd $groups]
+            set model [cell_model $view $corner $tables [dict get $capacitances $lib $cell] [dict get $leakages $lib $cell] $vdd $arcs]
             lappend models $model
             write_text [file join $build models $lib $corner [dict get $view name].tcl] $model\n
         }
         set path [write_library $lib $corner $models [file join $build liberty] $generator]
         puts "wrote $path"
     }
-    write_text [file join $build reports timing_$corner.md] [timing_report $tables $leakages $corner $generator \
+    write_text [file join $build reports timing_$corner.md] [timing_report $tables $three_state_arcs $leakages $corner $generator \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
     puts "wrote [file join $build reports timing_$corner.md]"
     return $tables
@@ -295,7 +305,8 @@ proc ::mazarc::flow::write_sample {chosen corner build folder generator} {
     return $written
 }
 
-proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd {three_state_groups {}}} {
+# three_state_arcs holds the cell's three-state arcs as ::mazarc::tristate::characterise gives them
+proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd {three_state_arcs {}}} {
     set lib [dict get $view lib]
     set cell [dict get $view cell]
     set graph [dict get $view graph]
@@ -345,10 +356,16 @@ proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd {t
         set output [dict get $arc pin]
         set type [dict get $arc timing_type]
         if {$type ne "combinational"} {
-            if {![dict exists $three_state_groups $type]} {
-                error "[dict get $view name]: no table for the $type arc $related to $output"
+            set found [lmap three_state $three_state_arcs {
+                set group [dict get $three_state group]
+                if {[dict get $group timing_type] ne $type || [dict get $group related_pin] ne $related
+                        || [dict get $group pin] ne $output} continue
+                dict remove $group pin
+            }]
+            if {[llength $found] != 1} {
+                error "[dict get $view name]: [llength $found] tables for the $type arc $related to $output, expected one"
             }
-            dict lappend timings $output [dict merge [dict get $three_state_groups $type] {when ""}]
+            dict lappend timings $output [lindex $found 0]
             continue
         }
         if {![dict exists $grouped "$related/$output"]} {
@@ -369,6 +386,13 @@ proc ::mazarc::flow::cell_model {view corner tables capacitances leakages vdd {t
                 rise_power [dict get $group rise_power] fall_power [dict get $group fall_power]]
         }
         dict set pins $output max_transition 1.5
+    }
+    if {[llength $three_state_arcs]} {
+        # a held-high output that the pull takes down gives up the charge of its fall capacitance
+        set pin_capacitances [dict map {pin capacitance} $capacitances {dict get $capacitance fall_capacitance}]
+        foreach power [::mazarc::tristate::power_groups $three_state_arcs $pin_capacitances $average_leakage] {
+            dict lappend powers [dict get $power pin] [dict remove $power pin]
+        }
     }
     dict for {output groups} $timings {
         dict set pins $output timing $groups
@@ -462,7 +486,7 @@ proc ::mazarc::flow::deck_seconds {} {
     dict create decks [llength $::mazarc::run::timings] seconds $seconds points $points
 }
 
-proc ::mazarc::flow::timing_report {tables leakages corner generator seconds} {
+proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner generator seconds} {
     set lines [list "# NLDM grids at $corner" "" \
         "| arc | states | slews | loads | max load (pF) | rounds | simulated points a state | worst midpoint / bound | at (table, slew ns, load pF) |" \
         "|---|---|---|---|---|---|---|---|---|"]
@@ -481,6 +505,18 @@ proc ::mazarc::flow::timing_report {tables leakages corner generator seconds} {
             [dict get $table worst_midpoint] [expr {[dict get $table capped] ? " (axis capped at 16 points)" : ""}] \
             [join [dict get $table worst_where] {, }]]
     }
+    dict for {key arcs} $three_state_arcs {
+        lassign $key lib cell
+        foreach arc $arcs {
+            set group [dict get $arc group]
+            lappend lines [format "| %s/%s/%s-%s %s | %d | %d | %d | %.4g | %d | %d | %.2f%s | %s |" \
+                $lib [::mazarc::kit::cell_name $lib $cell] [dict get $group related_pin] [dict get $group pin] [dict get $group timing_type] \
+                [llength [dict get $arc states]] [llength [dict get $group index_1]] [llength [dict get $group index_2]] \
+                [lindex [dict get $group index_2] end] [dict get $arc rounds] [dict get $arc simulated] \
+                [dict get $arc worst_midpoint] [expr {[dict get $arc capped] ? " (axis capped at 16 points)" : ""}] \
+                [join [dict get $arc worst_where] {, }]]
+        }
+    }
     lappend lines "" "Made by `$generator` in [format %.0f $seconds] s of wall time."
     set cost [point_cost]
     if {[dict size $cost]} {
@@ -489,13 +525,13 @@ proc ::mazarc::flow::timing_report {tables leakages corner generator seconds} {
             [format "| wall time | %.0f s |" $seconds] \
             [format "| CPU time of the decks that ran (ngspice, one thread each) | %.0f s in %d decks |" [dict get $spent seconds] [dict get $spent decks]] \
             [format "| transient points simulated (delay and three-state decks) | %d |" [dict get $spent points]] \
-            [format "| cost per transient point, fitted over %d delay decks | %.3f s (plan target 0.2 s) |" [dict get $cost decks] [dict get $cost per_point]] \
+            [format "| cost per transient point, fitted over %d delay decks | %.3f s (target 0.2 s) |" [dict get $cost decks] [dict get $cost per_point]] \
             [format "| model load a deck, fitted | %.1f s |" [dict get $cost load]] \
             [format "| share of the CPU time spent loading models | %.1f%% |" [expr {100.0 * [dict get $spent decks] * [dict get $cost load] / [dict get $spent seconds]}]]
     } else {
         lappend lines "" "Cost per transient point: not measured in this run, because too few delay decks ran (the rest came from the cache)."
     }
-    lappend lines "" "The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds."
+    lappend lines "" "The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds."
 
     # leakage beside the kit's
     lappend lines "" "## Leakage at $corner" "" \

@@ -93,6 +93,17 @@ proc ::mazarc::liberty::write_library {path name corner header cells {generator 
                 dict set templates [template_name delay $index_1 $index_2] [list $index_1 $index_2]
             }
         }
+        dict for {pin data} [dict get $cell pins] {
+            if {![dict exists $data internal_power]} {
+                continue
+            }
+            foreach power [dict get $data internal_power] {
+                foreach kind {rise_power fall_power} {
+                    lassign [table_axes $power $kind] index_1 index_2
+                    dict set templates [template_name delay $index_1 $index_2] [list $index_1 $index_2]
+                }
+            }
+        }
     }
     dict for {template axes} $templates {
         lassign $axes index_1 index_2
@@ -227,14 +238,24 @@ proc ::mazarc::liberty::timing_lines {timing} {
     return $out
 }
 
+# the axes of one table of a power group: its own where the group gives them in axes, because the
+# two edges of a three-state group come from the enable and disable arcs with grids of their own
+proc ::mazarc::liberty::table_axes {power kind} {
+    if {[dict exists $power axes $kind]} {
+        return [dict get $power axes $kind]
+    }
+    list [dict get $power index_1] [dict get $power index_2]
+}
+
 proc ::mazarc::liberty::power_lines {power} {
-    set template [template_name power [dict get $power index_1] [dict get $power index_2]]
     set out [list "      internal_power () {" "        related_pin : [quote [dict get $power related_pin]];"]
     if {[dict get $power when] ne ""} {
         lappend out "        when : [quote [dict get $power when]];"
     }
     foreach kind {rise_power fall_power} {
-        lappend out {*}[table_lines $kind $template $power "        "]
+        lassign [table_axes $power $kind] index_1 index_2
+        set table [dict create index_1 $index_1 index_2 $index_2 $kind [dict get $power $kind]]
+        lappend out {*}[table_lines $kind [template_name power $index_1 $index_2] $table "        "]
     }
     lappend out "      }"
     return $out

@@ -533,6 +533,25 @@ proc ::mazarc::timing::refine_axis {axis intervals} {
     return [list $refined [expr {[llength $chosen] < [llength $intervals]}]]
 }
 
+# one round's outcome on a grid, from the intervals to split and the worst midpoint that judge
+# gives: the axes split within max_points, and the grid done where neither axis grew, capped
+# where an axis could not take every split
+proc ::mazarc::timing::refine_grid {grid split_slews split_loads worst where} {
+    lassign [refine_axis [dict get $grid slews] $split_slews] slews capped_slews
+    lassign [refine_axis [dict get $grid loads] $split_loads] loads capped_loads
+    set grown [expr {[llength $slews] != [llength [dict get $grid slews]] || [llength $loads] != [llength [dict get $grid loads]]}]
+    dict set grid worst $worst
+    dict set grid where $where
+    dict set grid rounds [expr {[dict get $grid rounds] + 1}]
+    dict set grid slews $slews
+    dict set grid loads $loads
+    if {!$grown} {
+        dict set grid done 1
+        dict set grid capped [expr {$capped_slews || $capped_loads}]
+    }
+    return $grid
+}
+
 # slowest state, entry by entry
 
 # each output edge takes the delay and energy of the slowest state and the largest transition
@@ -723,20 +742,10 @@ proc ::mazarc::timing::characterise {benches} {
                 continue
             }
             lassign [arc_points $grid] points names
-            lassign [judge $points [dict get $grid slews] [dict get $grid loads] $names] split_slews split_loads worst where
-            dict set grids $arc worst $worst
-            dict set grids $arc where $where
-            dict set grids $arc rounds [expr {[dict get $grids $arc rounds] + 1}]
-            lassign [refine_axis [dict get $grid slews] $split_slews] slews capped_slews
-            lassign [refine_axis [dict get $grid loads] $split_loads] loads capped_loads
-            set grown [expr {[llength $slews] != [llength [dict get $grid slews]] || [llength $loads] != [llength [dict get $grid loads]]}]
-            dict set grids $arc slews $slews
-            dict set grids $arc loads $loads
-            if {$grown} {
+            set grid [refine_grid $grid {*}[judge $points [dict get $grid slews] [dict get $grid loads] $names]]
+            dict set grids $arc $grid
+            if {![dict get $grid done]} {
                 incr open
-            } else {
-                dict set grids $arc done 1
-                dict set grids $arc capped [expr {$capped_slews || $capped_loads}]
             }
         }
         if {!$open} {

@@ -7,6 +7,12 @@ namespace eval ::mazarc::tristate {
     variable enable_slope 25.0
     variable output_capacitance 0.005
 
+    # largest time step: a step of a tenth of the ramp or of the expected transition moved the
+    # disable delays of hd einvp_1 by up to 5.8 ps at slews from 0.39 to 0.66 ns below 1 fF, and
+    # an enable delay at 1.395 ns and 71.4 fF by 28 ps, against steps of 5 ps and 1 ps, which
+    # agree within 0.1 ps at all 20 points of that probe
+    variable max_step 0.005
+
     # a released output is pulled towards the opposite rail through pull_resistance; the disable
     # delay runs from the related pin at 50% to the output having covered delay_fraction of the
     # swing from its driven level to the pull rail, and the transition spans transition_fractions
@@ -82,6 +88,7 @@ proc ::mazarc::tristate::timing_window {bench ramp load} {
     variable enable_slope
     variable output_capacitance
     variable pull_resistance
+    variable max_step
     if {[dict get $bench timing_type] eq "three_state_enable"} {
         set transition [expr {$enable_floor + $enable_slope * $load}]
         set window [expr {$ramp + 4.0 * $transition + 0.1}]
@@ -89,7 +96,7 @@ proc ::mazarc::tristate::timing_window {bench ramp load} {
         set transition [expr {$pull_resistance * ($load + $output_capacitance) * 1e-3}]
         set window [expr {$ramp + 0.5 + 4.0 * $transition}]
     }
-    list $window [expr {max(0.001, min($ramp, $transition) / 10.0)}]
+    list $window [expr {min($max_step, max(0.001, min($ramp, $transition) / 10.0))}]
 }
 
 proc ::mazarc::tristate::level_lines {bench} {
@@ -154,8 +161,10 @@ proc ::mazarc::tristate::point_lines {bench index slew load} {
             "meas tran transition trig v($pin) val=\$&transition_start $edge=1 targ v($pin) val=\$&transition_end $edge=1"
     }
     lappend lines \
+        "meas tran end_level find v($pin) at=[seconds [expr {$stop - $step}]]" \
         "meas tran charge integ i(vsupply) from=[seconds $t1] to=[seconds $stop]" \
-        "echo \"point = $index start = \$&start_level delay = \$&delay transition = \$&transition charge = \$&charge\" >> measure.txt"
+        "meas tran bench_charge integ i(vbench) from=[seconds $t1] to=[seconds $stop]" \
+        "echo \"point = $index start = \$&start_level end = \$&end_level delay = \$&delay transition = \$&transition charge = \$&charge bench = \$&bench_charge window = [seconds $window]\" >> measure.txt"
     return [join $lines \n]
 }
 
@@ -207,14 +216,15 @@ proc ::mazarc::tristate::deck {benches points} {
 
 # results
 
-# times in ns and supply energy in pJ over the edge window, with the load's share left in; the
-# disable edge of a high output also holds the current the cell feeds the pull until it lets go
+# times in ns and energies in pJ over the edge window: supply_EDGE is the supply's energy with the
+# load's share left in, bench_EDGE the energy vdd times the charge that the switch or the pull
+# drew from the output, and window the length of the window
 proc ::mazarc::tristate::result {bench measured} {
     variable precharge_limit
     variable driven_limit
     variable pull_resistance
     set name [bench_name $bench]
-    foreach key {start delay transition charge} {
+    foreach key {start end delay transition charge bench window} {
         if {![dict exists $measured $key]} {
             error "$name: no $key in the measure"
         }
@@ -242,10 +252,40 @@ proc ::mazarc::tristate::result {bench measured} {
         cell_$edge [expr {[dict get $measured delay] * 1e9}] \
         ${edge}_transition [expr {[dict get $measured transition] * 1e9}] \
         supply_$edge [expr {-[dict get $measured charge] * $vdd * 1e12}] \
-        start_level $start
+        bench_$edge [expr {[dict get $measured bench] * $vdd * 1e12}] \
+        start_level $start \
+        end_level [dict get $measured end] \
+        window [expr {[dict get $measured window] * 1e9}]
 }
 
-# tables
+# internal energy of one point in pJ, from its result, the load and the output pin's own
+# capacitance in pF and the cell's leakage in nW: the supply energy less leakage over the window,
+# less the load's CV2 where the cell charges the load (an enable rise), and, where the cell holds
+# the output high (an enable rise or a disable fall), less vdd times the charge the bench drew
+# from the output through the pull-up: the switch or pull's charge less what the capacitance of
+# the output node, the load's and the pin's own, gave up as the output fell. A low output's bench
+# current flows to ground through the pull-down and never through the supply.
+proc ::mazarc::tristate::internal_energy {bench entry load pin_capacitance leakage} {
+    set edge [dict get $bench output_edge]
+    foreach key [list supply_$edge bench_$edge start_level end_level window] {
+        if {![dict exists $entry $key]} {
+            error "[bench_name $bench]: no $key in the result"
+        }
+    }
+    set vdd [dict get $bench vdd]
+    set energy [expr {[dict get $entry supply_$edge] - $leakage * [dict get $entry window] * 1e-6}]
+    if {[dict get $bench timing_type] eq "three_state_enable" && $edge eq "rise"} {
+        set energy [expr {$energy - $load * $vdd * $vdd}]
+    }
+    if {[dict get $bench driven]} {
+        set fall [expr {max(0.0, [dict get $entry start_level] - [dict get $entry end_level])}]
+        set released [expr {($load + $pin_capacitance) * $fall * $vdd}]
+        set energy [expr {$energy - ([dict get $entry bench_$edge] - $released)}]
+    }
+    return $energy
+}
+
+# simulation
 
 proc ::mazarc::tristate::view_benches {lib corner view} {
     set benches {}
@@ -278,38 +318,75 @@ proc ::mazarc::tristate::grid_points {benches slews loads} {
 
 # results in the order of the points, with options passed to the batch
 proc ::mazarc::tristate::simulate {benches points args} {
-    variable points_per_deck
-    set first [lindex $benches 0]
+    dict get [simulate_cells [dict create cell [dict create benches $benches points $points]] {*}$args] cell
+}
+
+# one batch for the points of many cells, each set a dict of benches and points as
+# {bench_index slew load}, cut into decks by the timing stage's rule; results by set
+proc ::mazarc::tristate::simulate_cells {sets args} {
+    set workers [::mazarc::run::default_workers]
+    if {[dict exists $args -workers]} {
+        set workers [dict get $args -workers]
+    }
+    set total 0
+    dict for {key set} $sets {
+        incr total [llength [dict get $set points]]
+    }
+    set size [::mazarc::timing::deck_size $total $workers]
+
     set jobs {}
-    set plan {}
-    set chunk 0
-    for {set start 0} {$start < [llength $points]} {incr start $points_per_deck} {
-        set part [lrange $points $start [expr {$start + $points_per_deck - 1}]]
-        set name "[dict get $first lib]/[dict get $first cell]/three_state.[llength $points].$chunk"
-        lappend jobs [dict create name $name text [deck $benches $part] points [llength $part]]
-        dict set plan $name $part
-        incr chunk
+    set plans {}
+    dict for {key set} $sets {
+        set benches [dict get $set benches]
+        set points [dict get $set points]
+        set first [lindex $benches 0]
+        set plan {}
+        set chunk 0
+        for {set start 0} {$start < [llength $points]} {incr start $size} {
+            set part [lrange $points $start [expr {$start + $size - 1}]]
+            set name "[dict get $first lib]/[dict get $first cell]/three_state.[llength $points].$chunk"
+            lappend jobs [dict create name $name text [deck $benches $part] points [llength $part]]
+            dict set plan $name $part
+            incr chunk
+        }
+        dict set plans $key $plan
+    }
+    if {![llength $jobs]} {
+        return [dict map {key set} $sets {list}]
     }
 
     try {
         set results [::mazarc::run::batch $jobs {*}$args]
     } on error message {
-        error [failure_text $message $benches $plan]
+        set lines [list $message]
+        dict for {key plan} $plans {
+            lappend lines {*}[failure_lines $message [dict get $sets $key benches] $plan]
+        }
+        error [join $lines \n]
     }
 
     set found {}
-    dict for {name part} $plan {
-        foreach point $part measured [dict get $results $name] {
-            lassign $point index
-            lappend found [result [lindex $benches $index] $measured]
+    dict for {key plan} $plans {
+        set benches [dict get $sets $key benches]
+        set entries {}
+        dict for {name part} $plan {
+            foreach point $part measured [dict get $results $name] {
+                lassign $point index
+                lappend entries [result [lindex $benches $index] $measured]
+            }
         }
+        dict set found $key $entries
     }
     return $found
 }
 
-# bench and place of each failed point
+# bench and place of each failed point, after the message
 proc ::mazarc::tristate::failure_text {message benches plan} {
-    set lines [dict create $message 1]
+    join [list $message {*}[failure_lines $message $benches $plan]] \n
+}
+
+proc ::mazarc::tristate::failure_lines {message benches plan} {
+    set lines {}
     foreach line [split $message \n] {
         if {![regexp {^deck (\S+) failed} $line -> name] || ![dict exists $plan $name]} {
             continue
@@ -322,63 +399,264 @@ proc ::mazarc::tristate::failure_text {message benches plan} {
             }
         }
     }
-    return [join [dict keys $lines] \n]
+    return [dict keys $lines]
 }
 
-# Liberty-style groups of every three-state arc of one cell view, keyed by timing type; a
-# quantity of an edge with several states is the slowest state's at each point
-proc ::mazarc::tristate::tables {lib corner view slews loads args} {
-    set benches [view_benches $lib $corner $view]
-    set points [grid_points $benches $slews $loads]
-    set results [simulate $benches $points {*}$args]
-    set found {}
-    foreach point $points entry $results {
-        dict set found {*}$point $entry
-    }
+# grids of their own
 
-    set groups {}
+namespace eval ::mazarc::tristate {
+    # judged at every interval midpoint, on the slowest state of each output edge
+    variable quantities {cell_rise rise_transition cell_fall fall_transition}
+}
+
+# one entry from the entries of an arc's states at one point: each output edge takes the delay
+# and energy of its slowest state and the largest transition of its states
+proc ::mazarc::tristate::slowest_entry {benches entries} {
+    set chosen {}
+    foreach edge {rise fall} {
+        set slowest {}
+        set transition {}
+        foreach bench $benches entry $entries {
+            if {[dict get $bench output_edge] ne $edge} {
+                continue
+            }
+            if {$slowest eq "" || [dict get $entry cell_$edge] > [dict get $slowest cell_$edge]} {
+                set slowest $entry
+            }
+            if {$transition eq "" || [dict get $entry ${edge}_transition] > $transition} {
+                set transition [dict get $entry ${edge}_transition]
+            }
+        }
+        if {$slowest eq ""} {
+            error "no state whose output edge is a $edge"
+        }
+        dict set chosen cell_$edge [dict get $slowest cell_$edge]
+        dict set chosen ${edge}_transition $transition
+    }
+    return $chosen
+}
+
+# the three-state arcs of one cell view, each as a grid on the cell's list of benches
+proc ::mazarc::tristate::view_grids {lib corner view slews loads} {
+    set benches [view_benches $lib $corner $view]
+    set grids {}
     foreach arc [dict get $view arcs] {
         set type [dict get $arc timing_type]
         if {$type ni {three_state_enable three_state_disable}} {
             continue
         }
-        if {[dict exists $groups $type]} {
-            error "$lib [dict get $view cell]: more than one $type arc"
+        set key "[dict get $arc related_pin]-[dict get $arc pin]/$type"
+        if {[dict exists $grids $key]} {
+            error "$lib [dict get $view cell]: more than one $type arc from [dict get $arc related_pin] to [dict get $arc pin]"
         }
-        set group [dict create related_pin [dict get $arc related_pin] timing_type $type \
-            timing_sense [dict get $arc timing_sense] index_1 $slews index_2 $loads]
-        foreach edge {rise fall} {
-            set states [lmap index [lsearch -all $benches *] {
-                set bench [lindex $benches $index]
-                if {[dict get $bench timing_type] ne $type || [dict get $bench output_edge] ne $edge} continue
-                set index
-            }]
-            if {![llength $states]} {
-                error "$lib [dict get $view cell]: no $type state whose output edge is a $edge"
+        set states [lmap index [lsearch -all $benches *] {
+            set bench [lindex $benches $index]
+            if {[dict get $bench timing_type] ne $type || [dict get $bench related_pin] ne [dict get $arc related_pin]
+                    || [dict get $bench pin] ne [dict get $arc pin]} continue
+            set index
+        }]
+        dict set grids $key [dict create arc $arc states $states slews $slews loads $loads \
+            points [dict create] done 0 capped 0 worst 0.0 where {} rounds 0]
+    }
+    list $benches $grids
+}
+
+# simulates the points that the open grids of every cell lack, in one batch: with mode checks
+# the grid and its midpoints, with mode grid the grid alone
+proc ::mazarc::tristate::fill_grids {cells mode args} {
+    set sets {}
+    set owners {}
+    dict for {key cell} $cells {
+        set points {}
+        set owned {}
+        dict for {arc grid} [dict get $cell grids] {
+            if {[dict get $grid done]} {
+                continue
             }
-            set delays {}
-            set transitions {}
-            foreach slew $slews {
-                set delay_row {}
-                set transition_row {}
-                foreach load $loads {
-                    set slowest {}
-                    foreach index $states {
-                        set entry [dict get $found $index $slew $load]
-                        if {$slowest eq "" || [dict get $entry cell_$edge] > [dict get $slowest cell_$edge]} {
-                            set slowest $entry
-                        }
+            if {$mode eq "checks"} {
+                set places [::mazarc::timing::checks [dict get $grid slews] [dict get $grid loads]]
+            } else {
+                set places {}
+                foreach slew [dict get $grid slews] {
+                    foreach load [dict get $grid loads] {
+                        lappend places [list $slew $load]
                     }
-                    lappend delay_row [dict get $slowest cell_$edge]
-                    lappend transition_row [dict get $slowest ${edge}_transition]
                 }
-                lappend delays $delay_row
-                lappend transitions $transition_row
             }
-            dict set group cell_$edge $delays
-            dict set group ${edge}_transition $transitions
+            foreach place $places {
+                foreach index [dict get $grid states] {
+                    if {![dict exists $grid points $index [::mazarc::timing::point_key {*}$place]]} {
+                        lappend points [list $index {*}$place]
+                        lappend owned $arc
+                    }
+                }
+            }
         }
-        dict set groups $type $group
+        if {[llength $points]} {
+            dict set sets $key [dict create benches [dict get $cell benches] points $points]
+            dict set owners $key $owned
+        }
+    }
+    if {![dict size $sets]} {
+        return $cells
+    }
+    set found [simulate_cells $sets {*}$args]
+    dict for {key set} $sets {
+        foreach point [dict get $set points] arc [dict get $owners $key] entry [dict get $found $key] {
+            lassign $point index slew load
+            dict set cells $key grids $arc points $index [::mazarc::timing::point_key $slew $load] $entry
+        }
+    }
+    return $cells
+}
+
+# three-state arcs of many cells on grids of their own, refined like the combinational arcs from
+# the same base axes: views is a dict "lib cell" of cell views and load_ends one of load axis ends
+# in pF; every round is one batch over all cells. Options go to the batch. The result holds, for
+# each "lib cell", a list of arcs as arc_tables gives them.
+proc ::mazarc::tristate::characterise {corner views load_ends args} {
+    variable ::mazarc::timing::slew_min
+    variable ::mazarc::timing::slew_max
+    variable ::mazarc::timing::load_min
+    variable ::mazarc::timing::base_points
+    set slews [::mazarc::timing::geometric $slew_min $slew_max $base_points]
+    set cells {}
+    dict for {key view} $views {
+        if {![dict exists $load_ends $key]} {
+            error "$key: no load axis end for the three-state arcs"
+        }
+        set loads [::mazarc::timing::geometric $load_min [dict get $load_ends $key] $base_points]
+        lassign [view_grids [dict get $view lib] $corner $view $slews $loads] benches grids
+        dict set cells $key [dict create benches $benches grids $grids]
+    }
+
+    while 1 {
+        set cells [fill_grids $cells checks {*}$args]
+
+        # judge each open grid on the slowest state of each edge, and split where it misses
+        set open 0
+        dict for {key cell} $cells {
+            dict for {arc grid} [dict get $cell grids] {
+                if {[dict get $grid done]} {
+                    continue
+                }
+                set grid [judge_grid [dict get $cell benches] $grid]
+                if {![dict get $grid done]} {
+                    incr open
+                }
+                dict set cells $key grids $arc $grid
+            }
+        }
+        if {!$open} {
+            break
+        }
+    }
+    dict map {key cell} $cells {
+        lmap {arc grid} [dict get $cell grids] {arc_tables [dict get $cell benches] $grid}
+    }
+}
+
+# one round of the midpoint rule on a grid whose check points are all simulated: judged on the
+# slowest state of each output edge, split where it misses, done where no axis grew
+proc ::mazarc::tristate::judge_grid {benches grid} {
+    variable quantities
+    set states [dict get $grid states]
+    set state_benches [lmap index $states {lindex $benches $index}]
+    set merged {}
+    dict for {place entry} [dict get $grid points [lindex $states 0]] {
+        set entries [lmap index $states {
+            if {![dict exists $grid points $index $place]} {
+                error "[bench_name [lindex $benches $index]]: no point at slew [lindex $place 0] ns, load [lindex $place 1] pF"
+            }
+            dict get $grid points $index $place
+        }]
+        dict set merged $place [slowest_entry $state_benches $entries]
+    }
+    ::mazarc::timing::refine_grid $grid {*}[::mazarc::timing::judge $merged [dict get $grid slews] [dict get $grid loads] $quantities]
+}
+
+# the three-state arcs of one cell view on given axes, without refinement; options go to the batch
+proc ::mazarc::tristate::tables {lib corner view slews loads args} {
+    lassign [view_grids $lib $corner $view $slews $loads] benches grids
+    set cells [fill_grids [dict create cell [dict create benches $benches grids $grids]] grid {*}$args]
+    lmap {arc grid} [dict get $cells cell grids] {arc_tables $benches $grid}
+}
+
+# the timing group of one refined arc, the slowest state at every entry, and each state's
+# entries on the grid for its internal power
+proc ::mazarc::tristate::arc_tables {benches grid} {
+    set arc [dict get $grid arc]
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set states [dict get $grid states]
+    set state_benches [lmap index $states {lindex $benches $index}]
+    set group [dict create related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
+        timing_type [dict get $arc timing_type] timing_sense [dict get $arc timing_sense] when "" \
+        index_1 $slews index_2 $loads]
+    set rows {}
+    foreach slew $slews {
+        set row {}
+        foreach load $loads {
+            set place [::mazarc::timing::point_key $slew $load]
+            set entries [lmap index $states {dict get $grid points $index $place}]
+            lappend row [slowest_entry $state_benches $entries]
+        }
+        lappend rows $row
+    }
+    foreach edge {rise fall} {
+        foreach kind [list cell_$edge ${edge}_transition] {
+            dict set group $kind [lmap row $rows {lmap entry $row {dict get $entry $kind}}]
+        }
+    }
+    set state_tables [lmap index $states bench $state_benches {
+        dict create bench $bench entries [lmap slew $slews {
+            lmap load $loads {dict get $grid points $index [::mazarc::timing::point_key $slew $load]}
+        }]
+    }]
+    set simulated [dict size [dict get $grid points [lindex $states 0]]]
+    dict create group $group states $state_tables rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] \
+        worst_where [dict get $grid where] capped [dict get $grid capped] simulated $simulated
+}
+
+# internal_power groups of a cell's three-state arcs, one per state of the other inputs: each
+# edge of the output from the enable or disable state that gives it, on that arc's grid.
+# pin_capacitances is a dict of output pin to its capacitance in pF, leakage in nW.
+proc ::mazarc::tristate::power_groups {arcs pin_capacitances leakage} {
+    set found {}
+    foreach arc $arcs {
+        set group [dict get $arc group]
+        set pin [dict get $group pin]
+        if {![dict exists $pin_capacitances $pin]} {
+            error "no capacitance of the three-state output $pin"
+        }
+        set capacitance [dict get $pin_capacitances $pin]
+        foreach state [dict get $arc states] {
+            set bench [dict get $state bench]
+            set edge [dict get $bench output_edge]
+            set key [list [dict get $group related_pin] $pin [dict get $bench when]]
+            if {[dict exists $found $key ${edge}_power]} {
+                error "[bench_name $bench]: a second ${edge}_power from [dict get $group related_pin] to $pin when [dict get $bench when]"
+            }
+            set rows [lmap row [dict get $state entries] {
+                lmap entry $row load [dict get $group index_2] {
+                    internal_energy $bench $entry $load $capacitance $leakage
+                }
+            }]
+            dict set found $key ${edge}_power $rows
+            dict set found $key axes ${edge}_power [list [dict get $group index_1] [dict get $group index_2]]
+        }
+    }
+    set groups {}
+    dict for {key tables} $found {
+        lassign $key related pin when
+        foreach edge {rise fall} {
+            if {![dict exists $tables ${edge}_power]} {
+                error "no three-state state gives a $edge of $pin from $related when $when"
+            }
+        }
+        lassign [dict get $tables axes rise_power] index_1 index_2
+        lappend groups [dict create pin $pin related_pin $related when $when index_1 $index_1 index_2 $index_2 \
+            rise_power [dict get $tables rise_power] fall_power [dict get $tables fall_power] axes [dict get $tables axes]]
     }
     return $groups
 }

@@ -557,8 +557,9 @@ foreach arc [dict get $einvp_view arcs] {
             [combinational_tables $einvp_view $arc $slews $loads $runs]]
     }
 }
-dict for {type group} [quiet {mazarc::tristate::tables hd $corner $einvp_view $slews $loads -workers 3 -root $runs}] {
-    append text " " [group_text [dict get $group related_pin] $type [dict get $group timing_sense] $slews $loads $group]
+foreach arc [quiet {mazarc::tristate::tables hd $corner $einvp_view $slews $loads -workers 3 -root $runs}] {
+    set group [dict get $arc group]
+    append text " " [group_text [dict get $group related_pin] [dict get $group timing_type] [dict get $group timing_sense] $slews $loads $group]
 }
 file mkdir [file join $einvp_build liberty]
 set channel [open [file join $einvp_build liberty mazarc_hd__$corner.lib] w]

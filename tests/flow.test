@@ -238,6 +238,82 @@ test flow-deck-seconds-1 {every deck's seconds, and points of delay and three-st
 } -match near -result {7 277.0 100}
 
 file delete -force $scratch
+# three-state arcs in the cell model: timing groups on grids of their own, internal power per state
+set einvp_benches [mazarc::tristate::view_benches hd tt_025C_1v80 [dict get $views einvp_1]]
+proc three_state_arc {type slews loads} {
+    set states {}
+    foreach bench $::einvp_benches {
+        if {[dict get $bench timing_type] ne $type} {
+            continue
+        }
+        set edge [dict get $bench output_edge]
+        lappend states [dict create bench $bench entries [lmap slew $slews {
+            lmap load $loads {dict create supply_$edge 0.1 bench_$edge 0.0 start_level 0.0 end_level 0.0 window 1.0}
+        }]]
+    }
+    set group [dict create related_pin TE pin Z timing_type $type timing_sense positive_unate when "" index_1 $slews index_2 $loads]
+    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        dict set group $kind [lmap slew $slews {lmap load $loads {expr {0.1}}}]
+    }
+    dict create group $group states $states
+}
+set einvp_arcs [list [three_state_arc three_state_enable {0.01 0.1 0.5} {0.001 0.05}] \
+    [three_state_arc three_state_disable {0.01 0.2 0.5 0.9} {0.001 0.01 0.05}]]
+set einvp_tables [dict create hd/einvp_1/A/Z/0 [delay_table negative_unate TE 1.0]]
+set einvp_capacitances {A {rise_capacitance 0.002 fall_capacitance 0.002} TE {rise_capacitance 0.003 fall_capacitance 0.003}
+    Z {rise_capacitance 0.0015 fall_capacitance 0.0016}}
+set einvp_leakages {{when !A&!TE value 1.0} {when !A&TE value 1.0} {when A&!TE value 1.0} {when A&TE value 1.0}}
+
+test flow-three-state-1 {Z holds the A group and each three-state group on its own grid, and power per state of A} -body {
+    set model [mazarc::flow::cell_model [dict get $views einvp_1] tt_025C_1v80 $einvp_tables $einvp_capacitances $einvp_leakages 1.8 $einvp_arcs]
+    list [lmap group [dict get $model pins Z timing] {
+            list [dict get $group related_pin] [dict get $group timing_type] [llength [dict get $group index_1]] [dict exists $group pin]
+        }] \
+        [lmap power [dict get $model pins Z internal_power] {
+            list [dict get $power related_pin] [dict get $power when] [dict exists $power axes]
+        }] \
+        [dict get $model pins Z max_capacitance]
+} -result {{{A combinational 2 0} {TE three_state_enable 3 0} {TE three_state_disable 4 0}} {{A {} 0} {TE !A 1} {TE A 1}} 0.05}
+
+# the disable fall of !A at the first point: 0.1 pJ less 1 nW over 1 ns, with no charge to remove
+test flow-three-state-2 {the power of a three-state edge comes from its state's entries on its arc's grid} -body {
+    set model [mazarc::flow::cell_model [dict get $views einvp_1] tt_025C_1v80 $einvp_tables $einvp_capacitances $einvp_leakages 1.8 $einvp_arcs]
+    set power [lindex [dict get $model pins Z internal_power] 1]
+    list [dict get $power axes fall_power] [lindex [dict get $power fall_power] 0 0]
+} -match near -result {{{0.01 0.2 0.5 0.9} {0.001 0.01 0.05}} 0.099999}
+
+test flow-three-state-3 {a three-state arc without its table fails} -body {
+    mazarc::flow::cell_model [dict get $views einvp_1] tt_025C_1v80 $einvp_tables $einvp_capacitances $einvp_leakages 1.8 [lrange $einvp_arcs 0 0]
+} -returnCodes error -result {sky130_fd_sc_hd__einvp_1: 0 tables for the three_state_disable arc TE to Z, expected one}
+
+test flow-three-state-4 {the three-state load end is the smallest of the combinational arcs to the output} -body {
+    set table [delay_table negative_unate TE 1.0]
+    set tables [dict create hd/einvp_1/A/Z/0 [dict replace $table index_2 {0.001 0.07}] hd/einvp_1/B/Z/0 [dict replace $table index_2 {0.001 0.06}] \
+        hd/xnor2_1/A/Y/0 [dict replace $table index_2 {0.001 0.02}]]
+    set swapped [dict merge $tables [dict create hd/einvp_1/A/Z/0 [dict replace $table index_2 {0.001 0.06}] \
+        hd/einvp_1/B/Z/0 [dict replace $table index_2 {0.001 0.07}]]]
+    list [mazarc::flow::three_state_load_end [dict get $views einvp_1] $tables] \
+        [mazarc::flow::three_state_load_end [dict get $views einvp_1] $swapped] \
+        [catch {mazarc::flow::three_state_load_end [dict get $views einvp_1] [dict create hd/xnor2_1/A/Y/0 $table]} message] $message
+} -result {0.06 0.06 1 {sky130_fd_sc_hd__einvp_1: no combinational table on Z to take the three-state load end from}}
+
+test flow-report-1 {the timing report lists each three-state grid under its timing type beside the combinational ones} -setup {
+    set saved $mazarc::run::timings
+    set mazarc::run::timings {}
+} -body {
+    set table [dict merge [delay_table negative_unate TE 1.0] [dict create \
+        bench [dict create lib hd cell einvp_1 related_pin A pin Z] states 1 rounds 2 simulated 9 worst_midpoint 0.5 \
+        worst_where {cell_fall 0.01 0.001} capped 0]]
+    set arcs [lmap arc $einvp_arcs {
+        dict merge $arc {rounds 3 simulated 12 worst_midpoint 0.75 worst_where {cell_rise 0.2 0.01} capped 1}
+    }]
+    set report [mazarc::flow::timing_report [dict create hd/einvp_1/A/Z/0 $table] [dict create {hd einvp_1} $arcs] {} \
+        tt_025C_1v80 test 1.0]
+    lsearch -all -inline [split $report \n] {| hd/*}
+} -cleanup {
+    set mazarc::run::timings $saved
+} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | 3 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 |}}
+
 # arcs left out of the written Liberty
 test flow-left-out-1 {arc rows of the pending list by library and cell, other rows passed over} -body {
     mazarc::flow::left_out [file join $::root tests cases flow left_out_good]

@@ -443,6 +443,22 @@ test timing-refine-6 {no intervals leave the axis alone} -body {
     mazarc::timing::refine_axis {1 2 4} {}
 } -result {{1 2 4} 0}
 
+test timing-refine-grid-1 {a split grows its axis and leaves the grid open, with the round's worst recorded} -body {
+    set grid [mazarc::timing::refine_grid {slews {1 2 4} loads {1 3} rounds 0 done 0 capped 0} {1} {} 1.7 {cell_rise 3 2}]
+    lmap key {slews loads rounds done capped worst where} {dict get $grid $key}
+} -result {{1 2 3.0 4} {1 3} 1 0 0 1.7 {cell_rise 3 2}}
+
+test timing-refine-grid-2 {no split leaves the grid done and not capped} -body {
+    set grid [mazarc::timing::refine_grid {slews {1 2 4} loads {1 3} rounds 2 done 0 capped 0} {} {} 0.4 {}]
+    lmap key {slews loads rounds done capped} {dict get $grid $key}
+} -result {{1 2 4} {1 3} 3 1 0}
+
+test timing-refine-grid-3 {a split that a full load axis cannot take leaves the grid done and capped} -body {
+    set loads [mazarc::timing::geometric 0.001 0.1 16]
+    set grid [mazarc::timing::refine_grid [dict create slews {1 2} loads $loads rounds 5 done 0 capped 0] {} {3} 1.2 {}]
+    list [llength [dict get $grid loads]] [dict get $grid done] [dict get $grid capped]
+} -result {16 1 1}
+
 # results in Liberty units
 test timing-point-result-1 {seconds to ns and supply charge to pJ} -body {
     set measured {cell_rise 1.25e-10 rise_transition 2.5e-10 cell_fall 8e-11 fall_transition 1.5e-10

@@ -99,9 +99,10 @@ test tristate-deck-1 {enable: Z precharged at the opposite rail, released before
         lappend found [lmap name {start_TE end_TE precharge_on precharge_level pull_on} {dict get $values $name}]
     }
     list $found [regexp -line {^vprecharge_control precharge_control 0 pwl\(0 \{precharge_on\} \{release\} \{precharge_on\} \{release\+1p\} 0\)$} $text] \
-        [regexp -line {^sprecharge Z precharge precharge_control 0 hold$} $text] \
+        [regexp -line {^sprecharge bench precharge precharge_control 0 hold$} $text] \
+        [regexp -line {^vbench Z bench 0$} $text] \
         [regexp -line {^\.param vdd=1\.8 ramp=10p load=1f t1=2e-10 release=5e-11 } $text]
-} -result {{{0 1.8 1 0 0} {0 1.8 1 1.8 0}} 1 1 1}
+} -result {{{0 1.8 1 0 0} {0 1.8 1 1.8 0}} 1 1 1 1}
 
 test tristate-deck-2 {disable: TE falls from vdd to 0, Z pulled towards the opposite rail, no precharge} -body {
     set found {}
@@ -109,7 +110,7 @@ test tristate-deck-2 {disable: TE falls from vdd to 0, Z pulled towards the oppo
         set values [parameters [block_of $text $index]]
         lappend found [lmap name {start_TE end_TE precharge_on pull_on pull_level} {dict get $values $name}]
     }
-    list $found [regexp -line {^rpull Z pull_switch \{pull_resistance\}$} $text] [regexp {pull_resistance=100000} $text]
+    list $found [regexp -line {^rpull bench pull_switch \{pull_resistance\}$} $text] [regexp {pull_resistance=100000} $text]
 } -result {{{1.8 0 0 1 0} {1.8 0 0 1 1.8}} 1 1}
 
 test tristate-deck-3 {A holds its state level through each point} -body {
@@ -140,12 +141,21 @@ test tristate-deck-6 {disable thresholds follow the driven level towards the pul
     regexp -all -inline -line {^(?:let|meas tran (?:delay|transition)) .*$} [block_of $text 2]
 } -result {{let delay_level = start_level + 0.1 * (0 - start_level)} {let transition_start = start_level + 0.2 * (0 - start_level)} {let transition_end = start_level + 0.8 * (0 - start_level)} {meas tran delay trig v(TE) val=0.9 fall=1 targ v(Z) val=$&delay_level fall=1} {meas tran transition trig v(Z) val=$&transition_start fall=1 targ v(Z) val=$&transition_end fall=1}}
 
+test tristate-deck-8 {the time step is a tenth of a short ramp, at least 1 ps and at most 5 ps} -body {
+    set found {}
+    foreach point {{2 0.005 0.002} {2 0.018 0.002} {2 1.5 0.07} {0 1.5 0.0005}} {
+        regexp -line {^tran (\S+) (\S+) 0 (\S+)$} [mazarc::tristate::deck $benches [list $point]] -> step stop limit
+        lappend found [format %.4g [expr {$limit * 1e12}]]
+    }
+    set found
+} -result {1 3 5 5}
+
 test tristate-deck-7 {a point naming a missing bench is refused} -body {
     mazarc::tristate::deck $benches {{4 0.05 0.002}}
 } -returnCodes error -result {point 0 names bench 4 of 0 to 3}
 
 # results
-set complete {start 2e-8 delay 1.2e-10 transition 8e-11 charge -7e-15}
+set complete {start 2e-8 end 1.79 delay 1.2e-10 transition 8e-11 charge -7e-15 bench 2e-17 window 3e-9}
 
 test tristate-result-1 {a missing measure names the bench} -body {
     mazarc::tristate::result [bench_of three_state_enable !A] [dict remove $complete delay]
@@ -154,8 +164,9 @@ test tristate-result-1 {a missing measure names the bench} -body {
 test tristate-result-2 {an enable result in ns and pJ under its own edge} -body {
     set result [mazarc::tristate::result [bench_of three_state_enable !A] $complete]
     list [lsort [dict keys $result]] [format %.6g [dict get $result cell_rise]] \
-        [format %.6g [dict get $result rise_transition]] [format %.6g [dict get $result supply_rise]]
-} -result {{cell_rise rise_transition start_level supply_rise} 0.12 0.08 0.0126}
+        [format %.6g [dict get $result rise_transition]] [format %.6g [dict get $result supply_rise]] \
+        [format %.6g [dict get $result bench_rise]] [dict get $result end_level] [format %.6g [dict get $result window]]
+} -result {{bench_rise cell_rise end_level rise_transition start_level supply_rise window} 0.12 0.08 0.0126 3.6e-05 1.79 3}
 
 test tristate-result-3 {an enable edge that starts away from the precharge rail is refused} -body {
     mazarc::tristate::result [bench_of three_state_enable A] $complete
@@ -167,18 +178,150 @@ test tristate-result-4 {a driven level far from its rail is refused} -body {
 
 test tristate-result-5 {a disable edge of a low output is a rise} -body {
     lsort [dict keys [mazarc::tristate::result [bench_of three_state_disable A] $complete]]
-} -result {cell_rise rise_transition start_level supply_rise}
+} -result {bench_rise cell_rise end_level rise_transition start_level supply_rise window}
+
+# slowest state of each edge
+set rise_bench [bench_of three_state_disable A]
+set fall_bench [bench_of three_state_disable !A]
+set slow_rise {cell_rise 0.30 rise_transition 0.10 supply_rise 0.004}
+set fast_rise {cell_rise 0.20 rise_transition 0.40 supply_rise 0.003}
+set one_fall {cell_fall 0.50 fall_transition 0.60 supply_fall 0.005}
+
+test tristate-slowest-1 {each edge takes its slowest delay and its largest transition, in either order} -body {
+    list [mazarc::tristate::slowest_entry [list $rise_bench $rise_bench $fall_bench] [list $slow_rise $fast_rise $one_fall]] \
+        [mazarc::tristate::slowest_entry [list $fall_bench $rise_bench $rise_bench] [list $one_fall $fast_rise $slow_rise]]
+} -result {{cell_rise 0.30 rise_transition 0.40 cell_fall 0.50 fall_transition 0.60} {cell_rise 0.30 rise_transition 0.40 cell_fall 0.50 fall_transition 0.60}}
+
+test tristate-slowest-2 {an arc with no state for one edge is refused} -body {
+    mazarc::tristate::slowest_entry [list $rise_bench $rise_bench] [list $slow_rise $fast_rise]
+} -returnCodes error -result {no state whose output edge is a fall}
+
+# the midpoint rule on a disable grid of made-up values, linear in slew and load so that
+# interpolation holds exactly, with one bend placed at a slew midpoint or a load midpoint
+proc synthetic_grid {bend_slew bend_load} {
+    global benches
+    set slews {0.1 0.5 0.9}
+    set loads {0.001 0.003}
+    set grid [dict create arc {} states {2 3} slews $slews loads $loads points {} done 0 capped 0 worst 0.0 where {} rounds 0]
+    foreach place [mazarc::timing::checks $slews $loads] {
+        lassign $place slew load
+        set delay [expr {0.05 + 0.1 * $slew + 20.0 * $load}]
+        if {$slew == $bend_slew || $load == $bend_load} {
+            set delay [expr {$delay * 1.1}]
+        }
+        set key [mazarc::timing::point_key $slew $load]
+        dict set grid points 2 $key [dict create cell_fall [expr {2.0 * $delay}] fall_transition [expr {0.2 + 50.0 * $load}]]
+        dict set grid points 3 $key [dict create cell_rise $delay rise_transition [expr {0.2 + 50.0 * $load}]]
+    }
+    return $grid
+}
+
+test tristate-refine-1 {a grid whose midpoints all hold gains no point and is done} -body {
+    set grid [mazarc::tristate::judge_grid $benches [synthetic_grid -1 -1]]
+    list [dict get $grid slews] [dict get $grid loads] [dict get $grid done] [dict get $grid rounds] [expr {[dict get $grid worst] < 1e-6}]
+} -result {{0.1 0.5 0.9} {0.001 0.003} 1 1 1}
+
+test tristate-refine-2 {a disable delay that misses at a slew midpoint adds that slew, and no load} -body {
+    set grid [mazarc::tristate::judge_grid $benches [synthetic_grid 0.3 -1]]
+    list [dict get $grid slews] [dict get $grid loads] [dict get $grid done] [lindex [dict get $grid where] 1]
+} -result {{0.1 0.3 0.5 0.9} {0.001 0.003} 0 0.3}
+
+test tristate-refine-3 {a miss at a load midpoint adds that load, and no slew} -body {
+    set grid [mazarc::tristate::judge_grid $benches [synthetic_grid -1 0.002]]
+    list [dict get $grid slews] [dict get $grid loads] [dict get $grid done]
+} -result {{0.1 0.5 0.9} {0.001 0.002 0.003} 0}
+
+test tristate-refine-4 {a state without one of the check points is refused} -body {
+    set grid [synthetic_grid -1 -1]
+    dict unset grid points 3 [mazarc::timing::point_key 0.3 0.002]
+    mazarc::tristate::judge_grid $benches $grid
+} -returnCodes error -result {hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/A: no point at slew 0.3 ns, load 0.002 pF}
+
+# internal energy by hand: vdd 1.8 V, 3 ns window, 2 nW of leakage (6e-6 pJ over the window)
+set entry {supply_rise 0.05 bench_rise 0.001 supply_fall 0.05 bench_fall 0.04 start_level 1.65 end_level 0.001 window 3.0}
+
+test tristate-energy-1 {enable rise: less leakage, the load's CV2 and the switch's charge} -body {
+    set energy [mazarc::tristate::internal_energy [bench_of three_state_enable !A] \
+        [dict replace $entry start_level 0.0 end_level 1.8] 0.005 0.00155 2.0]
+    format %.6f $energy
+} -result [format %.6f [expr {0.05 - 6e-6 - 0.005 * 1.8 * 1.8 - 0.001}]]
+
+test tristate-energy-2 {enable fall: less leakage alone, the load's charge goes to ground} -body {
+    format %.6f [mazarc::tristate::internal_energy [bench_of three_state_enable A] $entry 0.005 0.00155 2.0]
+} -result [format %.6f [expr {0.05 - 6e-6}]]
+
+test tristate-energy-3 {disable fall: less the pull's charge through the pull-up, net of what the load and pin gave up} -body {
+    format %.6f [mazarc::tristate::internal_energy [bench_of three_state_disable !A] $entry 0.005 0.00155 2.0]
+} -result [format %.6f [expr {0.05 - 6e-6 - (0.04 - (0.005 + 0.00155) * (1.65 - 0.001) * 1.8)}]]
+
+test tristate-energy-4 {disable rise: less leakage alone, the pull's current flows to ground} -body {
+    format %.6f [mazarc::tristate::internal_energy [bench_of three_state_disable A] \
+        [dict replace $entry start_level 0.05 end_level 1.79] 0.005 0.00155 2.0]
+} -result [format %.6f [expr {0.05 - 6e-6}]]
+
+test tristate-energy-5 {a driven-high output that ends just above its start gave up no charge} -body {
+    set energy [mazarc::tristate::internal_energy [bench_of three_state_disable !A] \
+        [dict replace $entry start_level 1.65 end_level 1.6501] 0.005 0.00155 0.0]
+    format %.6f $energy
+} -result [format %.6f [expr {0.05 - 0.04}]]
+
+test tristate-energy-6 {a result without its bench charge is refused} -body {
+    mazarc::tristate::internal_energy [bench_of three_state_disable !A] [dict remove $entry bench_fall] 0.005 0.00155 2.0
+} -returnCodes error -result {hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A: no bench_fall in the result}
+
+# power groups: each state of A gives one edge of the enable arc and the other of the disable arc
+proc made_arc {type slews loads states} {
+    global benches
+    dict create group [dict create related_pin TE pin Z timing_type $type index_1 $slews index_2 $loads] \
+        states [lmap {when value} $states {
+            set bench [bench_of $type $when]
+            set edge [dict get $bench output_edge]
+            dict create bench $bench entries [lmap slew $slews {
+                lmap load $loads {dict create supply_$edge $value bench_$edge 0.0 start_level 0.0 end_level 0.0 window 1.0}
+            }]
+        }]
+}
+set made_arcs [list [made_arc three_state_enable {0.01 0.1} {0.0 0.01} {!A 0.02 A 0.003}] \
+    [made_arc three_state_disable {0.01 0.05 0.1} {0.0 0.01} {!A 0.004 A 0.005}]]
+
+test tristate-power-1 {one group a state of A, each edge on the grid of the arc that gives it} -body {
+    lmap group [mazarc::tristate::power_groups $made_arcs {Z 0.0} 0.0] {
+        list [dict get $group when] [dict get $group related_pin] [dict get $group axes rise_power] [dict get $group axes fall_power] \
+            [lindex [dict get $group rise_power] 0 0] [lindex [dict get $group fall_power] 0 0]
+    }
+} -result [list {!A TE {{0.01 0.1} {0.0 0.01}} {{0.01 0.05 0.1} {0.0 0.01}} 0.02 0.004} \
+    [list A TE {{0.01 0.05 0.1} {0.0 0.01}} {{0.01 0.1} {0.0 0.01}} 0.005 0.003]]
+
+test tristate-power-2 {an output without a measured capacitance is refused} -body {
+    mazarc::tristate::power_groups $made_arcs {A 0.0} 0.0
+} -returnCodes error -result {no capacitance of the three-state output Z}
+
+test tristate-power-3 {a state with no edge from the other arc is refused} -body {
+    mazarc::tristate::power_groups [lrange $made_arcs 0 0] {Z 0.0} 0.0
+} -returnCodes error -result {no three-state state gives a fall of Z from TE when !A}
 
 # simulation of hd einvp_1
 set slews {0.05 0.5}
 set loads {0.002 0.02}
 set started [clock milliseconds]
-set groups [quiet {mazarc::tristate::tables hd $corner $view $slews $loads -workers 4 -root [file join $scratch runs]}]
+set arcs [quiet {mazarc::tristate::tables hd $corner $view $slews $loads -workers 4 -root [file join $scratch runs]}]
 set table_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set groups {}
+foreach arc $arcs {
+    dict set groups [dict get $arc group timing_type] [dict get $arc group]
+}
 
-# the same decks again come from the batch cache
-set grid [mazarc::tristate::grid_points $benches $slews $loads]
-set results [quiet {mazarc::tristate::simulate $benches $grid -workers 4 -root [file join $scratch runs]}]
+# every state's result at every point, as {bench slew load result}
+set results {}
+foreach arc $arcs {
+    foreach state [dict get $arc states] {
+        foreach slew $slews row [dict get $state entries] {
+            foreach load $loads entry $row {
+                lappend results [list [dict get $state bench] $slew $load $entry]
+            }
+        }
+    }
+}
 
 proc grows {rows} {
     set along [lmap row $rows {expr {[lindex $row 0] < [lindex $row 1]}}]
@@ -189,13 +332,13 @@ proc grows {rows} {
 test tristate-run-1 {both groups carry the arcs' pin, type and sense on the given axes} -body {
     lmap type {three_state_enable three_state_disable} {
         set group [dict get $groups $type]
-        list [dict get $group related_pin] [dict get $group timing_type] [dict get $group timing_sense] \
+        list [dict get $group related_pin] [dict get $group pin] [dict get $group timing_type] [dict get $group timing_sense] \
             [dict get $group index_1] [dict get $group index_2] \
             [lmap key {cell_rise rise_transition cell_fall fall_transition} {
                 list [llength [dict get $group $key]] [lsort -unique [lmap row [dict get $group $key] {llength $row}]]
             }]
     }
-} -result {{TE three_state_enable positive_unate {0.05 0.5} {0.002 0.02} {{2 2} {2 2} {2 2} {2 2}}} {TE three_state_disable negative_unate {0.05 0.5} {0.002 0.02} {{2 2} {2 2} {2 2} {2 2}}}}
+} -result {{TE Z three_state_enable positive_unate {0.05 0.5} {0.002 0.02} {{2 2} {2 2} {2 2} {2 2}}} {TE Z three_state_disable negative_unate {0.05 0.5} {0.002 0.02} {{2 2} {2 2} {2 2} {2 2}}}}
 
 test tristate-run-2 {every enable delay is positive} -body {
     set group [dict get $groups three_state_enable]
@@ -204,20 +347,19 @@ test tristate-run-2 {every enable delay is positive} -body {
 
 test tristate-run-3 {the enabled output starts within 10% of vdd of the opposite rail} -body {
     set far {}
-    foreach point $grid result $results {
-        lassign $point index slew load
-        set bench [lindex $benches $index]
+    foreach point $results {
+        lassign $point bench slew load result
         if {[dict get $bench timing_type] ne "three_state_enable"} {
             continue
         }
         set opposite [expr {[dict get $bench driven] ? 0.0 : $vdd}]
         set start [dict get $result start_level]
         if {abs($start - $opposite) > 0.1 * $vdd} {
-            lappend far [format "%s at %s ns, %s pF: %.4g V" [lindex $names $index] $slew $load $start]
+            lappend far [format "%s at %s ns, %s pF: %.4g V" [mazarc::tristate::bench_name $bench] $slew $load $start]
         }
     }
-    set far
-} -result {}
+    list [llength $results] $far
+} -result {16 {}}
 
 test tristate-run-4 {the enable delay grows with load and with slew} -body {
     set group [dict get $groups three_state_enable]
@@ -246,15 +388,14 @@ test tristate-run-7 {the disable rise, a low output released, is faster than the
 
 test tristate-run-8 {the driven level against the pull lies within 25% of vdd of its rail} -body {
     set far {}
-    foreach point $grid result $results {
-        lassign $point index slew load
-        set bench [lindex $benches $index]
+    foreach point $results {
+        lassign $point bench slew load result
         if {[dict get $bench timing_type] ne "three_state_disable"} {
             continue
         }
         set rail [expr {[dict get $bench driven] ? $vdd : 0.0}]
         if {abs([dict get $result start_level] - $rail) > 0.25 * $vdd} {
-            lappend far [lindex $names $index]
+            lappend far [mazarc::tristate::bench_name $bench]
         }
     }
     set far
@@ -288,6 +429,67 @@ test tristate-run-11 {the settled enable fall at 0.479 ns and 1.016 fF is 44.0 p
     set other [expr {[dict get [lindex [dict get $settled_results tristate/enable_fall_ic] 0] delay] * 1e9}]
     list [dict get [lindex $benches 1] when] [format %.1f [expr {$product * 1000}]] [expr {abs($product - $other) < 0.01 * $other}]
 } -result {A 44.0 1}
+
+# internal energy against a hand calculation from the traces of the same run: the supply current,
+# the output voltage, and the pull's current taken from that voltage over the resistor and switch
+set hand_points {{0 0.5 0.005} {2 1.5 0.005}}
+set hand_text [mazarc::tristate::deck $benches $hand_points]
+regsub -all -line {^(echo "point = (\d+) .*)$} $hand_text "\\1\nwrdata [file join $scratch trace_\\2.txt] v(Z) i(vsupply)" hand_text
+set hand_measured [dict get [quiet {mazarc::run::batch [list [dict create name tristate/hand text $hand_text points 2]] \
+    -workers 4 -root [file join $scratch runs]}] tristate/hand]
+
+# columns time, v(Z), time, i(vsupply); integrals by the trapezoid rule from t1 to the last point
+proc trace_integrals {path t1 resistance} {
+    set rows {}
+    foreach line [split [string trim [read_text $path]] \n] {
+        lassign $line time voltage - current
+        lappend rows [list $time $voltage $current]
+    }
+    set supply 0.0
+    set pull 0.0
+    set start ""
+    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
+        lassign $previous t0 v0 i0
+        lassign $row t v i
+        if {$t <= $t1} {
+            continue
+        }
+        if {$start eq ""} {
+            set start [expr {$v0 + ($v - $v0) * ($t1 - $t0) / ($t - $t0)}]
+            set fraction [expr {($t1 - $t0) / ($t - $t0)}]
+            set i0 [expr {$i0 + ($i - $i0) * $fraction}]
+            set v0 $start
+            set t0 $t1
+        }
+        set supply [expr {$supply - 0.5 * ($i0 + $i) * ($t - $t0)}]
+        set pull [expr {$pull + 0.5 * ($v0 + $v) / $resistance * ($t - $t0)}]
+    }
+    list $supply $pull $start [lindex $rows end 1]
+}
+
+test tristate-energy-hand-1 {enable rise at 0.5 ns and 5 fF: supply energy less the load's CV2, by hand within 2%} -body {
+    set bench [lindex $benches 0]
+    set product [mazarc::tristate::internal_energy $bench [mazarc::tristate::result $bench [lindex $hand_measured 0]] 0.005 0.00155 0.0]
+    lassign [trace_integrals [file join $scratch trace_0.txt] 2e-10 100001.0] supply
+    set hand [expr {($supply * $vdd - 0.005e-12 * $vdd * $vdd) * 1e12}]
+    set ::hand_figures [format "enable rise %.3f fJ, by hand %.3f fJ" [expr {$product * 1000}] [expr {$hand * 1000}]]
+    expr {abs($product - $hand) < 0.02 * abs($hand)}
+} -result 1
+
+test tristate-energy-hand-2 {disable fall at 1.5 ns and 5 fF: the pull's charge through the pull-up removed, by hand within 2%} -body {
+    set bench [lindex $benches 2]
+    set product [mazarc::tristate::internal_energy $bench [mazarc::tristate::result $bench [lindex $hand_measured 1]] 0.005 0.00155 0.0]
+    lassign [trace_integrals [file join $scratch trace_1.txt] 2e-10 100001.0] supply pull start end
+    set released [expr {(0.005e-12 + 0.00155e-12) * ($start - $end)}]
+    set hand [expr {($supply - ($pull - $released)) * $vdd * 1e12}]
+    set left_in [expr {$supply * $vdd * 1e12}]
+    append ::hand_figures [format "; disable fall %.3f fJ, by hand %.3f fJ, %.3f fJ with the pull's charge left in" \
+        [expr {$product * 1000}] [expr {$hand * 1000}] [expr {$left_in * 1000}]]
+    list [expr {abs($product - $hand) < 0.02 * abs($hand)}] [expr {$left_in > 3.0 * $hand}] [expr {$hand > 0}]
+} -result {1 1 1}
+if {[info exists hand_figures]} {
+    puts "internal energy of hd einvp_1 at the hand-check points: $hand_figures"
+}
 
 test tristate-run-10 {a point whose output never reaches its threshold fails naming its bench} -setup {
     set saved [list $mazarc::tristate::enable_floor $mazarc::tristate::enable_slope]

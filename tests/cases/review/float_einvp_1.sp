@@ -1,6 +1,6 @@
 Floating output probe, sky130_fd_sc_hd__einvp_1 with A and TE low and Z unloaded, DC operating point at 1.8 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../fixtures/review/sky130_fd_sc_hd__einvp_1.spice
+.lib {{models}} tt
+.include {{fixtures}}/sky130_fd_sc_hd__einvp_1.spice
 .temp 25
 
 * supplies

@@ -1,6 +1,6 @@
 Glitch probe, sky130_fd_sc_hd__inv_8 A to Y, full 1.8 V glitch on A (10 ps edges, 20 ps wide at half height) with 1.035 pF on Y
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../fixtures/review/sky130_fd_sc_hd__inv_8.spice
+.lib {{models}} tt
+.include {{fixtures}}/sky130_fd_sc_hd__inv_8.spice
 .temp 25
 
 * supplies

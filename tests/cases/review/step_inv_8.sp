@@ -1,6 +1,6 @@
 Time step probe, sky130_fd_sc_hd__inv_8 A to Y delay and slew with the tool's step and with a step set by the slower edge, against a 0.05 ps step
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../fixtures/review/sky130_fd_sc_hd__inv_8.spice
+.lib {{models}} tt
+.include {{fixtures}}/sky130_fd_sc_hd__inv_8.spice
 .temp 25
 .param vdd=1.8 ramp=10p load=1f t1=20p t2=1n
 

@@ -1,6 +1,6 @@
 Stress parameters probe, sky130_fd_sc_hdll__inv_8 A to Y normalised with and without sa, sb and sd, 100 ps input slew, 20 fF load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../fixtures/review/sky130_fd_sc_hdll__inv_8.spice
+.lib {{models}} tt
+.include {{fixtures}}/sky130_fd_sc_hdll__inv_8.spice
 .temp 25
 
 .subckt hdll_inv_8_without_stress A VGND VNB VPB VPWR Y

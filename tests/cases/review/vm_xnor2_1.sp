@@ -1,6 +1,6 @@
 Vm probe, sky130_fd_sc_hd__xnor2_1 A to Y with B high, crossings of Y = A at Vdd 1.8 V and 0.3 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../fixtures/review/sky130_fd_sc_hd__xnor2_1.spice
+.lib {{models}} tt
+.include {{fixtures}}/sky130_fd_sc_hd__xnor2_1.spice
 .temp 25
 
 * supplies, B tied to VPWR

@@ -1,6 +1,6 @@
 V_mp probe, sky130_fd_sc_hd__inv_8 A to Y, VPWR raised with A held at 1.0 V and at 0
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../fixtures/review/sky130_fd_sc_hd__inv_8.spice
+.lib {{models}} tt
+.include {{fixtures}}/sky130_fd_sc_hd__inv_8.spice
 .temp 25
 
 * supplies

@@ -1,6 +1,6 @@
 V_mp probe, sky130_fd_sc_hd__nand3b_4 A_N to Y, VPWR raised with B and C at 1.0 V and A_N held at 1.0 V and at 0
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../fixtures/review/sky130_fd_sc_hd__nand3b_4.spice
+.lib {{models}} tt
+.include {{fixtures}}/sky130_fd_sc_hd__nand3b_4.spice
 .temp 25
 
 * supplies

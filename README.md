@@ -33,15 +33,18 @@ Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on
 
 ## Results
 
-The figures below come from a run of `make` on eight cores at tt_025C_1v80 over the six cells of both libraries, whose reports are committed in reports/, and from a clean run of `.ci/run` on two cores (CI sample: inv_8, xnor2_1 and einvp_1 in both libraries).
+The figures below come from a run of `make` with five workers at tt_025C_1v80 over the six cells of both libraries on 2026-12-20, whose reports are committed in reports/ (it took the decks whose text had not changed since an earlier run from the deck cache, and simulated the three-state arcs afresh), from tests/tristate.test, and from a clean run of `.ci/run` on two cores (CI sample: inv_8, xnor2_1 and einvp_1 in both libraries).
 
 | figure | hd | hdll | bound | run |
 |---|---|---|---|---|
 | signoff on the full library | SIGNOFF PASS, 331 arcs items | SIGNOFF PASS, 338 arcs items | SIGNOFF PASS | `make` (signoff/hd_full.toml, signoff/hdll_full.toml) |
 | median error against the kit's tables (signoff reference) | 9.4% | 13.7% | 25% | `make` |
-| worst unseen point, as a share of the delay or slew | 3.1% (inv_8 cell_fall, 3.83 ps on 123.07 ps) | 2.6% (nand3b_4 C to Y rise_transition, 21.58 ps on 833.17 ps) | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md, 2628 points) |
+| worst unseen point, as a share of the delay or slew | 3.1% (inv_8 cell_fall, 3.83 ps on 123.07 ps) | 2.6% (nand3b_4 C to Y rise_transition, 21.58 ps on 833.17 ps) | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md, 2700 points) |
 | einvp_1 Z capacitance, A and TE low | 1.555 fF | 1.738 fF | | `make` (build/liberty) |
-| arcs left out of the written Liberty | einvp_1 TE to Z enable and disable | einvp_1 TE to Z disable | | signoff/pending |
+| arcs left out of the written Liberty | einvp_1 TE to Z enable (a 'tool:' row) | none | | signoff/pending |
+| einvp_1 three-state grids, slews by loads | enable 14 x 14, disable 9 x 8 | enable 14 x 12, disable 11 x 8 | | `make` (reports/timing_tt_025C_1v80.md) |
+| worst unseen point of the three-state arcs | disable: cell_fall -2.58 ps on 226.64 ps (enable left out) | enable: cell_fall -5.13 ps on 258.64 ps; disable: rise_transition +2.36 ps on 413.51 ps | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md) |
+| einvp_1 internal energy with A low against a hand integration of the same run | enable rise at 0.5 ns and 5 fF: 7.128 fJ, by hand 7.129 fJ; disable fall at 1.5 ns and 5 fF: 4.107 fJ, by hand 4.107 fJ (51.594 fJ with the pull's charge left in) | | 2% | tests/tristate.test |
 | Vm of inv_8 A to Y at 1.8 V and 0.6 V | 797.2 mV, 262.9 mV | 826.1 mV, 304.9 mV | | `make` (reports/noise_inv_8.md) |
 | worst Vm playback error over the 27 combinational arc states | 0.16 mV (mux2i_1 S to Y) | 0.22 mV (mux2i_1 S to Y) | 15 mV | `make` (`bin/mazarc vm`, 216 points) |
 | V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8.md) |
@@ -53,7 +56,7 @@ The figures below come from a run of `make` on eight cores at tt_025C_1v80 over 
 | signoff on the CI sample | SIGNOFF PASS, 6 checks, faults 3 of 3 | SIGNOFF PASS, 5 checks | SIGNOFF PASS | .ci/run on fca372a |
 | median error against the kit's tables (signoff reference) | 12.4% | 16.3% | 25% | .ci/run on fca372a |
 
-The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers: 1163 s of wall time, 7501 s of CPU in 191 decks, 25918 transient points at 0.223 s each, and 24.2% of the CPU spent loading models. The whole of `.ci/run` took 1727 s on two cores on commit fca372a.
+The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers in a fresh copy of the working tree on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1411 s of wall time, 8331 s of CPU in 215 decks, 28206 transient points at 0.236 s each (3840 of them on the four three-state grids), and 22.0% of the CPU spent loading models. The whole of `.ci/run` took 1727 s on two cores on commit fca372a.
 
 ## Layout
 
@@ -66,5 +69,5 @@ The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold r
 | sidemodel/ | the committed side models of the noise CI sample, written by `make` |
 | reports/ | short committed reports, each naming the command that made it |
 | signoff/ | the sign-off configurations and the pending list |
-| tests/ | tcltest files, tests/cases (inputs written here), tests/fixtures (files taken from elsewhere) and tests/faults (deliberate test bugs) |
+| tests/ | tcltest files, tests/cases (inputs written here), tests/fixtures (files taken from elsewhere), tests/faults (deliberate test bugs) and tests/review_probe.tcl, which runs a review probe deck of tests/cases/review with the kit's models filled in from $PDK_ROOT |
 | doc/ | the reference manual and the design review |

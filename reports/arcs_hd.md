@@ -79,7 +79,6 @@ The written Liberty build/liberty/mazarc_hd__tt_025C_1v80.lib (library mazarc_hd
 Arcs left out of the written Liberty by signoff/pending, so not compared:
 
 - einvp_1 TE to Z (three_state_enable)
-- einvp_1 TE to Z (three_state_disable)
 
 ### Written against the derived arcs
 
@@ -117,8 +116,7 @@ The written Liberty holds exactly the groups of the derived arcs.
 | xnor2_1 | B to Y | combinational | A | positive_unate | none | no shipped group has this when |
 | xnor2_1 | B to Y | combinational | none | non_unate | negative_unate | one of 2 shipped groups without when, and the written state !A carries negative_unate |
 | xnor2_1 | B to Y | combinational | none | non_unate | positive_unate | one of 2 shipped groups without when, and the written state A carries positive_unate |
-| einvp_1 | TE to Z | three_state_enable | none | none | positive_unate | no written arc from TE to Z |
-| einvp_1 | TE to Z | three_state_disable | none | none | negative_unate | no written arc from TE to Z |
+| einvp_1 | TE to Z | three_state_enable | none | none | positive_unate | no written arc of this timing_type |
 
 | cell | against the derived arcs | against sky130_fd_sc_hd |
 |---|---|---|
@@ -126,6 +124,6 @@ The written Liberty holds exactly the groups of the derived arcs.
 | mux2i_1 | 0 | 8 |
 | xnor2_1 | 0 | 8 |
 | nand3b_4 | 0 | 0 |
-| einvp_1 | 0 | 2 |
+| einvp_1 | 0 | 1 |
 | inv_8 | 0 | 0 |
-| total | 0 | 30 |
+| total | 0 | 29 |

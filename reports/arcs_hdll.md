@@ -59,10 +59,6 @@ The discovered arcs of hd and hdll agree for every cell in related_pin, timing_t
 
 The written Liberty build/liberty/mazarc_hdll__tt_025C_1v80.lib (library mazarc_hdll__tt_025C_1v80) is compared with the derived arcs and with sky130_fd_sc_hdll. It must hold a default group without when for every derived arc, and a group per state with its when where a combinational arc has several states. A three-state arc and an arc of one state are written as their default group alone. The written groups are compared with the shipped file in the same way as the derived arcs above.
 
-Arcs left out of the written Liberty by signoff/pending, so not compared:
-
-- einvp_1 TE to Z (three_state_disable)
-
 ### Written against the derived arcs
 
 The written Liberty holds exactly the groups of the derived arcs.
@@ -89,6 +85,7 @@ The written Liberty holds exactly the groups of the derived arcs.
 | einvp_1 | A to Z | combinational | none | negative_unate | none | no shipped group without when |
 | einvp_1 | A to Z | combinational | (TE) | none | negative_unate | no written state of this timing_type has this when |
 | einvp_1 | TE to Z | three_state_enable | none | positive_unate | none | no shipped group without when |
+| einvp_1 | TE to Z | three_state_disable | none | negative_unate | none | no shipped group without when |
 | einvp_1 | TE to Z | three_state_enable_rise | (!A) | none | positive_unate | no written state of this timing_type has this when |
 | einvp_1 | TE to Z | three_state_enable_fall | (A) | none | positive_unate | no written state of this timing_type has this when |
 | einvp_1 | TE to Z | three_state_disable_rise | (A) | none | negative_unate | no written state of this timing_type has this when |
@@ -100,6 +97,6 @@ The written Liberty holds exactly the groups of the derived arcs.
 | mux2i_1 | 0 | 3 |
 | xnor2_1 | 0 | 2 |
 | nand3b_4 | 0 | 6 |
-| einvp_1 | 0 | 7 |
+| einvp_1 | 0 | 8 |
 | inv_8 | 0 | 0 |
-| total | 0 | 22 |
+| total | 0 | 23 |

@@ -1,6 +1,6 @@
 # Review probes
 
-Every probe is run from the repository root with ngspice 45 on one thread. Cells are simulated at tt and 25 C from the kit's subcircuits in tests/fixtures/review/, and no waveform is kept.
+Every probe is run from the repository root by tests/review_probe.tcl, which fills the deck's model library from $PDK_ROOT and its subcircuit folder, writes the filled deck to a temporary folder and runs ngspice 45 on one thread there. Cells are simulated at tt and 25 C from the kit's subcircuits in tests/fixtures/review/, and no waveform is kept. The figures below were made when the decks still named the model library by its path on this machine; since then only that line of each deck has changed, and tests/review_probe.tcl float_einvp_1 was run again and gives the same 1.345 V.
 
 ## V_mp of hd nand3b_4 and inv_8
 
@@ -13,8 +13,8 @@ Every probe is run from the repository root with ngspice 45 on one thread. Cells
 
 The figures were made from the repository root by
 
-    OMP_NUM_THREADS=1 ngspice -b tests/cases/review/vmp_nand3b_4.sp
-    OMP_NUM_THREADS=1 ngspice -b tests/cases/review/vmp_inv_8.sp
+    tclsh tests/review_probe.tcl vmp_nand3b_4
+    tclsh tests/review_probe.tcl vmp_inv_8
 
 with ngspice 45 at tt and 25 C. Each deck holds two copies of the kit's subcircuit (tests/fixtures/review/), one per input level, on a shared VPWR and VPB that is swept from 1.0 V to 3.0 V in 1 mV steps, with VGND and VNB at 0. A crossing that does not occur shows in the log as a failed `half_vpwr_*` or `half_vdd_*` measure. Each run takes about 7 s on one core.
 
@@ -30,7 +30,7 @@ The plan raises VPWR with the related input at Vdd. That finds the low-output fl
 | fall_transition | 28.5 ps | 28.3 ps | -0.8% |
 | Vm (Y = A at 1.8 V) | 826 mV | 776 mV | -50 mV |
 
-    OMP_NUM_THREADS=1 ngspice -b tests/cases/review/stress_hdll_inv_8.sp
+    tclsh tests/review_probe.tcl stress_hdll_inv_8
 
 The fixture is the normalised netlist that `::mazarc::netlist::write_normalised` makes from the kit's CDL lines, and the deck adds a copy without sa, sb and sd. Both copies share one input, a 100 ps slew (a rail-to-rail ramp of 166.7 ps) with 20 fF on each output and a 0.05 ps step. Vm comes from a DC sweep of A in 0.1 mV steps. The run takes about 10 s. The plan review gave 76.0 ps against 68.1 ps (+11.7%) and a rise slew 14% high at a point it did not record, and Vm of 777 mV against 827 mV. The Vm agrees within 1 mV, and the delay change at this point is smaller.
 
@@ -41,7 +41,7 @@ The fixture is the normalised netlist that `::mazarc::netlist::write_normalised`
 | 1.8 V | 19 nV | 20 nV, 798 mV, 1.800 V | 1.800 V |
 | 0.3 V | 1.39 mV | 1.39 mV, 105 mV, 297 mV | 297 mV |
 
-    OMP_NUM_THREADS=1 ngspice -b tests/cases/review/vm_xnor2_1.sp
+    tclsh tests/review_probe.tcl vm_xnor2_1
 
 B is tied to VPWR and A is swept in 0.1 mV steps at 1.8 V and 0.01 mV steps at 0.3 V. The failed `cross_4` and `low_cross_4` measures show that there is no fourth crossing. The run takes about 14 s. The figures agree with the plan review (20 nV, 798 mV and 1.8 V, and about 105 mV at 0.3 V).
 
@@ -53,7 +53,7 @@ B is tied to VPWR and A is swept in 0.1 mV steps at 1.8 V and 0.01 mV steps at 0
 | 2 | -0.054 V | 0.041 V |
 | 3 | 0.014 V | 0.041 V |
 
-    for run in 1 2 3; do OMP_NUM_THREADS=1 ngspice -b tests/cases/review/noise_seed.sp; done
+    for run in 1 2 3; do tclsh tests/review_probe.tcl noise_seed; done
 
 Both sources have a 50 mV standard deviation and 1 ns samples under `.options rndseed=7`. The trnoise values change on every run, so a rerun gives other figures, while the trrandom value repeats. This agrees with the plan review, whose deck gave 0.046, 0.001 and -0.007.
 
@@ -61,13 +61,13 @@ Both sources have a 50 mV standard deviation and 1 ns samples under `.options rn
 
 With A and TE tied to VGND and Z unloaded, the DC operating point at 1.8 V puts Z at 1.345 V, as in the plan review.
 
-    OMP_NUM_THREADS=1 ngspice -b tests/cases/review/float_einvp_1.sp
+    tclsh tests/review_probe.tcl float_einvp_1
 
 ## Glitch on hd inv_8
 
 A full 1.8 V glitch on A (edges of 10 ps, 20 ps wide at half height) with 1.035 pF on Y takes Y down to 1.765 V at 130.7 ps, and Y is back at 1.799 V at 2 ns. The step is 0.05 ps and the run takes about 16 s. The figure agrees with the plan review.
 
-    OMP_NUM_THREADS=1 ngspice -b tests/cases/review/glitch_inv_8.sp
+    tclsh tests/review_probe.tcl glitch_inv_8
 
 ## Time step on hd inv_8
 
@@ -79,7 +79,7 @@ A full 1.8 V glitch on A (edges of 10 ps, 20 ps wide at half height) with 1.035 
 | 1.5 ns | 0.5 fF | 20.2 ps | 2.0 ps | 0.01 ps | 250 ps | 191 ps |
 | 1.5 ns | 1 pF | 1.323 ns | 132 ps | 6.3 ps | 250 ps | 18.4 ps |
 
-    OMP_NUM_THREADS=1 ngspice -b tests/cases/review/step_inv_8.sp
+    tclsh tests/review_probe.tcl step_inv_8
 
 The deck repeats the delay template and the tool's rules. The expected transition is found as the load search finds it, from 50 fF and 500 fF at a 100 ps slew, which gives an intercept of 19.6 ps and a slope of 1.304 ns/pF. The tool step is max(1 ps, min(ramp, expected transition)/10), and the slower-edge step takes the larger of the two instead. A miss is the largest difference of cell_rise, cell_fall, rise_transition and fall_transition from a run with a 0.05 ps step over the same window. The largest tool misses are fall_transition at 1.5 ns and 1 pF (734.2 ps against 727.9 ps) and at 100 ps and 50 fF (42.9 ps against 42.1 ps, 1.8%). The largest slower-edge miss is rise_transition at 1.5 ns and 0.5 fF (303.9 ps against 112.8 ps). The run takes about 95 s. A study of the first slice, whose deck was not kept, gave 0.2 ps for the tool step and 33 ps for the slower-edge step at 16 points, which these figures do not reproduce.
 

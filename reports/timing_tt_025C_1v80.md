@@ -30,19 +30,23 @@
 | hdll/sky130_fd_sc_hdll__nand3b_4/C-Y | 1 | 14 | 12 | 0.5459 | 3 | 621 | 0.98 | rise_transition, 1.5, 0.3735 |
 | hdll/sky130_fd_sc_hdll__einvp_1/A-Z | 1 | 16 | 13 | 0.07367 | 4 | 775 | 1.22 (axis capped at 16 points) | rise_transition, 0.1121, 0.00063 |
 | hdll/sky130_fd_sc_hdll__inv_8/A-Y | 1 | 15 | 16 | 1.229 | 3 | 899 | 0.92 | cell_fall, 1.395, 0.0655 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 14 | 14 | 0.0714 | 3 | 729 | 0.89 | cell_fall, 0.09391, 0.001278 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 9 | 8 | 0.0714 | 2 | 255 | 0.99 | cell_rise, 0.2121, 0.004192 |
+| hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_enable | 2 | 14 | 12 | 0.07367 | 4 | 621 | 0.88 | cell_fall, 0.09391, 0.00063 |
+| hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_disable | 2 | 11 | 8 | 0.07367 | 2 | 315 | 0.91 | cell_rise, 0.479, 0.01318 |
 
-Made by `bin/mazarc characterise -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8` in 1163 s of wall time.
+Made by `bin/mazarc characterise -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80` in 1411 s of wall time.
 
 | figure | value |
 |---|---|
-| wall time | 1163 s |
-| CPU time of the decks that ran (ngspice, one thread each) | 7501 s in 191 decks |
-| transient points simulated (delay and three-state decks) | 25918 |
-| cost per transient point, fitted over 141 delay decks | 0.223 s (plan target 0.2 s) |
-| model load a deck, fitted | 9.5 s |
-| share of the CPU time spent loading models | 24.2% |
+| wall time | 1411 s |
+| CPU time of the decks that ran (ngspice, one thread each) | 8331 s in 215 decks |
+| transient points simulated (delay and three-state decks) | 28206 |
+| cost per transient point, fitted over 141 delay decks | 0.236 s (target 0.2 s) |
+| model load a deck, fitted | 8.5 s |
+| share of the CPU time spent loading models | 22.0% |
 
-The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds.
+The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds.
 
 ## Leakage at tt_025C_1v80
 
