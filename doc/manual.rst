@@ -193,10 +193,12 @@ batch a round, with the other inputs at the levels of each state. The
 timing report lists each three-state grid beside the combinational ones. The
 time step of a three-state point is a tenth of the ramp or of the expected
 output transition, at least 1 ps and at most 5 ps. Without the 5 ps bound the
-step followed the pull's time constant, and the disable delays of hd einvp_1
-moved by up to 5.8 ps from one slew to the next, so every three-state axis
-ran to 16 points with midpoints still missing; with it, steps of 5 ps and 1 ps
-agree within 0.1 ps at 20 probe points. The combinational decks keep their
+step followed the pull's time constant, the disable delays of hd einvp_1 at
+slews from 0.39 to 0.66 ns below 1 fF lay up to 5.8 ps from those with a 1 ps
+step and jumped from point to point, and every three-state axis ran to 16
+points with midpoints still missing; with it, steps of 5 ps and 1 ps agree
+within 0.1 ps at 20 probe points (tests/cases/review/step_three_state.tcl,
+reports/review_probes.md). The combinational decks keep their
 own rule, a tenth of the ramp or of the expected transition with no upper
 bound. The capacitance of a three-state output
 is measured by the pin-capacitance bench on the output itself, with the inputs

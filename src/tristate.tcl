@@ -10,7 +10,7 @@ namespace eval ::mazarc::tristate {
     # largest time step: a step of a tenth of the ramp or of the expected transition moved the
     # disable delays of hd einvp_1 by up to 5.8 ps at slews from 0.39 to 0.66 ns below 1 fF, and
     # an enable delay at 1.395 ns and 71.4 fF by 28 ps, against steps of 5 ps and 1 ps, which
-    # agree within 0.1 ps at all 20 points of that probe
+    # agree within 0.1 ps at all 20 points of that probe (tests/cases/review/step_three_state.tcl)
     variable max_step 0.005
 
     # a released output is pulled towards the opposite rail through pull_resistance; the disable
@@ -301,24 +301,6 @@ proc ::mazarc::tristate::view_benches {lib corner view} {
         error "$lib [dict get $view cell]: no three-state arc"
     }
     return $benches
-}
-
-# every point of every bench as {bench_index slew load}
-proc ::mazarc::tristate::grid_points {benches slews loads} {
-    set points {}
-    foreach index [lsearch -all $benches *] {
-        foreach slew $slews {
-            foreach load $loads {
-                lappend points [list $index $slew $load]
-            }
-        }
-    }
-    return $points
-}
-
-# results in the order of the points, with options passed to the batch
-proc ::mazarc::tristate::simulate {benches points args} {
-    dict get [simulate_cells [dict create cell [dict create benches $benches points $points]] {*}$args] cell
 }
 
 # one batch for the points of many cells, each set a dict of benches and points as

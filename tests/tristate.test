@@ -496,7 +496,8 @@ test tristate-run-10 {a point whose output never reaches its threshold fails nam
     set mazarc::tristate::enable_floor 0.001
     set mazarc::tristate::enable_slope 0.0
 } -body {
-    catch {quiet {mazarc::tristate::simulate $benches {{2 0.05 0.002} {0 0.05 0.02}} -workers 4 -root [file join $scratch short]}} message
+    catch {quiet {mazarc::tristate::simulate_cells [dict create cell [dict create benches $benches points {{2 0.05 0.002} {0 0.05 0.02}}]] \
+        -workers 4 -root [file join $scratch short]}} message
     lrange [split $message \n] 1 end
 } -cleanup {
     lassign $saved mazarc::tristate::enable_floor mazarc::tristate::enable_slope

@@ -1,6 +1,6 @@
 # Review probes
 
-Every probe is run from the repository root by tests/review_probe.tcl, which fills the deck's model library from $PDK_ROOT and its subcircuit folder, writes the filled deck to a temporary folder and runs ngspice 45 on one thread there. Cells are simulated at tt and 25 C from the kit's subcircuits in tests/fixtures/review/, and no waveform is kept. The figures below were made when the decks still named the model library by its path on this machine; since then only that line of each deck has changed, and tests/review_probe.tcl float_einvp_1 was run again and gives the same 1.345 V.
+Every probe deck is run from the repository root by tests/review_probe.tcl, which fills the deck's model library from $PDK_ROOT and its subcircuit folder, writes the filled deck to a temporary folder and runs ngspice 45 on one thread there. Cells are simulated at tt and 25 C from the kit's subcircuits in tests/fixtures/review/, and no waveform is kept. The figures below were made when the decks still named the model library by its path on this machine; since then only that line of each deck has changed, and tests/review_probe.tcl float_einvp_1 was run again and gives the same 1.345 V. The time step probe of the three-state decks, last below, is a Tcl script that runs the product's own deck and was run on 2026-12-20.
 
 ## V_mp of hd nand3b_4 and inv_8
 
@@ -88,3 +88,32 @@ The deck repeats the delay template and the tool's rules. The expected transitio
 In the first review of the Design review, case 6 needs the transient-noise method, which is not built. The 12-step bisection (1.7996 V) and the xnor2_1 interpolation miss (5.7% at 156.6 ps) of case 8 and the 0.73 s a transient point of case 10 come from the plan review and were not rerun.
 
 No simulation was run for the second-review case on the p grid, because the side model and p tables are not built. The Vdd axis of the p tables starts at 0.3 V in 0.1 V steps, so its last point at or below 1.95 V is 0.3 V + 16 x 0.1 V = 1.9 V, and a lookup at the own supply of ff_100C_1v95 falls outside the grid.
+
+## Time step of the three-state decks, hd einvp_1
+
+The disable fall and the enable rise with A low, each point simulated by the product's three-state deck with the step bound lifted (the step a tenth of the ramp or of the expected transition, which for a disable edge is the pull's time constant), and with the step at most 5 ps and at most 1 ps. Without the bound the disable delays lie up to 5.8 ps from those with a 1 ps step and jump from point to point, and the enable delay at 1.395 ns and 71.4 fF lies 28.1 ps away; with 5 ps every point agrees with 1 ps within 0.1 ps. The product's bound is 5 ps.
+
+    tclsh tests/cases/review/step_three_state.tcl
+
+| state | slew (ns) | load (pF) | no bound (ns) | 5 ps (ns) | 1 ps (ns) |
+|---|---|---|---|---|---|
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.3865 | 0.0005 | 0.2081 | 0.2042 | 0.2042 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.3865 | 0.000629 | 0.2087 | 0.2058 | 0.2058 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.3865 | 0.000758 | 0.2027 | 0.2074 | 0.2074 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.3865 | 0.000887 | 0.2038 | 0.2089 | 0.2089 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.479 | 0.0005 | 0.2239 | 0.2227 | 0.2227 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.479 | 0.000629 | 0.2186 | 0.2244 | 0.2244 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.479 | 0.000758 | 0.2233 | 0.2259 | 0.2259 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.479 | 0.000887 | 0.2305 | 0.2275 | 0.2275 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.5716 | 0.0005 | 0.2352 | 0.2401 | 0.2401 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.5716 | 0.000629 | 0.2403 | 0.2417 | 0.2417 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.5716 | 0.000758 | 0.2476 | 0.2433 | 0.2433 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.5716 | 0.000887 | 0.2445 | 0.2449 | 0.2449 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.6641 | 0.0005 | 0.2546 | 0.2566 | 0.2565 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.6641 | 0.000629 | 0.2626 | 0.2582 | 0.2582 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.6641 | 0.000758 | 0.2570 | 0.2598 | 0.2598 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A | 0.6641 | 0.000887 | 0.2576 | 0.2613 | 0.2613 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.291 | 0.0714 | 1.1208 | 1.1428 | 1.1428 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.5 | 0.0714 | 1.1250 | 1.1335 | 1.1335 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.395 | 0.0714 | 1.1664 | 1.1383 | 1.1383 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.395 | 0.03515 | 0.5901 | 0.5899 | 0.5899 |
