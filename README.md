@@ -53,10 +53,10 @@ The figures below come from a run of `make` with five workers at tt_025C_1v80 ov
 
 | figure | hd sample | hdll sample | bound | run |
 |---|---|---|---|---|
-| signoff on the CI sample | SIGNOFF PASS, 6 checks, faults 3 of 3 | SIGNOFF PASS, 5 checks | SIGNOFF PASS | .ci/run on fca372a |
-| median error against the kit's tables (signoff reference) | 12.4% | 16.3% | 25% | .ci/run on fca372a |
+| signoff on the CI sample | SIGNOFF PASS, 6 checks, faults 3 of 3 | SIGNOFF PASS, 5 checks | SIGNOFF PASS | .ci/run on 145172b |
+| median error against the kit's tables (signoff reference) | 12.4% | 16.4% | 25% | .ci/run on 145172b |
 
-The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers in a fresh copy of the working tree on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1411 s of wall time, 8331 s of CPU in 215 decks, 28206 transient points at 0.236 s each (3840 of them on the four three-state grids), and 22.0% of the CPU spent loading models. The whole of `.ci/run` took 1727 s on two cores on commit fca372a.
+The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers in a fresh copy of the working tree on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1411 s of wall time, 8331 s of CPU in 215 decks, 28206 transient points at 0.236 s each (3840 of them on the four three-state grids), and 22.0% of the CPU spent loading models. The whole of `.ci/run` took 2021 s on two cores on commit 145172b, of which 1129 s in the characterise stage.
 
 ## Layout
 
