@@ -2,7 +2,6 @@ namespace eval ::mazarc::tristate {
     # times in ns, loads in pF, resistance in ohms
     variable release 0.05
     variable t1 0.2
-    variable points_per_deck 300
     variable enable_floor 0.05
     variable enable_slope 25.0
     variable output_capacitance 0.005
@@ -392,7 +391,7 @@ namespace eval ::mazarc::tristate {
 }
 
 # one entry from the entries of an arc's states at one point: each output edge takes the delay
-# and energy of its slowest state and the largest transition of its states
+# of its slowest state and the largest transition of its states (energy is written per state)
 proc ::mazarc::tristate::slowest_entry {benches entries} {
     set chosen {}
     foreach edge {rise fall} {
