@@ -3,12 +3,15 @@ CELLS ?= o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8
 SAMPLE := tests/cases/ci_sample.tcl
 NOISE_SAMPLE := tests/cases/ci_noise_sample.tcl
 STAGE := tests/stage.sh
+DESIGN := yosys/compare_select.v
+SAMPLE_DESIGN := yosys/parity_gray.v
 
 .PHONY: all test
 
 all:
 	bin/mazarc characterise -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc offgrid -cells $(CELLS) -corner $(CORNER)
+	bin/mazarc paths -design $(DESIGN) -corner $(CORNER)
 	bin/mazarc sample -sample $(SAMPLE) -corner $(CORNER)
 	bin/mazarc noise -corner $(CORNER)
 	bin/mazarc vm -corner $(CORNER)
@@ -22,11 +25,13 @@ all:
 	cp build/sidemodel/*__inv_8__$(CORNER).lib build/sidemodel/*__xnor2_1__$(CORNER).lib sidemodel/
 	cp build/reports/noise_inv_8.md build/reports/noise_xnor2_1.md build/reports/noise_$(CORNER).md reports/
 	cp build/reports/timing_$(CORNER).md build/reports/offgrid_$(CORNER).md build/reports/sensitise_$(CORNER).md reports/
+	cp build/reports/paths_compare_select_$(CORNER).md reports/
 
 test:
 	$(STAGE) unit tclsh tests/all.tcl
 	$(STAGE) characterise bin/mazarc characterise -sample $(SAMPLE) -corner $(CORNER)
 	$(STAGE) offgrid bin/mazarc offgrid -sample $(SAMPLE) -corner $(CORNER)
+	$(STAGE) paths bin/mazarc paths -design $(SAMPLE_DESIGN) -corner $(CORNER)
 	$(STAGE) noise bin/mazarc noise -sample $(NOISE_SAMPLE) -corner $(CORNER)
 	$(STAGE) vm bin/mazarc vm -sample $(NOISE_SAMPLE) -corner $(CORNER)
 	$(STAGE) sensitise bin/mazarc sensitise -corner $(CORNER)

@@ -12,7 +12,8 @@ enumeration of the twelve cells, the arc diff against the shipped Liberty and
 the sensitisation check of every arc state at DC, the deck cache and runner,
 NLDM timing, pin capacitance, leakage and internal power of all twelve cells
 at tt_025C_1v80 (the three-state arcs of einvp_1 on grids of their own), the
-Liberty writer, the check at unseen points, the DC noise stage of every
+Liberty writer, the check at unseen points, the mapping of a small design on
+each written library with its timed paths against ngspice, the DC noise stage of every
 combinational arc state (Vm, noise margins, V_mp, thermal and supply p and
 energy) with its side models and their playback, and ``signoff run`` on the
 CI sample (signoff/hd.toml and signoff/hdll.toml) in CI and on the full
@@ -387,3 +388,59 @@ were read. The two cases below concern the three-state arcs of einvp_1.
      - tests/tristate.test (tristate-run-11: the settled enable fall at
        0.479 ns and 1.016 fF is 44.0 ps in the product's deck and in a .ic
        deck, tests/cases/tristate/enable_fall_ic.sp, within 1%).
+
+Review of the path landing
+--------------------------
+
+The mapping and path check were run on the CI sample and on the full libraries
+of both kits, and the three cases below came up on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - ABC cannot map on the written Liberty alone, because the working set
+       has no buffer and no two-input NAND. On the written CI sample of
+       inv_8, xnor2_1 and einvp_1, ``abc -liberty`` stopped with "Library
+       with only 2 cell classes cannot be used". On probe libraries of the
+       same cells with nand3b_4 added, and of all six cells, cut from the
+       kit's tt Liberty in a scratch folder, ``&nf`` crashed and ``map``
+       stopped with "Could not match both phases of AIG node". The probe
+       libraries mapped once a buffer and a two-input NAND were added.
+     - high
+     - ABC gets a second Liberty of tie views (xnor2_1 with A high as the
+       buffer, nand3b_4 with A_N low as the NAND), and a techmap puts the
+       written cell back with the tied pin on a constant. The CI sample holds
+       nand3b_4, because inv_8 and xnor2_1 give no NAND.
+     - tests/mapping.test (mapping-1.3, 1.4 and 2.1 to 2.3), and the paths
+       stage in CI and under ``make``.
+   * - 24
+     - OpenSTA 3.1 merges the slews of timing edges that case analysis has
+       disabled (a held side input's arcs, the other states' when groups)
+       into the driven pin. On the hdll CI sample the path from g2 through
+       four xnor2_1 and the bus driver came to 1.3681 ns against 1.2398 ns
+       in ngspice (+10.3%), with 0.460 ns of slew at the first xnor2_1 output
+       where the timed state gives 0.208 ns (sta/paths.tcl run with its
+       disable step taken out).
+     - high
+     - While a path is timed, every edge that OpenSTA reports as disabled by
+       constant is disabled with ``set_disable_timing``. The same path comes
+       to 1.2291 ns (-0.9%).
+     - tests/check_paths.test (check_paths-5.1: every stage's transition
+       from its own state's group), and the path gate.
+   * - 25
+     - Two runs in one build shared the worker folders build/work/wN, so a
+       deck could read, and cache under its own hash, the measure file of
+       the other run's deck. A path run of compare_select that overlapped
+       one of parity_gray reported an error near -90% on every path.
+     - high
+     - A worker folder carries the process id. The cache entries of the
+       path decks from the overlapping runs were deleted and run again.
+     - tests/run.test (run-batch-1, 5 and 6 name the folders).
+

@@ -433,9 +433,10 @@ the Vm playback of hd xnor2_1. With it, Vm of A to Y with B high moves by 78 to
 94 mV at the four supplies (83.98 mV at 1.923 V), and 4 of the 16 points miss.
 
 ``bin/mazarc pending`` prints signoff/pending and fails when a row stands
-under one of the project's own accuracy gates that is built (unseen points, Vm
-playback), or under an unbuilt one (timed paths, p against transient noise,
-noise-immunity playback) for any reason other than not being built yet. A row
+under one of the project's own accuracy gates that is built (unseen points,
+timed paths, Vm playback, p read-back), or under an unbuilt one (p against
+transient noise, noise-immunity playback) for any reason other than not being
+built yet. A row
 is under a gate when its key is the gate's name, or that name followed by a
 colon and an item. The kit median and the delay and slew of signoff's arcs
 check are refused as pending rows by signoff itself.
@@ -447,3 +448,97 @@ against the kit's tables, and compares capacitance, leakage and energy within
 a factor of 1.35. The project's tests compare capacitance, leakage and energy
 at one point with a hand calculation or a second simulation, because a factor
 of 1.35 cannot see two swapped states whose values differ by less.
+
+Mapping and timed paths
+-----------------------
+
+``bin/mazarc paths`` maps a small design on each written library with Yosys,
+times its paths in OpenSTA and simulates the same paths on the transistors in
+ngspice. The designs are in yosys/, and each instantiates einvp_1 by name as a
+bus driver whose output drives a primary output alone.
+
+=====================  ==================================================  ======================
+design                 logic                                               mapped on
+=====================  ==================================================  ======================
+compare_select.v       4-bit equality chain, inverting selector bank on    full libraries (``make``)
+                       a shared select, two and-or-invert terms with
+                       inverted inputs, bus driver
+parity_gray.v          parity tree, Gray-to-binary converter, one NAND     CI sample
+                       term with an inverted input, bus driver
+=====================  ==================================================  ======================
+
+Yosys 0.69 maps with ``abc -liberty`` on the written Liberty. ABC refuses a
+library without a buffer and a two-input NAND, and the working set has
+neither (design review, row 23). The mapping therefore gives ABC a second
+Liberty of tie views,
+xnor2_1 with A high as the buffer and nand3b_4 with A_N low as the NAND, each
+with the timing group of its tied state and with no when. A techmap puts the
+written cell back with the tied pin on a constant, and the check fails on any
+cell of the mapped netlist that the written Liberty does not hold. For the same
+reason the CI sample holds nand3b_4, because inv_8 and xnor2_1 give no NAND.
+Yosys then proves the mapped netlist equal to the RTL. Both are flattened onto
+the functions that ``read_liberty`` takes from the written file, the bus
+driver becomes logic by ``tribuf -formal``, and ``sat -verify`` must prove the
+assertion of their miter.
+
+The check writes the wires of the mapped design as a SPEF file. Every net with
+a driver and a load gets 1 fF and 0.5 fF a load, split evenly over its load
+pins, and 10 ohm from the driver to each load pin. OpenSTA reads the Liberty,
+the netlist and the SPEF, sets an input transition of 0.1 ns on every input
+and a load of 5 fF on every output, and reports every path with
+``-unique_paths_to_endpoint``. Paths are taken in order of arrival: the
+longest that can be sensitised, then the longest through each cell kind not
+yet on a chosen path, then the longest left until eight are chosen. A path can
+be sensitised when a vector of the other inputs makes every net on it switch
+as its launching input switches, holds every other input of its cells steady,
+and leaves no net on it floating. The vector of smallest index is found by
+evaluating the mapped netlist bit-parallel with the functions derived from the
+transistor netlists. Paths through the enable pin of the bus driver are not
+timed, because a disabled output has no path delay, and the three-state arcs
+are judged by the unseen-point check.
+
+Each chosen path is timed in OpenSTA from a rise and from a fall of its
+launching input, with every other input held at its vector by
+``set_case_analysis``, so that the when group of each cell's state is the one
+timed. The edges OpenSTA reports along the path must be those the vector
+gives. OpenSTA 3.1 marks the timing edges that the case values turn off as
+disabled by constant (the arcs of a held side input, and the when groups of the
+other states), yet its delay calculator still merges their slews into the
+driven pin. The script therefore disables every edge that OpenSTA reports as
+disabled by constant with ``set_disable_timing`` while it times that path.
+Without that step, the hdll CI sample's path from g2 through four xnor2_1 and
+the bus driver, launched by a rise, came to 1.3681 ns against 1.2398 ns in
+ngspice (+10.3%), with 0.460 ns of slew at the first xnor2_1 output, and with
+it 1.2291 ns (-0.9%) and 0.208 ns. OpenSTA then writes an SDF of the design under the same case values,
+and a fresh OpenSTA run reads the netlist and that SDF with no SPEF and times
+the path again. ngspice runs the normalised netlists of the same cells with
+the same wires and loads, the case values on the other inputs and a straight
+ramp of 0.1/0.6 ns from rail to rail at the launching input, at a step of at
+most 2 ps, and measures from 50% of the input to 50% of the endpoint.
+
+============================================  ==========================
+figure                                        bound
+============================================  ==========================
+OpenSTA arrival against ngspice's delay       10% of ngspice's delay
+arrival after the SDF is read back            0.5 ps
+OpenSTA output on the SPEF, SDF and reports   no warning, no line that
+                                              the check cannot read
+============================================  ==========================
+
+The path delay is an accuracy gate, so a miss fails CI. A path that ngspice
+does not switch fails on its failed measure and is never given a delay. The
+check writes reports/paths_DESIGN_CORNER.md with each path, its case values,
+both arrivals, ngspice's delay and the error. Without case analysis OpenSTA
+also merges the transition of the disable arc into the slew at the bus
+driver's output (1.063 ns at 6.6 fF on the hd CI sample), so the designs keep
+the bus on a port alone.
+
+tests/check_paths.test recomputes the longest path of parity_gray on the
+committed hd sample by hand. Each stage's delay and transition are looked up
+in the timing group whose when holds for the vector, at the slew and load
+OpenSTA reports. The sum must agree with OpenSTA's arrival within 1 ps, every
+delay within 1 ps, and every transition within 10%, because OpenSTA takes a
+driver's slew from its own driver model on the reduced RC load, which lay up to
+2.3% from the table at the total capacitance there. Another state's transition
+differs by a factor of about two, so a slew taken from the wrong group fails.
+

@@ -2,7 +2,7 @@ namespace eval ::mazarc::check_pending {
     # own accuracy gates: name, title, built
     variable gates {
         mazarc:check:unseen_points     {delay and slew at unseen points} 1
-        mazarc:check:timed_paths       {whole timed paths against ngspice} 0
+        mazarc:check:timed_paths       {whole timed paths against ngspice} 1
         mazarc:check:vm_playback       {Vm playback against a DC run} 1
         mazarc:check:p_readback        {p tables read back against p from the side model's own Vm and V_mp} 1
         mazarc:check:p_transient       {p against transient noise} 0

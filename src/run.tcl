@@ -299,7 +299,9 @@ proc ::mazarc::run::run_decks {queue workers} {
 proc ::mazarc::run::start {worker key} {
     variable batch
     set name [lindex [dict get $batch decks $key names] 0]
-    set folder [file join [dict get $batch root] work w$worker]
+    # the process id keeps two runs in one build out of each other's folders, whose measure files
+    # would otherwise be read and cached under the other run's deck
+    set folder [file join [dict get $batch root] work w$worker-[pid]]
     if {[catch {launch $worker $folder [dict get $batch decks $key text]} pipe]} {
         error "deck $name could not start in $folder: $pipe"
     }

@@ -214,7 +214,7 @@ test run-batch-1 {several decks on two workers return every result with one prog
         [expr {abs([lindex $delays 0] - 0.693e-9) < 0.02e-9}] \
         [expr {abs([lindex $delays 2] / [lindex $delays 0] - 4.0) < 0.05}] \
         [lsort [glob -tails -directory [file join $root work] *]]
-} -result {{rc/1k rc/1.5k rc/2k rc/2.5k} {1 2 3 4} 2 1 1 {w0 w1}}
+} -result [list {rc/1k rc/1.5k rc/2k rc/2.5k} {1 2 3 4} 2 1 1 [list w0-[pid] w1-[pid]]]
 
 test run-batch-2 {a second call reuses the cache and a changed deck reruns} -body {
     set root [file join $scratch batch2]
@@ -262,7 +262,7 @@ test run-batch-5 {jobs with the same key run once and both get the result} -body
     set lines [quiet {set results [mazarc::run::batch $jobs -workers 2 -root $root]}]
     list [llength $lines] [expr {[dict get $results rc/one] eq [dict get $results rc/two]}] \
         [glob -tails -directory [file join $root work] *]
-} -result {2 1 w0}
+} -result [list 2 1 w0-[pid]]
 
 test run-batch-6 {a failed measure names the deck, the folder and the measure} -body {
     set root [file join $scratch batch6]
@@ -270,9 +270,9 @@ test run-batch-6 {a failed measure names the deck, the folder and the measure} -
     set jobs [list [dict create name rc/slow text $deck points 3]]
     set key [mazarc::deck::key $deck]
     quiet {catch {mazarc::run::batch $jobs -workers 1 -root $root} message}
-    list [string match "deck rc/slow failed in [file join $root work w0] (copied to [file join $root failed rc/slow-$key]): *" $message] \
+    list [string match "deck rc/slow failed in [file join $root work w0-[pid]] (copied to [file join $root failed rc/slow-$key]): *" $message] \
         [string match {*Error: measure  cell_rise  trig(TARG) : out of interval*} $message] \
-        [string match "*[file join $root work w0 measure.txt] line 2: failed measure cell_rise at point 1" $message] \
+        [string match "*[file join $root work w0-[pid] measure.txt] line 2: failed measure cell_rise at point 1" $message] \
         [file exists [file join $root failed rc/slow-$key ngspice.log]] \
         [file exists [file join $root cache $key]]
 } -result {1 1 1 1 0}

@@ -1,2 +1,2 @@
 # cells characterised afresh in CI, the same on every commit
-dict create hd {inv_8 xnor2_1 einvp_1} hdll {inv_8 xnor2_1 einvp_1}
+dict create hd {inv_8 xnor2_1 nand3b_4 einvp_1} hdll {inv_8 xnor2_1 nand3b_4 einvp_1}

@@ -1,0 +1,5 @@
+module open_comment(a, y);
+  input a;
+  /* output y;
+  output y;
+endmodule

@@ -1,0 +1,10 @@
+module first(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(y));
+endmodule
+
+module second(a, y);
+  input a;
+  output y;
+endmodule

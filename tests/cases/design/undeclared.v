@@ -1,0 +1,10 @@
+module undeclared(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  sky130_fd_sc_hd__inv_1 u1 (
+    .A(a),
+    .Y(_01_)
+  );
+endmodule

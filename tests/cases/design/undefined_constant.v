@@ -1,0 +1,5 @@
+module undefined_constant(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(a), .B(1'bx), .Y(y));
+endmodule

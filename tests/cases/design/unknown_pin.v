@@ -1,0 +1,9 @@
+module unknown_pin(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__inv_1 u1 (
+    .A(a),
+    .VPWR(a),
+    .Y(y)
+  );
+endmodule

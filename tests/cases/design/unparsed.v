@@ -1,0 +1,5 @@
+module unparsed(a, y);
+  input a;
+  output y;
+  reg y;
+endmodule

@@ -1,20 +1,21 @@
 # Mazarc
 
-Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. The transient-noise validation of p and noise immunity are not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
+Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Yosys maps a small design on each written library, and OpenSTA times its paths, which ngspice confirms on the transistors of the same cells. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. The transient-noise validation of p and noise immunity are not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | characterises the six cells of both libraries at tt_025C_1v80 for timing and noise, checks the timing at unseen points, plays the side models back, solves every arc state at DC, writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml), and copies the CI sample's Liberty to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1 and einvp_1 for timing, inv_8 and xnor2_1 for noise, both libraries), checks the timing at unseen points, plays the side models back, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
+| `make` | characterises the six cells of both libraries at tt_025C_1v80 for timing and noise, checks the timing at unseen points, maps yosys/compare_select.v on both libraries and times its paths, plays the side models back, solves every arc state at DC, writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml), and copies the CI sample's Liberty to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models back, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
 
 | file | written by | committed |
 |---|---|---|
 | build/liberty/mazarc_LIB__CORNER.lib | `bin/mazarc characterise`, every cell it was given | no |
 | build/sample/mazarc_LIB__CORNER.lib | `bin/mazarc sample`, the CI sample cells from the saved cell models | as liberty/, by `make` |
 | build/sidemodel/CELL__CORNER.lib | `bin/mazarc noise` | inv_8 and xnor2_1 as sidemodel/, by `make` |
-| build/reports/*.md | `bin/mazarc characterise`, `offgrid`, `vm`, `sensitise` | as reports/, by `make` |
+| build/paths/LIB/CORNER/ | `bin/mazarc paths`: the mapped netlist, its SPEF, the SDF of each timed path, and the Yosys and OpenSTA scripts and logs | no |
+| build/reports/*.md | `bin/mazarc characterise`, `offgrid`, `paths`, `vm`, `sensitise` | as reports/, by `make` |
 
 `.ci/run` installs the Debian packages it needs and calls `make test` with an empty HOME. Every stage prints its wall time.
 
@@ -24,16 +25,16 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 |---|---|
 | tclsh 8.6, tcllib 2.0 and tcllib-critcl | the tool itself (tcllib-critcl makes SHA-256 of the deck cache fast) |
 | ngspice 45 | every simulation, in batch mode, one thread a run |
-| OpenSTA | reads every Liberty written, inside `signoff` |
-| Yosys | reads every Liberty written, inside `signoff` (mapping of a small design is not built yet) |
+| OpenSTA 3.1 | reads every Liberty written, inside `signoff`; times the paths of the mapped design, reads its SPEF, writes and reads back an SDF of each path (sta/paths.tcl) |
+| Yosys 0.69 | reads every Liberty written, inside `signoff`; maps a small design on each written library with `abc -liberty` and proves the mapped netlist equal to the RTL (yosys/map.ys, yosys/equiv.ys) |
 | signoff | the project's sign-off of each written Liberty |
 | sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers |
 
-Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, Vm playback and p read-back, which are built, and timed paths, p against transient noise and noise-immunity playback, which may stand only as not built yet).
+Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, timed paths, Vm playback and p read-back, which are built, and p against transient noise and noise-immunity playback, which may stand only as not built yet).
 
 ## Results
 
-The figures below come from a run of `make` with five workers at tt_025C_1v80 over the six cells of both libraries on 2026-12-20, whose reports are committed in reports/ (it took the decks whose text had not changed since an earlier run from the deck cache, and simulated the three-state arcs afresh), from tests/tristate.test, and from a clean run of `.ci/run` on two cores (CI sample: inv_8, xnor2_1 and einvp_1 in both libraries).
+The figures below come from a run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on 2026-12-20, whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). The characterise step of that `make` run took every deck from the cache of a cold `bin/mazarc characterise` run made just before it in the same build, so its timing report differs from the committed one only in the cost lines, and the committed one keeps the cost figures of the cold run named below.
 
 | figure | hd | hdll | bound | run |
 |---|---|---|---|---|
@@ -50,6 +51,10 @@ The figures below come from a run of `make` with five workers at tt_025C_1v80 ov
 | V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8.md) |
 | worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
 | arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
+| cells of yosys/compare_select.v mapped by Yosys on the written library | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | the same | at least four of the six cells, proved equal to the RTL | `make` (reports/paths_compare_select_tt_025C_1v80.md) |
+| worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | +4.96% (b3 through xnor2_1, mux2i_1 A1, inv_8, nand3b_4 B and einvp_1 A to bus, launch fall) | +4.55% (the same path) | 10% | `make` (reports/paths_compare_select_tt_025C_1v80.md) |
+| largest change of an arrival with the SDF read back | 0.002 ps | 0.002 ps | 0.5 ps | `make` |
+| longest CI path recomputed by hand from the Liberty tables | launch rise: 1.57657 ns against OpenSTA's 1.57627 ns | | 1 ps | tests/check_paths.test |
 
 | figure | hd sample | hdll sample | bound | run |
 |---|---|---|---|---|
@@ -62,12 +67,14 @@ The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold r
 
 | folder | holds |
 |---|---|
-| bin/mazarc | the command line: `characterise`, `sample`, `offgrid`, `noise`, `vm`, `sensitise`, `twins`, `arcs`, `pending` |
+| bin/mazarc | the command line: `characterise`, `sample`, `offgrid`, `paths`, `noise`, `vm`, `sensitise`, `twins`, `arcs`, `pending` |
 | src/ | the Tcl package, one file a stage |
 | decks/ | ngspice deck templates with `{{name}}` placeholders |
 | liberty/ | the committed Liberty samples, written by `make` |
 | sidemodel/ | the committed side models of the noise CI sample, written by `make` |
 | reports/ | short committed reports, each naming the command that made it |
 | signoff/ | the sign-off configurations and the pending list |
+| yosys/ | the two small designs, and the Yosys scripts of the mapping and its equivalence proof |
+| sta/ | the OpenSTA script of the path check |
 | tests/ | tcltest files, tests/cases (inputs written here), tests/fixtures (files taken from elsewhere), tests/faults (deliberate test bugs) and tests/review_probe.tcl, which runs a review probe deck of tests/cases/review with the kit's models filled in from $PDK_ROOT |
 | doc/ | the reference manual and the design review |
