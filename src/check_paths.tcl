@@ -446,20 +446,6 @@ proc ::mazarc::check_paths::judge {rows} {
     return $misses
 }
 
-# the row of largest error size, the first of equals
-proc ::mazarc::check_paths::worst {rows} {
-    if {![llength $rows]} {
-        error "no timed path to take a worst from"
-    }
-    set found [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        if {abs([dict get $row error_pct]) > abs([dict get $found error_pct])} {
-            set found $row
-        }
-    }
-    return $found
-}
-
 # largest size of the change of an arrival when the SDF is read back, in ns
 proc ::mazarc::check_paths::sdf_difference {rows} {
     set largest 0.0
@@ -569,7 +555,7 @@ proc ::mazarc::check_paths::run {libs corner design_file build generator} {
     set failures {}
     foreach result $results {
         set rows [dict get $result rows]
-        set worst [worst $rows]
+        set worst [::mazarc::check_vm::worst $rows error_pct]
         puts [format "paths: %s %d paths timed at both launch edges, worst error %+.2f%% on %s (launch %s), largest SDF difference %.3f ps" \
             [dict get $result lib] [expr {[llength $rows] / 2}] [dict get $worst error_pct] [dict get $worst name] \
             [dict get $worst launch_edge] [expr {1000.0 * [sdf_difference $rows]}]]
@@ -609,7 +595,7 @@ proc ::mazarc::check_paths::report {results corner design_file generator} {
     lappend lines "" "| library | cells of the mapping | paths reported | paths timed | worst error | largest SDF difference |" \
         "|---|---|---|---|---|---|"
     foreach result $results {
-        set worst [worst [dict get $result rows]]
+        set worst [::mazarc::check_vm::worst [dict get $result rows] error_pct]
         lappend lines [format "| %s | %s | %d | %d | %+.2f%% (%s, launch %s) | %.3f ps |" [dict get $result lib] \
             [join [lmap {type count} [dict get $result mapping counts] {format "%d %s" $count [regsub {^.*__} $type {}]}] {, }] \
             [dict get $result candidates] [expr {[llength [dict get $result rows]] / 2}] [dict get $worst error_pct] \

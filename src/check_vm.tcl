@@ -148,13 +148,14 @@ proc ::mazarc::check_vm::p_judge {read least {most ""}} {
     dict create read $read fresh $least error $error pass [expr {abs($error) <= $p_bound}]
 }
 
-proc ::mazarc::check_vm::worst {results} {
+# the result of largest error size under KEY, the first of equals
+proc ::mazarc::check_vm::worst {results {key error}} {
     if {![llength $results]} {
         error "no results to judge"
     }
     set chosen [lindex $results 0]
     foreach result [lrange $results 1 end] {
-        if {abs([dict get $result error]) > abs([dict get $chosen error])} {
+        if {abs([dict get $result $key]) > abs([dict get $chosen $key])} {
             set chosen $result
         }
     }

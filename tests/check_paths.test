@@ -191,13 +191,13 @@ test check_paths-4.1 {a path just past 10% fails, one just inside passes, in bot
 } -result {b d}
 
 test check_paths-4.2 {the largest error is picked with unequal errors in both orders} -body {
-    list [dict get [::mazarc::check_paths::worst [list [row 3.0 a] [row -7.5 b]]] name] \
-        [dict get [::mazarc::check_paths::worst [list [row -7.5 b] [row 3.0 a]]] name]
+    list [dict get [::mazarc::check_vm::worst [list [row 3.0 a] [row -7.5 b]] error_pct] name] \
+        [dict get [::mazarc::check_vm::worst [list [row -7.5 b] [row 3.0 a]] error_pct] name]
 } -result {b b}
 
 test check_paths-4.3 {no rows cannot give a worst} -body {
-    failure {::mazarc::check_paths::worst {}}
-} -result {no timed path to take a worst from}
+    failure {::mazarc::check_vm::worst {} error_pct}
+} -result {no results to judge}
 
 test check_paths-4.4 {a path that ngspice does not switch is never a zero delay} -body {
     list [failure {::mazarc::check_paths::error_pct 0.5 0.0}] [format %.3f [::mazarc::check_paths::error_pct 0.55 0.5]]
