@@ -468,53 +468,53 @@ parity_gray.v          parity tree, Gray-to-binary converter, one NAND     CI sa
 =====================  ==================================================  ======================
 
 Yosys 0.69 maps with ``abc -liberty`` on the written Liberty. ABC refuses a
-library without a buffer and a two-input NAND, and the working set has
-neither (design review, row 23). The mapping therefore gives ABC a second
-Liberty of tie views,
-xnor2_1 with A high as the buffer and nand3b_4 with A_N low as the NAND, each
-with the timing group of its tied state and with no when. A techmap puts the
-written cell back with the tied pin on a constant, and the check fails on any
-cell of the mapped netlist that the written Liberty does not hold. For the same
-reason the CI sample holds nand3b_4, because inv_8 and xnor2_1 give no NAND.
-Yosys then proves the mapped netlist equal to the RTL. Both are flattened onto
-the functions that ``read_liberty`` takes from the written file, the bus
+library without a buffer and a two-input NAND, and the working set has neither
+(design review, row 23). The mapping therefore gives ABC a second Liberty of
+tie views, xnor2_1 with A high as the buffer and nand3b_4 with A_N low as the
+NAND, each with the timing group of its tied state and with no when. A techmap
+puts the written cell back with the tied pin on a constant, and the check fails
+on any cell of the mapped netlist that the written Liberty does not hold. For
+the same reason the CI sample holds nand3b_4, because inv_8 and xnor2_1 give no
+NAND. Yosys then proves the mapped netlist equal to the RTL. Both are flattened
+onto the functions that ``read_liberty`` takes from the written file, the bus
 driver becomes logic by ``tribuf -formal``, and ``sat -verify`` must prove the
 assertion of their miter.
 
 The check writes the wires of the mapped design as a SPEF file. Every net with
 a driver and a load gets 1 fF and 0.5 fF a load, split evenly over its load
 pins, and 10 ohm from the driver to each load pin. OpenSTA reads the Liberty,
-the netlist and the SPEF, sets an input transition of 0.1 ns on every input
-and a load of 5 fF on every output, and reports every path with
-``-unique_paths_to_endpoint``. Paths are taken in order of arrival: the
-longest that can be sensitised, then the longest through each cell kind not
-yet on a chosen path, then the longest left until eight are chosen. A path can
-be sensitised when a vector of the other inputs makes every net on it switch
-as its launching input switches, holds every other input of its cells steady,
-and leaves no net on it floating. The vector of smallest index is found by
-evaluating the mapped netlist bit-parallel with the functions derived from the
-transistor netlists. Paths through the enable pin of the bus driver are not
-timed, because a disabled output has no path delay, and the three-state arcs
-are judged by the unseen-point check.
+the netlist and the SPEF, sets an input transition of 0.1 ns on every input and
+a load of 5 fF on every output, and reports up to 1000 paths to each endpoint,
+one for each sequence of pins (``-unique_paths_to_endpoint``). Paths are taken
+in order of arrival: the longest that can be sensitised, then the longest
+through each cell kind not yet on a chosen path, then the longest left until
+eight are chosen. A path can be sensitised when a vector of the other inputs
+makes every net on it switch as its launching input switches, holds every other
+input of its cells steady, and leaves no net on it floating. The vector of
+smallest index is found by evaluating the mapped netlist bit-parallel with the
+functions derived from the transistor netlists. Paths through the enable pin of
+the bus driver are not timed, because a disabled output has no path delay, and
+the three-state arcs are judged by the unseen-point check.
 
 Each chosen path is timed in OpenSTA from a rise and from a fall of its
 launching input, with every other input held at its vector by
 ``set_case_analysis``, so that the when group of each cell's state is the one
-timed. The edges OpenSTA reports along the path must be those the vector
-gives. OpenSTA 3.1 marks the timing edges that the case values turn off as
-disabled by constant (the arcs of a held side input, and the when groups of the
-other states), yet its delay calculator still merges their slews into the
-driven pin. The script therefore disables every edge that OpenSTA reports as
-disabled by constant with ``set_disable_timing`` while it times that path.
-Without that step, the hdll CI sample's path from g2 through four xnor2_1 and
-the bus driver, launched by a rise, came to 1.3681 ns against 1.2398 ns in
-ngspice (+10.3%), with 0.460 ns of slew at the first xnor2_1 output, and with
-it 1.2291 ns (-0.9%) and 0.208 ns. OpenSTA then writes an SDF of the design under the same case values,
-and a fresh OpenSTA run reads the netlist and that SDF with no SPEF and times
-the path again. ngspice runs the normalised netlists of the same cells with
-the same wires and loads, the case values on the other inputs and a straight
-ramp of 0.1/0.6 ns from rail to rail at the launching input, at a step of at
-most 2 ps, and measures from 50% of the input to 50% of the endpoint.
+timed. The edges OpenSTA reports along the path must be those the vector gives.
+OpenSTA 3.1 marks the timing edges that the case values turn off as disabled by
+constant (the arcs of a held side input, and the when groups of the other
+states), yet its delay calculator still merges their slews into the driven pin.
+The script therefore disables every edge that OpenSTA reports as disabled by
+constant with ``set_disable_timing`` while it times that path. Without that
+step, the hdll CI sample's path from g2 through four xnor2_1 and the bus
+driver, launched by a rise, came to 1.3681 ns against 1.2398 ns in ngspice
+(+10.3%), with 0.460 ns of slew at the first xnor2_1 output, and with it 1.2291
+ns (-0.9%) and 0.208 ns. OpenSTA then writes an SDF of the design under the
+same case values, and a fresh OpenSTA run reads the netlist and that SDF with
+no SPEF and times the path again. ngspice runs the normalised netlists of the
+same cells with the same wires and loads, the case values on the other inputs
+and a straight ramp of 0.1/0.6 ns from rail to rail at the launching input, at
+a step of at most 2 ps, and measures from 50% of the input to 50% of the
+endpoint.
 
 ============================================  ==========================
 figure                                        bound
@@ -530,8 +530,9 @@ does not switch fails on its failed measure and is never given a delay. The
 check writes reports/paths_DESIGN_CORNER.md with each path, its case values,
 both arrivals, ngspice's delay and the error. Without case analysis OpenSTA
 also merges the transition of the disable arc into the slew at the bus
-driver's output (1.063 ns at 6.6 fF on the hd CI sample), so the designs keep
-the bus on a port alone.
+driver's output (1.063 ns at 6.6 fF, with parity_gray mapped on the hd CI
+sample and timed with no case values), so the designs keep the bus on a port
+alone.
 
 tests/check_paths.test recomputes the longest path of parity_gray on the
 committed hd sample by hand. Each stage's delay and transition are looked up
