@@ -115,16 +115,9 @@ proc ::mazarc::mapping::view_function {view} {
 
 # a when that the tie alone makes true, whatever the other pins do
 proc ::mazarc::mapping::tie_holds {when tie level} {
-    set tree [::mazarc::logic::parse $when]
-    set others [lsearch -all -inline -exact -not [::mazarc::logic::tree_inputs $tree] $tie]
-    for {set index 0} {$index < (1 << [llength $others])} {incr index} {
-        set vector [::mazarc::logic::vector $index $others]
-        dict set vector $tie $level
-        if {![::mazarc::logic::tree_value $tree $vector]} {
-            return 0
-        }
-    }
-    return 1
+    set pins [::mazarc::logic::tree_inputs [::mazarc::logic::parse $when]]
+    lassign [tied_table $when $pins $tie $level] others table
+    expr {0 ni $table}
 }
 
 # for each untied pin the timing group of the tied state, else the default one, copied as written

@@ -28,6 +28,11 @@ test mapping-1.2 {a tied input leaves the function of the others} -body {
         [::mazarc::mapping::tied_table "(A&B) | (!A&!B)" {A B} B 0]
 } -result {{{B C} {1 1 1 0}} {{B C} {1 1 1 1}} {B {0 1}} {A {1 0}}}
 
+test mapping-1.2b {a when holds for a tie only when the tie alone makes it true} -body {
+    list [::mazarc::mapping::tie_holds A A 1] [::mazarc::mapping::tie_holds A A 0] \
+        [::mazarc::mapping::tie_holds "!A&B" A 0] [::mazarc::mapping::tie_holds "!A|B" A 0] [::mazarc::mapping::tie_holds B A 1]
+} -result {1 0 0 1 0}
+
 test mapping-1.3 {a buffer from xnor2_1 with A high and a NAND from nand3b_4 with A_N low} -body {
     ::mazarc::mapping::tie_views [::mazarc::mapping::library_cells $small]
 } -result {mazarc_view_buffer {shape buffer cell sky130_fd_sc_hd__xnor2_1 output Y tie A level 1 inputs B} mazarc_view_nand2 {shape nand2 cell sky130_fd_sc_hd__nand3b_4 output Y tie A_N level 0 inputs {B C}}}
