@@ -444,3 +444,32 @@ of both kits, and the three cases below came up on the way.
        path decks from the overlapping runs were deleted and run again.
      - tests/run.test (run-batch-1, 5 and 6 name the folders).
 
+   * - 26
+     - The disable groups carried the bench's 100 kohm pull and not the
+       cell. The delay ran to the output having moved 10% towards the pull's
+       rail, so it grew with the load as the pull's time constant did (hd
+       cell_rise 52 ps at 0.5 fF to 802 ps at 71.4 fF), and the transitions
+       were the pull's RC, up to 10.05 ns. OpenSTA merges a disable arc's
+       slew into the driver pin, so on the Liberty written at 7e9a934, with
+       einvp_1 driving inv_8, 50 fF on Z and 0.1 ns at the inputs,
+       ``report_checks -from te -to y`` read 9.57 ns of slew at Z (hdll
+       9.83 ns), a max_slew violation at 1.5 ns, and 1.92 ns of arrival,
+       where the kit's Liberty gives 0.97 ns.
+     - high
+     - The disable delay is timed on the driver alone by its own deck
+       (decks/disable.sp): the output is held at the output delay threshold
+       behind a 0 V probe, and the delay runs from TE at its threshold to the
+       probe current at a tenth of its value before the edge, written over
+       the slew alone. The transitions are scalar 0, as in the kit's
+       Liberty. The pull bench stays for the internal power of the disable
+       edges, on the base axes. On the same netlist the TE fall paths now
+       read 0.491 ns (Z falling) and 1.429 ns (Z rising) of slew at Z on hd,
+       0.535 and 1.423 ns on hdll, each the largest of the arcs that drive
+       Z, with no max_slew violation.
+     - tests/three_state_sta.test (two-cell netlist in
+       tests/cases/three_state, on the committed sample of each library),
+       tests/tristate.test (tristate-disable-hand-1 against the run's own
+       probe current, tristate-run-7, tristate-disable-run-1), the unseen
+       points of the disable tables in tests/check_offgrid.test and in the
+       offgrid stage, and the disable delays beside the kit's in the timing
+       report.

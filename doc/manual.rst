@@ -183,7 +183,8 @@ window, and less the load's CV² on a rising output.
 
 Each three-state arc has a grid of its own, refined by the same midpoint rule
 from the same base axes, with the load axis ending where the combinational
-arcs to the same output end, so that max_capacitance stays theirs. The rule
+arcs to the same output end, so that max_capacitance stays theirs. A disable
+arc's grid has the slew axis alone (see below). The rule
 judges the slowest state of each output edge, which the arc's one timing
 group holds, because a disable delay falls as the enable slew grows and bends
 between points that suit the data arc (on the grid of the A to Z arc, hd
@@ -213,18 +214,59 @@ the one driven low, at 50% and 20% to 80% of Vdd. Note that the inner node of
 the stack depends on how long the output was held, so the delay depends on
 the history: on hd einvp_1 with A high, 479 ps of slew and 1.016 fF, the
 settled state gives 43.96 ps, while holding the output for 1.5 ns from a
-floating start gives 41.4 ps and for 20 ns 42.4 ps.
+floating start gives 41.4 ps and for 20 ns 42.4 ps. At 664.1 ps of slew and
+the same load the settled state gives 36.33 ps, and a deck of its own that
+sets the output high by ``.ic`` (tests/cases/tristate/enable_fall_ic.sp) gives
+36.30 ps. tests/tristate.test runs both decks at both points.
 
-A disable deck (three_state_disable) starts with the output driven, and a
-100 kohm resistor to the opposite rail moves the released node. The delay runs
-from the enable input at 50% to the output having covered 10% of the swing from
-its loaded level towards the resistor's rail, and the transition is the time
-from 20% to 80% of that swing. cell_rise and rise_transition belong to the
-output that was low, as in the kit's own Liberty, where the released low output
-is the faster one because TE drives the pull-down directly. The disable
-transition is set by the resistor and the load, not by the cell, and exceeds
-max_transition at the larger loads (2.9 ns at 20 fF on hd einvp_1, from
-tests/tristate.test).
+A disable arc (three_state_disable) is timed on the driver alone. The output
+is held at the output delay threshold of the header (50% of Vdd) by an ideal
+source behind a 0 V probe, the enable input is ramped with the library's
+driver waveform, and the delay runs from the enable input at its input
+threshold to the probe current having fallen to a tenth of its value before
+the edge. Because the output cannot move, no load enters, and the delay
+depends on the enable slew alone. It is written over that axis only, as a
+one-variable template on input_net_transition, which OpenSTA, Yosys and
+signoff's liberty check read with no warning, and the slew axis is refined by
+the midpoint rule as above. cell_rise belongs to the output that was low and
+cell_fall to the one that was high, as in the kit's own Liberty, where the
+released low output is the faster one because TE drives the pull-down
+directly. A current that never falls to a tenth, or that has risen above it
+again at the end of the run, fails with the state and slew, and is never given
+a delay. The held level is part of the definition: holding the output 10% of
+Vdd from its driven rail instead of at 50% gives other delays, so the level is
+the one at which every other delay in the library ends. The fraction sets
+where the driver counts as off, and the released low output is sensitive to
+it, because with the output held at 50% its current has fallen to about a
+tenth when the enable input crosses its own threshold.
+tests/cases/review/disable_fraction.tcl times both states of einvp_1 in both
+libraries at a twentieth, a tenth and a fifth of the current
+(reports/review_probes.md). At 1.5 ns of slew the released low output of hd
+einvp_1 gives 136.5, 37.8 and -98.1 ps, and that of hdll einvp_1 92.9, -4.8
+and -137.9 ps. The released high outputs move less (hd einvp_1 at 10 ps of
+slew gives 86.8, 69.5 and 56.6 ps, and at 1.5 ns 422.1, 389.9 and 365.0 ps). The
+fraction is a tenth, the level of the plan. The released low delay of hdll
+einvp_1 is then negative above about 0.9 ns of slew (-4.8 ps at 1.5 ns), the
+driver's current having fallen to a tenth before the enable input reached its
+threshold, and Liberty and OpenSTA take a negative delay as it is. The time
+step of the turn-off deck is a tenth of the ramp, at least 1 ps and at most
+5 ps, and the same probe finds steps of 5 ps and 1 ps within 0.1 ps of each
+other at every point. The kit's
+disable tables are printed beside the written ones in the timing report and
+are not matched.
+
+The released node's slew is set by whatever drives the net next, so the
+disable groups write rise_transition and fall_transition as scalar 0, as the
+kit does. OpenSTA merges every arc's transition into the slew at the driver
+pin, and the earlier bench, which moved the released node with a 100 kohm
+resistor, wrote that resistor's RC as the transition (up to 10.05 ns at
+71.4 fF on hd einvp_1), which OpenSTA then carried down every path through the
+output. Leaving the transition tables out makes OpenSTA warn (1210), so they
+stay. The internal power of the disable edges still comes from that resistor
+bench, because the held output of the turn-off deck draws the driver's current
+through the probe and not through the supply alone. It runs on the base slew
+and load axes without refinement, since no delay or transition of it is
+written.
 
 Internal power of a three-state output is written per state of the other
 inputs, with related_pin TE: with A low the enable gives rise_power and the
@@ -257,7 +299,8 @@ cells under their kit names. Each cell carries its area from the kit's LEF
 SIZE, four pg_pin groups, pins with direction, capacitance, function and
 related supply pins, timing groups with cell_rise, cell_fall, rise_transition
 and fall_transition, internal_power, and leakage_power per input state. Every
-grid in use gets its own lu_table_template and power_lut_template. Where an arc
+grid in use gets its own lu_table_template and power_lut_template, and a grid
+over the slew alone (the disable delays) a one-variable lu_table_template. Where an arc
 has several sensitising states, each gets a timing group with its ``when``, and
 the default group holds the slowest state at every table entry. Each output
 edge takes the delay and internal energy of the slowest state there and the
@@ -266,7 +309,7 @@ state jumps where two states' delays cross and no table could interpolate it
 (hd xnor2_1 missed the unseen-point bound by 4.3 ps that way). The states'
 tables can cross, so a default built from one whole state would be faster
 than an allowed state at some entries. max_capacitance of an output is the
-smallest load end over its timing groups.
+smallest load end over its timing groups that have a load axis.
 
 An arc that signoff/pending names as mazarc:arc:LIB:CELL:RELATED-PIN:TIMING_TYPE
 is characterised and reported but left out of the written Liberty, with its
@@ -397,9 +440,11 @@ breaks this is refused. The table must agree with the slowest state its
 ``when`` allows within 5% or 2 ps, whichever is larger, at every point, where
 each transition is the largest of the allowed states. A three-state group is
 compared edge by edge with the state that gives that output edge, simulated by
-the same enable and disable decks as the tables. signoff notes that it does
-not simulate three_state_disable entries, so for the disable tables this check
-is the only comparison with ngspice at points the fit never saw. All states of a group share
+the same enable and turn-off decks as the tables. A disable group is judged at
+the slews of the positions alone, and its scalar transitions are not judged.
+signoff notes that it does not simulate three_state_disable entries, so for
+the disable tables this check is the only comparison with ngspice at points
+the fit never saw. All states of a group share
 one deck. This is an accuracy gate, so a miss fails CI. The check also fails
 when it judges no point, when an arc derived from the netlist has no timing
 group in the written Liberty, and on a timing type it cannot judge.
@@ -528,11 +573,8 @@ OpenSTA output on the SPEF, SDF and reports   no warning, no line that
 The path delay is an accuracy gate, so a miss fails CI. A path that ngspice
 does not switch fails on its failed measure and is never given a delay. The
 check writes reports/paths_DESIGN_CORNER.md with each path, its case values,
-both arrivals, ngspice's delay and the error. Without case analysis OpenSTA
-also merges the transition of the disable arc into the slew at the bus
-driver's output (1.063 ns at 6.6 fF, with parity_gray mapped on the hd CI
-sample and timed with no case values), so the designs keep the bus on a port
-alone.
+both arrivals, ngspice's delay and the error. The designs keep the bus on a
+port alone.
 
 tests/check_paths.test recomputes the longest path of parity_gray on the
 committed hd sample by hand. Each stage's delay and transition are looked up

@@ -60,6 +60,41 @@ proc ::mazarc::check_offgrid::table {group kind context {path ""}} {
     dict create index_1 $index_1 index_2 $index_2 rows $rows
 }
 
+# a table over the slew alone as index_1 and values
+proc ::mazarc::check_offgrid::slew_table {group kind context {path ""}} {
+    set found [::mazarc::liberty::children $group $kind]
+    if {[llength $found] != 1} {
+        error "$context: [llength $found] $kind tables, expected one"
+    }
+    set child [lindex $found 0]
+    if {![catch {::mazarc::liberty::attribute $child index_2}]} {
+        error "$context: $kind has an index_2, where a disable delay is written over the slew alone"
+    }
+    set index_1 [attribute_numbers $child index_1 "$context $kind index_1" $path]
+    set values [attribute_numbers $child values "$context $kind values" $path]
+    if {[llength $values] != [llength $index_1]} {
+        error "$context: $kind has [llength $values] values for [llength $index_1] slews"
+    }
+    dict create index_1 $index_1 values $values
+}
+
+# the one value of a scalar table
+proc ::mazarc::check_offgrid::scalar {group kind context {path ""}} {
+    set found [::mazarc::liberty::children $group $kind]
+    if {[llength $found] != 1} {
+        error "$context: [llength $found] $kind tables, expected one"
+    }
+    set child [lindex $found 0]
+    if {[dict get $child name] ne "scalar"} {
+        error "$context: $kind uses the template [dict get $child name], expected scalar"
+    }
+    set values [attribute_numbers $child values "$context $kind values" $path]
+    if {[llength $values] != 1} {
+        error "$context: scalar $kind has [llength $values] values"
+    }
+    lindex $values 0
+}
+
 # linear fraction of a value inside its interval of the axis
 proc ::mazarc::check_offgrid::fraction {axis value} {
     set index [::mazarc::timing::interval $axis $value]
@@ -116,6 +151,23 @@ proc ::mazarc::check_offgrid::points {index_1 index_2 positions} {
         set name "point slew $slew ns, load $load pF"
         check_place $name slew $index_1 $slew
         check_place $name load $index_2 $load
+    }
+    return $points
+}
+
+# the fixed positions' slews, plus one at 0.3 of the last interval, each with the load 0 unused
+proc ::mazarc::check_offgrid::slew_points {index_1 positions} {
+    set points {}
+    foreach position $positions {
+        lassign $position slew
+        if {[llength $position] != 2 || [llength $slew] != 2} {
+            error "position \"$position\" must hold a share and a fraction for the slew and for the load"
+        }
+        lappend points [list [place $index_1 {*}$slew] 0]
+    }
+    lappend points [list [place $index_1 1.0 0.3] 0]
+    foreach point $points {
+        check_place "point slew [lindex $point 0] ns" slew $index_1 [lindex $point 0]
     }
     return $points
 }
@@ -247,6 +299,19 @@ proc ::mazarc::check_offgrid::groups {liberty view {path ""} {left {}}} {
             }
             set where "$context $related to [dict get $pin name] when \"$when\""
             set tables {}
+            if {$type eq "three_state_disable"} {
+                foreach kind {cell_rise cell_fall} {
+                    dict set tables $kind [slew_table $group $kind $where $path]
+                }
+                foreach kind {rise_transition fall_transition} {
+                    dict set tables $kind [scalar $group $kind $where $path]
+                }
+                if {[dict get $tables cell_fall index_1] ne [dict get $tables cell_rise index_1]} {
+                    error "$where: index_1 of cell_fall differs from that of cell_rise"
+                }
+                lappend found [dict create arc $arc states $states when $when tables $tables]
+                continue
+            }
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
                 dict set tables $kind [table $group $kind $where $path]
             }
@@ -281,7 +346,19 @@ proc ::mazarc::check_offgrid::groups {liberty view {path ""} {left {}}} {
 
 proc ::mazarc::check_offgrid::lookup {tables kind slew load} {
     set table [dict get $tables $kind]
+    if {![dict exists $table index_2]} {
+        return [::mazarc::timing::lookup_slew [dict get $table index_1] [dict get $table values] $slew]
+    }
     ::mazarc::timing::lookup [dict get $table index_1] [dict get $table index_2] [dict get $table rows] $slew $load
+}
+
+# the quantities judged on a group: a disable group's transitions are scalar 0 and stand for no slew
+proc ::mazarc::check_offgrid::judged {group} {
+    variable quantities
+    if {[dict get $group arc timing_type] eq "three_state_disable"} {
+        return {cell_rise cell_fall}
+    }
+    return $quantities
 }
 
 # one deck per timing group holding every state's points, as {state slew load}, and for a
@@ -313,6 +390,8 @@ proc ::mazarc::check_offgrid::group_deck {lib corner view group number points} {
 
     if {$type eq "combinational"} {
         set text [::mazarc::timing::cell_deck $benches $deck_points]
+    } elseif {$type eq "three_state_disable"} {
+        set text [::mazarc::tristate::disable_deck $benches $deck_points]
     } else {
         set text [::mazarc::tristate::deck $benches $deck_points]
     }
@@ -328,6 +407,9 @@ proc ::mazarc::check_offgrid::reference {group benches results points index} {
             set measured [lindex $results [expr {$position * [llength $points] + $index}]]
             if {[dict get $group arc timing_type] eq "combinational"} {
                 dict set state_results [::mazarc::timing::bench_name $bench] [::mazarc::timing::point_result $bench $measured]
+            } elseif {[dict get $group arc timing_type] eq "three_state_disable"} {
+                dict set state_results [::mazarc::tristate::bench_name $bench] \
+                    [dict create edge [dict get $bench output_edge] result [::mazarc::tristate::disable_result $bench $measured]]
             } else {
                 dict set state_results [::mazarc::tristate::bench_name $bench] \
                     [dict create edge [dict get $bench output_edge] result [::mazarc::tristate::result $bench $measured]]
@@ -369,7 +451,11 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator args} {
             set found [groups $liberty $view $path $out]
             foreach group $found number [lsearch -all $found *] {
                 set cell_rise [dict get $group tables cell_rise]
-                set points [points [dict get $cell_rise index_1] [dict get $cell_rise index_2] [positions]]
+                if {[dict exists $cell_rise index_2]} {
+                    set points [points [dict get $cell_rise index_1] [dict get $cell_rise index_2] [positions]]
+                } else {
+                    set points [slew_points [dict get $cell_rise index_1] [positions]]
+                }
                 set deck [group_deck $lib $corner $view $group $number $points]
                 set name [dict get $deck name]
                 lappend jobs [dict create name $name text [dict get $deck text] points [llength [dict get $deck deck_points]]]
@@ -387,9 +473,10 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator args} {
         set measured [::mazarc::run::batch $jobs {*}$args]
     } on error message {
         dict for {name entry} $plan {
-            if {[dict get $entry group arc timing_type] ne "combinational"} {
+            set type [dict get $entry group arc timing_type]
+            if {$type ne "combinational"} {
                 set message [::mazarc::tristate::failure_text $message [dict get $entry benches] \
-                    [dict create $name [dict get $entry deck_points]]]
+                    [dict create $name [dict get $entry deck_points]] [expr {$type eq "three_state_disable" ? "hold" : "pull"}]]
             }
         }
         error $message
@@ -407,7 +494,7 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator args} {
         set references [lmap index [lsearch -all $points *] {
             reference $group [dict get $entry benches] $results $points $index
         }]
-        foreach quantity $quantities {
+        foreach quantity [judged $group] {
             set judged {}
             foreach point $points reference $references {
                 lassign $point slew load
@@ -421,10 +508,10 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator args} {
                 }
             }
             set chosen [worst $judged]
-            lappend rows [format "| %s | %s | %s to %s | %s | %s | %s | %.4g | %.4g | %.2f | %.2f | %.2f | %s |" \
+            lappend rows [format "| %s | %s | %s to %s | %s | %s | %s | %.4g | %s | %.2f | %.2f | %.2f | %s |" \
                 [dict get $entry lib] [dict get $entry cell] [dict get $arc related_pin] [dict get $arc pin] [dict get $arc timing_type] \
                 [expr {[dict get $group when] eq "" ? "(default)" : [dict get $group when]}] \
-                $quantity [dict get $chosen slew] [dict get $chosen load] \
+                $quantity [dict get $chosen slew] [expr {[dict get $arc timing_type] eq "three_state_disable" ? "-" : [format %.4g [dict get $chosen load]]}] \
                 [expr {[dict get $chosen predicted] * 1000}] [expr {[dict get $chosen measured] * 1000}] \
                 [expr {[dict get $chosen error] * 1000}] [expr {[dict get $chosen pass] ? "pass" : "MISS"}]]
         }
@@ -433,7 +520,7 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator args} {
     set lines [list "# Delay and slew at unseen points, $corner" "" \
         "| library | cell | arc | timing type | when | table | slew (ns) | load (pF) | Liberty (ps) | ngspice (ps) | error (ps) | result |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|" {*}$rows "" \
-        "Made by `$generator`. Each row is the worst of [llength [positions]] fixed positions (tests/cases/offgrid_points.tcl) and one point at 0.3 of the last interval of both axes. A position picks an interval of each axis by its share of the intervals and a fraction inside it. In both axes of the written grid every point lies between [lindex $inside 0] and [lindex $inside 1] of its interval and outside [lindex $middle 0] to [lindex $middle 1], where the fit simulated the midpoint. A combinational group is compared with the slowest state its when allows. A three-state group is compared edge by edge with the slowest of the states that give that output edge, with that state's transition. The bound is 5% or 2 ps, whichever is larger, on every point, and $misses of $count points miss it."]
+        "Made by `$generator`. Each row is the worst of [llength [positions]] fixed positions (tests/cases/offgrid_points.tcl) and one point at 0.3 of the last interval of both axes. A position picks an interval of each axis by its share of the intervals and a fraction inside it. In both axes of the written grid every point lies between [lindex $inside 0] and [lindex $inside 1] of its interval and outside [lindex $middle 0] to [lindex $middle 1], where the fit simulated the midpoint. A combinational group is compared with the slowest state its when allows. A three-state group is compared edge by edge with the slowest of the states that give that output edge, with that state's transition. A disable group holds its delays over the slew alone, from the turn-off deck, so its points are placed in the slew and its scalar transitions of 0 are not judged. The bound is 5% or 2 ps, whichever is larger, on every point, and $misses of $count points miss it."]
     if {[llength $left_lines]} {
         lappend lines "" "Arcs left out of the written Liberty by signoff/pending, so not judged here:" "" {*}$left_lines
     }

@@ -415,10 +415,14 @@ proc ::mazarc::flow::timing_group {arc table sense when} {
 
 # the smallest load end over every timing group of a pin
 proc ::mazarc::flow::max_capacitance {groups} {
-    if {![llength $groups]} {
-        error "no timing group to take a load end from"
+    set ends [lmap group $groups {
+        if {![llength [dict get $group index_2]]} continue
+        lindex [dict get $group index_2] end
+    }]
+    if {![llength $ends]} {
+        error "no timing group with a load axis to take a load end from"
     }
-    tcl::mathfunc::min {*}[lmap group $groups {lindex [dict get $group index_2] end}]
+    tcl::mathfunc::min {*}$ends
 }
 
 # marginal cost per transient point from the decks of this run: seconds = load + cost * points
@@ -446,6 +450,63 @@ proc ::mazarc::flow::point_cost {} {
     set slope [expr {$sxy / $sxx}]
     dict create decks $count points [tcl::mathop::+ {*}$xs] seconds [tcl::mathop::+ {*}$ys] \
         per_point $slope load [expr {$mean_y - $slope * $mean_x}]
+}
+
+# rows of the written disable delays at the kit's slews beside the kit's own values at its least
+# and largest load, both output edges; printed and never judged
+proc ::mazarc::flow::disable_comparison {three_state_arcs corner} {
+    set lines {}
+    dict for {key arcs} $three_state_arcs {
+        lassign $key lib cell
+        foreach arc $arcs {
+            set group [dict get $arc group]
+            if {[dict get $group timing_type] ne "three_state_disable"} {
+                continue
+            }
+            foreach kind {cell_rise cell_fall} {
+                set table [kit_table $lib $corner $cell $group $kind]
+                foreach slew [dict get $table index_1] row [dict get $table rows] {
+                    set own [::mazarc::timing::lookup_slew [dict get $group index_1] [dict get $group $kind] $slew]
+                    lappend lines [format "| %s | %s | %s-%s | %s | %.4g | %.1f | %.1f | %.1f | %.2f |" $lib $cell \
+                        [dict get $group related_pin] [dict get $group pin] $kind $slew [expr {$own * 1000}] \
+                        [expr {[lindex $row 0] * 1000}] [expr {[lindex $row end] * 1000}] [expr {$own / [lindex $row 0]}]]
+                }
+            }
+        }
+    }
+    if {![llength $lines]} {
+        return {}
+    }
+    list "| library | cell | arc | table | slew (ns) | Mazarc (ps) | kit, least load (ps) | kit, largest load (ps) | Mazarc / kit, least load |" \
+        "|---|---|---|---|---|---|---|---|---|" {*}$lines "" \
+        "A cell_rise of a disable arc is a low output released, and a cell_fall a high one. Mazarc's value is read from its table by linear interpolation in the slew."
+}
+
+# the kit's table KIND of the same arc and type as GROUP, from a group of that type or of that
+# type with the output edge appended (the hdll Liberty splits three_state_disable into
+# three_state_disable_rise and three_state_disable_fall)
+proc ::mazarc::flow::kit_table {lib corner cell group kind} {
+    set path [::mazarc::kit::liberty_file $lib $corner]
+    set cell_group [::mazarc::liberty::cell_group $path [::mazarc::kit::cell_name $lib $cell]]
+    set type [dict get $group timing_type]
+    set types [list $type ${type}_[lindex [split $kind _] end]]
+    set found {}
+    foreach pin [::mazarc::liberty::children $cell_group pin] {
+        if {[dict get $pin name] ne [dict get $group pin]} {
+            continue
+        }
+        foreach timing [::mazarc::liberty::children $pin timing] {
+            if {[::mazarc::liberty::attribute $timing related_pin] eq [dict get $group related_pin]
+                    && [::mazarc::liberty::attribute $timing timing_type] in $types
+                    && [llength [::mazarc::liberty::children $timing $kind]]} {
+                lappend found $timing
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] $type groups with $kind from [dict get $group related_pin] to [dict get $group pin] of $cell, expected one"
+    }
+    ::mazarc::check_offgrid::table [lindex $found 0] $kind "kit $lib $cell $type"
 }
 
 # shipped leakage_power groups of a kit cell as when and value in nW
@@ -509,12 +570,20 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
         lassign $key lib cell
         foreach arc $arcs {
             set group [dict get $arc group]
-            lappend lines [format "| %s/%s/%s-%s %s | %d | %d | %d | %.4g | %d | %d | %.2f%s | %s |" \
+            set loads [dict get $group index_2]
+            set where [dict get $arc worst_where]
+            if {[llength $loads]} {
+                lassign [list [llength $loads] [format %.4g [lindex $loads end]]] load_count load_end
+            } else {
+                lassign {none -} load_count load_end
+                set where [lrange $where 0 1]
+            }
+            lappend lines [format "| %s/%s/%s-%s %s | %d | %d | %s | %s | %d | %d | %.2f%s | %s |" \
                 $lib [::mazarc::kit::cell_name $lib $cell] [dict get $group related_pin] [dict get $group pin] [dict get $group timing_type] \
-                [llength [dict get $arc states]] [llength [dict get $group index_1]] [llength [dict get $group index_2]] \
-                [lindex [dict get $group index_2] end] [dict get $arc rounds] [dict get $arc simulated] \
+                [llength [dict get $arc states]] [llength [dict get $group index_1]] $load_count \
+                $load_end [dict get $arc rounds] [dict get $arc simulated] \
                 [dict get $arc worst_midpoint] [expr {[dict get $arc capped] ? " (axis capped at 16 points)" : ""}] \
-                [join [dict get $arc worst_where] {, }]]
+                [join $where {, }]]
         }
     }
     lappend lines "" "Made by `$generator` in [format %.0f $seconds] s of wall time."
@@ -531,7 +600,13 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
     } else {
         lappend lines "" "Cost per transient point: not measured in this run, because too few delay decks ran (the rest came from the cache)."
     }
-    lappend lines "" "The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds."
+    lappend lines "" "The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds. A disable arc is timed by the driver's turn-off current over the slew alone, so it has no load axis."
+
+    # disable delays beside the kit's
+    set disable_lines [disable_comparison $three_state_arcs $corner]
+    if {[llength $disable_lines]} {
+        lappend lines "" "## Disable delays beside the kit's" "" {*}$disable_lines
+    }
 
     # leakage beside the kit's
     lappend lines "" "## Leakage at $corner" "" \

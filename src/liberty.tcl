@@ -37,7 +37,11 @@ proc ::mazarc::liberty::matched_header {corner} {
     return $found
 }
 
+# a template without index_2 is one of the slew alone
 proc ::mazarc::liberty::template_name {kind index_1 index_2} {
+    if {![llength $index_2]} {
+        return "${kind}_[llength $index_1]"
+    }
     return "${kind}_[llength $index_1]x[llength $index_2]"
 }
 
@@ -109,6 +113,14 @@ proc ::mazarc::liberty::write_library {path name corner header cells {generator 
         lassign $axes index_1 index_2
         set positions_1 [lmap position [lsearch -all $index_1 *] {expr {$position + 1}}]
         set positions_2 [lmap position [lsearch -all $index_2 *] {expr {$position + 1}}]
+        if {![llength $index_2]} {
+            lappend out \
+                "  lu_table_template ([quote $template]) {" \
+                "    variable_1 : input_net_transition;" \
+                "    index_1 ([index $positions_1]);" \
+                "  }"
+            continue
+        }
         foreach {group kind variable} {lu_table_template delay input_net_transition power_lut_template power input_transition_time} {
             lappend out \
                 "  $group ([quote [string map [list delay $kind] $template]]) {" \
@@ -211,9 +223,26 @@ proc ::mazarc::liberty::pin_lines {pin data} {
     return $out
 }
 
+# a table without index_2 is written over the slew alone, and a transition of such a group as a scalar
 proc ::mazarc::liberty::table_lines {kind template timing indent} {
     set index_1 [dict get $timing index_1]
     set index_2 [dict get $timing index_2]
+    if {![llength $index_2]} {
+        if {[string match *_transition $kind]} {
+            if {[llength [dict get $timing $kind]] != 1} {
+                error "$kind of a group without index_2 must be one value, got [llength [dict get $timing $kind]]"
+            }
+            return [list \
+                "$indent$kind (\"scalar\") {" \
+                "$indent  values ([index [list [dict get $timing $kind]]]);" \
+                "$indent}"]
+        }
+        return [list \
+            "$indent$kind ([quote $template]) {" \
+            "$indent  index_1 ([index $index_1]);" \
+            "$indent  values ([index [dict get $timing $kind]]);" \
+            "$indent}"]
+    }
     list \
         "$indent$kind ([quote $template]) {" \
         "$indent  index_1 ([index $index_1]);" \

@@ -398,6 +398,23 @@ proc ::mazarc::timing::lookup {index_1 index_2 rows x y} {
     return [expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01 + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }
 
+# linear lookup in a table over the slew alone
+proc ::mazarc::timing::lookup_slew {index_1 values x} {
+    if {[llength $values] != [llength $index_1]} {
+        error "table has [llength $values] values for [llength $index_1] index_1 points"
+    }
+    foreach low [lrange $index_1 0 end-1] high [lrange $index_1 1 end] {
+        if {!($high > $low)} {
+            error "the axis $index_1 does not rise at every point"
+        }
+    }
+    set i [interval $index_1 $x]
+    set x0 [lindex $index_1 $i]
+    set x1 [lindex $index_1 [expr {$i + 1}]]
+    set u [expr {($x - $x0) / double($x1 - $x0)}]
+    expr {(1 - $u) * [lindex $values $i] + $u * [lindex $values [expr {$i + 1}]]}
+}
+
 proc ::mazarc::timing::misses {measured predicted} {
     variable refine_pct
     variable refine_ns

@@ -24,6 +24,17 @@ namespace eval ::mazarc::tristate {
     # edge and of the driven output against the pull
     variable precharge_limit 0.1
     variable driven_limit 0.25
+
+    # the disable delay is timed on the driver alone: the output is held at its delay threshold,
+    # and the delay runs from the related pin at its threshold to the held output's current having
+    # fallen to disable_fraction of its value before the edge. A driver whose current before the
+    # edge is below disable_floor in A is not driven, and disable_settle ns after the ramp ends the run.
+    variable disable_fraction 0.1
+    variable disable_floor 1e-6
+    variable disable_settle 1.0
+
+    # the kit's Liberty header of each corner, read once
+    variable headers {}
 }
 
 # benches
@@ -169,9 +180,31 @@ proc ::mazarc::tristate::point_lines {bench index slew load} {
 
 # one cell and output per deck, points as {bench_index slew load}
 proc ::mazarc::tristate::deck {benches points} {
-    variable t1
     variable release
     variable pull_resistance
+    set values [deck_values $benches $points point_lines]
+    dict set values release [seconds $release]
+    dict set values pull_resistance [number $pull_resistance]
+    return [::mazarc::deck::fill [::mazarc::deck::template three_state] $values]
+}
+
+# the turn-off deck of disable states, points as {bench_index slew} with anything after the slew unused
+proc ::mazarc::tristate::disable_deck {benches points} {
+    foreach point $points {
+        set bench [lindex $benches [lindex $point 0]]
+        if {$bench ne "" && [dict get $bench timing_type] ne "three_state_disable"} {
+            error "[bench_name $bench]: the turn-off deck times disable states alone"
+        }
+    }
+    set values [deck_values $benches [lmap point $points {lrange $point 0 1}] disable_lines]
+    dict set values held [number [dict get [thresholds [lindex $benches 0]] held]]
+    return [::mazarc::deck::fill [::mazarc::deck::template disable] $values]
+}
+
+# values both templates share, with the point blocks that the command LINES writes from each
+# point's bench, index and the rest of the point
+proc ::mazarc::tristate::deck_values {benches points lines} {
+    variable t1
     if {![llength $benches]} {
         error "a three-state deck needs a bench"
     }
@@ -190,11 +223,11 @@ proc ::mazarc::tristate::deck {benches points} {
     set blocks {}
     set index 0
     foreach point $points {
-        lassign $point bench_index slew load
+        set bench_index [lindex $point 0]
         if {$bench_index < 0 || $bench_index >= [llength $benches]} {
             error "point $index names bench $bench_index of 0 to [expr {[llength $benches] - 1}]"
         }
-        lappend blocks [point_lines [lindex $benches $bench_index] $index $slew $load]
+        lappend blocks [$lines [lindex $benches $bench_index] $index {*}[lrange $point 1 end]]
         incr index
     }
 
@@ -203,14 +236,51 @@ proc ::mazarc::tristate::deck {benches points} {
     dict set values related_pins [join [lsort -unique [lmap bench $benches {dict get $bench related_pin}]] ,]
     dict set values pin [dict get $first pin]
     dict set values t1 [seconds $t1]
-    dict set values release [seconds $release]
-    dict set values pull_resistance [number $pull_resistance]
     dict set values level_params [join [lmap pin $pins {format "start_%s=0 end_%s=0" $pin $pin}]]
     dict set values input_sources [join [lmap pin $pins {
         format "vinput_%s %s 0 pwl(0 {start_%s} {t1} {start_%s} {t1+ramp} {end_%s})" $pin $pin $pin $pin $pin
     }] \n]
     dict set values points [join $blocks \n\n]
-    return [::mazarc::deck::fill [::mazarc::deck::template three_state] $values]
+    return $values
+}
+
+# input and output delay thresholds of a bench in V, from the kit's Liberty header of its corner
+proc ::mazarc::tristate::thresholds {bench} {
+    variable headers
+    set corner [dict get $bench corner]
+    if {![dict exists $headers $corner]} {
+        dict set headers $corner [::mazarc::liberty::matched_header $corner]
+    }
+    set header [dict get $headers $corner]
+    set vdd [dict get $bench vdd]
+    dict create \
+        input [expr {[dict get $header input_threshold_pct_[dict get $bench input_edge]] / 100.0 * $vdd}] \
+        held [expr {[dict get $header output_threshold_pct_[dict get $bench output_edge]] / 100.0 * $vdd}]
+}
+
+proc ::mazarc::tristate::disable_lines {bench index slew} {
+    variable t1
+    variable max_step
+    variable disable_fraction
+    variable disable_settle
+    set ramp [expr {$slew / 0.6}]
+    set step [expr {min($max_step, max(0.001, $ramp / 10.0))}]
+    set stop [expr {$t1 + $ramp + $disable_settle}]
+    set levels [thresholds $bench]
+    set related [dict get $bench related_pin]
+    set lines [list \
+        "alterparam ramp = [seconds $ramp]" \
+        {*}[level_lines $bench] \
+        "alterparam held = [number [dict get $levels held]]" \
+        reset \
+        "tran [seconds $step] [seconds $stop] 0 [seconds $step]" \
+        "meas tran before find i(vprobe) at=[seconds $t1]" \
+        "let magnitude = abs(i(vprobe))" \
+        "let level = [number $disable_fraction] * abs(before)" \
+        "meas tran delay trig v($related) val=[number [dict get $levels input]] [dict get $bench input_edge]=1 targ magnitude val=\$&level fall=1" \
+        "meas tran after find i(vprobe) at=[seconds [expr {$stop - $step}]]" \
+        "echo \"point = $index before = \$&before after = \$&after delay = \$&delay\" >> measure.txt"]
+    return [join $lines \n]
 }
 
 # results
@@ -255,6 +325,37 @@ proc ::mazarc::tristate::result {bench measured} {
         start_level $start \
         end_level [dict get $measured end] \
         window [expr {[dict get $measured window] * 1e9}]
+}
+
+# delay in ns of one turn-off point under the output edge, with the current before the edge in A;
+# the transition is 0 because the released node's slew is set by whatever drives the net next
+proc ::mazarc::tristate::disable_result {bench measured} {
+    variable disable_floor
+    variable disable_fraction
+    set name [bench_name $bench]
+    foreach key {before after delay} {
+        if {![dict exists $measured $key]} {
+            error "$name: no $key in the measure"
+        }
+    }
+    set before [dict get $measured before]
+    set after [dict get $measured after]
+    set pin [dict get $bench pin]
+    set level [expr {[dict get $bench driven] ? "high" : "low"}]
+    if {abs($before) < $disable_floor} {
+        error [format "%s: %s held at its threshold draws %.4g uA before the edge, less than the %g uA of a driven output" \
+            $name $pin [expr {$before * 1e6}] [expr {$disable_floor * 1e6}]]
+    }
+    if {($before > 0) != [dict get $bench driven]} {
+        error [format "%s: %s held at its threshold draws %.4g uA before the edge, the wrong sign for a driven %s output" \
+            $name $pin [expr {$before * 1e6}] $level]
+    }
+    if {abs($after) > $disable_fraction * abs($before)} {
+        error [format "%s: %s still draws %.4g uA at the end of the run, more than %g of the %.4g uA before the edge" \
+            $name $pin [expr {$after * 1e6}] $disable_fraction [expr {$before * 1e6}]]
+    }
+    set edge [dict get $bench output_edge]
+    dict create cell_$edge [expr {[dict get $measured delay] * 1e9}] ${edge}_transition 0.0 before $before
 }
 
 # internal energy of one point in pJ, from its result, the load and the output pin's own
@@ -302,8 +403,9 @@ proc ::mazarc::tristate::view_benches {lib corner view} {
     return $benches
 }
 
-# one batch for the points of many cells, each set a dict of benches and points as
-# {bench_index slew load}, cut into decks by the timing stage's rule; results by set
+# one batch for the points of many cells, each set a dict of benches, points as
+# {bench_index slew load} and a method (pull, the default, or hold for the turn-off deck of disable
+# states, which leaves the load unused), cut into decks by the timing stage's rule; results by set
 proc ::mazarc::tristate::simulate_cells {sets args} {
     set workers [::mazarc::run::default_workers]
     if {[dict exists $args -workers]} {
@@ -318,6 +420,7 @@ proc ::mazarc::tristate::simulate_cells {sets args} {
     set jobs {}
     set plans {}
     dict for {key set} $sets {
+        set method [set_method $set]
         set benches [dict get $set benches]
         set points [dict get $set points]
         set first [lindex $benches 0]
@@ -325,8 +428,14 @@ proc ::mazarc::tristate::simulate_cells {sets args} {
         set chunk 0
         for {set start 0} {$start < [llength $points]} {incr start $size} {
             set part [lrange $points $start [expr {$start + $size - 1}]]
-            set name "[dict get $first lib]/[dict get $first cell]/three_state.[llength $points].$chunk"
-            lappend jobs [dict create name $name text [deck $benches $part] points [llength $part]]
+            if {$method eq "hold"} {
+                set name "[dict get $first lib]/[dict get $first cell]/disable.[llength $points].$chunk"
+                set text [disable_deck $benches $part]
+            } else {
+                set name "[dict get $first lib]/[dict get $first cell]/three_state.[llength $points].$chunk"
+                set text [deck $benches $part]
+            }
+            lappend jobs [dict create name $name text $text points [llength $part]]
             dict set plan $name $part
             incr chunk
         }
@@ -341,7 +450,7 @@ proc ::mazarc::tristate::simulate_cells {sets args} {
     } on error message {
         set lines [list $message]
         dict for {key plan} $plans {
-            lappend lines {*}[failure_lines $message [dict get $sets $key benches] $plan]
+            lappend lines {*}[failure_lines $message [dict get $sets $key benches] $plan [set_method [dict get $sets $key]]]
         }
         error [join $lines \n]
     }
@@ -349,11 +458,16 @@ proc ::mazarc::tristate::simulate_cells {sets args} {
     set found {}
     dict for {key plan} $plans {
         set benches [dict get $sets $key benches]
+        set method [set_method [dict get $sets $key]]
         set entries {}
         dict for {name part} $plan {
             foreach point $part measured [dict get $results $name] {
-                lassign $point index
-                lappend entries [result [lindex $benches $index] $measured]
+                set bench [lindex $benches [lindex $point 0]]
+                if {$method eq "hold"} {
+                    lappend entries [disable_result $bench $measured]
+                } else {
+                    lappend entries [result $bench $measured]
+                }
             }
         }
         dict set found $key $entries
@@ -361,12 +475,23 @@ proc ::mazarc::tristate::simulate_cells {sets args} {
     return $found
 }
 
-# bench and place of each failed point, after the message
-proc ::mazarc::tristate::failure_text {message benches plan} {
-    join [list $message {*}[failure_lines $message $benches $plan]] \n
+proc ::mazarc::tristate::set_method {set} {
+    set method pull
+    if {[dict exists $set method]} {
+        set method [dict get $set method]
+    }
+    if {$method ni {pull hold}} {
+        error "unknown three-state bench method '$method', expected pull or hold"
+    }
+    return $method
 }
 
-proc ::mazarc::tristate::failure_lines {message benches plan} {
+# bench and place of each failed point, after the message
+proc ::mazarc::tristate::failure_text {message benches plan {method pull}} {
+    join [list $message {*}[failure_lines $message $benches $plan $method]] \n
+}
+
+proc ::mazarc::tristate::failure_lines {message benches plan {method pull}} {
     set lines {}
     foreach line [split $message \n] {
         if {![regexp {^deck (\S+) failed} $line -> name] || ![dict exists $plan $name]} {
@@ -376,7 +501,11 @@ proc ::mazarc::tristate::failure_lines {message benches plan} {
         foreach {whole number} [regexp -all -inline {at point (\d+)} $line] {
             if {$number < [llength $part]} {
                 lassign [lindex $part $number] index slew load
-                dict set lines "point $number of $name is [bench_name [lindex $benches $index]] at slew $slew ns, load $load pF" 1
+                set place "slew $slew ns"
+                if {$method ne "hold"} {
+                    append place ", load $load pF"
+                }
+                dict set lines "point $number of $name is [bench_name [lindex $benches $index]] at $place" 1
             }
         }
     }
@@ -417,7 +546,10 @@ proc ::mazarc::tristate::slowest_entry {benches entries} {
     return $chosen
 }
 
-# the three-state arcs of one cell view, each as a grid on the cell's list of benches
+# the three-state arcs of one cell view, each as a grid on the cell's list of benches: an enable
+# arc on the pull bench over slews and loads; a disable arc timed by the turn-off deck over slews
+# alone (its load axis holds the one placeholder 0), with the pull bench's energies on a grid of
+# slews and loads under the key ending in /power, filled once and never judged
 proc ::mazarc::tristate::view_grids {lib corner view slews loads} {
     set benches [view_benches $lib $corner $view]
     set grids {}
@@ -436,25 +568,29 @@ proc ::mazarc::tristate::view_grids {lib corner view slews loads} {
                     || [dict get $bench pin] ne [dict get $arc pin]} continue
             set index
         }]
-        dict set grids $key [dict create arc $arc states $states slews $slews loads $loads \
+        set grid [dict create arc $arc states $states slews $slews loads $loads method pull judged 1 \
             points [dict create] done 0 capped 0 worst 0.0 where {} rounds 0]
+        if {$type eq "three_state_disable"} {
+            dict set grids $key/power [dict replace $grid judged 0]
+            dict set grid method hold
+            dict set grid loads 0
+        }
+        dict set grids $key $grid
     }
     list $benches $grids
 }
 
 # simulates the points that the open grids of every cell lack, in one batch: with mode checks
-# the grid and its midpoints, with mode grid the grid alone
+# the grid and its midpoints, with mode grid the grid alone, and an unjudged grid always alone
 proc ::mazarc::tristate::fill_grids {cells mode args} {
     set sets {}
     set owners {}
     dict for {key cell} $cells {
-        set points {}
-        set owned {}
         dict for {arc grid} [dict get $cell grids] {
             if {[dict get $grid done]} {
                 continue
             }
-            if {$mode eq "checks"} {
+            if {$mode eq "checks" && [dict get $grid judged]} {
                 set places [::mazarc::timing::checks [dict get $grid slews] [dict get $grid loads]]
             } else {
                 set places {}
@@ -464,26 +600,28 @@ proc ::mazarc::tristate::fill_grids {cells mode args} {
                     }
                 }
             }
+            set set_key [list $key [dict get $grid method]]
             foreach place $places {
                 foreach index [dict get $grid states] {
                     if {![dict exists $grid points $index [::mazarc::timing::point_key {*}$place]]} {
-                        lappend points [list $index {*}$place]
-                        lappend owned $arc
+                        dict lappend sets $set_key [list $index {*}$place]
+                        dict lappend owners $set_key $arc
                     }
                 }
             }
-        }
-        if {[llength $points]} {
-            dict set sets $key [dict create benches [dict get $cell benches] points $points]
-            dict set owners $key $owned
         }
     }
     if {![dict size $sets]} {
         return $cells
     }
-    set found [simulate_cells $sets {*}$args]
-    dict for {key set} $sets {
-        foreach point [dict get $set points] arc [dict get $owners $key] entry [dict get $found $key] {
+    set batch [dict map {set_key points} $sets {
+        lassign $set_key key method
+        dict create benches [dict get $cells $key benches] points $points method $method
+    }]
+    set found [simulate_cells $batch {*}$args]
+    dict for {set_key points} $sets {
+        set key [lindex $set_key 0]
+        foreach point $points arc [dict get $owners $set_key] entry [dict get $found $set_key] {
             lassign $point index slew load
             dict set cells $key grids $arc points $index [::mazarc::timing::point_key $slew $load] $entry
         }
@@ -521,7 +659,12 @@ proc ::mazarc::tristate::characterise {corner views load_ends args} {
                 if {[dict get $grid done]} {
                     continue
                 }
-                set grid [judge_grid [dict get $cell benches] $grid]
+                if {[dict get $grid judged]} {
+                    set grid [judge_grid [dict get $cell benches] $grid]
+                } else {
+                    dict set grid done 1
+                    dict set grid rounds 1
+                }
                 if {![dict get $grid done]} {
                     incr open
                 }
@@ -533,8 +676,24 @@ proc ::mazarc::tristate::characterise {corner views load_ends args} {
         }
     }
     dict map {key cell} $cells {
-        lmap {arc grid} [dict get $cell grids] {arc_tables [dict get $cell benches] $grid}
+        cell_arcs [dict get $cell benches] [dict get $cell grids]
     }
+}
+
+# arc_tables of every timing grid, each with its power grid where it has one
+proc ::mazarc::tristate::cell_arcs {benches grids} {
+    set arcs {}
+    dict for {key grid} $grids {
+        if {[string match */power $key]} {
+            continue
+        }
+        set power $grid
+        if {[dict exists $grids $key/power]} {
+            set power [dict get $grids $key/power]
+        }
+        lappend arcs [arc_tables $benches $grid $power]
+    }
+    return $arcs
 }
 
 # one round of the midpoint rule on a grid whose check points are all simulated: judged on the
@@ -560,12 +719,14 @@ proc ::mazarc::tristate::judge_grid {benches grid} {
 proc ::mazarc::tristate::tables {lib corner view slews loads args} {
     lassign [view_grids $lib $corner $view $slews $loads] benches grids
     set cells [fill_grids [dict create cell [dict create benches $benches grids $grids]] grid {*}$args]
-    lmap {arc grid} [dict get $cells cell grids] {arc_tables $benches $grid}
+    cell_arcs $benches [dict get $cells cell grids]
 }
 
 # the timing group of one refined arc, the slowest state at every entry, and each state's
-# entries on the grid for its internal power
-proc ::mazarc::tristate::arc_tables {benches grid} {
+# entries on the power grid (the timing grid itself where the arc has no other) for its internal
+# power. A group timed by the turn-off deck holds its delays over the slew alone, with index_2
+# empty, and scalar transitions of 0.
+proc ::mazarc::tristate::arc_tables {benches grid power} {
     set arc [dict get $grid arc]
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
@@ -589,18 +750,29 @@ proc ::mazarc::tristate::arc_tables {benches grid} {
             dict set group $kind [lmap row $rows {lmap entry $row {dict get $entry $kind}}]
         }
     }
+    if {[dict get $grid method] eq "hold"} {
+        dict set group index_2 {}
+        foreach edge {rise fall} {
+            dict set group cell_$edge [lmap row [dict get $group cell_$edge] {lindex $row 0}]
+            dict set group ${edge}_transition 0.0
+        }
+    }
+
+    set power_slews [dict get $power slews]
+    set power_loads [dict get $power loads]
     set state_tables [lmap index $states bench $state_benches {
-        dict create bench $bench entries [lmap slew $slews {
-            lmap load $loads {dict get $grid points $index [::mazarc::timing::point_key $slew $load]}
+        dict create bench $bench entries [lmap slew $power_slews {
+            lmap load $power_loads {dict get $power points $index [::mazarc::timing::point_key $slew $load]}
         }]
     }]
     set simulated [dict size [dict get $grid points [lindex $states 0]]]
-    dict create group $group states $state_tables rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] \
+    dict create group $group states $state_tables power_index_1 $power_slews power_index_2 $power_loads \
+        rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] \
         worst_where [dict get $grid where] capped [dict get $grid capped] simulated $simulated
 }
 
 # internal_power groups of a cell's three-state arcs, one per state of the other inputs: each
-# edge of the output from the enable or disable state that gives it, on that arc's grid.
+# edge of the output from the enable or disable state that gives it, on that arc's power grid.
 # pin_capacitances is a dict of output pin to its capacitance in pF, leakage in nW.
 proc ::mazarc::tristate::power_groups {arcs pin_capacitances leakage} {
     set found {}
@@ -619,12 +791,12 @@ proc ::mazarc::tristate::power_groups {arcs pin_capacitances leakage} {
                 error "[bench_name $bench]: a second ${edge}_power from [dict get $group related_pin] to $pin when [dict get $bench when]"
             }
             set rows [lmap row [dict get $state entries] {
-                lmap entry $row load [dict get $group index_2] {
+                lmap entry $row load [dict get $arc power_index_2] {
                     internal_energy $bench $entry $load $capacitance $leakage
                 }
             }]
             dict set found $key ${edge}_power $rows
-            dict set found $key axes ${edge}_power [list [dict get $group index_1] [dict get $group index_2]]
+            dict set found $key axes ${edge}_power [list [dict get $arc power_index_1] [dict get $arc power_index_2]]
         }
     }
     set groups {}

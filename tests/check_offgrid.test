@@ -417,9 +417,52 @@ test check_offgrid-groups-8 {both three-state groups with their arcs, states and
         set arc [dict get $group arc]
         list [dict get $arc related_pin] [dict get $arc timing_type] [dict get $arc timing_sense] [dict get $group when] \
             [lmap state [dict get $group states] {list [dict get $state when] [dict get $state sense]}] \
-            [lmap kind {cell_rise rise_transition cell_fall fall_transition} {concat {*}[dict get $group tables $kind rows]}]
+            [lmap kind {cell_rise rise_transition cell_fall fall_transition} {
+                set table [dict get $group tables $kind]
+                expr {[dict exists $table rows] ? [concat {*}[dict get $table rows]] : [dict exists $table values] ? [dict get $table values] : $table}
+            }]
     }
-} -result {{A combinational negative_unate {} {{TE negative_unate}} {{0.0111 0.0112 0.0113 0.0114} {0.0121 0.0122 0.0123 0.0124} {0.0131 0.0132 0.0133 0.0134} {0.0141 0.0142 0.0143 0.0144}}} {TE three_state_enable positive_unate {} {{!A positive_unate} {A positive_unate}} {{0.0211 0.0212 0.0213 0.0214} {0.0221 0.0222 0.0223 0.0224} {0.0231 0.0232 0.0233 0.0234} {0.0241 0.0242 0.0243 0.0244}}} {TE three_state_disable negative_unate {} {{!A negative_unate} {A negative_unate}} {{0.0311 0.0312 0.0313 0.0314} {0.0321 0.0322 0.0323 0.0324} {0.0331 0.0332 0.0333 0.0334} {0.0341 0.0342 0.0343 0.0344}}}}
+} -result {{A combinational negative_unate {} {{TE negative_unate}} {{0.0111 0.0112 0.0113 0.0114} {0.0121 0.0122 0.0123 0.0124} {0.0131 0.0132 0.0133 0.0134} {0.0141 0.0142 0.0143 0.0144}}} {TE three_state_enable positive_unate {} {{!A positive_unate} {A positive_unate}} {{0.0211 0.0212 0.0213 0.0214} {0.0221 0.0222 0.0223 0.0224} {0.0231 0.0232 0.0233 0.0234} {0.0241 0.0242 0.0243 0.0244}}} {TE three_state_disable negative_unate {} {{!A negative_unate} {A negative_unate}} {{0.0311 0.0312 0.0313} 0.0 {0.0331 0.0332 0.0333} 0.0}}}
+
+test check_offgrid-groups-11 {a disable group with a load axis is refused} -body {
+    case_groups einvp_1_disable_loads.lib
+} -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty TE to Z when "": cell_rise has an index_2, where a disable delay is written over the slew alone}
+
+proc disable_variant {name from to} {
+    set text [string map [list $from $to] [mazarc::liberty::read_file [file join $::offgrid_cases einvp_1_three_state.lib]]]
+    set path [file join $::scratch $name.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc variant_groups {path} {
+    mazarc::check_offgrid::groups [mazarc::liberty::parse [mazarc::liberty::read_file $path] $path] $::einvp_view $path
+}
+
+test check_offgrid-groups-12 {a disable transition on a template other than scalar is refused} -body {
+    variant_groups [disable_variant template {fall_transition ("scalar")} {fall_transition ("delay_3")}]
+} -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty TE to Z when "": fall_transition uses the template delay_3, expected scalar}
+
+test check_offgrid-groups-13 {a scalar disable transition with two values is refused} -body {
+    variant_groups [disable_variant two "rise_transition (\"scalar\") \{\n          values (\"0\")" \
+        "rise_transition (\"scalar\") \{\n          values (\"0, 0\")"]
+} -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty TE to Z when "": scalar rise_transition has 2 values}
+
+test check_offgrid-groups-14 {disable delays with one value too few are refused} -body {
+    variant_groups [disable_variant short {values ("0.0331, 0.0332, 0.0333")} {values ("0.0331, 0.0332")}]
+} -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty TE to Z when "": cell_fall has 2 values for 3 slews}
+
+test check_offgrid-groups-15 {a garbled disable delay names its line} -body {
+    variant_groups [disable_variant garbled {0.0312} {0.03x2}]
+} -returnCodes error -match glob -result {*garbled.lib:72: *cell_rise values: '0.03x2' is not a number}
+
+test check_offgrid-groups-16 {disable delays whose slews differ between the edges are refused} -body {
+    variant_groups [disable_variant slews {index_1 ("0.01, 0.1, 0.5");
+          values ("0.0331} {index_1 ("0.01, 0.2, 0.5");
+          values ("0.0331}]
+} -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty TE to Z when "": index_1 of cell_fall differs from that of cell_rise}
 
 test check_offgrid-groups-9 {a derived three-state arc without a timing group} -body {
     case_groups einvp_1_no_disable.lib
@@ -505,10 +548,17 @@ proc table_text {kind index_1 index_2 rows} {
     format {%s ("offgrid") { index_1 ("%s"); index_2 ("%s"); values (%s); }} $kind [join $index_1 ", "] [join $index_2 ", "] $values
 }
 
+# a group without a load axis is written over the slew alone, with scalar transitions
 proc group_text {related type sense index_1 index_2 tables} {
     set text "timing () { related_pin : \"$related\"; timing_type : $type; timing_sense : $sense;"
     foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-        append text " [table_text $kind $index_1 $index_2 [dict get $tables $kind]]"
+        if {[llength $index_2]} {
+            append text " [table_text $kind $index_1 $index_2 [dict get $tables $kind]]"
+        } elseif {[string match *_transition $kind]} {
+            append text [format { %s ("scalar") { values ("%s"); }} $kind [dict get $tables $kind]]
+        } else {
+            append text [format { %s ("offgrid") { index_1 ("%s"); values ("%s"); }} $kind [join $index_1 ", "] [join [dict get $tables $kind] ", "]]
+        }
     }
     return "$text }"
 }
@@ -559,7 +609,8 @@ foreach arc [dict get $einvp_view arcs] {
 }
 foreach arc [quiet {mazarc::tristate::tables hd $corner $einvp_view $slews $loads -workers 3 -root $runs}] {
     set group [dict get $arc group]
-    append text " " [group_text [dict get $group related_pin] [dict get $group timing_type] [dict get $group timing_sense] $slews $loads $group]
+    append text " " [group_text [dict get $group related_pin] [dict get $group timing_type] [dict get $group timing_sense] \
+        [dict get $group index_1] [dict get $group index_2] $group]
 }
 file mkdir [file join $einvp_build liberty]
 set channel [open [file join $einvp_build liberty mazarc_hd__$corner.lib] w]
@@ -581,8 +632,12 @@ test check_offgrid-run-6 {every judged row of einvp_1 is listed, and the run fai
     list [lmap row $einvp_rows {lrange $row 2 5}] $judged [expr {$einvp_status == ($missed > 0)}] [expr {($misses > 0) == ($missed > 0)}] \
         [expr {$einvp_status ? $einvp_result eq "$missed of $judged unseen points miss 5% or 2 ps" : $einvp_result == $judged}]
 } -result [list [concat {*}[lmap group {{A combinational} {TE three_state_enable} {TE three_state_disable}} {
-    lmap kind {cell_rise rise_transition cell_fall fall_transition} {list "[lindex $group 0] to Z" [lindex $group 1] (default) $kind}
-}]] 108 1 1 1]
+    set kinds {cell_rise rise_transition cell_fall fall_transition}
+    if {[lindex $group 1] eq "three_state_disable"} {
+        set kinds {cell_rise cell_fall}
+    }
+    lmap kind $kinds {list "[lindex $group 0] to Z" [lindex $group 1] (default) $kind}
+}]] 90 1 1 1]
 
 test check_offgrid-run-7 {every ngspice value of einvp_1 is a positive time} -body {
     lsort -unique [lmap row $einvp_rows {expr {[lindex $row 9] > 0}}]
@@ -598,6 +653,16 @@ test check_offgrid-run-8 {a three-state point that never reaches its threshold i
 } -cleanup {
     lassign $saved mazarc::tristate::enable_floor mazarc::tristate::enable_slope
 } -result {{point 0 of hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/offgrid.1 is hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A at slew 0.037 ns, load 0.036 pF}}
+
+test check_offgrid-run-9 {a disable point whose current never falls to the fraction is named by its state and slew} -setup {
+    set saved $mazarc::tristate::disable_fraction
+    set mazarc::tristate::disable_fraction 1e-9
+} -body {
+    catch {quiet {mazarc::check_offgrid::run {hd {einvp_1}} $corner $einvp_build test -workers 3 -root $runs}} message
+    lsearch -all -inline [split $message \n] {point *}
+} -cleanup {
+    set mazarc::tristate::disable_fraction $saved
+} -result {{point 0 of hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/offgrid.2 is hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A at slew 0.037 ns}}
 
 file delete -force $scratch
 cleanupTests

@@ -166,7 +166,12 @@ test flow-max-capacitance-1 {the smallest load end over every group, in both ord
 
 test flow-max-capacitance-2 {a pin without timing groups fails} -body {
     mazarc::flow::max_capacitance {}
-} -returnCodes error -result {no timing group to take a load end from}
+} -returnCodes error -result {no timing group with a load axis to take a load end from}
+
+test flow-max-capacitance-4 {a group over the slew alone gives no load end} -body {
+    list [mazarc::flow::max_capacitance {{index_2 {0.001 0.04}} {index_2 {}}}] \
+        [catch {mazarc::flow::max_capacitance {{index_2 {}}}} message] $message
+} -result {0.04 1 {no timing group with a load axis to take a load end from}}
 
 test flow-max-capacitance-3 {the written pin takes the smaller load end of its two arcs} -body {
     set tables $xnor_tables
@@ -255,10 +260,19 @@ proc three_state_arc {type slews loads} {
     foreach kind {cell_rise rise_transition cell_fall fall_transition} {
         dict set group $kind [lmap slew $slews {lmap load $loads {expr {0.1}}}]
     }
-    dict create group $group states $states
+
+    # a disable group holds its delays over the slew alone, and its energies on a grid with loads
+    if {$type eq "three_state_disable"} {
+        dict set group index_2 {}
+        dict set group cell_rise [lmap slew $slews {expr {0.01 + 0.02 * $slew}}]
+        dict set group cell_fall [lmap slew $slews {expr {0.05 + 0.25 * $slew}}]
+        dict set group rise_transition 0.0
+        dict set group fall_transition 0.0
+    }
+    dict create group $group states $states power_index_1 $slews power_index_2 $loads
 }
 set einvp_arcs [list [three_state_arc three_state_enable {0.01 0.1 0.5} {0.001 0.05}] \
-    [three_state_arc three_state_disable {0.01 0.2 0.5 0.9} {0.001 0.01 0.05}]]
+    [three_state_arc three_state_disable {0.01 0.2 0.5 1.5} {0.001 0.01 0.05}]]
 set einvp_tables [dict create hd/einvp_1/A/Z/0 [delay_table negative_unate TE 1.0]]
 set einvp_capacitances {A {rise_capacitance 0.002 fall_capacitance 0.002} TE {rise_capacitance 0.003 fall_capacitance 0.003}
     Z {rise_capacitance 0.0015 fall_capacitance 0.0016}}
@@ -280,7 +294,7 @@ test flow-three-state-2 {the power of a three-state edge comes from its state's 
     set model [mazarc::flow::cell_model [dict get $views einvp_1] tt_025C_1v80 $einvp_tables $einvp_capacitances $einvp_leakages 1.8 $einvp_arcs]
     set power [lindex [dict get $model pins Z internal_power] 1]
     list [dict get $power axes fall_power] [lindex [dict get $power fall_power] 0 0]
-} -match near -result {{{0.01 0.2 0.5 0.9} {0.001 0.01 0.05}} 0.099999}
+} -match near -result {{{0.01 0.2 0.5 1.5} {0.001 0.01 0.05}} 0.099999}
 
 test flow-three-state-3 {a three-state arc without its table fails} -body {
     mazarc::flow::cell_model [dict get $views einvp_1] tt_025C_1v80 $einvp_tables $einvp_capacitances $einvp_leakages 1.8 [lrange $einvp_arcs 0 0]
@@ -312,7 +326,34 @@ test flow-report-1 {the timing report lists each three-state grid under its timi
     lsearch -all -inline [split $report \n] {| hd/*}
 } -cleanup {
     set mazarc::run::timings $saved
-} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | 3 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 |}}
+} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | none | - | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2 |}}
+
+# the kit's hd einvp_1 disable tables at tt hold 0.0128623 ns (cell_rise) and 0.0957091 ns (cell_fall) at
+# 0.01 ns and the least load, and 0.0441733 and 0.4595216 ns at 1.5 ns and the largest; the test
+# group gives 0.01 + 0.02 * slew and 0.05 + 0.25 * slew
+test flow-report-2 {the disable delays at the kit's slews beside the kit's, both edges} -body {
+    set lines [mazarc::flow::disable_comparison [dict create {hd einvp_1} $einvp_arcs] tt_025C_1v80]
+    set rows [lsearch -all -inline $lines {| hd |*}]
+    list [llength $rows] [lindex $rows 0] [lindex $rows 6] [lindex $rows 7] [lindex $rows 13]
+} -result {14 {| hd | einvp_1 | TE-Z | cell_rise | 0.01 | 10.2 | 12.9 | 12.9 | 0.79 |} {| hd | einvp_1 | TE-Z | cell_rise | 1.5 | 40.0 | 43.9 | 44.2 | 0.91 |} {| hd | einvp_1 | TE-Z | cell_fall | 0.01 | 52.5 | 95.7 | 95.9 | 0.55 |} {| hd | einvp_1 | TE-Z | cell_fall | 1.5 | 425.0 | 457.1 | 459.5 | 0.93 |}}
+
+# the hdll Liberty splits the disable arc into three_state_disable_rise and _fall groups; its
+# cell_rise at 0.01 ns and the least load is 0.015048 ns
+test flow-report-4 {the hdll disable delays are read from the kit's groups split by edge} -body {
+    set lines [mazarc::flow::disable_comparison [dict create {hdll einvp_1} $einvp_arcs] tt_025C_1v80]
+    set rows [lsearch -all -inline $lines {| hdll |*}]
+    list [llength $rows] [lrange [split [lindex $rows 0] |] 1 7]
+} -result {14 {{ hdll } { einvp_1 } { TE-Z } { cell_rise } { 0.01 } { 10.2 } { 15.0 }}}
+
+test flow-report-5 {a kit table that no group of the arc holds fails} -body {
+    mazarc::flow::kit_table hd tt_025C_1v80 einvp_1 {related_pin A pin Z timing_type three_state_disable} cell_rise
+} -returnCodes error -result "[mazarc::kit::liberty_file hd tt_025C_1v80]: 0 three_state_disable groups with cell_rise from A to Z of einvp_1, expected one"
+
+test flow-report-3 {a disable group's delays off the end of the kit's slews fail} -body {
+    set arc [lindex $einvp_arcs 1]
+    dict set arc group index_1 {0.01 0.2 0.5 0.9}
+    mazarc::flow::disable_comparison [dict create {hd einvp_1} [list $arc]] tt_025C_1v80
+} -returnCodes error -result {value 1.5 lies outside the axis 0.01 to 0.9}
 
 # arcs left out of the written Liberty
 test flow-left-out-1 {arc rows of the pending list by library and cell, other rows passed over} -body {

@@ -69,6 +69,29 @@ test timing-lookup-6 {a load above the axis is an error} -body {
     mazarc::timing::lookup $index_1 $index_2 $rows 2 3.01
 } -returnCodes error -result {value 3.01 lies outside the axis 0.5 to 3}
 
+# linear lookup over the slew alone, on a line whose values all differ
+set slew_axis {0.01 0.1 0.5 1.5}
+set slew_values {0.011 0.009 0.02 0.05}
+
+test timing-lookup-slew-1 {off the grid in the first and middle intervals, by hand} -body {
+    list [mazarc::timing::lookup_slew $slew_axis $slew_values 0.04] [mazarc::timing::lookup_slew $slew_axis $slew_values 0.3]
+} -match near -result [list [expr {0.011 + (0.009 - 0.011) * 0.03 / 0.09}] [expr {0.009 + (0.02 - 0.009) * 0.2 / 0.4}]]
+
+test timing-lookup-slew-2 {a point in the last interval, and the axis ends} -body {
+    list [mazarc::timing::lookup_slew $slew_axis $slew_values 1.2] [mazarc::timing::lookup_slew $slew_axis $slew_values 0.01] \
+        [mazarc::timing::lookup_slew $slew_axis $slew_values 1.5]
+} -match near -result [list [expr {0.02 + (0.05 - 0.02) * 0.7}] 0.011 0.05]
+
+test timing-lookup-slew-3 {a slew past either end is an error} -body {
+    list [catch {mazarc::timing::lookup_slew $slew_axis $slew_values 1.51} message] $message \
+        [catch {mazarc::timing::lookup_slew $slew_axis $slew_values 0.0099} message] $message
+} -result {1 {value 1.51 lies outside the axis 0.01 to 1.5} 1 {value 0.0099 lies outside the axis 0.01 to 1.5}}
+
+test timing-lookup-slew-4 {a value missing or an axis that does not rise is an error} -body {
+    list [catch {mazarc::timing::lookup_slew $slew_axis [lrange $slew_values 0 2] 0.3} message] $message \
+        [catch {mazarc::timing::lookup_slew {0.01 0.5 0.1 1.5} $slew_values 0.3} message] $message
+} -result {1 {table has 3 values for 4 index_1 points} 1 {the axis 0.01 0.5 0.1 1.5 does not rise at every point}}
+
 test timing-lookup-7 {a table with a row missing is an error} -body {
     mazarc::timing::lookup $index_1 $index_2 [lrange $rows 0 1] 2 1
 } -returnCodes error -result {table has 2 rows for 3 index_1 points}

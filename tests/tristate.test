@@ -154,6 +154,85 @@ test tristate-deck-7 {a point naming a missing bench is refused} -body {
     mazarc::tristate::deck $benches {{4 0.05 0.002}}
 } -returnCodes error -result {point 0 names bench 4 of 0 to 3}
 
+# turn-off deck text
+set disable_text [mazarc::tristate::disable_deck $benches {{2 0.05 0.002} {3 1.5}}]
+
+proc disable_block {text index} {
+    foreach block [regexp -all -inline {alterparam ramp[^\n]*(?:\n[^\n]+)*} $text] {
+        if {[regexp "echo \"point = $index " $block]} {
+            return $block
+        }
+    }
+    error "no block for point $index"
+}
+
+test tristate-disable-deck-1 {Z held at the output threshold through a probe, TE falling from vdd, no load, pull or precharge} -body {
+    set found [lmap index {0 1} {
+        set values [parameters [disable_block $disable_text $index]]
+        lmap name {start_TE end_TE start_A end_A held} {dict get $values $name}
+    }]
+    list $found [regexp -line {^vheld held 0 \{held\}$} $disable_text] [regexp -line {^vprobe Z held 0$} $disable_text] \
+        [regexp -all -line {^(?:cload|rpull|spull|sprecharge) } $disable_text] \
+        [regexp -line {^\.param vdd=1\.8 ramp=10p t1=2e-10 held=0\.9 } $disable_text]
+} -result {{{1.8 0 0 0 0.9} {1.8 0 1.8 1.8 0.9}} 1 1 0 1}
+
+test tristate-disable-deck-2 {the delay runs from TE at its threshold to the probe current at a tenth of its value before the edge} -body {
+    regexp -all -inline -line {^(?:let|meas tran) .*$} [disable_block $disable_text 0]
+} -result {{meas tran before find i(vprobe) at=2e-10} {let magnitude = abs(i(vprobe))} {let level = 0.1 * abs(before)} {meas tran delay trig v(TE) val=0.9 fall=1 targ magnitude val=$&level fall=1} {meas tran after find i(vprobe) at=1.27833e-09}}
+
+test tristate-disable-deck-3 {the run ends 1 ns after the ramp, with a step of a tenth of the ramp from 1 ps to 5 ps} -body {
+    lmap slew {0.005 0.018 1.5} {
+        regexp -line {^tran (\S+) (\S+) 0 (\S+)$} [mazarc::tristate::disable_deck $benches [list [list 3 $slew]]] -> step stop limit
+        list [format %.4g [expr {$limit * 1e12}]] [format %.4g [expr {($stop - 2e-10 - $slew / 0.6 * 1e-9) * 1e9}]]
+    }
+} -result {{1 1} {3 1} {5 1}}
+
+test tristate-disable-deck-4 {an enable state is refused by the turn-off deck} -body {
+    mazarc::tristate::disable_deck $benches {{3 0.05} {0 0.05}}
+} -returnCodes error -result {hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A: the turn-off deck times disable states alone}
+
+# the kit's thresholds are all 50%; unequal made-up ones show which edge's key each level takes
+test tristate-thresholds-1 {the held level follows the output edge's threshold and the input level the input edge's} -setup {
+    set saved $mazarc::tristate::headers
+    dict set mazarc::tristate::headers $corner [dict create input_threshold_pct_rise 30 input_threshold_pct_fall 60 \
+        output_threshold_pct_rise 40 output_threshold_pct_fall 70]
+} -body {
+    lmap when {A !A} {
+        set levels [mazarc::tristate::thresholds [bench_of three_state_disable $when]]
+        list $when [format %.4g [dict get $levels input]] [format %.4g [dict get $levels held]]
+    }
+} -cleanup {
+    set mazarc::tristate::headers $saved
+} -result {{A 1.08 0.72} {!A 1.08 1.26}}
+
+# turn-off results
+set turn_off {before -1.6e-4 after -1e-9 delay 1.2e-11}
+
+test tristate-disable-result-1 {a low output released gives cell_rise in ns and a transition of 0} -body {
+    set result [mazarc::tristate::disable_result [bench_of three_state_disable A] $turn_off]
+    list [lsort [dict keys $result]] [format %.6g [dict get $result cell_rise]] [dict get $result rise_transition]
+} -result {{before cell_rise rise_transition} 0.012 0.0}
+
+test tristate-disable-result-2 {a missing measure names the bench} -body {
+    mazarc::tristate::disable_result [bench_of three_state_disable A] [dict remove $turn_off after]
+} -returnCodes error -result {hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/A: no after in the measure}
+
+test tristate-disable-result-3 {a driven-high output drawing current into the cell is refused} -body {
+    mazarc::tristate::disable_result [bench_of three_state_disable !A] $turn_off
+} -returnCodes error -result {hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/!A: Z held at its threshold draws -160 uA before the edge, the wrong sign for a driven high output}
+
+test tristate-disable-result-4 {a current just under 1 uA before the edge is not a driven output, and just over it is} -body {
+    set bench [bench_of three_state_disable A]
+    list [catch {mazarc::tristate::disable_result $bench [dict replace $turn_off before -0.99e-6 after 0.0]} message] $message \
+        [dict exists [mazarc::tristate::disable_result $bench [dict replace $turn_off before -1.01e-6 after 0.0]] cell_rise]
+} -result {1 {hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/A: Z held at its threshold draws -0.99 uA before the edge, less than the 1 uA of a driven output} 1}
+
+test tristate-disable-result-5 {a current at the end just over the fraction is refused, and just under it passes} -body {
+    set bench [bench_of three_state_disable A]
+    list [catch {mazarc::tristate::disable_result $bench [dict replace $turn_off after -1.62e-5]} message] $message \
+        [dict exists [mazarc::tristate::disable_result $bench [dict replace $turn_off after -1.58e-5]] cell_rise]
+} -result {1 {hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/A: Z still draws -16.2 uA at the end of the run, more than 0.1 of the -160 uA before the edge} 1}
+
 # results
 set complete {start 2e-8 end 1.79 delay 1.2e-10 transition 8e-11 charge -7e-15 bench 2e-17 window 3e-9}
 
@@ -191,6 +270,14 @@ test tristate-slowest-1 {each edge takes its slowest delay and its largest trans
     list [mazarc::tristate::slowest_entry [list $rise_bench $rise_bench $fall_bench] [list $slow_rise $fast_rise $one_fall]] \
         [mazarc::tristate::slowest_entry [list $fall_bench $rise_bench $rise_bench] [list $one_fall $fast_rise $slow_rise]]
 } -result {{cell_rise 0.30 rise_transition 0.40 cell_fall 0.50 fall_transition 0.60} {cell_rise 0.30 rise_transition 0.40 cell_fall 0.50 fall_transition 0.60}}
+
+test tristate-slowest-3 {turn-off entries: the slowest delay of each edge with its transition of 0, in either order} -body {
+    set slow {cell_rise 0.030 rise_transition 0.0}
+    set fast {cell_rise 0.020 rise_transition 0.0}
+    set fall {cell_fall 0.250 fall_transition 0.0}
+    list [mazarc::tristate::slowest_entry [list $rise_bench $rise_bench $fall_bench] [list $slow $fast $fall]] \
+        [mazarc::tristate::slowest_entry [list $rise_bench $fall_bench $rise_bench] [list $fast $fall $slow]]
+} -result {{cell_rise 0.030 rise_transition 0.0 cell_fall 0.250 fall_transition 0.0} {cell_rise 0.030 rise_transition 0.0 cell_fall 0.250 fall_transition 0.0}}
 
 test tristate-slowest-2 {an arc with no state for one edge is refused} -body {
     mazarc::tristate::slowest_entry [list $rise_bench $rise_bench] [list $slow_rise $fast_rise]
@@ -272,7 +359,9 @@ test tristate-energy-6 {a result without its bench charge is refused} -body {
 # power groups: each state of A gives one edge of the enable arc and the other of the disable arc
 proc made_arc {type slews loads states} {
     global benches
-    dict create group [dict create related_pin TE pin Z timing_type $type index_1 $slews index_2 $loads] \
+    set group_loads [expr {$type eq "three_state_disable" ? {} : $loads}]
+    dict create group [dict create related_pin TE pin Z timing_type $type index_1 $slews index_2 $group_loads] \
+        power_index_1 $slews power_index_2 $loads \
         states [lmap {when value} $states {
             set bench [bench_of $type $when]
             set edge [dict get $bench output_edge]
@@ -329,7 +418,7 @@ proc grows {rows} {
     list $along $down
 }
 
-test tristate-run-1 {both groups carry the arcs' pin, type and sense on the given axes} -body {
+test tristate-run-1 {both groups carry the arcs' pin, type and sense; the disable delays lie over the slew alone} -body {
     lmap type {three_state_enable three_state_disable} {
         set group [dict get $groups $type]
         list [dict get $group related_pin] [dict get $group pin] [dict get $group timing_type] [dict get $group timing_sense] \
@@ -338,7 +427,14 @@ test tristate-run-1 {both groups carry the arcs' pin, type and sense on the give
                 list [llength [dict get $group $key]] [lsort -unique [lmap row [dict get $group $key] {llength $row}]]
             }]
     }
-} -result {{TE Z three_state_enable positive_unate {0.05 0.5} {0.002 0.02} {{2 2} {2 2} {2 2} {2 2}}} {TE Z three_state_disable negative_unate {0.05 0.5} {0.002 0.02} {{2 2} {2 2} {2 2} {2 2}}}}
+} -result {{TE Z three_state_enable positive_unate {0.05 0.5} {0.002 0.02} {{2 2} {2 2} {2 2} {2 2}}} {TE Z three_state_disable negative_unate {0.05 0.5} {} {{2 1} {1 1} {2 1} {1 1}}}}
+
+test tristate-run-12 {the disable power lies on the slews and loads given, from the pull bench} -body {
+    set arc [lindex $arcs [lsearch -index 1 -exact [lmap arc $arcs {list x [dict get $arc group timing_type]}] three_state_disable]]
+    list [dict get $arc power_index_1] [dict get $arc power_index_2] \
+        [lmap state [dict get $arc states] {list [llength [dict get $state entries]] [llength [lindex [dict get $state entries] 0]] \
+            [dict exists [lindex [dict get $state entries] 0 0] bench_[dict get $state bench output_edge]]}]
+} -result {{0.05 0.5} {0.002 0.02} {{2 2 1} {2 2 1}}}
 
 test tristate-run-2 {every enable delay is positive} -body {
     set group [dict get $groups three_state_enable]
@@ -371,19 +467,17 @@ test tristate-run-5 {the enable transition grows with load} -body {
     lmap key {rise_transition fall_transition} {lindex [grows [dict get $group $key]] 0}
 } -result {{1 1} {1 1}}
 
-test tristate-run-6 {every disable delay is positive, and delay and transition grow with load} -body {
+test tristate-run-6 {every disable delay is positive and its transitions are 0} -body {
     set group [dict get $groups three_state_disable]
-    list [lsort -unique [lmap value [concat {*}[dict get $group cell_rise] {*}[dict get $group cell_fall]] {expr {$value > 0}}]] \
-        [lmap key {cell_rise rise_transition cell_fall fall_transition} {lindex [grows [dict get $group $key]] 0}]
-} -result {1 {{1 1} {1 1} {1 1} {1 1}}}
+    list [lsort -unique [lmap value [concat [dict get $group cell_rise] [dict get $group cell_fall]] {expr {$value > 0}}]] \
+        [dict get $group rise_transition] [dict get $group fall_transition]
+} -result {1 0.0 0.0}
 
 # TE cuts the pull-down of einvp_1 directly and the pull-up through an inverter, so a low output
 # is released first; a swap of the disable edges would show here
-test tristate-run-7 {the disable rise, a low output released, is faster than the fall at every point} -body {
+test tristate-run-7 {the disable rise, a low output released, is faster than the fall at every slew} -body {
     set group [dict get $groups three_state_disable]
-    lsort -unique [lmap rise [concat {*}[dict get $group cell_rise]] fall [concat {*}[dict get $group cell_fall]] {
-        expr {$rise < $fall}
-    }]
+    lsort -unique [lmap rise [dict get $group cell_rise] fall [dict get $group cell_fall] {expr {$rise < $fall}}]
 } -result 1
 
 test tristate-run-8 {the driven level against the pull lies within 25% of vdd of its rail} -body {
@@ -417,18 +511,90 @@ test tristate-run-9 {the enable delay at 0.05 ns and 0.02 pF agrees with the .ic
     list ok [expr {abs([dict get $measured start]) < 0.1 * $vdd}]
 } -result {ok 1}
 
-# the point where signoff's enable deck, which holds Z for 1.5 ns from a floating start, gives 41.66 ps
-set settled [mazarc::deck::fill [read_text [file join $::root tests cases tristate enable_fall_ic.sp]] \
-    [dict create models [mazarc::kit::model_file] netlist [file normalize [dict get $view netlist]]]]
-set settled_results [quiet {mazarc::run::batch [list [dict create name tristate/enable_fall_ic text $settled points 1] \
-    [dict create name tristate/enable_fall text [mazarc::tristate::deck $benches {{1 0.479 0.001016}}] points 1]] \
-    -workers 4 -root [file join $scratch runs]}]
+# the points where signoff's enable deck, which holds Z for 1.5 ns from a floating start, gives
+# 41.66 ps at 0.479 ns and 33.39 ps at 0.6641 ns
+proc settled_deck {slew} {
+    mazarc::deck::fill [read_text [file join $::root tests cases tristate enable_fall_ic.sp]] \
+        [dict create models [mazarc::kit::model_file] netlist [file normalize [dict get $::view netlist]] \
+            ramp_end [format %.6gp [expr {100.0 + $slew / 0.6 * 1000.0}]]]
+}
+set settled_jobs {}
+foreach slew {0.479 0.6641} {
+    lappend settled_jobs [dict create name tristate/enable_fall_ic_$slew text [settled_deck $slew] points 1] \
+        [dict create name tristate/enable_fall_$slew text [mazarc::tristate::deck $benches [list [list 1 $slew 0.001016]]] points 1]
+}
+set settled_results [quiet {mazarc::run::batch $settled_jobs -workers 4 -root [file join $scratch runs]}]
 
-test tristate-run-11 {the settled enable fall at 0.479 ns and 1.016 fF is 44.0 ps in the deck and in the .ic deck within 1%} -body {
-    set product [dict get [mazarc::tristate::result [lindex $benches 1] [lindex [dict get $settled_results tristate/enable_fall] 0]] cell_fall]
-    set other [expr {[dict get [lindex [dict get $settled_results tristate/enable_fall_ic] 0] delay] * 1e9}]
-    list [dict get [lindex $benches 1] when] [format %.1f [expr {$product * 1000}]] [expr {abs($product - $other) < 0.01 * $other}]
-} -result {A 44.0 1}
+test tristate-run-11 {the settled enable fall at 1.016 fF is 44.0 ps at 0.479 ns and 36.3 ps at 0.6641 ns, in the deck and in the .ic deck within 1%} -body {
+    lmap slew {0.479 0.6641} {
+        set product [dict get [mazarc::tristate::result [lindex $benches 1] [lindex [dict get $settled_results tristate/enable_fall_$slew] 0]] cell_fall]
+        set other [expr {[dict get [lindex [dict get $settled_results tristate/enable_fall_ic_$slew] 0] delay] * 1e9}]
+        puts [format "settled enable fall of hd einvp_1 at %s ns, 1.016 fF: %.2f ps in the deck, %.2f ps in the .ic deck" $slew \
+            [expr {$product * 1000}] [expr {$other * 1000}]]
+        list [dict get [lindex $benches 1] when] [format %.1f [expr {$product * 1000}]] [expr {abs($product - $other) < 0.01 * $other}]
+    }
+} -result {{A 44.0 1} {A 36.3 1}}
+
+# the turn-off delay by hand from the probe current of the same run: TE's crossing of 0.9 V and the
+# first sample pair around a tenth of the current at t1, each by linear interpolation
+set turn_off_points {{2 0.5} {3 0.5}}
+set turn_off_text [mazarc::tristate::disable_deck $benches $turn_off_points]
+regsub -all -line {^(echo "point = (\d+) .*)$} $turn_off_text "\\1\nwrdata [file join $scratch probe_\\2.txt] v(TE) i(vprobe)" turn_off_text
+set turn_off_measured [dict get [quiet {mazarc::run::batch [list [dict create name tristate/turn_off text $turn_off_text points 2]] \
+    -workers 4 -root [file join $scratch runs]}] tristate/turn_off]
+
+# columns time, v(TE), time, i(vprobe)
+proc turn_off_by_hand {path t1} {
+    set rows {}
+    foreach line [split [string trim [read_text $path]] \n] {
+        lassign $line time input - current
+        lappend rows [list $time $input $current]
+    }
+    set before ""
+    set trig ""
+    set targ ""
+    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
+        lassign $previous t0 v0 i0
+        lassign $row t v i
+        if {$before eq "" && $t >= $t1} {
+            set before [expr {$i0 + ($i - $i0) * ($t1 - $t0) / ($t - $t0)}]
+            set level [expr {0.1 * abs($before)}]
+        }
+        if {$trig eq "" && $v0 > 0.9 && $v <= 0.9} {
+            set trig [expr {$t0 + ($t - $t0) * ($v0 - 0.9) / ($v0 - $v)}]
+        }
+        if {$before ne "" && $targ eq "" && abs($i0) > $level && abs($i) <= $level} {
+            set targ [expr {$t0 + ($t - $t0) * (abs($i0) - $level) / (abs($i0) - abs($i))}]
+        }
+    }
+    expr {($targ - $trig) * 1e9}
+}
+
+test tristate-disable-hand-1 {both turn-off delays at 0.5 ns within 0.5 ps of the hand figure from the run's own probe current} -body {
+    lmap point $turn_off_points measured $turn_off_measured index {0 1} {
+        set bench [lindex $benches [lindex $point 0]]
+        set edge [dict get $bench output_edge]
+        set product [dict get [mazarc::tristate::disable_result $bench $measured] cell_$edge]
+        set hand [turn_off_by_hand [file join $scratch probe_$index.txt] 2e-10]
+        puts [format "turn-off delay of hd einvp_1 %s at 0.5 ns: %.3f ps, by hand %.3f ps" $edge [expr {$product * 1000}] [expr {$hand * 1000}]]
+        list $edge [expr {abs($product - $hand) < 0.0005}]
+    }
+} -result {{fall 1} {rise 1}}
+
+test tristate-disable-run-1 {a current that stays above the fraction fails naming the first such state and slew} -setup {
+    set saved $mazarc::tristate::disable_fraction
+    set mazarc::tristate::disable_fraction 1e-9
+} -body {
+    catch {quiet {mazarc::tristate::simulate_cells [dict create cell [dict create benches $benches points {{3 0.05 0} {2 0.5 0}} method hold]] \
+        -workers 4 -root [file join $scratch fraction]}} message
+    lrange [split $message \n] 1 end
+} -cleanup {
+    set mazarc::tristate::disable_fraction $saved
+} -result {{point 0 of hd/sky130_fd_sc_hd__einvp_1/disable.2.0 is hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_disable/A at slew 0.05 ns}}
+
+test tristate-disable-run-2 {an unknown bench method is refused} -body {
+    mazarc::tristate::simulate_cells [dict create cell [dict create benches $benches points {{3 0.05 0}} method probe]]
+} -returnCodes error -result {unknown three-state bench method 'probe', expected pull or hold}
 
 # internal energy against a hand calculation from the traces of the same run: the supply current,
 # the output voltage, and the pull's current taken from that voltage over the resistor and switch

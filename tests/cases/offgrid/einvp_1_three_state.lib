@@ -67,25 +67,19 @@ library ("mazarc_hd__tt_025C_1v80") {
         related_pin : "TE";
         timing_type : three_state_disable;
         timing_sense : negative_unate;
-        cell_rise ("delay_2x2") {
-          index_1 ("0.01, 0.5");
-          index_2 ("0.001, 0.1");
-          values ("0.0311, 0.0312", "0.0313, 0.0314");
+        cell_rise ("delay_3") {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.0311, 0.0312, 0.0313");
         }
-        rise_transition ("delay_2x2") {
-          index_1 ("0.01, 0.5");
-          index_2 ("0.001, 0.1");
-          values ("0.0321, 0.0322", "0.0323, 0.0324");
+        rise_transition ("scalar") {
+          values ("0");
         }
-        cell_fall ("delay_2x2") {
-          index_1 ("0.01, 0.5");
-          index_2 ("0.001, 0.1");
-          values ("0.0331, 0.0332", "0.0333, 0.0334");
+        cell_fall ("delay_3") {
+          index_1 ("0.01, 0.1, 0.5");
+          values ("0.0331, 0.0332, 0.0333");
         }
-        fall_transition ("delay_2x2") {
-          index_1 ("0.01, 0.5");
-          index_2 ("0.001, 0.1");
-          values ("0.0341, 0.0342", "0.0343, 0.0344");
+        fall_transition ("scalar") {
+          values ("0");
         }
       }
     }

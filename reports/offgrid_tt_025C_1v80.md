@@ -142,10 +142,8 @@
 | hd | einvp_1 | A to Z | combinational | (default) | rise_transition | 1.354 | 0.04603 | 1035.00 | 1023.96 | 11.04 | pass |
 | hd | einvp_1 | A to Z | combinational | (default) | cell_fall | 0.6178 | 0.01203 | 215.23 | 219.81 | -4.58 | pass |
 | hd | einvp_1 | A to Z | combinational | (default) | fall_transition | 0.6178 | 0.01203 | 193.65 | 196.60 | -2.95 | pass |
-| hd | einvp_1 | TE to Z | three_state_disable | (default) | cell_rise | 0.07939 | 0.000629 | 36.48 | 35.87 | 0.60 | pass |
-| hd | einvp_1 | TE to Z | three_state_disable | (default) | rise_transition | 0.07939 | 0.000629 | 234.27 | 233.48 | 0.79 | pass |
-| hd | einvp_1 | TE to Z | three_state_disable | (default) | cell_fall | 0.4235 | 0.00175 | 224.06 | 226.64 | -2.58 | pass |
-| hd | einvp_1 | TE to Z | three_state_disable | (default) | fall_transition | 0.02124 | 0.002809 | 537.88 | 538.17 | -0.29 | pass |
+| hd | einvp_1 | TE to Z | three_state_disable | (default) | cell_rise | 0.006887 | - | 10.03 | 9.84 | 0.18 | pass |
+| hd | einvp_1 | TE to Z | three_state_disable | (default) | cell_fall | 0.4235 | - | 200.33 | 203.65 | -3.32 | pass |
 | hd | inv_8 | A to Y | combinational | (default) | cell_rise | 1.427 | 0.05412 | 461.66 | 466.58 | -4.92 | pass |
 | hd | inv_8 | A to Y | combinational | (default) | rise_transition | 0.04799 | 0.01077 | 23.49 | 22.83 | 0.65 | pass |
 | hd | inv_8 | A to Y | combinational | (default) | cell_fall | 1.427 | 0.05412 | 119.24 | 123.07 | -3.83 | pass |
@@ -294,16 +292,14 @@
 | hdll | einvp_1 | TE to Z | three_state_enable | (default) | rise_transition | 0.04799 | 0.002461 | 68.03 | 68.00 | 0.03 | pass |
 | hdll | einvp_1 | TE to Z | three_state_enable | (default) | cell_fall | 0.8208 | 0.01228 | 253.51 | 258.64 | -5.13 | pass |
 | hdll | einvp_1 | TE to Z | three_state_enable | (default) | fall_transition | 0.04799 | 0.002461 | 26.45 | 26.07 | 0.39 | pass |
-| hdll | einvp_1 | TE to Z | three_state_disable | (default) | cell_rise | 1.354 | 0.01138 | 92.57 | 93.63 | -1.06 | pass |
-| hdll | einvp_1 | TE to Z | three_state_disable | (default) | rise_transition | 0.8104 | 0.001763 | 415.87 | 413.51 | 2.36 | pass |
-| hdll | einvp_1 | TE to Z | three_state_disable | (default) | cell_fall | 0.8104 | 0.001763 | 309.36 | 310.74 | -1.38 | pass |
-| hdll | einvp_1 | TE to Z | three_state_disable | (default) | fall_transition | 0.04799 | 0.002841 | 559.08 | 559.26 | -0.18 | pass |
+| hdll | einvp_1 | TE to Z | three_state_disable | (default) | cell_rise | 0.03835 | - | 9.03 | 8.78 | 0.26 | pass |
+| hdll | einvp_1 | TE to Z | three_state_disable | (default) | cell_fall | 0.4235 | - | 210.64 | 215.22 | -4.59 | pass |
 | hdll | inv_8 | A to Y | combinational | (default) | cell_rise | 1.427 | 0.05662 | 455.09 | 460.73 | -5.64 | pass |
 | hdll | inv_8 | A to Y | combinational | (default) | rise_transition | 1.427 | 0.05662 | 284.80 | 289.74 | -4.94 | pass |
 | hdll | inv_8 | A to Y | combinational | (default) | cell_fall | 1.427 | 0.05662 | 175.71 | 179.59 | -3.89 | pass |
 | hdll | inv_8 | A to Y | combinational | (default) | fall_transition | 1.427 | 0.05662 | 221.07 | 224.21 | -3.14 | pass |
 
-Made by `bin/mazarc offgrid -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80`. Each row is the worst of 8 fixed positions (tests/cases/offgrid_points.tcl) and one point at 0.3 of the last interval of both axes. A position picks an interval of each axis by its share of the intervals and a fraction inside it. In both axes of the written grid every point lies between 0.2 and 0.8 of its interval and outside 0.45 to 0.55, where the fit simulated the midpoint. A combinational group is compared with the slowest state its when allows. A three-state group is compared edge by edge with the slowest of the states that give that output edge, with that state's transition. The bound is 5% or 2 ps, whichever is larger, on every point, and 0 of 2700 points miss it.
+Made by `bin/mazarc offgrid -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80`. Each row is the worst of 8 fixed positions (tests/cases/offgrid_points.tcl) and one point at 0.3 of the last interval of both axes. A position picks an interval of each axis by its share of the intervals and a fraction inside it. In both axes of the written grid every point lies between 0.2 and 0.8 of its interval and outside 0.45 to 0.55, where the fit simulated the midpoint. A combinational group is compared with the slowest state its when allows. A three-state group is compared edge by edge with the slowest of the states that give that output edge, with that state's transition. A disable group holds its delays over the slew alone, from the turn-off deck, so its points are placed in the slew and its scalar transitions of 0 are not judged. The bound is 5% or 2 ps, whichever is larger, on every point, and 0 of 2664 points miss it.
 
 Arcs left out of the written Liberty by signoff/pending, so not judged here:
 

@@ -1,6 +1,6 @@
 # Review probes
 
-Every probe deck is run from the repository root by tests/review_probe.tcl, which fills the deck's model library from $PDK_ROOT and its subcircuit folder, writes the filled deck to a temporary folder and runs ngspice 45 on one thread there. Cells are simulated at tt and 25 C from the kit's subcircuits in tests/fixtures/review/, and no waveform is kept. The figures below were made when the decks still named the model library by its path on this machine; since then only that line of each deck has changed, and tests/review_probe.tcl float_einvp_1 was run again and gives the same 1.345 V. The time step probe of the three-state decks, last below, is a Tcl script that runs the product's own deck and was run on 2026-12-20.
+Every probe deck is run from the repository root by tests/review_probe.tcl, which fills the deck's model library from $PDK_ROOT and its subcircuit folder, writes the filled deck to a temporary folder and runs ngspice 45 on one thread there. Cells are simulated at tt and 25 C from the kit's subcircuits in tests/fixtures/review/, and no waveform is kept. The figures below were made when the decks still named the model library by its path on this machine; since then only that line of each deck has changed, and tests/review_probe.tcl float_einvp_1 was run again and gives the same 1.345 V. The time step probe of the three-state decks and the end-fraction probe of the turn-off deck, the last two below, are Tcl scripts that run the product's own decks, and both were run on 2026-12-20.
 
 ## V_mp of hd nand3b_4 and inv_8
 
@@ -91,7 +91,7 @@ No simulation was run for the second-review case on the p grid, because the side
 
 ## Time step of the three-state decks, hd einvp_1
 
-The disable fall and the enable rise with A low, each point simulated by the product's three-state deck with the step bound lifted (the step a tenth of the ramp or of the expected transition, which for a disable edge is the pull's time constant), and with the step at most 5 ps and at most 1 ps. Without the bound the disable delays lie up to 5.8 ps from those with a 1 ps step and jump from point to point, and the enable delay at 1.395 ns and 71.4 fF lies 28.1 ps away; with 5 ps every point agrees with 1 ps within 0.1 ps. The product's bound is 5 ps.
+The disable fall and the enable rise with A low, each point simulated by the product's three-state deck with the step bound lifted (the step a tenth of the ramp or of the expected transition, which for a disable edge is the pull's time constant), and with the step at most 5 ps and at most 1 ps. Without the bound the disable delays lie up to 5.8 ps from those with a 1 ps step and jump from point to point, and the enable delay at 1.395 ns and 71.4 fF lies 28.1 ps away; with 5 ps every point agrees with 1 ps within 0.1 ps. The product's bound is 5 ps. The disable points here are of the pull bench, which since gives only the internal power of the disable edges, and the disable delays come from the turn-off deck of the next section.
 
     tclsh tests/cases/review/step_three_state.tcl
 
@@ -117,3 +117,24 @@ The disable fall and the enable rise with A low, each point simulated by the pro
 | hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.5 | 0.0714 | 1.1250 | 1.1335 | 1.1335 |
 | hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.395 | 0.0714 | 1.1664 | 1.1383 | 1.1383 |
 | hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.395 | 0.03515 | 0.5901 | 0.5899 | 0.5899 |
+
+## End fraction and time step of the turn-off deck, einvp_1
+
+Each point is simulated by the product's turn-off deck (decks/disable.sp): Z is held at 0.9 V behind a 0 V probe, TE falls as a straight ramp, and the delay runs from TE at 0.9 V to the probe current having fallen to the given fraction of its value before the edge. The last column repeats the 10% run with the step at most 1 ps instead of 5 ps. The released low output (A high, cell_rise) moves by tens of picoseconds with the fraction at large slews, and at a fifth its delay is negative from 0.28 ns on. The 5 ps and 1 ps steps agree within 0.1 ps at every point. The product's fraction is a tenth.
+
+    tclsh tests/cases/review/disable_fraction.tcl
+
+| library | state | edge | slew (ns) | 5% (ps) | 10% (ps) | 20% (ps) | 10%, 1 ps step (ps) |
+|---|---|---|---|---|---|---|---|
+| hd | A | cell_rise | 0.01 | 14.2 | 10.8 | 6.9 | 10.8 |
+| hd | A | cell_rise | 0.2823 | 33.4 | 12.8 | -14.0 | 12.8 |
+| hd | A | cell_rise | 1.5 | 136.5 | 37.8 | -98.1 | 37.8 |
+| hd | !A | cell_fall | 0.01 | 86.8 | 69.5 | 56.6 | 69.5 |
+| hd | !A | cell_fall | 0.2823 | 190.6 | 169.7 | 150.0 | 169.6 |
+| hd | !A | cell_fall | 1.5 | 422.1 | 389.9 | 365.0 | 389.8 |
+| hdll | A | cell_rise | 0.01 | 15.1 | 11.4 | 7.2 | 11.3 |
+| hdll | A | cell_rise | 0.2823 | 26.1 | 5.3 | -21.3 | 5.2 |
+| hdll | A | cell_rise | 1.5 | 92.9 | -4.8 | -137.9 | -4.8 |
+| hdll | !A | cell_fall | 0.01 | 94.5 | 76.0 | 62.1 | 76.1 |
+| hdll | !A | cell_fall | 0.2823 | 200.5 | 179.4 | 159.2 | 179.3 |
+| hdll | !A | cell_fall | 1.5 | 428.2 | 391.9 | 364.4 | 391.9 |

@@ -31,22 +31,50 @@
 | hdll/sky130_fd_sc_hdll__einvp_1/A-Z | 1 | 16 | 13 | 0.07367 | 4 | 775 | 1.22 (axis capped at 16 points) | rise_transition, 0.1121, 0.00063 |
 | hdll/sky130_fd_sc_hdll__inv_8/A-Y | 1 | 15 | 16 | 1.229 | 3 | 899 | 0.92 | cell_fall, 1.395, 0.0655 |
 | hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 14 | 14 | 0.0714 | 3 | 729 | 0.89 | cell_fall, 0.09391, 0.001278 |
-| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 9 | 8 | 0.0714 | 2 | 255 | 0.99 | cell_rise, 0.2121, 0.004192 |
+| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 8 | none | - | 1 | 15 | 0.62 | cell_fall, 0.479 |
 | hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_enable | 2 | 14 | 12 | 0.07367 | 4 | 621 | 0.88 | cell_fall, 0.09391, 0.00063 |
-| hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_disable | 2 | 11 | 8 | 0.07367 | 2 | 315 | 0.91 | cell_rise, 0.479, 0.01318 |
+| hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_disable | 2 | 8 | none | - | 1 | 15 | 0.82 | cell_fall, 0.479 |
 
-Made by `bin/mazarc characterise -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80` in 1411 s of wall time.
+Made by `bin/mazarc characterise -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80` in 16 s of wall time.
 
-| figure | value |
-|---|---|
-| wall time | 1411 s |
-| CPU time of the decks that ran (ngspice, one thread each) | 8331 s in 215 decks |
-| transient points simulated (delay and three-state decks) | 28206 |
-| cost per transient point, fitted over 141 delay decks | 0.236 s (target 0.2 s) |
-| model load a deck, fitted | 8.5 s |
-| share of the CPU time spent loading models | 22.0% |
+Cost per transient point: not measured in this run, because too few delay decks ran (the rest came from the cache).
 
-The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds.
+The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds. A disable arc is timed by the driver's turn-off current over the slew alone, so it has no load axis.
+
+## Disable delays beside the kit's
+
+| library | cell | arc | table | slew (ns) | Mazarc (ps) | kit, least load (ps) | kit, largest load (ps) | Mazarc / kit, least load |
+|---|---|---|---|---|---|---|---|---|
+| hd | einvp_1 | TE-Z | cell_rise | 0.01 | 10.9 | 12.9 | 12.9 | 0.85 |
+| hd | einvp_1 | TE-Z | cell_rise | 0.02305 | 10.0 | 13.9 | 13.9 | 0.72 |
+| hd | einvp_1 | TE-Z | cell_rise | 0.05313 | 8.8 | 13.2 | 13.3 | 0.67 |
+| hd | einvp_1 | TE-Z | cell_rise | 0.1225 | 9.6 | 16.4 | 16.4 | 0.59 |
+| hd | einvp_1 | TE-Z | cell_rise | 0.2823 | 12.8 | 17.0 | 17.0 | 0.75 |
+| hd | einvp_1 | TE-Z | cell_rise | 0.6507 | 20.4 | 28.3 | 28.3 | 0.72 |
+| hd | einvp_1 | TE-Z | cell_rise | 1.5 | 37.8 | 43.9 | 44.2 | 0.86 |
+| hd | einvp_1 | TE-Z | cell_fall | 0.01 | 69.5 | 95.7 | 95.9 | 0.73 |
+| hd | einvp_1 | TE-Z | cell_fall | 0.02305 | 74.7 | 100.9 | 100.9 | 0.74 |
+| hd | einvp_1 | TE-Z | cell_fall | 0.05313 | 88.1 | 115.7 | 115.7 | 0.76 |
+| hd | einvp_1 | TE-Z | cell_fall | 0.1225 | 118.1 | 148.8 | 149.5 | 0.79 |
+| hd | einvp_1 | TE-Z | cell_fall | 0.2823 | 169.1 | 212.1 | 212.1 | 0.80 |
+| hd | einvp_1 | TE-Z | cell_fall | 0.6507 | 248.7 | 309.0 | 309.2 | 0.80 |
+| hd | einvp_1 | TE-Z | cell_fall | 1.5 | 389.9 | 457.1 | 459.5 | 0.85 |
+| hdll | einvp_1 | TE-Z | cell_rise | 0.01 | 11.5 | 15.0 | 15.1 | 0.76 |
+| hdll | einvp_1 | TE-Z | cell_rise | 0.02305 | 10.2 | 16.0 | 16.1 | 0.64 |
+| hdll | einvp_1 | TE-Z | cell_rise | 0.05313 | 8.1 | 14.5 | 14.7 | 0.56 |
+| hdll | einvp_1 | TE-Z | cell_rise | 0.1225 | 6.8 | 15.9 | 16.3 | 0.43 |
+| hdll | einvp_1 | TE-Z | cell_rise | 0.2823 | 5.3 | 19.3 | 20.5 | 0.27 |
+| hdll | einvp_1 | TE-Z | cell_rise | 0.6507 | 2.2 | 24.1 | 24.3 | 0.09 |
+| hdll | einvp_1 | TE-Z | cell_rise | 1.5 | -4.8 | 40.2 | 40.2 | -0.12 |
+| hdll | einvp_1 | TE-Z | cell_fall | 0.01 | 76.1 | 102.8 | 102.8 | 0.74 |
+| hdll | einvp_1 | TE-Z | cell_fall | 0.02305 | 81.3 | 105.4 | 105.7 | 0.77 |
+| hdll | einvp_1 | TE-Z | cell_fall | 0.05313 | 94.9 | 115.8 | 116.2 | 0.82 |
+| hdll | einvp_1 | TE-Z | cell_fall | 0.1225 | 125.7 | 142.1 | 142.9 | 0.88 |
+| hdll | einvp_1 | TE-Z | cell_fall | 0.2823 | 178.8 | 198.7 | 198.9 | 0.90 |
+| hdll | einvp_1 | TE-Z | cell_fall | 0.6507 | 259.8 | 289.8 | 290.6 | 0.90 |
+| hdll | einvp_1 | TE-Z | cell_fall | 1.5 | 391.9 | 437.0 | 440.3 | 0.90 |
+
+A cell_rise of a disable arc is a low output released, and a cell_fall a high one. Mazarc's value is read from its table by linear interpolation in the slew.
 
 ## Leakage at tt_025C_1v80
 
