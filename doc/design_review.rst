@@ -451,10 +451,11 @@ of both kits, and the three cases below came up on the way.
        cell_rise 52 ps at 0.5 fF to 802 ps at 71.4 fF), and the transitions
        were the pull's RC, up to 10.05 ns. OpenSTA merges a disable arc's
        slew into the driver pin, so on the Liberty written at 7e9a934, with
-       einvp_1 driving inv_8, 50 fF on Z and 0.1 ns at the inputs,
-       ``report_checks -from te -to y`` read 9.57 ns of slew at Z (hdll
-       9.83 ns), a max_slew violation at 1.5 ns, and 1.92 ns of arrival,
-       where the kit's Liberty gives 0.97 ns.
+       einvp_1 driving inv_8 (the netlist in tests/cases/three_state), 50 fF
+       on Z, nothing on Y and 0.1 ns at the inputs, ``report_checks -from te
+       -to y`` reads 9.57 ns of slew at Z (hdll 9.83 ns), a max_slew
+       violation at 1.5 ns, and 1.92 ns of arrival, where the kit's Liberty
+       gives 0.97 ns.
      - high
      - The disable delay is timed on the driver alone by its own deck
        (decks/disable.sp): the output is held at the output delay threshold
@@ -462,10 +463,13 @@ of both kits, and the three cases below came up on the way.
        probe current at a tenth of its value before the edge, written over
        the slew alone. The transitions are scalar 0, as in the kit's
        Liberty. The pull bench stays for the internal power of the disable
-       edges, on the base axes. On the same netlist the TE fall paths now
-       read 0.491 ns (Z falling) and 1.429 ns (Z rising) of slew at Z on hd,
-       0.535 and 1.423 ns on hdll, each the largest of the arcs that drive
-       Z, with no max_slew violation.
+       edges, on the base axes. The same command on the Liberty written now
+       reads 0.491 ns of slew at Z and 0.203 ns of arrival on hd (a disable
+       path, the hd enable arc being left out) and 1.423 ns and 1.062 ns on
+       hdll (an enable path), with no max_slew violation. With 5 fF on Y the
+       TE fall paths read 0.491 ns (Z falling) and 1.429 ns (Z rising) of
+       slew at Z on hd, and 0.535 and 1.423 ns on hdll, each the largest of
+       the arcs that drive Z.
      - tests/three_state_sta.test (two-cell netlist in
        tests/cases/three_state, on the committed sample of each library),
        tests/tristate.test (tristate-disable-hand-1 against the run's own

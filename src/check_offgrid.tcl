@@ -305,6 +305,9 @@ proc ::mazarc::check_offgrid::groups {liberty view {path ""} {left {}}} {
                 }
                 foreach kind {rise_transition fall_transition} {
                     dict set tables $kind [scalar $group $kind $where $path]
+                    if {[dict get $tables $kind] != 0} {
+                        error "$where: $kind is [dict get $tables $kind], where a released output's slew is left to the next driver as 0"
+                    }
                 }
                 if {[dict get $tables cell_fall index_1] ne [dict get $tables cell_rise index_1]} {
                     error "$where: index_1 of cell_fall differs from that of cell_rise"

@@ -540,7 +540,8 @@ proc ::mazarc::flow::deck_seconds {} {
     set points 0
     foreach timing $::mazarc::run::timings {
         set seconds [expr {$seconds + [dict get $timing seconds]}]
-        if {[string match */delay.* [dict get $timing name]] || [string match */three_state.* [dict get $timing name]]} {
+        set name [dict get $timing name]
+        if {[string match */delay.* $name] || [string match */three_state.* $name] || [string match */disable.* $name]} {
             incr points [dict get $timing points]
         }
     }
@@ -593,7 +594,7 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
         lappend lines "" "| figure | value |" "|---|---|" \
             [format "| wall time | %.0f s |" $seconds] \
             [format "| CPU time of the decks that ran (ngspice, one thread each) | %.0f s in %d decks |" [dict get $spent seconds] [dict get $spent decks]] \
-            [format "| transient points simulated (delay and three-state decks) | %d |" [dict get $spent points]] \
+            [format "| transient points simulated (delay, three-state and turn-off decks) | %d |" [dict get $spent points]] \
             [format "| cost per transient point, fitted over %d delay decks | %.3f s (target 0.2 s) |" [dict get $cost decks] [dict get $cost per_point]] \
             [format "| model load a deck, fitted | %.1f s |" [dict get $cost load]] \
             [format "| share of the CPU time spent loading models | %.1f%% |" [expr {100.0 * [dict get $spent decks] * [dict get $cost load] / [dict get $spent seconds]}]]

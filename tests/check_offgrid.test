@@ -450,6 +450,11 @@ test check_offgrid-groups-13 {a scalar disable transition with two values is ref
         "rise_transition (\"scalar\") \{\n          values (\"0, 0\")"]
 } -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty TE to Z when "": scalar rise_transition has 2 values}
 
+test check_offgrid-groups-17 {a scalar disable transition other than 0 is refused} -body {
+    variant_groups [disable_variant nonzero "fall_transition (\"scalar\") \{\n          values (\"0\")" \
+        "fall_transition (\"scalar\") \{\n          values (\"0.001\")"]
+} -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty TE to Z when "": fall_transition is 0.001, where a released output's slew is left to the next driver as 0}
+
 test check_offgrid-groups-14 {disable delays with one value too few are refused} -body {
     variant_groups [disable_variant short {values ("0.0331, 0.0332, 0.0333")} {values ("0.0331, 0.0332")}]
 } -returnCodes error -result {sky130_fd_sc_hd__einvp_1 in the written Liberty TE to Z when "": cell_fall has 2 values for 3 slews}

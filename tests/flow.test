@@ -232,15 +232,16 @@ test flow-cost-2 {fewer than two deck sizes give no figure} -setup {
     set mazarc::run::timings $saved
 } -result {{} {} {}}
 
-test flow-deck-seconds-1 {every deck's seconds, and points of delay and three-state decks only} -setup {
+test flow-deck-seconds-1 {every deck's seconds, and points of delay, three-state and turn-off decks only} -setup {
     set saved $mazarc::run::timings
-    set mazarc::run::timings [concat $fitted_timings {{name hd/sky130_fd_sc_hd__einvp_1/three_state.30.0 seconds 12.0 points 30}}]
+    set mazarc::run::timings [concat $fitted_timings {{name hd/sky130_fd_sc_hd__einvp_1/three_state.30.0 seconds 12.0 points 30}
+        {name hd/sky130_fd_sc_hd__einvp_1/disable.15.0 seconds 4.0 points 15}}]
 } -body {
     set spent [mazarc::flow::deck_seconds]
     lmap key {decks seconds points} {dict get $spent $key}
 } -cleanup {
     set mazarc::run::timings $saved
-} -match near -result {7 277.0 100}
+} -match near -result {8 281.0 115}
 
 file delete -force $scratch
 # three-state arcs in the cell model: timing groups on grids of their own, internal power per state

@@ -178,5 +178,18 @@ foreach lib {hd hdll} {
     } -result {1 1 {} 0}
 }
 
+# TE cuts the pull-down of einvp_1 directly and the pull-up through an inverter, so the released
+# low output (cell_rise) is the faster at every slew of the written table; a swapped edge shows here
+foreach lib {hd hdll} {
+    test three-state-sta-$lib-order "$lib: the written disable cell_rise lies below cell_fall at every slew" -body {
+        set liberty [mazarc::liberty::parse [mazarc::liberty::read_file [file join $::root liberty mazarc_${lib}__$corner.lib]]]
+        set disable [group_of [pin_of [cell_of $liberty $lib einvp_1] Z] TE three_state_disable]
+        set rise [mazarc::check_offgrid::slew_table $disable cell_rise disable]
+        set fall [mazarc::check_offgrid::slew_table $disable cell_fall disable]
+        list [expr {[llength [dict get $rise values]] >= 8}] \
+            [lsort -unique [lmap low [dict get $rise values] high [dict get $fall values] {expr {$low < $high}}]]
+    } -result {1 1}
+}
+
 file delete -force $scratch
 cleanupTests

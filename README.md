@@ -34,7 +34,7 @@ Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on
 
 ## Results
 
-The figures below come from a run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on 2026-12-20, whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). The characterise step of that `make` run took every deck from the cache of a cold `bin/mazarc characterise` run made just before it in the same build, so its timing report differs from the committed one only in the cost lines, and the committed one keeps the cost figures of the cold run named below.
+The figures below come from a run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on 2026-12-20, whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). The characterise step of that `make` run took every deck from the cache of a `bin/mazarc characterise` run made just before it in the same build, so its timing report differs from the committed one only in the cost lines, and the committed one is that of the cold run named below.
 
 | figure | hd | hdll | bound | run |
 |---|---|---|---|---|
@@ -61,13 +61,13 @@ The figures below come from a run of `make` with six workers at tt_025C_1v80 ove
 
 | figure | hd sample | hdll sample | bound | run |
 |---|---|---|---|---|
-| signoff on the CI sample | SIGNOFF PASS, 6 checks, faults 3 of 3 | SIGNOFF PASS, 5 checks | SIGNOFF PASS | .ci/run on d348cd6 |
-| median error against the kit's tables (signoff reference) | 13.1% | 17.3% | 25% | .ci/run on d348cd6 |
-| cells of yosys/parity_gray.v mapped by Yosys on the CI sample | 4 inv_8, 10 xnor2_1, 2 nand3b_4, 1 einvp_1 | the same | every cell of the sample, proved equal to the RTL | .ci/run on d348cd6 |
-| worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | -3.45% (g3 through four xnor2_1, xnor2_1 A and nand3b_4 C to hold, launch fall) | -3.75% (the same path) | 10% | .ci/run on d348cd6 |
-| largest change of an arrival with the SDF read back | 0.002 ps | 0.003 ps | 0.5 ps | .ci/run on d348cd6 |
+| signoff on the CI sample | SIGNOFF PASS, 6 checks, faults 3 of 3 | SIGNOFF PASS, 5 checks | SIGNOFF PASS | .ci/run on d92a9be |
+| median error against the kit's tables (signoff reference) | 13.1% | 17.3% | 25% | .ci/run on d92a9be |
+| cells of yosys/parity_gray.v mapped by Yosys on the CI sample | 4 inv_8, 10 xnor2_1, 2 nand3b_4, 1 einvp_1 | the same | every cell of the sample, proved equal to the RTL | .ci/run on d92a9be |
+| worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | -3.45% (g3 through four xnor2_1, xnor2_1 A and nand3b_4 C to hold, launch fall) | -3.75% (the same path) | 10% | .ci/run on d92a9be |
+| largest change of an arrival with the SDF read back | 0.002 ps | 0.003 ps | 0.5 ps | .ci/run on d92a9be |
 
-The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers in a fresh copy of the working tree on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1411 s of wall time, 8331 s of CPU in 215 decks, 28206 transient points at 0.236 s each (3840 of them on the four three-state grids), and 22.0% of the CPU spent loading models. The whole of `.ci/run` took 2671 s on two cores on commit d348cd6, of which 1604 s in the characterise stage (1129 s on commit 145172b, before nand3b_4 joined the CI sample) and 128 s in the paths stage.
+The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with six workers (cores 2 to 7, beside a run of `.ci/run` on cores 0 and 1) in a fresh clone of commit d92a9be on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1345 s of wall time, 7161 s of CPU in 206 decks, 27322 transient points at 0.218 s each (3016 of them in the three-state decks, 60 of these in the turn-off decks), and 19.3% of the CPU spent loading models. The whole of `.ci/run` took 2747 s on two cores on commit d92a9be, of which 1654 s in the characterise stage (1129 s on commit 145172b, before nand3b_4 joined the CI sample), 139 s in the offgrid stage (864 unseen points) and 127 s in the paths stage.
 
 ## Layout
 
