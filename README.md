@@ -67,7 +67,7 @@ The figures below come from a run of `make` with six workers at tt_025C_1v80 ove
 | worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | -3.45% (g3 through four xnor2_1, xnor2_1 A and nand3b_4 C to hold, launch fall) | -3.75% (the same path) | 10% | .ci/run on d92a9be |
 | largest change of an arrival with the SDF read back | 0.002 ps | 0.003 ps | 0.5 ps | .ci/run on d92a9be |
 
-The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with six workers (cores 2 to 7, beside a run of `.ci/run` on cores 0 and 1) in a fresh clone of commit d92a9be on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1345 s of wall time, 7161 s of CPU in 206 decks, 27322 transient points at 0.218 s each (3016 of them in the three-state decks, 60 of these in the turn-off decks), and 19.3% of the CPU spent loading models. The whole of `.ci/run` took 2747 s on two cores on commit d92a9be, of which 1654 s in the characterise stage (1129 s on commit 145172b, before nand3b_4 joined the CI sample), 139 s in the offgrid stage (864 unseen points) and 127 s in the paths stage.
+The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers in a fresh clone of commit ee9c124 on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1046 s of wall time, 7107 s of CPU in 217 decks, 27382 transient points at 0.204 s each (3016 of them in the three-state decks, 60 of these in the turn-off decks), and 20.2% of the CPU spent loading models. The whole of `.ci/run` took 2747 s on two cores on commit d92a9be, of which 1654 s in the characterise stage (1129 s on commit 145172b, before nand3b_4 joined the CI sample), 139 s in the offgrid stage (864 unseen points) and 127 s in the paths stage.
 
 ## Layout
 
