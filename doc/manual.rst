@@ -233,9 +233,11 @@ cell_fall to the one that was high, as in the kit's own Liberty, where the
 released low output is the faster one because TE drives the pull-down
 directly. A current that never falls to a tenth, or that has risen above it
 again at the end of the run, fails with the state and slew, and is never given
-a delay. The held level is part of the definition: holding the output 10% of
-Vdd from its driven rail instead of at 50% gives other delays, so the level is
-the one at which every other delay in the library ends. The fraction sets
+a delay. The held level is part of the definition. Holding the output 10% of
+Vdd from its driven rail instead of at 50% moves the released low delay of hd
+einvp_1 at 1.5 ns of slew from 37.8 to 103.3 ps (reports/review_probes.md), so
+the level is the one at which every other delay in the library ends. The
+fraction sets
 where the driver counts as off, and the released low output is sensitive to
 it, because with the output held at 50% its current has fallen to about a
 tenth when the enable input crosses its own threshold.
@@ -244,16 +246,15 @@ libraries at a twentieth, a tenth and a fifth of the current
 (reports/review_probes.md). At 1.5 ns of slew the released low output of hd
 einvp_1 gives 136.5, 37.8 and -98.1 ps, and that of hdll einvp_1 92.9, -4.8
 and -137.9 ps. The released high outputs move less (hd einvp_1 at 10 ps of
-slew gives 86.8, 69.5 and 56.6 ps, and at 1.5 ns 422.1, 389.9 and 365.0 ps). The
-fraction is a tenth, the level of the plan. The released low delay of hdll
+slew gives 86.8, 69.5 and 56.6 ps, and at 1.5 ns 422.1, 389.9 and 365.0 ps).
+The fraction is a tenth. The released low delay of hdll
 einvp_1 is then negative above about 0.9 ns of slew (-4.8 ps at 1.5 ns), the
 driver's current having fallen to a tenth before the enable input reached its
 threshold, and Liberty and OpenSTA take a negative delay as it is. The time
 step of the turn-off deck is a tenth of the ramp, at least 1 ps and at most
 5 ps, and the same probe finds steps of 5 ps and 1 ps within 0.1 ps of each
-other at every point. The kit's
-disable tables are printed beside the written ones in the timing report and
-are not matched.
+other at every point. The kit's disable tables are printed beside the
+written ones in the timing report and are not matched.
 
 The released node's slew is set by whatever drives the net next, so the
 disable groups write rise_transition and fall_transition as scalar 0, as the

@@ -118,23 +118,23 @@ The disable fall and the enable rise with A low, each point simulated by the pro
 | hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.395 | 0.0714 | 1.1664 | 1.1383 | 1.1383 |
 | hd/sky130_fd_sc_hd__einvp_1/TE-Z/three_state_enable/!A | 1.395 | 0.03515 | 0.5901 | 0.5899 | 0.5899 |
 
-## End fraction and time step of the turn-off deck, einvp_1
+## End fraction, time step and held level of the turn-off deck, einvp_1
 
-Each point is simulated by the product's turn-off deck (decks/disable.sp): Z is held at 0.9 V behind a 0 V probe, TE falls as a straight ramp, and the delay runs from TE at 0.9 V to the probe current having fallen to the given fraction of its value before the edge. The last column repeats the 10% run with the step at most 1 ps instead of 5 ps. The released low output (A high, cell_rise) moves by tens of picoseconds with the fraction at large slews, and at a fifth its delay is negative from 0.28 ns on. The 5 ps and 1 ps steps agree within 0.1 ps at every point. The product's fraction is a tenth.
+Each point is simulated by the product's turn-off deck (decks/disable.sp): Z is held at 0.9 V behind a 0 V probe, TE falls as a straight ramp, and the delay runs from TE at 0.9 V to the probe current having fallen to the given fraction of its value before the edge. The fourth delay column repeats the 10% run with the step at most 1 ps instead of 5 ps, and the last holds Z 10% of vdd from its driven rail (0.18 V for the low output, 1.62 V for the high one) instead of at 0.9 V. The released low output (A high, cell_rise) moves by tens of picoseconds with the fraction and with the held level at large slews, and at a fifth its delay is negative from 0.28 ns on. The 5 ps and 1 ps steps agree within 0.1 ps at every point. The product holds Z at 50% and ends at a tenth.
 
     tclsh tests/cases/review/disable_fraction.tcl
 
-| library | state | edge | slew (ns) | 5% (ps) | 10% (ps) | 20% (ps) | 10%, 1 ps step (ps) |
-|---|---|---|---|---|---|---|---|
-| hd | A | cell_rise | 0.01 | 14.2 | 10.8 | 6.9 | 10.8 |
-| hd | A | cell_rise | 0.2823 | 33.4 | 12.8 | -14.0 | 12.8 |
-| hd | A | cell_rise | 1.5 | 136.5 | 37.8 | -98.1 | 37.8 |
-| hd | !A | cell_fall | 0.01 | 86.8 | 69.5 | 56.6 | 69.5 |
-| hd | !A | cell_fall | 0.2823 | 190.6 | 169.7 | 150.0 | 169.6 |
-| hd | !A | cell_fall | 1.5 | 422.1 | 389.9 | 365.0 | 389.8 |
-| hdll | A | cell_rise | 0.01 | 15.1 | 11.4 | 7.2 | 11.3 |
-| hdll | A | cell_rise | 0.2823 | 26.1 | 5.3 | -21.3 | 5.2 |
-| hdll | A | cell_rise | 1.5 | 92.9 | -4.8 | -137.9 | -4.8 |
-| hdll | !A | cell_fall | 0.01 | 94.5 | 76.0 | 62.1 | 76.1 |
-| hdll | !A | cell_fall | 0.2823 | 200.5 | 179.4 | 159.2 | 179.3 |
-| hdll | !A | cell_fall | 1.5 | 428.2 | 391.9 | 364.4 | 391.9 |
+| library | state | edge | slew (ns) | 5% (ps) | 10% (ps) | 20% (ps) | 10%, 1 ps step (ps) | 10%, held 10% of vdd from the rail (ps) |
+|---|---|---|---|---|---|---|---|---|
+| hd | A | cell_rise | 0.01 | 14.2 | 10.8 | 6.9 | 10.8 | 9.8 |
+| hd | A | cell_rise | 0.2823 | 33.4 | 12.8 | -14.0 | 12.8 | 24.5 |
+| hd | A | cell_rise | 1.5 | 136.5 | 37.8 | -98.1 | 37.8 | 103.3 |
+| hd | !A | cell_fall | 0.01 | 86.8 | 69.5 | 56.6 | 69.5 | 64.5 |
+| hd | !A | cell_fall | 0.2823 | 190.6 | 169.7 | 150.0 | 169.6 | 173.7 |
+| hd | !A | cell_fall | 1.5 | 422.1 | 389.9 | 365.0 | 389.8 | 414.5 |
+| hdll | A | cell_rise | 0.01 | 15.1 | 11.4 | 7.2 | 11.3 | 10.0 |
+| hdll | A | cell_rise | 0.2823 | 26.1 | 5.3 | -21.3 | 5.2 | 15.9 |
+| hdll | A | cell_rise | 1.5 | 92.9 | -4.8 | -137.9 | -4.8 | 57.0 |
+| hdll | !A | cell_fall | 0.01 | 94.5 | 76.0 | 62.1 | 76.1 | 71.0 |
+| hdll | !A | cell_fall | 0.2823 | 200.5 | 179.4 | 159.2 | 179.3 | 182.1 |
+| hdll | !A | cell_fall | 1.5 | 428.2 | 391.9 | 364.4 | 391.9 | 426.5 |
