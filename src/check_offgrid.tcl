@@ -393,10 +393,8 @@ proc ::mazarc::check_offgrid::group_deck {lib corner view group number points} {
 
     if {$type eq "combinational"} {
         set text [::mazarc::timing::cell_deck $benches $deck_points]
-    } elseif {$type eq "three_state_disable"} {
-        set text [::mazarc::tristate::disable_deck $benches $deck_points]
     } else {
-        set text [::mazarc::tristate::deck $benches $deck_points]
+        set text [::mazarc::tristate::method_deck [::mazarc::tristate::method_of $type] $benches $deck_points]
     }
     dict create name $name text $text benches $benches deck_points $deck_points
 }
@@ -410,12 +408,10 @@ proc ::mazarc::check_offgrid::reference {group benches results points index} {
             set measured [lindex $results [expr {$position * [llength $points] + $index}]]
             if {[dict get $group arc timing_type] eq "combinational"} {
                 dict set state_results [::mazarc::timing::bench_name $bench] [::mazarc::timing::point_result $bench $measured]
-            } elseif {[dict get $group arc timing_type] eq "three_state_disable"} {
-                dict set state_results [::mazarc::tristate::bench_name $bench] \
-                    [dict create edge [dict get $bench output_edge] result [::mazarc::tristate::disable_result $bench $measured]]
             } else {
-                dict set state_results [::mazarc::tristate::bench_name $bench] \
-                    [dict create edge [dict get $bench output_edge] result [::mazarc::tristate::result $bench $measured]]
+                set method [::mazarc::tristate::method_of [dict get $group arc timing_type]]
+                dict set state_results [::mazarc::tristate::bench_name $bench] [dict create edge [dict get $bench output_edge] \
+                    result [::mazarc::tristate::method_result $method $bench $measured]]
             }
         }
         if {[dict get $group arc timing_type] eq "combinational"} {
@@ -479,7 +475,7 @@ proc ::mazarc::check_offgrid::run {chosen corner build generator args} {
             set type [dict get $entry group arc timing_type]
             if {$type ne "combinational"} {
                 set message [::mazarc::tristate::failure_text $message [dict get $entry benches] \
-                    [dict create $name [dict get $entry deck_points]] [expr {$type eq "three_state_disable" ? "hold" : "pull"}]]
+                    [dict create $name [dict get $entry deck_points]] [::mazarc::tristate::method_of $type]]
             }
         }
         error $message

@@ -428,14 +428,9 @@ proc ::mazarc::tristate::simulate_cells {sets args} {
         set chunk 0
         for {set start 0} {$start < [llength $points]} {incr start $size} {
             set part [lrange $points $start [expr {$start + $size - 1}]]
-            if {$method eq "hold"} {
-                set name "[dict get $first lib]/[dict get $first cell]/disable.[llength $points].$chunk"
-                set text [disable_deck $benches $part]
-            } else {
-                set name "[dict get $first lib]/[dict get $first cell]/three_state.[llength $points].$chunk"
-                set text [deck $benches $part]
-            }
-            lappend jobs [dict create name $name text $text points [llength $part]]
+            set kind [expr {$method eq "hold" ? "disable" : "three_state"}]
+            set name "[dict get $first lib]/[dict get $first cell]/$kind.[llength $points].$chunk"
+            lappend jobs [dict create name $name text [method_deck $method $benches $part] points [llength $part]]
             dict set plan $name $part
             incr chunk
         }
@@ -462,17 +457,32 @@ proc ::mazarc::tristate::simulate_cells {sets args} {
         set entries {}
         dict for {name part} $plan {
             foreach point $part measured [dict get $results $name] {
-                set bench [lindex $benches [lindex $point 0]]
-                if {$method eq "hold"} {
-                    lappend entries [disable_result $bench $measured]
-                } else {
-                    lappend entries [result $bench $measured]
-                }
+                lappend entries [method_result $method [lindex $benches [lindex $point 0]] $measured]
             }
         }
         dict set found $key $entries
     }
     return $found
+}
+
+# the bench method that times a three-state arc type: the turn-off deck for a disable arc, the pull
+# bench otherwise
+proc ::mazarc::tristate::method_of {timing_type} {
+    expr {$timing_type eq "three_state_disable" ? "hold" : "pull"}
+}
+
+proc ::mazarc::tristate::method_deck {method benches points} {
+    if {$method eq "hold"} {
+        return [disable_deck $benches $points]
+    }
+    deck $benches $points
+}
+
+proc ::mazarc::tristate::method_result {method bench measured} {
+    if {$method eq "hold"} {
+        return [disable_result $bench $measured]
+    }
+    result $bench $measured
 }
 
 proc ::mazarc::tristate::set_method {set} {
@@ -570,7 +580,7 @@ proc ::mazarc::tristate::view_grids {lib corner view slews loads} {
         }]
         set grid [dict create arc $arc states $states slews $slews loads $loads method pull judged 1 \
             points [dict create] done 0 capped 0 worst 0.0 where {} rounds 0]
-        if {$type eq "three_state_disable"} {
+        if {[method_of $type] eq "hold"} {
             dict set grids $key/power [dict replace $grid judged 0]
             dict set grid method hold
             dict set grid loads 0
