@@ -15,6 +15,7 @@ all:
 	bin/mazarc sample -sample $(SAMPLE) -corner $(CORNER)
 	bin/mazarc noise -corner $(CORNER)
 	bin/mazarc vm -corner $(CORNER)
+	bin/mazarc pnoise -corner $(CORNER)
 	bin/mazarc sensitise -corner $(CORNER)
 	bin/mazarc twins
 	bin/mazarc arcs
@@ -23,7 +24,7 @@ all:
 	cp build/sample/mazarc_*__$(CORNER).lib liberty/
 	mkdir -p sidemodel
 	cp build/sidemodel/*__inv_8__$(CORNER).lib build/sidemodel/*__xnor2_1__$(CORNER).lib sidemodel/
-	cp build/reports/noise_inv_8.md build/reports/noise_xnor2_1.md build/reports/noise_$(CORNER).md reports/
+	cp build/reports/noise_inv_8.md build/reports/noise_xnor2_1.md build/reports/noise_$(CORNER).md build/reports/pnoise_$(CORNER).md reports/
 	cp build/reports/timing_$(CORNER).md build/reports/offgrid_$(CORNER).md build/reports/sensitise_$(CORNER).md reports/
 	cp build/reports/paths_compare_select_$(CORNER).md reports/
 
@@ -34,6 +35,7 @@ test:
 	$(STAGE) paths bin/mazarc paths -design $(SAMPLE_DESIGN) -corner $(CORNER)
 	$(STAGE) noise bin/mazarc noise -sample $(NOISE_SAMPLE) -corner $(CORNER)
 	$(STAGE) vm bin/mazarc vm -sample $(NOISE_SAMPLE) -corner $(CORNER)
+	$(STAGE) pnoise bin/mazarc pnoise -sample $(NOISE_SAMPLE) -corner $(CORNER)
 	$(STAGE) sensitise bin/mazarc sensitise -corner $(CORNER)
 	$(STAGE) signoff-hd signoff run signoff/hd.toml
 	$(STAGE) signoff-hdll signoff run signoff/hdll.toml

@@ -95,13 +95,13 @@ First review
      - Eq. (26), with sigma_a on the high-output terms and V_mp from a DC
        run, and a supply p table with a sigma_p axis.
      - Eq. (26) and the supply p table of every combinational arc state
-       (tests/noise.test, by hand at one point). Not built yet: the p check
-       on supply points where sigma_p exceeds sigma, and the linear-sum
-       fault entry. The plan gave that fault as 0.797 against 0.938 at Vdd
-       1.0 V, sigma 0.2 V and sigma_p 0.4 V, which is sigma + sigma_p in both
-       terms. With the linear sum inside Eq. (26) only, hd inv_8 (Vm 458.7 mV,
-       V_mp 1.221 V at Vdd 1.0 V) gives 0.903 against 0.938, computed from
-       the formulas and not simulated.
+       (tests/noise.test, by hand at one point). The p check against
+       transient noise (``bin/mazarc pnoise``) judges Eq. (26) on supply
+       points where sigma_p exceeds sigma (0.313 V and 0.347 V at 0.837 V)
+       on every arc state of the noise CI sample in CI and of the twelve
+       cells under ``make``, and reports beside it the p of sigma_a in both
+       terms. The linear-sum fault is the fault linear_sigma_sum of
+       signoff/hdll.toml (row 27).
    * - 5
      - trnoise ignores rndseed in ngspice 45. Under ``.options rndseed=7``,
        three runs of one deck gave a trnoise source 0.067, -0.054 and
@@ -114,8 +114,10 @@ First review
      - Gated runs use trrandom type 2 with TS equal to NT, which holds each
        value and repeats under the seed. One trnoise run per coupling is kept
        as an ungated cross-check, and the README says so.
-     - Not built yet: a test that two runs of one p deck give identical
-       sample counts.
+     - tests/check_p.test (check_p-repeat-1 runs one p deck twice and gets
+       the same samples, and a deck of another seed different ones), and
+       the trnoise cross-check of ``bin/mazarc pnoise``, one run on each
+       coupling of hdll inv_8, reported and not gated.
    * - 6
      - Input coupling at 0.5 V with NT of 20 delays (91 us) does not settle.
        An input within 84 mV of Vm leaves the output short of its level at
@@ -125,9 +127,15 @@ First review
      - high
      - NT is taken from the crossing time after a 10 mV overdrive step, the
        time step is NT/100, the input toggles at every instant, and the
-       report states the validated Vdd range.
-     - Not built yet: the p check with input coupling at 0.5 V and the
-       settled NT, and the reported validated range.
+       report states the validated Vdd range. As built, the step is bounded
+       by NT/5 with ngspice's trtol at 100, which put 1 of 2800 readings of
+       hd xnor2_1 at 0.837 V on the other side of Vm against a run at NT/100
+       and the default trtol (tests/cases/review/p_step.tcl).
+     - The p check with input coupling at 0.537 V under ``make``, with NT
+       from the crossing time of every arc state at that supply, and the
+       validated range in reports/pnoise_tt_025C_1v80.md. A supply whose
+       crossing exceeds the 10 ms horizon leaves its input points out and
+       is listed as not validated (tests/check_p.test, check_p-hold-2).
    * - 7
      - With A and TE low, hd einvp_1 Z rests at 1.345 V at the DC operating
        point at 1.8 V. The enable arc never crosses 50%, and a Vm on TE would
@@ -228,8 +236,11 @@ which are not built in this landing.
        read-back of ``bin/mazarc vm`` reads both written tables at off-grid
        points with unequal sigma and sigma_p against p computed afresh from
        the side model's own Vm and V_mp, and fails a writer that swaps the
-       two axes (tests/check_vm.test). Not built yet: the transient-noise
-       check, which must read p through the same lookups.
+       two axes (tests/check_vm.test). The transient-noise check reads p
+       through the same lookups from both written tables, at points that
+       lie between a tenth and nine tenths of every interval of the table's
+       own refined axes, with sigma and sigma_p at least 5 mV apart
+       (tests/check_p.test, check_p-point-1 to check_p-point-3).
 
 Review of the inv_8 slice
 -------------------------

@@ -428,6 +428,25 @@ linearly on each axis and refuse a point outside the grid. ``make`` copies the
 side models to sidemodel/, and signoff's rebuilt check compares the committed
 files with those just built.
 
+switching_energy lies on the Vdd axis of the Vm tables and the base sigma
+axis. Each p table has axes of its own, refined from those axes and the base
+sigma_p axis, without further simulation, until linear interpolation at every
+cell centre lies within 0.005 of the formula with Vm and V_mp interpolated
+linearly on the Vdd axis of the Vm tables. Each round splits intervals at their
+midpoints, rounded to four significant digits. A missed centre splits every axis
+whose own error, that of linear interpolation between the centres of the two
+cell faces across it, reaches 0.005 divided by the number of axes, or else the
+axis of the largest own error. A centre between a supply that flipped and one
+that did not is judged against both ends of the V_mp range, and its Vdd
+interval is never split. A table that still misses after six rounds, whose
+axis would pass 128 points, or whose miss only such a Vdd interval could take
+fails the noise stage with the arc state, the centre and its error. p_thermal_centre_error, p_thermal_worst_centre,
+p_supply_centre_error and p_supply_worst_centre hold the worst centre of each
+table, and p_supply_range_centres counts the centres judged on a V_mp range.
+The reader refuses a p table whose Vdd axis does not run through every point
+of the Vm axis and end where it ends, or has a point across a supply without a
+unity-gain pair.
+
 Checks
 ------
 
@@ -477,6 +496,95 @@ of the PMOS on A in the input NAND of hd xnor2_1 after the side model has been
 written. It is the fault xnor2_pmos_length of signoff/hd.toml, whose command is
 the Vm playback of hd xnor2_1. With it, Vm of A to Y with B high moves by 78 to
 94 mV at the four supplies (83.98 mV at 1.923 V), and 4 of the 16 points miss.
+
+``bin/mazarc pnoise`` checks p against transient noise in ngspice. One deck
+holds every arc state of a cell that has a point at one Vdd, so one model load
+serves all its copies. Each arc state has a noiseless reference copy whose
+related pin toggles at every instant, with its own supply source and an
+external load of four times the related pin's capacitance, so that with the
+output capacitance it carries the fanout-of-four load of the side model. The
+copies of a point are placed as the coupling requires.
+
+==================  ==========================================================  ===================
+coupling            noise source                                                p read from
+==================  ==========================================================  ===================
+input               in series with the related pin's driver, on a cell copy    p_thermal (sigma)
+                    of its own
+output              in series between the reference's output and the          p_thermal (sigma)
+                    sampled node, which carries no load
+supply and output   on VPWR and the n-well of a cell copy of its own, and in    p_supply (sigma,
+                    series at its output                                        sigma_p)
+==================  ==========================================================  ===================
+
+Every noise source is a trrandom source of type 2 (Gaussian, mean 0) that holds
+each value for the hold time NT, the latched noise of the reference work.
+ngspice 45 seeds trrandom only from ``.options seed=N`` in the deck, because
+``set rndseed`` inside ``.control`` comes after the sources are built, and a
+trnoise source follows no seed at all. N is the CRC-32 of the deck's name, so
+a deck repeats its samples on every run (tests/check_p.test runs one deck
+twice) and two decks differ. Each copy runs 2000 instants, and a point has
+two copies (4000 samples, a standard error of 0.0077 at p = 0.6). The related
+pins toggle half a step delay before the sources change, because trrandom sets
+no breakpoint.
+
+NT is the larger of 1 ns and five times the longest time, over the arc states
+of the deck and both input edges, that the output takes to cross Vm after its
+related pin steps from a rail to Vm and 10 mV beyond it, with the same load.
+Note that the full-swing delay is far shorter, because an input that rests
+near Vm moves the output slowly. The step run looks 10 ms ahead. Where an
+output does not cross Vm within that horizon, input coupling is not validated
+at that Vdd, its points are not run, and the other couplings, whose inputs
+swing from rail to rail, hold for five times the horizon. Every hold is
+sampled at its end, just before the next change of the sources. An instant is
+correct when the copy's sample read against Vm of the side model lies on the
+same side as the reference's output. The reference must read the level that
+the logic gives for its input, or the deck fails as not settled within the
+hold.
+
+The time step is bounded by NT/5, and ngspice's truncation-error factor trtol
+is 100 instead of its default of 7, which makes a deck more than twice as
+fast. On hd xnor2_1 at 0.837 V over 100 instants of its 24 copies and 4
+references, against a run bounded by NT/100 at the default trtol, 1 of 2800
+readings fell on the other side of Vm, and 6 with the bound of NT/5 at the
+default trtol (tests/cases/review/p_step.tcl). A reading on the other side
+is one whose input noise left the output near Vm at the end of the hold, so
+such a difference moves p by a few in ten thousand.
+
+The tested points are a fixed list in tests/cases/pnoise_points.tcl. Each set
+gives one point of every coupling to every arc state at its Vdd, and every
+point must lie between a tenth and nine tenths of its interval on each axis of
+the table it reads, with sigma and sigma_p at least 5 mV apart, so a writer that
+swaps two axes fails. p is read from the written tables by the side model's
+own lookups. Every point with 0.6 < p < 0.95, by the table or by the
+simulation, must agree within 0.03 absolute. Points outside that window are
+reported and not judged. This is an accuracy gate, so a miss fails CI, and the
+check fails when it judges no point. In CI it runs on inv_8 and xnor2_1 of both
+libraries at 0.837 V, and under ``make`` on all twelve cells at 0.537 V,
+0.837 V and 1.237 V.
+
+The report, reports/pnoise_CORNER.md with a PNG of the error histograms under
+build/reports/, also gives for every point the simulated and table p of each
+output state (the two halves of the formula), for supply points the p that
+sigma_a in both terms of the thermal formula would give, and one ungated run
+with trnoise sources in place of trrandom on each coupling of hdll inv_8. The
+energy gap compares the supply energy of the reference copies per switching
+step, from the integral of their supply current, with E = 4 C sigma^2
+[erfinv(2p - 1)]^2 at the simulated p of each output point, both with the
+leakage over the hold and without it. The leakage is read from the supply
+charge over the last tenth of each hold. The energy comes from a deck of the
+references alone, 20 instants at ngspice's default trtol with the step bounded
+by NT/10, because the loose tolerance of the p decks put the supply energy of
+hd inv_8 at 28.95 fJ a step, where half of C_fo4 Vdd^2 gives 25.38 fJ
+(tests/check_p.test holds the energy deck within 10% of that). The gap is
+printed beside the 7% of the reference work (Probabilistic CMOS Switch
+Realization by Exploiting Noise, Section 4.3.1) and never gated.
+
+The deliberate test bug tests/faults/linear_sigma_sum.patch adds sigma and
+sigma_p linearly inside Eq. (26). It is the fault linear_sigma_sum of
+signoff/hdll.toml, which rebuilds the side model of hdll inv_8 and runs the p
+check on it. Its point, linear_sum_fault, lies near sigma = sigma_p and
+Vdd = 3 sigma, where the linear sum moves p the most (about 0.04), and carries
+eight copies (16000 samples, a standard error of 0.0024 at p = 0.9).
 
 ``bin/mazarc pending`` prints signoff/pending and fails when a row stands
 under one of the project's own accuracy gates that is built (unseen points,

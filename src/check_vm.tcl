@@ -212,11 +212,12 @@ proc ::mazarc::check_vm::run {chosen corner build generator} {
 
     # p read-back at the same supplies
     variable noise_points
+    # off the base grids, where a refined p axis can still hold one of the points
+    noise_points [::mazarc::noise::sigma_grid] [::mazarc::noise::sigma_p_grid] $noise_points
     set readback {}
     dict for {lib cells} $models {
         dict for {cell model} $cells {
             foreach arc [dict get $model arcs] {
-                noise_points [dict get $arc sigma] [dict get $arc sigma_p] $noise_points
                 foreach vdd [playback_supplies [dict get $arc vdd] $supplies] {
                     foreach point $noise_points {
                         foreach result [p_readback $arc $vdd {*}$point] {
@@ -358,6 +359,22 @@ proc ::mazarc::check_vm::report {cell corner models results readback generator} 
             }
         }
     }
+
+    lappend lines "" "## p table grids" "" \
+        "| library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a V_mp range |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach lib $libs {
+        foreach arc [dict get $models $lib $cell arcs] {
+            foreach table {p_thermal p_supply} axes {{vdd sigma} {vdd sigma sigma_p}} {
+                set range [expr {$table eq "p_supply" ? [dict get $arc p_supply_range_centres] : 0}]
+                lappend lines [format "| %s | %s to %s | %s | %s | %s | %.5f | %s | %d |" $lib \
+                    [dict get $arc related_pin] [dict get $arc pin] [expr {[dict get $arc when] eq "" ? "(none)" : [dict get $arc when]}] \
+                    $table [join [lmap axis $axes {llength [dict get $arc ${table}_$axis]}] " x "] \
+                    [dict get $arc ${table}_centre_error] [join [dict get $arc ${table}_worst_centre] ", "] $range]
+            }
+        }
+    }
+    lappend lines "" "The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between a Vdd where the output flips and one where it does not is judged against both ends of its V_mp range, and that Vdd interval is not split."
 
     lappend lines "" "Made by `$generator` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. V_mp is the rise of VPWR and the n-well above the nominal Vdd at which the output leaves its state, read against Vm, with the related pin low or high and the side inputs at their nominal levels, searched up to 3 V. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV. The p read-back reads both p tables at the same supplies and at sigma, sigma_p of (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, and each must agree within 0.03 with p computed afresh from the side model's own Vm and V_mp."
     return [join $lines \n]\n

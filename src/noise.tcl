@@ -15,6 +15,9 @@ namespace eval ::mazarc::noise {
     variable flip_step 0.01
     variable ac_frequency 1e7
     variable fanout 4
+    variable centre_bound 0.005
+    variable centre_rounds 6
+    variable centre_points 128
 }
 
 proc ::mazarc::noise::grid {low high step} {
@@ -51,7 +54,7 @@ proc ::mazarc::noise::sigma_p_grid {} {
 
 # tcllib's erfc returns 0 from x = 8 on, so the tail takes the continued fraction, which converges
 # fast there, and p near 1 keeps its distance from 1
-proc ::mazarc::noise::erfc {x} {
+proc ::mazarc::noise::erfc_value {x} {
     if {$x < 0} {
         return [expr {2.0 - [erfc [expr {-$x}]]}]
     }
@@ -63,6 +66,19 @@ proc ::mazarc::noise::erfc {x} {
         set fraction [expr {$x + 0.5 * $k / $fraction}]
     }
     return [expr {exp(-$x * $x) / sqrt(acos(-1)) / $fraction}]
+}
+
+# during a refinement every argument is worked out once, because most points share terms with
+# their neighbours along sigma_p or sigma
+proc ::mazarc::noise::erfc {x} {
+    variable erfc_memo
+    if {![info exists erfc_memo]} {
+        return [erfc_value $x]
+    }
+    if {![dict exists $erfc_memo $x]} {
+        dict set erfc_memo $x [erfc_value $x]
+    }
+    dict get $erfc_memo $x
 }
 
 # 1 - p of the thermal formula, with erf(u) = 1 - erfc(u) on both terms
@@ -371,8 +387,8 @@ proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
         timing_type [dict get $bench timing_type] when [dict get $bench when] sense [dict get $bench sense] \
         input_capacitance $input output_capacitance $output \
         fo4_capacitance [expr {$fanout * $input + $output}] \
-        vdd {} no_pair {} sigma [sigma_grid] sigma_p [sigma_p_grid] flip_limit $flip_limit]
-    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high p_thermal energy p_supply} {
+        vdd {} no_pair {} sigma [sigma_grid] flip_limit $flip_limit]
+    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high energy} {
         dict set model $key {}
     }
     foreach vdd [vdd_grid] sweep $sweeps flip $flips {
@@ -385,20 +401,304 @@ proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
             dict lappend model $key [dict get $sweep $key]
         }
         set vm [dict get $sweep vm]
-        set low [dict get $flip low]
-        set high [dict get $flip high]
-        dict lappend model vmp_low $low
-        dict lappend model vmp_high $high
-        dict lappend model p_thermal [lmap sigma [sigma_grid] {p_thermal $vdd $vm $sigma}]
+        dict lappend model vmp_low [dict get $flip low]
+        dict lappend model vmp_high [dict get $flip high]
         dict lappend model energy [lmap sigma [sigma_grid] {energy [dict get $model fo4_capacitance] $vdd $vm $sigma}]
-        dict lappend model p_supply [lmap sigma [sigma_grid] {
-            lmap sigma_p [sigma_p_grid] {p_supply $vdd $vm $sigma $sigma_p $low $high}
-        }]
     }
     if {[llength [dict get $model vdd]] < 2} {
         error "[bench_name $bench]: a unity-gain pair at [llength [dict get $model vdd]] supplies of the grid, too few for a table"
     }
+
+    # p tables on axes of their own
+    foreach table {p_thermal p_supply} names {{vdd sigma} {vdd sigma sigma_p}} {
+        set start [list [dict get $model vdd] [sigma_grid] [sigma_p_grid]]
+        set refined [refine_p $model $table [lrange $start 0 [llength $names]-1] [bench_name $bench]]
+        foreach name $names axis [dict get $refined axes] {
+            dict set model ${table}_$name $axis
+        }
+        dict set model $table [dict get $refined values]
+        dict set model ${table}_centre_error [dict get $refined worst error]
+        dict set model ${table}_worst_centre [dict get $refined worst centre]
+        if {$table eq "p_supply"} {
+            dict set model p_supply_range_centres [dict get $refined range]
+        }
+    }
     return $model
+}
+
+# refinement of the p tables
+
+# p of TABLE from the formula at a point, with Vm and V_mp read from the DC grid as the side model's
+# lookups read them, and at a Vdd between a flip and no flip p at both the least and the most V_mp
+proc ::mazarc::noise::p_fresh {arc table point} {
+    variable vdd_rows
+    set vdd [lindex $point 0]
+    if {[info exists vdd_rows] && [dict exists $vdd_rows $vdd]} {
+        set row [dict get $vdd_rows $vdd]
+    } else {
+        set row [p_row $arc $table $vdd]
+        if {[info exists vdd_rows]} {
+            dict set vdd_rows $vdd $row
+        }
+    }
+    if {$table eq "p_thermal"} {
+        return [list [p_thermal $vdd $row [lindex $point 1]]]
+    }
+    lassign $point vdd sigma sigma_p
+    lassign $row vm least_low most_low least_high most_high
+    set found [list [p_supply $vdd $vm $sigma $sigma_p $least_low $least_high]]
+    if {$most_low ne $least_low || $most_high ne $least_high} {
+        lappend found [p_supply $vdd $vm $sigma $sigma_p $most_low $most_high]
+    }
+    return $found
+}
+
+# Vm at one Vdd, and for the supply table the V_mp range of both output states after it
+proc ::mazarc::noise::p_row {arc table vdd} {
+    set vm [::mazarc::sidemodel::vdd_value $arc vm $vdd]
+    if {$table eq "p_thermal"} {
+        return $vm
+    }
+    list $vm {*}[::mazarc::sidemodel::vmp_range $arc low $vdd] {*}[::mazarc::sidemodel::vmp_range $arc high $vdd]
+}
+
+# every combination of one item of each list, the last list running fastest
+proc ::mazarc::noise::product {lists} {
+    set found {{}}
+    foreach items $lists {
+        set next {}
+        foreach prefix $found {
+            foreach item $items {
+                lappend next [list {*}$prefix $item]
+            }
+        }
+        set found $next
+    }
+    return $found
+}
+
+# table value at a grid point, rounded as the side model writes it
+proc ::mazarc::noise::p_corner {arc table point memoName} {
+    upvar 1 $memoName memo
+    if {![dict exists $memo $point]} {
+        set fresh [p_fresh $arc $table $point]
+        if {[llength $fresh] != 1} {
+            error "arc [::mazarc::sidemodel::describe $arc]: $table grid point [join $point {, }] V lies where V_mp has no value"
+        }
+        dict set memo $point [expr {double([::mazarc::liberty::value [lindex $fresh 0]])}]
+    }
+    dict get $memo $point
+}
+
+proc ::mazarc::noise::p_values {arc table axes memoName {prefix {}}} {
+    upvar 1 $memoName memo
+    set depth [llength $prefix]
+    if {$depth == [llength $axes] - 1} {
+        return [lmap value [lindex $axes $depth] {p_corner $arc $table [list {*}$prefix $value] memo}]
+    }
+    lmap value [lindex $axes $depth] {p_values $arc $table $axes memo [list {*}$prefix $value]}
+}
+
+# the interpolation at the centre of one cell, the mean of its corners, against the formula there,
+# with the larger error where the formula gives two values
+proc ::mazarc::noise::p_cell {arc table lows highs memoName} {
+    variable centre_bound
+    upvar 1 $memoName memo
+    set sum 0.0
+    set corners [product [lmap low $lows high $highs {list $low $high}]]
+    foreach corner $corners {
+        if {[dict exists $memo $corner]} {
+            set sum [expr {$sum + [dict get $memo $corner]}]
+        } else {
+            set sum [expr {$sum + [p_corner $arc $table $corner memo]}]
+        }
+    }
+    set predicted [expr {$sum / [llength $corners]}]
+    set centre [lmap low $lows high $highs {expr {0.5 * ($low + $high)}}]
+    set fresh [p_fresh $arc $table $centre]
+    set error [expr {$predicted - [lindex $fresh 0]}]
+    foreach other [lrange $fresh 1 end] {
+        if {abs($predicted - $other) > abs($error)} {
+            set error [expr {$predicted - $other}]
+        }
+    }
+    set result [dict create centre $centre predicted $predicted error $error range [expr {[llength $fresh] > 1}] split {}]
+    if {abs($error) > $centre_bound} {
+        dict set result split [p_split $arc $table $lows $highs $centre $fresh]
+    }
+    return $result
+}
+
+# a missed centre splits the axes whose own error, that of linear interpolation between the centres
+# of the two faces across the axis, reaches its share of the bound, or else the axis of the largest
+# own error, because the centre error is close to the sum of the own errors (multilinear
+# interpolation is exact for the cross terms) and an axis along which p is nearly linear need not
+# grow, and a Vdd interval where V_mp has no value is never split
+proc ::mazarc::noise::p_split {arc table lows highs centre fresh} {
+    variable centre_bound
+    set share [expr {$centre_bound / [llength $centre]}]
+    set own {}
+    foreach axis [lsearch -all $centre *] {
+        set faces [lmap end [list [lindex $lows $axis] [lindex $highs $axis]] {
+            p_fresh $arc $table [lreplace $centre $axis $axis $end]
+        }]
+        set largest 0.0
+        foreach value $fresh choice [lsearch -all $fresh *] {
+            set ends [lmap face $faces {lindex $face [expr {min($choice, [llength $face] - 1)}]}]
+            set error [expr {0.5 * ([lindex $ends 0] + [lindex $ends 1]) - $value}]
+            if {abs($error) > abs($largest)} {
+                set largest $error
+            }
+        }
+        lappend own $largest
+    }
+    set chosen {}
+    set worst 0
+    foreach axis [lsearch -all $own *] error $own {
+        if {abs($error) >= $share} {
+            lappend chosen $axis
+        }
+        if {abs($error) > abs([lindex $own $worst])} {
+            set worst $axis
+        }
+    }
+    if {![llength $chosen]} {
+        set chosen [list $worst]
+    }
+    if {[llength $fresh] > 1} {
+        set chosen [lsearch -all -inline -not -exact $chosen 0]
+    }
+    return $chosen
+}
+
+# the result of largest error size, the first of equals
+proc ::mazarc::noise::worst_centre {results} {
+    if {![llength $results]} {
+        error "no cell centre to judge"
+    }
+    set chosen [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        if {abs([dict get $result error]) > abs([dict get $chosen error])} {
+            set chosen $result
+        }
+    }
+    return $chosen
+}
+
+# every cell of the grid but those across a Vdd without a unity-gain pair, which the lookups refuse
+proc ::mazarc::noise::p_judge {arc table axes memoName judgedName} {
+    upvar 1 $memoName memo
+    upvar 1 $judgedName judged
+    set vdd [lindex $axes 0]
+    set gaps [lmap low [lrange $vdd 0 end-1] high [lrange $vdd 1 end] {
+        ::mazarc::sidemodel::across_gap [dict get $arc no_pair] $low $high
+    }]
+    set results {}
+    foreach cell [product [lmap axis $axes {lsearch -all [lrange $axis 1 end] *}]] {
+        if {[lindex $gaps [lindex $cell 0]]} {
+            continue
+        }
+        set lows [lmap axis $axes interval $cell {lindex $axis $interval}]
+        set highs [lmap axis $axes interval $cell {lindex $axis $interval+1}]
+        set key [list $lows $highs]
+        if {![dict exists $judged $key]} {
+            dict set judged $key [p_cell $arc $table $lows $highs memo]
+        }
+        lappend results [dict replace [dict get $judged $key] cell $cell]
+    }
+    return $results
+}
+
+proc ::mazarc::noise::centre_text {centre} {
+    set names [lrange {Vdd sigma sigma_p} 0 [llength $centre]-1]
+    join [lmap name $names value $centre {format "%s %.6g V" $name $value}] ", "
+}
+
+# the intervals of each axis that a round's misses split, at their midpoints
+proc ::mazarc::noise::p_round {axes misses} {
+    set splits {}
+    foreach miss $misses {
+        foreach axis [dict get $miss split] {
+            dict set splits $axis [lindex [dict get $miss cell] $axis] 1
+        }
+    }
+    lmap axis $axes position [lsearch -all $axes *] {
+        if {![dict exists $splits $position]} {
+            set axis
+        } else {
+            set middles [::mazarc::timing::midpoints $axis]
+            set refined {}
+            foreach value $axis index [lsearch -all $axis *] {
+                lappend refined $value
+                if {[dict exists $splits $position $index]} {
+                    lappend refined [lindex $middles $index]
+                }
+            }
+            set refined
+        }
+    }
+}
+
+# axes of one p table refined from AXES until linear interpolation holds at every cell centre, with
+# the values on them and the worst centre, and NAME for the arc state in a failure
+# the erfc values and Vdd rows are dropped after every table, even one that fails, because a row is
+# keyed by Vdd alone and would give the next arc state the Vm of this one
+proc ::mazarc::noise::refine_p {arc table axes name} {
+    variable erfc_memo
+    variable vdd_rows
+    set erfc_memo {}
+    set vdd_rows {}
+    try {
+        refine_rounds $arc $table $axes $name
+    } finally {
+        unset erfc_memo vdd_rows
+    }
+}
+
+proc ::mazarc::noise::refine_rounds {arc table axes name} {
+    variable centre_bound
+    variable centre_rounds
+    variable centre_points
+    set memo {}
+    set judged {}
+    for {set round 1} {1} {incr round} {
+        set results [p_judge $arc $table $axes memo judged]
+        if {![llength $results]} {
+            error "$name: $table has no cell centre to judge, because every Vdd interval lies across a Vdd without a unity-gain pair"
+        }
+        set misses [lmap result $results {
+            expr {abs([dict get $result error]) > $centre_bound ? $result : [continue]}
+        }]
+        if {![llength $misses]} {
+            break
+        }
+        set worst [worst_centre $misses]
+        set where [format "%s: %s centre at %s misses the formula by %.5f" $name $table \
+            [centre_text [dict get $worst centre]] [dict get $worst error]]
+        if {$round >= $centre_rounds} {
+            error "$where after $round rounds, the limit of the refinement"
+        }
+        foreach miss $misses {
+            if {![llength [dict get $miss split]]} {
+                error [format "%s: %s centre at %s misses the formula by %.5f, and only its Vdd interval, where V_mp has no value, would take a split" \
+                    $name $table [centre_text [dict get $miss centre]] [dict get $miss error]]
+            }
+        }
+        set axes [p_round $axes $misses]
+        foreach axis $axes axis_name [lrange {Vdd sigma sigma_p} 0 [llength $axes]-1] {
+            if {[llength $axis] > $centre_points} {
+                error "$where, and its $axis_name axis would grow to [llength $axis] points, past the $centre_points a table takes"
+            }
+            foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+                if {!($high > $low)} {
+                    error "$where, and its $axis_name axis no longer rises at four significant digits between $low and $high V"
+                }
+            }
+        }
+    }
+    set worst [worst_centre $results]
+    dict create axes $axes values [p_values $arc $table $axes memo] rounds $round \
+        worst $worst range [llength [lmap result $results {expr {[dict get $result range] ? 1 : [continue]}}]]
 }
 
 # views and arc states of the chosen cells, combinational only

@@ -2,7 +2,12 @@ namespace eval ::mazarc::sidemodel {
     namespace path ::mazarc::liberty
     variable levels {vm vil vih vol voh nml nmh}
     variable capacitances {input_capacitance output_capacitance fo4_capacitance}
-    variable surfaces {p_thermal p_thermal energy switching_energy}
+    # keys of each 2-D and 3-D table, its Liberty group and the keys of its axes
+    variable surfaces {
+        p_thermal {p_thermal {p_thermal_vdd p_thermal_sigma}}
+        energy {switching_energy {vdd sigma}}
+        p_supply {p_supply {p_supply_vdd p_supply_sigma p_supply_sigma_p}}
+    }
 }
 
 proc ::mazarc::sidemodel::describe {arc} {
@@ -46,7 +51,6 @@ proc ::mazarc::sidemodel::write {path model} {
     set templates {}
     foreach arc $arcs {
         set points [llength [dict get $arc vdd]]
-        set sigmas [llength [dict get $arc sigma]]
         dict set templates vdd_$points [list $points]
         foreach state {low high} {
             set flipped [llength [lindex [flips $arc $state] 0]]
@@ -54,9 +58,10 @@ proc ::mazarc::sidemodel::write {path model} {
                 dict set templates vdd_$flipped [list $flipped]
             }
         }
-        dict set templates vdd_sigma_${points}x$sigmas [list $points $sigmas]
-        set supplies [llength [dict get $arc sigma_p]]
-        dict set templates vdd_sigma_sigmap_${points}x${sigmas}x$supplies [list $points $sigmas $supplies]
+        foreach key [surface_keys] {
+            set lengths [surface_lengths $arc $key]
+            dict set templates [template $lengths] $lengths
+        }
     }
     dict for {template lengths} $templates {
         lappend out "  lu_table_template ([quote $template]) {"
@@ -91,12 +96,42 @@ proc ::mazarc::sidemodel::write {path model} {
     store $path $out
 }
 
+# template of a table by its axis lengths
+proc ::mazarc::sidemodel::template {lengths} {
+    set prefix [lindex {vdd vdd_sigma vdd_sigma_sigmap} [llength $lengths]-1]
+    return ${prefix}_[join $lengths x]
+}
+
+proc ::mazarc::sidemodel::surface_keys {} {
+    variable surfaces
+    dict keys $surfaces
+}
+
+proc ::mazarc::sidemodel::surface_lengths {arc key} {
+    variable surfaces
+    lmap axis [lindex [dict get $surfaces $key] 1] {llength [dict get $arc $axis]}
+}
+
+proc ::mazarc::sidemodel::surface_lines {arc key} {
+    variable surfaces
+    lassign [dict get $surfaces $key] group axes
+    set out [list "        $group ([quote [template [surface_lengths $arc $key]]]) \{"]
+    foreach axis $axes number {1 2 3} {
+        if {$axis ne ""} {
+            lappend out "          index_$number ([index [dict get $arc $axis]]);"
+        }
+    }
+    set rows [dict get $arc $key]
+    if {[llength $axes] == 3} {
+        set rows [concat {*}$rows]
+    }
+    lappend out "          values ([rows $rows {            }]);" "        \}"
+}
+
 proc ::mazarc::sidemodel::arc_lines {arc} {
     variable levels
     variable capacitances
-    variable surfaces
     set vdd [dict get $arc vdd]
-    set sigma [dict get $arc sigma]
     set out [list "      noise_arc () {" \
         "        related_pin : [quote [dict get $arc related_pin]];" \
         "        timing_type : [dict get $arc timing_type];" \
@@ -116,16 +151,7 @@ proc ::mazarc::sidemodel::arc_lines {arc} {
             "          values ([index [dict get $arc $level]]);" \
             "        }"
     }
-
-    set template vdd_sigma_[llength $vdd]x[llength $sigma]
-    foreach {key group} $surfaces {
-        lappend out \
-            "        $group ([quote $template]) {" \
-            "          index_1 ([index $vdd]);" \
-            "          index_2 ([index $sigma]);" \
-            "          values ([rows [dict get $arc $key] {            }]);" \
-            "        }"
-    }
+    lappend out {*}[surface_lines $arc p_thermal] {*}[surface_lines $arc energy]
 
     # supply noise
     lappend out "        supply_flip_limit : [value [dict get $arc flip_limit]];"
@@ -143,15 +169,15 @@ proc ::mazarc::sidemodel::arc_lines {arc} {
             "          values ([index $figures]);" \
             "        }"
     }
-    set sigma_p [dict get $arc sigma_p]
-    lappend out \
-        "        p_supply ([quote vdd_sigma_sigmap_[llength $vdd]x[llength $sigma]x[llength $sigma_p]]) {" \
-        "          index_1 ([index $vdd]);" \
-        "          index_2 ([index $sigma]);" \
-        "          index_3 ([index $sigma_p]);" \
-        "          values ([rows [concat {*}[dict get $arc p_supply]] {            }]);" \
-        "        }"
-    lappend out "      }"
+    lappend out {*}[surface_lines $arc p_supply]
+
+    # worst cell centres of the p tables
+    foreach table {p_thermal p_supply} {
+        lappend out \
+            "        ${table}_centre_error : [value [dict get $arc ${table}_centre_error]];" \
+            "        ${table}_worst_centre : [index [dict get $arc ${table}_worst_centre]];"
+    }
+    lappend out "        p_supply_range_centres : [dict get $arc p_supply_range_centres];" "      }"
     return $out
 }
 
@@ -212,7 +238,6 @@ proc ::mazarc::sidemodel::read {path} {
 proc ::mazarc::sidemodel::read_arc {path pin group} {
     variable levels
     variable capacitances
-    variable surfaces
     set related [text $path $group related_pin "noise_arc of pin $pin"]
     set when ""
     if {[llength [attributes $group when]]} {
@@ -245,11 +270,10 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
         }
     }
 
-    # Vdd and sigma tables
-    foreach {key kind} $surfaces {
-        dict set tables $key [table $path $group $kind $context 2]
-    }
-    set sigma [dict get $tables p_thermal index_2]
+    # energy on the base axes, p on axes of its own
+    dict set tables energy [table $path $group switching_energy $context 2]
+    set sigma [dict get $tables energy index_2]
+    dict set tables p_thermal [table $path $group p_thermal $context 2]
 
     # supply noise
     set limit [numbers $path $group supply_flip_limit $context [text $path $group supply_flip_limit $context]]
@@ -260,34 +284,55 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
         dict set vmp $state [read_vmp $path $group $state $vdd $context]
     }
     dict set tables p_supply [table $path $group p_supply $context 3]
-    set sigma_p [dict get $tables p_supply index_3]
 
     dict for {key table} $tables {
-        if {[dict get $table index_1] ne $vdd} {
-            error "$path:[attribute_line $path [dict get $table group] index_1]: $context [dict get [dict get $table group] type] index_1 differs from the vm index_1"
-        }
-        if {[dict exists $table index_2] && [dict get $table index_2] ne $sigma} {
-            error "$path:[attribute_line $path [dict get $table group] index_2]: $context [dict get [dict get $table group] type] index_2 differs from the p_thermal index_2"
+        set child [dict get $table group]
+        if {$key in {p_thermal p_supply}} {
+            p_axis $path $child [dict get $table index_1] $vdd $no_pair $context
+        } elseif {[dict get $table index_1] ne $vdd} {
+            error "$path:[attribute_line $path $child index_1]: $context [dict get $child type] index_1 differs from the vm index_1"
         }
     }
-    foreach point $vdd row [dict get $tables p_thermal values] number [positions [llength $vdd]] {
-        foreach noise $sigma p $row {
+    set thermal [dict get $tables p_thermal]
+    foreach point [dict get $thermal index_1] row [dict get $thermal values] number [positions [llength [dict get $thermal index_1]]] {
+        foreach noise [dict get $thermal index_2] p $row {
             if {$p < 0.0 || $p > 1.0} {
-                error "$path:[row_line $path [dict get $tables p_thermal group] $number]: $context p_thermal value [value $p] at Vdd [value $point] V and sigma [value $noise] V lies outside 0 to 1"
+                error "$path:[row_line $path [dict get $thermal group] $number]: $context p_thermal value [value $p] at Vdd [value $point] V and sigma [value $noise] V lies outside 0 to 1"
             }
         }
     }
+    set supply [dict get $tables p_supply]
     set number 0
-    foreach point $vdd plane [dict get $tables p_supply values] {
-        foreach noise $sigma row $plane {
+    foreach point [dict get $supply index_1] plane [dict get $supply values] {
+        foreach noise [dict get $supply index_2] row $plane {
             incr number
-            foreach supply $sigma_p p $row {
+            foreach supply_noise [dict get $supply index_3] p $row {
                 if {$p < 0.0 || $p > 1.0} {
-                    error "$path:[row_line $path [dict get $tables p_supply group] $number]: $context p_supply value [value $p] at Vdd [value $point] V, sigma [value $noise] V and sigma_p [value $supply] V lies outside 0 to 1"
+                    error "$path:[row_line $path [dict get $supply group] $number]: $context p_supply value [value $p] at Vdd [value $point] V, sigma [value $noise] V and sigma_p [value $supply_noise] V lies outside 0 to 1"
                 }
             }
         }
     }
+
+    # worst cell centres of the p tables
+    set centres {}
+    foreach table {p_thermal p_supply} dimensions {2 3} {
+        set error [numbers $path $group ${table}_centre_error $context [text $path $group ${table}_centre_error $context]]
+        if {[llength $error] != 1} {
+            error "$path:[attribute_line $path $group ${table}_centre_error]: $context ${table}_centre_error holds [count [llength $error] number], expected one"
+        }
+        set centre [numbers $path $group ${table}_worst_centre $context [text $path $group ${table}_worst_centre $context]]
+        if {[llength $centre] != $dimensions} {
+            error "$path:[attribute_line $path $group ${table}_worst_centre]: $context ${table}_worst_centre holds [count [llength $centre] number], expected $dimensions"
+        }
+        dict set centres ${table}_centre_error [lindex $error 0]
+        dict set centres ${table}_worst_centre $centre
+    }
+    set range [text $path $group p_supply_range_centres $context]
+    if {![string is digit -strict $range]} {
+        error "$path:[attribute_line $path $group p_supply_range_centres]: $context p_supply_range_centres '$range' is not a count"
+    }
+    dict set centres p_supply_range_centres [expr {$range + 0}]
 
     dict set arc vdd $vdd
     dict set arc no_pair $no_pair
@@ -295,15 +340,44 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
         dict set arc $level [dict get $tables $level values]
     }
     dict set arc sigma $sigma
-    foreach {key kind} $surfaces {
-        dict set arc $key [dict get $tables $key values]
-    }
+    dict set arc energy [dict get $tables energy values]
+    dict set arc p_thermal_vdd [dict get $thermal index_1]
+    dict set arc p_thermal_sigma [dict get $thermal index_2]
+    dict set arc p_thermal [dict get $thermal values]
     dict set arc flip_limit [lindex $limit 0]
     dict set arc vmp_low [dict get $vmp low]
     dict set arc vmp_high [dict get $vmp high]
-    dict set arc sigma_p $sigma_p
-    dict set arc p_supply [dict get $tables p_supply values]
-    return $arc
+    dict set arc p_supply_vdd [dict get $supply index_1]
+    dict set arc p_supply_sigma [dict get $supply index_2]
+    dict set arc p_supply_sigma_p [dict get $supply index_3]
+    dict set arc p_supply [dict get $supply values]
+    dict merge $arc $centres
+}
+
+# the Vdd axis of a p table runs between the ends of the vm axis through every point of it, so
+# that the refusal across a Vdd without a unity-gain pair holds for it too
+proc ::mazarc::sidemodel::p_axis {path child axis vdd no_pair context} {
+    set kind [dict get $child type]
+    set line [attribute_line $path $child index_1]
+    if {[lindex $axis 0] != [lindex $vdd 0] || [lindex $axis end] != [lindex $vdd end]} {
+        error "$path:$line: $context $kind index_1 runs from [value [lindex $axis 0]] to [value [lindex $axis end]] V, and the vm index_1 from [value [lindex $vdd 0]] to [value [lindex $vdd end]] V"
+    }
+    foreach point $vdd {
+        if {[lsearch -exact -real $axis $point] < 0} {
+            error "$path:$line: $context $kind index_1 lacks Vdd [value $point] V of the vm index_1"
+        }
+    }
+    foreach point $axis {
+        if {[lsearch -exact -real $vdd $point] >= 0} {
+            continue
+        }
+        set interval [::mazarc::timing::interval $vdd $point]
+        set low [lindex $vdd $interval]
+        set high [lindex $vdd $interval+1]
+        if {[across_gap $no_pair $low $high]} {
+            error "$path:$line: $context $kind index_1 point [value $point] V lies between [value $low] and [value $high] V, across a Vdd without a unity-gain pair"
+        }
+    }
 }
 
 # V_mp of one output state over the vm axis, with none where no_flip_STATE_vdd lists the Vdd
@@ -484,6 +558,15 @@ proc ::mazarc::sidemodel::check_axis {arc name axis point} {
     }
 }
 
+proc ::mazarc::sidemodel::across_gap {no_pair low high} {
+    foreach missing $no_pair {
+        if {$missing > $low && $missing < $high} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # the axis skips every Vdd without a unity-gain pair, so the interval across such a Vdd has no figures inside it
 proc ::mazarc::sidemodel::check_vdd {arc vdd} {
     set axis [dict get $arc vdd]
@@ -522,10 +605,36 @@ proc ::mazarc::sidemodel::vdd_value {arc quantity vdd} {
     expr {(1.0 - $fraction) * [lindex $values $interval] + $fraction * [lindex $values [expr {$interval + 1}]]}
 }
 
-proc ::mazarc::sidemodel::surface_value {arc key vdd sigma} {
-    check_vdd $arc $vdd
-    check_axis $arc sigma [dict get $arc sigma] $sigma
-    ::mazarc::timing::lookup [dict get $arc vdd] [dict get $arc sigma] [dict get $arc $key] $vdd $sigma
+# a 2-D or 3-D table on its own axes, with Vdd checked against the vm axis as well, because that
+# axis carries the supplies without a unity-gain pair
+proc ::mazarc::sidemodel::surface_value {arc key args} {
+    variable surfaces
+    check_vdd $arc [lindex $args 0]
+    set axes [lmap name [lindex [dict get $surfaces $key] 1] {dict get $arc $name}]
+    foreach name {Vdd sigma sigma_p} axis $axes point $args {
+        if {$axis ne ""} {
+            check_axis $arc $name $axis $point
+        }
+    }
+    lassign $axes index_1 index_2 index_3
+    lassign $args vdd sigma sigma_p
+    if {$index_3 eq ""} {
+        return [::mazarc::timing::lookup $index_1 $index_2 [dict get $arc $key] $vdd $sigma]
+    }
+
+    # linear in sigma_p between the bilinear lookups of the two sigma_p slices around it
+    set interval [::mazarc::timing::interval $index_3 $sigma_p]
+    set slices {}
+    foreach k [list $interval [expr {$interval + 1}]] {
+        set slice [lmap plane [dict get $arc $key] {
+            lmap row $plane {lindex $row $k}
+        }]
+        lappend slices [::mazarc::timing::lookup $index_1 $index_2 $slice $vdd $sigma]
+    }
+    set low [lindex $index_3 $interval]
+    set high [lindex $index_3 [expr {$interval + 1}]]
+    set fraction [expr {($sigma_p - $low) / double($high - $low)}]
+    expr {(1.0 - $fraction) * [lindex $slices 0] + $fraction * [lindex $slices 1]}
 }
 
 proc ::mazarc::sidemodel::p_value {arc vdd sigma} {
@@ -534,6 +643,10 @@ proc ::mazarc::sidemodel::p_value {arc vdd sigma} {
 
 proc ::mazarc::sidemodel::energy_value {arc vdd sigma} {
     surface_value $arc energy $vdd $sigma
+}
+
+proc ::mazarc::sidemodel::p_supply_value {arc vdd sigma sigma_p} {
+    surface_value $arc p_supply $vdd $sigma $sigma_p
 }
 
 proc ::mazarc::sidemodel::vmp_value {arc state vdd} {
@@ -585,25 +698,4 @@ proc ::mazarc::sidemodel::vmp_range {arc state vdd} {
     }
     set value [vmp_value $arc $state $vdd]
     list $value $value
-}
-
-# linear in sigma_p between the bilinear lookups of the two sigma_p slices around it
-proc ::mazarc::sidemodel::p_supply_value {arc vdd sigma sigma_p} {
-    check_vdd $arc $vdd
-    check_axis $arc sigma [dict get $arc sigma] $sigma
-    set axis [dict get $arc sigma_p]
-    check_axis $arc sigma_p $axis $sigma_p
-
-    set interval [::mazarc::timing::interval $axis $sigma_p]
-    set slices {}
-    foreach k [list $interval [expr {$interval + 1}]] {
-        set slice [lmap plane [dict get $arc p_supply] {
-            lmap row $plane {lindex $row $k}
-        }]
-        lappend slices [::mazarc::timing::lookup [dict get $arc vdd] [dict get $arc sigma] $slice $vdd $sigma]
-    }
-    set low [lindex $axis $interval]
-    set high [lindex $axis [expr {$interval + 1}]]
-    set fraction [expr {($sigma_p - $low) / double($high - $low)}]
-    expr {(1.0 - $fraction) * [lindex $slices 0] + $fraction * [lindex $slices 1]}
 }

@@ -39,10 +39,13 @@ test pending-2.4 {every unbuilt gate may stand as not built yet by its exact and
 
 test pending-2.5 {no unbuilt gate may stand with a measured miss by its exact or a longer key} -body {
     join [problems_of unbuilt_gates_missed] \n
-} -result {line 1: mazarc:check:p_transient is under the unbuilt accuracy gate mazarc:check:p_transient (p against transient noise) and can stand only as not built yet
-line 2: mazarc:check:p_transient:hdll:xnor2_1/thermal is under the unbuilt accuracy gate mazarc:check:p_transient (p against transient noise) and can stand only as not built yet
-line 3: mazarc:check:immunity_playback is under the unbuilt accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and can stand only as not built yet
-line 4: mazarc:check:immunity_playback:hd:inv_8 is under the unbuilt accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and can stand only as not built yet}
+} -result {line 1: mazarc:check:immunity_playback is under the unbuilt accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and can stand only as not built yet
+line 2: mazarc:check:immunity_playback:hd:inv_8 is under the unbuilt accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and can stand only as not built yet}
+
+test pending-2.11 {the built p gate against transient noise fails by its exact and a longer key, whatever the reason} -body {
+    join [problems_of built_p_transient] \n
+} -result {line 1: mazarc:check:p_transient is under the built accuracy gate mazarc:check:p_transient (p against transient noise) and cannot stand on the list
+line 2: mazarc:check:p_transient:hdll:xnor2_1/thermal is under the built accuracy gate mazarc:check:p_transient (p against transient noise) and cannot stand on the list}
 
 test pending-2.10 {the built timed-path gate fails by its exact and a longer key, whatever the reason} -body {
     join [problems_of built_timed_paths] \n

@@ -85,7 +85,10 @@ proc square_arc {swap} {
     set vdd {0.9 1.0 1.1 1.2}
     set arc [dict create related_pin A pin Y timing_type combinational when "" sense negative_unate \
         input_capacitance 0.016 output_capacitance 0.007 fo4_capacitance 0.071 vdd $vdd no_pair {0.3} \
-        sigma $sigma sigma_p $sigma_p flip_limit 3.0]
+        sigma $sigma flip_limit 3.0 p_thermal_vdd $vdd p_thermal_sigma $sigma \
+        p_supply_vdd $vdd p_supply_sigma $sigma p_supply_sigma_p $sigma_p \
+        p_thermal_centre_error -0.0031 p_thermal_worst_centre {1.05 0.15} \
+        p_supply_centre_error 0.0046 p_supply_worst_centre {1.05 0.25 0.15} p_supply_range_centres 3]
     foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high p_thermal energy p_supply} {
         dict set arc $key {}
     }
@@ -124,6 +127,12 @@ test check_vm-p-readback-1 {both tables read back within 0.03 of p afresh, and a
     }
     set found
 } -result {{{p_thermal 1} {p_supply 1} {p_thermal 1} {p_supply 1}} {{p_thermal 1} {p_supply 0} {p_thermal 1} {p_supply 0}}}
+
+test check_vm-report-1 {the noise report lists the grid and the worst centre of both p tables} -body {
+    set models [dict create hd [dict create inv_8 [dict create arcs [list [square_arc 0]]]]]
+    set text [mazarc::check_vm::report inv_8 tt_025C_1v80 $models {} {} test]
+    regexp -all -inline -line {^\| hd \| A to Y \| \(none\) \| p_\w+ \| \d+ x .*$} $text
+} -result {{| hd | A to Y | (none) | p_thermal | 4 x 8 | -0.00310 | 1.05, 0.15 | 0 |} {| hd | A to Y | (none) | p_supply | 4 x 8 x 8 | 0.00460 | 1.05, 0.25, 0.15 | 3 |}}
 
 # missing and garbled side models
 test check_vm-run-1 {a missing side model fails} -body {

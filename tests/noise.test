@@ -207,8 +207,8 @@ test noise-dc-result-5 {an output that does not swing fails} -body {
 } -returnCodes error -result {hd/c/A-Y/B at Vdd 1.8 V: VOL 1.7 V is not below VOH 0.05 V}
 
 # side-model arc from the sweeps
-test noise-arc-model-1 {no pair at 0.3 V leaves it off the axis, and p, E and C follow the formulas} -body {
-    set bench [dict merge $negative {timing_type combinational}]
+proc synthetic_model {} {
+    set bench [dict merge $::negative {timing_type combinational}]
     set sweeps {}
     foreach vdd [mazarc::noise::vdd_grid] {
         if {$vdd == 0.3} {
@@ -222,16 +222,160 @@ test noise-arc-model-1 {no pair at 0.3 V leaves it off the axis, and p, E and C 
     set flips [lmap vdd [mazarc::noise::vdd_grid] {
         expr {$vdd == 0.3 ? "" : [list low [expr {0.9 * $vdd}] high none]}
     }]
-    set model [mazarc::noise::arc_model $bench $sweeps $flips 0.016 0.007]
+    mazarc::noise::arc_model $bench $sweeps $flips 0.016 0.007
+}
+set synthetic [synthetic_model]
+
+proc at {model key args} {
+    set position {}
+    foreach axis [lrange {vdd sigma sigma_p} 0 [llength $args]-1] value $args {
+        lappend position [lsearch -exact -real [dict get $model ${key}_$axis] $value]
+    }
+    lindex [dict get $model $key] {*}$position
+}
+
+test noise-arc-model-1 {no pair at 0.3 V leaves it off the axis, and p, E and C follow the formulas} -body {
+    set model $synthetic
     list [dict get $model no_pair] [lindex [dict get $model vdd] 0] [llength [dict get $model vdd]] \
         [dict get $model fo4_capacitance] \
-        [expr {[lindex [dict get $model p_thermal] end 3] == [mazarc::noise::p_thermal 1.95 [expr {0.45 * 1.95}] 0.2]}] \
+        [expr {[at $model p_thermal 1.95 0.2] == [format %.7g [mazarc::noise::p_thermal 1.95 [expr {0.45 * 1.95}] 0.2]]}] \
         [expr {[lindex [dict get $model energy] 0 0] == [mazarc::noise::energy 0.071 0.35 [expr {0.45 * 0.35}] 0.05]}] \
         [lindex [dict get $model vmp_low] 0] [lindex [dict get $model vmp_high] end] \
         [llength [dict get $model p_supply]] [llength [lindex [dict get $model p_supply] 0]] [llength [lindex [dict get $model p_supply] 0 0]] \
-        [expr {[lindex [dict get $model p_supply] end 3 2] == [mazarc::noise::p_supply 1.95 [expr {0.45 * 1.95}] 0.2 0.2 [expr {0.9 * 1.95}] none]}] \
-        [expr {[lindex [dict get $model p_supply] 4 6 0] == [lindex [dict get $model p_thermal] 4 6]}]
-} -match near -result {0.3 0.35 33 0.071 1 1 0.315 none 33 16 9 1 1}
+        [expr {[at $model p_supply 1.95 0.2 0.2] == [format %.7g [mazarc::noise::p_supply 1.95 [expr {0.45 * 1.95}] 0.2 0.2 [expr {0.9 * 1.95}] none]]}] \
+        [expr {[at $model p_supply 0.55 0.35 0.0] == [at $model p_thermal 0.55 0.35]}]
+} -match near -result [list 0.3 0.35 33 0.071 1 1 0.315 none \
+    [llength [dict get $synthetic p_supply_vdd]] [llength [dict get $synthetic p_supply_sigma]] [llength [dict get $synthetic p_supply_sigma_p]] 1 1]
+
+test noise-arc-model-2 {the p tables start from the DC grid and the base sigma axes and keep every point of them} -body {
+    set found {}
+    foreach key {p_thermal_vdd p_supply_vdd} {
+        lappend found [expr {[llength [lmap vdd [dict get $synthetic vdd] {
+            expr {[lsearch -exact -real [dict get $synthetic $key] $vdd] < 0 ? $vdd : [continue]}
+        }]] == 0}]
+    }
+    foreach key {p_thermal_sigma p_supply_sigma} {
+        lappend found [expr {[llength [lmap sigma [mazarc::noise::sigma_grid] {
+            expr {[lsearch -exact -real [dict get $synthetic $key] $sigma] < 0 ? $sigma : [continue]}
+        }]] == 0}]
+    }
+    lappend found [expr {[llength [lmap sigma_p [mazarc::noise::sigma_p_grid] {
+        expr {[lsearch -exact -real [dict get $synthetic p_supply_sigma_p] $sigma_p] < 0 ? $sigma_p : [continue]}
+    }]] == 0}]
+    lappend found [expr {abs([dict get $synthetic p_thermal_centre_error]) <= 0.005}] \
+        [expr {abs([dict get $synthetic p_supply_centre_error]) <= 0.005}] [dict get $synthetic p_supply_range_centres]
+} -result {1 1 1 1 1 1 1 0}
+
+# refinement of the p tables, on a made-up arc whose Vm and V_mp are linear in Vdd
+set refined_arc [dict create related_pin A pin Y when "" vdd {1.0 1.2} no_pair {} vm {0.46 0.55} \
+    vmp_low {1.1 1.3} vmp_high {none none} flip_limit 3.0]
+
+# on sigma 0.1, 0.2, 0.4 and 0.8 V the centres miss by -0.00201, -0.01109 and 0.01323, and along Vdd p is nearly linear
+test noise-refine-1 {an axis gains a point where a centre misses 0.005 and none where it holds} -body {
+    set memo {}
+    set judged {}
+    set axes {{1.0 1.2} {0.1 0.2 0.4 0.8}}
+    set results [mazarc::noise::p_judge $refined_arc p_thermal $axes memo judged]
+    set misses [lmap result $results {expr {abs([dict get $result error]) > 0.005 ? $result : [continue]}}]
+    list [lmap result $results {format %.5f [dict get $result error]}] [mazarc::noise::p_round $axes $misses] \
+        [mazarc::noise::p_round $axes {}]
+} -result {{-0.00201 -0.01109 0.01323} {{1.0 1.2} {0.1 0.2 0.3 0.4 0.6 0.8}} {{1.0 1.2} {0.1 0.2 0.4 0.8}}}
+
+test noise-refine-2 {a grid whose centres all hold is returned as it came, and a coarse one is refined until they do} -body {
+    set held [mazarc::noise::refine_p $refined_arc p_thermal {{1.0 1.2} {0.15 0.2 0.25 0.3}} test]
+    set coarse [mazarc::noise::refine_p $refined_arc p_thermal {{1.0 1.2} {0.1 0.2 0.4 0.8}} test]
+    list [dict get $held axes] [dict get $held rounds] [dict get $coarse axes] [dict get $coarse rounds] \
+        [format %.5f [dict get $coarse worst error]] [dict get $coarse worst centre]
+} -result {{{1.0 1.2} {0.15 0.2 0.25 0.3}} 1 {{1.0 1.2} {0.1 0.2 0.25 0.3 0.4 0.6 0.8}} 3 -0.00261 {1.1 0.35}}
+
+test noise-refine-3 {the limits on rounds and on points stop the refinement with the centre and its error} -body {
+    set found {}
+    foreach {name value} {centre_rounds 2 centre_points 5} {
+        set saved [set mazarc::noise::$name]
+        set mazarc::noise::$name $value
+        catch {mazarc::noise::refine_p $refined_arc p_thermal {{1.0 1.2} {0.1 0.2 0.4 0.8}} hd/c/A-Y} message
+        set mazarc::noise::$name $saved
+        lappend found $message
+    }
+    join $found \n
+} -result [join {
+    {hd/c/A-Y: p_thermal centre at Vdd 1.1 V, sigma 0.25 V misses the formula by -0.00542 after 2 rounds, the limit of the refinement}
+    {hd/c/A-Y: p_thermal centre at Vdd 1.1 V, sigma 0.6 V misses the formula by 0.01323, and its sigma axis would grow to 6 points, past the 5 a table takes}
+} \n]
+
+test noise-refine-4 {the worst centre is the larger error, given first or last, whatever its sign} -body {
+    set small {error 0.002 centre {1.1 0.15}}
+    set large {error -0.007 centre {1.1 0.35}}
+    list [dict get [mazarc::noise::worst_centre [list $small $large]] centre] [dict get [mazarc::noise::worst_centre [list $large $small]] centre] \
+        [catch {mazarc::noise::worst_centre {}} message] $message
+} -result {{1.1 0.35} {1.1 0.35} 1 {no cell centre to judge}}
+
+# V_mp of the low output is 1.1 V at 1.0 V and none at 1.2 V, so every centre lies on a range
+test noise-refine-5 {a Vdd interval between a flip and no flip is judged at both ends of the V_mp range and never split} -body {
+    set mixed [dict replace $refined_arc vmp_low {1.1 none}]
+    set refined [mazarc::noise::refine_p $mixed p_supply {{1.0 1.2} {0.1 0.2 0.4} {0 0.4 0.8}} test]
+    set cells [expr {([llength [lindex [dict get $refined axes] 1]] - 1) * ([llength [lindex [dict get $refined axes] 2]] - 1)}]
+    set gapped [dict create related_pin A pin Y when "" vdd {0.3 0.35 0.4} no_pair {} vm {0.12 0.16 0.19} \
+        vmp_low {0.5 0.6 none} vmp_high {none none none} flip_limit 3.0]
+    list [lindex [dict get $refined axes] 0] [expr {[dict get $refined range] == $cells}] \
+        [expr {abs([dict get $refined worst error]) <= 0.005}] \
+        [catch {mazarc::noise::refine_p $gapped p_supply {{0.3 0.35 0.4} {0.05 0.8} {0 0.8}} hd/c/A-Y} message] $message
+} -result {{1.0 1.2} 1 1 1 {hd/c/A-Y: p_supply centre at Vdd 0.375 V, sigma 0.120275 V, sigma_p 0.45 V misses the formula by -0.00674, and only its Vdd interval, where V_mp has no value, would take a split}}
+
+# no unity-gain pair at 1.1 V, inside the interval from 1.0 to 1.2 V
+test noise-refine-7 {a cell across a Vdd without a unity-gain pair is not judged, and a table with no other cell fails} -body {
+    set gapped [dict create related_pin A pin Y when "" vdd {1.0 1.2 1.4} no_pair {1.1} vm {0.46 0.55 0.64} \
+        vmp_low {1.1 1.3 1.5} vmp_high {none none none} flip_limit 3.0]
+    set memo {}
+    set judged {}
+    set results [mazarc::noise::p_judge $gapped p_thermal {{1.0 1.2 1.4} {0.15 0.2 0.25 0.3}} memo judged]
+    list [lmap result $results {dict get $result cell}] \
+        [catch {mazarc::noise::refine_p [dict replace $gapped vdd {1.0 1.2} vm {0.46 0.55}] p_thermal {{1.0 1.2} {0.15 0.2}} hd/c/A-Y} message] $message
+} -result {{{1 0} {1 1} {1 2}} 1 {hd/c/A-Y: p_thermal has no cell centre to judge, because every Vdd interval lies across a Vdd without a unity-gain pair}}
+
+# the side model's own lookups at the recorded worst centre against the formula there
+test noise-refine-6 {the recorded worst centre error is what p_value and p_supply_value give at that centre} -body {
+    set path [file join $scratch synthetic.lib]
+    mazarc::sidemodel::write $path [dict create name sky130_fd_sc_hd__inv_8 corner tt_025C_1v80 generator test arcs [list $synthetic]]
+    set arc [lindex [dict get [mazarc::sidemodel::read $path] arcs] 0]
+    lassign [dict get $synthetic p_thermal_worst_centre] vdd sigma
+    set thermal [expr {[mazarc::sidemodel::p_value $arc $vdd $sigma] \
+        - [mazarc::noise::p_thermal $vdd [mazarc::sidemodel::vdd_value $arc vm $vdd] $sigma]}]
+    lassign [dict get $synthetic p_supply_worst_centre] vdd sigma sigma_p
+    set supply [expr {[mazarc::sidemodel::p_supply_value $arc $vdd $sigma $sigma_p] - [mazarc::noise::p_supply $vdd \
+        [mazarc::sidemodel::vdd_value $arc vm $vdd] $sigma $sigma_p [mazarc::sidemodel::vmp_value $arc low $vdd] none]}]
+    list [expr {abs($thermal - [dict get $synthetic p_thermal_centre_error]) < 1e-6}] \
+        [expr {abs($supply - [dict get $synthetic p_supply_centre_error]) < 1e-6}]
+} -result {1 1}
+
+# erfc_value counted while a memo is in place, as during a refinement
+test noise-refine-8 {a repeated erfc argument is worked out once, and gives what the formula gives} -body {
+    set plain [lmap x {2.5 -0.5 5.0} {mazarc::noise::erfc $x}]
+    set ::erfc_count 0
+    trace add execution mazarc::noise::erfc_value enter {apply {args {incr ::erfc_count}}}
+    set mazarc::noise::erfc_memo {}
+    try {
+        set memoised [lmap x {2.5 -0.5 5.0 2.5 -0.5 5.0} {mazarc::noise::erfc $x}]
+    } finally {
+        unset mazarc::noise::erfc_memo
+        trace remove execution mazarc::noise::erfc_value enter {apply {args {incr ::erfc_count}}}
+    }
+    list $::erfc_count [expr {$memoised eq [concat $plain $plain]}]
+} -result {4 1}
+
+# the same Vdd points with another Vm, refined right after the first arc state
+test noise-refine-9 {no erfc value or Vdd row outlives a refinement, so the next arc state gets p from its own Vm} -body {
+    set first [mazarc::noise::refine_p $refined_arc p_thermal {{1.0 1.2} {0.15 0.2 0.25 0.3}} test]
+    set shifted [dict replace $refined_arc vm {0.4 0.5}]
+    set second [mazarc::noise::refine_p $shifted p_thermal [dict get $first axes] test]
+    set expected [lmap vdd [lindex [dict get $second axes] 0] {
+        lmap sigma [lindex [dict get $second axes] 1] {
+            expr {double([mazarc::liberty::value [mazarc::noise::p_thermal $vdd [mazarc::sidemodel::vdd_value $shifted vm $vdd] $sigma]])}
+        }
+    }]
+    list [info exists mazarc::noise::erfc_memo] [info exists mazarc::noise::vdd_rows] \
+        [expr {[dict get $first values] ne [dict get $second values]}] [expr {[dict get $second values] eq $expected}]
+} -result {0 0 1 1}
 
 # decks
 set xnor [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]

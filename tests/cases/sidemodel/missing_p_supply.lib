@@ -48,6 +48,11 @@ library ("mazarc_side__sky130_fd_sc_hd__nand3b_4__ss_100C_1v60") {
         no_flip_high_vdd : "";
         vmp_low ("vdd_1") { index_1 ("0.8"); values ("1.46"); }
         vmp_high ("vdd_2") { index_1 ("0.4, 0.8"); values ("0.72, 1.18"); }
+        p_thermal_centre_error : -0.0031;
+        p_thermal_worst_centre : "0.6, 0.15";
+        p_supply_centre_error : 0.0042;
+        p_supply_worst_centre : "0.6, 0.15, 0.2";
+        p_supply_range_centres : 2;
       }
     }
   }

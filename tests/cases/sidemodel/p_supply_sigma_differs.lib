@@ -57,6 +57,11 @@ library ("mazarc_side__sky130_fd_sc_hd__nand3b_4__ss_100C_1v60") {
             "0.93, 0.66, 0.38", \
             "0.71, 0.55, 0.34");
         }
+        p_thermal_centre_error : -0.0031;
+        p_thermal_worst_centre : "0.6, 0.15";
+        p_supply_centre_error : 0.0042;
+        p_supply_worst_centre : "0.6, 0.15, 0.2";
+        p_supply_range_centres : 2;
       }
     }
   }

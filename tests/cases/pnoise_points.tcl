@@ -1,0 +1,22 @@
+# tested points of the p check against transient noise, the same on every commit
+#
+# each set applies to every combinational arc state of the cells checked, at its Vdd, with sigma of
+# input and output coupling, and sigma and sigma_p of supply coupling, off the p tables' grids and
+# unequal; sample sets run on the noise CI sample, full sets under make on the twelve cells
+#
+# linear_sum_fault lies near sigma = sigma_p and Vdd = 3 sigma, where sigma_p and sigma added
+# linearly inside Eq. (26) move p the most, and carries eight copies (16000 samples); it sits on
+# hdll inv_8, whose netlist holds two devices of eight fingers where hd inv_8 holds sixteen, because
+# the hd inv_8 deck with the fault's eight copies in it took 564 s on one core and the hdll one with
+# five copies 26 s
+dict create \
+    copies 2 \
+    sets {
+        {vdd 0.837 input 0.433 output 0.362 supply {0.313 0.347} modes {sample full}}
+        {vdd 0.537 input 0.277 output 0.233 supply {0.188 0.221} modes {full}}
+        {vdd 1.237 input 0.637 output 0.533 supply {0.437 0.527} modes {full}}
+    } \
+    extra {
+        {name linear_sum_fault lib hdll cell inv_8 related_pin A pin Y when {} coupling supply vdd 0.837 sigma 0.283 sigma_p 0.274 copies 8}
+    } \
+    crosscheck {lib hdll cell inv_8 vdd 0.837}
