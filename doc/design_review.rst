@@ -15,7 +15,8 @@ at tt_025C_1v80 (the three-state arcs of einvp_1 on grids of their own), the
 Liberty writer, the check at unseen points, the mapping of a small design on
 each written library with its timed paths against ngspice, the DC noise stage of every
 combinational arc state (Vm, noise margins, V_mp, thermal and supply p and
-energy) with its side models and their playback, and ``signoff run`` on the
+energy) with its side models and their playback, the check of p against
+seeded transient noise, and ``signoff run`` on the
 CI sample (signoff/hd.toml and signoff/hdll.toml) in CI and on the full
 libraries under ``make``. Coverage that belongs to a later part is marked "not
 built yet", and that part stands on the pending list until it is built.
@@ -488,3 +489,71 @@ of both kits, and the three cases below came up on the way.
        points of the disable tables in tests/check_offgrid.test and in the
        offgrid stage, and the disable delays beside the kit's in the timing
        report.
+
+Review of the transient-noise check
+-----------------------------------
+
+Cases 16 and 17 of the plan's last review belong to the transient-noise
+check and are rows 27 and 28 here. Rows 29 and 30 were found while the
+check was built, and each was repaired before it was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The plan gave the linear-sum fault as p 0.797 against 0.938 at Vdd
+       1.0 V, sigma 0.2 V and sigma_p 0.4 V, which puts sigma + sigma_p
+       into both terms and is not the specification's fault. Inside Eq. (26)
+       sigma_a enters only the high-output and flipped low-output terms, so
+       the fault moves p by at most about 0.042, near sigma = sigma_p and
+       Vdd = 3 sigma. At 4000 samples (a standard error of 0.005 at p 0.9)
+       a catch would hang on two standard errors.
+     - high
+     - The fault's point, linear_sum_fault on hdll inv_8 at 0.837 V with
+       sigma 0.283 V and sigma_p 0.274 V, carries eight copies (16000
+       samples, a standard error of 0.0024). It sits on hdll inv_8 because
+       the eight copies of hd inv_8's sixteen devices made its deck the
+       slowest of the CI sample.
+     - The fault linear_sigma_sum of signoff/hdll.toml
+       (tests/faults/linear_sigma_sum.patch). Run here on e4f6aea in a
+       clone with the patch applied, the p check failed with the fault's
+       point at 0.8524 in the table against 0.8934 simulated (-0.041), and
+       the other supply point at 0.8233 against 0.8602. The clean build
+       gives 0.8926 in the table for the fault's point.
+   * - 28
+     - ``set rndseed`` inside ``.control`` comes after the sources are
+       built: two runs of one trrandom deck gave -0.192 V and 0.117 V at
+       the same instant, and trnoise differs with every form of seed.
+     - high
+     - The seed is set by ``.options seed=N`` in the deck, with N the
+       CRC-32 of the deck's name.
+     - tests/check_p.test (check_p-repeat-1: one p deck run twice gives
+       the same samples, and a deck of another seed different ones).
+   * - 29
+     - trrandom sets no breakpoint, and a new value that falls on the
+       breakpoint of the related pin's pulse restarts the time step from
+       femtoseconds. hd inv_8 took 63 steps a hold, and the p decks of the
+       CI sample 2500 s of CPU, more than the CI budget holds.
+     - high
+     - The related pins toggle half the delay before the sources change
+       (46 steps a hold), the step is bounded by NT/5, and trtol is 100
+       instead of ngspice's default of 7, which more than halves a deck.
+     - tests/cases/review/p_step.tcl: on hd xnor2_1 at 0.837 V over 100
+       instants, 1 of 2800 readings on the other side of Vm against a run
+       at NT/100 and the default trtol, and 6 at NT/5 with the default.
+   * - 30
+     - With trtol at 100 the integral of the supply current lost its
+       accuracy while the sampled outputs kept theirs. The p deck put hd
+       inv_8's energy at 28.95 fJ a step, where half of C_fo4 Vdd^2 gives
+       25.38 fJ.
+     - medium
+     - The energy comes from a deck of the noiseless references alone,
+       20 instants at the default trtol with the step bounded by NT/10.
+     - tests/check_p.test (check_p-energy-1 holds that deck within 10% of
+       half of C_fo4 Vdd^2, check_p-count-3 checks the sums by hand).

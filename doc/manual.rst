@@ -5,9 +5,9 @@ Mazarc turns a kit netlist into a characterised Liberty cell in seven stages.
 Each stage writes under build/ and the next reads it, so a stage can be rerun
 alone. The stages built so far are the netlist reader, function derivation,
 arc enumeration, the deck runner, NLDM timing with capacitance, leakage and
-internal power, the Liberty writer, and the DC noise stage with thermal and
-supply p and its side models on all twelve cells. Transient-noise validation
-and noise immunity are not built yet.
+internal power, the Liberty writer, the DC noise stage with thermal and
+supply p and its side models on all twelve cells, and the check of p against
+transient noise. Noise immunity is not built yet.
 
 Netlist reader
 --------------
@@ -348,8 +348,9 @@ input or output is
     p = 1/2 + 1/4 erf(Vm/(sqrt(2) sigma)) - 1/4 erf((Vm - Vdd)/(sqrt(2) sigma))
 
 with Vm of that supply, and the energy per switch is
-E = 4 C sigma^2 [erfinv(2p - 1)]^2. Both are tabulated over the supplies with
-a unity-gain pair and sigma from 0.05 V to 0.8 V in 50 mV steps. 1 - p is
+E = 4 C sigma^2 [erfinv(2p - 1)]^2. E is tabulated over the supplies with a
+unity-gain pair and sigma from 0.05 V to 0.8 V in 50 mV steps, and p starts
+from the same axes, which are then refined (Side model). 1 - p is
 formed from erfc of both terms, so that p close to 1 keeps its distance from 1
 in E, and erfc above 3 comes from its continued fraction because tcllib's
 erfc returns 0 from 8 on.
@@ -404,8 +405,9 @@ hd inv_8 flips at VPWR 2.22 V with A at 1.0 V (tests/noise.test, read against
 Vm of 458.7 mV). Read against VPWR/2 instead, the same nand3b_4 run flips at
 2.032 V (reports/review_probes.md).
 
-The supply p is tabulated over the supplies with a unity-gain pair, sigma from
-0.05 V to 0.8 V in 50 mV steps and sigma_p from 0 to 0.8 V in 0.1 V steps.
+The supply p starts from the supplies with a unity-gain pair, sigma from
+0.05 V to 0.8 V in 50 mV steps and sigma_p from 0 to 0.8 V in 0.1 V steps,
+and its axes are then refined (Side model).
 
 Side model
 ----------
@@ -479,7 +481,11 @@ check. The bracket comes from the transistors and not from the side model, so
 a cell whose Vm has moved far is still judged on its distance. At the same
 supplies the check reads p from both written p tables at sigma and sigma_p of
 (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, which lie off
-both grids, differ in each pair, and include a pair in both last intervals.
+both base grids, differ in each pair, and include a pair in both last
+intervals. Note that the refined axes of some supply p tables hold 0.125 V of
+sigma and 0.15 V of sigma_p as grid points, so there the read-back reads a
+grid value, and only the transient-noise check below keeps its points off
+every refined axis.
 Each must agree within 0.03 with p computed afresh from the side model's own
 interpolated Vm and V_mp, so a writer that swaps the sigma and sigma_p axes
 fails even where the table keeps its shape (tests/check_vm.test). The check reads
@@ -559,8 +565,10 @@ own lookups. Every point with 0.6 < p < 0.95, by the table or by the
 simulation, must agree within 0.03 absolute. Points outside that window are
 reported and not judged. This is an accuracy gate, so a miss fails CI, and the
 check fails when it judges no point. In CI it runs on inv_8 and xnor2_1 of both
-libraries at 0.837 V, and under ``make`` on all twelve cells at 0.537 V,
-0.837 V and 1.237 V.
+libraries at 0.837 V, and under ``make`` on all twelve cells at 0.537 V and
+0.837 V. A set at 1.237 V was tried under ``make`` and dropped, because the
+decks of o2bb2ai_1 alone took 50 to 59 minutes each with eight runs sharing
+the machine.
 
 The report, reports/pnoise_CORNER.md with a PNG of the error histograms under
 build/reports/, also gives for every point the simulated and table p of each

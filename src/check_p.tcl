@@ -22,7 +22,6 @@ namespace eval ::mazarc::check_p {
     variable delay_share 0.02
     variable edge_share 0.001
     variable chunk 6
-    variable couplings {input output supply}
 }
 
 # points
@@ -197,7 +196,7 @@ proc ::mazarc::check_p::connections {bench power input output} {
         if {$port in [list [dict get $supplies primary_power] [dict get $supplies nwell]]} {
             set power
         } elseif {$port in [list [dict get $supplies primary_ground] [dict get $supplies pwell]]} {
-            set _ rail_ground
+            string cat rail_ground
         } elseif {$port eq [dict get $bench related_pin]} {
             set input
         } elseif {[dict exists $sides $port]} {
@@ -579,6 +578,7 @@ proc ::mazarc::check_p::hold_of {result} {
 # decks of one mode: one a cell and Vdd, holding every arc state that has a point there
 proc ::mazarc::check_p::plan {spec mode cells models corner} {
     set decks {}
+    set matched {}
     dict for {key entry} $cells {
         lassign $key lib cell
         set model [dict get $models $lib $cell]
@@ -599,6 +599,7 @@ proc ::mazarc::check_p::plan {spec mode cells models corner} {
                             && [dict get $extra related_pin] eq [dict get $bench related_pin]
                             && [dict get $extra pin] eq [dict get $bench pin] && [dict get $extra when] eq [dict get $bench when]} {
                         lappend points [dict filter $extra key coupling sigma sigma_p copies name]
+                        dict set matched [dict get $extra name] 1
                     }
                 }
                 if {![llength $points]} {
@@ -612,6 +613,13 @@ proc ::mazarc::check_p::plan {spec mode cells models corner} {
             if {[llength $states]} {
                 lappend decks [dict create name "$lib/$name/p_noise_[number $vdd]" lib $lib cell $name vdd $vdd states $states]
             }
+        }
+    }
+
+    # an extra point of a cell checked here must meet one of its arc states
+    foreach extra [dict get $spec extra] {
+        if {[dict exists $cells [list [dict get $extra lib] [dict get $extra cell]]] && ![dict exists $matched [dict get $extra name]]} {
+            error "extra point [dict get $extra name] names no arc state of [dict get $extra lib] [dict get $extra cell]: [dict get $extra related_pin] to [dict get $extra pin] when '[dict get $extra when]'"
         }
     }
     return $decks
@@ -635,7 +643,7 @@ proc ::mazarc::check_p::without_input {deck} {
 # one copy of each coupling on the first state of the named deck, with trnoise in place of trrandom
 proc ::mazarc::check_p::crosscheck_deck {spec decks} {
     if {![dict exists $spec crosscheck]} {
-        error "no crosscheck entry in the point list"
+        return ""
     }
     set wanted [dict get $spec crosscheck]
     foreach deck $decks {
@@ -658,6 +666,18 @@ proc ::mazarc::check_p::crosscheck_deck {spec decks} {
             states [list $state]]
     }
     return ""
+}
+
+# energy is reported at the output points alone, so a deck without one needs no energy deck
+proc ::mazarc::check_p::has_output {deck} {
+    foreach state [dict get $deck states] {
+        foreach point [dict get $state points] {
+            if {[dict get $point coupling] eq "output"} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 proc ::mazarc::check_p::energy_name {deck} {
@@ -738,7 +758,9 @@ proc ::mazarc::check_p::run {chosen corner build generator mode points_path} {
     }
     set energy_instants [lindex [settings energy] 0]
     foreach deck $timed {
-        lappend jobs [dict create name [energy_name $deck] text [deck_text $deck energy] points $energy_instants]
+        if {[has_output $deck]} {
+            lappend jobs [dict create name [energy_name $deck] text [deck_text $deck energy] points $energy_instants]
+        }
     }
     set sized [lmap job $jobs {list [size [dict get $job text]] $job}]
     set jobs [lmap pair [lsort -integer -decreasing -index 0 $sized] {lindex $pair 1}]
@@ -749,8 +771,10 @@ proc ::mazarc::check_p::run {chosen corner build generator mode points_path} {
     set energy {}
     foreach deck $timed {
         set supply_energy [dict create]
-        foreach result [count $deck [dict get $measured [energy_name $deck]] energy] {
-            dict set supply_energy [dict get $result state] [dict get $result energy]
+        if {[has_output $deck]} {
+            foreach result [count $deck [dict get $measured [energy_name $deck]] energy] {
+                dict set supply_energy [dict get $result state] [dict get $result energy]
+            }
         }
         foreach result [count $deck [dict get $measured [dict get $deck name]]] {
             set entry [record $deck $result]

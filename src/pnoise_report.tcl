@@ -613,15 +613,12 @@ proc ::mazarc::pnoise_report::report {data} {
     lappend lines "## Cross-check with trnoise" "" {*}[crosscheck_table $data] "" \
         "The cross-check runs points of the check again with a trnoise source in place of trrandom. It is not gated." ""
     lappend lines "## Validated supplies of input coupling" "" {*}[supply_lines $data] "" \
-        "The validated flag, NT, the crossing time and the reason are read from the supply records as given. A supply is validated for a library when every record of that library at that supply is, and the range runs from the lowest to the highest validated supply. Every supply that is not validated is listed beside the range." ""
+        "The crossing is the longest time, over the arc states of the cell and both input edges, that the output takes to cross Vm after its related pin steps from a rail to 10 mV beyond Vm. NT is five times the crossing and never below 1 ns. A supply is validated for input coupling when the output crossed within the 10 ms horizon, and a library's range runs from its lowest to its highest validated supply. Every supply that is not validated is listed beside the range." ""
 
     set cost [dict get $data cost]
-    set transient "not counted"
-    if {[dict exists $cost transient_points]} {
-        set transient [dict get $cost transient_points]
-    }
-    lappend lines "## Cost" "" [row {{CPU time (s)} decks instants {transient points} {CPU time per instant (ms)}}] [rule 5] \
-        [row [list [format %.1f [dict get $cost cpu_seconds]] [dict get $cost decks] [dict get $cost instants] $transient \
-            [format %.4g [expr {1000.0 * [dict get $cost cpu_seconds] / [dict get $cost instants]}]]]]
+    lappend lines "## Cost" "" [row {{CPU time (s)} decks instants {CPU time per instant (ms)}}] [rule 4] \
+        [row [list [format %.1f [dict get $cost cpu_seconds]] [dict get $cost decks] [dict get $cost instants] \
+            [format %.4g [expr {1000.0 * [dict get $cost cpu_seconds] / [dict get $cost instants]}]]]] "" \
+        "The CPU time adds the wall time of every p, trnoise and energy deck that ran in this command, each on one ngspice thread, and a deck taken from the cache counts nothing. The instants are those of the copies of the p decks. The hold decks are not counted."
     return [join $lines \n]\n
 }

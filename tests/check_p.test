@@ -8,6 +8,7 @@ source [file join [file dirname [info script]] common.tcl]
 set scratch [file join /tmp mazarc-check-p-[pid]]
 file delete -force $scratch
 file mkdir $scratch
+set build [file join $scratch build]
 
 proc read_text {path} {
     set channel [open $path r]
@@ -132,6 +133,31 @@ test check_p-points-2 {a missing list, a set without a key and an unknown mode f
     }
 } -result {{none.tcl: point list is missing} {broken.tcl: a set without supply: vdd 0.837 input 0.433 output 0.362 modes sample} {unknown.tcl: mode 'nightly' of a set is neither sample nor full}}
 
+# plans on the committed side model of hd inv_8
+proc inv_plan {extra} {
+    set spec [dict replace [mazarc::check_p::load_points [file join $::root tests cases pnoise_points.tcl]] extra [list $extra]]
+    set cells [mazarc::noise::cells {hd {inv_8}} tt_025C_1v80 $::build 1]
+    set model [mazarc::sidemodel::read [file join $::root sidemodel sky130_fd_sc_hd__inv_8__tt_025C_1v80.lib]]
+    mazarc::check_p::plan $spec sample $cells [dict create hd [dict create inv_8 $model]] tt_025C_1v80
+}
+
+test check_p-plan-1 {an extra point joins the deck of its arc state and supply, and one that meets no arc state fails} -body {
+    set good {name extra lib hd cell inv_8 related_pin A pin Y when {} coupling supply vdd 0.837 sigma 0.283 sigma_p 0.274 copies 8}
+    set decks [inv_plan $good]
+    list [llength $decks] [llength [dict get [lindex [dict get [lindex $decks 0] states] 0] points]] \
+        [catch {inv_plan [dict replace $good related_pin B]} message] $message
+} -result {1 4 1 {extra point extra names no arc state of hd inv_8: B to Y when ''}}
+
+test check_p-plan-2 {the fault's own list plans one deck of its eight copies, with no energy deck and no cross-check} -body {
+    set spec [mazarc::check_p::load_points [file join $::root tests cases pnoise_fault_points.tcl]]
+    set cells [mazarc::noise::cells {hdll {inv_8}} tt_025C_1v80 $::build 1]
+    set model [mazarc::sidemodel::read [file join $::root sidemodel sky130_fd_sc_hdll__inv_8__tt_025C_1v80.lib]]
+    set decks [mazarc::check_p::plan $spec sample $cells [dict create hdll [dict create inv_8 $model]] tt_025C_1v80]
+    set points [dict get [lindex [dict get [lindex $decks 0] states] 0] points]
+    list [llength $decks] [lmap point $points {dict get $point name}] [lmap point $points {dict get $point copies}] \
+        [mazarc::check_p::has_output [lindex $decks 0]] [mazarc::check_p::crosscheck_deck $spec $decks]
+} -result {1 linear_sum_fault 8 0 {}}
+
 # hold time
 test check_p-hold-1 {five times the longest crossing, in either order, and never below 1 ns} -body {
     set deck {name deck}
@@ -195,7 +221,6 @@ test check_p-run-1 {a missing side model fails} -body {
 } -returnCodes error -result "[file join $scratch missing sidemodel sky130_fd_sc_hd__inv_8__tt_025C_1v80.lib]: missing, run bin/mazarc noise first"
 
 # one short p deck of hd inv_8, run twice with its seed and once with another
-set build [file join $scratch build]
 proc short_deck {seed_name} {
     set cells [mazarc::noise::cells {hd {inv_8}} tt_025C_1v80 $::build 1]
     set bench [lindex [dict get [dict get $cells {hd inv_8}] benches] 0]

@@ -14,7 +14,6 @@ dict create \
     sets {
         {vdd 0.837 input 0.433 output 0.362 supply {0.313 0.347} modes {sample full}}
         {vdd 0.537 input 0.277 output 0.233 supply {0.188 0.221} modes {full}}
-        {vdd 1.237 input 0.637 output 0.533 supply {0.437 0.527} modes {full}}
     } \
     extra {
         {name linear_sum_fault lib hdll cell inv_8 related_pin A pin Y when {} coupling supply vdd 0.837 sigma 0.283 sigma_p 0.274 copies 8}

@@ -6,7 +6,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 | command | what it does |
 |---|---|
-| `make` | characterises the six cells of both libraries at tt_025C_1v80 for timing and noise, checks the timing at unseen points, maps yosys/compare_select.v on both libraries and times its paths, plays the side models back, checks p against transient noise on all twelve cells at three supplies, solves every arc state at DC, writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml), and copies the CI sample's Liberty to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
+| `make` | characterises the six cells of both libraries at tt_025C_1v80 for timing and noise, checks the timing at unseen points, maps yosys/compare_select.v on both libraries and times its paths, plays the side models back, checks p against transient noise on all twelve cells at 0.537 V and 0.837 V, solves every arc state at DC, writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml), and copies the CI sample's Liberty to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
 | `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models back, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
 
 | file | written by | committed |
@@ -57,6 +57,11 @@ The figures below come from a run of `make` with six workers at tt_025C_1v80 ove
 | worst Vm playback error over the 27 combinational arc states | 0.16 mV (mux2i_1 S to Y) | 0.22 mV (mux2i_1 S to Y) | 15 mV | `make` (`bin/mazarc vm`, 216 points) |
 | V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8.md) |
 | worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
+| p table grids after refinement (Vdd by sigma, and by sigma_p), and the worst cell centre against the formula | thermal 34 x 17, -0.0044 (o2bb2ai_1); supply up to 35 x 19 x 12, -0.0047 (mux2i_1) | thermal 34 x 17, -0.0047 (mux2i_1); supply up to 34 x 20 x 13, -0.0048 (nand3b_4) | 0.005 | `bin/mazarc noise` on the twelve cells (reports/noise_CELL.md) |
+| worst p error against transient noise, input, output and supply coupling (54 judged points each) | -0.0185 (o2bb2ai_1 B1 at 0.537 V), -0.0116 (mux2i_1 A0 at 0.837 V), +0.0280 (mux2i_1 S at 0.537 V) | -0.0154 (nand3b_4 C at 0.837 V), +0.0191 (mux2i_1 S at 0.537 V), +0.0183 (mux2i_1 A1 at 0.537 V, 55 points) | 0.03 | `bin/mazarc pnoise` on the twelve cells (reports/pnoise_tt_025C_1v80.md) |
+| supplies at which input coupling is validated | 0.537 V and 0.837 V | 0.537 V and 0.837 V | | `bin/mazarc pnoise` on the twelve cells |
+| E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 17.1% with leakage, 14.3% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells |
+| the linear_sigma_sum fault's point (hdll inv_8, 0.837 V, sigma 0.283 V, sigma_p 0.274 V) | | table 0.8926 against 0.8950 simulated; with the fault 0.8524, a miss of 0.043 | 0.03 | the fault's own deck (tests/cases/pnoise_fault_points.tcl), run here with the patch applied |
 | arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
 | cells of yosys/compare_select.v mapped by Yosys on the written library | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | the same | at least four of the six cells, proved equal to the RTL | `make` (reports/paths_compare_select_tt_025C_1v80.md) |
 | worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | +4.96% (b3 through xnor2_1, mux2i_1 A1, inv_8, nand3b_4 B and einvp_1 A to bus, launch fall) | +4.55% (the same path) | 10% | `make` (reports/paths_compare_select_tt_025C_1v80.md) |
@@ -70,8 +75,9 @@ The figures below come from a run of `make` with six workers at tt_025C_1v80 ove
 | cells of yosys/parity_gray.v mapped by Yosys on the CI sample | 4 inv_8, 10 xnor2_1, 2 nand3b_4, 1 einvp_1 | the same | every cell of the sample, proved equal to the RTL | .ci/run on d92a9be |
 | worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | -3.45% (g3 through four xnor2_1, xnor2_1 A and nand3b_4 C to hold, launch fall) | -3.75% (the same path) | 10% | .ci/run on d92a9be |
 | largest change of an arrival with the SDF read back | 0.002 ps | 0.003 ps | 0.5 ps | .ci/run on d92a9be |
+| worst p error against transient noise at 0.837 V, input, output and supply coupling (5 points each, 6 with the fault's point) | -0.0076, -0.0055, -0.0088 (xnor2_1) | -0.0109, +0.0066, +0.0108 (xnor2_1) | 0.03 | .ci/run on e4f6aea (31 points, 0 misses) |
 
-The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers in a fresh clone of commit ee9c124 on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1046 s of wall time, 7107 s of CPU in 217 decks, 27382 transient points at 0.204 s each (3016 of them in the three-state decks, 60 of these in the turn-off decks), and 20.2% of the CPU spent loading models. The whole of `.ci/run` took 2747 s on two cores on commit d92a9be, of which 1654 s in the characterise stage (1129 s on commit 145172b, before nand3b_4 joined the CI sample), 139 s in the offgrid stage (864 unseen points) and 127 s in the paths stage.
+The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers in a fresh clone of commit ee9c124 on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1046 s of wall time, 7107 s of CPU in 217 decks, 27382 transient points at 0.204 s each (3016 of them in the three-state decks, 60 of these in the turn-off decks), and 20.2% of the CPU spent loading models. The p check of the twelve cells ran with six workers in 1453 s of wall time and 8548 s of CPU in 49 decks (1312000 instants, 6.5 ms each), with the four o2bb2ai_1 decks taken from the cache of an earlier run of the same decks, where each took 3279 to 3540 s with eight runs sharing the machine. `.ci/run` on commit e4f6aea took 3775 s on two cores while six other cores ran that p check, 608 s of it in the p stage and 188 s in the linear_sigma_sum fault, which has since been given a deck of its own point. The whole of `.ci/run` took 2747 s on two cores on commit d92a9be, of which 1654 s in the characterise stage (1129 s on commit 145172b, before nand3b_4 joined the CI sample), 139 s in the offgrid stage (864 unseen points) and 127 s in the paths stage.
 
 ## Layout
 

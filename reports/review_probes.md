@@ -138,3 +138,14 @@ Each point is simulated by the product's turn-off deck (decks/disable.sp): Z is 
 | hdll | !A | cell_fall | 0.01 | 94.5 | 76.0 | 62.1 | 76.1 | 71.0 |
 | hdll | !A | cell_fall | 0.2823 | 200.5 | 179.4 | 159.2 | 179.3 | 182.1 |
 | hdll | !A | cell_fall | 1.5 | 428.2 | 391.9 | 364.4 | 391.9 | 426.5 |
+
+## Time step and trtol of the p deck, hd xnor2_1
+
+The probe builds the p deck of hd xnor2_1 at 0.837 V with the points of the CI sample set, two copies of each coupling on all four arc states (24 copies and 4 noiseless references), and runs 100 instants of it three times from one seed: as the check runs it, with the time step bounded by a fifth of the hold and ngspice's truncation-error factor trtol at 100, with the same bound at ngspice's default trtol of 7, and with the step bounded by a hundredth of the hold at the default trtol. The first two are compared reading by reading with the third. A reading on the other side of Vm is one whose input noise left the output near Vm at the end of the hold. The run on 2026-12-20 gave a hold of 115.9 us.
+
+    tclsh tests/cases/review/p_step.tcl
+
+| run | step bound | trtol | readings on the other side of Vm | readings moved by more than 10 mV |
+|---|---|---|---|---|
+| check | hold/5 | 100 | 1 of 2800 | 153 of 2800 |
+| default tolerance | hold/5 | 7 | 6 of 2800 | 31 of 2800 |
