@@ -209,19 +209,15 @@ proc ::mazarc::check_p::connections {bench power input output} {
     }
 }
 
-proc ::mazarc::check_p::number {value} {
-    format %.6g $value
-}
-
 proc ::mazarc::check_p::load {arc} {
     format %.6gp [expr {4.0 * [dict get $arc input_capacitance]}]
 }
 
 proc ::mazarc::check_p::noise {sigma kind} {
     if {$kind eq "trnoise"} {
-        return "trnoise([number $sigma] {hold} 0 0)"
+        return "trnoise([::mazarc::noise::number $sigma] {hold} 0 0)"
     }
-    return "trrandom(2 {hold} {delay} [number $sigma] 0)"
+    return "trrandom(2 {hold} {delay} [::mazarc::noise::number $sigma] 0)"
 }
 
 # copies of one deck: a noiseless reference of every state with its own supply source, output
@@ -273,6 +269,13 @@ proc ::mazarc::check_p::seed {name} {
     expr {[zlib crc32 $name] % 2147483646 + 1}
 }
 
+# template values every p, energy and hold deck shares; the copies bring their own ports and rails
+proc ::mazarc::check_p::deck_values {deck} {
+    set bench [dict get [lindex [dict get $deck states] 0] bench]
+    set values [dict remove [::mazarc::timing::common_values $bench] power ground nwell pwell connections]
+    dict set values vdd [::mazarc::noise::number [dict get $deck vdd]]
+}
+
 # KIND is trrandom or trnoise for a p deck, or energy for a deck of the references alone
 proc ::mazarc::check_p::deck_text {deck {kind trrandom}} {
     variable divisions
@@ -283,7 +286,6 @@ proc ::mazarc::check_p::deck_text {deck {kind trrandom}} {
         error "deck kind '$kind' is neither trrandom, trnoise nor energy"
     }
     lassign [settings $kind] instants trtol step_share
-    set bench [dict get [lindex [dict get $deck states] 0] bench]
     set hold [dict get $deck hold]
     lassign [copy_lines $deck $kind] copies count
 
@@ -330,22 +332,16 @@ proc ::mazarc::check_p::deck_text {deck {kind trrandom}} {
         lappend lines "echo $ending\"$lead$text\" >> measure.txt"
     }
 
-    set values [::mazarc::timing::common_values $bench]
-    dict unset values power
-    dict unset values ground
-    dict unset values nwell
-    dict unset values pwell
-    dict unset values connections
-    dict set values vdd [number [dict get $deck vdd]]
+    set values [deck_values $deck]
     dict set values seed [seed [dict get $deck name]]
     dict set values trtol $trtol
-    dict set values hold [number $hold]
-    dict set values delay [number [expr {$delay_share * $hold}]]
-    dict set values edge [number [expr {$edge_share * $hold}]]
+    dict set values hold [::mazarc::noise::number $hold]
+    dict set values delay [::mazarc::noise::number [expr {$delay_share * $hold}]]
+    dict set values edge [::mazarc::noise::number [expr {$edge_share * $hold}]]
     dict set values copies $copies
-    dict set values step [number [expr {$hold / $divisions}]]
-    dict set values max_step [number [expr {$hold * $step_share}]]
-    dict set values stop [number [expr {$instants * $hold}]]
+    dict set values step [::mazarc::noise::number [expr {$hold / $divisions}]]
+    dict set values max_step [::mazarc::noise::number [expr {$hold * $step_share}]]
+    dict set values stop [::mazarc::noise::number [expr {$instants * $hold}]]
     dict set values charges [join $charges \n]
     dict set values vectors [join $vectors]
     dict set values instants $instants
@@ -377,7 +373,6 @@ proc ::mazarc::check_p::hold_deck {deck} {
     variable overdrive
     variable horizon
     variable horizon_steps
-    set bench [dict get [lindex [dict get $deck states] 0] bench]
     set vdd [dict get $deck vdd]
     set start [expr {$horizon / $horizon_steps}]
     set edge [expr {$start / 100.0}]
@@ -399,7 +394,7 @@ proc ::mazarc::check_p::hold_deck {deck} {
             }
             set falling [expr {($direction eq "rise") != $positive}]
             lappend lines \
-                "vstep_$name input_$name 0 pwl(0 [number $from] [number $start] [number $from] [number [expr {$start + $edge}]] [number $to])" \
+                "vstep_$name input_$name 0 pwl(0 [::mazarc::noise::number $from] [::mazarc::noise::number $start] [::mazarc::noise::number $from] [::mazarc::noise::number [expr {$start + $edge}]] [::mazarc::noise::number $to])" \
                 "x$name [connections $state_bench rail_power input_$name out_$name] [dict get $deck cell]" \
                 "cload_$name out_$name 0 [load $arc]"
             if {$falling} {
@@ -409,22 +404,18 @@ proc ::mazarc::check_p::hold_deck {deck} {
             }
             lappend measures \
                 "let crossing = -1" "let reach = ${extreme}(v(out_$name))" \
-                "if reach $compare [number $vm]" \
-                "meas tran crossing when v(out_$name)=[number $vm] cross=1" \
+                "if reach $compare [::mazarc::noise::number $vm]" \
+                "meas tran crossing when v(out_$name)=[::mazarc::noise::number $vm] cross=1" \
                 end \
-                "let crossing = crossing - [number $start]" \
+                "let crossing = crossing - [::mazarc::noise::number $start]" \
                 "echo \"point = $point crossing = \$&crossing reach = \$&reach\" >> measure.txt"
             incr point
         }
     }
-    set values [::mazarc::timing::common_values $bench]
-    foreach key {power ground nwell pwell connections} {
-        dict unset values $key
-    }
-    dict set values vdd [number $vdd]
+    set values [deck_values $deck]
     dict set values copies [join $lines \n]
-    dict set values step [number $start]
-    dict set values horizon [number $horizon]
+    dict set values step [::mazarc::noise::number $start]
+    dict set values horizon [::mazarc::noise::number $horizon]
     dict set values measures [join $measures \n]
     ::mazarc::deck::fill [::mazarc::deck::template p_hold] $values
 }
@@ -611,7 +602,7 @@ proc ::mazarc::check_p::plan {spec mode cells models corner} {
                 lappend states [dict create bench $bench arc $arc points $points]
             }
             if {[llength $states]} {
-                lappend decks [dict create name "$lib/$name/p_noise_[number $vdd]" lib $lib cell $name vdd $vdd states $states]
+                lappend decks [dict create name "$lib/$name/p_noise_[::mazarc::noise::number $vdd]" lib $lib cell $name vdd $vdd states $states]
             }
         }
     }
@@ -662,7 +653,7 @@ proc ::mazarc::check_p::crosscheck_deck {spec decks} {
             }
         }
         dict set state points $points
-        return [dict replace $deck name "[dict get $deck lib]/[dict get $deck cell]/p_trnoise_[number [dict get $deck vdd]]" \
+        return [dict replace $deck name "[dict get $deck lib]/[dict get $deck cell]/p_trnoise_[::mazarc::noise::number [dict get $deck vdd]]" \
             states [list $state]]
     }
     return ""
@@ -703,16 +694,7 @@ proc ::mazarc::check_p::run {chosen corner build generator mode points_path} {
     }
 
     # side models and arc states
-    set models {}
-    dict for {lib cells} $chosen {
-        foreach cell $cells {
-            set path [::mazarc::noise::sidemodel_path $build $lib $corner $cell]
-            if {![file isfile $path]} {
-                error "$path: missing, run bin/mazarc noise first"
-            }
-            dict set models $lib $cell [::mazarc::sidemodel::read $path]
-        }
-    }
+    set models [::mazarc::noise::sidemodels $chosen $corner $build]
     set cells [::mazarc::noise::cells $chosen $corner $build 0]
     set decks [plan $spec $mode $cells $models $corner]
     if {![llength $decks]} {
@@ -733,7 +715,7 @@ proc ::mazarc::check_p::run {chosen corner build generator mode points_path} {
         set validated [expr {[dict get $result hold] ne ""}]
         lappend supplies [dict create lib [dict get $deck lib] cell [dict get $deck cell] vdd [dict get $deck vdd] \
             hold [dict get $result hold] crossing [dict get $result crossing] validated $validated \
-            reason [expr {$validated ? "" : "an output did not cross Vm within [number $::mazarc::check_p::horizon] s of a step to Vm and 10 mV beyond"}]]
+            reason [expr {$validated ? "" : "an output did not cross Vm within [::mazarc::noise::number $::mazarc::check_p::horizon] s of a step to Vm and 10 mV beyond"}]]
         dict set deck hold [hold_of $result]
         if {!$validated} {
             set deck [without_input $deck]
@@ -821,14 +803,14 @@ proc ::mazarc::check_p::gate {records} {
     variable window
     set judged [lmap record $records {if {![dict get $record judged]} continue; set record}]
     set misses [lmap record $judged {if {[dict get $record pass]} continue; set record}]
-    puts "p check: [llength $misses] of [llength $judged] judged points miss [number $bound] ([llength $records] points run)"
+    puts "p check: [llength $misses] of [llength $judged] judged points miss [::mazarc::noise::number $bound] ([llength $records] points run)"
     if {![llength $judged]} {
         error "no p point lies inside [lindex $window 0] < p < [lindex $window 1], so the check judged nothing"
     }
     if {[llength $misses]} {
         set worst [::mazarc::check_vm::worst $misses]
         error [format "%d of %d judged p points miss %s, worst %s %s%s, %s coupling at Vdd %s V, sigma %s V%s: table %.4f, simulated %.4f" \
-            [llength $misses] [llength $judged] [number $bound] [dict get $worst cell] [dict get $worst arc] \
+            [llength $misses] [llength $judged] [::mazarc::noise::number $bound] [dict get $worst cell] [dict get $worst arc] \
             [expr {[dict get $worst when] eq "" ? "" : " when [dict get $worst when]"}] [dict get $worst coupling] \
             [dict get $worst vdd] [dict get $worst sigma] \
             [expr {[dict get $worst sigma_p] eq "" ? "" : ", sigma_p [dict get $worst sigma_p] V"}] \

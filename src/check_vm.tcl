@@ -166,16 +166,7 @@ proc ::mazarc::check_vm::run {chosen corner build generator} {
     variable supplies
     set jobs {}
     set plan {}
-    set models {}
-    dict for {lib cells} $chosen {
-        foreach cell $cells {
-            set path [::mazarc::noise::sidemodel_path $build $lib $corner $cell]
-            if {![file isfile $path]} {
-                error "$path: missing, run bin/mazarc noise first"
-            }
-            dict set models $lib $cell [::mazarc::sidemodel::read $path]
-        }
-    }
+    set models [::mazarc::noise::sidemodels $chosen $corner $build]
     dict for {key entry} [::mazarc::noise::cells $chosen $corner $build 0] {
         lassign $key lib cell
         set model [dict get $models $lib $cell]

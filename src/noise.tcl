@@ -726,6 +726,21 @@ proc ::mazarc::noise::sidemodel_path {build lib corner cell} {
     file join $build sidemodel [::mazarc::kit::cell_name $lib $cell]__$corner.lib
 }
 
+# the written side models of the chosen cells, by library and cell
+proc ::mazarc::noise::sidemodels {chosen corner build} {
+    set models {}
+    dict for {lib cells} $chosen {
+        foreach cell $cells {
+            set path [sidemodel_path $build $lib $corner $cell]
+            if {![file isfile $path]} {
+                error "$path: missing, run bin/mazarc noise first"
+            }
+            dict set models $lib $cell [::mazarc::sidemodel::read $path]
+        }
+    }
+    return $models
+}
+
 proc ::mazarc::noise::characterise {chosen corner build generator} {
     set cells [cells $chosen $corner $build]
     set jobs {}
