@@ -6,9 +6,9 @@ STAGE := tests/stage.sh
 DESIGN := yosys/compare_select.v
 SAMPLE_DESIGN := yosys/parity_gray.v
 
-.PHONY: all test
+.PHONY: all test setup
 
-all:
+all: setup
 	bin/mazarc characterise -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc offgrid -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc paths -design $(DESIGN) -corner $(CORNER)
@@ -28,7 +28,7 @@ all:
 	cp build/reports/timing_$(CORNER).md build/reports/offgrid_$(CORNER).md build/reports/sensitise_$(CORNER).md reports/
 	cp build/reports/paths_compare_select_$(CORNER).md reports/
 
-test:
+test: setup
 	$(STAGE) unit tclsh tests/all.tcl
 	$(STAGE) characterise bin/mazarc characterise -sample $(SAMPLE) -corner $(CORNER)
 	$(STAGE) offgrid bin/mazarc offgrid -sample $(SAMPLE) -corner $(CORNER)
@@ -40,3 +40,6 @@ test:
 	$(STAGE) signoff-hd signoff run signoff/hd.toml
 	$(STAGE) signoff-hdll signoff run signoff/hdll.toml
 	$(STAGE) pending bin/mazarc pending
+
+setup:
+	bin/setup

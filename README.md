@@ -1,5 +1,12 @@
 # Mazarc
 
+```
+make
+make test
+```
+
+`make` characterises the working set and writes the committed Liberty, side models and reports, and `make test` runs the tests. Both first run `bin/setup`, which prepares a fresh Debian machine. Run as root, it installs whichever of tcllib, tcllib-critcl and gnuplot-nox is missing (`apt-get update`, then `apt-get install -y`), and a machine that has all three pays nothing. Run as another user with a package missing, it stops at once with the `sudo apt-get` command to run. ngspice, OpenSTA, Yosys, signoff and the sky130 PDK are not installed by it, and it fails naming any of tclsh, ngspice, sta, yosys, signoff and gnuplot that is not on PATH.
+
 Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Yosys maps a small design on each written library, and OpenSTA times its paths, which ngspice confirms on the transistors of the same cells. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. p is checked against seeded transient-noise runs in ngspice for every coupling. Noise immunity is not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
 
 ## Commands
@@ -18,7 +25,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 | build/reports/*.md | `bin/mazarc characterise`, `offgrid`, `paths`, `vm`, `pnoise`, `sensitise` | as reports/, by `make` |
 | build/reports/pnoise_histogram_CORNER.png | `bin/mazarc pnoise`, by gnuplot | no |
 
-`.ci/run` installs the Debian packages it needs and calls `make test` with an empty HOME. Every stage prints its wall time.
+`.ci/run` installs make if it is missing, runs `bin/setup`, prints the versions of ngspice, OpenSTA and Yosys, and calls `make test` with an empty HOME. Every stage prints its wall time.
 
 ## Tools
 
