@@ -13,6 +13,9 @@ namespace eval ::mazarc::kit {
         ff_100C_1v95 {section ff vdd 1.95 temp 100}
     }
     variable cells {o2bb2ai_1 mux2i_1 xnor2_1 nand3b_4 einvp_1 inv_8}
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable model_library ""
 }
 
 proc ::mazarc::kit::pdk_root {} {
@@ -57,8 +60,114 @@ proc ::mazarc::kit::lef_file {lib} {
     return [file join [pdk_root] [dict get [library $lib] lef]]
 }
 
-proc ::mazarc::kit::model_file {} {
+proc ::mazarc::kit::combined_file {} {
     return [file join [pdk_root] sky130A/libs.tech/combined/sky130.lib.spice]
+}
+
+# the combined library's corner sections with models_fet.spice cut to the FET subcircuits that the
+# netlist reader accepts, written under build/models once per process. Parsing the kit's other FET
+# subcircuits took 5.6 s of the 6 s model load of every deck; the kept subcircuits are the kit's
+# text, and every other include of a section is the kit's own file.
+proc ::mazarc::kit::model_file {} {
+    variable root
+    variable model_library
+    if {$model_library ne "" && [file isfile $model_library]} {
+        return $model_library
+    }
+    set combined [combined_file]
+    set folder [file join $root build models]
+    set fets [file join $folder models_fet.spice]
+    set library [file join $folder sky130.lib.spice]
+    file mkdir $folder
+    replace_file $fets [fet_subset [file join [file dirname $combined] continuous models_fet.spice] \
+        [dict keys $::mazarc::netlist::models]]
+    replace_file $library [corner_sections $combined [lmap corner [corners] {dict get [corner $corner] section}] $fets]
+    set model_library $library
+    return $library
+}
+
+# subcircuits NAMES of a model file, each as the file has it, in the file's order
+proc ::mazarc::kit::fet_subset {path names} {
+    set lines [split [read_text $path] \n]
+    set kept [list "* the subcircuits [join $names {, }] of $path, cut by Mazarc"]
+    set found {}
+    set inside ""
+    foreach line $lines {
+        if {$inside eq "" && [regexp {^\.subckt\s+(\S+)} $line -> name] && $name in $names} {
+            set inside $name
+            dict set found $name 1
+        }
+        if {$inside ne ""} {
+            lappend kept $line
+            if {[regexp {^\.ends\M} $line]} {
+                set inside ""
+            }
+        }
+    }
+    if {$inside ne ""} {
+        error "$path: subcircuit $inside has no .ends"
+    }
+    set missing [lmap name $names {
+        if {[dict exists $found $name]} continue
+        set name
+    }]
+    if {[llength $missing]} {
+        error "$path: no subcircuit [join $missing {, }]"
+    }
+    return [join $kept \n]\n
+}
+
+# sections SECTIONS of the combined library with absolute includes, models_fet.spice replaced by FETS
+proc ::mazarc::kit::corner_sections {path sections fets} {
+    set lines [split [read_text $path] \n]
+    set text "* the sections [join $sections {, }] of $path, with models_fet.spice cut to the cells' FETs by Mazarc\n"
+    foreach section $sections {
+        set start [lsearch -exact $lines ".lib $section"]
+        set end [lsearch -exact $lines ".endl $section"]
+        if {$start < 0 || $end < $start} {
+            error "$path: no section $section"
+        }
+        set replaced 0
+        foreach line [lrange $lines $start $end] {
+            if {[regexp {^\.include\s+(\S+)\s*$} $line -> included]} {
+                if {$included eq "continuous/models_fet.spice"} {
+                    set line ".include $fets"
+                    incr replaced
+                } else {
+                    set line ".include [file join [file dirname $path] $included]"
+                }
+            }
+            append text $line \n
+        }
+        if {$replaced != 1} {
+            error "$path: section $section includes continuous/models_fet.spice $replaced times, expected once"
+        }
+    }
+    return $text
+}
+
+proc ::mazarc::kit::read_text {path} {
+    if {![file isfile $path]} {
+        error "model file $path is missing"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# a rename keeps another process from reading half a file
+proc ::mazarc::kit::replace_file {path text} {
+    if {[file isfile $path] && [read_text $path] eq $text} {
+        return
+    }
+    set temporary $path.[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
 }
 
 proc ::mazarc::kit::corners {} {
