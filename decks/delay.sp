@@ -2,7 +2,7 @@
 .lib {{models}} {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} ramp=10p load=1f t1=20p t2=1n {{state_params}}
+.param vdd={{vdd}}
 
 vsupply {{power}} 0 {vdd}
 vnwell {{nwell}} 0 {vdd}
@@ -11,7 +11,7 @@ vpwell {{pwell}} 0 0
 {{input_sources}}
 
 xcell {{connections}} {{cell}}
-cload {{pin}} 0 {load}
+cload {{pin}} 0 1f
 
 .control
 set num_threads=1

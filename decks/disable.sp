@@ -2,7 +2,7 @@
 .lib {{models}} {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} ramp=10p t1={{t1}} held={{held}} {{level_params}}
+.param vdd={{vdd}}
 
 vsupply {{power}} 0 {vdd}
 vnwell {{nwell}} 0 {vdd}
@@ -13,7 +13,7 @@ vpwell {{pwell}} 0 0
 xcell {{connections}} {{cell}}
 
 * the output is held at the delay threshold, and vprobe carries the driver's current
-vheld held 0 {held}
+vheld held 0 0
 vprobe {{pin}} held 0
 
 .control

@@ -2,8 +2,7 @@
 .lib {{models}} {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} ramp=10p load=1f t1={{t1}} release={{release}} {{level_params}}
-.param precharge_on=0 precharge_level=0 pull_on=0 pull_level=0 pull_resistance={{pull_resistance}}
+.param vdd={{vdd}} pull_resistance={{pull_resistance}}
 
 vsupply {{power}} 0 {vdd}
 vnwell {{nwell}} 0 {vdd}
@@ -12,19 +11,19 @@ vpwell {{pwell}} 0 0
 {{input_sources}}
 
 xcell {{connections}} {{cell}}
-cload {{pin}} 0 {load}
+cload {{pin}} 0 1f
 
 * the bench's switch and pull hang on node bench, so that vbench measures the charge they draw
 vbench {{pin}} bench 0
 
 * enable precharge, held at the rail opposite the driven one until release
-vprecharge precharge 0 {precharge_level}
-vprecharge_control precharge_control 0 pwl(0 {precharge_on} {release} {precharge_on} {release+1p} 0)
+vprecharge precharge 0 0
+vprecharge_control precharge_control 0 pwl(0 0 1n 0 2n 0)
 sprecharge bench precharge precharge_control 0 hold
 
 * disable pull towards the rail opposite the driven one
-vpull pull 0 {pull_level}
-vpull_control pull_control 0 {pull_on}
+vpull pull 0 0
+vpull_control pull_control 0 0
 rpull bench pull_switch {pull_resistance}
 spull pull_switch pull pull_control 0 hold
 

@@ -425,6 +425,56 @@ proc ::mazarc::flow::max_capacitance {groups} {
     tcl::mathfunc::min {*}$ends
 }
 
+# cold runs of bin/mazarc characterise on the six cells of both libraries with eight workers, beside
+# which every report puts its own run. fdcc567 ran on the machine of the run of 2026-12-21.
+namespace eval ::mazarc::flow {
+    variable earlier_runs {
+        {run {ee9c124, 2026-12-20} wall 1046 seconds 7107 decks 217 points 27382 entries 7404 per_point 0.204 load 6.6 load_share 20.2}
+        {run {fdcc567, 2026-12-21} wall 1155 seconds 7890 decks 217 points 27382 entries 7404 per_point 0.235 load 8.2 load_share 22.5}
+    }
+}
+
+# the cost figures of one run
+proc ::mazarc::flow::run_cost {wall entries spent fitted} {
+    set seconds [dict get $spent seconds]
+    dict create run "this run" wall $wall seconds $seconds decks [dict get $spent decks] \
+        points [dict get $spent points] entries $entries per_point [dict get $fitted per_point] load [dict get $fitted load] \
+        load_share [expr {$seconds > 0 ? 100.0 * [dict get $spent decks] * [dict get $fitted load] / $seconds : 0.0}]
+}
+
+# a column for each earlier run and one for this run
+proc ::mazarc::flow::cost_table {current} {
+    variable earlier_runs
+    set runs [concat $earlier_runs [list $current]]
+    foreach run $runs {
+        foreach key {wall seconds decks points entries per_point load load_share} {
+            if {![dict exists $run $key] || ![string is double -strict [dict get $run $key]]} {
+                error "cost of run [dict get $run run]: no figure $key"
+            }
+        }
+        if {[dict get $run entries] <= 0 || [dict get $run seconds] <= 0} {
+            error "cost of run [dict get $run run]: no grid entries or no CPU time"
+        }
+    }
+    set rows [list \
+        [list "wall time (s)" {format %.0f [dict get $run wall]}] \
+        [list "CPU time of the decks that ran, ngspice on one thread each (s)" {format %.0f [dict get $run seconds]}] \
+        [list "decks" {dict get $run decks}] \
+        [list "transient points simulated (delay, three-state and turn-off decks)" {dict get $run points}] \
+        [list "grid entries (states x slews x loads of every arc row)" {dict get $run entries}] \
+        [list "transient points per grid entry" {format %.2f [expr {double([dict get $run points]) / [dict get $run entries]}]}] \
+        [list "CPU per grid entry (s)" {format %.3f [expr {double([dict get $run seconds]) / [dict get $run entries]}]}] \
+        [list "cost per transient point, fitted over the delay decks (s)" {format %.3f [dict get $run per_point]}] \
+        [list "model load a deck, fitted (s)" {format %.2f [dict get $run load]}] \
+        [list "share of the CPU time spent loading models" {format %.1f%% [dict get $run load_share]}]]
+    set lines [list "| figure | [join [lmap run $runs {dict get $run run}] { | }] |" "|---[string repeat |--- [llength $runs]]|"]
+    foreach row $rows {
+        lassign $row label script
+        lappend lines "| $label | [join [lmap run $runs {eval $script}] { | }] |"
+    }
+    return $lines
+}
+
 # marginal cost per transient point from the decks of this run: seconds = load + cost * points
 proc ::mazarc::flow::point_cost {} {
     set xs {}
@@ -550,9 +600,10 @@ proc ::mazarc::flow::deck_seconds {} {
 
 proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner generator seconds} {
     set lines [list "# NLDM grids at $corner" "" \
-        "| arc | states | slews | loads | max load (pF) | rounds | simulated points a state | worst midpoint / bound | at (table, slew ns, load pF) |" \
-        "|---|---|---|---|---|---|---|---|---|"]
+        "| arc | states | slews | loads | max load (pF) | rounds | simulated points a state | worst midpoint / bound | at (table, slew ns, load pF) | worst centre left out / bound |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
     set seen {}
+    set entries 0
     dict for {id table} $tables {
         set arc [::mazarc::timing::arc_key $id]
         if {[dict exists $seen $arc]} {
@@ -560,12 +611,13 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
         }
         dict set seen $arc 1
         set bench [dict get $table bench]
-        lappend lines [format "| %s | %d | %d | %d | %.4g | %d | %d | %.2f%s | %s |" \
+        incr entries [expr {[dict get $table states] * [llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]
+        lappend lines [format "| %s | %d | %d | %d | %.4g | %d | %d | %.2f%s | %s | %.2f |" \
             "[dict get $bench lib]/[dict get $bench cell]/[dict get $bench related_pin]-[dict get $bench pin]" \
             [dict get $table states] [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
             [lindex [dict get $table index_2] end] [dict get $table rounds] [dict get $table simulated] \
             [dict get $table worst_midpoint] [expr {[dict get $table capped] ? " (axis capped at 16 points)" : ""}] \
-            [join [dict get $table worst_where] {, }]]
+            [join [dict get $table worst_where] {, }] [dict get $table worst_predicted]]
     }
     dict for {key arcs} $three_state_arcs {
         lassign $key lib cell
@@ -579,29 +631,23 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
                 lassign {none -} load_count load_end
                 set where [lrange $where 0 1]
             }
-            lappend lines [format "| %s/%s/%s-%s %s | %d | %d | %s | %s | %d | %d | %.2f%s | %s |" \
+            incr entries [expr {[llength [dict get $arc states]] * [llength [dict get $group index_1]] * max(1, [llength $loads])}]
+            lappend lines [format "| %s/%s/%s-%s %s | %d | %d | %s | %s | %d | %d | %.2f%s | %s | %.2f |" \
                 $lib [::mazarc::kit::cell_name $lib $cell] [dict get $group related_pin] [dict get $group pin] [dict get $group timing_type] \
                 [llength [dict get $arc states]] [llength [dict get $group index_1]] $load_count \
                 $load_end [dict get $arc rounds] [dict get $arc simulated] \
                 [dict get $arc worst_midpoint] [expr {[dict get $arc capped] ? " (axis capped at 16 points)" : ""}] \
-                [join $where {, }]]
+                [join $where {, }] [dict get $arc worst_predicted]]
         }
     }
     lappend lines "" "Made by `$generator` in [format %.0f $seconds] s of wall time."
     set cost [point_cost]
     if {[dict size $cost]} {
-        set spent [deck_seconds]
-        lappend lines "" "| figure | value |" "|---|---|" \
-            [format "| wall time | %.0f s |" $seconds] \
-            [format "| CPU time of the decks that ran (ngspice, one thread each) | %.0f s in %d decks |" [dict get $spent seconds] [dict get $spent decks]] \
-            [format "| transient points simulated (delay, three-state and turn-off decks) | %d |" [dict get $spent points]] \
-            [format "| cost per transient point, fitted over %d delay decks | %.3f s (target 0.2 s) |" [dict get $cost decks] [dict get $cost per_point]] \
-            [format "| model load a deck, fitted | %.1f s |" [dict get $cost load]] \
-            [format "| share of the CPU time spent loading models | %.1f%% |" [expr {100.0 * [dict get $spent decks] * [dict get $cost load] / [dict get $spent seconds]}]]
+        lappend lines "" {*}[cost_table [run_cost $seconds $entries [deck_seconds] $cost]]
     } else {
         lappend lines "" "Cost per transient point: not measured in this run, because too few delay decks ran (the rest came from the cache)."
     }
-    lappend lines "" "The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds. A disable arc is timed by the driver's turn-off current over the slew alone, so it has no load axis."
+    lappend lines "" "The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint or a simulated cell centre, as a share of the refinement bound of 2.5% or 1 ps, in the last round. Every interval midpoint of both axes is simulated, and a cell centre only where the errors at its four edge midpoints predict at least $::mazarc::timing::centre_share of the bound there; the last column is the largest such prediction of a centre that was not simulated. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds. A disable arc is timed by the driver's turn-off current over the slew alone, so it has no load axis."
 
     # disable delays beside the kit's
     set disable_lines [disable_comparison $three_state_arcs $corner]

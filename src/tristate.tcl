@@ -109,9 +109,14 @@ proc ::mazarc::tristate::timing_window {bench ramp load} {
     list $window [expr {min($max_step, max(0.001, min($ramp, $transition) / 10.0))}]
 }
 
-proc ::mazarc::tristate::level_lines {bench} {
+# the related pin ramps from t1 over RAMP ns, and every other input holds its level of the state.
+# Each point sets its sources, switches and load by alter, because alterparam needs a reset that
+# rebuilds the circuit, which took as long as the transient itself.
+proc ::mazarc::tristate::source_lines {bench ramp} {
+    variable t1
     set vdd [dict get $bench vdd]
     set related [dict get $bench related_pin]
+    set ramp_start [seconds $t1]
     set lines {}
     foreach pin [inputs $bench] {
         if {$pin eq $related} {
@@ -120,13 +125,14 @@ proc ::mazarc::tristate::level_lines {bench} {
             set start [expr {[dict get $bench sides $pin] ? $vdd : 0}]
             set end $start
         }
-        lappend lines "alterparam start_$pin = [number $start]" "alterparam end_$pin = [number $end]"
+        lappend lines [::mazarc::timing::pwl_line vinput_$pin [list 0 $start $ramp_start $start [expr {$ramp_start + [seconds $ramp]}] $end]]
     }
     return $lines
 }
 
 proc ::mazarc::tristate::point_lines {bench index slew load} {
     variable t1
+    variable release
     variable delay_fraction
     variable transition_fractions
     set vdd [dict get $bench vdd]
@@ -136,15 +142,12 @@ proc ::mazarc::tristate::point_lines {bench index slew load} {
     set opposite [expr {[dict get $bench driven] ? 0 : $vdd}]
     set enable [expr {[dict get $bench timing_type] eq "three_state_enable"}]
 
-    set lines [list \
-        "alterparam ramp = [seconds $ramp]" \
-        "alterparam load = [number [expr {$load * 1e-12}]]" \
-        {*}[level_lines $bench] \
-        "alterparam precharge_on = $enable" \
-        "alterparam precharge_level = [number $opposite]" \
-        "alterparam pull_on = [expr {!$enable}]" \
-        "alterparam pull_level = [number $opposite]" \
-        reset \
+    set lines [list {*}[source_lines $bench $ramp] \
+        [::mazarc::timing::pwl_line vprecharge_control [list 0 $enable [seconds $release] $enable [seconds [expr {$release + 0.001}]] 0]] \
+        "alter vprecharge dc = [number $opposite]" \
+        "alter vpull_control dc = [expr {!$enable}]" \
+        "alter vpull dc = [number $opposite]" \
+        "alter cload = [number [expr {$load * 1e-12}]]" \
         "tran [seconds $step] [seconds $stop] 0 [seconds $step]"]
 
     set pin [dict get $bench pin]
@@ -180,10 +183,8 @@ proc ::mazarc::tristate::point_lines {bench index slew load} {
 
 # one cell and output per deck, points as {bench_index slew load}
 proc ::mazarc::tristate::deck {benches points} {
-    variable release
     variable pull_resistance
     set values [deck_values $benches $points point_lines]
-    dict set values release [seconds $release]
     dict set values pull_resistance [number $pull_resistance]
     return [::mazarc::deck::fill [::mazarc::deck::template three_state] $values]
 }
@@ -197,14 +198,12 @@ proc ::mazarc::tristate::disable_deck {benches points} {
         }
     }
     set values [deck_values $benches [lmap point $points {lrange $point 0 1}] disable_lines]
-    dict set values held [number [dict get [thresholds [lindex $benches 0]] held]]
     return [::mazarc::deck::fill [::mazarc::deck::template disable] $values]
 }
 
 # values both templates share, with the point blocks that the command LINES writes from each
 # point's bench, index and the rest of the point
 proc ::mazarc::tristate::deck_values {benches points lines} {
-    variable t1
     if {![llength $benches]} {
         error "a three-state deck needs a bench"
     }
@@ -235,11 +234,9 @@ proc ::mazarc::tristate::deck_values {benches points lines} {
     set values [::mazarc::timing::common_values $first]
     dict set values related_pins [join [lsort -unique [lmap bench $benches {dict get $bench related_pin}]] ,]
     dict set values pin [dict get $first pin]
-    dict set values t1 [seconds $t1]
-    dict set values level_params [join [lmap pin $pins {format "start_%s=0 end_%s=0" $pin $pin}]]
-    dict set values input_sources [join [lmap pin $pins {
-        format "vinput_%s %s 0 pwl(0 {start_%s} {t1} {start_%s} {t1+ramp} {end_%s})" $pin $pin $pin $pin $pin
-    }] \n]
+
+    # three corners for the alter of every point to replace
+    dict set values input_sources [join [lmap pin $pins {format "vinput_%s %s 0 pwl(0 0 1n 0 2n 0)" $pin $pin}] \n]
     dict set values points [join $blocks \n\n]
     return $values
 }
@@ -268,11 +265,8 @@ proc ::mazarc::tristate::disable_lines {bench index slew} {
     set stop [expr {$t1 + $ramp + $disable_settle}]
     set levels [thresholds $bench]
     set related [dict get $bench related_pin]
-    set lines [list \
-        "alterparam ramp = [seconds $ramp]" \
-        {*}[level_lines $bench] \
-        "alterparam held = [number [dict get $levels held]]" \
-        reset \
+    set lines [list {*}[source_lines $bench $ramp] \
+        "alter vheld dc = [number [dict get $levels held]]" \
         "tran [seconds $step] [seconds $stop] 0 [seconds $step]" \
         "meas tran before find i(vprobe) at=[seconds $t1]" \
         "let magnitude = abs(i(vprobe))" \
@@ -579,7 +573,7 @@ proc ::mazarc::tristate::view_grids {lib corner view slews loads} {
             set index
         }]
         set grid [dict create arc $arc states $states slews $slews loads $loads method pull judged 1 \
-            points [dict create] done 0 capped 0 worst 0.0 where {} rounds 0]
+            points [dict create] centres {} predicted 0.0 done 0 capped 0 worst 0.0 where {} rounds 0]
         if {[method_of $type] eq "hold"} {
             dict set grids $key/power [dict replace $grid judged 0]
             dict set grid method hold
@@ -590,8 +584,9 @@ proc ::mazarc::tristate::view_grids {lib corner view slews loads} {
     list $benches $grids
 }
 
-# simulates the points that the open grids of every cell lack, in one batch: with mode checks
-# the grid and its midpoints, with mode grid the grid alone, and an unjudged grid always alone
+# simulates the points that the open grids of every cell lack, in one batch: with mode edges the
+# grid and its edge midpoints, with mode centres the cell centres chosen for the grid, with mode
+# grid the grid alone; an unjudged grid takes its grid alone with modes edges and grid
 proc ::mazarc::tristate::fill_grids {cells mode args} {
     set sets {}
     set owners {}
@@ -600,8 +595,10 @@ proc ::mazarc::tristate::fill_grids {cells mode args} {
             if {[dict get $grid done]} {
                 continue
             }
-            if {$mode eq "checks" && [dict get $grid judged]} {
-                set places [::mazarc::timing::checks [dict get $grid slews] [dict get $grid loads]]
+            if {$mode eq "edges" && [dict get $grid judged]} {
+                set places [::mazarc::timing::edge_places [dict get $grid slews] [dict get $grid loads]]
+            } elseif {$mode eq "centres"} {
+                set places [expr {[dict get $grid judged] ? [dict get $grid centres] : {}}]
             } else {
                 set places {}
                 foreach slew [dict get $grid slews] {
@@ -660,7 +657,19 @@ proc ::mazarc::tristate::characterise {corner views load_ends args} {
     }
 
     while 1 {
-        set cells [fill_grids $cells checks {*}$args]
+        # grid points and edge midpoints, then the centres that their edges put near the bound
+        set cells [fill_grids $cells edges {*}$args]
+        dict for {key cell} $cells {
+            dict for {arc grid} [dict get $cell grids] {
+                if {[dict get $grid done] || ![dict get $grid judged]} {
+                    continue
+                }
+                lassign [centre_places [dict get $cell benches] $grid] centres predicted where
+                dict set cells $key grids $arc centres $centres
+                dict set cells $key grids $arc predicted $predicted
+            }
+        }
+        set cells [fill_grids $cells centres {*}$args]
 
         # judge each open grid on the slowest state of each edge, and split where it misses
         set open 0
@@ -706,8 +715,17 @@ proc ::mazarc::tristate::cell_arcs {benches grids} {
     return $arcs
 }
 
-# one round of the midpoint rule on a grid whose check points are all simulated: judged on the
-# slowest state of each output edge, split where it misses, done where no axis grew
+# the centres of a grid to simulate, by the timing stage's rule on the slowest state of each edge
+proc ::mazarc::tristate::centre_places {benches grid} {
+    variable quantities
+    set states [dict get $grid states]
+    ::mazarc::timing::centre_places [dict get $grid slews] [dict get $grid loads] \
+        [lmap index $states {dict get $grid points $index}] \
+        [list [namespace which slowest_entry] [lmap index $states {lindex $benches $index}]] $quantities
+}
+
+# one round of the midpoint rule on a grid whose edge midpoints and chosen centres are simulated:
+# judged on the slowest state of each output edge, split where it misses, done where no axis grew
 proc ::mazarc::tristate::judge_grid {benches grid} {
     variable quantities
     set states [dict get $grid states]
@@ -722,7 +740,10 @@ proc ::mazarc::tristate::judge_grid {benches grid} {
         }]
         dict set merged $place [slowest_entry $state_benches $entries]
     }
-    ::mazarc::timing::refine_grid $grid {*}[::mazarc::timing::judge $merged [dict get $grid slews] [dict get $grid loads] $quantities]
+    set places [lmap place [concat [::mazarc::timing::edge_places [dict get $grid slews] [dict get $grid loads]] \
+        [dict get $grid centres]] {::mazarc::timing::point_key {*}$place}]
+    ::mazarc::timing::refine_grid $grid {*}[::mazarc::timing::judge $merged [dict get $grid slews] [dict get $grid loads] \
+        $quantities $places]
 }
 
 # the three-state arcs of one cell view on given axes, without refinement; options go to the batch
@@ -777,7 +798,7 @@ proc ::mazarc::tristate::arc_tables {benches grid power} {
     }]
     set simulated [dict size [dict get $grid points [lindex $states 0]]]
     dict create group $group states $state_tables power_index_1 $power_slews power_index_2 $power_loads \
-        rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] \
+        rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] worst_predicted [dict get $grid predicted] \
         worst_where [dict get $grid where] capped [dict get $grid capped] simulated $simulated
 }
 

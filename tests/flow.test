@@ -318,16 +318,36 @@ test flow-report-1 {the timing report lists each three-state grid under its timi
 } -body {
     set table [dict merge [delay_table negative_unate TE 1.0] [dict create \
         bench [dict create lib hd cell einvp_1 related_pin A pin Z] states 1 rounds 2 simulated 9 worst_midpoint 0.5 \
-        worst_where {cell_fall 0.01 0.001} capped 0]]
-    set arcs [lmap arc $einvp_arcs {
-        dict merge $arc {rounds 3 simulated 12 worst_midpoint 0.75 worst_where {cell_rise 0.2 0.01} capped 1}
+        worst_where {cell_fall 0.01 0.001} capped 0 worst_predicted 0.31]]
+    set arcs [lmap arc $einvp_arcs predicted {0.27 0.0} {
+        dict merge $arc [dict create rounds 3 simulated 12 worst_midpoint 0.75 worst_where {cell_rise 0.2 0.01} capped 1 \
+            worst_predicted $predicted]
     }]
     set report [mazarc::flow::timing_report [dict create hd/einvp_1/A/Z/0 $table] [dict create {hd einvp_1} $arcs] {} \
         tt_025C_1v80 test 1.0]
     lsearch -all -inline [split $report \n] {| hd/*}
 } -cleanup {
     set mazarc::run::timings $saved
-} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | none | - | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2 |}}
+} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 | 0.31 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 | 0.27 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | none | - | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2 | 0.00 |}}
+
+# cost of a made-up run: 500 s of deck CPU for 1000 entries is 0.5 s an entry and 2500 points 2.5 an
+# entry; fdcc567 spent 7890 s on 7404 entries, 1.066 s an entry
+set current {run "this run" wall 100 seconds 500 decks 10 points 2500 entries 1000 per_point 0.15 load 2.0 load_share 4.0}
+
+test flow-cost-1 {the cost table puts this run beside the earlier ones, with its figures by hand} -body {
+    set lines [mazarc::flow::cost_table $current]
+    list [lindex $lines 0] [lsearch -inline $lines {| CPU per grid entry*}] [lsearch -inline $lines {| transient points per grid entry*}] \
+        [lsearch -inline $lines {| share of the CPU*}] [mazarc::flow::run_cost 100 1000 {seconds 500.0 decks 10 points 2500} {per_point 0.15 load 2.0}]
+} -result [list "| figure | [join [lmap run $mazarc::flow::earlier_runs {dict get $run run}] { | }] | this run |" \
+    {| CPU per grid entry (s) | 0.960 | 1.066 | 0.500 |} {| transient points per grid entry | 3.70 | 3.70 | 2.50 |} \
+    {| share of the CPU time spent loading models | 20.2% | 22.5% | 4.0% |} \
+    {run {this run} wall 100 seconds 500.0 decks 10 points 2500 entries 1000 per_point 0.15 load 2.0 load_share 4.0}]
+
+test flow-cost-2 {a run without a figure, or without grid entries, is refused} -body {
+    list [catch {mazarc::flow::cost_table [dict remove $current load]} message] $message \
+        [catch {mazarc::flow::cost_table [dict replace $current entries 0]} message] $message \
+        [catch {mazarc::flow::cost_table [dict replace $current seconds abc]} message] $message
+} -result {1 {cost of run this run: no figure load} 1 {cost of run this run: no grid entries or no CPU time} 1 {cost of run this run: no figure seconds}}
 
 # the kit's hd einvp_1 disable tables at tt hold 0.0128623 ns (cell_rise) and 0.0957091 ns (cell_fall) at
 # 0.01 ns and the least load, and 0.0441733 and 0.4595216 ns at 1.5 ns and the largest; the test

@@ -51,9 +51,13 @@ proc bench_of {timing_type when} {
     error "no $timing_type bench at $when"
 }
 
-# the alterparam lines and measures of one point block
+# the alter lines and measures of one point block
+proc blocks {text} {
+    regexp -all -inline {alter @vinput_[^\n]*(?:\n[^\n]+)*} $text
+}
+
 proc block_of {text index} {
-    foreach block [regexp -all -inline {alterparam ramp[^\n]*(?:\n[^\n]+)*} $text] {
+    foreach block [blocks $text] {
         if {[regexp "echo \"point = $index " $block]} {
             return $block
         }
@@ -61,10 +65,35 @@ proc block_of {text index} {
     error "no block for point $index"
 }
 
+# the values that a block's alter lines give, by source, each PWL source as its list of values
+proc alters {block} {
+    set values {}
+    foreach {line name list} [regexp -all -inline -line {^alter @(\w+)\[pwl\] = \[ ([^\]]*) \]$} $block] {
+        dict set values $name $list
+    }
+    foreach {line name value} [regexp -all -inline -line {^alter (\w+)(?: dc)? = (\S+)$} $block] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# the levels of a point block: each input's start and end, the precharge before release, and the
+# levels of the precharge, the pull, its switch and the held output, and the load
 proc parameters {block} {
     set values {}
-    foreach {line name value} [regexp -all -inline -line {^alterparam (\w+) = (\S+)$} $block] {
-        dict set values $name $value
+    dict for {name value} [alters $block] {
+        switch -regexp -matchvar match -- $name {
+            {^vinput_(\w+)$} {
+                dict set values start_[lindex $match 1] [lindex $value 1]
+                dict set values end_[lindex $match 1] [lindex $value 5]
+            }
+            {^vprecharge_control$} {dict set values precharge_on [lindex $value 1]}
+            {^vprecharge$} {dict set values precharge_level $value}
+            {^vpull_control$} {dict set values pull_on $value}
+            {^vpull$} {dict set values pull_level $value}
+            {^vheld$} {dict set values held $value}
+            {^cload$} {dict set values load $value}
+        }
     }
     return $values
 }
@@ -98,11 +127,13 @@ test tristate-deck-1 {enable: Z precharged at the opposite rail, released before
         set values [parameters [block_of $text $index]]
         lappend found [lmap name {start_TE end_TE precharge_on precharge_level pull_on} {dict get $values $name}]
     }
-    list $found [regexp -line {^vprecharge_control precharge_control 0 pwl\(0 \{precharge_on\} \{release\} \{precharge_on\} \{release\+1p\} 0\)$} $text] \
+    set first [alters [block_of $text 0]]
+    list $found [regexp -line {^vprecharge_control precharge_control 0 pwl\(0 0 1n 0 2n 0\)$} $text] \
+        [dict get $first vprecharge_control] [lrange [dict get $first vinput_TE] 2 3] \
         [regexp -line {^sprecharge bench precharge precharge_control 0 hold$} $text] \
         [regexp -line {^vbench Z bench 0$} $text] \
-        [regexp -line {^\.param vdd=1\.8 ramp=10p load=1f t1=2e-10 release=5e-11 } $text]
-} -result {{{0 1.8 1 0 0} {0 1.8 1 1.8 0}} 1 1 1 1}
+        [regexp -line {^\.param vdd=1\.8 pull_resistance=100000$} $text]
+} -result {{{0 1.8 1 0 0} {0 1.8 1 1.8 0}} 1 {0 1 5e-11 1 5.1e-11 0} {2e-10 0} 1 1 1}
 
 test tristate-deck-2 {disable: TE falls from vdd to 0, Z pulled towards the opposite rail, no precharge} -body {
     set found {}
@@ -120,22 +151,41 @@ test tristate-deck-3 {A holds its state level through each point} -body {
     }
 } -result {{0 0} {1.8 1.8} {0 0} {1.8 1.8}}
 
-test tristate-deck-4 {one deck holds the points of every state, each set by alterparam before its own reset} -body {
-    set blocks [regexp -all -inline {alterparam ramp[^\n]*(?:\n[^\n]+)*} $text]
+test tristate-deck-4 {one deck holds the points of every state, each set by alter lines just before its own tran} -body {
+    set blocks [blocks $text]
     set shapes [lmap block $blocks {
         set lines [split $block \n]
-        set reset [lsearch -exact $lines reset]
-        list [llength [lsearch -all -not -regexp [lrange $lines 0 $reset-1] {^alterparam }]] \
-            [llength [lsearch -all -regexp [lrange $lines $reset end] {^alterparam }]] \
-            [regexp {^tran } [lindex $lines $reset+1]]
+        set tran [lsearch -regexp $lines {^tran }]
+        list [llength [lsearch -all -not -regexp [lrange $lines 0 $tran-1] {^alter }]] \
+            [llength [lsearch -all -regexp [lrange $lines $tran end] {^alter }]] \
+            [lsort [dict keys [alters $block]]]
     }]
-    list [llength $blocks] [regexp -all -line {^reset$} $text] [lsort -unique $shapes] \
+    list [llength $blocks] [regexp -all -line {^tran } $text] [lsort -unique $shapes] \
         [regexp -all -line {^\.lib } $text]
-} -result {4 4 {{0 0 1}} 1}
+} -result {4 4 {{0 0 {cload vinput_A vinput_TE vprecharge vprecharge_control vpull vpull_control}}} 1}
 
-test tristate-deck-5 {every input has a source of its own on its parameters} -body {
+test tristate-deck-5 {every input has a source of its own with three placeholder corners} -body {
     regexp -all -inline -line {^vinput_\S+ .*$} $text
-} -result {{vinput_A A 0 pwl(0 {start_A} {t1} {start_A} {t1+ramp} {end_A})} {vinput_TE TE 0 pwl(0 {start_TE} {t1} {start_TE} {t1+ramp} {end_TE})}}
+} -result {{vinput_A A 0 pwl(0 0 1n 0 2n 0)} {vinput_TE TE 0 pwl(0 0 1n 0 2n 0)}}
+
+test tristate-deck-9 {neither deck rebuilds the circuit: no reset and no alterparam} -body {
+    lmap deck [list $text [mazarc::tristate::disable_deck $benches {{2 0.05} {3 1.5}}]] {
+        list [regexp -all -line {^\s*reset\s*$} $deck] [regexp -all {alterparam} $deck] [regexp -all -line {^\s*alter } $deck]
+    }
+} -result {{0 0 28} {0 0 6}}
+
+# slews of 0.05 and 0.5 ns are ramps of 0.0833333 and 0.833333 ns, whose ends six digits would cut short
+test tristate-deck-10 {TE ramps from t1 over the written ramp, whose end keeps ten digits, and each point sets its load} -body {
+    lmap index {0 1} {
+        set values [alters [block_of $text $index]]
+        list [dict get $values vinput_TE] [dict get $values cload]
+    }
+} -result {{{0 0 2e-10 0 2.833333e-10 1.8} 2e-15} {{0 0 2e-10 0 1.033333e-09 1.8} 2e-14}}
+
+test tristate-deck-11 {a PWL source given an odd count of values is refused} -body {
+    list [mazarc::timing::pwl_line vinput_A {0 0 2e-10 1.8}] \
+        [catch {mazarc::timing::pwl_line vinput_A {0 0 2e-10}} message] $message
+} -result {{alter @vinput_A[pwl] = [ 0 0 2e-10 1.8 ]} 1 {vinput_A: PWL corners 0 0 2e-10 are not pairs of time and level}}
 
 test tristate-deck-6 {disable thresholds follow the driven level towards the pull rail} -body {
     regexp -all -inline -line {^(?:let|meas tran (?:delay|transition)) .*$} [block_of $text 2]
@@ -158,12 +208,7 @@ test tristate-deck-7 {a point naming a missing bench is refused} -body {
 set disable_text [mazarc::tristate::disable_deck $benches {{2 0.05 0.002} {3 1.5}}]
 
 proc disable_block {text index} {
-    foreach block [regexp -all -inline {alterparam ramp[^\n]*(?:\n[^\n]+)*} $text] {
-        if {[regexp "echo \"point = $index " $block]} {
-            return $block
-        }
-    }
-    error "no block for point $index"
+    block_of $text $index
 }
 
 test tristate-disable-deck-1 {Z held at the output threshold through a probe, TE falling from vdd, no load, pull or precharge} -body {
@@ -171,10 +216,10 @@ test tristate-disable-deck-1 {Z held at the output threshold through a probe, TE
         set values [parameters [disable_block $disable_text $index]]
         lmap name {start_TE end_TE start_A end_A held} {dict get $values $name}
     }]
-    list $found [regexp -line {^vheld held 0 \{held\}$} $disable_text] [regexp -line {^vprobe Z held 0$} $disable_text] \
+    list $found [regexp -line {^vheld held 0 0$} $disable_text] [regexp -line {^vprobe Z held 0$} $disable_text] \
         [regexp -all -line {^(?:cload|rpull|spull|sprecharge) } $disable_text] \
-        [regexp -line {^\.param vdd=1\.8 ramp=10p t1=2e-10 held=0\.9 } $disable_text]
-} -result {{{1.8 0 0 0 0.9} {1.8 0 1.8 1.8 0.9}} 1 1 0 1}
+        [regexp -line {^\.param vdd=1\.8$} $disable_text] [lrange [dict get [alters [disable_block $disable_text 0]] vinput_TE] 2 3]
+} -result {{{1.8 0 0 0 0.9} {1.8 0 1.8 1.8 0.9}} 1 1 0 1 {2e-10 1.8}}
 
 test tristate-disable-deck-2 {the delay runs from TE at its threshold to the probe current at a tenth of its value before the edge} -body {
     regexp -all -inline -line {^(?:let|meas tran) .*$} [disable_block $disable_text 0]
@@ -289,8 +334,9 @@ proc synthetic_grid {bend_slew bend_load} {
     global benches
     set slews {0.1 0.5 0.9}
     set loads {0.001 0.003}
-    set grid [dict create arc {} states {2 3} slews $slews loads $loads points {} done 0 capped 0 worst 0.0 where {} rounds 0]
-    foreach place [mazarc::timing::checks $slews $loads] {
+    set centres [list {0.3 0.002} {0.7 0.002}]
+    set grid [dict create arc {} states {2 3} slews $slews loads $loads points {} centres $centres done 0 capped 0 worst 0.0 where {} rounds 0]
+    foreach place [concat [mazarc::timing::edge_places $slews $loads] $centres] {
         lassign $place slew load
         set delay [expr {0.05 + 0.1 * $slew + 20.0 * $load}]
         if {$slew == $bend_slew || $load == $bend_load} {
