@@ -115,8 +115,25 @@ fault may not count as a catch.
 Decks and runner
 ----------------
 
-Templates in decks/ load ``libs.tech/combined/sky130.lib.spice`` once and loop
-over their points in a ``.control`` block with ``alterparam`` and ``reset``.
+Templates in decks/ load the kit's models once and loop over their points in
+a ``.control`` block. The delay and three-state decks set every source, switch
+level and load of a point with ``alter`` (a PWL source by ``@name[pwl]``, whose
+netlist line holds as many placeholder corners as each point writes), because
+``alterparam`` needs a ``reset`` that rebuilds the circuit. On a 300-point hd
+mux2i_1 deck the points cost 2.5 times less with ``alter``, and every measure
+stayed within 33 ppm of the ``reset`` deck. The other decks still set
+parameters with ``alterparam`` and ``reset``.
+
+The models are the corner sections of the kit's
+``libs.tech/combined/sky130.lib.spice``, rewritten under build/models with every
+include made absolute and ``models_fet.spice`` cut to the ``.subckt`` blocks of
+the five FETs that the netlist reader accepts, each as the kit has it. Every
+other file a section includes is the kit's own. Parsing the kit's other FET
+subcircuits took 5.6 s of the 6 s that a deck spent loading models, and the
+cut library loads in 0.6 s. The file is written once per process, by a rename,
+and only where its text changed. tests/kit.test runs one inv_8 delay deck on
+the kit's library and on the cut one and requires the same measures.
+
 Each point writes a ``point = K name = value ...`` line to measure.txt. The
 parser fails on a missing or repeated point, an empty value (a failed
 ``.measure``), a line it cannot read, and any log line that starts with
@@ -153,17 +170,28 @@ points.
 
 The base grid has eight slews from 5 ps to 1.5 ns and eight loads from 0.5 fF
 to the end of the load axis, both geometric and rounded to four significant
-digits. Every interval midpoint along each axis and every cell centre is then
-simulated. Where linear or bilinear interpolation misses the simulated value
-by more than 2.5% or 1 ps, whichever is larger, the interval is split at its
-midpoint. A miss at a cell centre that neither axis check explains splits both
-axes. Rounds repeat until nothing misses or an axis holds 16 points, and the
-timing report gives the worst remaining miss and where it lies.
+digits. Every interval midpoint along each axis, at every grid value of the
+other axis, is then simulated. Where linear interpolation misses the simulated
+value by more than 2.5% or 1 ps, whichever is larger, the interval is split at
+its midpoint. A cell centre is simulated only where its four edge midpoints
+predict a miss of at least 0.35 of that bound: the prediction is the bilinear
+value of its corners plus the mean interpolation error of its two slew edges
+and that of its two load edges, which is exact for a quantity quadratic along
+each axis with a bilinear term. A simulated centre that misses and that
+neither axis check explains splits both axes. Rounds repeat until nothing
+misses or an axis holds 16 points, and the timing report gives the worst
+remaining miss, where it lies, and the largest prediction of a centre that was
+not simulated. On the simulated points of the cold run of fdcc567, replayed
+through the rule, a share of 0.35 ended every arc of the twelve cells on the
+grid that simulating every centre had given, with 12.6% fewer points. A share
+of 0.5 left out a missing centre of hd mux2i_1 S to Y, whose cell_fall at the
+largest load rises and falls by about 4% between 0.87 ns and 1.1 ns of slew,
+and that grid then grew another way.
 
 The points of every state of a cell go into the same decks, up to 300 points
-a deck, and every input is driven by a source whose levels each point sets
-before its reset. A deck then loads the models once for a whole refinement
-round of the cell, which costs about 10 s, where a point costs about 0.2 s.
+a deck, and every input is driven by a source whose corners each point sets.
+Each round runs two batches, the grid points and edge midpoints first and the
+chosen centres second.
 
 The states of one arc share a grid, whose load axis ends at the smallest end
 of its states. Each quantity is judged for every state and for the slowest
@@ -181,8 +209,8 @@ signoff report and the timing report of the CI sample).
 Internal power is the supply energy of each output edge less leakage over the
 window, and less the load's CV² on a rising output.
 
-Each three-state arc has a grid of its own, refined by the same midpoint rule
-from the same base axes, with the load axis ending where the combinational
+Each three-state arc has a grid of its own, refined by the same rule of edge
+midpoints and predicted centres from the same base axes, with the load axis ending where the combinational
 arcs to the same output end, so that max_capacitance stays theirs. A disable
 arc's grid has the slew axis alone (see below). The rule
 judges the slowest state of each output edge, which the arc's one timing
