@@ -575,6 +575,17 @@ same side as the reference's output. The reference must read the level that
 the logic gives for its input, or the deck fails as not settled within the
 hold.
 
+The output and supply copies share the long hold, although their inputs swing
+from rail to rail. A probe of the CI sample at 0.837 V on 2026-12-21, with
+scripts that were not committed, ran them on a hold of max(1 ns, 5 times the
+full-swing crossing), 17.8 ns to 115.7 ns against NT of 31.7 us to 115.9 us.
+The output points kept their p within 2.3 standard errors. The supply points
+fell by 0.07 to 0.12, 8 to 20 standard errors, in the high output state,
+because a rise with VPWR pulled low does not finish within a few full-swing
+delays. A deck of the output copies alone on the short hold saved no CPU,
+because in the shared deck they are only sources on the references, so every
+copy keeps NT.
+
 The time step is bounded by NT/5, and ngspice's truncation-error factor trtol
 is 100 instead of its default of 7, which makes a deck more than twice as
 fast. On hd xnor2_1 at 0.837 V over 100 instants of its 24 copies and 4

@@ -5,7 +5,7 @@ make
 make test
 ```
 
-`make` characterises the working set and writes the committed Liberty, side models and reports, and `make test` runs the tests. Both first run `bin/setup`, which prepares a fresh Debian machine. Run as root, it installs whichever of tcllib, tcllib-critcl and gnuplot-nox is missing (`apt-get update`, then `apt-get install -y`), and a machine that has all three pays nothing. Run as another user with a package missing, it stops at once with the `sudo apt-get` command to run. ngspice, OpenSTA, Yosys, signoff and the sky130 PDK are not installed by it, and it fails naming any of tclsh, ngspice, sta, yosys, signoff and gnuplot that is not on PATH.
+`make` runs the main job and `make test` passes the tests. Both start with `bin/setup`, which installs whichever of Debian's tcllib, tcllib-critcl and gnuplot-nox is missing when run as root, and otherwise stops at once with the `sudo apt-get install` command to run. It then fails, naming the tool, if tclsh, ngspice, sta, yosys, signoff or gnuplot is not on PATH, because those come with the machine and are not installed by the project.
 
 Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Yosys maps a small design on each written library, and OpenSTA times its paths, which ngspice confirms on the transistors of the same cells. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. p is checked against seeded transient-noise runs in ngspice for every coupling. Noise immunity is not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
 
@@ -37,7 +37,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 | OpenSTA 3.1 | reads every Liberty written, inside `signoff`; times the paths of the mapped design, reads its SPEF, writes and reads back an SDF of each path (sta/paths.tcl) |
 | Yosys 0.69 | reads every Liberty written, inside `signoff`; maps a small design on each written library with `abc -liberty` and proves the mapped netlist equal to the RTL (yosys/map.ys, yosys/equiv.ys) |
 | signoff | the project's sign-off of each written Liberty |
-| sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers |
+| sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers; the decks load the corner sections of its combined model library, rewritten under build/models with models_fet.spice cut to the five FETs that the netlist reader accepts |
 
 The noise sources of the p check are ngspice trrandom sources of type 2, each holding its Gaussian value for the hold time, seeded by `.options seed=N` in the deck. In ngspice 45 a trnoise source follows no seed and gives new values on every run, and `set rndseed` inside `.control` comes after trrandom is set up, so neither could give a check that repeats. One run with trnoise sources on each coupling is reported beside the gated runs as a cross-check that gates nothing.
 
