@@ -557,3 +557,111 @@ check was built, and each was repaired before it was committed.
        20 instants at the default trtol with the step bounded by NT/10.
      - tests/check_p.test (check_p-energy-1 holds that deck within 10% of
        half of C_fo4 Vdd^2, check_p-count-3 checks the sums by hand).
+
+Review of the centre prediction and the cut model library
+----------------------------------------------------------
+
+A reviewer given only the specification and the changed rule tried to break
+the refinement rule that simulates a cell centre only where its edge midpoints
+predict 0.35 of the bound, and the cut model library under build/models.
+Rows 31 to 33 are faults. In row 35 the final grids held while the prediction
+did not, and rows 34, 36 and 37 are cases where the change held. Each replay of
+row 35 ran one arc alone in a scratch folder, once with every centre simulated
+(a share of 0, the old rule) and once at 0.35, and compared the final grids and
+the centres of every round. After rows 31, 32 and 35 the centre prediction was
+withdrawn before it landed, and every cell centre is simulated again, as
+before. The tests named below were rewritten for the rule as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A centre miss is not bounded by the misses of its edges. A
+       rise_transition of max(0.5 slew, 5 load) ns on the cell 0.1 to 0.3 ns
+       by 0.01 to 0.03 pF has its crease on the diagonal, so every edge is
+       linear and every edge midpoint exact. The centre is 0.100 ns against
+       0.125 ns bilinear (10 times the bound) and is predicted at 0.125 ns
+       (excess 0), so it is never simulated and the grid stops. The table then
+       reads 0.101 ns at 0.3 of both intervals against 0.080 ns (+26%, five
+       times the 5% bound). Scaled to a miss of 1.05 of the bound, the old
+       rule splits both intervals and the new one neither. A crease 0.1 of the
+       cell off the diagonal is predicted at 0.22 of its error, 0.2 off at 0.50.
+     - medium
+     - The prediction was withdrawn, so every centre is simulated and the
+       crease splits both intervals.
+     - tests/grid_review.test (grid_review-crease-1 and grid_review-crease-3
+       split both axes, grid_review-crease-2 at 0.95 of the bound splits
+       nothing).
+   * - 32
+     - A quantity that is non-monotonic in both axes inside one cell hides its
+       miss from every edge. With 1 + A 16u(1-u)v(1-v) ns every corner and
+       edge midpoint reads 1 ns, and at A = 0.027 the centre misses by 1.05 of
+       the bound while its predicted excess is 0. The old rule splits both
+       intervals and the new one neither.
+     - low
+     - The prediction was withdrawn, so the centre is simulated and splits
+       both intervals.
+     - tests/grid_review.test (grid_review-bump-1).
+   * - 33
+     - The cut library is one file under the project's build folder for every
+       PDK_ROOT. A second process on another kit rewrites
+       build/models/models_fet.spice while the first runs. The first keeps its
+       model path and the digests it read once, so it keys a deck the same
+       before and after, where a new process keys that deck differently.
+       Its ngspice then reads the other kit's FETs and the results are cached
+       under the first kit's key, where later runs on that kit find them.
+     - medium
+     - The cut library is written to build/models/DIGEST, where DIGEST is
+       taken from the kit's combined library and models_fet.spice, so a
+       process on another kit writes another folder and never rewrites a
+       library in use.
+     - tests/grid_review.test (grid_review-models-2).
+   * - 34
+     - The claim of exactness was recomputed. A quantity quadratic along each
+       axis with a bilinear term, and one with a slew^2 load term, is
+       predicted exactly. A product g(slew) h(load) is off by exactly the
+       product of the two midpoint errors (1.2 ps in the test case), so the
+       claim holds as written and its remainder is of second order.
+     - none
+     - Stands, because the claim holds. It no longer applies, because the
+       prediction was withdrawn.
+     - Its tests were removed with the prediction.
+   * - 35
+     - The share of 0.35 was set on one replay at tt. Replays at ss and ff
+       kept the final grid of the old rule on every arc run (hd mux2i_1 S-Y
+       and hd o2bb2ai_1 B2-Y at ss, hd xnor2_1 B-Y and hdll mux2i_1 S-Y at
+       ss and ff) with 8.7% to 15.6% fewer points. At ss the old rule found
+       centres that missed while the new rule predicted them below the share:
+       hd mux2i_1 S-Y 1.12, 1.19 and 1.51 of the bound predicted at 0.32,
+       0.34 and 0.31, hd xnor2_1 B-Y 1.02 predicted at 0.17, hd o2bb2ai_1
+       B2-Y 1.71 predicted at 0.34 (each a fall_transition). Each was masked
+       only because an edge check split one of its intervals or the axis was
+       already capped at 16 points. The largest prediction error at ss was 3.2
+       of the bound (hd mux2i_1 and hd o2bb2ai_1), against the margin of 0.65.
+     - medium
+     - The prediction was withdrawn, because at ss and ff it would decide
+       centres on predictions that miss by up to 3.2 of the bound.
+     - Replays of those six arc and corner pairs, old rule against new.
+       The other corners and cells were not replayed.
+   * - 36
+     - Two states whose cell_rise planes cross on the diagonal give the
+       slowest table a crease that no edge shows. Each state is predicted
+       exactly and the slowest of the predictions carries the crease, so the
+       centre is simulated in both orders of the states, also on a
+       three-state grid.
+     - none
+     - Stands. With every centre simulated the crossing splits both axes.
+     - tests/grid_review.test (grid_review-crossing-1 and
+       grid_review-crossing-2).
+   * - 37
+     - The unit test of the cut library runs at tt only. The same inv_8
+       delay deck at ss_n40C_1v44 and ff_100C_1v95 was run on both libraries.
+     - none
+     - Stands, because the measures are identical at both corners.
+     - tests/grid_review.test (grid_review-models-1).

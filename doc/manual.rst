@@ -125,14 +125,17 @@ stayed within 33 ppm of the ``reset`` deck. The other decks still set
 parameters with ``alterparam`` and ``reset``.
 
 The models are the corner sections of the kit's
-``libs.tech/combined/sky130.lib.spice``, rewritten under build/models with every
-include made absolute and ``models_fet.spice`` cut to the ``.subckt`` blocks of
-the five FETs that the netlist reader accepts, each as the kit has it. Every
-other file a section includes is the kit's own. Parsing the kit's other FET
-subcircuits took 5.6 s of the 6 s that a deck spent loading models, and the
-cut library loads in 0.6 s. The file is written once per process, by a rename,
-and only where its text changed. tests/kit.test runs one inv_8 delay deck on
-the kit's library and on the cut one and requires the same measures.
+``libs.tech/combined/sky130.lib.spice``, rewritten with every include made
+absolute and ``models_fet.spice`` cut to the ``.subckt`` blocks of the five
+FETs that the netlist reader accepts, each as the kit has it. Every other file
+a section includes is the kit's own. Parsing the kit's other FET subcircuits
+took 5.6 s of the 6 s that a deck spent loading models, and the cut library
+loads in 0.6 s. It is written once per process, by a rename, to
+build/models/DIGEST, where DIGEST comes from the text of the kit's combined
+library and models_fet.spice, so a process on another kit writes another
+folder. tests/kit.test runs one inv_8 delay deck at tt on the kit's library
+and on the cut one and requires the same measures, and tests/grid_review.test
+does the same at ss and ff.
 
 Each point writes a ``point = K name = value ...`` line to measure.txt. The
 parser fails on a missing or repeated point, an empty value (a failed
@@ -170,28 +173,21 @@ points.
 
 The base grid has eight slews from 5 ps to 1.5 ns and eight loads from 0.5 fF
 to the end of the load axis, both geometric and rounded to four significant
-digits. Every interval midpoint along each axis, at every grid value of the
-other axis, is then simulated. Where linear interpolation misses the simulated
-value by more than 2.5% or 1 ps, whichever is larger, the interval is split at
-its midpoint. A cell centre is simulated only where its four edge midpoints
-predict a miss of at least 0.35 of that bound: the prediction is the bilinear
-value of its corners plus the mean interpolation error of its two slew edges
-and that of its two load edges, which is exact for a quantity quadratic along
-each axis with a bilinear term. A simulated centre that misses and that
-neither axis check explains splits both axes. Rounds repeat until nothing
-misses or an axis holds 16 points, and the timing report gives the worst
-remaining miss, where it lies, and the largest prediction of a centre that was
-not simulated. On the simulated points of the cold run of fdcc567, replayed
-through the rule, a share of 0.35 ended every arc of the twelve cells on the
-grid that simulating every centre had given, with 12.6% fewer points. A share
-of 0.5 left out a missing centre of hd mux2i_1 S to Y, whose cell_fall at the
-largest load rises and falls by about 4% between 0.87 ns and 1.1 ns of slew,
-and that grid then grew another way.
+digits. Every interval midpoint along each axis and every cell centre is then
+simulated. Where linear or bilinear interpolation misses the simulated value
+by more than 2.5% or 1 ps, whichever is larger, the interval is split at its
+midpoint. A miss at a cell centre that neither axis check explains splits both
+axes. Rounds repeat until nothing misses or an axis holds 16 points, and the
+timing report gives the worst remaining miss and where it lies. A rule that
+simulated a centre only where its four edge midpoints predicted a miss was
+tried and withdrawn (design review rows 31 to 35): it saved 12.6% of the
+points of the twelve cells at tt, but a crease along a cell's diagonal, as
+where an output transition stops following a slow input, leaves every edge
+midpoint exact, and at ss its predictions missed by up to 3.2 times the bound.
 
 The points of every state of a cell go into the same decks, up to 300 points
 a deck, and every input is driven by a source whose corners each point sets.
-Each round runs two batches, the grid points and edge midpoints first and the
-chosen centres second.
+A deck loads the models once for a whole refinement round of the cell.
 
 The states of one arc share a grid, whose load axis ends at the smallest end
 of its states. Each quantity is judged for every state and for the slowest
@@ -209,8 +205,8 @@ signoff report and the timing report of the CI sample).
 Internal power is the supply energy of each output edge less leakage over the
 window, and less the load's CV² on a rising output.
 
-Each three-state arc has a grid of its own, refined by the same rule of edge
-midpoints and predicted centres from the same base axes, with the load axis ending where the combinational
+Each three-state arc has a grid of its own, refined by the same midpoint rule
+from the same base axes, with the load axis ending where the combinational
 arcs to the same output end, so that max_capacitance stays theirs. A disable
 arc's grid has the slew axis alone (see below). The rule
 judges the slowest state of each output edge, which the arc's one timing

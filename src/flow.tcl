@@ -600,8 +600,8 @@ proc ::mazarc::flow::deck_seconds {} {
 
 proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner generator seconds} {
     set lines [list "# NLDM grids at $corner" "" \
-        "| arc | states | slews | loads | max load (pF) | rounds | simulated points a state | worst midpoint / bound | at (table, slew ns, load pF) | worst centre left out / bound |" \
-        "|---|---|---|---|---|---|---|---|---|---|"]
+        "| arc | states | slews | loads | max load (pF) | rounds | simulated points a state | worst midpoint / bound | at (table, slew ns, load pF) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
     set seen {}
     set entries 0
     dict for {id table} $tables {
@@ -612,12 +612,12 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
         dict set seen $arc 1
         set bench [dict get $table bench]
         incr entries [expr {[dict get $table states] * [llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]
-        lappend lines [format "| %s | %d | %d | %d | %.4g | %d | %d | %.2f%s | %s | %.2f |" \
+        lappend lines [format "| %s | %d | %d | %d | %.4g | %d | %d | %.2f%s | %s |" \
             "[dict get $bench lib]/[dict get $bench cell]/[dict get $bench related_pin]-[dict get $bench pin]" \
             [dict get $table states] [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
             [lindex [dict get $table index_2] end] [dict get $table rounds] [dict get $table simulated] \
             [dict get $table worst_midpoint] [expr {[dict get $table capped] ? " (axis capped at 16 points)" : ""}] \
-            [join [dict get $table worst_where] {, }] [dict get $table worst_predicted]]
+            [join [dict get $table worst_where] {, }]]
     }
     dict for {key arcs} $three_state_arcs {
         lassign $key lib cell
@@ -632,12 +632,12 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
                 set where [lrange $where 0 1]
             }
             incr entries [expr {[llength [dict get $arc states]] * [llength [dict get $group index_1]] * max(1, [llength $loads])}]
-            lappend lines [format "| %s/%s/%s-%s %s | %d | %d | %s | %s | %d | %d | %.2f%s | %s | %.2f |" \
+            lappend lines [format "| %s/%s/%s-%s %s | %d | %d | %s | %s | %d | %d | %.2f%s | %s |" \
                 $lib [::mazarc::kit::cell_name $lib $cell] [dict get $group related_pin] [dict get $group pin] [dict get $group timing_type] \
                 [llength [dict get $arc states]] [llength [dict get $group index_1]] $load_count \
                 $load_end [dict get $arc rounds] [dict get $arc simulated] \
                 [dict get $arc worst_midpoint] [expr {[dict get $arc capped] ? " (axis capped at 16 points)" : ""}] \
-                [join $where {, }] [dict get $arc worst_predicted]]
+                [join $where {, }]]
         }
     }
     lappend lines "" "Made by `$generator` in [format %.0f $seconds] s of wall time."
@@ -647,7 +647,7 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
     } else {
         lappend lines "" "Cost per transient point: not measured in this run, because too few delay decks ran (the rest came from the cache)."
     }
-    lappend lines "" "The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint or a simulated cell centre, as a share of the refinement bound of 2.5% or 1 ps, in the last round. Every interval midpoint of both axes is simulated, and a cell centre only where the errors at its four edge midpoints predict at least $::mazarc::timing::centre_share of the bound there; the last column is the largest such prediction of a centre that was not simulated. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds. A disable arc is timed by the driver's turn-off current over the slew alone, so it has no load axis."
+    lappend lines "" "The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds. A disable arc is timed by the driver's turn-off current over the slew alone, so it has no load axis."
 
     # disable delays beside the kit's
     set disable_lines [disable_comparison $three_state_arcs $corner]

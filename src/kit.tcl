@@ -15,7 +15,7 @@ namespace eval ::mazarc::kit {
     variable cells {o2bb2ai_1 mux2i_1 xnor2_1 nand3b_4 einvp_1 inv_8}
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable model_library ""
+    variable model_libraries {}
 }
 
 proc ::mazarc::kit::pdk_root {} {
@@ -67,22 +67,25 @@ proc ::mazarc::kit::combined_file {} {
 # the combined library's corner sections with models_fet.spice cut to the FET subcircuits that the
 # netlist reader accepts, written under build/models once per process. Parsing the kit's other FET
 # subcircuits took 5.6 s of the 6 s model load of every deck; the kept subcircuits are the kit's
-# text, and every other include of a section is the kit's own file.
+# text, and every other include of a section is the kit's own file. The folder is named by a digest
+# of the kit's two files, so that a process on another kit never rewrites the library that a
+# running one loads.
 proc ::mazarc::kit::model_file {} {
     variable root
-    variable model_library
-    if {$model_library ne "" && [file isfile $model_library]} {
-        return $model_library
-    }
+    variable model_libraries
     set combined [combined_file]
-    set folder [file join $root build models]
+    if {[dict exists $model_libraries $combined] && [file isfile [dict get $model_libraries $combined]]} {
+        return [dict get $model_libraries $combined]
+    }
+    set source [file join [file dirname $combined] continuous models_fet.spice]
+    set digest [::mazarc::deck::digest "$combined\n[read_text $combined]\n[read_text $source]"]
+    set folder [file join $root build models [string range $digest 0 15]]
     set fets [file join $folder models_fet.spice]
     set library [file join $folder sky130.lib.spice]
     file mkdir $folder
-    replace_file $fets [fet_subset [file join [file dirname $combined] continuous models_fet.spice] \
-        [dict keys $::mazarc::netlist::models]]
+    replace_file $fets [fet_subset $source [dict keys $::mazarc::netlist::models]]
     replace_file $library [corner_sections $combined [lmap corner [corners] {dict get [corner $corner] section}] $fets]
-    set model_library $library
+    dict set model_libraries $combined $library
     return $library
 }
 

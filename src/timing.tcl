@@ -446,6 +446,26 @@ proc ::mazarc::timing::excess {measured predicted} {
 
 # grid refinement
 
+proc ::mazarc::timing::checks {slews loads} {
+    set wanted {}
+    set slew_middles [midpoints $slews]
+    set load_middles [midpoints $loads]
+    foreach slew $slews {
+        foreach load $loads {
+            lappend wanted [list $slew $load]
+        }
+        foreach load $load_middles {
+            lappend wanted [list $slew $load]
+        }
+    }
+    foreach slew $slew_middles {
+        foreach load [concat $loads $load_middles] {
+            lappend wanted [list $slew $load]
+        }
+    }
+    return $wanted
+}
+
 proc ::mazarc::timing::value {points slew load quantity} {
     set key [point_key $slew $load]
     if {![dict exists $points $key $quantity]} {
@@ -454,9 +474,8 @@ proc ::mazarc::timing::value {points slew load quantity} {
     return [dict get $points $key $quantity]
 }
 
-# excess of linear interpolation at every interval midpoint of one axis, at each value of the
-# other, or at those of them that judged holds as point keys
-proc ::mazarc::timing::edge_excess {points quantity slews loads axis {judged all}} {
+# excess of linear interpolation at every interval midpoint of one axis, at each value of the other
+proc ::mazarc::timing::edge_excess {points quantity slews loads axis} {
     if {$axis eq "slew"} {
         lassign [list $slews $loads] along across
     } else {
@@ -471,9 +490,6 @@ proc ::mazarc::timing::edge_excess {points quantity slews loads axis {judged all
             set places [lmap position [list $low $high $middle] {
                 expr {$axis eq "slew" ? [list $position $other] : [list $other $position]}
             }]
-            if {$judged ne "all" && ![dict exists $judged [point_key {*}[lindex $places 2]]]} {
-                continue
-            }
             lassign [lmap place $places {value $points {*}$place $quantity}] at_low at_high at_middle
             lappend found [list $i [excess $at_middle [expr {(1 - $u) * $at_low + $u * $at_high}]] [lindex $places 2]]
         }
@@ -481,22 +497,11 @@ proc ::mazarc::timing::edge_excess {points quantity slews loads axis {judged all
     return $found
 }
 
-# which intervals of each axis to split, and the worst excess seen, over every midpoint and centre
-# of the grid, or over the places given as point keys
-proc ::mazarc::timing::judge {points slews loads {names ""} {places all}} {
+# which intervals of each axis to split, and the worst excess seen
+proc ::mazarc::timing::judge {points slews loads {names ""}} {
     variable quantities
     if {$names eq ""} {
         set names $quantities
-    }
-    set judged all
-    if {$places ne "all"} {
-        set judged [dict create]
-    }
-    foreach place [expr {$places eq "all" ? {} : $places}] {
-        if {![dict exists $points $place]} {
-            error "no simulated point at slew [lindex $place 0] ns, load [lindex $place 1] pF"
-        }
-        dict set judged $place 1
     }
     set split_slews {}
     set split_loads {}
@@ -507,7 +512,7 @@ proc ::mazarc::timing::judge {points slews loads {names ""} {places all}} {
 
     foreach quantity $names {
         foreach {axis split} {slew split_slews load split_loads} {
-            foreach miss [edge_excess $points $quantity $slews $loads $axis $judged] {
+            foreach miss [edge_excess $points $quantity $slews $loads $axis] {
                 lassign $miss interval ratio place
                 if {$ratio > $worst} {
                     set worst $ratio
@@ -524,10 +529,6 @@ proc ::mazarc::timing::judge {points slews loads {names ""} {places all}} {
     foreach quantity $names {
         foreach i [lsearch -all $slew_middles *] {
             foreach j [lsearch -all $load_middles *] {
-                set centre [point_key [lindex $slew_middles $i] [lindex $load_middles $j]]
-                if {$judged ne "all" && ![dict exists $judged $centre]} {
-                    continue
-                }
                 set rows {}
                 foreach slew [lrange $slews $i [expr {$i + 1}]] {
                     lappend rows [lmap load [lrange $loads $j [expr {$j + 1}]] {value $points $slew $load $quantity}]
@@ -547,133 +548,6 @@ proc ::mazarc::timing::judge {points slews loads {names ""} {places all}} {
         }
     }
     return [list [lsort -integer [dict keys $split_slews]] [lsort -integer [dict keys $split_loads]] $worst $where]
-}
-
-# cell centres chosen by prediction
-
-namespace eval ::mazarc::timing {
-    # a cell centre is simulated where the excess of bilinear interpolation that its four simulated
-    # edge midpoints predict there reaches this share of the refinement bound
-    variable centre_share 0.35
-}
-
-# grid points and interval midpoints of both axes, which every round simulates
-proc ::mazarc::timing::edge_places {slews loads} {
-    set places {}
-    set slew_middles [midpoints $slews]
-    foreach slew [lsort -real [concat $slews $slew_middles]] {
-        foreach load $loads {
-            lappend places [list $slew $load]
-        }
-    }
-    foreach slew $slews {
-        foreach load [midpoints $loads] {
-            lappend places [list $slew $load]
-        }
-    }
-    return $places
-}
-
-# one state's KEYS at every cell centre: bilinear interpolation plus the mean interpolation error of
-# its two slew edges and that of its two load edges, which is exact where a quantity is quadratic
-# along each axis; a simulated centre keeps its own value
-proc ::mazarc::timing::predicted_centres {points slews loads keys} {
-    set slew_middles [midpoints $slews]
-    set load_middles [midpoints $loads]
-    set found {}
-    foreach i [lsearch -all $slew_middles *] slew $slew_middles {
-        set slew_pair [lrange $slews $i [expr {$i + 1}]]
-        set u [expr {($slew - [lindex $slew_pair 0]) / ([lindex $slew_pair 1] - [lindex $slew_pair 0])}]
-        foreach j [lsearch -all $load_middles *] load $load_middles {
-            set load_pair [lrange $loads $j [expr {$j + 1}]]
-            set v [expr {($load - [lindex $load_pair 0]) / ([lindex $load_pair 1] - [lindex $load_pair 0])}]
-            set place [point_key $slew $load]
-            foreach key $keys {
-                if {[dict exists $points $place $key]} {
-                    dict set found $place $key [dict get $points $place $key]
-                    continue
-                }
-                set corners [lmap s $slew_pair {lmap l $load_pair {value $points $s $l $key}}]
-                set error 0.0
-                foreach s $slew_pair row $corners {
-                    lassign $row low high
-                    set error [expr {$error + 0.5 * ([value $points $s $load $key] - ((1 - $v) * $low + $v * $high))}]
-                }
-                foreach l $load_pair column [list [lmap row $corners {lindex $row 0}] [lmap row $corners {lindex $row 1}]] {
-                    lassign $column low high
-                    set error [expr {$error + 0.5 * ([value $points $slew $l $key] - ((1 - $u) * $low + $u * $high))}]
-                }
-                dict set found $place $key [expr {[lookup $slew_pair $load_pair $corners $slew $load] + $error}]
-            }
-        }
-    }
-    return $found
-}
-
-# the cell centres of a grid to simulate: those that every state has simulated already, and those
-# where the predicted excess of any name reaches centre_share. STATES holds each state's points with
-# every grid point and edge midpoint, MERGE is a command that makes one entry with every name from the
-# states' entries at one place. Returns the centres as {slew load}, and the largest predicted excess
-# of a centre left out with its name and place.
-proc ::mazarc::timing::centre_places {slews loads states merge names} {
-    variable quantities
-    variable centre_share
-    set corner [point_key [lindex $slews 0] [lindex $loads 0]]
-    set predicted [lmap points $states {
-        set keys [lmap key $quantities {
-            if {![dict exists $points $corner $key]} continue
-            set key
-        }]
-        predicted_centres $points $slews $loads $keys
-    }]
-    set entries {}
-    foreach slew $slews {
-        foreach load $loads {
-            set place [point_key $slew $load]
-            dict set entries $place [{*}$merge [lmap points $states {dict get $points $place}]]
-        }
-    }
-
-    set chosen {}
-    set worst 0.0
-    set where {}
-    set slew_middles [midpoints $slews]
-    set load_middles [midpoints $loads]
-    foreach i [lsearch -all $slew_middles *] slew $slew_middles {
-        set slew_pair [lrange $slews $i [expr {$i + 1}]]
-        foreach j [lsearch -all $load_middles *] load $load_middles {
-            set load_pair [lrange $loads $j [expr {$j + 1}]]
-            set place [point_key $slew $load]
-            set simulated 1
-            foreach points $states {
-                if {![dict exists $points $place]} {
-                    set simulated 0
-                }
-            }
-            if {$simulated} {
-                lappend chosen [list $slew $load]
-                continue
-            }
-            set entry [{*}$merge [lmap values $predicted {dict get $values $place}]]
-            set largest 0.0
-            set largest_name {}
-            foreach name $names {
-                set rows [lmap s $slew_pair {lmap l $load_pair {dict get $entries [point_key $s $l] $name}}]
-                set ratio [excess [dict get $entry $name] [lookup $slew_pair $load_pair $rows $slew $load]]
-                if {$ratio > $largest} {
-                    set largest $ratio
-                    set largest_name $name
-                }
-            }
-            if {$largest >= $centre_share} {
-                lappend chosen [list $slew $load]
-            } elseif {$largest > $worst} {
-                set worst $largest
-                set where [list $largest_name $slew $load]
-            }
-        }
-    }
-    list $chosen $worst $where
 }
 
 # splits the chosen intervals while the axis stays within max_points
@@ -810,22 +684,6 @@ proc ::mazarc::timing::arc_key {id} {
     return [join [lrange [split $id /] 0 3] /]
 }
 
-# one entry of an arc's states at one place: a single state's own, or the slowest state's with
-# every state's quantities under names that start with its when
-proc ::mazarc::timing::merged_entry {whens entries} {
-    variable quantities
-    if {[llength $entries] == 1} {
-        return [lindex $entries 0]
-    }
-    set entry [slowest_entry $entries]
-    foreach when $whens values $entries {
-        foreach quantity $quantities {
-            dict set entry "$when $quantity" [dict get $values $quantity]
-        }
-    }
-    return $entry
-}
-
 # the states of one arc share a grid, so each quantity is judged per state and on the slowest state
 # at every point, which is what the default timing group holds
 proc ::mazarc::timing::arc_points {grid} {
@@ -843,49 +701,21 @@ proc ::mazarc::timing::arc_points {grid} {
         if {[llength $per_state] != [llength $states]} {
             continue
         }
-        dict set merged $key [merged_entry [dict get $grid whens] $per_state]
+        set entry [slowest_entry $per_state]
+        foreach when [dict get $grid whens] values $per_state {
+            foreach quantity $quantities {
+                dict set entry "$when $quantity" [dict get $values $quantity]
+            }
+        }
+        dict set merged $key $entry
     }
     set names $quantities
-    if {[llength $states] > 1} {
-        foreach when [dict get $grid whens] {
-            foreach quantity $quantities {
-                lappend names "$when $quantity"
-            }
+    foreach when [dict get $grid whens] {
+        foreach quantity $quantities {
+            lappend names "$when $quantity"
         }
     }
     return [list $merged $names]
-}
-
-proc ::mazarc::timing::lambda {arguments body} {
-    list apply [list $arguments $body ::mazarc::timing]
-}
-
-# simulates, in one batch, the places that PLACES (a command given a grid) names for every open
-# grid and that a state of it lacks
-proc ::mazarc::timing::fill_points {benches grids places} {
-    set wanted {}
-    dict for {arc grid} $grids {
-        if {[dict get $grid done]} {
-            continue
-        }
-        set chosen [{*}$places $grid]
-        foreach id [dict get $grid states] {
-            set missing {}
-            foreach point $chosen {
-                if {![dict exists $grid points $id [point_key {*}$point]]} {
-                    lappend missing $point
-                }
-            }
-            if {[llength $missing]} {
-                dict set wanted $id $missing
-            }
-        }
-    }
-    dict for {id found} [simulate $benches $wanted] {
-        set arc [arc_key $id]
-        dict set grids $arc points $id [dict merge [dict get $grids $arc points $id] $found]
-    }
-    return $grids
 }
 
 # NLDM tables of many arc states, refined together so that each round is one batch
@@ -912,25 +742,32 @@ proc ::mazarc::timing::characterise {benches} {
         dict set grids $arc [dict merge $grid [dict create \
             slews [geometric $slew_min $slew_max $base_points] \
             loads [geometric $load_min [dict get $grid load_max] $base_points] \
-            done 0 capped 0 worst 0.0 where {} rounds 0 centres {} predicted 0.0 predicted_where {}]]
+            done 0 capped 0 worst 0.0 where {} rounds 0]]
     }
 
     while 1 {
-        # grid points and edge midpoints, then the centres that their edges put near the bound
-        set grids [fill_points $benches $grids [lambda {grid} {edge_places [dict get $grid slews] [dict get $grid loads]}]]
+        set wanted {}
         dict for {arc grid} $grids {
             if {[dict get $grid done]} {
                 continue
             }
-            set states [lmap id [dict get $grid states] {dict get $grid points $id}]
-            lassign [arc_points $grid] points names
-            lassign [centre_places [dict get $grid slews] [dict get $grid loads] $states \
-                [list ::mazarc::timing::merged_entry [dict get $grid whens]] $names] centres predicted where
-            dict set grids $arc centres $centres
-            dict set grids $arc predicted $predicted
-            dict set grids $arc predicted_where $where
+            set places [checks [dict get $grid slews] [dict get $grid loads]]
+            foreach id [dict get $grid states] {
+                set missing {}
+                foreach point $places {
+                    if {![dict exists $grid points $id [point_key {*}$point]]} {
+                        lappend missing $point
+                    }
+                }
+                if {[llength $missing]} {
+                    dict set wanted $id $missing
+                }
+            }
         }
-        set grids [fill_points $benches $grids [lambda {grid} {dict get $grid centres}]]
+        dict for {id found} [simulate $benches $wanted] {
+            set arc [arc_key $id]
+            dict set grids $arc points $id [dict merge [dict get $grids $arc points $id] $found]
+        }
 
         set open 0
         dict for {arc grid} $grids {
@@ -938,10 +775,7 @@ proc ::mazarc::timing::characterise {benches} {
                 continue
             }
             lassign [arc_points $grid] points names
-            set places [lmap place [concat [edge_places [dict get $grid slews] [dict get $grid loads]] [dict get $grid centres]] {
-                point_key {*}$place
-            }]
-            set grid [refine_grid $grid {*}[judge $points [dict get $grid slews] [dict get $grid loads] $names $places]]
+            set grid [refine_grid $grid {*}[judge $points [dict get $grid slews] [dict get $grid loads] $names]]
             dict set grids $arc $grid
             if {![dict get $grid done]} {
                 incr open
@@ -965,7 +799,6 @@ proc ::mazarc::timing::table {bench grid id} {
     set points [dict get $grid points $id]
     set table [dict create bench $bench index_1 $slews index_2 $loads \
         rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] worst_where [dict get $grid where] capped [dict get $grid capped] \
-        worst_predicted [dict get $grid predicted] predicted_where [dict get $grid predicted_where] \
         simulated [dict size $points] states [llength [dict get $grid states]]]
     foreach quantity {cell_rise rise_transition cell_fall fall_transition supply_rise supply_fall window} {
         set rows {}

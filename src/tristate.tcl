@@ -573,7 +573,7 @@ proc ::mazarc::tristate::view_grids {lib corner view slews loads} {
             set index
         }]
         set grid [dict create arc $arc states $states slews $slews loads $loads method pull judged 1 \
-            points [dict create] centres {} predicted 0.0 done 0 capped 0 worst 0.0 where {} rounds 0]
+            points [dict create] done 0 capped 0 worst 0.0 where {} rounds 0]
         if {[method_of $type] eq "hold"} {
             dict set grids $key/power [dict replace $grid judged 0]
             dict set grid method hold
@@ -584,9 +584,8 @@ proc ::mazarc::tristate::view_grids {lib corner view slews loads} {
     list $benches $grids
 }
 
-# simulates the points that the open grids of every cell lack, in one batch: with mode edges the
-# grid and its edge midpoints, with mode centres the cell centres chosen for the grid, with mode
-# grid the grid alone; an unjudged grid takes its grid alone with modes edges and grid
+# simulates the points that the open grids of every cell lack, in one batch: with mode checks
+# the grid and its midpoints, with mode grid the grid alone, and an unjudged grid always alone
 proc ::mazarc::tristate::fill_grids {cells mode args} {
     set sets {}
     set owners {}
@@ -595,10 +594,8 @@ proc ::mazarc::tristate::fill_grids {cells mode args} {
             if {[dict get $grid done]} {
                 continue
             }
-            if {$mode eq "edges" && [dict get $grid judged]} {
-                set places [::mazarc::timing::edge_places [dict get $grid slews] [dict get $grid loads]]
-            } elseif {$mode eq "centres"} {
-                set places [expr {[dict get $grid judged] ? [dict get $grid centres] : {}}]
+            if {$mode eq "checks" && [dict get $grid judged]} {
+                set places [::mazarc::timing::checks [dict get $grid slews] [dict get $grid loads]]
             } else {
                 set places {}
                 foreach slew [dict get $grid slews] {
@@ -657,19 +654,7 @@ proc ::mazarc::tristate::characterise {corner views load_ends args} {
     }
 
     while 1 {
-        # grid points and edge midpoints, then the centres that their edges put near the bound
-        set cells [fill_grids $cells edges {*}$args]
-        dict for {key cell} $cells {
-            dict for {arc grid} [dict get $cell grids] {
-                if {[dict get $grid done] || ![dict get $grid judged]} {
-                    continue
-                }
-                lassign [centre_places [dict get $cell benches] $grid] centres predicted where
-                dict set cells $key grids $arc centres $centres
-                dict set cells $key grids $arc predicted $predicted
-            }
-        }
-        set cells [fill_grids $cells centres {*}$args]
+        set cells [fill_grids $cells checks {*}$args]
 
         # judge each open grid on the slowest state of each edge, and split where it misses
         set open 0
@@ -715,17 +700,8 @@ proc ::mazarc::tristate::cell_arcs {benches grids} {
     return $arcs
 }
 
-# the centres of a grid to simulate, by the timing stage's rule on the slowest state of each edge
-proc ::mazarc::tristate::centre_places {benches grid} {
-    variable quantities
-    set states [dict get $grid states]
-    ::mazarc::timing::centre_places [dict get $grid slews] [dict get $grid loads] \
-        [lmap index $states {dict get $grid points $index}] \
-        [list [namespace which slowest_entry] [lmap index $states {lindex $benches $index}]] $quantities
-}
-
-# one round of the midpoint rule on a grid whose edge midpoints and chosen centres are simulated:
-# judged on the slowest state of each output edge, split where it misses, done where no axis grew
+# one round of the midpoint rule on a grid whose check points are all simulated: judged on the
+# slowest state of each output edge, split where it misses, done where no axis grew
 proc ::mazarc::tristate::judge_grid {benches grid} {
     variable quantities
     set states [dict get $grid states]
@@ -740,10 +716,7 @@ proc ::mazarc::tristate::judge_grid {benches grid} {
         }]
         dict set merged $place [slowest_entry $state_benches $entries]
     }
-    set places [lmap place [concat [::mazarc::timing::edge_places [dict get $grid slews] [dict get $grid loads]] \
-        [dict get $grid centres]] {::mazarc::timing::point_key {*}$place}]
-    ::mazarc::timing::refine_grid $grid {*}[::mazarc::timing::judge $merged [dict get $grid slews] [dict get $grid loads] \
-        $quantities $places]
+    ::mazarc::timing::refine_grid $grid {*}[::mazarc::timing::judge $merged [dict get $grid slews] [dict get $grid loads] $quantities]
 }
 
 # the three-state arcs of one cell view on given axes, without refinement; options go to the batch
@@ -798,7 +771,7 @@ proc ::mazarc::tristate::arc_tables {benches grid power} {
     }]
     set simulated [dict size [dict get $grid points [lindex $states 0]]]
     dict create group $group states $state_tables power_index_1 $power_slews power_index_2 $power_loads \
-        rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] worst_predicted [dict get $grid predicted] \
+        rounds [dict get $grid rounds] worst_midpoint [dict get $grid worst] \
         worst_where [dict get $grid where] capped [dict get $grid capped] simulated $simulated
 }
 

@@ -318,17 +318,16 @@ test flow-report-1 {the timing report lists each three-state grid under its timi
 } -body {
     set table [dict merge [delay_table negative_unate TE 1.0] [dict create \
         bench [dict create lib hd cell einvp_1 related_pin A pin Z] states 1 rounds 2 simulated 9 worst_midpoint 0.5 \
-        worst_where {cell_fall 0.01 0.001} capped 0 worst_predicted 0.31]]
-    set arcs [lmap arc $einvp_arcs predicted {0.27 0.0} {
-        dict merge $arc [dict create rounds 3 simulated 12 worst_midpoint 0.75 worst_where {cell_rise 0.2 0.01} capped 1 \
-            worst_predicted $predicted]
+        worst_where {cell_fall 0.01 0.001} capped 0]]
+    set arcs [lmap arc $einvp_arcs {
+        dict merge $arc {rounds 3 simulated 12 worst_midpoint 0.75 worst_where {cell_rise 0.2 0.01} capped 1}
     }]
     set report [mazarc::flow::timing_report [dict create hd/einvp_1/A/Z/0 $table] [dict create {hd einvp_1} $arcs] {} \
         tt_025C_1v80 test 1.0]
     lsearch -all -inline [split $report \n] {| hd/*}
 } -cleanup {
     set mazarc::run::timings $saved
-} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 | 0.31 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 | 0.27 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | none | - | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2 | 0.00 |}}
+} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | none | - | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2 |}}
 
 # cost of a made-up run: 500 s of deck CPU for 1000 entries is 0.5 s an entry and 2500 points 2.5 an
 # entry; fdcc567 spent 7890 s on 7404 entries, 1.066 s an entry

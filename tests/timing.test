@@ -162,9 +162,9 @@ test timing-midpoints-1 {midpoints to four digits} -body {
         [mazarc::timing::midpoints {1 1.2345}] [mazarc::timing::midpoints {1}]
 } -result {{1.5 3.0} 0.00814 1.117 {}}
 
-test timing-edge-places-1 {grid and edge midpoints of a 2 by 3 grid, no centre} -body {
-    lsort [mazarc::timing::edge_places {1 2} {10 20 40}]
-} -result [lsort {{1 10} {1 20} {1 40} {1 15.0} {1 30.0} {2 10} {2 20} {2 40} {2 15.0} {2 30.0} {1.5 10} {1.5 20} {1.5 40}}]
+test timing-checks-1 {grid, midpoints and centres of a 2 by 2 grid} -body {
+    lsort [mazarc::timing::checks {1 2} {10 20}]
+} -result [lsort {{1 10} {1 20} {1 15.0} {2 10} {2 20} {2 15.0} {1.5 10} {1.5 20} {1.5 15.0}}]
 
 # refinement bound
 test timing-misses-1 {just past and just inside 2.5%} -body {
@@ -304,123 +304,6 @@ test timing-judge-15 {worst excess across quantities, in both orders} -body {
 test timing-judge-16 {a missing point is an error} -body {
     mazarc::timing::judge [dict remove [plain_points] [mazarc::timing::point_key 0.3 0.03]] $slews $loads
 } -returnCodes error -result {no simulated cell_rise at slew 0.3 ns, load 0.03 pF}
-
-test timing-judge-17 {judged places only: a miss at a centre left out splits nothing} -body {
-    set points [missed [plain_points] cell_rise 0.3 0.03 1.5]
-    set places [lmap place [mazarc::timing::edge_places $slews $loads] {mazarc::timing::point_key {*}$place}]
-    list [lrange [mazarc::timing::judge $points $slews $loads {} $places] 0 1] \
-        [lrange [mazarc::timing::judge $points $slews $loads {} [linsert $places end [mazarc::timing::point_key 0.3 0.03]]] 0 1]
-} -result {{{} {}} {1 1}}
-
-test timing-judge-18 {a judged place that was never simulated is an error} -body {
-    mazarc::timing::judge [dict remove [plain_points] [mazarc::timing::point_key 0.15 0.01]] $slews $loads {} \
-        [list [mazarc::timing::point_key 0.15 0.01]]
-} -returnCodes error -result {no simulated point at slew 0.15 ns, load 0.01 pF}
-
-test timing-judge-19 {an empty list of places judges nothing} -body {
-    mazarc::timing::judge [missed [plain_points] cell_rise 0.15 0.01 3.0] $slews $loads {} {}
-} -result {{} {} 0.0 {}}
-
-# centres predicted from their edges, on a table whose corners all differ; f is quadratic along
-# each axis with a bilinear term, where the prediction is exact
-proc curved {slew load} {
-    expr {0.3 + 0.8 * $slew + 3.0 * $load + 5.0 * $slew * $load + 0.6 * $slew ** 2 + 40.0 * $load ** 2}
-}
-
-proc curved_points {slews loads {key cell_rise}} {
-    set points {}
-    foreach place [mazarc::timing::edge_places $slews $loads] {
-        dict set points [mazarc::timing::point_key {*}$place] $key [curved {*}$place]
-    }
-    return $points
-}
-
-test timing-centres-1 {predicted centres equal the surface off the grid in both axes and in the last interval} -body {
-    set predicted [mazarc::timing::predicted_centres [curved_points $slews $loads] $slews $loads cell_rise]
-    lmap place {{0.15 0.015} {0.3 0.03} {0.15 0.03} {0.3 0.015}} {
-        expr {abs([dict get $predicted [mazarc::timing::point_key {*}$place] cell_rise] - [curved {*}$place]) < 1e-12}
-    }
-} -result {1 1 1 1}
-
-test timing-centres-2 {a simulated centre keeps its own value} -body {
-    set points [curved_points $slews $loads]
-    dict set points [mazarc::timing::point_key 0.3 0.03] cell_rise 9.0
-    dict get [mazarc::timing::predicted_centres $points $slews $loads cell_rise] [mazarc::timing::point_key 0.3 0.03] cell_rise
-} -result 9.0
-
-test timing-centres-3 {a missing edge midpoint is an error} -body {
-    mazarc::timing::predicted_centres [dict remove [curved_points $slews $loads] [mazarc::timing::point_key 0.15 0.04]] \
-        $slews $loads cell_rise
-} -returnCodes error -result {no simulated cell_rise at slew 0.15 ns, load 0.04 pF}
-
-# one cell whose delay bows along the slew by a chosen share of the refinement bound at its centre:
-# zero at both slews and e at the slew midpoint, on a plane through 1 ns at the centre whose corners
-# all differ, so the centre is predicted 1 + e
-proc bowed {share} {
-    set bow [expr {$share * 0.025 / (1.0 - $share * 0.025)}]
-    set points {}
-    foreach slew {0.1 0.2 0.3} {
-        foreach load {0.001 0.002 0.003} {
-            set value [expr {1.0 + 0.5 * ($slew - 0.2) + ($load - 0.002) + $bow * ($slew - 0.1) * (0.3 - $slew) / 0.01}]
-            dict set points [mazarc::timing::point_key $slew $load] cell_rise $value
-        }
-    }
-    dict unset points [mazarc::timing::point_key 0.2 0.002]
-    return $points
-}
-
-proc centre_choice {states {names cell_rise}} {
-    mazarc::timing::centre_places {0.1 0.3} {0.001 0.003} $states [list mazarc::timing::merged_entry {}] $names
-}
-
-test timing-centres-4 {a centre predicted just past the share is simulated, just inside it is not} -body {
-    set past [centre_choice [list [bowed [expr {$mazarc::timing::centre_share + 0.01}]]]]
-    set inside [centre_choice [list [bowed [expr {$mazarc::timing::centre_share - 0.01}]]]]
-    list [lindex $past 0] [lindex $inside 0] [format %.4f [lindex $inside 1]] [lindex $inside 2]
-} -match near -result [list {{0.2 0.002}} {} [format %.4f [expr {$mazarc::timing::centre_share - 0.01}]] {cell_rise 0.2 0.002}]
-
-test timing-centres-5 {a centre simulated for every state is always judged} -body {
-    set points [bowed 0.0]
-    dict set points [mazarc::timing::point_key 0.2 0.002] cell_rise 5.0
-    lindex [centre_choice [list $points]] 0
-} -result {{0.2 0.002}}
-
-test timing-centres-6 {the largest prediction left out and its name, in both orders} -body {
-    set low [dict create]
-    set high [dict create]
-    dict for {key entry} [bowed 0.1] {
-        dict set low $key cell_rise [dict get $entry cell_rise]
-    }
-    dict for {key entry} [bowed 0.2] {
-        dict set high $key cell_rise [dict get $entry cell_rise]
-    }
-    set both [dict create]
-    dict for {key entry} $low {
-        dict set both $key [dict create cell_rise [dict get $entry cell_rise] cell_fall [dict get $high $key cell_rise]]
-    }
-    set swapped [dict create]
-    dict for {key entry} $low {
-        dict set swapped $key [dict create cell_rise [dict get $high $key cell_rise] cell_fall [dict get $entry cell_rise]]
-    }
-    set names {cell_rise cell_fall}
-    concat [lrange [centre_choice [list $both] $names] 1 2] [lrange [centre_choice [list $swapped] $names] 1 2]
-} -match near -result {0.2 {cell_fall 0.2 0.002} 0.2 {cell_rise 0.2 0.002}}
-
-test timing-centres-7 {the slowest of two states is predicted from each state's own centre} -body {
-    # the first state is flat, the second bows by 0.6 of the bound but lies below the first, so the
-    # default table's centre is flat and only the second state's own name asks for the centre
-    set flat [dict create]
-    set bent [dict create]
-    dict for {key entry} [bowed 0.6] {
-        dict set flat $key [dict create cell_rise 2.0 rise_transition 0.1 cell_fall 2.0 fall_transition 0.1]
-        dict set bent $key [dict create cell_rise [dict get $entry cell_rise] rise_transition 0.1 cell_fall 1.0 fall_transition 0.1]
-    }
-    set merge [list mazarc::timing::merged_entry {A B}]
-    set default [mazarc::timing::centre_places {0.1 0.3} {0.001 0.003} [list $flat $bent] $merge $mazarc::timing::quantities]
-    set named [lindex [mazarc::timing::arc_points [dict create states {0 1} whens {A B} points [dict create 0 $flat 1 $bent]]] 1]
-    set both [mazarc::timing::centre_places {0.1 0.3} {0.001 0.003} [list $flat $bent] $merge $named]
-    list [lindex $default 0] [lindex $both 0]
-} -result {{} {{0.2 0.002}}}
 
 # slowest state at every entry
 proc state_entry {rise fall {rise_transition 0.5} {fall_transition 0.6}} {

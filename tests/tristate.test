@@ -334,9 +334,8 @@ proc synthetic_grid {bend_slew bend_load} {
     global benches
     set slews {0.1 0.5 0.9}
     set loads {0.001 0.003}
-    set centres [list {0.3 0.002} {0.7 0.002}]
-    set grid [dict create arc {} states {2 3} slews $slews loads $loads points {} centres $centres done 0 capped 0 worst 0.0 where {} rounds 0]
-    foreach place [concat [mazarc::timing::edge_places $slews $loads] $centres] {
+    set grid [dict create arc {} states {2 3} slews $slews loads $loads points {} done 0 capped 0 worst 0.0 where {} rounds 0]
+    foreach place [mazarc::timing::checks $slews $loads] {
         lassign $place slew load
         set delay [expr {0.05 + 0.1 * $slew + 20.0 * $load}]
         if {$slew == $bend_slew || $load == $bend_load} {

@@ -37,7 +37,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 | OpenSTA 3.1 | reads every Liberty written, inside `signoff`; times the paths of the mapped design, reads its SPEF, writes and reads back an SDF of each path (sta/paths.tcl) |
 | Yosys 0.69 | reads every Liberty written, inside `signoff`; maps a small design on each written library with `abc -liberty` and proves the mapped netlist equal to the RTL (yosys/map.ys, yosys/equiv.ys) |
 | signoff | the project's sign-off of each written Liberty |
-| sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers; the decks load the corner sections of its combined model library, rewritten under build/models with models_fet.spice cut to the five FETs that the netlist reader accepts |
+| sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers; the decks load the corner sections of its combined model library, rewritten under build/models with models_fet.spice cut to the five FETs that the netlist reader accepts (doc/manual.rst, Decks and runner) |
 
 The noise sources of the p check are ngspice trrandom sources of type 2, each holding its Gaussian value for the hold time, seeded by `.options seed=N` in the deck. In ngspice 45 a trnoise source follows no seed and gives new values on every run, and `set rndseed` inside `.control` comes after trrandom is set up, so neither could give a check that repeats. One run with trnoise sources on each coupling is reported beside the gated runs as a cross-check that gates nothing.
 
