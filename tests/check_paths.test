@@ -310,6 +310,7 @@ test check_paths-5.1 {the longest path of the CI design recomputed by hand withi
         set report [dict get $timed "0 $edge"]
         lassign [hand_arrival $hand_liberty $design $cells $path $report] total stages
         set misses [hand_misses $stages]
+        puts [format "longest CI path, launch %s: %.5f ns by hand, %.5f ns by OpenSTA" $edge $total [dict get $report arrival]]
         expr {abs($total - [dict get $report arrival]) <= 0.001 && ![llength $misses]
             ? "ok" : "$edge: by hand $total ns, OpenSTA [dict get $report arrival] ns, stages off by more than 1 ps: $misses"}
     }
