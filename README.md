@@ -45,13 +45,13 @@ Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on
 
 ## Results
 
-The figures below come from a run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on 2026-12-20, whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). The characterise step of that `make` run took every deck from the cache of a `bin/mazarc characterise` run made just before it in the same build, so its timing report differs from the committed one only in the cost lines, and the committed one is that of the cold run named below.
+The figures below come from a cold run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on commit 04934ef on 2026-12-21, which shared the machine with a run of `.ci/run` on two other cores and whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores on commit 75869a2 (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). Commit 04934ef simulated a cell centre only where its edge midpoints predicted a miss, a rule that 75869a2 withdrew (doc/manual.rst, Timing). On the twelve cells both rules ended every arc on the same grid, and the cold characterise run of 75869a2 named below wrote the same Liberty files byte for byte. The committed timing report is that of the cold characterise run.
 
 | figure | hd | hdll | bound | run |
 |---|---|---|---|---|
-| signoff on the full library | SIGNOFF PASS, 331 arcs items | SIGNOFF PASS, 338 arcs items | SIGNOFF PASS | `make` (signoff/hd_full.toml, signoff/hdll_full.toml) |
-| median error against the kit's tables (signoff reference) | 9.4% | 13.7% | 25% | `make` |
-| worst unseen point, as a share of the delay or slew | 3.1% (inv_8 cell_fall, 3.83 ps on 123.07 ps) | 2.6% (nand3b_4 C to Y rise_transition, 21.58 ps on 833.17 ps) | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md, 2664 points) |
+| signoff on the full library | SIGNOFF PASS, 331 arcs items | SIGNOFF PASS, 338 arcs items | SIGNOFF PASS | `make` on 04934ef (signoff/hd_full.toml, signoff/hdll_full.toml) |
+| median error against the kit's tables (signoff reference) | 9.4% | 13.7% | 25% | `make` on 04934ef |
+| worst unseen point, as a share of the delay or slew | 3.1% (inv_8 cell_fall, 3.83 ps on 123.07 ps) | 2.6% (nand3b_4 C to Y rise_transition, 21.58 ps on 833.17 ps) | 5% or 2 ps | `make` on 04934ef (reports/offgrid_tt_025C_1v80.md, 2664 points) |
 | einvp_1 Z capacitance, A and TE low | 1.555 fF | 1.738 fF | | `make` (build/liberty) |
 | arcs left out of the written Liberty | einvp_1 TE to Z enable (a 'tool:' row) | none | | signoff/pending |
 | einvp_1 three-state grids, slews by loads | enable 14 x 14, disable 8 slews (no load axis) | enable 14 x 12, disable 8 slews (no load axis) | | `make` (reports/timing_tt_025C_1v80.md) |
@@ -70,21 +70,28 @@ The figures below come from a run of `make` with six workers at tt_025C_1v80 ove
 | E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 17.1% with leakage, 14.3% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells |
 | the linear_sigma_sum fault's point (hdll inv_8, 0.837 V, sigma 0.283 V, sigma_p 0.274 V) | | table 0.8926 against 0.8950 simulated; with the fault 0.8524, a miss of 0.043 | 0.03 | the fault's own deck (tests/cases/pnoise_fault_points.tcl), run here with the patch applied |
 | arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
-| cells of yosys/compare_select.v mapped by Yosys on the written library | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | the same | at least four of the six cells, proved equal to the RTL | `make` (reports/paths_compare_select_tt_025C_1v80.md) |
-| worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | +4.96% (b3 through xnor2_1, mux2i_1 A1, inv_8, nand3b_4 B and einvp_1 A to bus, launch fall) | +4.55% (the same path) | 10% | `make` (reports/paths_compare_select_tt_025C_1v80.md) |
-| largest change of an arrival with the SDF read back | 0.002 ps | 0.002 ps | 0.5 ps | `make` |
+| cells of yosys/compare_select.v mapped by Yosys on the written library | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | the same | at least four of the six cells, proved equal to the RTL | `make` on 04934ef (reports/paths_compare_select_tt_025C_1v80.md) |
+| worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | +4.96% (b3 through xnor2_1, mux2i_1 A1, inv_8, nand3b_4 B and einvp_1 A to bus, launch fall) | +4.55% (the same path) | 10% | `make` on 04934ef (reports/paths_compare_select_tt_025C_1v80.md) |
+| largest change of an arrival with the SDF read back | 0.002 ps | 0.001 ps | 0.5 ps | `make` on 04934ef |
 | longest CI path recomputed by hand from the Liberty tables | launch rise: 1.57657 ns against OpenSTA's 1.57627 ns | | 1 ps | tests/check_paths.test |
 
 | figure | hd sample | hdll sample | bound | run |
 |---|---|---|---|---|
-| signoff on the CI sample | SIGNOFF PASS, 6 checks, faults 3 of 3 | SIGNOFF PASS, 5 checks | SIGNOFF PASS | .ci/run on d92a9be |
-| median error against the kit's tables (signoff reference) | 13.1% | 17.3% | 25% | .ci/run on d92a9be |
-| cells of yosys/parity_gray.v mapped by Yosys on the CI sample | 4 inv_8, 10 xnor2_1, 2 nand3b_4, 1 einvp_1 | the same | every cell of the sample, proved equal to the RTL | .ci/run on d92a9be |
-| worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | -3.45% (g3 through four xnor2_1, xnor2_1 A and nand3b_4 C to hold, launch fall) | -3.75% (the same path) | 10% | .ci/run on d92a9be |
-| largest change of an arrival with the SDF read back | 0.002 ps | 0.003 ps | 0.5 ps | .ci/run on d92a9be |
-| worst p error against transient noise at 0.837 V, input, output and supply coupling (5 points each, 6 with the fault's point) | -0.0076, -0.0055, -0.0088 (xnor2_1) | -0.0109, +0.0066, +0.0108 (xnor2_1) | 0.03 | .ci/run on e4f6aea (31 points, 0 misses) |
+| signoff on the CI sample | SIGNOFF PASS, 6 checks, faults 3 of 3 | SIGNOFF PASS, 6 checks, faults 1 of 1 | SIGNOFF PASS | .ci/run on 75869a2 |
+| median error against the kit's tables (signoff reference) | 13.1% | 17.3% | 25% | .ci/run on 75869a2 |
+| cells of yosys/parity_gray.v mapped by Yosys on the CI sample | 4 inv_8, 10 xnor2_1, 2 nand3b_4, 1 einvp_1 | the same | every cell of the sample, proved equal to the RTL | .ci/run on 75869a2 |
+| worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | -3.45% (g3 through four xnor2_1, xnor2_1 A and nand3b_4 C to hold, launch fall) | -3.75% (the same path) | 10% | .ci/run on 75869a2 |
+| largest change of an arrival with the SDF read back | 0.002 ps | 0.004 ps | 0.5 ps | .ci/run on 75869a2 |
+| worst p error against transient noise at 0.837 V, input, output and supply coupling (5 points each, 6 with the fault's point) | -0.0076, -0.0055, -0.0088 (xnor2_1) | -0.0109, +0.0066, +0.0108 (xnor2_1) | 0.03 | .ci/run on 75869a2 (31 points, 0 misses) |
+| CI wall time on two cores | 1663 s on 75869a2: unit 64, characterise 684, offgrid 27, paths 97, noise 81, vm 15, pnoise 461, sensitise 14, signoff-hd 166 (faults 155), signoff-hdll 53 (faults 43), pending 1 | | 2700 s, and 0.7 of fdcc567's 3172 s | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-21 |
 
-The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers in a fresh clone of commit ee9c124 on 2026-12-20, whose Liberty files are the same byte for byte as those of the `make` run: 1046 s of wall time, 7107 s of CPU in 217 decks, 27382 transient points at 0.204 s each (3016 of them in the three-state decks, 60 of these in the turn-off decks), and 20.2% of the CPU spent loading models. The p check of the twelve cells ran with six workers in 1453 s of wall time and 8548 s of CPU in 49 decks (1312000 instants, 6.5 ms each), with the four o2bb2ai_1 decks taken from the cache of an earlier run of the same decks, where each took 3279 to 3540 s with eight runs sharing the machine. `.ci/run` on commit e4f6aea took 3775 s on two cores while six other cores ran that p check, 608 s of it in the p stage and 188 s in the linear_sigma_sum fault, which has since been given a deck of its own point. The whole of `.ci/run` took 2747 s on two cores on commit d92a9be, of which 1654 s in the characterise stage (1129 s on commit 145172b, before nand3b_4 joined the CI sample), 139 s in the offgrid stage (864 unseen points) and 127 s in the paths stage.
+fdcc567 took 3172 s in the same way on the same machine earlier that day: unit 212, characterise 1618, offgrid 111, paths 112, noise 93, vm 25, pnoise 430, sensitise 70, signoff-hd 396, signoff-hdll 101. Both runs shared the machine with other work on its six other cores (the run of fdcc567 with up to six ngspice processes of other tasks, the run of 75869a2 with the p check of the cold `make` on 04934ef).
+
+The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers, alone on the machine, in a fresh clone of commit 70a5d52 on 2026-12-21. Beside it the report gives the same run of fdcc567 made on that machine earlier the same day, and that of ee9c124, made in an earlier session on 2026-12-20. The run took 456 s of wall time against 1155 s for fdcc567, and 2801 s of CPU in 217 decks against 7890 s, for the same 27382 transient points and 7404 grid entries, so a grid entry costs 0.378 s of CPU against 1.066 s. Its Liberty files are the same byte for byte as those of the `make` run on 04934ef, and every arc ends on the grid of fdcc567 with the same worst midpoint. The fitted model load of 2.3 s is the intercept of a straight line through decks whose points differ in cost, not a measured load: a deck of three hd mux2i_1 points loads and runs in 0.62 s of CPU on the cut library and in 5.97 s on the kit's whole combined library.
+
+Each lever was also measured on its own, by a cold `bin/mazarc characterise -libs hd -cells xnor2_1,einvp_1` (1124 grid entries, 4257 transient points) with two workers on two cores of the same machine: fdcc567 took 0.780 s of CPU an entry, the head of this work 0.283 s, the head with its decks put back to `alterparam` and `reset` (the cut model library alone) 0.536 s, and the head with the kit's whole combined library (`alter` alone) 0.470 s. No other simulation ran on the machine meanwhile. A rule that simulated a cell centre only where its edge midpoints predicted a miss saved 12.6% of the points in a replay of fdcc567's simulated points and was withdrawn (doc/design_review.rst, rows 31 to 37).
+
+The cold `make` on 04934ef took 3769 s of wall time with six workers: characterise 549 s, offgrid 32 s, paths 83 s, noise 237 s, vm 91 s, pnoise 2745 s, sensitise 7 s, and the two full signoff runs 17 s. Its p check of the twelve cells spent 15909 s of CPU in 49 decks (1312000 instants, 12.1 ms each), and its four o2bb2ai_1 decks ran for 2283 s to 2420 s each.
 
 ## Layout
 

@@ -40,7 +40,7 @@ Made by `bin/mazarc paths -design yosys/compare_select.v -corner tt_025C_1v80` o
 | library | cells of the mapping | paths reported | paths timed | worst error | largest SDF difference |
 |---|---|---|---|---|---|
 | hd | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | 125 | 8 | +4.96% (b3 > _19_/B-Y > _21_/A1-Y > _22_/A-Y > _27_/B-Y > bus_driver/A-Z > bus, launch fall) | 0.002 ps |
-| hdll | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | 126 | 8 | +4.55% (b3 > _19_/B-Y > _21_/A1-Y > _22_/A-Y > _27_/B-Y > bus_driver/A-Z > bus, launch fall) | 0.002 ps |
+| hdll | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | 126 | 8 | +4.55% (b3 > _19_/B-Y > _21_/A1-Y > _22_/A-Y > _27_/B-Y > bus_driver/A-Z > bus, launch fall) | 0.001 ps |
 
 Reported paths that were not timed:
 

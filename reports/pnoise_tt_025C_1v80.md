@@ -1001,9 +1001,9 @@ E analytic is 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, with C the fano
 
 | library | cell | arc | when | coupling | Vdd (V) | sigma (V) | sigma_p (V) | source | samples | simulated | analytic | difference |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hdll | inv_8 | A to Y | (none) | input | 0.837 | 0.433 | - | trnoise | 2000 | 0.8105 | 0.8334 | 0.0229 |
-| hdll | inv_8 | A to Y | (none) | output | 0.837 | 0.362 | - | trnoise | 2000 | 0.8670 | 0.8763 | 0.0093 |
-| hdll | inv_8 | A to Y | (none) | supply | 0.837 | 0.313 | 0.347 | trnoise | 2000 | 0.8395 | 0.8618 | 0.0223 |
+| hdll | inv_8 | A to Y | (none) | input | 0.837 | 0.433 | - | trnoise | 2000 | 0.8020 | 0.8334 | 0.0314 |
+| hdll | inv_8 | A to Y | (none) | output | 0.837 | 0.362 | - | trnoise | 2000 | 0.8650 | 0.8763 | 0.0113 |
+| hdll | inv_8 | A to Y | (none) | supply | 0.837 | 0.313 | 0.347 | trnoise | 2000 | 0.8450 | 0.8618 | 0.0168 |
 
 The cross-check runs points of the check again with a trnoise source in place of trrandom. It is not gated.
 
@@ -1047,6 +1047,6 @@ The crossing is the longest time, over the arc states of the cell and both input
 
 | CPU time (s) | decks | instants | CPU time per instant (ms) |
 |---|---|---|---|
-| 8548.0 | 49 | 1312000 | 6.515 |
+| 15908.7 | 49 | 1312000 | 12.13 |
 
 The CPU time adds the wall time of every p, trnoise and energy deck that ran in this command, each on one ngspice thread, and a deck taken from the cache counts nothing. The instants are those of the copies of the p decks. The hold decks are not counted.

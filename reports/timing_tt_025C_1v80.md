@@ -35,16 +35,20 @@
 | hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_enable | 2 | 14 | 12 | 0.07367 | 4 | 621 | 0.88 | cell_fall, 0.09391, 0.00063 |
 | hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_disable | 2 | 8 | none | - | 1 | 15 | 0.82 | cell_fall, 0.479 |
 
-Made by `bin/mazarc characterise -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80` in 1046 s of wall time.
+Made by `bin/mazarc characterise -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80` in 456 s of wall time.
 
-| figure | value |
-|---|---|
-| wall time | 1046 s |
-| CPU time of the decks that ran (ngspice, one thread each) | 7107 s in 217 decks |
-| transient points simulated (delay, three-state and turn-off decks) | 27382 |
-| cost per transient point, fitted over 141 delay decks | 0.204 s (target 0.2 s) |
-| model load a deck, fitted | 6.6 s |
-| share of the CPU time spent loading models | 20.2% |
+| figure | ee9c124, 2026-12-20 | fdcc567, 2026-12-21 | this run |
+|---|---|---|---|
+| wall time (s) | 1046 | 1155 | 456 |
+| CPU time of the decks that ran, ngspice on one thread each (s) | 7107 | 7890 | 2801 |
+| decks | 217 | 217 | 217 |
+| transient points simulated (delay, three-state and turn-off decks) | 27382 | 27382 | 27382 |
+| grid entries (states x slews x loads of every arc row) | 7404 | 7404 | 7404 |
+| transient points per grid entry | 3.70 | 3.70 | 3.70 |
+| CPU per grid entry (s) | 0.960 | 1.066 | 0.378 |
+| cost per transient point, fitted over the delay decks (s) | 0.204 | 0.235 | 0.091 |
+| model load a deck, fitted (s) | 6.60 | 8.20 | 2.30 |
+| share of the CPU time spent loading models | 20.2% | 22.5% | 17.8% |
 
 The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds. A disable arc is timed by the driver's turn-off current over the slew alone, so it has no load axis.
 
