@@ -54,9 +54,9 @@ The figures below come from a cold run of `make` with six workers at tt_025C_1v8
 | worst unseen point, as a share of the delay or slew | 3.1% (inv_8 cell_fall, 3.83 ps on 123.07 ps) | 2.6% (nand3b_4 C to Y rise_transition, 21.58 ps on 833.17 ps) | 5% or 2 ps | `make` on 04934ef (reports/offgrid_tt_025C_1v80.md, 2664 points) |
 | einvp_1 Z capacitance, A and TE low | 1.555 fF | 1.738 fF | | `make` (build/liberty) |
 | arcs left out of the written Liberty | einvp_1 TE to Z enable (a 'tool:' row) | none | | signoff/pending |
-| einvp_1 three-state grids, slews by loads | enable 14 x 14, disable 8 slews (no load axis) | enable 14 x 12, disable 8 slews (no load axis) | | `make` (reports/timing_tt_025C_1v80.md) |
+| einvp_1 three-state grids, slews by loads | enable 14 x 14, disable 8 slews (no load axis) | enable 14 x 12, disable 8 slews (no load axis) | | cold characterise of 70a5d52 (reports/timing_tt_025C_1v80.md) |
 | worst unseen point of the three-state arcs | disable: cell_fall -3.32 ps on 203.65 ps (enable left out) | enable: cell_fall -5.13 ps on 258.64 ps; disable: cell_fall -4.59 ps on 215.22 ps | 5% or 2 ps | `make` (reports/offgrid_tt_025C_1v80.md) |
-| einvp_1 disable delays at 10 ps, 282 ps and 1.5 ns of TE slew, against the kit's at its least load | low released (cell_rise): 10.9, 12.8, 37.8 ps (kit 12.9, 17.0, 43.9); high released (cell_fall): 69.5, 169.1, 389.9 ps (kit 95.7, 212.1, 457.1) | cell_rise: 11.5, 5.3, -4.8 ps (kit 15.0, 19.3, 40.2); cell_fall: 76.1, 178.8, 391.9 ps (kit 102.8, 198.7, 437.0) | printed, not gated | `make` (reports/timing_tt_025C_1v80.md) |
+| einvp_1 disable delays at 10 ps, 282 ps and 1.5 ns of TE slew, against the kit's at its least load | low released (cell_rise): 10.9, 12.8, 37.8 ps (kit 12.9, 17.0, 43.9); high released (cell_fall): 69.5, 169.1, 389.9 ps (kit 95.7, 212.1, 457.1) | cell_rise: 11.5, 5.3, -4.8 ps (kit 15.0, 19.3, 40.2); cell_fall: 76.1, 178.8, 391.9 ps (kit 102.8, 198.7, 437.0) | printed, not gated | cold characterise of 70a5d52 (reports/timing_tt_025C_1v80.md) |
 | einvp_1 turn-off delay at 0.5 ns against a hand reading of the same run's probe current | released high 219.739 ps, by hand 219.739 ps; released low 17.261 ps, by hand 17.261 ps | | 0.5 ps | tests/tristate.test |
 | OpenSTA, einvp_1 driving inv_8 with 50 fF on Z, TE falling at 0.1 ns: slew at Z and TE to Y arrival | Z falling 0.491 ns, 0.231 ns; Z rising 1.429 ns, -0.041 ns; no max_slew violation | Z falling 0.535 ns, 0.238 ns; Z rising 1.423 ns, 0.007 ns; no max_slew violation | slew the largest of the arcs that drive Z, arrival by hand within 1 ps | tests/three_state_sta.test on the committed sample |
 | einvp_1 internal energy with A low against a hand integration of the same run | enable rise at 0.5 ns and 5 fF: 7.128 fJ, by hand 7.129 fJ; disable fall at 1.5 ns and 5 fF: 4.107 fJ, by hand 4.107 fJ (51.594 fJ with the pull's charge left in) | | 2% | tests/tristate.test |
