@@ -153,12 +153,7 @@ proc ::mazarc::kit::read_text {path} {
     if {![file isfile $path]} {
         error "model file $path is missing"
     }
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    ::mazarc::run::read_file $path
 }
 
 # a rename keeps another process from reading half a file
