@@ -78,20 +78,22 @@ proc ::mazarc::kit::model_file {} {
         return [dict get $model_libraries $combined]
     }
     set source [file join [file dirname $combined] continuous models_fet.spice]
-    set digest [::mazarc::deck::digest "$combined\n[read_text $combined]\n[read_text $source]"]
+    set combined_text [read_text $combined]
+    set source_text [read_text $source]
+    set digest [::mazarc::deck::digest "$combined\n$combined_text\n$source_text"]
     set folder [file join $root build models [string range $digest 0 15]]
     set fets [file join $folder models_fet.spice]
     set library [file join $folder sky130.lib.spice]
     file mkdir $folder
-    replace_file $fets [fet_subset $source [dict keys $::mazarc::netlist::models]]
-    replace_file $library [corner_sections $combined [lmap corner [corners] {dict get [corner $corner] section}] $fets]
+    replace_file $fets [fet_subset $source $source_text [dict keys $::mazarc::netlist::models]]
+    replace_file $library [corner_sections $combined $combined_text [lmap corner [corners] {dict get [corner $corner] section}] $fets]
     dict set model_libraries $combined $library
     return $library
 }
 
-# subcircuits NAMES of a model file, each as the file has it, in the file's order
-proc ::mazarc::kit::fet_subset {path names} {
-    set lines [split [read_text $path] \n]
+# subcircuits NAMES of the text of the model file PATH, each as the file has it, in the file's order
+proc ::mazarc::kit::fet_subset {path text names} {
+    set lines [split $text \n]
     set kept [list "* the subcircuits [join $names {, }] of $path, cut by Mazarc"]
     set found {}
     set inside ""
@@ -120,10 +122,11 @@ proc ::mazarc::kit::fet_subset {path names} {
     return [join $kept \n]\n
 }
 
-# sections SECTIONS of the combined library with absolute includes, models_fet.spice replaced by FETS
-proc ::mazarc::kit::corner_sections {path sections fets} {
-    set lines [split [read_text $path] \n]
-    set text "* the sections [join $sections {, }] of $path, with models_fet.spice cut to the cells' FETs by Mazarc\n"
+# sections SECTIONS of the text of the combined library PATH with absolute includes, models_fet.spice
+# replaced by FETS
+proc ::mazarc::kit::corner_sections {path text sections fets} {
+    set lines [split $text \n]
+    set cut "* the sections [join $sections {, }] of $path, with models_fet.spice cut to the cells' FETs by Mazarc\n"
     foreach section $sections {
         set start [lsearch -exact $lines ".lib $section"]
         set end [lsearch -exact $lines ".endl $section"]
@@ -140,13 +143,13 @@ proc ::mazarc::kit::corner_sections {path sections fets} {
                     set line ".include [file join [file dirname $path] $included]"
                 }
             }
-            append text $line \n
+            append cut $line \n
         }
         if {$replaced != 1} {
             error "$path: section $section includes continuous/models_fet.spice $replaced times, expected once"
         }
     }
-    return $text
+    return $cut
 }
 
 proc ::mazarc::kit::read_text {path} {

@@ -5,33 +5,38 @@ file delete -force $scratch
 file mkdir $scratch
 set cases [file join $root tests cases kit]
 
+# a model file's path and text, as the cut takes them
+proc model_text {path} {
+    list $path [mazarc::kit::read_text $path]
+}
+
 proc subckt_names {text} {
     regexp -all -inline -line {^\.subckt\s+\S+} $text
 }
 
 # the cut FET model file
 test kit-fets-1 {the listed subcircuits are kept whole and in the file's order, the rest dropped} -body {
-    set text [mazarc::kit::fet_subset [file join $cases continuous models_fet.spice] \
+    set text [mazarc::kit::fet_subset {*}[model_text [file join $cases continuous models_fet.spice]] \
         {sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__nfet_01v8}]
     list [subckt_names $text] [regexp -all -line {^\.ends} $text] [string match *nhv_model* $text] \
         [string match "*.model phighvt_model.0 pmos level=54 version=4.5\n.ends sky130_fd_pr__pfet_01v8_hvt\n" $text]
 } -result {{{.subckt sky130_fd_pr__nfet_01v8} {.subckt sky130_fd_pr__pfet_01v8_hvt}} 2 0 1}
 
 test kit-fets-2 {a listed subcircuit that the file lacks is an error} -body {
-    mazarc::kit::fet_subset [file join $cases continuous models_fet.spice] {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_lvt}
+    mazarc::kit::fet_subset {*}[model_text [file join $cases continuous models_fet.spice]] {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_lvt}
 } -returnCodes error -match glob -result {*models_fet.spice: no subcircuit sky130_fd_pr__pfet_01v8_lvt}
 
 test kit-fets-3 {a subcircuit without .ends is an error} -body {
-    mazarc::kit::fet_subset [file join $cases continuous unterminated.spice] {sky130_fd_pr__nfet_01v8}
+    mazarc::kit::fet_subset {*}[model_text [file join $cases continuous unterminated.spice]] {sky130_fd_pr__nfet_01v8}
 } -returnCodes error -match glob -result {*unterminated.spice: subcircuit sky130_fd_pr__nfet_01v8 has no .ends}
 
 test kit-fets-4 {a missing model file is an error} -body {
-    mazarc::kit::fet_subset [file join $cases continuous nothing.spice] {sky130_fd_pr__nfet_01v8}
+    mazarc::kit::fet_subset {*}[model_text [file join $cases continuous nothing.spice]] {sky130_fd_pr__nfet_01v8}
 } -returnCodes error -match glob -result {model file *nothing.spice is missing}
 
 # the corner sections
 test kit-sections-1 {sections with absolute includes and the FET models replaced} -body {
-    set text [mazarc::kit::corner_sections [file join $cases sky130.lib.spice] {tt ss} /cut/models_fet.spice]
+    set text [mazarc::kit::corner_sections {*}[model_text [file join $cases sky130.lib.spice]] {tt ss} /cut/models_fet.spice]
     list [regexp -all -inline -line {^\.(?:lib|endl) .*$} $text] \
         [regexp -all -inline -line {^\.include .*models_fet.*$} $text] \
         [expr {[string first ".include [file join $cases continuous parameters_fet_ss.spice]" $text] >= 0}] \
@@ -39,12 +44,12 @@ test kit-sections-1 {sections with absolute includes and the FET models replaced
 } -result {{{.lib tt} {.endl tt} {.lib ss} {.endl ss}} {{.include /cut/models_fet.spice} {.include /cut/models_fet.spice}} 1 1}
 
 test kit-sections-2 {a section that the library lacks is an error} -body {
-    mazarc::kit::corner_sections [file join $cases sky130.lib.spice] {tt ff} /cut/models_fet.spice
+    mazarc::kit::corner_sections {*}[model_text [file join $cases sky130.lib.spice]] {tt ff} /cut/models_fet.spice
 } -returnCodes error -match glob -result {*sky130.lib.spice: no section ff}
 
 test kit-sections-3 {a section that includes the FET models twice or not at all is an error} -body {
     lmap section {twice none} {
-        catch {mazarc::kit::corner_sections [file join $cases sky130.lib.spice] [list $section] /cut/models_fet.spice} message
+        catch {mazarc::kit::corner_sections {*}[model_text [file join $cases sky130.lib.spice]] [list $section] /cut/models_fet.spice} message
         lindex [split $message :] end
     }
 } -result {{ section twice includes continuous/models_fet.spice 2 times, expected once} { section none includes continuous/models_fet.spice 0 times, expected once}}
