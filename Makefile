@@ -12,8 +12,10 @@ all: setup
 	bin/mazarc characterise -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc offgrid -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc paths -design $(DESIGN) -corner $(CORNER)
-	bin/mazarc sample -sample $(SAMPLE) -corner $(CORNER)
 	bin/mazarc noise -corner $(CORNER)
+	bin/mazarc immunity -corner $(CORNER)
+	bin/mazarc sample -sample $(SAMPLE) -immunity $(NOISE_SAMPLE) -corner $(CORNER)
+	bin/mazarc playback -corner $(CORNER)
 	bin/mazarc vm -corner $(CORNER)
 	bin/mazarc pnoise -corner $(CORNER)
 	bin/mazarc sensitise -corner $(CORNER)
@@ -25,6 +27,7 @@ all: setup
 	mkdir -p sidemodel
 	cp build/sidemodel/*__inv_8__$(CORNER).lib build/sidemodel/*__xnor2_1__$(CORNER).lib sidemodel/
 	cp build/reports/noise_inv_8.md build/reports/noise_xnor2_1.md build/reports/noise_$(CORNER).md build/reports/pnoise_$(CORNER).md reports/
+	cp build/reports/immunity_$(CORNER).md reports/
 	cp build/reports/timing_$(CORNER).md build/reports/offgrid_$(CORNER).md build/reports/sensitise_$(CORNER).md reports/
 	cp build/reports/paths_compare_select_$(CORNER).md reports/
 
@@ -34,6 +37,8 @@ test: setup
 	$(STAGE) offgrid bin/mazarc offgrid -sample $(SAMPLE) -corner $(CORNER)
 	$(STAGE) paths bin/mazarc paths -design $(SAMPLE_DESIGN) -corner $(CORNER)
 	$(STAGE) noise bin/mazarc noise -sample $(NOISE_SAMPLE) -corner $(CORNER)
+	$(STAGE) immunity bin/mazarc immunity -sample $(NOISE_SAMPLE) -corner $(CORNER)
+	$(STAGE) playback bin/mazarc playback -sample $(NOISE_SAMPLE) -corner $(CORNER)
 	$(STAGE) vm bin/mazarc vm -sample $(NOISE_SAMPLE) -corner $(CORNER)
 	$(STAGE) pnoise bin/mazarc pnoise -sample $(NOISE_SAMPLE) -corner $(CORNER)
 	$(STAGE) sensitise bin/mazarc sensitise -corner $(CORNER)

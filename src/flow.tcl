@@ -267,8 +267,9 @@ proc ::mazarc::flow::without_arcs {model arcs} {
     return $model
 }
 
-# one Liberty of the given cell models, less the arcs signoff/pending leaves out
-proc ::mazarc::flow::write_library {lib corner models folder generator} {
+# one Liberty of the given cell models, less the arcs signoff/pending leaves out, with the noise
+# immunity tables of the side models that IMMUNITY holds by cell name
+proc ::mazarc::flow::write_library {lib corner models folder generator {immunity {}}} {
     variable ::mazarc::run::root
     set left [left_out [file join $root signoff pending]]
     set written [lmap model $models {
@@ -276,6 +277,9 @@ proc ::mazarc::flow::write_library {lib corner models folder generator} {
         set key "$lib [string range [dict get $model name] [string length $prefix] end]"
         if {[dict exists $left $key]} {
             set model [without_arcs $model [dict get $left $key]]
+        }
+        if {[dict exists $immunity [dict get $model name]]} {
+            set model [::mazarc::immunity::with_tables $model [dict get $immunity [dict get $model name]]]
         }
         set model
     }]
@@ -286,23 +290,27 @@ proc ::mazarc::flow::write_library {lib corner models folder generator} {
     return $path
 }
 
-# the Liberty of a sample of cells from the models a full run saved
-proc ::mazarc::flow::write_sample {chosen corner build folder generator} {
+# the Liberty of a sample of cells from the models a full run saved, with the noise immunity tables
+# of the cells that IMMUNE chooses
+proc ::mazarc::flow::write_sample {chosen corner build folder generator {immune {}}} {
     set written {}
     dict for {lib cells} $chosen {
-        set models [lmap cell $cells {
-            set path [file join $build models $lib $corner [::mazarc::kit::cell_name $lib $cell].tcl]
-            if {![file isfile $path]} {
-                error "$path: missing, run bin/mazarc characterise on $cell first"
-            }
-            set channel [open $path]
-            set model [string trim [read $channel]]
-            close $channel
-            set model
-        }]
-        lappend written [write_library $lib $corner $models $folder $generator]
+        set models [lmap cell $cells {saved_model $build $lib $corner $cell}]
+        set immunity {}
+        if {$::mazarc::immunity::liberty_groups && [dict exists $immune $lib]} {
+            set immunity [::mazarc::immunity::side_tables $lib [dict get $immune $lib] $corner $build]
+        }
+        lappend written [write_library $lib $corner $models $folder $generator $immunity]
     }
     return $written
+}
+
+proc ::mazarc::flow::saved_model {build lib corner cell} {
+    set path [file join $build models $lib $corner [::mazarc::kit::cell_name $lib $cell].tcl]
+    if {![file isfile $path]} {
+        error "$path: missing, run bin/mazarc characterise on $cell first"
+    }
+    string trim [::mazarc::run::read_file $path]
 }
 
 # three_state_arcs holds the cell's three-state arcs as ::mazarc::tristate::characterise gives them

@@ -109,6 +109,33 @@ proc ::mazarc::liberty::write_library {path name corner header cells {generator 
             }
         }
     }
+    # noise immunity, heights by glitch width and output load
+    set noise_templates {}
+    foreach cell $cells {
+        dict for {pin data} [dict get $cell pins] {
+            if {![dict exists $data timing]} {
+                continue
+            }
+            foreach timing [dict get $data timing] {
+                foreach group [::mazarc::sidemodel::immunity_groups] {
+                    if {[dict exists $timing $group]} {
+                        set lengths [::mazarc::sidemodel::immunity_lengths [dict get $timing $group]]
+                        dict set noise_templates [::mazarc::sidemodel::immunity_template $lengths] $lengths
+                    }
+                }
+            }
+        }
+    }
+    dict for {template lengths} $noise_templates {
+        lappend out "  noise_lut_template ([quote $template]) {" \
+            "    variable_1 : input_noise_width;" \
+            "    variable_2 : total_output_net_capacitance;"
+        foreach length $lengths number {1 2} {
+            lappend out "    index_$number ([index [lmap position [lsearch -all [lrepeat $length x] *] {expr {$position + 1}}]]);"
+        }
+        lappend out "  }"
+    }
+
     dict for {template axes} $templates {
         lassign $axes index_1 index_2
         set positions_1 [lmap position [lsearch -all $index_1 *] {expr {$position + 1}}]
@@ -261,6 +288,11 @@ proc ::mazarc::liberty::timing_lines {timing} {
     foreach kind {cell_rise rise_transition cell_fall fall_transition} {
         if {[dict exists $timing $kind]} {
             lappend out {*}[table_lines $kind $template $timing "        "]
+        }
+    }
+    foreach group [::mazarc::sidemodel::immunity_groups] {
+        if {[dict exists $timing $group]} {
+            lappend out {*}[::mazarc::sidemodel::immunity_lines $group [dict get $timing $group] "        "]
         }
     }
     lappend out "      }"

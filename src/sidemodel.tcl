@@ -45,6 +45,9 @@ proc ::mazarc::sidemodel::write {path model} {
         "  voltage_unit : \"1V\";" \
         "  capacitive_load_unit (1, \"pf\");" \
         "  energy_unit : \"1fJ\";"
+    if {[immune $arcs]} {
+        lappend out "  time_unit : \"1ns\";"
+    }
 
     # templates
     # Liberty has no table variable for the supply or for either noise sigma, so supply_voltage, input_noise_sigma and supply_noise_sigma are added
@@ -61,6 +64,25 @@ proc ::mazarc::sidemodel::write {path model} {
         foreach key [surface_keys] {
             set lengths [surface_lengths $arc $key]
             dict set templates [template $lengths] $lengths
+        }
+    }
+    foreach arc $arcs {
+        foreach group [immunity_groups] {
+            if {[dict exists $arc $group]} {
+                set lengths [immunity_lengths [dict get $arc $group]]
+                dict set noise_templates [immunity_template $lengths] $lengths
+            }
+        }
+    }
+    if {[info exists noise_templates]} {
+        dict for {template lengths} $noise_templates {
+            lappend out "  noise_lut_template ([quote $template]) {" \
+                "    variable_1 : input_noise_width;" \
+                "    variable_2 : total_output_net_capacitance;"
+            foreach length $lengths number {1 2} {
+                lappend out "    index_$number ([index [positions $length]]);"
+            }
+            lappend out "  }"
         }
     }
     dict for {template lengths} $templates {
@@ -177,8 +199,52 @@ proc ::mazarc::sidemodel::arc_lines {arc} {
             "        ${table}_centre_error : [value [dict get $arc ${table}_centre_error]];" \
             "        ${table}_worst_centre : [index [dict get $arc ${table}_worst_centre]];"
     }
-    lappend out "        p_supply_range_centres : [dict get $arc p_supply_range_centres];" "      }"
+    lappend out "        p_supply_range_centres : [dict get $arc p_supply_range_centres];"
+
+    # noise immunity, heights in V by glitch width and output load
+    foreach group [immunity_groups] {
+        if {[dict exists $arc $group]} {
+            lappend out {*}[immunity_lines $group [dict get $arc $group] "        "]
+        }
+    }
+    lappend out "      }"
     return $out
+}
+
+proc ::mazarc::sidemodel::immunity_groups {} {
+    list noise_immunity_low noise_immunity_high
+}
+
+# whether any arc carries a noise immunity table
+proc ::mazarc::sidemodel::immune {arcs} {
+    foreach arc $arcs {
+        foreach group [immunity_groups] {
+            if {[dict exists $arc $group]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+proc ::mazarc::sidemodel::immunity_lengths {table} {
+    list [llength [dict get $table input_noise_width]] [llength [dict get $table total_output_net_capacitance]]
+}
+
+proc ::mazarc::sidemodel::immunity_template {lengths} {
+    return noise_[join $lengths x]
+}
+
+# a no-flip entry is written as none, because it has no height
+proc ::mazarc::sidemodel::immunity_lines {group table indent} {
+    set rows [lmap row [dict get $table values] {
+        lmap height $row {expr {$height eq "none" ? "none" : [value $height]}}
+    }]
+    list "$indent$group ([quote [immunity_template [immunity_lengths $table]]]) \{" \
+        "$indent  index_1 ([index [dict get $table input_noise_width]]);" \
+        "$indent  index_2 ([index [dict get $table total_output_net_capacitance]]);" \
+        "$indent  values ([join [lmap row $rows {quote [join $row {, }]}] ", \\\n$indent    "]);" \
+        "$indent\}"
 }
 
 # Vdd points of one output state with a V_mp, those V_mp, and the Vdd points without a flip
@@ -334,6 +400,12 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
     }
     dict set centres p_supply_range_centres [expr {$range + 0}]
 
+    foreach kind [immunity_groups] {
+        if {[llength [children $group $kind]]} {
+            dict set centres $kind [read_immunity $path $group $kind $context]
+        }
+    }
+
     dict set arc vdd $vdd
     dict set arc no_pair $no_pair
     foreach level $levels {
@@ -352,6 +424,51 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
     dict set arc p_supply_sigma_p [dict get $supply index_3]
     dict set arc p_supply [dict get $supply values]
     dict merge $arc $centres
+}
+
+# a noise immunity table; each value is a height in V above zero, or none where the full supply did not flip
+proc ::mazarc::sidemodel::read_immunity {path group kind context} {
+    set found [children $group $kind]
+    if {[llength $found] != 1} {
+        error "$path:[group_line $path $group]: $context has [llength $found] $kind tables, expected one"
+    }
+    set child [lindex $found 0]
+    set context "$context $kind"
+    set widths [axis $path $child index_1 $context]
+    set loads [axis $path $child index_2 $context]
+    foreach name {width load} points [list $widths $loads] {
+        if {[lindex $points 0] <= 0} {
+            error "$path:[attribute_line $path $child index_1]: $context starts at [value [lindex $points 0]], and a $name must be positive"
+        }
+    }
+    required $path $child values $context
+    set rows {}
+    foreach written [attribute $child values] {
+        set number [expr {[llength $rows] + 1}]
+        set row {}
+        foreach word [split $written ,] {
+            set word [string trim $word]
+            if {$word eq "none"} {
+                lappend row none
+                continue
+            }
+            if {[catch {::mazarc::check_offgrid::numbers $word "$context values"} height]} {
+                error "$path:[row_line $path $child $number]: $height"
+            }
+            if {!($height > 0)} {
+                error "$path:[row_line $path $child $number]: $context height [value $height] V is not above zero"
+            }
+            lappend row [lindex $height 0]
+        }
+        if {[llength $row] != [llength $loads]} {
+            error "$path:[row_line $path $child $number]: $context row $number has [count [llength $row] value] for [count [llength $loads] load]"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] != [llength $widths]} {
+        error "$path:[attribute_line $path $child values]: $context has [count [llength $rows] row] for [count [llength $widths] width]"
+    }
+    dict create input_noise_width $widths total_output_net_capacitance $loads values $rows
 }
 
 # the Vdd axis of a p table runs between the ends of the vm axis through every point of it, so
@@ -698,4 +815,42 @@ proc ::mazarc::sidemodel::vmp_range {arc state vdd} {
     }
     set value [vmp_value $arc $state $vdd]
     list $value $value
+}
+
+# the height of a glitch on the related pin at LEVEL (low or high) that flips the output, linear in
+# 1/width and in load; a lookup narrower than the axis start, outside it or next to a no-flip entry
+# is refused
+proc ::mazarc::sidemodel::immunity_value {arc level width load} {
+    if {$level ni {low high}} {
+        error "unknown input level $level, expected low or high"
+    }
+    if {![dict exists $arc noise_immunity_$level]} {
+        error "arc [describe $arc]: no noise_immunity_$level table"
+    }
+    set table [dict get $arc noise_immunity_$level]
+    set widths [dict get $table input_noise_width]
+    set loads [dict get $table total_output_net_capacitance]
+    foreach name {width load} point [list $width $load] axis [list $widths $loads] unit {ns pF} {
+        if {![string is double -strict $point]} {
+            error "arc [describe $arc]: $name '$point' is not a number"
+        }
+        if {$point < [lindex $axis 0] || $point > [lindex $axis end]} {
+            error "arc [describe $arc]: noise_immunity_$level $name [value $point] $unit lies outside the axis [value [lindex $axis 0]] to [value [lindex $axis end]] $unit"
+        }
+    }
+    set i [::mazarc::timing::interval $widths $width]
+    set j [::mazarc::timing::interval $loads $load]
+    set values [dict get $table values]
+    set corners [list [lindex $values $i $j] [lindex $values $i [expr {$j + 1}]] \
+        [lindex $values [expr {$i + 1}] $j] [lindex $values [expr {$i + 1}] [expr {$j + 1}]]]
+    if {"none" in $corners} {
+        error "arc [describe $arc]: noise_immunity_$level at [value $width] ns and [value $load] pF lies next to an entry where the full supply does not flip the output"
+    }
+    lassign $corners f00 f01 f10 f11
+    set w0 [lindex $widths $i]
+    set w1 [lindex $widths [expr {$i + 1}]]
+    set u [expr {(1.0 / $w0 - 1.0 / $width) / (1.0 / $w0 - 1.0 / $w1)}]
+    set c0 [lindex $loads $j]
+    set v [expr {($load - $c0) / double([lindex $loads [expr {$j + 1}]] - $c0)}]
+    expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01 + $u * (1 - $v) * $f10 + $u * $v * $f11}
 }
