@@ -4,6 +4,9 @@ namespace eval ::mazarc::check_immunity {
     variable points {{first 0.3 last 0.7} {last 0.7 first 0.3} {middle 0.7 middle 0.3}}
     variable report_widths {0.05 0.2 1.0}
     variable twin_width 0.2
+    # the fresh bisections take half the time step of the tables, so a height that moves with the
+    # step shows as a miss
+    variable step_scale 0.5
 }
 
 # a fraction of an interval must lie between 0.2 and 0.8 and outside 0.45 to 0.55, off the ends and
@@ -124,7 +127,8 @@ proc ::mazarc::check_immunity::run {chosen corner build generator} {
                     lassign $item width load value kind
                     lappend entries [dict create cell "$lib/[::mazarc::kit::cell_name $lib $cell]" bench $bench lib $lib name $cell \
                         level $level width $width load $load value $value kind $kind \
-                        point [dict create kind height level $level load $load width $width low 0 high [dict get $bench vdd]]]
+                        point [dict create kind height level $level load $load width $width low 0 high [dict get $bench vdd] \
+                            scale $::mazarc::check_immunity::step_scale]]
                 }
             }
         }
@@ -300,7 +304,7 @@ proc ::mazarc::check_immunity::report {corner models results build generator} {
     } else {
         lappend lines "" "## Liberty" "" "The noise immunity tables stay in the side model alone."
     }
-    lappend lines "" "Made by `$generator`. Each table starts at the narrowest width at which a glitch of the full supply flips the output at each of three loads (fanout 1, 2 and 4 of the related pin) and ends at 5 ns. Both axes gain the midpoint of every interval whose midpoint misses a fresh bisection by more than 2.5%, in 1/width on the width axis and in load on the load axis, and heights are interpolated in the same variables. A bisection simulates both ends of its bracket first, stops at 1 mV or 12 steps, and records no flip where a glitch of the full supply leaves the output in its state. Each playback point is a fresh bisection from zero to the full supply, at [format %g $bound]% of the table, at 0.3 or 0.7 of a width interval in 1/width and of a load interval, in the first, the middle and the last intervals."
+    lappend lines "" "Made by `$generator`. Each table starts at the narrowest width at which a glitch of the full supply flips the output at each of three loads (fanout 1, 2 and 4 of the related pin) and ends at 5 ns. Both axes gain the midpoint of every interval whose midpoint misses a fresh bisection by more than 2.5%, in 1/width on the width axis and in load on the load axis, and heights are interpolated in the same variables. A bisection simulates both ends of its bracket first, stops at 1 mV or 12 steps, and records no flip where a glitch of the full supply leaves the output in its state. Each playback point is a fresh bisection from zero to the full supply with half the time step of the tables, at [format %g $bound]% of the table, at 0.3 or 0.7 of a width interval in 1/width and of a load interval, in the first, the middle and the last intervals."
     return [join $lines \n]\n
 }
 

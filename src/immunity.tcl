@@ -14,6 +14,7 @@ namespace eval ::mazarc::immunity {
     variable max_rounds 8
     variable settle_share 0.1
     variable points_per_deck 40
+    variable step_share 0.01
     # OpenSTA reads noise_immunity groups under a noise_lut_template with no warning, so the written
     # Liberty carries them as well as the side model; the immunity tests fail when that changes
     variable liberty_groups 1
@@ -79,9 +80,19 @@ proc ::mazarc::immunity::transient_lines {bench level height flag times} {
         "destroy all"
 }
 
+# the largest time step for a glitch of SECONDS. Where the output's extreme sits near half the supply
+# it moves by 0.1 mV for each mV of height (hd mux2i_1 S to Y), so a coarse step moves the height
+# found by far more than the bisection resolves: a tenth of the width, at least 5 ps, found 1.742 V
+# at 0.33 ns where 1 ps finds 1.607 V. A hundredth of the width between 1 ps and 10 ps lies within
+# 0.5% of 1 ps at those points.
+proc ::mazarc::immunity::step {seconds {scale 1.0}} {
+    variable step_share
+    expr {$scale * min(10e-12, max(1e-12, $seconds * $step_share))}
+}
+
 # glitch times for a width in ns: the edges take EDGE from rail to top, so the width at half height
-# runs from the middle of one edge to the middle of the other
-proc ::mazarc::immunity::times {width} {
+# runs from the middle of one edge to the middle of the other; SCALE shrinks the step
+proc ::mazarc::immunity::times {width {scale 1.0}} {
     variable edge
     variable start
     variable tail
@@ -92,18 +103,18 @@ proc ::mazarc::immunity::times {width} {
     set t2 [expr {$start + $seconds}]
     set t3 [expr {$t2 + $edge}]
     set stop [expr {$t3 + $tail}]
-    set step [expr {min(100e-12, max(5e-12, $seconds / 10.0))}]
+    set step [step $seconds $scale]
     lmap value [list $start [expr {$start + $edge}] $t2 $t3 $stop $step] {number $value}
 }
 
 # the smallest height that carries the output across its 50% level, by bisection from LOW to HIGH;
 # both ends are simulated first, and a bracket that holds no flip, or a flip already at its low
 # end, is widened to 0 and the full supply once
-proc ::mazarc::immunity::height_lines {bench index level width load low high} {
+proc ::mazarc::immunity::height_lines {bench index level width load low high {scale 1.0}} {
     variable resolution
     variable max_steps
     set vdd [dict get $bench vdd]
-    set times [times $width]
+    set times [times $width $scale]
     set full [expr {$low <= 0.0 && $high >= $vdd}]
     set lines [list "* point $index: [::mazarc::noise::bench_name $bench] level $level width $width ns load $load pF" \
         {*}[side_alters $bench] "alter cload = [number [expr {$load * 1e-12}]]" \
@@ -166,6 +177,7 @@ proc ::mazarc::immunity::width_lines {bench index level load} {
 # one transient of a full-supply glitch whose width in ns the deck variable WIDTH holds; the times
 # follow the width as in times
 proc ::mazarc::immunity::width_transient {bench level width flag} {
+    variable step_share
     variable edge
     variable start
     variable tail
@@ -173,9 +185,9 @@ proc ::mazarc::immunity::width_transient {bench level width flag} {
         "let t2 = [number $start] + \$$width * 1e-9" "set t2 = \"\$&t2\"" \
         "let t3 = \$t2 + [number $edge]" "set t3 = \"\$&t3\"" \
         "let stop = \$t3 + [number $tail]" "set stop = \"\$&stop\"" \
-        "let step = \$$width * 1e-10" \
-        "if step > 100e-12" "let step = 100e-12" end \
-        "if step < 5e-12" "let step = 5e-12" end \
+        "let step = \$$width * [number [expr {1e-9 * $step_share}]]" \
+        "if step > 10e-12" "let step = 10e-12" end \
+        "if step < 1e-12" "let step = 1e-12" end \
         "set step = \"\$&step\""]
     set times [list [number $start] [number [expr {$start + $edge}]] {$t2} {$t3} {$stop} {$step}]
     lappend lines {*}[transient_lines $bench $level full $flag $times]
@@ -183,7 +195,7 @@ proc ::mazarc::immunity::width_transient {bench level width flag} {
 }
 
 # one deck of a cell's points, each a dict of kind (height or width), state (index into BENCHES),
-# level, load and, for a height, width and the bracket low and high
+# level, load and, for a height, width, the bracket low and high and a scale of the time step
 proc ::mazarc::immunity::deck {benches points} {
     set first [lindex $benches 0]
     foreach bench $benches {
@@ -199,8 +211,9 @@ proc ::mazarc::immunity::deck {benches points} {
         if {[dict get $point kind] eq "width"} {
             lappend blocks [join [width_lines $bench $index [dict get $point level] [dict get $point load]] \n]
         } else {
+            set scale [expr {[dict exists $point scale] ? [dict get $point scale] : 1.0}]
             lappend blocks [join [height_lines $bench $index [dict get $point level] [dict get $point width] \
-                [dict get $point load] [dict get $point low] [dict get $point high]] \n]
+                [dict get $point load] [dict get $point low] [dict get $point high] $scale] \n]
         }
     }
     set values [::mazarc::timing::common_values $first]
