@@ -665,3 +665,96 @@ before. The tests named below were rewritten for the rule as it stands.
      - none
      - Stands, because the measures are identical at both corners.
      - tests/grid_review.test (grid_review-models-1).
+
+Review of the noise immunity landing
+------------------------------------
+
+The plan fixed three output loads for the noise immunity tables. Row 38 was
+found when the first tables of hd xnor2_1 were played back, before the stage
+landed. A reviewer given the specification, the plan and the stage as built
+then tried to break it. Row 39 is its fault, and rows 40 to 43 are cases where
+the stage held. Its probes ran in a scratch folder on hd and hdll xnor2_1,
+inv_8, mux2i_1, nand3b_4, o2bb2ai_1 and einvp_1, and set the loads of mux2i_1
+from the kit Liberty's S capacitance, because no mux2i_1 side model had been
+built there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - With three loads, linear interpolation in load misses near the start
+       of the width axis, where the height at the largest load approaches the
+       supply. hd xnor2_1 A to Y with B high and A low, at 0.140 ns and
+       12.9 fF (0.7 of the upper load interval): the table read 1.522 V and a
+       fresh bisection 1.346 V (+13.1%). At 0.1377 ns the heights over the
+       load interval 7.6 to 15.1 fF ran 1.120, 1.293, 1.376, 1.516 and
+       1.781 V, a curve no chord follows.
+     - high
+     - The load axis starts at fanout 1, 2 and 4 and gains a midpoint
+       wherever linear interpolation misses a fresh bisection by more than
+       2.5%, as the width axis does. After that every playback point of the
+       hd noise CI sample lay within 2.5%.
+     - The playback points at 0.3 of the first width interval and 0.7 of
+       the last load interval (``bin/mazarc playback``).
+   * - 39
+     - The largest time step of a tenth of the width, at least 5 ps, moves
+       heights by far more than the 1 mV the bisection resolves. On hd
+       mux2i_1 S to Y with A0 high and A1 low, A low, at 0.3298 ns and
+       18.61 fF, the output's extreme sits near half the supply and moves by
+       about 0.1 mV for each mV of height, and the step of 33 ps finds
+       1.742 V where 1 ps and 0.5 ps find 1.607 V (+8.4%). The width axis
+       started too early there too: at 0.1205 ns the table held 1.791 V where
+       the full supply did not flip at 1 ps. On the CI sample the same step
+       put hdll xnor2_1 A to Y with B high 3.8% and hd xnor2_1 3.4% above the
+       converged height. The playback bisected with the same step, so it could
+       not see any of this.
+     - high
+     - The step is a hundredth of the width between 1 ps and 10 ps, which at
+       those points lay within 0.5% of a 1 ps step (mux2i_1 1.6146 V against
+       1.6067 V, hd inv_8 at 41.6 ps 1.6207 V against 1.6207 V), and the
+       playback bisects with half of it.
+     - tests/immunity.test (immunity-sim-3 compares the two steps at the
+       mux2i_1 point), and the playback.
+   * - 40
+     - Output extreme after the glitch on arcs through an inner stage (hd
+       nand3b_4 A_N, mux2i_1 S, o2bb2ai_1 A1_N and einvp_1 A at fanout 4):
+       the extreme came 0 to 43 ps after the end of the glitch, and every
+       output was back within 6.5 mV of its rest when the 1 ns window ended.
+       hdll einvp_1 A to Z and hdll o2bb2ai_1 at the largest load ended
+       within 0.2 mV of rest.
+     - none
+     - Stands. A transient that has not turned back is refused.
+     - tests/immunity.test (immunity-result-3).
+   * - 41
+     - Heights were monotone in width and load wherever the reviewer looked,
+       except on the 5 ns row of hd xnor2_1 B to Y with A high, where
+       neighbours differ by 0.3 mV, inside the 2 mV that a bracket from
+       neighbours is widened by. No bracket had to be widened on the CI
+       sample.
+     - none
+     - Stands.
+     - The report's count of widened brackets.
+   * - 42
+     - Interpolation at 165 points inside the first two width intervals of
+       hd xnor2_1 and 600 points of the refined mux2i_1 S tables, at 0.15 to
+       0.85 of each interval, missed by at most 2.48% and 2.40%, so the three
+       playback points per table left no region above 5% unseen there.
+     - none
+     - Stands.
+     - The playback.
+   * - 43
+     - The meaning of the groups and of the width. The reviewer read
+       noise_immunity_low as a glitch up from the ground rail and
+       noise_immunity_high as one down from the supply, with the height as
+       the size of the bump, as built. The width runs from the middle of the
+       rising edge to the middle of the falling one, t2 - t0, in the height
+       and the width searches alike.
+     - none
+     - Stands.
+     - tests/immunity.test (immunity-times-1, immunity-deck-2).

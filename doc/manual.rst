@@ -6,8 +6,9 @@ Each stage writes under build/ and the next reads it, so a stage can be rerun
 alone. The stages built so far are the netlist reader, function derivation,
 arc enumeration, the deck runner, NLDM timing with capacitance, leakage and
 internal power, the Liberty writer, the DC noise stage with thermal and
-supply p and its side models on all twelve cells, and the check of p against
-transient noise. Noise immunity is not built yet.
+supply p and its side models on all twelve cells, the check of p against
+transient noise, and the noise immunity of every combinational arc state with
+its playback.
 
 Netlist reader
 --------------
@@ -345,6 +346,20 @@ sample cells to build/sample/ from the cell models a full run saved under
 build/models/, and ``make`` copies those files to liberty/. The full libraries
 stay under build/liberty/.
 
+The noise immunity tables of each arc state (Noise immunity) also go into its
+timing group as noise_immunity_low and noise_immunity_high, under a
+noise_lut_template on input_noise_width and total_output_net_capacitance,
+because OpenSTA 3.1 reads such groups with no warning (tests/immunity.test,
+which fails if it starts to warn while the writer keeps them). OpenSTA reads a
+group whose template is not defined with no warning either, so its silence
+shows only that the groups do no harm, not that it uses them. Yosys reads the
+same files. ``bin/mazarc immunity`` writes build/liberty/ again from the saved
+cell models with the tables of the cells it characterised, and
+``bin/mazarc sample -immunity FILE`` adds the tables of the cells that FILE
+names, so that the committed CI sample carries those of the noise CI sample.
+A table with a no-flip entry stays in the side model alone, because a Liberty
+table holds numbers only.
+
 Noise
 -----
 
@@ -449,7 +464,8 @@ pair of Vdd and sigma). V_mp of each output state is a table vmp_low or
 vmp_high over the supplies where the output flipped, beside no_flip_low_vdd or
 no_flip_high_vdd for the others and supply_flip_limit for the end of the
 search. A lookup of V_mp between a supply that flipped and one that did not is
-refused. Lookups interpolate
+refused. After ``bin/mazarc immunity`` each arc state also holds its
+noise_immunity_low and noise_immunity_high tables (Noise immunity). Lookups interpolate
 linearly on each axis and refuse a point outside the grid. ``make`` copies the
 side models to sidemodel/, and signoff's rebuilt check compares the committed
 files with those just built.
@@ -472,6 +488,56 @@ table, and p_supply_range_centres counts the centres judged on a V_mp range.
 The reader refuses a p table whose Vdd axis does not run through every point
 of the Vm axis and end where it ends, or has a point across a supply without a
 unity-gain pair.
+
+Noise immunity
+--------------
+
+``bin/mazarc immunity`` gives every combinational arc state, for each level of
+its related pin, the height of the smallest glitch on that pin that carries the
+output across half the supply, against the width of the glitch and the load on
+the output. A glitch on a low pin rises from 0 V, and one on a high pin falls
+from Vdd. It is a trapezoid with edges of 10 ps, and its width is measured at
+half height, from the middle of one edge to the middle of the other, so a
+glitch of 0.2 ns has a top of 0.19 ns. The output has flipped when its extreme
+over the transient crosses Vdd/2. The transient runs for 1 ns after the
+glitch, with its step limited to a tenth of the width and held between 5 ps and
+100 ps. A transient whose output moved by more than 10% of the supply and had
+not turned back from its extreme by 10% of the supply when the window ended
+fails the stage, because its extreme may lie beyond the window.
+
+Each height is found by bisection to 1 mV in at most 12 steps, and both ends of
+the bracket are simulated first. A bracket taken from neighbouring points that
+does not flip at its high end, or flips at its low end already, is widened once
+to 0 V and the full supply. A glitch of the full supply that leaves the output
+in its state is recorded as no flip and never given a height, and a glitch of
+zero height that flips the output fails the stage. The bisections of a cell
+share decks of up to 40 points, so a deck loads the models once for many
+heights.
+
+The loads start at fanout 1, 2 and 4 of the related pin, whose capacitance
+comes from the side model (Noise). The width axis starts at the narrowest width
+at which a glitch of the full supply flips the output at each of those loads,
+found by bisection on the logarithm of the width to 1% and rounded up at four
+significant digits, and ends at 5 ns, with at most six points in geometric
+steps. Heights are interpolated in 1/width along the width axis and linearly
+along the load axis. Every interval of both axes is then judged at its
+midpoint (in 1/width on the width axis) on every line of the other axis, and a
+midpoint where the interpolation misses a fresh bisection by more than 2.5%
+joins its axis. Rounds go on until no midpoint misses, and an axis that would
+pass 24 points, or a ninth round, fails the stage. A new point is bracketed by
+its neighbours on both axes with 2 mV to spare, because a narrower glitch or a
+larger load needs a higher glitch. Note that the plan fixed three loads. With
+three, linear interpolation in load missed a fresh bisection by up to 13% near
+the start of the width axis (hd xnor2_1 A to Y with B high and A low, at
+0.140 ns and 12.9 fF), where the height at the largest load approaches the
+supply, so the load axis is refined like the width axis.
+
+The tables go into the side model as noise_immunity_low (a glitch on a low
+related pin) and noise_immunity_high (on a high related pin), with the widths
+in ns as index_1, the loads in pF as index_2 and the heights in V, and none
+for a no-flip entry. A lookup narrower than the start of the width axis,
+outside either axis, or next to a no-flip entry is refused. The stage also
+writes its cost to build/immunity/CORNER.tcl and the Liberty again (Liberty).
 
 Checks
 ------
@@ -526,6 +592,24 @@ of the PMOS on A in the input NAND of hd xnor2_1 after the side model has been
 written. It is the fault xnor2_pmos_length of signoff/hd.toml, whose command is
 the Vm playback of hd xnor2_1. With it, Vm of A to Y with B high moves by 78 to
 94 mV at the four supplies (83.98 mV at 1.923 V), and 4 of the 16 points miss.
+
+``bin/mazarc playback`` plays the noise immunity tables back. Each table is
+read at three points, at 0.3 of the first interval of the width axis (in
+1/width) and 0.7 of the last load interval, at 0.7 of the last width interval
+and 0.3 of the first load interval, and at 0.7 and 0.3 of the middle
+intervals, and each height must agree within 5% of a fresh bisection from 0 V
+to the full supply. These points lie off both axes and off the midpoints that
+the refinement simulated, and a fraction outside 0.2 to 0.8 or inside 0.45 to
+0.55 is refused. Every no-flip entry is simulated again with a glitch of the
+full supply and must not flip. This is an accuracy gate, so a miss fails CI.
+The check also fails on a missing or garbled side model, on a side model
+without the tables, and when it judges no point. It writes
+reports/immunity_CORNER.md with the heights of every arc state at 50 ps,
+200 ps and 1 ns at fanout 2, the twins side by side at 200 ps, every playback
+point and the cost of the stage. In CI it runs on inv_8 and xnor2_1 of both
+libraries, and under ``make`` on all twelve cells. tests/immunity.test checks
+one height of the committed hd inv_8 side model in a deck of its own with a
+PULSE source: a glitch 2% higher flips the output and one 2% lower does not.
 
 ``bin/mazarc pnoise`` checks p against transient noise in ngspice. One deck
 holds every arc state of a cell that has a point at one Vdd, so one model load
@@ -630,9 +714,9 @@ Vdd = 3 sigma, where the linear sum moves p the most (about 0.04), and carries
 eight copies (16000 samples, a standard error of 0.0024 at p = 0.9).
 
 ``bin/mazarc pending`` prints signoff/pending and fails when a row stands
-under one of the project's own accuracy gates that is built (unseen points,
-timed paths, Vm playback, p read-back), or under an unbuilt one (p against
-transient noise, noise-immunity playback) for any reason other than not being
+under one of the project's own accuracy gates, all of which are built (unseen
+points, timed paths, Vm playback, p read-back, p against transient noise and
+noise-immunity playback). A gate marked unbuilt would allow a row only as not
 built yet. A row
 is under a gate when its key is the gate's name, or that name followed by a
 colon and an item. The kit median and the delay and slew of signoff's arcs

@@ -6,7 +6,7 @@ namespace eval ::mazarc::check_pending {
         mazarc:check:vm_playback       {Vm playback against a DC run} 1
         mazarc:check:p_readback        {p tables read back against p from the side model's own Vm and V_mp} 1
         mazarc:check:p_transient       {p against transient noise} 1
-        mazarc:check:immunity_playback {immunity heights against a fresh bisection} 0
+        mazarc:check:immunity_playback {immunity heights against a fresh bisection} 1
     }
 }
 

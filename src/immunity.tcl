@@ -2,7 +2,8 @@ namespace eval ::mazarc::immunity {
     # deck times in s, table widths in ns and loads in pF
     variable edge 10e-12
     variable start 20e-12
-    variable tail 1e-9
+    variable tail 0.3e-9
+    variable long_tail 2e-9
     variable width_end 5.0
     variable resolution 0.001
     variable max_steps 12
@@ -53,13 +54,15 @@ proc ::mazarc::immunity::side_alters {bench} {
 
 # one transient of the glitch whose height the deck variable HEIGHT holds, leaving FLAG at 1 where the
 # output crossed its 50% level. The extreme is only an extreme where the output has turned back by
-# the settle share of the supply before the window ends, so a transient that moved the output by more
-# than that and had not turned back raises the unsettled count, which the results refuse.
+# the settle share of the supply before the window ends. A transient that moved the output by more
+# than that and had not turned back runs again over the long window, because the short one saves a
+# third of the time, and one that still has not turned back raises the unsettled count, which the
+# results refuse.
 proc ::mazarc::immunity::transient_lines {bench level height flag times} {
     variable settle_share
     set vdd [dict get $bench vdd]
     set output [dict get $bench pin]
-    lassign $times t0 t1 t2 t3 stop step
+    lassign $times t0 t1 t2 t3 stop long step
     set half [number [expr {0.5 * $vdd}]]
     set share [number [expr {$settle_share * $vdd}]]
     if {[output_high $bench $level]} {
@@ -67,13 +70,16 @@ proc ::mazarc::immunity::transient_lines {bench level height flag times} {
     } else {
         lassign {vecmax gt} extreme compare
     }
-    list {*}[glitch_alter $bench $level $height [list $t0 $t1 $t2 $t3]] \
-        "tran 1e-12 $stop 0 $step" \
+    set measures [list \
         "let extreme = ${extreme}(v($output))" \
         "let begin = v($output)\[0\]" \
         "let final = v($output)\[length(v($output)) - 1\]" \
         "let crossed = extreme $compare $half" \
-        "let stuck = abs(extreme - begin) gt $share & abs(final - extreme) lt $share" \
+        "let stuck = abs(extreme - begin) gt $share & abs(final - extreme) lt $share"]
+    list {*}[glitch_alter $bench $level $height [list $t0 $t1 $t2 $t3]] \
+        "tran 1e-12 $stop 0 $step" {*}$measures \
+        "if stuck = 1" "destroy all" "tran 1e-12 $long 0 $step" {*}$measures \
+        "let reruns = \$reruns + 1" "set reruns = \"\$&reruns\"" end \
         "set $flag = \"\$&crossed\"" \
         "let unsettled = \$unsettled + stuck" "set unsettled = \"\$&unsettled\"" \
         "let begin_$flag = begin" "set begin_$flag = \"\$&begin_$flag\"" \
@@ -96,6 +102,7 @@ proc ::mazarc::immunity::times {width {scale 1.0}} {
     variable edge
     variable start
     variable tail
+    variable long_tail
     set seconds [expr {$width * 1e-9}]
     if {$seconds < $edge - 1e-15} {
         error "a glitch of [format %g $width] ns is narrower than its edges of [format %g [expr {$edge * 1e9}]] ns"
@@ -103,8 +110,9 @@ proc ::mazarc::immunity::times {width {scale 1.0}} {
     set t2 [expr {$start + $seconds}]
     set t3 [expr {$t2 + $edge}]
     set stop [expr {$t3 + $tail}]
+    set long [expr {$t3 + $long_tail}]
     set step [step $seconds $scale]
-    lmap value [list $start [expr {$start + $edge}] $t2 $t3 $stop $step] {number $value}
+    lmap value [list $start [expr {$start + $edge}] $t2 $t3 $stop $long $step] {number $value}
 }
 
 # the smallest height that carries the output across its 50% level, by bisection from LOW to HIGH;
@@ -118,7 +126,7 @@ proc ::mazarc::immunity::height_lines {bench index level width load low high {sc
     set full [expr {$low <= 0.0 && $high >= $vdd}]
     set lines [list "* point $index: [::mazarc::noise::bench_name $bench] level $level width $width ns load $load pF" \
         {*}[side_alters $bench] "alter cload = [number [expr {$load * 1e-12}]]" \
-        "set unsettled = 0" "set widened = 0" "set steps = 0" \
+        "set unsettled = 0" "set reruns = 0" "set widened = 0" "set steps = 0" \
         "set low = [number $low]" "set high = [number $high]"]
     set ends [list {*}[transient_lines $bench $level high flip_high $times] \
         {*}[transient_lines $bench $level low flip_low $times]]
@@ -140,7 +148,7 @@ proc ::mazarc::immunity::height_lines {bench index level width load low high {sc
         end \
         end \
         end \
-        "echo \"point = $index low = \$low high = \$high flip_low = \$flip_low flip_high = \$flip_high widened = \$widened steps = \$steps unsettled = \$unsettled begin = \$begin_flip_high\" >> measure.txt"
+        "echo \"point = $index low = \$low high = \$high flip_low = \$flip_low flip_high = \$flip_high widened = \$widened steps = \$steps unsettled = \$unsettled reruns = \$reruns begin = \$begin_flip_high\" >> measure.txt"
     return $lines
 }
 
@@ -154,7 +162,7 @@ proc ::mazarc::immunity::width_lines {bench index level load} {
     set vdd [dict get $bench vdd]
     set lines [list "* point $index: [::mazarc::noise::bench_name $bench] level $level narrowest width, load $load pF" \
         {*}[side_alters $bench] "alter cload = [number [expr {$load * 1e-12}]]" \
-        "set unsettled = 0" "set steps = 0" "set full = [number $vdd]" \
+        "set unsettled = 0" "set reruns = 0" "set steps = 0" "set full = [number $vdd]" \
         "set narrow = [number [expr {$edge * 1e9}]]" "set wide = [number $width_end]"]
     foreach end {wide narrow} {
         lappend lines {*}[width_transient $bench $level $end flip_$end]
@@ -170,7 +178,7 @@ proc ::mazarc::immunity::width_lines {bench index level load} {
         end \
         end \
         end \
-        "echo \"point = $index narrow = \$narrow wide = \$wide flip_narrow = \$flip_narrow flip_wide = \$flip_wide steps = \$steps unsettled = \$unsettled begin = \$begin_flip_wide\" >> measure.txt"
+        "echo \"point = $index narrow = \$narrow wide = \$wide flip_narrow = \$flip_narrow flip_wide = \$flip_wide steps = \$steps unsettled = \$unsettled reruns = \$reruns begin = \$begin_flip_wide\" >> measure.txt"
     return $lines
 }
 
@@ -181,15 +189,17 @@ proc ::mazarc::immunity::width_transient {bench level width flag} {
     variable edge
     variable start
     variable tail
+    variable long_tail
     set lines [list \
         "let t2 = [number $start] + \$$width * 1e-9" "set t2 = \"\$&t2\"" \
         "let t3 = \$t2 + [number $edge]" "set t3 = \"\$&t3\"" \
         "let stop = \$t3 + [number $tail]" "set stop = \"\$&stop\"" \
+        "let long = \$t3 + [number $long_tail]" "set long = \"\$&long\"" \
         "let step = \$$width * [number [expr {1e-9 * $step_share}]]" \
         "if step > 10e-12" "let step = 10e-12" end \
         "if step < 1e-12" "let step = 1e-12" end \
         "set step = \"\$&step\""]
-    set times [list [number $start] [number [expr {$start + $edge}]] {$t2} {$t3} {$stop} {$step}]
+    set times [list [number $start] [number [expr {$start + $edge}]] {$t2} {$t3} {$stop} {$long} {$step}]
     lappend lines {*}[transient_lines $bench $level full $flag $times]
     return $lines
 }
@@ -253,7 +263,7 @@ proc ::mazarc::immunity::start_checks {name bench level measured} {
 # the height in V, or none where a glitch of the full supply leaves the output in its state
 proc ::mazarc::immunity::height_result {name bench level measured} {
     variable resolution
-    required $name $measured {low high flip_low flip_high widened steps unsettled begin}
+    required $name $measured {low high flip_low flip_high widened steps unsettled reruns begin}
     start_checks $name $bench $level $measured
     dict with measured {}
     if {$flip_high == 0} {
@@ -278,7 +288,7 @@ proc ::mazarc::immunity::height_result {name bench level measured} {
 proc ::mazarc::immunity::width_result {name bench level measured} {
     variable width_ratio
     variable edge
-    required $name $measured {narrow wide flip_narrow flip_wide steps unsettled begin}
+    required $name $measured {narrow wide flip_narrow flip_wide steps unsettled reruns begin}
     start_checks $name $bench $level $measured
     dict with measured {}
     if {$flip_wide == 0} {
@@ -442,15 +452,19 @@ proc ::mazarc::immunity::curves {chosen corner build} {
     list $models $curves
 }
 
-# the points of the grid and the midpoints of its intervals on both axes, each a width and a load
-proc ::mazarc::immunity::grid_points {curve} {
+# the points of the grid, or with MIDDLES the midpoints of its intervals on both axes, each a
+# width and a load
+proc ::mazarc::immunity::grid_points {curve {middles 0}} {
     set widths [dict get $curve widths]
     set loads [dict get $curve loads]
     set points {}
-    foreach width $widths {
-        foreach load $loads {
-            lappend points [list $width $load]
+    if {!$middles} {
+        foreach width $widths {
+            foreach load $loads {
+                lappend points [list $width $load]
+            }
         }
+        return $points
     }
     foreach low [lrange $widths 0 end-1] high [lrange $widths 1 end] {
         set middle [midpoint $low $high]
@@ -471,7 +485,6 @@ proc ::mazarc::immunity::grid_points {curve} {
 # the other axis; an interval with a no-flip end is not judged on that line, and a no-flip midpoint
 # between two flips splits it
 proc ::mazarc::immunity::judge {curve} {
-    variable refine_pct
     set widths [dict get $curve widths]
     set loads [dict get $curve loads]
     set checks {}
@@ -514,7 +527,7 @@ proc ::mazarc::immunity::check {axis low high middle across ends fresh predicted
 }
 
 proc ::mazarc::immunity::count_transients {curve measured} {
-    set count [expr {2 + round([dict get $measured steps])}]
+    set count [expr {2 + round([dict get $measured steps]) + round([dict get $measured reruns])}]
     if {[dict exists $measured widened] && [dict get $measured widened]} {
         incr count 2
         dict incr curve widened
@@ -549,7 +562,7 @@ proc ::mazarc::immunity::refine {curves build} {
                 [curve_name $curve] $width_end $load]
         }
         dict lappend curves $key starts $found
-        dict set curves $key transients [expr {[dict get $curve transients] + 2 + round([dict get $measured steps])}]
+        dict set curves $key transients [expr {[dict get $curve transients] + 2 + round([dict get $measured steps]) + round([dict get $measured reruns])}]
     }
     dict for {key curve} $curves {
         set start [round_up [tcl::mathfunc::max {*}[dict get $curve starts]]]
@@ -557,33 +570,35 @@ proc ::mazarc::immunity::refine {curves build} {
         dict set curves $key widths [base_axis $start]
     }
 
-    # the grid and every midpoint, until none misses
+    # the grid and then every midpoint, bracketed by the grid, until none misses
     for {set round 1} {1} {incr round} {
-        set entries {}
-        dict for {key curve} $curves {
-            foreach point [lsort -unique [grid_points $curve]] {
-                lassign $point width load
-                if {[known $curve $width $load] ne ""} {
-                    continue
+        foreach middles {0 1} {
+            set entries {}
+            dict for {key curve} $curves {
+                foreach point [lsort -unique [grid_points $curve $middles]] {
+                    lassign $point width load
+                    if {[known $curve $width $load] ne ""} {
+                        continue
+                    }
+                    lassign [bracket $curve $width $load] low high
+                    lappend entries [dict create cell [dict get $curve cell] bench [dict get $curve bench] key $key width $width load $load \
+                        point [dict create kind height level [dict get $curve level] load $load width $width low $low high $high]]
                 }
-                lassign [bracket $curve $width $load] low high
-                lappend entries [dict create cell [dict get $curve cell] bench [dict get $curve bench] key $key width $width load $load \
-                    point [dict create kind height level [dict get $curve level] load $load width $width low $low high $high]]
             }
-        }
-        if {[llength $entries]} {
-            if {$round > $max_rounds} {
-                error "immunity: the axes still grow after $max_rounds rounds"
-            }
-            puts "immunity: round $round, [llength $entries] bisections"
-            foreach entry $entries measured [simulate $entries $build $round] {
-                set key [dict get $entry key]
-                set curve [dict get $curves $key]
-                set name "[curve_name $curve] at [dict get $entry width] ns and [dict get $entry load] pF"
-                set result [height_result $name [dict get $curve bench] [dict get $curve level] $measured]
-                set curve [count_transients $curve $measured]
-                dict set curve heights [list [dict get $entry width] [dict get $entry load]] [dict get $result height]
-                dict set curves $key $curve
+            if {[llength $entries]} {
+                if {$round > $max_rounds} {
+                    error "immunity: the axes still grow after $max_rounds rounds"
+                }
+                puts "immunity: round $round, [llength $entries] [expr {$middles ? "midpoint" : "grid"}] bisections"
+                foreach entry $entries measured [simulate $entries $build $round.$middles] {
+                    set key [dict get $entry key]
+                    set curve [dict get $curves $key]
+                    set name "[curve_name $curve] at [dict get $entry width] ns and [dict get $entry load] pF"
+                    set result [height_result $name [dict get $curve bench] [dict get $curve level] $measured]
+                    set curve [count_transients $curve $measured]
+                    dict set curve heights [list [dict get $entry width] [dict get $entry load]] [dict get $result height]
+                    dict set curves $key $curve
+                }
             }
         }
 

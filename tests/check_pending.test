@@ -33,14 +33,32 @@ test pending-2.3 {a built gate fails even as not built yet} -body {
 
 # unbuilt gates
 
-test pending-2.4 {every unbuilt gate may stand as not built yet by its exact and a longer key} -body {
-    problems_of unbuilt_gates
+# every gate is built now, so the rule for an unbuilt one is tried on the immunity gate marked unbuilt
+proc unbuilt_problems {name} {
+    set kept $::mazarc::check_pending::gates
+    set ::mazarc::check_pending::gates {mazarc:check:immunity_playback {immunity heights against a fresh bisection} 0}
+    try {
+        problems_of $name
+    } finally {
+        set ::mazarc::check_pending::gates $kept
+    }
+}
+
+test pending-2.4 {an unbuilt gate may stand as not built yet by its exact and a longer key} -body {
+    unbuilt_problems unbuilt_gates
 } -result {}
 
 test pending-2.5 {no unbuilt gate may stand with a measured miss by its exact or a longer key} -body {
-    join [problems_of unbuilt_gates_missed] \n
+    join [unbuilt_problems unbuilt_gates_missed] \n
 } -result {line 1: mazarc:check:immunity_playback is under the unbuilt accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and can stand only as not built yet
 line 2: mazarc:check:immunity_playback:hd:inv_8 is under the unbuilt accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and can stand only as not built yet}
+
+test pending-2.12 {the built immunity playback gate fails by its exact and a longer key, as not built yet too} -body {
+    join [concat [problems_of unbuilt_gates] [problems_of unbuilt_gates_missed]] \n
+} -result {line 1: mazarc:check:immunity_playback is under the built accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and cannot stand on the list
+line 2: mazarc:check:immunity_playback:hd:inv_8 is under the built accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and cannot stand on the list
+line 1: mazarc:check:immunity_playback is under the built accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and cannot stand on the list
+line 2: mazarc:check:immunity_playback:hd:inv_8 is under the built accuracy gate mazarc:check:immunity_playback (immunity heights against a fresh bisection) and cannot stand on the list}
 
 test pending-2.11 {the built p gate against transient noise fails by its exact and a longer key, whatever the reason} -body {
     join [problems_of built_p_transient] \n

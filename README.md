@@ -7,22 +7,23 @@ make test
 
 `make` runs the main job and `make test` passes the tests. Both start with `bin/setup`, which installs whichever of Debian's tcllib, tcllib-critcl and gnuplot-nox is missing when run as root, and otherwise stops at once with the `sudo apt-get install` command to run. It then fails, naming the tool, if tclsh, ngspice, sta, yosys, signoff or gnuplot is not on PATH, because those come with the machine and are not installed by the project.
 
-Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Yosys maps a small design on each written library, and OpenSTA times its paths, which ngspice confirms on the transistors of the same cells. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. p is checked against seeded transient-noise runs in ngspice for every coupling. Noise immunity is not built yet. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
+Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Yosys maps a small design on each written library, and OpenSTA times its paths, which ngspice confirms on the transistors of the same cells. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. p is checked against seeded transient-noise runs in ngspice for every coupling. Noise immunity, the height of the smallest glitch on the related pin that flips the output against its width and the output load, is built for every combinational arc state, written to the side models and the Liberty, and played back against fresh bisections. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | characterises the six cells of both libraries at tt_025C_1v80 for timing and noise, checks the timing at unseen points, maps yosys/compare_select.v on both libraries and times its paths, plays the side models back, checks p against transient noise on all twelve cells at 0.537 V and 0.837 V, solves every arc state at DC, writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml), and copies the CI sample's Liberty to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models back, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
+| `make` | characterises the six cells of both libraries at tt_025C_1v80 for timing, noise and noise immunity, checks the timing at unseen points, maps yosys/compare_select.v on both libraries and times its paths, plays the side models and the noise immunity tables back, checks p against transient noise on all twelve cells at 0.537 V and 0.837 V, solves every arc state at DC, writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml), and copies the CI sample's Liberty to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
 
 | file | written by | committed |
 |---|---|---|
-| build/liberty/mazarc_LIB__CORNER.lib | `bin/mazarc characterise`, every cell it was given | no |
-| build/sample/mazarc_LIB__CORNER.lib | `bin/mazarc sample`, the CI sample cells from the saved cell models | as liberty/, by `make` |
-| build/sidemodel/CELL__CORNER.lib | `bin/mazarc noise` | inv_8 and xnor2_1 as sidemodel/, by `make` |
+| build/liberty/mazarc_LIB__CORNER.lib | `bin/mazarc characterise`, every cell it was given, and again by `bin/mazarc immunity` with the noise immunity tables of the cells it was given | no |
+| build/sample/mazarc_LIB__CORNER.lib | `bin/mazarc sample`, the CI sample cells from the saved cell models, with the noise immunity tables of inv_8 and xnor2_1 | as liberty/, by `make` |
+| build/sidemodel/CELL__CORNER.lib | `bin/mazarc noise`, and `bin/mazarc immunity` adds the noise immunity tables | inv_8 and xnor2_1 as sidemodel/, by `make` |
+| build/immunity/CORNER.tcl | `bin/mazarc immunity`: the tables and the cost of the stage, for the report | no |
 | build/paths/LIB/CORNER/ | `bin/mazarc paths`: the mapped netlist, its SPEF, the SDF of each timed path, and the Yosys and OpenSTA scripts and logs | no |
-| build/reports/*.md | `bin/mazarc characterise`, `offgrid`, `paths`, `vm`, `pnoise`, `sensitise` | as reports/, by `make` |
+| build/reports/*.md | `bin/mazarc characterise`, `offgrid`, `paths`, `vm`, `playback`, `pnoise`, `sensitise` | as reports/, by `make` |
 | build/reports/pnoise_histogram_CORNER.png | `bin/mazarc pnoise`, by gnuplot | no |
 
 `.ci/run` installs make if it is missing, runs `bin/setup`, prints the versions of ngspice, OpenSTA and Yosys, and calls `make test` with an empty HOME. Every stage prints its wall time.
@@ -34,14 +35,14 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 | tclsh 8.6, tcllib 2.0 and tcllib-critcl | the tool itself (tcllib-critcl makes SHA-256 of the deck cache fast) |
 | ngspice 45 | every simulation, in batch mode, one thread a run |
 | gnuplot (Debian's gnuplot-nox) | draws the error histograms of the p check |
-| OpenSTA 3.1 | reads every Liberty written, inside `signoff`; times the paths of the mapped design, reads its SPEF, writes and reads back an SDF of each path (sta/paths.tcl) |
+| OpenSTA 3.1 | reads every Liberty written, inside `signoff`, and the noise immunity groups in it with no warning (tests/immunity.test), though it does not use them; times the paths of the mapped design, reads its SPEF, writes and reads back an SDF of each path (sta/paths.tcl) |
 | Yosys 0.69 | reads every Liberty written, inside `signoff`; maps a small design on each written library with `abc -liberty` and proves the mapped netlist equal to the RTL (yosys/map.ys, yosys/equiv.ys) |
 | signoff | the project's sign-off of each written Liberty |
 | sky130 PDK under `$PDK_ROOT` (default /opt/pdk) | netlists, device models, LEF and the shipped Liberty headers; the decks load the corner sections of its combined model library, rewritten under build/models with models_fet.spice cut to the five FETs that the netlist reader accepts (doc/manual.rst, Decks and runner) |
 
 The noise sources of the p check are ngspice trrandom sources of type 2, each holding its Gaussian value for the hold time, seeded by `.options seed=N` in the deck. In ngspice 45 a trnoise source follows no seed and gives new values on every run, and `set rndseed` inside `.control` comes after trrandom is set up, so neither could give a check that repeats. One run with trnoise sources on each coupling is reported beside the gated runs as a cross-check that gates nothing.
 
-Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, timed paths, Vm playback, p read-back and p against transient noise, which are built, and noise-immunity playback, which may stand only as not built yet).
+Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, timed paths, Vm playback, p read-back, p against transient noise and noise-immunity playback).
 
 ## Results
 
@@ -97,7 +98,7 @@ The cold `make` on 04934ef took 3769 s of wall time with six workers: characteri
 
 | folder | holds |
 |---|---|
-| bin/mazarc | the command line: `characterise`, `sample`, `offgrid`, `paths`, `noise`, `vm`, `pnoise`, `sensitise`, `twins`, `arcs`, `pending` |
+| bin/mazarc | the command line: `characterise`, `sample`, `offgrid`, `paths`, `noise`, `immunity`, `playback`, `vm`, `pnoise`, `sensitise`, `twins`, `arcs`, `pending` |
 | src/ | the Tcl package, one file a stage |
 | decks/ | ngspice deck templates with `{{name}}` placeholders |
 | liberty/ | the committed Liberty samples, written by `make` |
