@@ -499,11 +499,16 @@ the output. A glitch on a low pin rises from 0 V, and one on a high pin falls
 from Vdd. It is a trapezoid with edges of 10 ps, and its width is measured at
 half height, from the middle of one edge to the middle of the other, so a
 glitch of 0.2 ns has a top of 0.19 ns. The output has flipped when its extreme
-over the transient crosses Vdd/2. The transient runs for 1 ns after the
-glitch, with its step limited to a tenth of the width and held between 5 ps and
-100 ps. A transient whose output moved by more than 10% of the supply and had
-not turned back from its extreme by 10% of the supply when the window ended
-fails the stage, because its extreme may lie beyond the window.
+over the transient crosses Vdd/2. The transient runs for 0.3 ns after the
+glitch, with its step limited to a hundredth of the width and held between
+1 ps and 10 ps. Where the output's extreme sits near half the supply it moves
+by about 0.1 mV for each mV of height, so a coarser step moves the height by
+far more than the bisection resolves (hd mux2i_1 S to Y with A0 high, at
+0.33 ns and 18.6 fF: 1.742 V at a tenth of the width, 1.607 V at 1 ps). A
+transient whose output moved by more than 10% of the supply and had not turned
+back from its extreme by 10% of the supply when the window ended runs again
+until 2 ns after the glitch, because its extreme may lie beyond the short
+window, and one that still has not turned back fails the stage.
 
 Each height is found by bisection to 1 mV in at most 12 steps, and both ends of
 the bracket are simulated first. A bracket taken from neighbouring points that
@@ -523,7 +528,8 @@ steps. Heights are interpolated in 1/width along the width axis and linearly
 along the load axis. Every interval of both axes is then judged at its
 midpoint (in 1/width on the width axis) on every line of the other axis, and a
 midpoint where the interpolation misses a fresh bisection by more than 2.5%
-joins its axis. Rounds go on until no midpoint misses, and an axis that would
+joins its axis. Each round bisects the new grid points first and then the new
+midpoints, whose brackets come from the grid. Rounds go on until no midpoint misses, and an axis that would
 pass 24 points, or a ninth round, fails the stage. A new point is bracketed by
 its neighbours on both axes with 2 mV to spare, because a narrower glitch or a
 larger load needs a higher glitch. Note that the plan fixed three loads. With

@@ -668,18 +668,23 @@ proc ::mazarc::immunity::side_tables {lib cells corner build} {
     return $found
 }
 
-# the cell model with the tables of every side-model arc in the timing group of its state; a table
-# that holds a no-flip entry stays in the side model alone, because a Liberty table takes numbers only
+# the cell model with the tables of every side-model arc in the timing group of its state, which is
+# the group without a when where the arc has one state alone; a table that holds a no-flip entry
+# stays in the side model alone, because a Liberty table takes numbers only
 proc ::mazarc::immunity::with_tables {model side} {
     foreach arc [dict get $side arcs] {
         set pin [dict get $arc pin]
         if {![dict exists $model pins $pin timing]} {
             error "[dict get $model name]: pin $pin has no timing group for the noise immunity of [::mazarc::sidemodel::describe $arc]"
         }
+        set states [llength [lmap other [dict get $side arcs] {
+            expr {[dict get $other related_pin] eq [dict get $arc related_pin] && [dict get $other pin] eq $pin ? 1 : [continue]}
+        }]]
+        set when [expr {$states == 1 ? "" : [dict get $arc when]}]
         set groups [dict get $model pins $pin timing]
         set matched 0
         foreach timing $groups position [lsearch -all $groups *] {
-            if {[dict get $timing related_pin] ne [dict get $arc related_pin] || [dict get $timing when] ne [dict get $arc when]
+            if {[dict get $timing related_pin] ne [dict get $arc related_pin] || [dict get $timing when] ne $when
                     || [dict get $timing timing_type] ne [dict get $arc timing_type]} {
                 continue
             }

@@ -215,10 +215,23 @@ test immunity-liberty-1 {the tables join the timing group of their arc state, an
         [dict get $timing noise_immunity_low input_noise_width]
 } -result {1 0 {0.1 0.2 0.5 1.0}}
 
+test immunity-liberty-1b {the one state of an arc goes into the group without a when, and one of two states into the group of its when} -body {
+    set arc [lindex [dict get [with_table $model $table] arcs] 0]
+    set one [dict create name nand arcs [list [dict replace $arc when "B&C"]]]
+    set two [dict create name xnor arcs [list [dict replace $arc when "B"] [dict replace $arc when "!B"]]]
+    set groups [list [dict create related_pin A when "" timing_type combinational] \
+        [dict create related_pin A when "B" timing_type combinational] [dict create related_pin A when "!B" timing_type combinational]]
+    set cell [dict create name cell pins [dict create Y [dict create timing $groups]]]
+    list [lmap timing [dict get [mazarc::immunity::with_tables $cell $one] pins Y timing] {dict exists $timing noise_immunity_low}] \
+        [lmap timing [dict get [mazarc::immunity::with_tables $cell $two] pins Y timing] {dict exists $timing noise_immunity_low}]
+} -result {{1 0 0} {0 1 1}}
+
 test immunity-liberty-2 {an arc state without its timing group fails} -body {
     set cell [dict create name sky130_fd_sc_hd__inv_8 pins [dict create Y [dict create timing [list \
         [dict create related_pin A when "A" timing_type combinational]]]]]
-    catch {mazarc::immunity::with_tables $cell [with_table $model $table]} message
+    set arc [lindex [dict get [with_table $model $table] arcs] 0]
+    set two [dict create name inv arcs [list $arc [dict replace $arc when "B"]]]
+    catch {mazarc::immunity::with_tables $cell $two} message
     set message
 } -result {sky130_fd_sc_hd__inv_8: 0 timing groups for the noise immunity of A to Y, expected one}
 
