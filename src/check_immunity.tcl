@@ -3,7 +3,7 @@ namespace eval ::mazarc::check_immunity {
     # interval and fraction on the width axis (in 1/width) and on the load axis, for each point of a table
     variable points {{first 0.3 last 0.7} {last 0.7 first 0.3} {middle 0.7 middle 0.3}}
     variable report_widths {0.05 0.2 1.0}
-    variable twin_width 0.2
+    variable twin_width 0.5
     # the fresh bisections take half the time step of the tables, so a height that moves with the
     # step shows as a miss
     variable step_scale 0.5
