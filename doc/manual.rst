@@ -611,7 +611,7 @@ full supply and must not flip. This is an accuracy gate, so a miss fails CI.
 The check also fails on a missing or garbled side model, on a side model
 without the tables, and when it judges no point. It writes
 reports/immunity_CORNER.md with the heights of every arc state at 50 ps,
-200 ps and 1 ns at fanout 2, the twins side by side at 200 ps, every playback
+200 ps and 1 ns at fanout 2, the twins side by side at 0.5 ns, every playback
 point and the cost of the stage. In CI it runs on inv_8 and xnor2_1 of both
 libraries, and under ``make`` on all twelve cells. tests/immunity.test checks
 one height of the committed hd inv_8 side model in a deck of its own with a
