@@ -120,7 +120,6 @@ proc ::mazarc::immunity::times {width {scale 1.0}} {
 # end, is widened to 0 and the full supply once
 proc ::mazarc::immunity::height_lines {bench index level width load low high {scale 1.0}} {
     variable resolution
-    variable max_steps
     set vdd [dict get $bench vdd]
     set times [times $width $scale]
     set full [expr {$low <= 0.0 && $high >= $vdd}]
@@ -138,18 +137,26 @@ proc ::mazarc::immunity::height_lines {bench index level width load low high {sc
             end
     }
     lappend lines "if \$flip_high = 1 & \$flip_low = 0" \
-        "repeat $max_steps" \
-        "let gap = \$high - \$low" \
-        "if gap > [number $resolution]" \
-        "let middle = (\$low + \$high) / 2" "set middle = \"\$&middle\"" \
-        {*}[transient_lines $bench $level middle flip_middle $times] \
-        "if \$flip_middle = 1" "set high = \$middle" else "set low = \$middle" end \
-        "let steps = \$steps + 1" "set steps = \"\$&steps\"" \
-        end \
-        end \
+        {*}[bisection_lines low high {$high - $low} $resolution {($low + $high) / 2} \
+            [transient_lines $bench $level middle flip_middle $times]] \
         end \
         "echo \"point = $index low = \$low high = \$high flip_low = \$flip_low flip_high = \$flip_high widened = \$widened steps = \$steps unsettled = \$unsettled reruns = \$reruns begin = \$begin_flip_high\" >> measure.txt"
     return $lines
+}
+
+# at most MAX_STEPS steps while GAP, an expression of the deck variables LOW and HIGH, exceeds LIMIT;
+# each step simulates the MIDDLE expression by the TRANSIENT lines, and a flip there moves HIGH
+proc ::mazarc::immunity::bisection_lines {low high gap limit middle transient} {
+    variable max_steps
+    list "repeat $max_steps" \
+        "let gap = $gap" \
+        "if gap > [number $limit]" \
+        "let middle = $middle" "set middle = \"\$&middle\"" \
+        {*}$transient \
+        "if \$flip_middle = 1" "set $high = \$middle" else "set $low = \$middle" end \
+        "let steps = \$steps + 1" "set steps = \"\$&steps\"" \
+        end \
+        end
 }
 
 # the narrowest width at which a glitch of the full supply flips the output, by bisection on the
@@ -158,7 +165,6 @@ proc ::mazarc::immunity::width_lines {bench index level load} {
     variable edge
     variable width_end
     variable width_ratio
-    variable max_steps
     set vdd [dict get $bench vdd]
     set lines [list "* point $index: [::mazarc::noise::bench_name $bench] level $level narrowest width, load $load pF" \
         {*}[side_alters $bench] "alter cload = [number [expr {$load * 1e-12}]]" \
@@ -168,15 +174,8 @@ proc ::mazarc::immunity::width_lines {bench index level load} {
         lappend lines {*}[width_transient $bench $level $end flip_$end]
     }
     lappend lines "if \$flip_wide = 1 & \$flip_narrow = 0" \
-        "repeat $max_steps" \
-        "let ratio = \$wide / \$narrow" \
-        "if ratio > [number $width_ratio]" \
-        "let middle = sqrt(\$narrow * \$wide)" "set middle = \"\$&middle\"" \
-        {*}[width_transient $bench $level middle flip_middle] \
-        "if \$flip_middle = 1" "set wide = \$middle" else "set narrow = \$middle" end \
-        "let steps = \$steps + 1" "set steps = \"\$&steps\"" \
-        end \
-        end \
+        {*}[bisection_lines narrow wide {$wide / $narrow} $width_ratio {sqrt($narrow * $wide)} \
+            [width_transient $bench $level middle flip_middle]] \
         end \
         "echo \"point = $index narrow = \$narrow wide = \$wide flip_narrow = \$flip_narrow flip_wide = \$flip_wide steps = \$steps unsettled = \$unsettled reruns = \$reruns begin = \$begin_flip_wide\" >> measure.txt"
     return $lines

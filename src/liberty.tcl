@@ -86,6 +86,7 @@ proc ::mazarc::liberty::write_library {path name corner header cells {generator 
 
     # templates for every grid in use
     set templates {}
+    set noise_templates {}
     foreach cell $cells {
         dict for {pin data} [dict get $cell pins] {
             if {![dict exists $data timing]} {
@@ -95,6 +96,12 @@ proc ::mazarc::liberty::write_library {path name corner header cells {generator 
                 set index_1 [dict get $timing index_1]
                 set index_2 [dict get $timing index_2]
                 dict set templates [template_name delay $index_1 $index_2] [list $index_1 $index_2]
+                foreach group [::mazarc::sidemodel::immunity_groups] {
+                    if {[dict exists $timing $group]} {
+                        set lengths [::mazarc::sidemodel::immunity_lengths [dict get $timing $group]]
+                        dict set noise_templates [::mazarc::sidemodel::immunity_template $lengths] $lengths
+                    }
+                }
             }
         }
         dict for {pin data} [dict get $cell pins] {
@@ -110,30 +117,8 @@ proc ::mazarc::liberty::write_library {path name corner header cells {generator 
         }
     }
     # noise immunity, heights by glitch width and output load
-    set noise_templates {}
-    foreach cell $cells {
-        dict for {pin data} [dict get $cell pins] {
-            if {![dict exists $data timing]} {
-                continue
-            }
-            foreach timing [dict get $data timing] {
-                foreach group [::mazarc::sidemodel::immunity_groups] {
-                    if {[dict exists $timing $group]} {
-                        set lengths [::mazarc::sidemodel::immunity_lengths [dict get $timing $group]]
-                        dict set noise_templates [::mazarc::sidemodel::immunity_template $lengths] $lengths
-                    }
-                }
-            }
-        }
-    }
     dict for {template lengths} $noise_templates {
-        lappend out "  noise_lut_template ([quote $template]) {" \
-            "    variable_1 : input_noise_width;" \
-            "    variable_2 : total_output_net_capacitance;"
-        foreach length $lengths number {1 2} {
-            lappend out "    index_$number ([index [lmap position [lsearch -all [lrepeat $length x] *] {expr {$position + 1}}]]);"
-        }
-        lappend out "  }"
+        lappend out {*}[::mazarc::sidemodel::immunity_template_lines $template $lengths]
     }
 
     dict for {template axes} $templates {

@@ -76,13 +76,7 @@ proc ::mazarc::sidemodel::write {path model} {
     }
     if {[info exists noise_templates]} {
         dict for {template lengths} $noise_templates {
-            lappend out "  noise_lut_template ([quote $template]) {" \
-                "    variable_1 : input_noise_width;" \
-                "    variable_2 : total_output_net_capacitance;"
-            foreach length $lengths number {1 2} {
-                lappend out "    index_$number ([index [positions $length]]);"
-            }
-            lappend out "  }"
+            lappend out {*}[immunity_template_lines $template $lengths]
         }
     }
     dict for {template lengths} $templates {
@@ -233,6 +227,16 @@ proc ::mazarc::sidemodel::immunity_lengths {table} {
 
 proc ::mazarc::sidemodel::immunity_template {lengths} {
     return noise_[join $lengths x]
+}
+
+proc ::mazarc::sidemodel::immunity_template_lines {template lengths} {
+    set out [list "  noise_lut_template ([quote $template]) {" \
+        "    variable_1 : input_noise_width;" \
+        "    variable_2 : total_output_net_capacitance;"]
+    foreach length $lengths number {1 2} {
+        lappend out "    index_$number ([index [positions $length]]);"
+    }
+    lappend out "  }"
 }
 
 # a no-flip entry is written as none, because it has no height
@@ -428,11 +432,7 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
 
 # a noise immunity table; each value is a height in V above zero, or none where the full supply did not flip
 proc ::mazarc::sidemodel::read_immunity {path group kind context} {
-    set found [children $group $kind]
-    if {[llength $found] != 1} {
-        error "$path:[group_line $path $group]: $context has [llength $found] $kind tables, expected one"
-    }
-    set child [lindex $found 0]
+    set child [one_table $path $group $kind $context]
     set context "$context $kind"
     set widths [axis $path $child index_1 $context]
     set loads [axis $path $child index_2 $context]
@@ -576,12 +576,16 @@ proc ::mazarc::sidemodel::axis {path group key context} {
 
 # one table as its group, index_1, index_2 and index_3 as far as it has them, and values
 # a 3-D table is written as one row of index_3 values for each index_1 and index_2 pair, index_2 running fastest, and is returned nested as [index_1][index_2][index_3]
-proc ::mazarc::sidemodel::table {path group kind context dimensions} {
+proc ::mazarc::sidemodel::one_table {path group kind context} {
     set found [children $group $kind]
     if {[llength $found] != 1} {
         error "$path:[group_line $path $group]: $context has [llength $found] $kind tables, expected one"
     }
-    set child [lindex $found 0]
+    lindex $found 0
+}
+
+proc ::mazarc::sidemodel::table {path group kind context dimensions} {
+    set child [one_table $path $group $kind $context]
     set context "$context $kind"
     set index_1 [axis $path $child index_1 $context]
 
