@@ -608,6 +608,8 @@ to the full supply. These points lie off both axes and off the midpoints that
 the refinement simulated, and a fraction outside 0.2 to 0.8 or inside 0.45 to
 0.55 is refused. Every no-flip entry is simulated again with a glitch of the
 full supply and must not flip. This is an accuracy gate, so a miss fails CI.
+signoff notes that it does not simulate noise_immunity entries, so this check
+is the only comparison of the tables with ngspice.
 The check also fails on a missing or garbled side model, on a side model
 without the tables, and when it judges no point. It writes
 reports/immunity_CORNER.md with the heights of every arc state at 50 ps,

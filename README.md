@@ -70,6 +70,12 @@ The figures below come from a cold run of `make` with six workers at tt_025C_1v8
 | supplies at which input coupling is validated | 0.537 V and 0.837 V | 0.537 V and 0.837 V | | `bin/mazarc pnoise` on the twelve cells |
 | E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 17.1% with leakage, 14.3% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells |
 | the linear_sigma_sum fault's point (hdll inv_8, 0.837 V, sigma 0.283 V, sigma_p 0.274 V) | | table 0.8926 against 0.8950 simulated; with the fault 0.8524, a miss of 0.043 | 0.03 | the fault's own deck (tests/cases/pnoise_fault_points.tcl), run here with the patch applied |
+| noise immunity tables, 27 combinational arc states at both input levels | 54 tables, widths from 34.1 ps (inv_8, A low) to 297.5 ps (mux2i_1 S to Y when !A0&A1, S high) up to 5 ns on 6 to 10 points, loads from fanout 1 to 4 of the related pin on 3 to 7 points | 54 tables, from 39.2 ps (inv_8) to 314.2 ps (the same mux2i_1 state), 6 to 9 widths, 3 to 6 loads | | `make` on 41185c4 (`bin/mazarc immunity`) |
+| worst noise immunity playback error, 162 points a library | +2.48% (nand3b_4 B to Y when !A_N&C, B low, 0.09107 ns and 29.72 fF) | +3.65% (mux2i_1 S to Y when A0&!A1, S low, 0.3098 ns and 17.37 fF) | 5% | `make` on 41185c4 (reports/immunity_tt_025C_1v80.md) |
+| noise immunity entries where a glitch of the full supply does not flip the output | 0 | 0 | | `make` on 41185c4 |
+| inv_8 A to Y, A low, at fanout 2: height at 50 ps, 200 ps and 1 ns | 1214.8, 897.9, 802.3 mV | 1292.1, 945.2, 838.2 mV | | `make` on 41185c4 (reports/immunity_tt_025C_1v80.md) |
+| largest hd against hdll difference of the noise immunity height at 0.5 ns and fanout 2 | +51.7 mV (xnor2_1 A to Y when !B, A low), hdll higher | | | `make` on 41185c4 |
+| one noise immunity height against a PULSE deck of its own | hd inv_8, A low, 0.2507 ns and 32.75 fF: table 875.4 mV, 2% above flips and 2% below does not | | 2% | tests/immunity.test on the committed side model |
 | arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
 | cells of yosys/compare_select.v mapped by Yosys on the written library | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | the same | at least four of the six cells, proved equal to the RTL | `make` on 04934ef (reports/paths_compare_select_tt_025C_1v80.md) |
 | worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | +4.96% (b3 through xnor2_1, mux2i_1 A1, inv_8, nand3b_4 B and einvp_1 A to bus, launch fall) | +4.55% (the same path) | 10% | `make` on 04934ef (reports/paths_compare_select_tt_025C_1v80.md) |
