@@ -52,6 +52,7 @@ proc ::mazarc::sidemodel::write {path model} {
     # templates
     # Liberty has no table variable for the supply or for either noise sigma, so supply_voltage, input_noise_sigma and supply_noise_sigma are added
     set templates {}
+    set noise_templates {}
     foreach arc $arcs {
         set points [llength [dict get $arc vdd]]
         dict set templates vdd_$points [list $points]
@@ -65,8 +66,6 @@ proc ::mazarc::sidemodel::write {path model} {
             set lengths [surface_lengths $arc $key]
             dict set templates [template $lengths] $lengths
         }
-    }
-    foreach arc $arcs {
         foreach group [immunity_groups] {
             if {[dict exists $arc $group]} {
                 set lengths [immunity_lengths [dict get $arc $group]]
@@ -74,10 +73,8 @@ proc ::mazarc::sidemodel::write {path model} {
             }
         }
     }
-    if {[info exists noise_templates]} {
-        dict for {template lengths} $noise_templates {
-            lappend out {*}[immunity_template_lines $template $lengths]
-        }
+    dict for {template lengths} $noise_templates {
+        lappend out {*}[immunity_template_lines $template $lengths]
     }
     dict for {template lengths} $templates {
         lappend out "  lu_table_template ([quote $template]) {"
