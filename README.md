@@ -50,7 +50,7 @@ The figures below come from a cold run of `make` with six workers at tt_025C_1v8
 
 | figure | hd | hdll | bound | run |
 |---|---|---|---|---|
-| signoff on the full library | SIGNOFF PASS, 331 arcs items | SIGNOFF PASS, 338 arcs items | SIGNOFF PASS | `make` on 04934ef (signoff/hd_full.toml, signoff/hdll_full.toml) |
+| signoff on the full library | SIGNOFF PASS, 331 arcs items | SIGNOFF PASS, 338 arcs items | SIGNOFF PASS | `make` on 04934ef (signoff/hd_full.toml, signoff/hdll_full.toml), and again with the noise immunity tables in the Liberty in `make` on 41185c4 (the same items and medians) |
 | median error against the kit's tables (signoff reference) | 9.4% | 13.7% | 25% | `make` on 04934ef |
 | worst unseen point, as a share of the delay or slew | 3.1% (inv_8 cell_fall, 3.83 ps on 123.07 ps) | 2.6% (nand3b_4 C to Y rise_transition, 21.58 ps on 833.17 ps) | 5% or 2 ps | `make` on 04934ef (reports/offgrid_tt_025C_1v80.md, 2664 points) |
 | einvp_1 Z capacitance, A and TE low | 1.555 fF | 1.738 fF | | `make` (build/liberty) |
@@ -73,6 +73,7 @@ The figures below come from a cold run of `make` with six workers at tt_025C_1v8
 | noise immunity tables, 27 combinational arc states at both input levels | 54 tables, widths from 34.1 ps (inv_8, A low) to 297.5 ps (mux2i_1 S to Y when !A0&A1, S high) up to 5 ns on 6 to 10 points, loads from fanout 1 to 4 of the related pin on 3 to 7 points | 54 tables, from 39.2 ps (inv_8) to 314.2 ps (the same mux2i_1 state), 6 to 9 widths, 3 to 6 loads | | `make` on 41185c4 (`bin/mazarc immunity`) |
 | worst noise immunity playback error, 162 points a library | +2.48% (nand3b_4 B to Y when !A_N&C, B low, 0.09107 ns and 29.72 fF) | +3.65% (mux2i_1 S to Y when A0&!A1, S low, 0.3098 ns and 17.37 fF) | 5% | `make` on 41185c4 (reports/immunity_tt_025C_1v80.md) |
 | noise immunity entries where a glitch of the full supply does not flip the output | 0 | 0 | | `make` on 41185c4 |
+| noise immunity stage on the twelve cells of both libraries, with no glitch deck in the cache and eight workers | 7550 bisections, 74128 glitch transients, 3464 s of CPU, 512 s of wall time | | | `bin/mazarc immunity` on bcbb2fa (reports/immunity_tt_025C_1v80.md) |
 | inv_8 A to Y, A low, at fanout 2: height at 50 ps, 200 ps and 1 ns | 1214.8, 897.9, 802.3 mV | 1292.1, 945.2, 838.2 mV | | `make` on 41185c4 (reports/immunity_tt_025C_1v80.md) |
 | largest hd against hdll difference of the noise immunity height at 0.5 ns and fanout 2 | +51.7 mV (xnor2_1 A to Y when !B, A low), hdll higher | | | `make` on 41185c4 |
 | one noise immunity height against a PULSE deck of its own | hd inv_8, A low, 0.2507 ns and 32.75 fF: table 875.4 mV, 2% above flips and 2% below does not | | 2% | tests/immunity.test on the committed side model |
@@ -90,13 +91,17 @@ The figures below come from a cold run of `make` with six workers at tt_025C_1v8
 | worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | -3.45% (g3 through four xnor2_1, xnor2_1 A and nand3b_4 C to hold, launch fall) | -3.75% (the same path) | 10% | .ci/run on 75869a2 |
 | largest change of an arrival with the SDF read back | 0.002 ps | 0.004 ps | 0.5 ps | .ci/run on 75869a2 |
 | worst p error against transient noise at 0.837 V, input, output and supply coupling (5 points each, 6 with the fault's point) | -0.0076, -0.0055, -0.0088 (xnor2_1) | -0.0109, +0.0066, +0.0108 (xnor2_1) | 0.03 | .ci/run on 75869a2 (31 points, 0 misses) |
-| CI wall time on two cores | 1663 s on 75869a2: unit 64, characterise 684, offgrid 27, paths 97, noise 81, vm 15, pnoise 461, sensitise 14, signoff-hd 166 (faults 155), signoff-hdll 53 (faults 43), pending 1 | | 2700 s, and 0.7 of fdcc567's 3172 s | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-21 |
+| worst noise immunity playback error, 30 points a library | +2.40% (xnor2_1 B to Y when A, B low, 0.1308 ns and 13.25 fF) | +2.21% (xnor2_1 B to Y when !A, B low, 0.1085 ns and 14.23 fF) | 5% | .ci/run on 2e62587 (60 points, 0 misses) |
+| CI wall time on two cores | 2336 s on 2e62587: unit 77, characterise 741, offgrid 32, paths 124, noise 77, immunity 367, playback 43, vm 16, pnoise 559, sensitise 17, signoff-hd 210, signoff-hdll 73, pending 0 | | 3600 s with 600 s to spare; the noise immunity stages 600 s | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-21 |
+| CI wall time on two cores before the noise immunity stages | 1663 s on 75869a2: unit 64, characterise 684, offgrid 27, paths 97, noise 81, vm 15, pnoise 461, sensitise 14, signoff-hd 166 (faults 155), signoff-hdll 53 (faults 43), pending 1 | | 2700 s, and 0.7 of fdcc567's 3172 s | the same |
 
-fdcc567 took 3172 s in the same way on the same machine earlier that day: unit 212, characterise 1618, offgrid 111, paths 112, noise 93, vm 25, pnoise 430, sensitise 70, signoff-hd 396, signoff-hdll 101. Both runs shared the machine with other work on its six other cores (the run of fdcc567 with up to six ngspice processes of other tasks, the run of 75869a2 with the p check of the cold `make` on 04934ef).
+fdcc567 took 3172 s in the same way on the same machine earlier that day: unit 212, characterise 1618, offgrid 111, paths 112, noise 93, vm 25, pnoise 430, sensitise 70, signoff-hd 396, signoff-hdll 101. Both runs shared the machine with other work on its six other cores (the run of fdcc567 with up to six ngspice processes of other tasks, the run of 75869a2 with the p check of the cold `make` on 04934ef), and so did the run of 2e62587, with the p check of the `make` on 41185c4.
 
 The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers, alone on the machine, in a fresh clone of commit 70a5d52 on 2026-12-21. Beside it the report gives the same run of fdcc567 made on that machine earlier the same day, and that of ee9c124, made in an earlier session on 2026-12-20. The run took 456 s of wall time against 1155 s for fdcc567, and 2801 s of CPU in 217 decks against 7890 s, for the same 27382 transient points and 7404 grid entries, so a grid entry costs 0.378 s of CPU against 1.066 s. Its Liberty files are the same byte for byte as those of the `make` run on 04934ef, and every arc ends on the grid of fdcc567 with the same worst midpoint. The fitted model load of 2.3 s is the intercept of a straight line through decks whose points differ in cost, not a measured load: a deck of three hd mux2i_1 points loads and runs in 0.62 s of CPU on the cut library and in 5.97 s on the kit's whole combined library.
 
 Each lever was also measured on its own, by a cold `bin/mazarc characterise -libs hd -cells xnor2_1,einvp_1` (1124 grid entries, 4257 transient points) with two workers on two cores of the same machine: fdcc567 took 0.780 s of CPU an entry, the head of this work 0.283 s, the head with its decks put back to `alterparam` and `reset` (the cut model library alone) 0.536 s, and the head with the kit's whole combined library (`alter` alone) 0.470 s. No other simulation ran on the machine meanwhile. A rule that simulated a cell centre only where its edge midpoints predicted a miss saved 12.6% of the points in a replay of fdcc567's simulated points and was withdrawn (doc/design_review.rst, rows 31 to 37).
+
+The noise immunity figures come from `make` started on 41185c4 in a fresh clone on 2026-12-21, with six workers and a deck cache that held the decks of every stage before it from an earlier start of the same run. The report layout of 17c29dc reached that clone before its playback stage ran. Its immunity, sample and playback stages were then run again on bcbb2fa with every glitch deck removed from the cache and eight workers, alone on the machine but for a unit test run on two cores for its first minute, and wrote the same tables, Liberty samples and side models, and the committed report.
 
 The cold `make` on 04934ef took 3769 s of wall time with six workers: characterise 549 s, offgrid 32 s, paths 83 s, noise 237 s, vm 91 s, pnoise 2745 s, sensitise 7 s, and the two full signoff runs 17 s. Its p check of the twelve cells spent 15909 s of CPU in 49 decks (1312000 instants, 12.1 ms each), and its four o2bb2ai_1 decks ran for 2283 s to 2420 s each.
 
