@@ -97,10 +97,6 @@ proc ::mazarc::check_immunity::worst {results} {
     return $chosen
 }
 
-proc ::mazarc::check_immunity::level_name {level} {
-    expr {$level ? "high" : "low"}
-}
-
 proc ::mazarc::check_immunity::run {chosen corner build generator} {
     set models [::mazarc::noise::sidemodels $chosen $corner $build]
     set entries {}
@@ -110,7 +106,7 @@ proc ::mazarc::check_immunity::run {chosen corner build generator} {
         foreach bench [dict get $entry benches] {
             set arc [::mazarc::sidemodel::find_arc $model [dict get $bench related_pin] [dict get $bench pin] [dict get $bench when]]
             foreach level {0 1} {
-                set group noise_immunity_[level_name $level]
+                set group noise_immunity_[::mazarc::immunity::level_name $level]
                 if {![dict exists $arc $group]} {
                     error "[::mazarc::sidemodel::describe $arc] of [dict get $model name]: no $group table, run bin/mazarc immunity first"
                 }
@@ -118,7 +114,7 @@ proc ::mazarc::check_immunity::run {chosen corner build generator} {
                 set wanted {}
                 foreach point [table_points $table] {
                     lassign $point width load
-                    lappend wanted [list $width $load [::mazarc::sidemodel::immunity_value $arc [level_name $level] $width $load] height]
+                    lappend wanted [list $width $load [::mazarc::sidemodel::immunity_value $arc [::mazarc::immunity::level_name $level] $width $load] height]
                 }
                 foreach point [no_flips $table] {
                     lappend wanted [list {*}$point none no_flip]
@@ -141,11 +137,11 @@ proc ::mazarc::check_immunity::run {chosen corner build generator} {
     foreach entry $entries measured [::mazarc::immunity::simulate $entries $build playback] {
         set bench [dict get $entry bench]
         set name [format "%s input %s at %.4g ns and %.4g pF" [::mazarc::noise::bench_name $bench] \
-            [level_name [dict get $entry level]] [dict get $entry width] [dict get $entry load]]
+            [::mazarc::immunity::level_name [dict get $entry level]] [dict get $entry width] [dict get $entry load]]
         set fresh [dict get [::mazarc::immunity::height_result $name $bench [dict get $entry level] $measured] height]
         lappend results [dict merge [judge [dict get $entry value] $fresh] [dict create lib [dict get $entry lib] \
             cell [dict get $entry name] arc "[dict get $bench related_pin] to [dict get $bench pin]" when [dict get $bench when] \
-            level [level_name [dict get $entry level]] width [dict get $entry width] load [dict get $entry load] kind [dict get $entry kind]]]
+            level [::mazarc::immunity::level_name [dict get $entry level]] width [dict get $entry width] load [dict get $entry load] kind [dict get $entry kind]]]
     }
 
     set path [file join $build reports immunity_$corner.md]

@@ -384,9 +384,13 @@ proc ::mazarc::immunity::simulate {entries build round} {
     return $results
 }
 
+# the related pin's level as the side model and Liberty name it
+proc ::mazarc::immunity::level_name {level} {
+    expr {$level ? "high" : "low"}
+}
+
 proc ::mazarc::immunity::curve_name {curve} {
-    set level [expr {[dict get $curve level] ? "high" : "low"}]
-    return "[::mazarc::noise::bench_name [dict get $curve bench]] input $level"
+    return "[::mazarc::noise::bench_name [dict get $curve bench]] input [level_name [dict get $curve level]]"
 }
 
 # the height known at a width and load, or "" where none was simulated
@@ -777,7 +781,7 @@ proc ::mazarc::immunity::characterise {chosen corner build generator} {
                 set position [arc_position $model $bench]
                 set arc [lindex $arcs $position]
                 dict for {level table} $levels {
-                    dict set arc noise_immunity_[expr {$level ? "high" : "low"}] \
+                    dict set arc noise_immunity_[level_name $level] \
                         [dict filter $table key input_noise_width total_output_net_capacitance values]
                 }
                 lset arcs $position $arc
