@@ -6,30 +6,39 @@ STAGE := tests/stage.sh
 DESIGN := yosys/compare_select.v
 SAMPLE_DESIGN := yosys/parity_gray.v
 
-.PHONY: all test setup
+.PHONY: all corner test setup
+
+# every corner that both libraries ship; tt is the one that paths, sensitise and the arc-difference report use
+CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 
 all: setup
+	for corner in $(CORNERS); do $(MAKE) --no-print-directory corner CORNER=$$corner || exit 1; done
+	bin/mazarc paths -design $(DESIGN) -corner $(CORNER)
+	bin/mazarc sensitise -corner $(CORNER)
+	bin/mazarc twins
+	bin/mazarc arcs
+	signoff run signoff/hd_full.toml
+	signoff run signoff/hdll_full.toml
+	bin/mazarc corners
+	cp build/sample/mazarc_*__*.lib liberty/
+	mkdir -p sidemodel
+	for corner in $(CORNERS); do cp build/sidemodel/*__inv_8__$$corner.lib build/sidemodel/*__xnor2_1__$$corner.lib sidemodel/ || exit 1; done
+	for corner in $(CORNERS); do cp build/reports/noise_$$corner.md build/reports/pnoise_$$corner.md build/reports/immunity_$$corner.md \
+		build/reports/timing_$$corner.md build/reports/offgrid_$$corner.md \
+		build/reports/noise_inv_8_$$corner.md build/reports/noise_xnor2_1_$$corner.md reports/ || exit 1; done
+	cp build/reports/corners.md reports/
+	cp build/reports/sensitise_$(CORNER).md build/reports/paths_compare_select_$(CORNER).md reports/
+
+# the stages of one corner, CORNER
+corner:
 	bin/mazarc characterise -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc offgrid -cells $(CELLS) -corner $(CORNER)
-	bin/mazarc paths -design $(DESIGN) -corner $(CORNER)
 	bin/mazarc noise -corner $(CORNER)
 	bin/mazarc immunity -corner $(CORNER)
 	bin/mazarc sample -sample $(SAMPLE) -immunity $(NOISE_SAMPLE) -corner $(CORNER)
 	bin/mazarc playback -corner $(CORNER)
 	bin/mazarc vm -corner $(CORNER)
 	bin/mazarc pnoise -corner $(CORNER)
-	bin/mazarc sensitise -corner $(CORNER)
-	bin/mazarc twins
-	bin/mazarc arcs
-	signoff run signoff/hd_full.toml
-	signoff run signoff/hdll_full.toml
-	cp build/sample/mazarc_*__$(CORNER).lib liberty/
-	mkdir -p sidemodel
-	cp build/sidemodel/*__inv_8__$(CORNER).lib build/sidemodel/*__xnor2_1__$(CORNER).lib sidemodel/
-	cp build/reports/noise_inv_8.md build/reports/noise_xnor2_1.md build/reports/noise_$(CORNER).md build/reports/pnoise_$(CORNER).md reports/
-	cp build/reports/immunity_$(CORNER).md reports/
-	cp build/reports/timing_$(CORNER).md build/reports/offgrid_$(CORNER).md build/reports/sensitise_$(CORNER).md reports/
-	cp build/reports/paths_compare_select_$(CORNER).md reports/
 
 test: setup
 	$(STAGE) unit tclsh tests/all.tcl

@@ -587,7 +587,7 @@ interpolated Vm and V_mp, so a writer that swaps the sigma and sigma_p axes
 fails even where the table keeps its shape (tests/check_vm.test). The check reads
 the normalised netlist in build/ as the stages left it, and does not write it
 again. This is an accuracy gate, so a miss fails CI. The check writes
-reports/noise_CELL.md with Vm, VIL, VIH and the margins of both libraries
+reports/noise_CELL_CORNER.md with Vm, VIL, VIH and the margins of both libraries
 against Vdd and the playback errors, and reports/noise_CORNER.md with every arc
 state of the twins side by side at 1.8 V and 0.6 V, where differences in Vm
 above 50 mV are listed. In CI it runs on inv_8 and xnor2_1 of both libraries

@@ -223,7 +223,7 @@ proc ::mazarc::check_vm::run {chosen corner build generator} {
     set p_misses [llength [lmap result $readback {if {[dict get $result pass]} continue; set result}]]
 
     foreach cell [lsort -unique [concat {*}[dict values $chosen]]] {
-        set path [file join $build reports noise_$cell.md]
+        set path [file join $build reports noise_${cell}_$corner.md]
         ::mazarc::flow::write_text $path [report $cell $corner $models $results $readback $generator]
         puts "wrote $path"
     }

@@ -26,15 +26,42 @@ proc ::mazarc::liberty::rows {rows indent} {
     return [join $lines ", \\\n$indent"]
 }
 
-# header values of the shipped hd Liberty that the written files must repeat
+# header values of the shipped hd Liberty that the written files must repeat, once that header's
+# operating conditions have been found to be the corner's supply and temperature
 proc ::mazarc::liberty::matched_header {corner} {
     variable matched
-    set header [library_header [::mazarc::kit::liberty_file hd $corner]]
+    set path [::mazarc::kit::liberty_file hd $corner]
+    set header [library_header $path]
+    check_conditions $header $corner $path
     set found {}
     foreach key $matched {
         dict set found $key [attribute $header $key]
     }
     return $found
+}
+
+# the operating conditions that the header of PATH names as its default must be CORNER's, with the
+# supply and temperature that the decks of CORNER use
+proc ::mazarc::liberty::check_conditions {header corner path} {
+    set settings [::mazarc::kit::corner $corner]
+    set named [string trim [attribute $header default_operating_conditions] \"]
+    if {$named ne $corner} {
+        error "$path: default operating conditions $named, expected $corner"
+    }
+    set groups [children $header operating_conditions $corner]
+    if {[llength $groups] != 1} {
+        error "$path: [llength $groups] operating_conditions groups named $corner, expected 1"
+    }
+    set conditions [lindex $groups 0]
+    foreach {key setting} {voltage vdd temperature temp} {
+        set found [attribute $conditions $key]
+        if {![string is double -strict $found]} {
+            error "$path: $key of $corner is not a number: $found"
+        }
+        if {abs($found - [dict get $settings $setting]) > 1e-9} {
+            error "$path: $key of $corner is $found, the decks use [dict get $settings $setting]"
+        }
+    }
 }
 
 # a template without index_2 is one of the slew alone

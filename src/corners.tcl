@@ -1,0 +1,142 @@
+package require json
+
+# reports/corners.md: Vm of inv_8 and xnor2_1 of each library at each corner, read from the side
+# models of `bin/mazarc noise`, beside the median error against the kit's tables that signoff's
+# reference check gave for each library and corner in build/signoff/NAME/report.json
+namespace eval ::mazarc::corners {
+    variable cells {inv_8 xnor2_1}
+    # a supply that every corner's side model holds, below the lowest corner supply
+    variable common_vdd 1.0
+    # the signoff configuration that judges the full library of each library
+    variable configurations {hd hd_full hdll hdll_full}
+}
+
+# kit medians of one signoff report.json: a dict of corner to percent, for the corners asked
+proc ::mazarc::corners::kit_medians {path corners} {
+    if {![file isfile $path]} {
+        error "$path is missing: run signoff on the full library first"
+    }
+    set text [::mazarc::run::read_file $path]
+    if {[catch {::json::json2dict $text} report]} {
+        error "$path: not JSON: $report"
+    }
+    if {![dict exists $report verdict] || ![dict exists $report figures]} {
+        error "$path: no verdict or figures"
+    }
+    set medians [dict create verdict [dict get $report verdict]]
+    foreach corner $corners {
+        set key kit_median_error_${corner}_plain_pct
+        if {![dict exists $report figures $key]} {
+            error "$path: no figure $key"
+        }
+        set value [dict get $report figures $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "$path: figure $key is not a percentage: $value"
+        }
+        dict set medians $corner $value
+    }
+    return $medians
+}
+
+# Vm of every arc state of a side model at VDD, as a list of {arc when vm}
+proc ::mazarc::corners::vm_rows {model vdd} {
+    set rows {}
+    foreach arc [dict get $model arcs] {
+        lappend rows [list "[dict get $arc related_pin] to [dict get $arc pin]" [dict get $arc when] \
+            [::mazarc::sidemodel::vdd_value $arc vm $vdd]]
+    }
+    return $rows
+}
+
+proc ::mazarc::corners::millivolts {value} {
+    format %.1f [expr {$value * 1000.0}]
+}
+
+# MODELS: lib -> cell -> corner -> side model; MEDIANS: lib -> dict of verdict and corner -> percent
+proc ::mazarc::corners::report {libs corners models medians generator} {
+    variable cells
+    variable common_vdd
+    set lines [list "# Three corners" "" "## Median error against the kit's tables" "" \
+        "| library | [join $corners { | }] | signoff verdict |" "|---|[string repeat ---| [llength $corners]]---|"]
+    foreach lib $libs {
+        set row "| $lib |"
+        foreach corner $corners {
+            append row " [format %.2f [dict get $medians $lib $corner]]% |"
+        }
+        append row " [dict get $medians $lib verdict] |"
+        lappend lines $row
+    }
+    lappend lines "" "The median error of delays and slews against the kit's tables of the same corner, from signoff's reference check of the full library (signoff/LIB_full.toml, figure kit_median_error_CORNER_plain_pct of build/signoff/LIB_full/report.json); the specification's bound for plain netlists is 25%."
+
+    set header "| library | cell | arc | when |"
+    set rule "|---|---|---|---|"
+    foreach corner $corners {
+        set vdd [dict get [::mazarc::kit::corner $corner] vdd]
+        append header " $corner at [format %g $vdd] V |"
+        append rule "---|"
+    }
+    foreach corner $corners {
+        append header " $corner at [format %g $common_vdd] V |"
+        append rule "---|"
+    }
+    lappend lines "" "## Vm (mV)" "" $header $rule
+    foreach lib $libs {
+        foreach cell $cells {
+            set columns {}
+            foreach corner $corners {
+                lappend columns [vm_rows [dict get $models $lib $cell $corner] [dict get [::mazarc::kit::corner $corner] vdd]]
+            }
+            foreach corner $corners {
+                lappend columns [vm_rows [dict get $models $lib $cell $corner] $common_vdd]
+            }
+            set first [lindex $columns 0]
+            foreach column [lrange $columns 1 end] {
+                if {[lmap row $column {lrange $row 0 1}] ne [lmap row $first {lrange $row 0 1}]} {
+                    error "$lib $cell: the side models of the corners hold different arc states"
+                }
+            }
+            foreach row $first index [lsearch -all $first *] {
+                lassign $row arc when
+                set line "| $lib | $cell | $arc | [expr {$when eq "" ? "(none)" : $when}] |"
+                foreach column $columns {
+                    append line " [millivolts [lindex $column $index 2]] |"
+                }
+                lappend lines $line
+            }
+        }
+    }
+    lappend lines "" "Vm of each arc state, read from the side model of its corner (made by `bin/mazarc noise -corner CORNER`, the supply axis 0.3 V to 1.95 V in 50 mV steps, read linearly between its points), at the corner's own supply and at [format %g $common_vdd] V, where the three corners differ by process and temperature alone." \
+        "" "Made by `$generator`."
+    return [join $lines \n]\n
+}
+
+proc ::mazarc::corners::run {libs corners build generator} {
+    variable cells
+    variable configurations
+    set models {}
+    set medians {}
+    foreach lib $libs {
+        foreach cell $cells {
+            foreach corner $corners {
+                set path [::mazarc::noise::sidemodel_path $build $lib $corner $cell]
+                if {![file isfile $path]} {
+                    error "$path is missing: run bin/mazarc noise -corner $corner first"
+                }
+                set model [::mazarc::sidemodel::read $path]
+                if {[dict get $model corner] ne $corner} {
+                    error "$path: side model of corner [dict get $model corner], expected $corner"
+                }
+                dict set models $lib $cell $corner $model
+            }
+        }
+        if {![dict exists $configurations $lib]} {
+            error "no full signoff configuration for library $lib"
+        }
+        set configuration [dict get $configurations $lib]
+        dict set medians $lib [kit_medians [file join $build signoff $configuration report.json] $corners]
+    }
+    set path [file join $build reports corners.md]
+    ::mazarc::flow::write_text $path [report $libs $corners $models $medians $generator]
+    puts "wrote $path"
+    return $path
+}

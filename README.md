@@ -61,11 +61,11 @@ The figures below come from a cold run of `make` with six workers at tt_025C_1v8
 | einvp_1 turn-off delay at 0.5 ns against a hand reading of the same run's probe current | released high 219.739 ps, by hand 219.739 ps; released low 17.261 ps, by hand 17.261 ps | | 0.5 ps | tests/tristate.test |
 | OpenSTA, einvp_1 driving inv_8 with 50 fF on Z, TE falling at 0.1 ns: slew at Z and TE to Y arrival | Z falling 0.491 ns, 0.231 ns; Z rising 1.429 ns, -0.041 ns; no max_slew violation | Z falling 0.535 ns, 0.238 ns; Z rising 1.423 ns, 0.007 ns; no max_slew violation | slew the largest of the arcs that drive Z, arrival by hand within 1 ps | tests/three_state_sta.test on the committed sample |
 | einvp_1 internal energy with A low against a hand integration of the same run | enable rise at 0.5 ns and 5 fF: 7.128 fJ, by hand 7.129 fJ; disable fall at 1.5 ns and 5 fF: 4.107 fJ, by hand 4.107 fJ (51.594 fJ with the pull's charge left in) | | 2% | tests/tristate.test |
-| Vm of inv_8 A to Y at 1.8 V and 0.6 V | 797.2 mV, 262.9 mV | 826.1 mV, 304.9 mV | | `make` (reports/noise_inv_8.md) |
+| Vm of inv_8 A to Y at 1.8 V and 0.6 V | 797.2 mV, 262.9 mV | 826.1 mV, 304.9 mV | | `make` (reports/noise_inv_8_tt_025C_1v80.md) |
 | worst Vm playback error over the 27 combinational arc states | 0.16 mV (mux2i_1 S to Y) | 0.22 mV (mux2i_1 S to Y) | 15 mV | `make` (`bin/mazarc vm`, 216 points) |
-| V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8.md) |
+| V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8_tt_025C_1v80.md) |
 | worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
-| p table grids after refinement (Vdd by sigma, and by sigma_p), and the worst cell centre against the formula | thermal 34 x 17, -0.0044 (o2bb2ai_1); supply up to 35 x 19 x 12, -0.0047 (mux2i_1) | thermal 34 x 17, -0.0047 (mux2i_1); supply up to 34 x 20 x 13, -0.0048 (nand3b_4) | 0.005 | `bin/mazarc noise` on the twelve cells (reports/noise_CELL.md) |
+| p table grids after refinement (Vdd by sigma, and by sigma_p), and the worst cell centre against the formula | thermal 34 x 17, -0.0044 (o2bb2ai_1); supply up to 35 x 19 x 12, -0.0047 (mux2i_1) | thermal 34 x 17, -0.0047 (mux2i_1); supply up to 34 x 20 x 13, -0.0048 (nand3b_4) | 0.005 | `bin/mazarc noise` on the twelve cells (reports/noise_CELL_CORNER.md) |
 | worst p error against transient noise, input, output and supply coupling (54 judged points each) | -0.0185 (o2bb2ai_1 B1 at 0.537 V), -0.0116 (mux2i_1 A0 at 0.837 V), +0.0280 (mux2i_1 S at 0.537 V) | -0.0154 (nand3b_4 C at 0.837 V), +0.0191 (mux2i_1 S at 0.537 V), +0.0183 (mux2i_1 A1 at 0.537 V, 55 points) | 0.03 | `bin/mazarc pnoise` on the twelve cells (reports/pnoise_tt_025C_1v80.md) |
 | supplies at which input coupling is validated | 0.537 V and 0.837 V | 0.537 V and 0.837 V | | `bin/mazarc pnoise` on the twelve cells |
 | E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 17.1% with leakage, 14.3% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells |
