@@ -130,7 +130,8 @@ proc ::mazarc::timing::point_lines {bench index slew load {transition ""}} {
     if {$transition eq ""} {
         set transition [transition_guess $bench $load]
     }
-    set window [expr {$ramp + 4.0 * $transition + 0.1}]
+    set latency [expr {[dict exists $bench latency] ? [dict get $bench latency] : 0.0}]
+    set window [expr {$ramp + $latency + 4.0 * $transition + 0.1}]
     set t1 0.02
     set t2 [expr {$t1 + $window}]
     set stop [expr {$t2 + $window}]
@@ -300,17 +301,23 @@ proc ::mazarc::timing::find_drive {benches} {
     set found [simulate $benches $wanted]
     dict for {id bench} $benches {
         set transitions {}
+        set delays {}
         foreach edge {rise fall} {
             dict set transitions $edge [lmap point $probe {dict get $found $id [point_key {*}$point] ${edge}_transition}]
+            dict set delays $edge [lmap point $probe {dict get $found $id [point_key {*}$point] cell_$edge}]
         }
-        set benches [dict replace $benches $id [dict merge $bench [drive [bench_name $bench] $transitions]]]
+        set benches [dict replace $benches $id [dict merge $bench [drive [bench_name $bench] $transitions $delays]]]
     }
     return $benches
 }
 
 # straight line of output transition against load per edge: the largest intercept and slope
-# set the deck windows, and the smaller load at which either edge reaches max_transition ends the axis
-proc ::mazarc::timing::drive {name transitions} {
+# set the deck windows, and the smaller load at which either edge reaches max_transition ends the axis.
+# The delay at no load, from a straight line of each edge's delay through the same two loads, is the
+# latency that the window adds: an output behind an inner stage starts to move long after its input
+# (hd nand3b_4 A_N to Y at ss_n40C_1v44: a 285 ps fall of 50 ps transition at 0.5 fF, past a window
+# of 280 ps from the transition alone). The larger latency of the two edges is kept, and none below 0.
+proc ::mazarc::timing::drive {name transitions delays} {
     variable max_transition
     variable probe_loads
     lassign $probe_loads near_load far_load
@@ -332,8 +339,21 @@ proc ::mazarc::timing::drive {name transitions} {
         lappend slopes $slope
         lappend intercepts $intercept
     }
+    set latencies {0.0}
+    foreach edge {rise fall} {
+        if {![dict exists $delays $edge] || [llength [dict get $delays $edge]] != 2} {
+            error "$name: no $edge delay at both probe loads"
+        }
+        lassign [dict get $delays $edge] near far
+        foreach value [list $near $far] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$name: $edge delay $value ns at a probe load is not a delay"
+            }
+        }
+        lappend latencies [expr {$near - ($far - $near) / ($far_load - $near_load) * $near_load}]
+    }
     dict create drive [list [tcl::mathfunc::max {*}$intercepts] [tcl::mathfunc::max {*}$slopes]] \
-        load_max [significant [tcl::mathfunc::min {*}$limits]]
+        load_max [significant [tcl::mathfunc::min {*}$limits]] latency [significant [tcl::mathfunc::max {*}$latencies]]
 }
 
 proc ::mazarc::timing::significant {value {digits 4}} {

@@ -398,26 +398,46 @@ test timing-arc-points-3 {a low miss in the faster state alone, unseen by the sl
 } -result {0 {} {B cell_fall}}
 
 # output drive from the two probe loads, 0.05 pF and 0.5 pF
+set delays {rise {0.1 0.4} fall {0.1 0.4}}
 test timing-drive-1 {the smaller load limit of rise and fall ends the axis, in both orders} -body {
-    set first [mazarc::timing::drive arc {rise {0.1 0.55} fall {0.1 1.0}}]
-    set second [mazarc::timing::drive arc {rise {0.1 1.0} fall {0.1 0.55}}]
+    set first [mazarc::timing::drive arc {rise {0.1 0.55} fall {0.1 1.0}} $delays]
+    set second [mazarc::timing::drive arc {rise {0.1 1.0} fall {0.1 0.55}} $delays]
     list [dict get $first load_max] [dict get $second load_max]
 } -match near -result {0.75 0.75}
 
 test timing-drive-2 {the largest intercept and the largest slope, from different edges, in both orders} -body {
-    set first [mazarc::timing::drive arc {rise {0.3 0.75} fall {0.1 1.0}}]
-    set second [mazarc::timing::drive arc {rise {0.1 1.0} fall {0.3 0.75}}]
+    set first [mazarc::timing::drive arc {rise {0.3 0.75} fall {0.1 1.0}} $delays]
+    set second [mazarc::timing::drive arc {rise {0.1 1.0} fall {0.3 0.75}} $delays]
     list {*}[dict get $first drive] {*}[dict get $second drive]
 } -match near -result {0.25 2.0 0.25 2.0}
 
 test timing-drive-3 {a transition that does not grow with load fails, on either edge} -body {
-    list [catch {mazarc::timing::drive arc {rise {0.2 0.2} fall {0.1 1.0}}} rise] $rise \
-        [catch {mazarc::timing::drive arc {rise {0.1 1.0} fall {0.3 0.25}}} fall] $fall
+    list [catch {mazarc::timing::drive arc {rise {0.2 0.2} fall {0.1 1.0}} $delays} rise] $rise \
+        [catch {mazarc::timing::drive arc {rise {0.1 1.0} fall {0.3 0.25}} $delays} fall] $fall
 } -result {1 {arc: rise transition does not grow with load (0.2 ns at 50 fF, 0.2 ns at 500 fF)} 1 {arc: fall transition does not grow with load (0.3 ns at 50 fF, 0.25 ns at 500 fF)}}
 
 test timing-drive-4 {a missing edge fails} -body {
-    mazarc::timing::drive arc {rise {0.1 1.0}}
+    mazarc::timing::drive arc {rise {0.1 1.0}} $delays
 } -returnCodes error -result {arc: no fall transition at both probe loads}
+
+# delays at 0.05 pF and 0.5 pF: rise 0.3 + 1.0 x load and fall 0.02 + 2.0 x load, so no-load delays 0.3 and 0.02 ns
+test timing-drive-5 {the latency is the larger no-load delay of the two edges, in both orders} -body {
+    set transitions {rise {0.1 1.0} fall {0.1 1.0}}
+    set first [mazarc::timing::drive arc $transitions {rise {0.35 0.8} fall {0.12 1.02}}]
+    set second [mazarc::timing::drive arc $transitions {rise {0.12 1.02} fall {0.35 0.8}}]
+    list [dict get $first latency] [dict get $second latency]
+} -match near -result {0.3 0.3}
+
+test timing-drive-6 {a delay line through zero below no load gives no latency} -body {
+    dict get [mazarc::timing::drive arc {rise {0.1 1.0} fall {0.1 1.0}} {rise {0.01 1.0} fall {0.02 1.1}}] latency
+} -match near -result 0.0
+
+test timing-drive-7 {a missing or non-positive probe delay fails} -body {
+    set transitions {rise {0.1 1.0} fall {0.1 1.0}}
+    list [catch {mazarc::timing::drive arc $transitions {rise {0.1 0.4}}} missing] $missing \
+        [catch {mazarc::timing::drive arc $transitions {rise {0.1 0.4} fall {0.1 {}}}} empty] $empty \
+        [catch {mazarc::timing::drive arc $transitions {rise {-0.01 0.4} fall {0.1 0.4}}} negative] $negative
+} -result {1 {arc: no fall delay at both probe loads} 1 {arc: fall delay  ns at a probe load is not a delay} 1 {arc: rise delay -0.01 ns at a probe load is not a delay}}
 
 test timing-refine-1 {chosen intervals gain their midpoints} -body {
     mazarc::timing::refine_axis {1 2 4 8} {0 2}
@@ -611,6 +631,18 @@ test timing-cell-deck-1 {two states of xnor2_1 share a deck, each point setting 
         [regexp -all -inline -line {^alter .*$} $text] [regexp -all -line {^(reset|alterparam.*)$} $text] \
         [regexp -all -inline -line {^cload .*$} $text]
 } -result {{{vinput_A A 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)} {vinput_B B 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)}} {{.param vdd=1.8}} {{alter @vinput_A[pwl] = [ 0 0 2e-11 0 1.866666667e-10 1.8 4.866666667e-10 1.8 6.533333333e-10 0 ]} {alter @vinput_B[pwl] = [ 0 0 2e-11 0 1.866666667e-10 0 4.866666667e-10 0 6.533333333e-10 0 ]} {alter cload = 1e-14} {alter @vinput_A[pwl] = [ 0 0 2e-11 0 1.866666667e-10 1.8 4.866666667e-10 1.8 6.533333333e-10 0 ]} {alter @vinput_B[pwl] = [ 0 1.8 2e-11 1.8 1.866666667e-10 1.8 4.866666667e-10 1.8 6.533333333e-10 1.8 ]} {alter cload = 1e-14}} 0 {{cload Y 0 1f}}}
+
+# slew 0.06 ns (ramp 0.1 ns) at 10 fF: transition guess 0.06 ns, window 0.1 + 4 x 0.06 + 0.1 = 0.44 ns, stop 0.02 + 2 x 0.44 ns
+test timing-window-1 {a latency of 0.25 ns lengthens both windows of a point by it} -body {
+    set view [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]
+    set arc [lindex [dict get $view arcs] 0]
+    set bench [dict merge [mazarc::timing::arc_bench hd tt_025C_1v80 [dict get $view graph] [dict get $view netlist] $arc \
+        [lindex [dict get $arc states] 0]] {drive {0.05 1.0}}]
+    set plain [mazarc::timing::point_lines $bench 0 0.06 0.01]
+    dict set bench latency 0.25
+    set late [mazarc::timing::point_lines $bench 0 0.06 0.01]
+    list [regexp -inline {tran \S+ \S+} $plain] [regexp -inline {tran \S+ \S+} $late]
+} -result {{{tran 6e-12 9e-10}} {{tran 6e-12 1.4e-09}}}
 
 test timing-cell-deck-2 {states of two cells are refused in one deck} -body {
     set xnor [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]
