@@ -8,13 +8,11 @@ SAMPLE_DESIGN := yosys/parity_gray.v
 
 .PHONY: all corner test setup
 
-# every corner that both libraries ship; tt is the one that paths, sensitise and the arc-difference report use
+# every corner that both libraries ship
 CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 
 all: setup
 	for corner in $(CORNERS); do $(MAKE) --no-print-directory corner CORNER=$$corner || exit 1; done
-	bin/mazarc paths -design $(DESIGN) -corner $(CORNER)
-	bin/mazarc sensitise -corner $(CORNER)
 	bin/mazarc twins
 	bin/mazarc arcs
 	signoff run signoff/hd_full.toml
@@ -25,9 +23,9 @@ all: setup
 	for corner in $(CORNERS); do cp build/sidemodel/*__inv_8__$$corner.lib build/sidemodel/*__xnor2_1__$$corner.lib sidemodel/ || exit 1; done
 	for corner in $(CORNERS); do cp build/reports/noise_$$corner.md build/reports/pnoise_$$corner.md build/reports/immunity_$$corner.md \
 		build/reports/timing_$$corner.md build/reports/offgrid_$$corner.md \
-		build/reports/noise_inv_8_$$corner.md build/reports/noise_xnor2_1_$$corner.md reports/ || exit 1; done
+		build/reports/noise_inv_8_$$corner.md build/reports/noise_xnor2_1_$$corner.md \
+		build/reports/sensitise_$$corner.md build/reports/paths_compare_select_$$corner.md reports/ || exit 1; done
 	cp build/reports/corners.md reports/
-	cp build/reports/sensitise_$(CORNER).md build/reports/paths_compare_select_$(CORNER).md reports/
 
 # the stages of one corner, CORNER
 corner:
@@ -39,6 +37,8 @@ corner:
 	bin/mazarc playback -corner $(CORNER)
 	bin/mazarc vm -corner $(CORNER)
 	bin/mazarc pnoise -corner $(CORNER)
+	bin/mazarc paths -design $(DESIGN) -corner $(CORNER)
+	bin/mazarc sensitise -corner $(CORNER)
 
 test: setup
 	$(STAGE) unit tclsh tests/all.tcl

@@ -161,10 +161,15 @@ over slew/0.6, which the written normalized_driver_waveform states.
 
 Each transient point applies a rising and then a falling input edge to the
 related pin, with the side inputs held at their sensitising levels. The
-window of each edge is the ramp, four times the expected output transition
-and 0.1 ns. The expected transition comes from two probe points at 50 fF and
-500 fF, which also set the end of the load axis where the output transition
-reaches 1.5 ns. The time step and the largest step are both
+window of each edge is the ramp, the latency, four times the expected output
+transition and 0.1 ns. The expected transition comes from two probe points at
+50 fF and 500 fF, which also set the end of the load axis where the output
+transition reaches 1.5 ns. The latency is the larger delay of the two output
+edges at no load, on a straight line through the same two probes, and never
+below 0: an output behind an inner stage starts to move long after its input,
+and hd nand3b_4 A_N to Y at ss_n40C_1v44 fell 285 ps after its input with a
+50 ps transition at 0.5 fF, past the window of 280 ps that the transition
+alone gave. The time step and the largest step are both
 max(1 ps, min(ramp, expected transition)/10). Against a 0.05 ps step this
 step moved delay and slew of hd inv_8 by at most 6.3 ps or 1.8% at five points
 from 5 ps to 1.5 ns and 0.5 fF to 1 pF, while a step set by the slower of the
@@ -544,6 +549,35 @@ in ns as index_1, the loads in pF as index_2 and the heights in V, and none
 for a no-flip entry. A lookup narrower than the start of the width axis,
 outside either axis, or next to a no-flip entry is refused. The stage also
 writes its cost to build/immunity/CORNER.tcl and the Liberty again (Liberty).
+
+Corners
+-------
+
+Mazarc characterises the three corners that both libraries ship:
+tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, each a section of the kit's
+combined model library, a supply and a temperature (src/kit.tcl). Every deck
+of a corner loads its section, sets ``.temp`` and drives VPWR and VPB at its
+supply. Before a Liberty of a corner is written, the shipped hd Liberty of the
+same corner is read: its default operating conditions must name the corner and
+its operating_conditions group of that name must hold the corner's supply and
+temperature, or the write fails; its thresholds, derate and units are then
+copied (Timing). tests/liberty.test reads all three headers and fails on the
+corner name nokit. The noise side models span 0.3 V to 1.95 V at every
+corner, so Vm, the margins, V_mp and p compare between corners at one supply
+as well as at each corner's own.
+
+``make`` runs every stage at each corner in turn (characterise, offgrid,
+noise, immunity, sample, playback, vm, pnoise, paths and sensitise, each
+writing its reports under the corner's name), then signoff on both full
+libraries with a [[corner]] entry for each corner, and ``bin/mazarc corners``,
+which reads the side models of inv_8 and xnor2_1 at every corner and the
+median error against the kit's tables of each corner from signoff's report of
+each full library (build/signoff/LIB_full/report.json), and writes
+reports/corners.md. CI characterises tt afresh; signoff/hd.toml and
+signoff/hdll.toml judge the ss and ff samples that ``make`` commits
+(liberty/mazarc_LIB__CORNER.lib, written by ``bin/mazarc sample``) as they
+are, beside the fresh tt one, and their rebuilt comparison covers the tt files
+alone.
 
 Checks
 ------

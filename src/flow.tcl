@@ -523,8 +523,16 @@ proc ::mazarc::flow::disable_comparison {three_state_arcs corner} {
             }
             foreach kind {cell_rise cell_fall} {
                 set table [kit_table $lib $corner $cell $group $kind]
+                set axis [dict get $group index_1]
                 foreach slew [dict get $table index_1] row [dict get $table rows] {
-                    set own [::mazarc::timing::lookup_slew [dict get $group index_1] [dict get $group $kind] $slew]
+                    # the kit's slew axis of a corner can end past Mazarc's 1.5 ns (1.775 ns at ss_n40C_1v44)
+                    if {$slew < [lindex $axis 0] || $slew > [lindex $axis end]} {
+                        lappend lines [format "| %s | %s | %s-%s | %s | %.4g | outside the table | %.1f | %.1f | - |" $lib $cell \
+                            [dict get $group related_pin] [dict get $group pin] $kind $slew \
+                            [expr {[lindex $row 0] * 1000}] [expr {[lindex $row end] * 1000}]]
+                        continue
+                    }
+                    set own [::mazarc::timing::lookup_slew $axis [dict get $group $kind] $slew]
                     lappend lines [format "| %s | %s | %s-%s | %s | %.4g | %.1f | %.1f | %.1f | %.2f |" $lib $cell \
                         [dict get $group related_pin] [dict get $group pin] $kind $slew [expr {$own * 1000}] \
                         [expr {[lindex $row 0] * 1000}] [expr {[lindex $row end] * 1000}] [expr {$own / [lindex $row 0]}]]

@@ -369,11 +369,21 @@ test flow-report-5 {a kit table that no group of the arc holds fails} -body {
     mazarc::flow::kit_table hd tt_025C_1v80 einvp_1 {related_pin A pin Z timing_type three_state_disable} cell_rise
 } -returnCodes error -result "[mazarc::kit::liberty_file hd tt_025C_1v80]: 0 three_state_disable groups with cell_rise from A to Z of einvp_1, expected one"
 
-test flow-report-3 {a disable group's delays off the end of the kit's slews fail} -body {
+test flow-report-3 {a kit slew past the end of the group's axis is named outside the table, not read} -body {
     set arc [lindex $einvp_arcs 1]
     dict set arc group index_1 {0.01 0.2 0.5 0.9}
-    mazarc::flow::disable_comparison [dict create {hd einvp_1} [list $arc]] tt_025C_1v80
-} -returnCodes error -result {value 1.5 lies outside the axis 0.01 to 0.9}
+    set rows [lsearch -all -inline [mazarc::flow::disable_comparison [dict create {hd einvp_1} [list $arc]] tt_025C_1v80] {| hd |*}]
+    list [llength $rows] [llength [lsearch -all $rows {*outside the table*}]] [lsearch -inline $rows {*cell_rise | 1.5 |*}]
+} -result {14 2 {| hd | einvp_1 | TE-Z | cell_rise | 1.5 | outside the table | 43.9 | 44.2 | - |}}
+
+# the kit's ss_n40C_1v44 disable tables hold slews of 1.77477 ns and 5 ns, past the 1.5 ns of every written axis
+test flow-report-6 {at ss the kit's last two slews are outside the table on both edges} -body {
+    set rows [lsearch -all -inline [mazarc::flow::disable_comparison [dict create {hd einvp_1} $einvp_arcs] ss_n40C_1v44] {| hd |*}]
+    lmap row $rows {
+        if {![string match "*outside the table*" $row]} continue
+        lrange [split $row |] 4 6
+    }
+} -result {{{ cell_rise } { 1.775 } { outside the table }} {{ cell_rise } { 5 } { outside the table }} {{ cell_fall } { 1.775 } { outside the table }} {{ cell_fall } { 5 } { outside the table }}}
 
 # arcs left out of the written Liberty
 test flow-left-out-1 {arc rows of the pending list by library and cell, other rows passed over} -body {
