@@ -679,13 +679,21 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
         dict for {cell states} $cells {
             set shipped [kit_leakages $lib $corner $cell]
             foreach state $states {
-                set kit [kit_leakage $shipped [dict get $state vector]]
-                lappend lines [format "| %s | %s | %s | %.4g | %.4g | %.2f | %.2f%% |" $lib $cell [dict get $state when] \
-                    [expr {[dict get $state value] * 1000}] [expr {$kit * 1000}] [expr {[dict get $state value] / $kit}] \
-                    [dict get $state moved_pct]]
+                lappend lines [leakage_row $lib $cell $state $shipped]
             }
         }
     }
-    lappend lines "" "Leakage is the power drawn from VPWR and VPB at DC, solved at gmin $::mazarc::timing::leakage_gmin S and again at a tenth of it, and a state that moves by 1% or more between the two is refused. The shipped column is read from the kit's Liberty of the same corner and gates nothing."
+    lappend lines "" "Leakage is the power drawn from VPWR and VPB at DC, solved at gmin $::mazarc::timing::leakage_gmin S and again at a tenth of it, and a state that moves by 1% or more between the two is refused. The shipped column is read from the kit's Liberty of the same corner and gates nothing; where that cell holds no leakage_power group (the hdll Liberty of ss_n40C_1v44 gives every cell a cell_leakage_power of 0 and no states), the row says none shipped."
     return [join $lines \n]\n
+}
+
+# one row of the leakage table: a state beside the shipped state whose when holds for its inputs
+proc ::mazarc::flow::leakage_row {lib cell state shipped} {
+    set value [expr {[dict get $state value] * 1000}]
+    if {![llength $shipped]} {
+        return [format "| %s | %s | %s | %.4g | none shipped | - | %.2f%% |" $lib $cell [dict get $state when] $value [dict get $state moved_pct]]
+    }
+    set kit [kit_leakage $shipped [dict get $state vector]]
+    format "| %s | %s | %s | %.4g | %.4g | %.2f | %.2f%% |" $lib $cell [dict get $state when] \
+        $value [expr {$kit * 1000}] [expr {[dict get $state value] / $kit}] [dict get $state moved_pct]
 }

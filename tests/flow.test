@@ -193,6 +193,17 @@ test flow-kit-leakage-2 {no state or two states that hold fail} -body {
         [catch {mazarc::flow::kit_leakage [concat $shipped_leakages {{when !B value 0.1}}] {A 0 B 0}} two] $two
 } -result {1 {0 shipped leakage states hold for the inputs A 0 B 0, expected one} 1 {2 shipped leakage states hold for the inputs A 0 B 0, expected one}}
 
+# a state of 0.0025 nW (2.5 pW) that moved 0.1% at a tenth of gmin
+set leakage_state {when !A&B vector {A 0 B 1} value 0.0025 moved_pct 0.1}
+
+test flow-kit-leakage-4 {a row beside the shipped state, and none shipped where the kit gives no states} -body {
+    list [mazarc::flow::leakage_row hd xnor2_1 $leakage_state $shipped_leakages] [mazarc::flow::leakage_row hdll xnor2_1 $leakage_state {}]
+} -result {{| hd | xnor2_1 | !A&B | 2.5 | 2 | 1.25 | 0.10% |} {| hdll | xnor2_1 | !A&B | 2.5 | none shipped | - | 0.10% |}}
+
+test flow-kit-leakage-5 {the hdll Liberty of ss_n40C_1v44 holds no leakage states, where hd does} -body {
+    list [llength [mazarc::flow::kit_leakages hdll ss_n40C_1v44 o2bb2ai_1]] [llength [mazarc::flow::kit_leakages hd ss_n40C_1v44 o2bb2ai_1]]
+} -result {0 16}
+
 test flow-kit-leakage-3 {hd inv_8 shipped states are read in nW from the kit's Liberty} -body {
     set shipped [mazarc::flow::kit_leakages hd tt_025C_1v80 inv_8]
     list [llength $shipped] [expr {[mazarc::flow::kit_leakage $shipped {A 0}] != [mazarc::flow::kit_leakage $shipped {A 1}]}]
