@@ -183,8 +183,13 @@ digits. Every interval midpoint along each axis and every cell centre is then
 simulated. Where linear or bilinear interpolation misses the simulated value
 by more than 2.5% or 1 ps, whichever is larger, the interval is split at its
 midpoint. A miss at a cell centre that neither axis check explains splits both
-axes. Rounds repeat until nothing misses or an axis holds 16 points, and the
-timing report gives the worst remaining miss and where it lies. A rule that
+axes. Rounds repeat until nothing misses or an axis holds 24 points, and the
+timing report gives the worst remaining miss and where it lies. The cap was
+16 points until eight arcs of hd at ss_n40C_1v44, whose load axes end near
+21 fF, filled it with midpoints still missing by up to 2.9 times the bound,
+and hd xnor2_1 B to Y missed at two unseen points (its default group's
+fall_transition 52.44 ps in the table against 57.29 ps simulated at 0.1967 ns
+and 2.427 fF, in the first characterise of that corner). A rule that
 simulated a centre only where its four edge midpoints predicted a miss was
 tried and withdrawn (design review rows 31 to 35): it saved 12.6% of the
 points of the twelve cells at tt, but a crease along a cell's diagonal, as

@@ -632,7 +632,7 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
             "[dict get $bench lib]/[dict get $bench cell]/[dict get $bench related_pin]-[dict get $bench pin]" \
             [dict get $table states] [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
             [lindex [dict get $table index_2] end] [dict get $table rounds] [dict get $table simulated] \
-            [dict get $table worst_midpoint] [expr {[dict get $table capped] ? " (axis capped at 16 points)" : ""}] \
+            [dict get $table worst_midpoint] [expr {[dict get $table capped] ? " (axis capped at $::mazarc::timing::max_points points)" : ""}] \
             [join [dict get $table worst_where] {, }]]
     }
     dict for {key arcs} $three_state_arcs {
@@ -652,7 +652,7 @@ proc ::mazarc::flow::timing_report {tables three_state_arcs leakages corner gene
                 $lib [::mazarc::kit::cell_name $lib $cell] [dict get $group related_pin] [dict get $group pin] [dict get $group timing_type] \
                 [llength [dict get $arc states]] [llength [dict get $group index_1]] $load_count \
                 $load_end [dict get $arc rounds] [dict get $arc simulated] \
-                [dict get $arc worst_midpoint] [expr {[dict get $arc capped] ? " (axis capped at 16 points)" : ""}] \
+                [dict get $arc worst_midpoint] [expr {[dict get $arc capped] ? " (axis capped at $::mazarc::timing::max_points points)" : ""}] \
                 [join $where {, }]]
         }
     }

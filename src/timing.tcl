@@ -5,7 +5,10 @@ namespace eval ::mazarc::timing {
     variable load_min 0.0005
     variable max_transition 1.5
     variable base_points 8
-    variable max_points 16
+    # 24 where 16 had been: at ss_n40C_1v44, whose hd load axes end near 21 fF, eight arcs filled 16
+    # points with midpoints still missing by up to 2.9 times the bound, and hd xnor2_1 B to Y missed
+    # at two unseen points (fall_transition 52.44 ps against 57.29 ps at 0.1967 ns and 2.427 fF)
+    variable max_points 24
     variable refine_pct 2.5
     variable refine_ns 0.001
     variable points_per_deck 300

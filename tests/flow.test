@@ -338,7 +338,7 @@ test flow-report-1 {the timing report lists each three-state grid under its timi
     lsearch -all -inline [split $report \n] {| hd/*}
 } -cleanup {
     set mazarc::run::timings $saved
-} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2, 0.01 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | none | - | 3 | 12 | 0.75 (axis capped at 16 points) | cell_rise, 0.2 |}}
+} -result {{| hd/einvp_1/A-Z | 1 | 2 | 2 | 0.05 | 2 | 9 | 0.50 | cell_fall, 0.01, 0.001 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 3 | 2 | 0.05 | 3 | 12 | 0.75 (axis capped at 24 points) | cell_rise, 0.2, 0.01 |} {| hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 4 | none | - | 3 | 12 | 0.75 (axis capped at 24 points) | cell_rise, 0.2 |}}
 
 # cost of a made-up run: 500 s of deck CPU for 1000 entries is 0.5 s an entry and 2500 points 2.5 an
 # entry; fdcc567 spent 7890 s on 7404 entries, 1.066 s an entry

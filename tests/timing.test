@@ -443,34 +443,34 @@ test timing-refine-1 {chosen intervals gain their midpoints} -body {
     mazarc::timing::refine_axis {1 2 4 8} {0 2}
 } -result {{1 1.5 2 4 6.0 8} 0}
 
-test timing-refine-2 {an axis of 15 points takes one more and reports the cap} -body {
+test timing-refine-2 {an axis of 23 points takes one more and reports the cap} -body {
     set axis {}
-    for {set i 1} {$i <= 15} {incr i} {
+    for {set i 1} {$i <= 23} {incr i} {
         lappend axis $i
     }
     lassign [mazarc::timing::refine_axis $axis {3 7}] refined capped
     list [llength $refined] [lrange $refined 3 5] [lsearch $refined 8.5] $capped
-} -result {16 {4 4.5 5} -1 1}
+} -result {24 {4 4.5 5} -1 1}
 
-test timing-refine-3 {an axis that fills exactly 16 points is not capped} -body {
+test timing-refine-3 {an axis that fills exactly 24 points is not capped} -body {
     set axis {}
-    for {set i 1} {$i <= 14} {incr i} {
+    for {set i 1} {$i <= 22} {incr i} {
         lappend axis $i
     }
     lassign [mazarc::timing::refine_axis $axis {0 12}] refined capped
     list [llength $refined] $capped
-} -result {16 0}
+} -result {24 0}
 
 test timing-refine-4 {a full axis stays as it is} -body {
     set axis {}
-    for {set i 1} {$i <= 16} {incr i} {
+    for {set i 1} {$i <= 24} {incr i} {
         lappend axis $i
     }
     lassign [mazarc::timing::refine_axis $axis {0}] refined capped
     list [expr {$refined eq $axis}] $capped
 } -result {1 1}
 
-test timing-refine-5 {repeated splitting never passes 16 points} -body {
+test timing-refine-5 {repeated splitting never passes 24 points} -body {
     set axis [mazarc::timing::geometric 0.005 1.5 8]
     set sizes {}
     set caps {}
@@ -480,7 +480,7 @@ test timing-refine-5 {repeated splitting never passes 16 points} -body {
         lappend caps $capped
     }
     list $sizes $caps
-} -result {{15 16 16} {0 1 1}}
+} -result {{15 24 24} {0 1 1}}
 
 test timing-refine-6 {no intervals leave the axis alone} -body {
     mazarc::timing::refine_axis {1 2 4} {}
@@ -497,10 +497,10 @@ test timing-refine-grid-2 {no split leaves the grid done and not capped} -body {
 } -result {{1 2 4} {1 3} 3 1 0}
 
 test timing-refine-grid-3 {a split that a full load axis cannot take leaves the grid done and capped} -body {
-    set loads [mazarc::timing::geometric 0.001 0.1 16]
+    set loads [mazarc::timing::geometric 0.001 0.1 24]
     set grid [mazarc::timing::refine_grid [dict create slews {1 2} loads $loads rounds 5 done 0 capped 0] {} {3} 1.2 {}]
     list [llength [dict get $grid loads]] [dict get $grid done] [dict get $grid capped]
-} -result {16 1 1}
+} -result {24 1 1}
 
 # results in Liberty units
 test timing-point-result-1 {seconds to ns and supply charge to pJ} -body {

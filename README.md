@@ -13,8 +13,8 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 | command | what it does |
 |---|---|
-| `make` | characterises the six cells of both libraries at tt_025C_1v80 for timing, noise and noise immunity, checks the timing at unseen points, maps yosys/compare_select.v on both libraries and times its paths, plays the side models and the noise immunity tables back, checks p against transient noise on all twelve cells at 0.537 V and 0.837 V, solves every arc state at DC, writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml), and copies the CI sample's Liberty to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and prints signoff/pending |
+| `make` | at each of the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in turn: characterises the six cells of both libraries for timing, noise and noise immunity, checks the timing at unseen points, plays the side models and the noise immunity tables back, checks p against transient noise on all twelve cells at 0.537 V and 0.837 V, maps yosys/compare_select.v on both libraries and times its paths, and solves every arc state at DC; then writes the twin and arc-difference reports, runs `signoff run` on the full libraries at all three corners (signoff/hd_full.toml and signoff/hdll_full.toml), writes reports/corners.md (`bin/mazarc corners`), and copies the CI sample's Liberty of each corner to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, which judge the fresh tt sample beside the committed ss and ff samples that `make` wrote (CI does not characterise ss and ff, so that its budget holds), and prints signoff/pending |
 
 | file | written by | committed |
 |---|---|---|
@@ -23,7 +23,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 | build/sidemodel/CELL__CORNER.lib | `bin/mazarc noise`, and `bin/mazarc immunity` adds the noise immunity tables | inv_8 and xnor2_1 as sidemodel/, by `make` |
 | build/immunity/CORNER.tcl | `bin/mazarc immunity`: the tables and the cost of the stage, for the report | no |
 | build/paths/LIB/CORNER/ | `bin/mazarc paths`: the mapped netlist, its SPEF, the SDF of each timed path, and the Yosys and OpenSTA scripts and logs | no |
-| build/reports/*.md | `bin/mazarc characterise`, `offgrid`, `paths`, `vm`, `playback`, `pnoise`, `sensitise` | as reports/, by `make` |
+| build/reports/*.md | `bin/mazarc characterise`, `offgrid`, `paths`, `vm`, `playback`, `pnoise`, `sensitise`, each named by its corner, and `corners` (corners.md) | as reports/, by `make` |
 | build/reports/pnoise_histogram_CORNER.png | `bin/mazarc pnoise`, by gnuplot | no |
 
 `.ci/run` installs make if it is missing, runs `bin/setup`, prints the versions of ngspice, OpenSTA and Yosys, and calls `make test` with an empty HOME. Every stage prints its wall time.
@@ -109,7 +109,7 @@ The cold `make` on 04934ef took 3769 s of wall time with six workers: characteri
 
 | folder | holds |
 |---|---|
-| bin/mazarc | the command line: `characterise`, `sample`, `offgrid`, `paths`, `noise`, `immunity`, `playback`, `vm`, `pnoise`, `sensitise`, `twins`, `arcs`, `pending` |
+| bin/mazarc | the command line: `characterise`, `sample`, `offgrid`, `paths`, `noise`, `immunity`, `playback`, `vm`, `pnoise`, `sensitise`, `twins`, `arcs`, `corners`, `pending` |
 | src/ | the Tcl package, one file a stage |
 | decks/ | ngspice deck templates with `{{name}}` placeholders |
 | liberty/ | the committed Liberty samples, written by `make` |
