@@ -389,7 +389,10 @@ Note that a positive arc meets Vout = Vin three times (hd xnor2_1 A to Y with B
 high, near 0 V, at 798 mV and at 1.8 V, in tests/noise.test), and only the
 middle crossing lies between its unity-gain points. NML is VIL - VOL and NMH is
 VOH - VIH. A supply at which the gain never reaches unity is listed as such and
-carries no figure.
+carries no figure, and so is one whose Vout - Vin has the same sign at VIL and
+at VIH, so that Vm lies outside its unity-gain pair: hd inv_8 at ss_n40C_1v44
+gives VIL 0.273 V and VIH 0.341 V at 0.35 V with VOH 0.144 V, and its output
+meets its input below VIL at 0.3 V to 0.4 V (tests/noise.test).
 
 The probability of a correct output under thermal noise of RMS sigma at the
 input or output is

@@ -208,7 +208,9 @@ proc ::mazarc::noise::number {value} {
 }
 
 # a sweep of the related pin, with the unity-gain points and Vm between them measured;
-# a supply whose gain never reaches unity leaves pair = 0
+# a supply whose gain never reaches unity leaves pair = 0, and so does one whose Vout - Vin keeps
+# its sign from VIL to VIH, so that Vm lies outside the pair (hd inv_8 at ss_n40C_1v44 and 0.35 V:
+# VIL 0.273 V, VIH 0.341 V, VOH 0.144 V, and Vout meets Vin below VIL)
 proc ::mazarc::noise::sweep_lines {bench vdd} {
     variable sweep_step
     set input [dict get $bench related_pin]
@@ -227,8 +229,13 @@ proc ::mazarc::noise::sweep_lines {bench vdd} {
         "meas dc high_input when gain=$unity cross=last" \
         "meas dc low_output find v($output) when gain=$unity cross=1" \
         "meas dc high_output find v($output) when gain=$unity cross=last" \
+        "meas dc low_difference find difference at=\$&low_input" \
+        "meas dc high_difference find difference at=\$&high_input" \
+        "let straddle = low_difference * high_difference" \
+        "if straddle < 0" \
         "meas dc vm when difference=0 cross=1 from=\$&low_input to=\$&high_input" \
         "let pair = 1" \
+        end \
         end
 }
 

@@ -422,6 +422,21 @@ test noise-xnor2-1 {Vm near 798 mV at 1.8 V and 105 mV at 0.3 V from the sweep a
         [lmap figures [list $at_high $at_low] {expr {[dict get $figures vil] > 0.05 && [dict get $figures vm] > 0.05}}]
 } -result {1 1 {1 1} {1 1}}
 
+# ngspice: hd inv_8 at ss_n40C_1v44, whose output at 0.3 V to 0.4 V never reaches Vin between its unity-gain points
+test noise-ss-1 {a supply whose Vout - Vin keeps its sign between the unity-gain points has no pair, and the first above has Vm between them} -setup {
+    set inv [mazarc::flow::cell_view hd inv_8 [file join $scratch build]]
+    set inv_arc [lindex [dict get $inv arcs] 0]
+    set slow [mazarc::noise::bench hd ss_n40C_1v44 $inv $inv_arc [lindex [dict get $inv_arc states] 0]]
+    set sweep [dict get [quiet_batch [list [dict create name slow text [mazarc::noise::dc_deck [list $slow]] points 34]]] slow]
+} -body {
+    set pairs [lmap point [lrange $sweep 0 4] {expr {int([dict get $point pair])}}]
+    set vil [dict get [lindex $sweep 1] vil]
+    set vih [dict get [lindex $sweep 1] vih]
+    set voh [dict get [lindex $sweep 1] at_vil]
+    set figures [mazarc::noise::dc_result $slow 0.45 [lindex $sweep 3]]
+    list $pairs [expr {$vil < $vih && $voh < $vil}] [expr {[dict get $figures vil] < [dict get $figures vm] && [dict get $figures vm] < [dict get $figures vih]}]
+} -result {{0 0 0 1 1} 1 1}
+
 test noise-flip-deck-1 {VPWR swept 3 V up from the nominal Vdd with the n-well tied to it, side inputs at the nominal levels} -body {
     set runs [list [dict create state 0 vdd 1.0 level 0 threshold 0.4587] [dict create state 0 vdd 1.0 level 1 threshold 0.4587]]
     set text [mazarc::noise::flip_deck [list $xnor_b_high] $runs]
