@@ -169,8 +169,17 @@ edges at no load, on a straight line through the same two probes, and never
 below 0: an output behind an inner stage starts to move long after its input,
 and hd nand3b_4 A_N to Y at ss_n40C_1v44 fell 285 ps after its input with a
 50 ps transition at 0.5 fF, past the window of 280 ps that the transition
-alone gave. The time step and the largest step are both
-max(1 ps, min(ramp, expected transition)/10). Against a 0.05 ps step this
+alone gave. Each output edge has its own expected transition, on a straight line through
+the two probes, and below 50 fF on a straight line from a third probe at
+0.5 fF. The window takes the larger of the two edges, and the time step and
+the largest step are both max(1 ps, min(ramp, the smaller expected
+transition)/10). A step from one guess for both edges (the larger) left
+the fall transition of hd xnor2_1 B to Y with A low at ss_n40C_1v44 scattered
+by up to 2 ps from one slew to the next at 1.607 fF, where it falls in about
+40 ps and rises far slower, and an unseen point there missed by 9%; with the
+step of each point's faster edge it rises smoothly from 34.5 ps at 0.12 ns to
+44.7 ps at 0.25 ns. ``bin/mazarc offgrid`` gives each point the two
+transitions of its tables in the same way. Against a 0.05 ps step this
 step moved delay and slew of hd inv_8 by at most 6.3 ps or 1.8% at five points
 from 5 ps to 1.5 ns and 0.5 fF to 1 pF, while a step set by the slower of the
 two edges moved them by up to 191 ps (tests/cases/review/step_inv_8.sp). A

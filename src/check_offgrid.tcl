@@ -365,7 +365,7 @@ proc ::mazarc::check_offgrid::judged {group} {
 }
 
 # one deck per timing group holding every state's points, as {state slew load}, and for a
-# combinational state a transition guess from the tables
+# combinational state a transition guess of each edge from the tables
 proc ::mazarc::check_offgrid::group_deck {lib corner view group number points} {
     set arc [dict get $group arc]
     set type [dict get $arc timing_type]
@@ -378,8 +378,9 @@ proc ::mazarc::check_offgrid::group_deck {lib corner view group number points} {
         foreach point $points {
             lassign $point slew load
             if {$type eq "combinational"} {
-                lappend deck_points [list $position $slew $load \
-                    [expr {max([lookup $tables rise_transition $slew $load], [lookup $tables fall_transition $slew $load], 0.005)}]]
+                lappend deck_points [list $position $slew $load [list \
+                    [expr {max([lookup $tables rise_transition $slew $load], 0.005)}] \
+                    [expr {max([lookup $tables fall_transition $slew $load], 0.005)}]]]
             } else {
                 lappend deck_points [list $position $slew $load]
             }

@@ -88,13 +88,34 @@ proc ::mazarc::timing::number {value} {
     return [format %.6g $value]
 }
 
-# output transition guess in ns from the load search, used for the window and step
+# output transition guess in ns of each edge, as {rise fall}, from the load search: the window takes
+# the larger and the time step the smaller. Each edge follows its own straight line through the two
+# probe loads, and below the first of them a straight line from its transition at the least load,
+# because the line overestimates a light load's transition. hd xnor2_1 B to Y with A low at
+# ss_n40C_1v44 falls in 42 ps at 1.607 fF and rises in far more, and a guess of 0.21 ns for both
+# edges set a 21 ps step that scattered the fall transition by 2 ps from one slew to the next.
 proc ::mazarc::timing::transition_guess {bench load} {
+    variable probe_loads
+    variable load_min
     if {![dict exists $bench drive]} {
-        return 20.0
+        return {20.0 20.0}
     }
-    lassign [dict get $bench drive] intercept slope
-    return [expr {max(0.005, $intercept + $slope * $load)}]
+    if {![dict exists $bench edges]} {
+        lassign [dict get $bench drive] intercept slope
+        set guess [expr {max(0.005, $intercept + $slope * $load)}]
+        return [list $guess $guess]
+    }
+    set near_load [lindex $probe_loads 0]
+    lmap edge {rise fall} {
+        lassign [dict get $bench edges $edge] intercept slope light
+        set guess [expr {$intercept + $slope * $load}]
+        if {$load < $near_load} {
+            set near [expr {$intercept + $slope * $near_load}]
+            set fraction [expr {max(0.0, ($load - $load_min) / ($near_load - $load_min))}]
+            set guess [expr {$light + $fraction * ($near - $light)}]
+        }
+        expr {max(0.005, $guess)}
+    }
 }
 
 # the related pin ramps up at t1 and down at t2, and every other input holds its level of the state.
@@ -127,18 +148,24 @@ proc ::mazarc::timing::pwl_line {source corners} {
     return "alter @$source\[pwl\] = \[ [join [concat {*}$values]] \]"
 }
 
+# TRANSITION is the guess of both output edges, {rise fall}, or one value for both
 proc ::mazarc::timing::point_lines {bench index slew load {transition ""}} {
     set vdd [dict get $bench vdd]
     set ramp [expr {$slew / 0.6}]
     if {$transition eq ""} {
         set transition [transition_guess $bench $load]
     }
+    if {[llength $transition] == 1} {
+        set transition [list $transition $transition]
+    }
+    set fastest [tcl::mathfunc::min {*}$transition]
+    set transition [tcl::mathfunc::max {*}$transition]
     set latency [expr {[dict exists $bench latency] ? [dict get $bench latency] : 0.0}]
     set window [expr {$ramp + $latency + 4.0 * $transition + 0.1}]
     set t1 0.02
     set t2 [expr {$t1 + $window}]
     set stop [expr {$t2 + $window}]
-    set step [expr {max(0.001, min($ramp, $transition) / 10.0)}]
+    set step [expr {max(0.001, min($ramp, $fastest) / 10.0)}]
 
     set half [number [expr {0.5 * $vdd}]]
     set low [number [expr {0.2 * $vdd}]]
@@ -296,10 +323,12 @@ namespace eval ::mazarc::timing {
 proc ::mazarc::timing::find_drive {benches} {
     variable probe_slew
     variable probe_loads
+    variable load_min
     set probe [lmap load $probe_loads {list $probe_slew $load}]
+    set light_point [list $probe_slew $load_min]
     set wanted {}
     foreach id [dict keys $benches] {
-        dict set wanted $id $probe
+        dict set wanted $id [linsert $probe 0 $light_point]
     }
     set found [simulate $benches $wanted]
     dict for {id bench} $benches {
@@ -309,9 +338,30 @@ proc ::mazarc::timing::find_drive {benches} {
             dict set transitions $edge [lmap point $probe {dict get $found $id [point_key {*}$point] ${edge}_transition}]
             dict set delays $edge [lmap point $probe {dict get $found $id [point_key {*}$point] cell_$edge}]
         }
-        set benches [dict replace $benches $id [dict merge $bench [drive [bench_name $bench] $transitions $delays]]]
+        set drive [drive [bench_name $bench] $transitions $delays]
+        set lights [light [bench_name $bench] [dict get $found $id [point_key {*}$light_point]]]
+        dict for {edge line} [dict get $drive edges] {
+            dict set drive edges $edge [list {*}$line [dict get $lights $edge]]
+        }
+        set benches [dict replace $benches $id [dict merge $bench $drive]]
     }
     return $benches
+}
+
+# the output transition of each edge at the least load
+proc ::mazarc::timing::light {name result} {
+    set found {}
+    foreach edge {rise fall} {
+        if {![dict exists $result ${edge}_transition]} {
+            error "$name: no $edge transition at the least load"
+        }
+        set value [dict get $result ${edge}_transition]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name: $edge transition $value ns at the least load is not a transition"
+        }
+        dict set found $edge $value
+    }
+    return $found
 }
 
 # straight line of output transition against load per edge: the largest intercept and slope
@@ -327,6 +377,7 @@ proc ::mazarc::timing::drive {name transitions delays} {
     set limits {}
     set slopes {}
     set intercepts {}
+    set edges {}
     foreach edge {rise fall} {
         if {![dict exists $transitions $edge] || [llength [dict get $transitions $edge]] != 2} {
             error "$name: no $edge transition at both probe loads"
@@ -341,6 +392,7 @@ proc ::mazarc::timing::drive {name transitions delays} {
         lappend limits [expr {($max_transition - $intercept) / $slope}]
         lappend slopes $slope
         lappend intercepts $intercept
+        dict set edges $edge [list $intercept $slope]
     }
     set latencies {0.0}
     foreach edge {rise fall} {
@@ -355,7 +407,7 @@ proc ::mazarc::timing::drive {name transitions delays} {
         }
         lappend latencies [expr {$near - ($far - $near) / ($far_load - $near_load) * $near_load}]
     }
-    dict create drive [list [tcl::mathfunc::max {*}$intercepts] [tcl::mathfunc::max {*}$slopes]] \
+    dict create drive [list [tcl::mathfunc::max {*}$intercepts] [tcl::mathfunc::max {*}$slopes]] edges $edges \
         load_max [significant [tcl::mathfunc::min {*}$limits]] latency [significant [tcl::mathfunc::max {*}$latencies]]
 }
 

@@ -439,6 +439,25 @@ test timing-drive-7 {a missing or non-positive probe delay fails} -body {
         [catch {mazarc::timing::drive arc $transitions {rise {-0.01 0.4} fall {0.1 0.4}}} negative] $negative
 } -result {1 {arc: no fall delay at both probe loads} 1 {arc: fall delay  ns at a probe load is not a delay} 1 {arc: rise delay -0.01 ns at a probe load is not a delay}}
 
+# rise follows 0.1 ns + 1.0 ns/pF through the probes at 50 fF and 500 fF with 40 ps at the least load, 0.5 fF;
+# fall follows 0.02 ns + 0.5 ns/pF with 10 ps there
+test timing-guess-1 {each edge runs straight from its least load's transition below the first probe load, and along its line above} -body {
+    set bench {drive {0.1 1.0} edges {rise {0.1 1.0 0.04} fall {0.02 0.5 0.01}}}
+    concat [mazarc::timing::transition_guess $bench 0.0005] [mazarc::timing::transition_guess $bench 0.02525] \
+        [mazarc::timing::transition_guess $bench 0.05] [mazarc::timing::transition_guess $bench 0.1] \
+        [mazarc::timing::transition_guess {drive {0.1 1.0}} 0.0016]
+} -match near -result {0.04 0.01 0.095 0.0275 0.15 0.045 0.2 0.07 0.1016 0.1016}
+
+test timing-light-1 {the transition of each edge at the least load} -body {
+    mazarc::timing::light arc {rise_transition 0.03 fall_transition 0.05}
+} -result {rise 0.03 fall 0.05}
+
+test timing-light-2 {a missing or non-positive transition at the least load fails} -body {
+    list [catch {mazarc::timing::light arc {rise_transition 0.03}} missing] $missing \
+        [catch {mazarc::timing::light arc {rise_transition 0.03 fall_transition {}}} empty] $empty \
+        [catch {mazarc::timing::light arc {rise_transition 0 fall_transition 0.05}} zero] $zero
+} -result {1 {arc: no fall transition at the least load} 1 {arc: fall transition  ns at the least load is not a transition} 1 {arc: rise transition 0 ns at the least load is not a transition}}
+
 test timing-refine-1 {chosen intervals gain their midpoints} -body {
     mazarc::timing::refine_axis {1 2 4 8} {0 2}
 } -result {{1 1.5 2 4 6.0 8} 0}
