@@ -511,6 +511,14 @@ The reader refuses a p table whose Vdd axis does not run through every point
 of the Vm axis and end where it ends, or has a point across a supply without a
 unity-gain pair.
 
+A cell whose side model cannot be built at a corner is left out at that
+corner by a row mazarc:noise:LIB:CELL:CORNER of signoff/pending whose reason
+gives the measured miss. ``bin/mazarc noise`` still builds it, prints its
+error and writes no side model; a listed cell that builds stops the stage
+until its row is removed, and one that fails without a row stops it as
+before. The immunity, playback, vm and pnoise stages leave the listed cells
+out of their selection.
+
 Noise immunity
 --------------
 

@@ -748,7 +748,58 @@ proc ::mazarc::noise::sidemodels {chosen corner build} {
     return $models
 }
 
-proc ::mazarc::noise::characterise {chosen corner build generator} {
+# the cells whose side model of CORNER is left out by the pending list PATH, as a dict keyed by
+# {lib cell}; a row mazarc:noise:LIB:CELL:CORNER carries the measured miss as its reason
+proc ::mazarc::noise::left_out {path corner} {
+    set found {}
+    dict for {key row} [::mazarc::check_pending::rows $path] {
+        set fields [split $key :]
+        if {[lrange $fields 0 1] ne {mazarc noise}} {
+            continue
+        }
+        if {[llength $fields] != 5} {
+            error "$path:[dict get $row line]: a side model left out is mazarc:noise:LIB:CELL:CORNER, not $key"
+        }
+        lassign $fields - - lib cell row_corner
+        ::mazarc::kit::library $lib
+        ::mazarc::kit::corner $row_corner
+        if {$row_corner eq $corner} {
+            dict set found [list $lib $cell] [dict get $row reason]
+        }
+    }
+    return $found
+}
+
+# CHOSEN without the cells that the pending list PATH leaves out at CORNER
+proc ::mazarc::noise::without_left_out {chosen corner path} {
+    set left [left_out $path $corner]
+    set kept {}
+    dict for {lib cells} $chosen {
+        set own [lmap cell $cells {
+            if {[dict exists $left [list $lib $cell]]} continue
+            set cell
+        }]
+        if {[llength $own]} {
+            dict set kept $lib $own
+        }
+    }
+    return $kept
+}
+
+# what to do with a cell's side model: write it, or skip one that the pending list leaves out and
+# that still fails; a listed cell that builds, and an unlisted one that fails, stop the stage
+proc ::mazarc::noise::settle {name listed failed message} {
+    if {$listed && !$failed} {
+        error "$name is left out by signoff/pending, but its side model builds now: remove its row"
+    }
+    if {$failed && !$listed} {
+        error $message
+    }
+    expr {$failed ? "skip" : "write"}
+}
+
+proc ::mazarc::noise::characterise {chosen corner build generator {pending ""}} {
+    set left [expr {$pending eq "" ? {} : [left_out $pending $corner]}]
     set cells [cells $chosen $corner $build]
     set jobs {}
     set plan {}
@@ -818,19 +869,26 @@ proc ::mazarc::noise::characterise {chosen corner build generator} {
             dict set rises $state $vdd $side [flip_result $bench $vdd $level $threshold $point]
         }
 
-        set arcs {}
-        foreach bench $benches state [lsearch -all $benches *] {
-            set own [dict get $figures $key $state]
-            set flips [lmap vdd [vdd_grid] result $own {
-                if {![dict get $result pair]} {
-                    list
-                } else {
-                    dict get $rises $state $vdd
-                }
-            }]
-            set output [expr {0.5e12 * ([dict get [lindex $outputs [expr {2 * $state}]] output_capacitance] \
-                + [dict get [lindex $outputs [expr {2 * $state + 1}]] output_capacitance])}]
-            lappend arcs [arc_model $bench $own $flips [dict get $capacitances [dict get $bench related_pin]] $output]
+        set failed [catch {
+            set arcs {}
+            foreach bench $benches state [lsearch -all $benches *] {
+                set own [dict get $figures $key $state]
+                set flips [lmap vdd [vdd_grid] result $own {
+                    if {![dict get $result pair]} {
+                        list
+                    } else {
+                        dict get $rises $state $vdd
+                    }
+                }]
+                set output [expr {0.5e12 * ([dict get [lindex $outputs [expr {2 * $state}]] output_capacitance] \
+                    + [dict get [lindex $outputs [expr {2 * $state + 1}]] output_capacitance])}]
+                lappend arcs [arc_model $bench $own $flips [dict get $capacitances [dict get $bench related_pin]] $output]
+            }
+        } message options]
+        set listed [dict exists $left [list $lib $cell]]
+        if {[settle "$lib $cell at $corner" $listed $failed $message] eq "skip"} {
+            puts "noise: $lib $cell at $corner is left out by signoff/pending and still fails: $message"
+            continue
         }
         set path [sidemodel_path $build $lib $corner $cell]
         ::mazarc::sidemodel::write $path [dict create name [::mazarc::kit::cell_name $lib $cell] corner $corner \

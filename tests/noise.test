@@ -310,6 +310,39 @@ test noise-refine-4 {the worst centre is the larger error, given first or last, 
         [catch {mazarc::noise::worst_centre {}} message] $message
 } -result {{1.1 0.35} {1.1 0.35} 1 {no cell centre to judge}}
 
+# side models left out by the pending list, by library, cell and corner
+proc pending_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test noise-left-out-1 {a row mazarc:noise:LIB:CELL:CORNER leaves that cell out at that corner alone, and other rows pass by} -body {
+    set path [pending_file left_out_good "# rows\nmazarc:noise:hd:mux2i_1:ss_n40C_1v44  p_supply misses by 0.0154\nmazarc:arc:hd:einvp_1:TE-Z:three_state_enable  tool: other\nmazarc:corner:hdll:ff_100C_1v95  not built yet\n"]
+    set chosen {hd {mux2i_1 inv_8} hdll {mux2i_1}}
+    list [mazarc::noise::left_out $path ss_n40C_1v44] [mazarc::noise::left_out $path tt_025C_1v80] \
+        [mazarc::noise::without_left_out $chosen ss_n40C_1v44 $path] [mazarc::noise::without_left_out $chosen tt_025C_1v80 $path] \
+        [mazarc::noise::without_left_out {hd mux2i_1} ss_n40C_1v44 $path]
+} -result {{{hd mux2i_1} {p_supply misses by 0.0154}} {} {hd inv_8 hdll mux2i_1} {hd {mux2i_1 inv_8} hdll mux2i_1} {}}
+
+test noise-left-out-2 {a garbled row, an unknown library and an unknown corner fail} -body {
+    set short [pending_file left_out_short "mazarc:noise:hd:mux2i_1  reason\n"]
+    set kit [pending_file left_out_kit "mazarc:noise:nokit:mux2i_1:ss_n40C_1v44  reason\n"]
+    set corner [pending_file left_out_corner "mazarc:noise:hd:mux2i_1:nokit  reason\n"]
+    list [catch {mazarc::noise::left_out $short ss_n40C_1v44} message] [string range $message [string length $short] end] \
+        [catch {mazarc::noise::left_out $kit ss_n40C_1v44} message] $message \
+        [catch {mazarc::noise::left_out $corner ss_n40C_1v44} message] $message
+} -result {1 {:1: a side model left out is mazarc:noise:LIB:CELL:CORNER, not mazarc:noise:hd:mux2i_1} 1 {unknown library 'nokit' (known: hd, hdll)} 1 {unknown corner 'nokit' (known: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95)}}
+
+test noise-settle-1 {a listed cell that still fails is skipped, one that builds stops the stage, an unlisted failure stops it, and an unlisted success is written} -body {
+    list [mazarc::noise::settle "hd mux2i_1 at ss" 1 1 "misses"] \
+        [catch {mazarc::noise::settle "hd mux2i_1 at ss" 1 0 ""} message] $message \
+        [catch {mazarc::noise::settle "hd inv_8 at ss" 0 1 "misses by 0.02"} message] $message \
+        [mazarc::noise::settle "hd inv_8 at ss" 0 0 ""]
+} -result {skip 1 {hd mux2i_1 at ss is left out by signoff/pending, but its side model builds now: remove its row} 1 {misses by 0.02} write}
+
 # V_mp of the low output is 1.1 V at 1.0 V and none at 1.2 V, so every centre lies on a range
 test noise-refine-5 {a Vdd interval between a flip and no flip is judged at both ends of the V_mp range and never split} -body {
     set mixed [dict replace $refined_arc vmp_low {1.1 none}]
