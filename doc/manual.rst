@@ -537,8 +537,11 @@ far more than the bisection resolves (hd mux2i_1 S to Y with A0 high, at
 0.33 ns and 18.6 fF: 1.742 V at a tenth of the width, 1.607 V at 1 ps). A
 transient whose output moved by more than 10% of the supply and had not turned
 back from its extreme by 10% of the supply when the window ended runs again
-until 2 ns after the glitch, because its extreme may lie beyond the short
-window, and one that still has not turned back fails the stage.
+until 10 ns after the glitch, because its extreme may lie beyond the short
+window, and one that still has not turned back fails the stage. The long
+window was 2 ns until hdll nand3b_4 B to Y (A_N low, C high) at ss_n40C_1v44
+had not turned back 2 ns after a glitch of 0.3188 ns at 15.33 fF near its flip
+height.
 
 Each height is found by bisection to 1 mV in at most 12 steps, and both ends of
 the bracket are simulated first. A bracket taken from neighbouring points that

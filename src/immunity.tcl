@@ -3,7 +3,9 @@ namespace eval ::mazarc::immunity {
     variable edge 10e-12
     variable start 20e-12
     variable tail 0.3e-9
-    variable long_tail 2e-9
+    # 10 ns where 2 ns had been: at ss_n40C_1v44 the output of hdll nand3b_4 B to Y (A_N low, C high)
+    # had not turned back 2 ns after a glitch of 0.3188 ns at 15.33 fF near its flip height
+    variable long_tail 10e-9
     variable width_end 5.0
     variable resolution 0.001
     variable max_steps 12

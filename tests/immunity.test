@@ -27,9 +27,9 @@ set arc [lindex [dict get $view arcs] 0]
 set inverter [mazarc::noise::bench hd tt_025C_1v80 $view $arc [lindex [dict get $arc states] 0]]
 
 # deck text
-test immunity-times-1 {a glitch of 0.2 ns starts at 20 ps and reaches its top 10 ps later; its windows end 0.3 ns and 2 ns after its fall, at a step of 2 ps} -body {
+test immunity-times-1 {a glitch of 0.2 ns starts at 20 ps and reaches its top 10 ps later; its windows end 0.3 ns and 10 ns after its fall, at a step of 2 ps} -body {
     mazarc::immunity::times 0.2
-} -result {2e-11 3e-11 2.2e-10 2.3e-10 5.3e-10 2.23e-09 2e-12}
+} -result {2e-11 3e-11 2.2e-10 2.3e-10 5.3e-10 1.023e-08 2e-12}
 
 test immunity-times-2 {a glitch narrower than its edges is refused, one of exactly the edge time is not} -body {
     list [catch {mazarc::immunity::times 0.0099} message] $message [llength [mazarc::immunity::times 0.01]]
