@@ -198,7 +198,17 @@ timing report gives the worst remaining miss and where it lies. The cap was
 21 fF, filled it with midpoints still missing by up to 2.9 times the bound,
 and hd xnor2_1 B to Y missed at two unseen points (its default group's
 fall_transition 52.44 ps in the table against 57.29 ps simulated at 0.1967 ns
-and 2.427 fF, in the first characterise of that corner). A rule that
+and 2.427 fF, in the first characterise of that corner). Both came from the
+time step, which one guess for both output edges set from the slower edge;
+with the step of the faster edge (above) no arc at ss reaches 16 points. At
+ff_100C_1v95 hdll xnor2_1 B to Y fills 24 points with a midpoint missing by
+15.5 times the bound at the first slew and load: with A high and B falling in
+8.3 ps, Y first dips from 1.95 V to 1.5596 V by coupling, 0.4 mV below the 80%
+level, rises again to 1.82 V and then falls, so the first crossing of 80%
+gives a fall transition of 53.2 ps at 5 ps of slew against 22.2 ps at
+5.05 ps. The tables hold the first crossing, as ngspice measures it with
+fall=1; a measure of the last crossing before the fall would not step there,
+and is not built. A rule that
 simulated a centre only where its four edge midpoints predicted a miss was
 tried and withdrawn (design review rows 31 to 35): it saved 12.6% of the
 points of the twelve cells at tt, but a crease along a cell's diagonal, as

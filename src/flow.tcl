@@ -525,7 +525,7 @@ proc ::mazarc::flow::disable_comparison {three_state_arcs corner} {
                 set table [kit_table $lib $corner $cell $group $kind]
                 set axis [dict get $group index_1]
                 foreach slew [dict get $table index_1] row [dict get $table rows] {
-                    # the kit's slew axis of a corner can end past Mazarc's 1.5 ns (1.775 ns at ss_n40C_1v44)
+                    # the kit's slew axis of a corner can end past Mazarc's 1.5 ns (1.775 ns and 5 ns at ss_n40C_1v44)
                     if {$slew < [lindex $axis 0] || $slew > [lindex $axis end]} {
                         lappend lines [format "| %s | %s | %s-%s | %s | %.4g | outside the table | %.1f | %.1f | - |" $lib $cell \
                             [dict get $group related_pin] [dict get $group pin] $kind $slew \

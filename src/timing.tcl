@@ -5,9 +5,9 @@ namespace eval ::mazarc::timing {
     variable load_min 0.0005
     variable max_transition 1.5
     variable base_points 8
-    # 24 where 16 had been: at ss_n40C_1v44, whose hd load axes end near 21 fF, eight arcs filled 16
-    # points with midpoints still missing by up to 2.9 times the bound, and hd xnor2_1 B to Y missed
-    # at two unseen points (fall_transition 52.44 ps against 57.29 ps at 0.1967 ns and 2.427 fF)
+    # 24 where 16 had been, after eight hd arcs at ss_n40C_1v44 filled 16 points with midpoints still
+    # missing by up to 2.9 times the bound; that came from a time step set by the slower output edge,
+    # and with the step of the faster edge no arc at ss reaches 16 (see transition_guess)
     variable max_points 24
     variable refine_pct 2.5
     variable refine_ns 0.001
