@@ -642,7 +642,10 @@ group in the written Liberty, and on a timing type it cannot judge.
 ``bin/mazarc vm`` plays the side model back against the transistors. At the
 supplies 0.512 V, 1.137 V, 1.537 V and 1.923 V, which lie off the 50 mV grid and
 include one in its last interval, a fresh sweep of the related pin finds VIL
-and VIH, and Vm is solved again by a 30-step bisection between them. Each must
+and VIH, and Vm is solved again by a 30-step bisection between them. A supply
+below an arc state's lowest supply with a unity-gain pair around Vm (0.45 V to
+0.55 V at ss_n40C_1v44) is not played back and is named in the report, and at
+least three supplies must remain, one of them in the last interval. Each must
 agree with the side model's interpolated Vm within 15 mV. A supply without a
 unity-gain pair, or a bracket without a sign change of Vout - Vin, fails the
 check. The bracket comes from the transistors and not from the side model, so

@@ -62,9 +62,16 @@ proc ::mazarc::check_vm::judge {model measured} {
 }
 
 # playback supplies must lie off the grid and inside the axis, one of them in the last interval
+# the fixed supplies that an arc state's Vdd axis holds: a supply below the axis, where the state has
+# no unity-gain pair with Vm between its points (hd and hdll at ss_n40C_1v44 start at 0.45 V to 0.55 V),
+# is not played back, and at least three must remain, one of them in the last interval
 proc ::mazarc::check_vm::playback_supplies {axis supplies} {
+    set supplies [lmap vdd $supplies {
+        if {$vdd < [lindex $axis 0]} continue
+        set vdd
+    }]
     if {[llength $supplies] < 3} {
-        error "Vm playback needs three supplies or more, got [llength $supplies]"
+        error "Vm playback needs three supplies or more on the axis [lindex $axis 0] to [lindex $axis end] V, got [llength $supplies]"
     }
     set last 0
     foreach vdd $supplies {
@@ -254,6 +261,7 @@ proc ::mazarc::check_vm::millivolts {value} {
 
 # figures of every library against Vdd side by side, then the playback
 proc ::mazarc::check_vm::report {cell corner models results readback generator} {
+    variable supplies
     set libs [lmap lib [dict keys $models] {
         if {![dict exists $models $lib $cell]} continue
         set lib
@@ -325,6 +333,21 @@ proc ::mazarc::check_vm::report {cell corner models results readback generator} 
         }
     }
     lappend lines "" [join $worst_lines " "]
+    set below {}
+    foreach lib $libs {
+        foreach arc [dict get $models $lib $cell arcs] {
+            set dropped [lmap vdd $supplies {
+                if {$vdd >= [lindex [dict get $arc vdd] 0]} continue
+                set vdd
+            }]
+            if {[llength $dropped]} {
+                lappend below "$lib [dict get $arc related_pin] to [dict get $arc pin][expr {[dict get $arc when] eq "" ? "" : " when [dict get $arc when]"}] at [join $dropped {, }] V (its axis starts at [lindex [dict get $arc vdd] 0] V)"
+            }
+        }
+    }
+    if {[llength $below]} {
+        lappend lines "" "Not played back, below the lowest supply with a unity-gain pair around Vm: [join $below {; }]."
+    }
 
     lappend lines "" "## p read-back" "" \
         "| library | arc | when | table | points | worst error | at Vdd, sigma, sigma_p (V) | result |" \

@@ -33,7 +33,15 @@ test check_vm-supplies-2 {too few, on the grid, outside the axis and none in the
         catch {mazarc::check_vm::playback_supplies $::axis $supplies} message
         set message
     }
-} -result {{Vm playback needs three supplies or more, got 2} {playback supply 1.803 V lies within 5 mV of the grid supply 1.8 V} {playback supply 1.96 V lies outside the open axis 0.3 to 1.95 V} {no playback supply lies in the last interval 1.9 to 1.95 V}}
+} -result {{Vm playback needs three supplies or more on the axis 0.3 to 1.95 V, got 2} {playback supply 1.803 V lies within 5 mV of the grid supply 1.8 V} {playback supply 1.96 V lies outside the open axis 0.3 to 1.95 V} {no playback supply lies in the last interval 1.9 to 1.95 V}}
+
+# an axis that starts at 0.55 V, as at ss_n40C_1v44 where the lower supplies have no unity-gain pair around Vm
+test check_vm-supplies-3 {a supply below the axis start is not played back, and three must remain} -body {
+    set short [mazarc::noise::grid 0.55 1.95 0.05]
+    set shorter [mazarc::noise::grid 1.2 1.95 0.05]
+    list [mazarc::check_vm::playback_supplies $short $mazarc::check_vm::supplies] \
+        [catch {mazarc::check_vm::playback_supplies $shorter $mazarc::check_vm::supplies} message] $message
+} -result {{1.137 1.537 1.923} 1 {Vm playback needs three supplies or more on the axis 1.2 to 1.95 V, got 2}}
 
 # bisection results
 test check_vm-bisection-1 {no unity gain, a bracket without a sign change and a missing measure fail} -body {

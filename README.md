@@ -42,7 +42,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 The noise sources of the p check are ngspice trrandom sources of type 2, each holding its Gaussian value for the hold time, seeded by `.options seed=N` in the deck. In ngspice 45 a trnoise source follows no seed and gives new values on every run, and `set rndseed` inside `.control` comes after trrandom is set up, so neither could give a check that repeats. One run with trnoise sources on each coupling is reported beside the gated runs as a cross-check that gates nothing.
 
-Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, timed paths, Vm playback, p read-back, p against transient noise and noise-immunity playback).
+Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes, each at the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 with signoff's reference check against the kit's tables of each corner. In CI the tt sample is characterised afresh, and the ss and ff samples are the committed ones in liberty/, written by `bin/mazarc sample` under `make` (each names its generator), because characterising them again would not fit CI's hour. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, timed paths, Vm playback, p read-back, p against transient noise and noise-immunity playback).
 
 ## Results
 
