@@ -408,10 +408,15 @@ Note that a positive arc meets Vout = Vin three times (hd xnor2_1 A to Y with B
 high, near 0 V, at 798 mV and at 1.8 V, in tests/noise.test), and only the
 middle crossing lies between its unity-gain points. NML is VIL - VOL and NMH is
 VOH - VIH. A supply at which the gain never reaches unity is listed as such and
-carries no figure, and so is one whose Vout - Vin has the same sign at VIL and
-at VIH, so that Vm lies outside its unity-gain pair: hd inv_8 at ss_n40C_1v44
-gives VIL 0.273 V and VIH 0.341 V at 0.35 V with VOH 0.144 V, and its output
-meets its input below VIL at 0.3 V to 0.4 V (tests/noise.test).
+carries no figure, and so is one where Vout meets Vin other than once between
+VIL and VIH. Not at all, and Vm lies outside the pair: hd inv_8 at
+ss_n40C_1v44 gives VIL 0.273 V and VIH 0.341 V at 0.35 V with VOH 0.144 V,
+and its output meets its input below VIL at 0.3 V to 0.4 V. More than once,
+and the transfer climbs in steps with no one switching point: hd xnor2_1 B to
+Y with A high at ss_n40C_1v44 and 0.5 V meets Vin five times between VIL
+22 mV and VIH 388 mV, and its first crossing, 36 mV, had stood as Vm and
+missed the playback at 0.512 V by 192 mV (tests/noise.test). The count is
+taken on the sweep's 1 mV points.
 
 The probability of a correct output under thermal noise of RMS sigma at the
 input or output is

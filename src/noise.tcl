@@ -208,9 +208,11 @@ proc ::mazarc::noise::number {value} {
 }
 
 # a sweep of the related pin, with the unity-gain points and Vm between them measured;
-# a supply whose gain never reaches unity leaves pair = 0, and so does one whose Vout - Vin keeps
-# its sign from VIL to VIH, so that Vm lies outside the pair (hd inv_8 at ss_n40C_1v44 and 0.35 V:
-# VIL 0.273 V, VIH 0.341 V, VOH 0.144 V, and Vout meets Vin below VIL)
+# a supply whose gain never reaches unity leaves pair = 0, and so does one where Vout meets Vin
+# other than once between VIL and VIH: not at all, so that Vm lies outside the pair (hd inv_8 at
+# ss_n40C_1v44 and 0.35 V: VIL 0.273 V, VIH 0.341 V, VOH 0.144 V, and Vout meets Vin below VIL),
+# or more than once, where the transfer climbs in steps and has no one switching point (hd xnor2_1
+# B to Y with A high at ss_n40C_1v44 and 0.5 V meets Vin five times between VIL 22 mV and VIH 388 mV)
 proc ::mazarc::noise::sweep_lines {bench vdd} {
     variable sweep_step
     set input [dict get $bench related_pin]
@@ -229,10 +231,13 @@ proc ::mazarc::noise::sweep_lines {bench vdd} {
         "meas dc high_input when gain=$unity cross=last" \
         "meas dc low_output find v($output) when gain=$unity cross=1" \
         "meas dc high_output find v($output) when gain=$unity cross=last" \
-        "meas dc low_difference find difference at=\$&low_input" \
-        "meas dc high_difference find difference at=\$&high_input" \
-        "let straddle = low_difference * high_difference" \
-        "if straddle < 0" \
+        "let above = difference gt 0" \
+        "let inside = v($input) ge low_input" \
+        "let inside = inside * (v($input) le high_input)" \
+        "let last = length(above) - 1" \
+        "let turns = abs(above\[1,\$&last\] - above\[0,\$&last - 1\]) * inside\[1,\$&last\]" \
+        "let crossings = mean(turns) * last" \
+        "if abs(crossings - 1) < 0.5" \
         "meas dc vm when difference=0 cross=1 from=\$&low_input to=\$&high_input" \
         "let pair = 1" \
         end \

@@ -470,6 +470,18 @@ test noise-ss-1 {a supply whose Vout - Vin keeps its sign between the unity-gain
     list $pairs [expr {$vil < $vih && $voh < $vil}] [expr {[dict get $figures vil] < [dict get $figures vm] && [dict get $figures vm] < [dict get $figures vih]}]
 } -result {{0 0 0 1 1} 1 1}
 
+# ngspice: hd xnor2_1 B to Y with A high at ss_n40C_1v44, whose transfer at 0.5 V climbs in three steps and meets
+# Vout = Vin five times between its unity-gain points
+test noise-ss-2 {a supply where Vout meets Vin more than once between the unity-gain points has no pair} -setup {
+    set xnor_b [lindex [dict get $xnor arcs] 1]
+    set stepped [mazarc::noise::bench hd ss_n40C_1v44 $xnor $xnor_b {when A sides {A 1} sense positive_unate}]
+    set sweep [dict get [quiet_batch [list [dict create name stepped text [mazarc::noise::dc_deck [list $stepped]] points 34]]] stepped]
+} -body {
+    set figures [mazarc::noise::dc_result $stepped 0.55 [lindex $sweep 5]]
+    list [dict get $xnor_b related_pin] [expr {int([dict get [lindex $sweep 4] pair])}] \
+        [expr {[dict get $figures vil] < [dict get $figures vm] && [dict get $figures vm] < [dict get $figures vih] && [dict get $figures vm] > 0.2}]
+} -result {B 0 1}
+
 test noise-flip-deck-1 {VPWR swept 3 V up from the nominal Vdd with the n-well tied to it, side inputs at the nominal levels} -body {
     set runs [list [dict create state 0 vdd 1.0 level 0 threshold 0.4587] [dict create state 0 vdd 1.0 level 1 threshold 0.4587]]
     set text [mazarc::noise::flip_deck [list $xnor_b_high] $runs]
