@@ -622,6 +622,22 @@ signoff/hdll.toml judge the ss and ff samples that ``make`` commits
 are, beside the fresh tt one, and their rebuilt comparison covers the tt files
 alone.
 
+At ss_n40C_1v44 the cells reach their low supplies in a state that tt and ff
+never show, and the first runs of the corner found five faults, each mended
+with a test (tests/noise.test, tests/timing.test, tests/check_vm.test,
+tests/immunity.test, tests/flow.test) and described where it belongs: an
+output behind an inner stage that moves after the deck window (Timing, the
+latency), a time step from the slower output edge (Timing), a supply where
+Vout meets Vin other than once between the unity-gain points (Noise), a
+playback supply below an arc state's lowest supply with a pair (Checks), and
+an output near its flip height that had not turned back 2 ns after a glitch
+(Noise immunity). The side models of hd mux2i_1, hd einvp_1, hdll mux2i_1 and
+hdll einvp_1 at ss_n40C_1v44 are left out: each has a p_supply cell centre in
+a Vdd interval between a supply at which V_mp was found and one at which the
+output never flipped within 3 V, which the refinement does not split and which
+misses the formula by 0.0051 to 0.0080 against the bound of 0.005. They stand
+in signoff/pending with their errors.
+
 Checks
 ------
 
