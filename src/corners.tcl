@@ -11,8 +11,9 @@ namespace eval ::mazarc::corners {
     variable configurations {hd hd_full hdll hdll_full}
 }
 
-# kit medians of one signoff report.json: a dict of corner to percent, for the corners asked
-proc ::mazarc::corners::kit_medians {path corners} {
+# kit medians of one signoff report.json: a dict of corner to percent, for the corners asked, and
+# "left out" for each corner in LEFT, whose Liberty the configuration leaves out of sign-off
+proc ::mazarc::corners::kit_medians {path corners {left {}}} {
     if {![file isfile $path]} {
         error "$path is missing: run signoff on the full library first"
     }
@@ -26,6 +27,13 @@ proc ::mazarc::corners::kit_medians {path corners} {
     set medians [dict create verdict [dict get $report verdict]]
     foreach corner $corners {
         set key kit_median_error_${corner}_plain_pct
+        if {$corner in $left} {
+            if {[dict exists $report figures $key]} {
+                error "$path: figure $key for a corner that signoff/pending leaves out"
+            }
+            dict set medians $corner "left out"
+            continue
+        }
         if {![dict exists $report figures $key]} {
             error "$path: no figure $key"
         }
@@ -61,12 +69,13 @@ proc ::mazarc::corners::report {libs corners models medians generator} {
     foreach lib $libs {
         set row "| $lib |"
         foreach corner $corners {
-            append row " [format %.2f [dict get $medians $lib $corner]]% |"
+            set median [dict get $medians $lib $corner]
+            append row [expr {$median eq "left out" ? " left out of sign-off |" : " [format %.2f $median]% |"}]
         }
         append row " [dict get $medians $lib verdict] |"
         lappend lines $row
     }
-    lappend lines "" "The median error of delays and slews against the kit's tables of the same corner, from signoff's reference check of the full library (signoff/LIB_full.toml, figure kit_median_error_CORNER_plain_pct of build/signoff/LIB_full/report.json); the specification's bound for plain netlists is 25%."
+    lappend lines "" "The median error of delays and slews against the kit's tables of the same corner, from signoff's reference check of the full library (signoff/LIB_full.toml, figure kit_median_error_CORNER_plain_pct of build/signoff/LIB_full/report.json); the specification's bound for plain netlists is 25%. A corner left out of sign-off has a row LIB_full:liberty:CORNER/present in signoff/pending, which gives its reason and measured errors."
 
     set header "| library | cell | arc | when |"
     set rule "|---|---|---|---|"
@@ -110,7 +119,22 @@ proc ::mazarc::corners::report {libs corners models medians generator} {
     return [join $lines \n]\n
 }
 
-proc ::mazarc::corners::run {libs corners build generator} {
+# the corners that the pending list PATH leaves out of the sign-off configuration CONFIGURATION
+proc ::mazarc::corners::left_out {path configuration} {
+    set found {}
+    dict for {key row} [::mazarc::check_pending::rows $path] {
+        lassign [split $key :] name check item
+        if {$name ne $configuration || $check ne "liberty" || ![string match */present $item]} {
+            continue
+        }
+        set corner [string range $item 0 end-[string length /present]]
+        ::mazarc::kit::corner $corner
+        lappend found $corner
+    }
+    return $found
+}
+
+proc ::mazarc::corners::run {libs corners build generator {pending ""}} {
     variable cells
     variable configurations
     set models {}
@@ -133,7 +157,8 @@ proc ::mazarc::corners::run {libs corners build generator} {
             error "no full signoff configuration for library $lib"
         }
         set configuration [dict get $configurations $lib]
-        dict set medians $lib [kit_medians [file join $build signoff $configuration report.json] $corners]
+        set left [expr {$pending eq "" ? {} : [left_out $pending $configuration]}]
+        dict set medians $lib [kit_medians [file join $build signoff $configuration report.json] $corners $left]
     }
     set path [file join $build reports corners.md]
     ::mazarc::flow::write_text $path [report $libs $corners $models $medians $generator]

@@ -162,5 +162,23 @@ test corners-report-5 {a missing signoff report fails} -body {
     mazarc::corners::run {hd hdll} $corners $build "made by the corners test"
 } -returnCodes error -match glob -result {*hdll_full/report.json is missing: run signoff on the full library first}
 
+# corners left out of sign-off by the pending list
+test corners-left-out-1 {a row LIB_full:liberty:CORNER/present leaves that corner out of that configuration alone} -body {
+    set path [write_report [file join $scratch pending] "# rows\nhd_full:liberty:ss_n40C_1v44/present  reason\nhd:liberty:ff_100C_1v95/present  reason\nhdll_full:liberty:ff_100C_1v95/present  reason\nhd_full:arcs:x  reason\n"]
+    list [mazarc::corners::left_out $path hd_full] [mazarc::corners::left_out $path hdll_full] [mazarc::corners::left_out $path hd]
+} -result {ss_n40C_1v44 ff_100C_1v95 ff_100C_1v95}
+
+test corners-left-out-2 {a left-out corner has no median, and a figure for it fails} -body {
+    set path [signoff_report [file join $scratch f report.json] "SIGNOFF OPEN" {kit_median_error_tt_025C_1v80_plain_pct 9.43}]
+    set both [signoff_report [file join $scratch g report.json] "SIGNOFF OPEN" {kit_median_error_tt_025C_1v80_plain_pct 9.43 kit_median_error_ss_n40C_1v44_plain_pct 26.8}]
+    list [mazarc::corners::kit_medians $path {tt_025C_1v80 ss_n40C_1v44} ss_n40C_1v44] \
+        [catch {mazarc::corners::kit_medians $both {tt_025C_1v80 ss_n40C_1v44} ss_n40C_1v44} message] [string range $message [string first kit_median $message] end]
+} -result {{verdict {SIGNOFF OPEN} tt_025C_1v80 9.43 ss_n40C_1v44 {left out}} 1 {kit_median_error_ss_n40C_1v44_plain_pct for a corner that signoff/pending leaves out}}
+
+test corners-left-out-3 {a pending row naming a corner that the kit does not ship fails} -body {
+    set path [write_report [file join $scratch pending_bad] "hd_full:liberty:nokit/present  reason\n"]
+    mazarc::corners::left_out $path hd_full
+} -returnCodes error -result {unknown corner 'nokit' (known: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95)}
+
 file delete -force $scratch
 cleanupTests
