@@ -528,10 +528,12 @@ unity-gain pair.
 
 A cell whose side model cannot be built at a corner is left out at that
 corner by a row mazarc:noise:LIB:CELL:CORNER of signoff/pending whose reason
-gives the measured miss. ``bin/mazarc noise`` still builds it, prints its
-error and writes no side model; a listed cell that builds stops the stage
-until its row is removed, and one that fails without a row stops it as
-before. The immunity, playback, vm and pnoise stages leave the listed cells
+gives the measured miss, from the noise stage or from the Vm playback.
+``bin/mazarc noise`` still builds it, prints its error or that it builds, and
+writes no side model; a cell that fails without a row stops the stage as
+before. Because a listed cell that builds is skipped as well, a row stays until
+it is removed by hand after the cell passes; the stage's printed line says
+when it builds. The immunity, playback, vm and pnoise stages leave the listed cells
 out of their selection.
 
 Noise immunity

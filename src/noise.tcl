@@ -791,16 +791,14 @@ proc ::mazarc::noise::without_left_out {chosen corner path} {
     return $kept
 }
 
-# what to do with a cell's side model: write it, or skip one that the pending list leaves out and
-# that still fails; a listed cell that builds, and an unlisted one that fails, stop the stage
+# what to do with a cell's side model: write it, or skip one that the pending list leaves out, which
+# may build and miss a later check (the Vm playback) or fail here; an unlisted one that fails stops
+# the stage
 proc ::mazarc::noise::settle {name listed failed message} {
-    if {$listed && !$failed} {
-        error "$name is left out by signoff/pending, but its side model builds now: remove its row"
-    }
     if {$failed && !$listed} {
         error $message
     }
-    expr {$failed ? "skip" : "write"}
+    expr {$listed ? "skip" : "write"}
 }
 
 proc ::mazarc::noise::characterise {chosen corner build generator {pending ""}} {
@@ -892,7 +890,7 @@ proc ::mazarc::noise::characterise {chosen corner build generator {pending ""}} 
         } message options]
         set listed [dict exists $left [list $lib $cell]]
         if {[settle "$lib $cell at $corner" $listed $failed $message] eq "skip"} {
-            puts "noise: $lib $cell at $corner is left out by signoff/pending and still fails: $message"
+            puts "noise: $lib $cell at $corner is left out by signoff/pending ([dict get $left [list $lib $cell]]), and [expr {$failed ? "fails here: $message" : "builds here; no side model is written"}]"
             continue
         }
         set path [sidemodel_path $build $lib $corner $cell]

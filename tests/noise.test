@@ -336,12 +336,11 @@ test noise-left-out-2 {a garbled row, an unknown library and an unknown corner f
         [catch {mazarc::noise::left_out $corner ss_n40C_1v44} message] $message
 } -result {1 {:1: a side model left out is mazarc:noise:LIB:CELL:CORNER, not mazarc:noise:hd:mux2i_1} 1 {unknown library 'nokit' (known: hd, hdll)} 1 {unknown corner 'nokit' (known: tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95)}}
 
-test noise-settle-1 {a listed cell that still fails is skipped, one that builds stops the stage, an unlisted failure stops it, and an unlisted success is written} -body {
-    list [mazarc::noise::settle "hd mux2i_1 at ss" 1 1 "misses"] \
-        [catch {mazarc::noise::settle "hd mux2i_1 at ss" 1 0 ""} message] $message \
+test noise-settle-1 {a listed cell is skipped whether it fails or builds, an unlisted failure stops the stage, and an unlisted success is written} -body {
+    list [mazarc::noise::settle "hd mux2i_1 at ss" 1 1 "misses"] [mazarc::noise::settle "hd mux2i_1 at ss" 1 0 ""] \
         [catch {mazarc::noise::settle "hd inv_8 at ss" 0 1 "misses by 0.02"} message] $message \
         [mazarc::noise::settle "hd inv_8 at ss" 0 0 ""]
-} -result {skip 1 {hd mux2i_1 at ss is left out by signoff/pending, but its side model builds now: remove its row} 1 {misses by 0.02} write}
+} -result {skip skip 1 {misses by 0.02} write}
 
 # V_mp of the low output is 1.1 V at 1.0 V and none at 1.2 V, so every centre lies on a range
 test noise-refine-5 {a Vdd interval between a flip and no flip is judged at both ends of the V_mp range and never split} -body {
