@@ -723,7 +723,10 @@ serves all its copies. Each arc state has a noiseless reference copy whose
 related pin toggles at every instant, with its own supply source and an
 external load of four times the related pin's capacitance, so that with the
 output capacitance it carries the fanout-of-four load of the side model. The
-copies of a point are placed as the coupling requires.
+copies of a point are placed as the coupling requires. An arc state whose side
+model starts above the Vdd of a set (at ss_n40C_1v44 the lowest supply with a
+unity-gain pair around Vm is 0.45 V to 0.55 V, above 0.537 V) has no Vm there
+and is not run at it; the report lists each such state.
 
 ==================  ==========================================================  ===================
 coupling            noise source                                                p read from

@@ -567,7 +567,15 @@ proc ::mazarc::check_p::hold_of {result} {
 }
 
 # decks of one mode: one a cell and Vdd, holding every arc state that has a point there
+# the arc states left out of the plan because the set's Vdd lies below their Vdd axis, as
+# {lib cell arc when vdd start}, filled by plan
+namespace eval ::mazarc::check_p {
+    variable below {}
+}
+
 proc ::mazarc::check_p::plan {spec mode cells models corner} {
+    variable below
+    set below {}
     set decks {}
     set matched {}
     dict for {key entry} $cells {
@@ -584,6 +592,13 @@ proc ::mazarc::check_p::plan {spec mode cells models corner} {
             set states {}
             foreach bench [dict get $entry benches] {
                 set arc [::mazarc::sidemodel::find_arc $model [dict get $bench related_pin] [dict get $bench pin] [dict get $bench when]]
+                # a supply below the state's lowest supply with a unity-gain pair around Vm has no Vm
+                # to read p from (hd and hdll at ss_n40C_1v44 start at 0.45 V to 0.55 V, above 0.537 V)
+                if {$vdd < [lindex [dict get $arc vdd] 0]} {
+                    lappend below [list $lib $cell "[dict get $bench related_pin] to [dict get $bench pin]" \
+                        [dict get $bench when] $vdd [lindex [dict get $arc vdd] 0]]
+                    continue
+                }
                 set points [state_points $spec $mode $vdd]
                 foreach extra [dict get $spec extra] {
                     if {[dict get $extra lib] eq $lib && [dict get $extra cell] eq $cell && [dict get $extra vdd] == $vdd
@@ -783,8 +798,9 @@ proc ::mazarc::check_p::run {chosen corner build generator mode points_path} {
             set seconds [expr {$seconds + [dict get $timing seconds]}]
         }
     }
+    variable below
     set data [dict create corner $corner generator $generator bound $bound window $window instants $instants \
-        points $records energy $energy crosscheck $crosscheck supplies $supplies \
+        points $records energy $energy crosscheck $crosscheck supplies $supplies below $below \
         cost [dict create cpu_seconds $seconds decks [llength $jobs] instants [expr {$count * $instants}]]]
     set path [file join $build reports pnoise_$corner.md]
     ::mazarc::flow::write_text $path [::mazarc::pnoise_report::report $data]

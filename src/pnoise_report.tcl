@@ -615,6 +615,15 @@ proc ::mazarc::pnoise_report::report {data} {
     lappend lines "## Validated supplies of input coupling" "" {*}[supply_lines $data] "" \
         "The crossing is the longest time, over the arc states of the cell and both input edges, that the output takes to cross Vm after its related pin steps from a rail to 10 mV beyond Vm. NT is five times the crossing and never below 1 ns. A supply is validated for input coupling when the output crossed within the 10 ms horizon, and a library's range runs from its lowest to its highest validated supply. Every supply that is not validated is listed beside the range." ""
 
+    if {[dict exists $data below] && [llength [dict get $data below]]} {
+        lappend lines "## Arc states below their supply axis" "" [row {library cell arc when {Vdd (V)} {axis starts at (V)}}] [rule 6]
+        foreach item [dict get $data below] {
+            lassign $item lib cell arc when vdd start
+            lappend lines [row [list $lib $cell $arc [expr {$when eq "" ? "(none)" : $when}] $vdd $start]]
+        }
+        lappend lines "" "These arc states have no unity-gain pair around Vm at the Vdd of the set, so the side model holds no Vm there and they are not run at it." ""
+    }
+
     set cost [dict get $data cost]
     lappend lines "## Cost" "" [row {{CPU time (s)} decks instants {CPU time per instant (ms)}}] [rule 4] \
         [row [list [format %.1f [dict get $cost cpu_seconds]] [dict get $cost decks] [dict get $cost instants] \

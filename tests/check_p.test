@@ -158,6 +158,21 @@ test check_p-plan-2 {the fault's own list plans one deck of its eight copies, wi
         [mazarc::check_p::has_output [lindex $decks 0]] [mazarc::check_p::crosscheck_deck $spec $decks]
 } -result {1 linear_sum_fault 8 0 {}}
 
+# the committed hd inv_8 model with its Vdd axis cut to start at 0.85 V, above the sample set's 0.837 V
+test check_p-plan-3 {an arc state whose Vdd axis starts above the set's Vdd is left out of the plan and listed} -body {
+    set spec [mazarc::check_p::load_points [file join $::root tests cases pnoise_points.tcl]]
+    set cells [mazarc::noise::cells {hd {inv_8}} tt_025C_1v80 $::build 1]
+    set model [mazarc::sidemodel::read [file join $::root sidemodel sky130_fd_sc_hd__inv_8__tt_025C_1v80.lib]]
+    set arc [lindex [dict get $model arcs] 0]
+    set first [lsearch -real -exact [dict get $arc vdd] 0.85]
+    foreach key {vdd vm vil vih vol voh nml nmh vmp_low vmp_high} {
+        dict set arc $key [lrange [dict get $arc $key] $first end]
+    }
+    dict set model arcs [list $arc]
+    set decks [mazarc::check_p::plan $spec sample $cells [dict create hd [dict create inv_8 $model]] tt_025C_1v80]
+    list [llength $decks] $mazarc::check_p::below
+} -result {0 {{hd inv_8 {A to Y} {} 0.837 0.85}}}
+
 # hold time
 test check_p-hold-1 {five times the longest crossing, in either order, and never below 1 ns} -body {
     set deck {name deck}
