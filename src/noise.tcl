@@ -891,6 +891,8 @@ proc ::mazarc::noise::characterise {chosen corner build generator {pending ""}} 
         set listed [dict exists $left [list $lib $cell]]
         if {[settle "$lib $cell at $corner" $listed $failed $message] eq "skip"} {
             puts "noise: $lib $cell at $corner is left out by signoff/pending ([dict get $left [list $lib $cell]]), and [expr {$failed ? "fails here: $message" : "builds here; no side model is written"}]"
+            # a side model of an earlier run would otherwise stand in for the one left out
+            file delete [sidemodel_path $build $lib $corner $cell]
             continue
         }
         set path [sidemodel_path $build $lib $corner $cell]
