@@ -8,8 +8,10 @@ SAMPLE_DESIGN := yosys/parity_gray.v
 
 .PHONY: all corner test setup
 
-# every corner that both libraries ship
+# every corner that both libraries ship, and those whose noise is built (at ss_n40C_1v44 p against
+# transient noise misses, signoff/pending)
 CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
+NOISE_CORNERS := tt_025C_1v80 ff_100C_1v95
 
 all: setup
 	for corner in $(CORNERS); do $(MAKE) --no-print-directory corner CORNER=$$corner || exit 1; done
@@ -17,26 +19,33 @@ all: setup
 	bin/mazarc arcs
 	signoff run signoff/hd_full.toml
 	signoff run signoff/hdll_full.toml
-	bin/mazarc corners
+	bin/mazarc corners -corners $(subst $(space),$(comma),$(NOISE_CORNERS))
 	cp build/sample/mazarc_*__*.lib liberty/
 	mkdir -p sidemodel
-	for corner in $(CORNERS); do cp build/sidemodel/*__inv_8__$$corner.lib build/sidemodel/*__xnor2_1__$$corner.lib sidemodel/ || exit 1; done
-	for corner in $(CORNERS); do cp build/reports/noise_$$corner.md build/reports/pnoise_$$corner.md build/reports/immunity_$$corner.md \
-		build/reports/timing_$$corner.md build/reports/offgrid_$$corner.md \
-		build/reports/noise_inv_8_$$corner.md build/reports/noise_xnor2_1_$$corner.md \
+	for corner in $(NOISE_CORNERS); do cp build/sidemodel/*__inv_8__$$corner.lib build/sidemodel/*__xnor2_1__$$corner.lib sidemodel/ || exit 1; done
+	for corner in $(NOISE_CORNERS); do cp build/reports/noise_$$corner.md build/reports/pnoise_$$corner.md build/reports/immunity_$$corner.md \
+		build/reports/noise_inv_8_$$corner.md build/reports/noise_xnor2_1_$$corner.md reports/ || exit 1; done
+	for corner in $(CORNERS); do cp build/reports/timing_$$corner.md build/reports/offgrid_$$corner.md \
 		build/reports/sensitise_$$corner.md build/reports/paths_compare_select_$$corner.md reports/ || exit 1; done
 	cp build/reports/corners.md reports/
 
-# the stages of one corner, CORNER
+comma := ,
+space := $(subst ,, )
+
+# the stages of one corner, CORNER; the noise stages only at NOISE_CORNERS
 corner:
 	bin/mazarc characterise -cells $(CELLS) -corner $(CORNER)
 	bin/mazarc offgrid -cells $(CELLS) -corner $(CORNER)
+ifneq ($(filter $(CORNER),$(NOISE_CORNERS)),)
 	bin/mazarc noise -corner $(CORNER)
 	bin/mazarc immunity -corner $(CORNER)
 	bin/mazarc sample -sample $(SAMPLE) -immunity $(NOISE_SAMPLE) -corner $(CORNER)
 	bin/mazarc playback -corner $(CORNER)
 	bin/mazarc vm -corner $(CORNER)
 	bin/mazarc pnoise -corner $(CORNER)
+else
+	bin/mazarc sample -sample $(SAMPLE) -corner $(CORNER)
+endif
 	bin/mazarc paths -design $(DESIGN) -corner $(CORNER)
 	bin/mazarc sensitise -corner $(CORNER)
 

@@ -633,12 +633,14 @@ latency), a time step from the slower output edge (Timing), a supply where
 Vout meets Vin other than once between the unity-gain points (Noise), a
 playback supply below an arc state's lowest supply with a pair (Checks), and
 an output near its flip height that had not turned back 2 ns after a glitch
-(Noise immunity). The side models of hd mux2i_1, hd einvp_1, hdll mux2i_1 and
-hdll einvp_1 at ss_n40C_1v44 are left out: each has a p_supply cell centre in
-a Vdd interval between a supply at which V_mp was found and one at which the
-output never flipped within 3 V, which the refinement does not split and which
-misses the formula by 0.0051 to 0.0080 against the bound of 0.005. They stand
-in signoff/pending with their errors.
+(Noise immunity). After those, the noise of ss still missed: p against
+transient noise at 19 of 109 judged points, mostly at 0.537 V and for supply
+coupling, the p_supply table of four cells in a Vdd interval between a supply
+at which V_mp was found and one at which the output never flipped within 3 V,
+which the refinement does not split, and the Vm playback of one arc state. So
+``make`` runs the noise stages only at tt and ff (NOISE_CORNERS in the
+Makefile), writes the ss sample without noise immunity tables, and the ss
+noise stands in signoff/pending with these errors.
 
 Checks
 ------

@@ -105,6 +105,36 @@ The noise immunity figures come from `make` started on 41185c4 in a fresh clone 
 
 The cold `make` on 04934ef took 3769 s of wall time with six workers: characterise 549 s, offgrid 32 s, paths 83 s, noise 237 s, vm 91 s, pnoise 2745 s, sensitise 7 s, and the two full signoff runs 17 s. Its p check of the twelve cells spent 15909 s of CPU in 49 decks (1312000 instants, 12.1 ms each), and its four o2bb2ai_1 decks ran for 2283 s to 2420 s each.
 
+## Corners
+
+Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corners that both libraries ship (doc/manual.rst, Corners). The figures below come from the stages of `make` run corner by corner in one clone on 2026-12-21 (timing on 626087e and 29ddaa1, the later stages on commits up to e524ade, each named in reports/), and from `make` on e524ade, which took the decks of those runs from the cache and ran signoff on the full libraries. reports/corners.md gives Vm of inv_8 and xnor2_1 at each corner and the median error against the kit's tables.
+
+| figure | tt hd | tt hdll | ss hd | ss hdll | ff hd | ff hdll | bound |
+|---|---|---|---|---|---|---|---|
+SIGNOFF_ROWS
+| worst unseen point, share of the bound | UNSEEN_ROWS | 1 |
+| worst Vm playback error (mV) | VM_ROWS | 15 |
+| worst p against transient noise | PNOISE_ROWS | 0.03 |
+| worst noise immunity playback error | IMM_ROWS | 5% |
+| worst timed path against ngspice | PATH_ROWS | 10% |
+| side models left out (signoff/pending) | none | none | mux2i_1, einvp_1 | o2bb2ai_1, mux2i_1, einvp_1 | mux2i_1 | mux2i_1 | |
+
+What is left out, and why, stands in signoff/pending with its measured error. At ss the kit's tables are slower than the Liberty written here by a median 26.8% (hd) and 30.6% (hdll) where tt gives 9.6% and 13.5% and ff 2.8% faster and 7.4% slower, every cell the same way, while signoff's own runs agree with the hd tables at ss. The hdll tables at ss and ff disagree with signoff's runs where its hvt PMOS matters, because signoff runs ngspice in the compatibility mode hsa that the kit's spinit sets and Mazarc's decks run in ngspice's default mode: the same inv_8 deck gives 71.98 ps in the default mode and 80.07 ps in hsa at ss (mazarc:decks:ngbehavior_hsa).
+
+### Cost of the corners
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| characterise wall time (s), workers | 695, 4 | 595, 5 | 1670, 3 |
+| CPU time of the timing decks that ran (s) | 2586 | 2768 | 4711 |
+| transient points, grid entries | 24104, 6911 | 16296, 4814 | 34836, 9318 |
+| transient points per grid entry | 3.49 | 3.39 | 3.74 |
+| CPU per grid entry (s) | 0.374 | 0.575 | 0.506 |
+| noise immunity deck CPU time (s) | 3426 | 2111 (seven cells) | 4466 |
+| p check CPU time (s) | 15909 (04934ef) | PNOISE_SS_CPU | 14285 |
+
+The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about BENCH_CPU s, more than BENCH_MIN minutes on eight cores, of which the p check against transient noise takes about BENCH_P%. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
+
 ## Layout
 
 | folder | holds |
