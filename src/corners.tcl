@@ -64,7 +64,7 @@ proc ::mazarc::corners::millivolts {value} {
 proc ::mazarc::corners::report {libs corners models medians generator} {
     variable cells
     variable common_vdd
-    set lines [list "# Three corners" "" "## Median error against the kit's tables" "" \
+    set lines [list "# Corners" "" "## Median error against the kit's tables" "" \
         "| library | [join $corners { | }] | signoff verdict |" "|---|[string repeat ---| [llength $corners]]---|"]
     foreach lib $libs {
         set row "| $lib |"

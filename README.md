@@ -107,17 +107,18 @@ The cold `make` on 04934ef took 3769 s of wall time with six workers: characteri
 
 ## Corners
 
-Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corners that both libraries ship (doc/manual.rst, Corners). The figures below come from the stages of `make` run corner by corner in one clone on 2026-12-21 (timing on 626087e and 29ddaa1, the later stages on commits up to e524ade, each named in reports/), and from `make` on e524ade, which took the decks of those runs from the cache and ran signoff on the full libraries. reports/corners.md gives Vm of inv_8 and xnor2_1 at each corner and the median error against the kit's tables.
+Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corners that both libraries ship (doc/manual.rst, Corners). The figures below come from the stages of `make` run corner by corner as separate commands in one clone on 2026-12-21 (timing on 626087e and 29ddaa1, the later stages on commits up to e524ade), and from the last of those commands on e524ade, which took the decks of the earlier ones from the cache and ran signoff on the full libraries; `make` itself was started once on e524ade and stopped at the p check of ss, whose last deck another command was still running. The kit medians of the corners left out come from the signoff runs on the same Liberty before they were left out, the hdll ff one computed from signoff's reference table of that run. The tt p check is that of the committed report (04934ef), whose decks the later runs took from the cache unchanged. reports/corners.md gives Vm of inv_8 and xnor2_1 at each corner and the median error against the kit's tables.
 
 | figure | tt hd | tt hdll | ss hd | ss hdll | ff hd | ff hdll | bound |
 |---|---|---|---|---|---|---|---|
-SIGNOFF_ROWS
-| worst unseen point, share of the bound | UNSEEN_ROWS | 1 |
-| worst Vm playback error (mV) | VM_ROWS | 15 |
-| worst p against transient noise | PNOISE_ROWS | 0.03 |
-| worst noise immunity playback error | IMM_ROWS | 5% |
-| worst timed path against ngspice | PATH_ROWS | 10% |
-| side models left out (signoff/pending) | none | none | mux2i_1, einvp_1 | o2bb2ai_1, mux2i_1, einvp_1 | mux2i_1 | mux2i_1 | |
+| sign-off of the corner (signoff/hd_full.toml, signoff/hdll_full.toml) | every check passed | every check passed | left out: kit median 26.80% | left out: 114 arcs items | every check passed | left out: 4 arcs items | SIGNOFF PASS |
+| median error against the kit's tables | 10.56% | 14.01% | 26.80% | 30.6% | 10.61% | 12.1% | 25% |
+| worst unseen point, share of the bound (5% or 2 ps) | 0.55 (mux2i_1 A0 to Y cell_fall, -4.26 ps on 154.34 ps) | 0.44 (mux2i_1 A0 to Y cell_fall, -7.01 ps on 319.45 ps) | 0.33 (mux2i_1 S to Y fall_transition, +0.99 ps on 60.15 ps) | 0.52 (einvp_1 TE to Z disable cell_rise, +1.04 ps on 17.48 ps) | 0.45 (nand3b_4 C to Y cell_fall, -0.90 ps on 36.69 ps) | 0.53 (einvp_1 TE to Z cell_fall, -1.21 ps on 45.39 ps) | 1 |
+| worst Vm playback error (mV) | -0.16 (mux2i_1 S to Y) | -0.22 (mux2i_1 S to Y) | noise not built | noise not built | -0.06 (o2bb2ai_1 B2 to Y) | -0.15 (mux2i_1 S to Y) | 15 |
+| worst p against transient noise | +0.0280 (mux2i_1 S to Y, supply) | +0.0191 (mux2i_1 S to Y, output) | noise not built | noise not built | +0.0247 (nand3b_4 B to Y, supply) | +0.0274 (nand3b_4 B to Y, supply) | 0.03 |
+| worst noise immunity playback error | +2.48% (nand3b_4 B to Y) | +3.65% (mux2i_1 S to Y) | noise not built | noise not built | +2.78% (o2bb2ai_1 A1_N to Y) | +2.74% (xnor2_1 B to Y) | 5% |
+| worst timed path against ngspice (yosys/compare_select.v) | +5.00% | +4.54% | +5.34% | +3.93% | +4.68% | +4.13% | 10% |
+| side models left out (signoff/pending) | none | none | all: no noise stage at ss | all: no noise stage at ss | mux2i_1 (Vm playback deck) | mux2i_1 (p, 0.0301) | |
 
 What is left out, and why, stands in signoff/pending with its measured error. At ss the kit's tables are slower than the Liberty written here by a median 26.8% (hd) and 30.6% (hdll) where tt gives 9.6% and 13.5% and ff 2.8% faster and 7.4% slower, every cell the same way, while signoff's own runs agree with the hd tables at ss. The hdll tables at ss and ff disagree with signoff's runs where its hvt PMOS matters, because signoff runs ngspice in the compatibility mode hsa that the kit's spinit sets and Mazarc's decks run in ngspice's default mode: the same inv_8 deck gives 71.98 ps in the default mode and 80.07 ps in hsa at ss (mazarc:decks:ngbehavior_hsa).
 
@@ -130,10 +131,10 @@ What is left out, and why, stands in signoff/pending with its measured error. At
 | transient points, grid entries | 24104, 6911 | 16296, 4814 | 34836, 9318 |
 | transient points per grid entry | 3.49 | 3.39 | 3.74 |
 | CPU per grid entry (s) | 0.374 | 0.575 | 0.506 |
-| noise immunity deck CPU time (s) | 3426 | 2111 (seven cells) | 4466 |
-| p check CPU time (s) | 15909 (04934ef) | PNOISE_SS_CPU | 14285 |
+| noise immunity deck CPU time (s) | 3426 | 2111 (seven cells, left out) | 4466 |
+| p check CPU time (s) | 15909 (04934ef) | 5977 (eight cells, left out) | 14285 (twelve cells) |
 
-The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about BENCH_CPU s, more than BENCH_MIN minutes on eight cores, of which the p check against transient noise takes about BENCH_P%. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
+The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 56200 s without the DC noise stages, about 117 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 64%. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
 
 ## Layout
 
