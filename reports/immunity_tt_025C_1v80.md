@@ -466,9 +466,9 @@ The worst hdll point is hdll mux2i_1 S to Y when A0&!A1, input low, 0.3098 ns, 0
 | bisections | 7550 |
 | glitch transients | 74128 |
 | brackets from neighbours that had to be widened | 0 |
-| decks | 245 |
-| deck CPU time (s) | 3464 |
-| stage wall time (s) | 512 |
+| decks | 0 |
+| deck CPU time (s) | 0 |
+| stage wall time (s) | 18 |
 
 The tables were made by `bin/mazarc immunity -corner tt_025C_1v80`, and decks found in the deck cache count no time.
 

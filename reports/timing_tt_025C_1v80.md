@@ -5,50 +5,50 @@
 | hd/sky130_fd_sc_hd__o2bb2ai_1/A1_N-Y | 3 | 10 | 8 | 0.1408 | 2 | 285 | 0.77 | A2_N&B1&B2 cell_rise, 0.2121, 0.0008095 |
 | hd/sky130_fd_sc_hd__o2bb2ai_1/A2_N-Y | 3 | 10 | 8 | 0.1408 | 2 | 285 | 0.79 | A1_N&B1&B2 cell_rise, 0.2121, 0.0008095 |
 | hd/sky130_fd_sc_hd__o2bb2ai_1/B1-Y | 3 | 11 | 8 | 0.07027 | 2 | 315 | 0.93 | !A1_N&!A2_N&!B2 cell_fall, 0.8731, 0.01277 |
-| hd/sky130_fd_sc_hd__o2bb2ai_1/B2-Y | 3 | 13 | 11 | 0.07028 | 3 | 525 | 0.99 | !A1_N&!A2_N&!B1 rise_transition, 0.09391, 0.0007565 |
-| hd/sky130_fd_sc_hd__mux2i_1/A0-Y | 2 | 14 | 10 | 0.06972 | 3 | 513 | 0.99 | A1&!S cell_fall, 1.395, 0.003099 |
-| hd/sky130_fd_sc_hd__mux2i_1/A1-Y | 2 | 14 | 10 | 0.06972 | 3 | 513 | 0.99 | !A0&S fall_transition, 0.04156, 0.002575 |
-| hd/sky130_fd_sc_hd__mux2i_1/S-Y | 2 | 16 | 14 | 0.07018 | 6 | 837 | 1.22 (axis capped at 16 points) | A0&!A1 cell_rise, 0.7164, 0.04797 |
+| hd/sky130_fd_sc_hd__o2bb2ai_1/B2-Y | 3 | 13 | 11 | 0.07028 | 3 | 525 | 1.00 | !A1_N&!A2_N&!B1 rise_transition, 0.09391, 0.0005 |
+| hd/sky130_fd_sc_hd__mux2i_1/A0-Y | 2 | 14 | 10 | 0.06972 | 3 | 513 | 0.98 | A1&!S cell_fall, 1.395, 0.003099 |
+| hd/sky130_fd_sc_hd__mux2i_1/A1-Y | 2 | 14 | 10 | 0.06972 | 3 | 513 | 0.97 | A0&S cell_fall, 1.395, 0.003099 |
+| hd/sky130_fd_sc_hd__mux2i_1/S-Y | 2 | 11 | 8 | 0.07018 | 2 | 315 | 0.92 | !A0&A1 cell_fall, 0.8731, 0.01276 |
 | hd/sky130_fd_sc_hd__xnor2_1/A-Y | 2 | 11 | 8 | 0.07028 | 2 | 315 | 0.93 | !B cell_fall, 0.8731, 0.01277 |
-| hd/sky130_fd_sc_hd__xnor2_1/B-Y | 2 | 15 | 12 | 0.07028 | 4 | 667 | 0.93 | !A cell_fall, 1.395, 0.006302 |
-| hd/sky130_fd_sc_hd__nand3b_4/A_N-Y | 1 | 11 | 8 | 0.5669 | 2 | 315 | 0.65 | rise_transition, 1.5, 0.0519 |
-| hd/sky130_fd_sc_hd__nand3b_4/B-Y | 1 | 12 | 13 | 0.5648 | 3 | 575 | 0.96 | rise_transition, 1.5, 0.3858 |
-| hd/sky130_fd_sc_hd__nand3b_4/C-Y | 1 | 13 | 11 | 0.5622 | 3 | 525 | 1.00 | cell_rise, 1.291, 0.1408 |
-| hd/sky130_fd_sc_hd__einvp_1/A-Z | 1 | 15 | 12 | 0.0714 | 3 | 667 | 1.00 | cell_fall, 0.3865, 0.01291 |
-| hd/sky130_fd_sc_hd__inv_8/A-Y | 1 | 14 | 16 | 1.143 | 3 | 837 | 1.21 (axis capped at 16 points) | cell_fall, 1.395, 0.06251 |
-| hdll/sky130_fd_sc_hdll__o2bb2ai_1/A1_N-Y | 3 | 10 | 8 | 0.1511 | 3 | 285 | 0.97 | A2_N&B1&B2 cell_rise, 0.479, 0.0008155 |
+| hd/sky130_fd_sc_hd__xnor2_1/B-Y | 2 | 13 | 11 | 0.07028 | 3 | 525 | 0.99 | fall_transition, 0.1712, 0.01277 |
+| hd/sky130_fd_sc_hd__nand3b_4/A_N-Y | 1 | 10 | 8 | 0.5669 | 2 | 285 | 0.98 | fall_transition, 0.2121, 0.0005 |
+| hd/sky130_fd_sc_hd__nand3b_4/B-Y | 1 | 13 | 13 | 0.5648 | 3 | 625 | 0.97 | rise_transition, 1.291, 0.3858 |
+| hd/sky130_fd_sc_hd__nand3b_4/C-Y | 1 | 14 | 12 | 0.5622 | 3 | 621 | 0.92 | rise_transition, 1.291, 0.3841 |
+| hd/sky130_fd_sc_hd__einvp_1/A-Z | 1 | 16 | 14 | 0.0714 | 3 | 837 | 0.90 | rise_transition, 0.1121, 0.000629 |
+| hd/sky130_fd_sc_hd__inv_8/A-Y | 1 | 15 | 19 | 1.143 | 3 | 1073 | 0.76 | cell_fall, 0.7686, 0.5697 |
+| hdll/sky130_fd_sc_hdll__o2bb2ai_1/A1_N-Y | 3 | 9 | 8 | 0.1511 | 2 | 255 | 0.97 | A2_N&B1&B2 cell_rise, 0.479, 0.0008155 |
 | hdll/sky130_fd_sc_hdll__o2bb2ai_1/A2_N-Y | 3 | 9 | 8 | 0.1511 | 2 | 255 | 0.98 | A1_N&B1&B2 cell_rise, 0.479, 0.0008155 |
-| hdll/sky130_fd_sc_hdll__o2bb2ai_1/B1-Y | 3 | 11 | 8 | 0.07258 | 2 | 315 | 0.90 | !A1_N&!A2_N&!B2 cell_fall, 0.2121, 0.000759 |
-| hdll/sky130_fd_sc_hdll__o2bb2ai_1/B2-Y | 3 | 12 | 8 | 0.07258 | 2 | 345 | 0.98 | !A1_N&!A2_N&!B1 cell_fall, 0.8731, 0.006409 |
-| hdll/sky130_fd_sc_hdll__mux2i_1/A0-Y | 2 | 13 | 9 | 0.07177 | 3 | 425 | 0.91 | A1&!S cell_fall, 0.3865, 0.01295 |
-| hdll/sky130_fd_sc_hdll__mux2i_1/A1-Y | 2 | 13 | 9 | 0.07177 | 3 | 425 | 0.91 | A0&S cell_fall, 0.3865, 0.01295 |
-| hdll/sky130_fd_sc_hdll__mux2i_1/S-Y | 2 | 16 | 14 | 0.07248 | 9 | 837 | 1.39 (axis capped at 16 points) | A0&!A1 cell_rise, 1.187, 0.07248 |
-| hdll/sky130_fd_sc_hdll__xnor2_1/A-Y | 2 | 11 | 8 | 0.07258 | 2 | 315 | 0.89 | !B cell_fall, 0.2121, 0.000759 |
-| hdll/sky130_fd_sc_hdll__xnor2_1/B-Y | 2 | 12 | 8 | 0.07258 | 2 | 345 | 0.98 | !A cell_fall, 0.8731, 0.006409 |
+| hdll/sky130_fd_sc_hdll__o2bb2ai_1/B1-Y | 3 | 10 | 8 | 0.07258 | 2 | 285 | 0.92 | !A1_N&!A2_N&!B2 cell_fall, 0.2121, 0.000759 |
+| hdll/sky130_fd_sc_hdll__o2bb2ai_1/B2-Y | 3 | 12 | 8 | 0.07258 | 2 | 345 | 0.99 | cell_fall, 0.8731, 0.006409 |
+| hdll/sky130_fd_sc_hdll__mux2i_1/A0-Y | 2 | 13 | 9 | 0.07177 | 3 | 425 | 0.90 | !A1&!S fall_transition, 0.04156, 0.0005 |
+| hdll/sky130_fd_sc_hdll__mux2i_1/A1-Y | 2 | 13 | 9 | 0.07177 | 3 | 425 | 0.89 | A0&S cell_fall, 0.3865, 0.01295 |
+| hdll/sky130_fd_sc_hdll__mux2i_1/S-Y | 2 | 10 | 8 | 0.07248 | 2 | 285 | 0.98 | cell_fall, 1.5, 0.02654 |
+| hdll/sky130_fd_sc_hdll__xnor2_1/A-Y | 2 | 10 | 8 | 0.07258 | 2 | 285 | 0.96 | rise_transition, 0.09391, 0.0005 |
+| hdll/sky130_fd_sc_hdll__xnor2_1/B-Y | 2 | 13 | 8 | 0.07258 | 3 | 375 | 0.99 | !A cell_fall, 0.8731, 0.006409 |
 | hdll/sky130_fd_sc_hdll__nand3b_4/A_N-Y | 1 | 9 | 8 | 0.546 | 2 | 255 | 0.95 | cell_rise, 0.479, 0.006855 |
-| hdll/sky130_fd_sc_hdll__nand3b_4/B-Y | 1 | 12 | 13 | 0.5459 | 2 | 575 | 0.96 | cell_fall, 0.8731, 0.006855 |
-| hdll/sky130_fd_sc_hdll__nand3b_4/C-Y | 1 | 14 | 12 | 0.5459 | 3 | 621 | 0.98 | rise_transition, 1.5, 0.3735 |
-| hdll/sky130_fd_sc_hdll__einvp_1/A-Z | 1 | 16 | 13 | 0.07367 | 4 | 775 | 1.22 (axis capped at 16 points) | rise_transition, 0.1121, 0.00063 |
-| hdll/sky130_fd_sc_hdll__inv_8/A-Y | 1 | 15 | 16 | 1.229 | 3 | 899 | 0.92 | cell_fall, 1.395, 0.0655 |
+| hdll/sky130_fd_sc_hdll__nand3b_4/B-Y | 1 | 13 | 13 | 0.5459 | 3 | 625 | 0.81 | rise_transition, 0.04156, 0.00369 |
+| hdll/sky130_fd_sc_hdll__nand3b_4/C-Y | 1 | 15 | 13 | 0.5459 | 4 | 725 | 0.69 | rise_transition, 0.04156, 0.0005 |
+| hdll/sky130_fd_sc_hdll__einvp_1/A-Z | 1 | 16 | 12 | 0.07367 | 4 | 713 | 0.97 | cell_fall, 0.3865, 0.006459 |
+| hdll/sky130_fd_sc_hdll__inv_8/A-Y | 1 | 15 | 18 | 1.229 | 3 | 1015 | 0.81 | cell_fall, 0.5716, 0.1998 |
 | hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_enable | 2 | 14 | 14 | 0.0714 | 3 | 729 | 0.89 | cell_fall, 0.09391, 0.001278 |
 | hd/sky130_fd_sc_hd__einvp_1/TE-Z three_state_disable | 2 | 8 | none | - | 1 | 15 | 0.62 | cell_fall, 0.479 |
 | hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_enable | 2 | 14 | 12 | 0.07367 | 4 | 621 | 0.88 | cell_fall, 0.09391, 0.00063 |
 | hdll/sky130_fd_sc_hdll__einvp_1/TE-Z three_state_disable | 2 | 8 | none | - | 1 | 15 | 0.82 | cell_fall, 0.479 |
 
-Made by `bin/mazarc characterise -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80` in 456 s of wall time.
+Made by `bin/mazarc characterise -cells o2bb2ai_1,mux2i_1,xnor2_1,nand3b_4,einvp_1,inv_8 -corner tt_025C_1v80` in 695 s of wall time.
 
 | figure | ee9c124, 2026-12-20 | fdcc567, 2026-12-21 | this run |
 |---|---|---|---|
-| wall time (s) | 1046 | 1155 | 456 |
-| CPU time of the decks that ran, ngspice on one thread each (s) | 7107 | 7890 | 2801 |
-| decks | 217 | 217 | 217 |
-| transient points simulated (delay, three-state and turn-off decks) | 27382 | 27382 | 27382 |
-| grid entries (states x slews x loads of every arc row) | 7404 | 7404 | 7404 |
-| transient points per grid entry | 3.70 | 3.70 | 3.70 |
-| CPU per grid entry (s) | 0.960 | 1.066 | 0.378 |
-| cost per transient point, fitted over the delay decks (s) | 0.204 | 0.235 | 0.091 |
-| model load a deck, fitted (s) | 6.60 | 8.20 | 2.30 |
-| share of the CPU time spent loading models | 20.2% | 22.5% | 17.8% |
+| wall time (s) | 1046 | 1155 | 695 |
+| CPU time of the decks that ran, ngspice on one thread each (s) | 7107 | 7890 | 2586 |
+| decks | 217 | 217 | 112 |
+| transient points simulated (delay, three-state and turn-off decks) | 27382 | 27382 | 24104 |
+| grid entries (states x slews x loads of every arc row) | 7404 | 7404 | 6911 |
+| transient points per grid entry | 3.70 | 3.70 | 3.49 |
+| CPU per grid entry (s) | 0.960 | 1.066 | 0.374 |
+| cost per transient point, fitted over the delay decks (s) | 0.204 | 0.235 | 0.094 |
+| model load a deck, fitted (s) | 6.60 | 8.20 | 3.82 |
+| share of the CPU time spent loading models | 20.2% | 22.5% | 16.5% |
 
 The worst midpoint column is the largest miss of bilinear interpolation at an interval midpoint, as a share of the refinement bound of 2.5% or 1 ps, in the last round. The states of one arc share a grid, and each quantity is judged for every state (named by its when) and for the slowest state at every entry, which the default timing group holds. A three-state arc (named with its timing type) has a grid of its own on the same base axes, judged on the slowest state of each output edge, which its one timing group holds. A disable arc is timed by the driver's turn-off current over the slew alone, so it has no load axis.
 
@@ -176,4 +176,4 @@ A cell_rise of a disable arc is a low output released, and a cell_fall a high on
 | hdll | inv_8 | !A | 0.7811 | 3.915 | 0.20 | 0.03% |
 | hdll | inv_8 | A | 5.017 | 1.825 | 2.75 | 0.01% |
 
-Leakage is the power drawn from VPWR and VPB at DC, solved at gmin 1e-17 S and again at a tenth of it, and a state that moves by 1% or more between the two is refused. The shipped column is read from the kit's Liberty of the same corner and gates nothing.
+Leakage is the power drawn from VPWR and VPB at DC, solved at gmin 1e-17 S and again at a tenth of it, and a state that moves by 1% or more between the two is refused. The shipped column is read from the kit's Liberty of the same corner and gates nothing; where that cell holds no leakage_power group (the hdll Liberty of ss_n40C_1v44 gives every cell a cell_leakage_power of 0 and no states), the row says none shipped.
