@@ -566,13 +566,13 @@ proc ::mazarc::check_p::hold_of {result} {
     expr {$hold_factor * $horizon}
 }
 
-# decks of one mode: one a cell and Vdd, holding every arc state that has a point there
 # the arc states left out of the plan because the set's Vdd lies below their Vdd axis, as
 # {lib cell arc when vdd start}, filled by plan
 namespace eval ::mazarc::check_p {
     variable below {}
 }
 
+# decks of one mode: one a cell and Vdd, holding every arc state that has a point there
 proc ::mazarc::check_p::plan {spec mode cells models corner} {
     variable below
     set below {}

@@ -61,10 +61,10 @@ proc ::mazarc::check_vm::judge {model measured} {
     dict create model $model measured $measured error $error pass [expr {abs($error) <= $bound}]
 }
 
-# playback supplies must lie off the grid and inside the axis, one of them in the last interval
-# the fixed supplies that an arc state's Vdd axis holds: a supply below the axis, where the state has
-# no unity-gain pair with Vm between its points (hd and hdll at ss_n40C_1v44 start at 0.45 V to 0.55 V),
-# is not played back, and at least three must remain, one of them in the last interval
+# the fixed supplies that an arc state's Vdd axis holds, each off the grid and inside the axis: a supply
+# below the axis, where the state has no unity-gain pair with Vm between its points (hd and hdll at
+# ss_n40C_1v44 start at 0.45 V to 0.55 V), is not played back, and at least three must remain, one of
+# them in the last interval
 proc ::mazarc::check_vm::playback_supplies {axis supplies} {
     set supplies [lmap vdd $supplies {
         if {$vdd < [lindex $axis 0]} continue

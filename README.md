@@ -46,7 +46,7 @@ Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on
 
 ## Results
 
-The figures below come from a cold run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on commit 04934ef on 2026-12-21, which shared the machine with a run of `.ci/run` on two other cores and whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores on commit 75869a2 (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). Commit 04934ef simulated a cell centre only where its edge midpoints predicted a miss, a rule that 75869a2 withdrew (doc/manual.rst, Timing). On the twelve cells both rules ended every arc on the same grid, and the cold characterise run of 75869a2 named below wrote the same Liberty files byte for byte. The committed timing report is that of the cold characterise run.
+The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21, each naming its run; the time step of each output edge and the deck window changed the tt tables since, and the Corners section gives the tt figures of the runs that made the committed tt reports (median error 10.56% and 14.01%, worst unseen point 0.55 and 0.44 of the bound). The figures below come from a cold run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on commit 04934ef on 2026-12-21, which shared the machine with a run of `.ci/run` on two other cores and whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores on commit 75869a2 (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). Commit 04934ef simulated a cell centre only where its edge midpoints predicted a miss, a rule that 75869a2 withdrew (doc/manual.rst, Timing). On the twelve cells both rules ended every arc on the same grid, and the cold characterise run of 75869a2 named below wrote the same Liberty files byte for byte. The committed timing report is that of the cold characterise run.
 
 | figure | hd | hdll | bound | run |
 |---|---|---|---|---|
