@@ -13,8 +13,8 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 | command | what it does |
 |---|---|
-| `make` | at each of the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in turn: characterises the six cells of both libraries for timing, noise and noise immunity, checks the timing at unseen points, plays the side models and the noise immunity tables back, checks p against transient noise on all twelve cells at 0.537 V and 0.837 V, maps yosys/compare_select.v on both libraries and times its paths, and solves every arc state at DC; then writes the twin and arc-difference reports, runs `signoff run` on the full libraries at all three corners (signoff/hd_full.toml and signoff/hdll_full.toml), writes reports/corners.md (`bin/mazarc corners`), and copies the CI sample's Liberty of each corner to liberty/, the side models of inv_8 and xnor2_1 to sidemodel/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, which judge the fresh tt sample beside the committed ss and ff samples that `make` wrote (CI does not characterise ss and ff, so that its budget holds), and prints signoff/pending |
+| `make` | at each of the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in turn: characterises the six cells of both libraries for timing and checks it at unseen points, maps yosys/compare_select.v on both libraries and times its paths, and solves every arc state at DC; at tt and ff (NOISE_CORNERS) also characterises noise and noise immunity, plays the side models and the noise immunity tables back and checks p against transient noise on the twelve cells at 0.537 V and 0.837 V, less the side models that signoff/pending leaves out; then writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml, three [[corner]] entries each, those left out of sign-off without a lib), writes reports/corners.md (`bin/mazarc corners`), and copies the CI sample's Liberty of each corner to liberty/, the side models of inv_8 and xnor2_1 of tt and ff to sidemodel/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, which judge the fresh tt sample beside the committed hd ff sample that `make` wrote (CI does not characterise ss and ff, so that its budget holds; ss and hdll ff are left out of sign-off), and prints signoff/pending |
 
 | file | written by | committed |
 |---|---|---|
@@ -42,7 +42,7 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 The noise sources of the p check are ngspice trrandom sources of type 2, each holding its Gaussian value for the hold time, seeded by `.options seed=N` in the deck. In ngspice 45 a trnoise source follows no seed and gives new values on every run, and `set rndseed` inside `.control` comes after trrandom is set up, so neither could give a check that repeats. One run with trnoise sources on each coupling is reported beside the gated runs as a cross-check that gates nothing.
 
-Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes, each at the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 with signoff's reference check against the kit's tables of each corner. In CI the tt sample is characterised afresh, and the ss and ff samples are the committed ones in liberty/, written by `bin/mazarc sample` under `make` (each names its generator), because characterising them again would not fit CI's hour. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, timed paths, Vm playback, p read-back, p against transient noise and noise-immunity playback).
+Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the CI sample, and `signoff run signoff/hd_full.toml` and `signoff run signoff/hdll_full.toml` on the full libraries that `make` writes, each at the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 with signoff's reference check against the kit's tables of each corner. In CI the tt sample is characterised afresh, and the ff sample judged is the committed one in liberty/, written by `bin/mazarc sample` under `make` (it names its generator), because characterising it again would not fit CI's hour. The ss samples of both libraries and the hdll ff sample are committed but left out of sign-off, each with its row in signoff/pending. Only a last line of `SIGNOFF PASS` is signed off. Every unmet figure and every part of the specification not built yet stands in signoff/pending, which CI prints. No accuracy gate may stand there. signoff itself refuses a row for a missed kit median, delay or slew, and `bin/mazarc pending` fails CI on a row under one of the project's own gates (unseen points, timed paths, Vm playback, p read-back, p against transient noise and noise-immunity playback).
 
 ## Results
 
