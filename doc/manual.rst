@@ -611,18 +611,21 @@ corner name nokit. The noise side models span 0.3 V to 1.95 V at every
 corner, so Vm, the margins, V_mp and p compare between corners at one supply
 as well as at each corner's own.
 
-``make`` runs every stage at each corner in turn (characterise, offgrid,
-noise, immunity, sample, playback, vm, pnoise, paths and sensitise, each
-writing its reports under the corner's name), then signoff on both full
-libraries with a [[corner]] entry for each corner, and ``bin/mazarc corners``,
-which reads the side models of inv_8 and xnor2_1 at every corner and the
-median error against the kit's tables of each corner from signoff's report of
-each full library (build/signoff/LIB_full/report.json), and writes
-reports/corners.md. CI characterises tt afresh; signoff/hd.toml and
-signoff/hdll.toml judge the ss and ff samples that ``make`` commits
-(liberty/mazarc_LIB__CORNER.lib, written by ``bin/mazarc sample``) as they
-are, beside the fresh tt one, and their rebuilt comparison covers the tt files
-alone.
+``make`` runs the timing stages at each corner in turn (characterise,
+offgrid, sample, paths and sensitise, each writing its reports under the
+corner's name) and the noise stages (noise, immunity, playback, vm and pnoise)
+at the corners of NOISE_CORNERS in the Makefile, tt and ff; then signoff on
+both full libraries with a [[corner]] entry for each corner, and
+``bin/mazarc corners``, which reads the side models of inv_8 and xnor2_1 at
+tt and ff and the median error against the kit's tables of each corner from
+signoff's report of each full library (build/signoff/LIB_full/report.json),
+and writes reports/corners.md. A corner left out of sign-off keeps its
+[[corner]] entry without a lib, and its row LIB_full:liberty:CORNER/present
+in signoff/pending gives the reason: ss in both libraries and ff in hdll (see
+below). CI characterises tt afresh; signoff/hd.toml judges the hd ff sample
+that ``make`` commits (liberty/mazarc_hd__ff_100C_1v95.lib, written by
+``bin/mazarc sample``) as it is, beside the fresh tt one, and the rebuilt
+comparison covers the tt files alone.
 
 At ss_n40C_1v44 the cells reach their low supplies in a state that tt and ff
 never show, and the first runs of the corner found five faults, each mended
@@ -641,6 +644,14 @@ which the refinement does not split, and the Vm playback of one arc state. So
 ``make`` runs the noise stages only at tt and ff (NOISE_CORNERS in the
 Makefile), writes the ss sample without noise immunity tables, and the ss
 noise stands in signoff/pending with these errors.
+
+hd at ss is left out of sign-off for its median error against the kit's ss
+tables, 26.80% against the bound of 25%, while signoff's own runs agree with
+its tables. hdll at ss and ff is left out because signoff runs ngspice in the
+compatibility mode hsa that the kit's spinit sets, and Mazarc's decks run in
+ngspice's default mode, in which the hvt PMOS of hdll gives other delays (one
+hdll inv_8 point at ss: 71.98 ps in the default mode, 80.07 ps in hsa). Both
+stand in signoff/pending with their measured errors.
 
 Checks
 ------
