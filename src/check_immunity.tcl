@@ -7,6 +7,11 @@ namespace eval ::mazarc::check_immunity {
     # the fresh bisections take half the time step of the tables, so a height that moves with the
     # step shows as a miss
     variable step_scale 0.5
+    # interval and linear fraction on the width axis, and interval and fraction on the load axis, of
+    # the points where each Liberty table is read as a Liberty reader reads it, linearly in both;
+    # the middle in width is where that read errs most, and the refinement simulated the middle in
+    # 1/width alone
+    variable liberty_points {{first 0.5 last 0.7} {second 0.5 first 0.3}}
 }
 
 # a fraction of an interval must lie between 0.2 and 0.8 and outside 0.45 to 0.55, off the ends and
@@ -25,9 +30,15 @@ proc ::mazarc::check_immunity::interval {axis which} {
     }
     switch -- $which {
         first {return 0}
+        second {
+            if {$count < 2} {
+                error "an axis of [llength $axis] points has no second interval"
+            }
+            return 1
+        }
         last {return [expr {$count - 1}]}
         middle {return [expr {$count / 2}]}
-        default {error "unknown interval '$which', expected first, last or middle"}
+        default {error "unknown interval '$which', expected first, second, last or middle"}
     }
 }
 
@@ -45,6 +56,24 @@ proc ::mazarc::check_immunity::table_points {table} {
         set inverse [expr {1.0 / $low - [fraction $width_fraction] * (1.0 / $low - 1.0 / $high)}]
         set c0 [lindex $loads $j]
         list [expr {1.0 / $inverse}] [expr {$c0 + [fraction $load_fraction] * ([lindex $loads $j+1] - $c0)}]
+    }
+}
+
+# the Liberty points of one table, linear on both axes, each a width in ns and a load in pF
+proc ::mazarc::check_immunity::liberty_table_points {table} {
+    variable liberty_points
+    set widths [dict get $table input_noise_width]
+    set loads [dict get $table total_output_net_capacitance]
+    lmap point $liberty_points {
+        lassign $point width_at width_fraction load_at load_fraction
+        lmap axis [list $widths $loads] at [list $width_at $load_at] share [list $width_fraction $load_fraction] {
+            if {![string is double -strict $share] || $share < 0.2 || $share > 0.8} {
+                error "a Liberty point's fraction must lie between 0.2 and 0.8, got '$share'"
+            }
+            set i [interval $axis $at]
+            set low [lindex $axis $i]
+            expr {$low + $share * ([lindex $axis $i+1] - $low)}
+        }
     }
 }
 
@@ -97,32 +126,194 @@ proc ::mazarc::check_immunity::worst {results} {
     return $chosen
 }
 
-proc ::mazarc::check_immunity::run {chosen corner build generator} {
+# Liberty
+
+# the written Liberty must give its tables in ns and pF under templates on input_noise_width and
+# total_output_net_capacitance; the names of those templates
+proc ::mazarc::check_immunity::liberty_templates {path} {
+    if {![file isfile $path]} {
+        error "$path: missing, run bin/mazarc immunity first"
+    }
+    set header [::mazarc::liberty::library_header $path]
+    foreach {key expected} {time_unit 1ns capacitive_load_unit {1 pf}} {
+        if {[catch {::mazarc::liberty::attribute $header $key} value] || $value ne $expected} {
+            error "$path: $key is not $expected, the unit that the noise immunity tables are read in"
+        }
+    }
+    set names {}
+    foreach template [::mazarc::liberty::children $header noise_lut_template] {
+        foreach {key expected} {variable_1 input_noise_width variable_2 total_output_net_capacitance} {
+            if {[catch {::mazarc::liberty::attribute $template $key} value] || $value ne $expected} {
+                error "$path: noise_lut_template [dict get $template name] has no $key : $expected"
+            }
+        }
+        lappend names [dict get $template name]
+    }
+    return $names
+}
+
+# the arc state of BENCHES that owns a timing group: the one of its when, or the only state of its arc
+# for a group without a when
+proc ::mazarc::check_immunity::owner {benches related pin when} {
+    set states [lmap bench $benches {
+        expr {[dict get $bench related_pin] eq $related && [dict get $bench pin] eq $pin ? $bench : [continue]}
+    }]
+    if {$when eq ""} {
+        return [expr {[llength $states] == 1 ? [lindex $states 0] : ""}]
+    }
+    foreach bench $states {
+        if {[dict get $bench when] eq $when} {
+            return $bench
+        }
+    }
+    return ""
+}
+
+# the noise immunity tables of CELL in the written Liberty as index_1, index_2 and rows, keyed by
+# related pin, pin, the owning state's when and level; a group that no arc state owns fails
+proc ::mazarc::check_immunity::liberty_tables {path cell benches templates} {
+    set found {}
+    set group [::mazarc::liberty::cell_group $path $cell]
+    foreach pin [::mazarc::liberty::children $group pin] {
+        set name [dict get $pin name]
+        foreach timing [::mazarc::liberty::children $pin timing] {
+            set related [::mazarc::liberty::attribute $timing related_pin]
+            set when [expr {[catch {::mazarc::liberty::attribute $timing when} text] ? "" : $text}]
+            foreach level {low high} {
+                set kind noise_immunity_$level
+                set children [::mazarc::liberty::children $timing $kind]
+                if {![llength $children]} {
+                    continue
+                }
+                set where "$path: $cell $related to $name when \"$when\""
+                set bench [owner $benches $related $name $when]
+                if {$bench eq ""} {
+                    error "$where: a $kind group that no arc state owns"
+                }
+                foreach child $children {
+                    if {[dict get $child name] ni $templates} {
+                        error "$where: $kind uses the template [dict get $child name], which the library does not define"
+                    }
+                }
+                dict set found [list $related $name [dict get $bench when] $level] [::mazarc::check_offgrid::table $timing $kind $where $path]
+            }
+        }
+    }
+    return $found
+}
+
+# a Liberty table read linearly in width and load
+proc ::mazarc::check_immunity::liberty_value {table width load} {
+    ::mazarc::timing::lookup [dict get $table index_1] [dict get $table index_2] [dict get $table rows] $width $load
+}
+
+# the fixed Liberty points, each a dict of corner, lib, cell, related_pin, pin, when, level, width in
+# ns and load in pF
+proc ::mazarc::check_immunity::load_points {path} {
+    if {![file isfile $path]} {
+        error "$path: point list is missing"
+    }
+    if {[catch {source $path} points]} {
+        error "$path: $points"
+    }
+    foreach point $points {
+        if {[catch {dict size $point}]} {
+            error "$path: '$point' is not a point"
+        }
+        foreach key {corner lib cell related_pin pin when level width load} {
+            if {![dict exists $point $key]} {
+                error "$path: no $key in the point '$point'"
+            }
+        }
+        if {[dict get $point level] ni {low high}} {
+            error "$path: level '[dict get $point level]' is not low or high"
+        }
+        foreach key {width load} {
+            set value [dict get $point $key]
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "$path: $key '$value' is not a positive number"
+            }
+        }
+    }
+    return $points
+}
+
+proc ::mazarc::check_immunity::run {chosen corner build generator {fixed ""}} {
     set models [::mazarc::noise::sidemodels $chosen $corner $build]
+    set fixed_points [expr {$fixed eq "" ? {} : [load_points $fixed]}]
+    set judged_fixed 0
     set entries {}
     dict for {key entry} [::mazarc::noise::cells $chosen $corner $build 0] {
         lassign $key lib cell
         set model [dict get $models $lib $cell]
-        foreach bench [dict get $entry benches] {
+        set name [::mazarc::kit::cell_name $lib $cell]
+        set path [file join $build liberty mazarc_${lib}__$corner.lib]
+        set benches [dict get $entry benches]
+        set arcs [lmap bench $benches {
             set arc [::mazarc::sidemodel::find_arc $model [dict get $bench related_pin] [dict get $bench pin] [dict get $bench when]]
-            foreach level {0 1} {
-                set group noise_immunity_[::mazarc::immunity::level_name $level]
+            foreach group [::mazarc::sidemodel::immunity_groups] {
                 if {![dict exists $arc $group]} {
                     error "[::mazarc::sidemodel::describe $arc] of [dict get $model name]: no $group table, run bin/mazarc immunity first"
                 }
+            }
+            set arc
+        }]
+        set liberty [liberty_tables $path $name $benches [liberty_templates $path]]
+        foreach bench $benches arc $arcs {
+            foreach level {0 1} {
+                set level_name [::mazarc::immunity::level_name $level]
+                set group noise_immunity_$level_name
                 set table [dict get $arc $group]
-                set wanted {}
+                set where "[::mazarc::noise::bench_name $bench] input $level_name"
+                set liberty_key [list [dict get $bench related_pin] [dict get $bench pin] [dict get $bench when] $level_name]
+                set written [expr {[dict exists $liberty $liberty_key] ? [dict get $liberty $liberty_key] : ""}]
+                set expected [expr {$::mazarc::immunity::liberty_groups && ![llength [no_flips $table]]}]
+                if {$expected && $written eq ""} {
+                    error "$path: no $group group for $where"
+                }
+                if {!$expected && $written ne ""} {
+                    error "$path: a $group group for $where, which the writer keeps in the side model alone"
+                }
+
+                # side-model points, read in both where the Liberty has the table
+                set points {}
                 foreach point [table_points $table] {
                     lassign $point width load
-                    lappend wanted [list $width $load [::mazarc::sidemodel::immunity_value $arc [::mazarc::immunity::level_name $level] $width $load] height]
+                    dict lappend points [list $width $load] [list "side model" [::mazarc::sidemodel::immunity_value $arc $level_name $width $load] height table]
+                    if {$written ne ""} {
+                        dict lappend points [list $width $load] [list Liberty [liberty_value $written $width $load] height table]
+                    }
                 }
                 foreach point [no_flips $table] {
-                    lappend wanted [list {*}$point none no_flip]
+                    dict lappend points $point [list "side model" none no_flip table]
                 }
-                foreach item $wanted {
-                    lassign $item width load value kind
-                    lappend entries [dict create cell "$lib/[::mazarc::kit::cell_name $lib $cell]" bench $bench lib $lib name $cell \
-                        level $level width $width load $load value $value kind $kind \
+                if {$written ne ""} {
+                    foreach point [liberty_table_points $table] {
+                        dict lappend points $point [list Liberty [liberty_value $written {*}$point] height table]
+                    }
+                    foreach point $fixed_points {
+                        if {[dict get $point corner] ne $corner || [dict get $point lib] ne $lib || [dict get $point cell] ne $cell
+                                || [dict get $point level] ne $level_name} {
+                            continue
+                        }
+                        if {[dict get $point related_pin] ne [dict get $bench related_pin] || [dict get $point pin] ne [dict get $bench pin]
+                                || [dict get $point when] ne [dict get $bench when]} {
+                            continue
+                        }
+                        set width [dict get $point width]
+                        set load [dict get $point load]
+                        if {[catch {liberty_value $written $width $load} value]} {
+                            error "$fixed: the point at $width ns and $load pF of $where: $value"
+                        }
+                        dict lappend points [list $width $load] [list Liberty $value height fixed]
+                        incr judged_fixed
+                    }
+                }
+
+                dict for {point reads} $points {
+                    lassign $point width load
+                    lappend entries [dict create cell "$lib/$name" bench $bench lib $lib name $cell \
+                        level $level width $width load $load reads $reads \
                         point [dict create kind height level $level load $load width $width low 0 high [dict get $bench vdd] \
                             scale $::mazarc::check_immunity::step_scale]]
                 }
@@ -132,6 +323,16 @@ proc ::mazarc::check_immunity::run {chosen corner build generator} {
     if {![llength $entries]} {
         error "no noise immunity point to play back"
     }
+
+    # a fixed point of this corner and selection that no table took is not a point of any arc state
+    set wanted [llength [lmap point $fixed_points {
+        expr {[dict get $point corner] eq $corner && [dict exists $chosen [dict get $point lib]]
+            && [dict get $point cell] in [dict get $chosen [dict get $point lib]] ? 1 : [continue]}
+    }]]
+    if {$wanted != $judged_fixed} {
+        error "$fixed: [expr {$wanted - $judged_fixed}] of $wanted points of the chosen cells at $corner match no Liberty table"
+    }
+
     puts "playback: [llength $entries] fresh bisections"
     set results {}
     foreach entry $entries measured [::mazarc::immunity::simulate $entries $build playback] {
@@ -139,22 +340,30 @@ proc ::mazarc::check_immunity::run {chosen corner build generator} {
         set name [format "%s input %s at %.4g ns and %.4g pF" [::mazarc::noise::bench_name $bench] \
             [::mazarc::immunity::level_name [dict get $entry level]] [dict get $entry width] [dict get $entry load]]
         set fresh [dict get [::mazarc::immunity::height_result $name $bench [dict get $entry level] $measured] height]
-        lappend results [dict merge [judge [dict get $entry value] $fresh] [dict create lib [dict get $entry lib] \
-            cell [dict get $entry name] arc "[dict get $bench related_pin] to [dict get $bench pin]" when [dict get $bench when] \
-            level [::mazarc::immunity::level_name [dict get $entry level]] width [dict get $entry width] load [dict get $entry load] kind [dict get $entry kind]]]
+        foreach read [dict get $entry reads] {
+            lassign $read reader value kind origin
+            lappend results [dict merge [judge $value $fresh] [dict create lib [dict get $entry lib] \
+                cell [dict get $entry name] arc "[dict get $bench related_pin] to [dict get $bench pin]" when [dict get $bench when] \
+                level [::mazarc::immunity::level_name [dict get $entry level]] width [dict get $entry width] load [dict get $entry load] \
+                kind $kind read $reader origin $origin]]
+        }
     }
 
     set path [file join $build reports immunity_$corner.md]
-    ::mazarc::flow::write_text $path [report $corner $models $results $build $generator]
+    ::mazarc::flow::write_text $path [report $corner $models $results $build $generator [llength $fixed_points] $judged_fixed]
     puts "wrote $path"
     set misses [lmap result $results {expr {[dict get $result pass] ? [continue] : $result}}]
-    foreach lib [lsort -unique [lmap result $results {dict get $result lib}]] {
-        set chosen [worst [lmap result $results {expr {[dict get $result lib] eq $lib ? $result : [continue]}}]]
-        puts "playback: worst $lib point [describe $chosen]"
+    foreach reader {"side model" Liberty} {
+        foreach lib [lsort -unique [lmap result $results {dict get $result lib}]] {
+            set own [lmap result $results {expr {[dict get $result lib] eq $lib && [dict get $result read] eq $reader ? $result : [continue]}}]
+            if {[llength $own]} {
+                puts "playback: worst $lib point read from the $reader [describe [worst $own]]"
+            }
+        }
     }
-    puts "playback: [llength $misses] of [llength $results] points miss"
+    puts "playback: [llength $misses] of [llength $results] reads miss"
     if {[llength $misses]} {
-        error "[llength $misses] of [llength $results] noise immunity playback points miss 5% or flip where the table has no flip"
+        error "[llength $misses] of [llength $results] noise immunity reads miss 5% or flip where the table has no flip"
     }
     return $results
 }
@@ -184,7 +393,7 @@ proc ::mazarc::check_immunity::height_text {arc level width load} {
 }
 
 # the curves, the twins, the playback and the cost
-proc ::mazarc::check_immunity::report {corner models results build generator} {
+proc ::mazarc::check_immunity::report {corner models results build generator fixed_count judged_fixed} {
     variable report_widths
     variable twin_width
     variable bound
@@ -257,28 +466,28 @@ proc ::mazarc::check_immunity::report {corner models results build generator} {
         }
     }
 
-    # playback
-    lappend lines "" "## Playback" "" \
-        "| library | cell | arc | when | input | width (ns) | load (pF) | table (mV) | bisection (mV) | error | result |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|"
-    foreach result $results {
-        set shown [lmap key {model fresh} {
-            expr {[dict get $result $key] eq "none" ? "no flip" : [format %.1f [expr {[dict get $result $key] * 1000.0}]]}
-        }]
-        set error [expr {[dict get $result error] eq "" ? "" : [format %+.2f%% [dict get $result error]]}]
-        lappend lines [format "| %s | %s | %s | %s | %s | %.4g | %.4g | %s | %s | %s | %s |" [dict get $result lib] [dict get $result cell] \
-            [dict get $result arc] [when_text [dict get $result when]] [dict get $result level] [dict get $result width] \
-            [dict get $result load] {*}$shown $error [expr {[dict get $result pass] ? "pass" : "MISS"}]]
-    }
-    lappend lines ""
+    # playback in the side model and in the Liberty
+    set side [lmap result $results {expr {[dict get $result read] eq "side model" ? $result : [continue]}}]
+    set written [lmap result $results {expr {[dict get $result read] eq "Liberty" ? $result : [continue]}}]
+    lappend lines "" "## Playback" "" "The side model read in 1/width and linearly in load." "" {*}[result_rows $side 0] ""
     foreach lib $libs {
-        set own [lmap result $results {expr {[dict get $result lib] eq $lib ? $result : [continue]}}]
+        set own [lmap result $side {expr {[dict get $result lib] eq $lib ? $result : [continue]}}]
         if {[llength $own]} {
             lappend lines "The worst $lib point is [describe [worst $own]]."
         }
     }
-    set no_flip [llength [lmap result $results {expr {[dict get $result kind] eq "no_flip" ? 1 : [continue]}}]]
+    set no_flip [llength [lmap result $side {expr {[dict get $result kind] eq "no_flip" ? 1 : [continue]}}]]
     lappend lines "" "$no_flip table entries hold no flip."
+
+    lappend lines "" "## Liberty read linearly" "" \
+        "The noise_immunity groups of the written Liberty (build/liberty) read linearly in width and in load, as a Liberty reader interpolates them, against the same fresh bisections. The table points are the side model's playback points and, in every table, the middle in width of the first width interval at 0.7 of the last load interval and of the second width interval at 0.3 of the first load interval. The fixed points come from the fixed list, $judged_fixed of whose $fixed_count points lie on the tables judged here." "" \
+        {*}[result_rows $written 1] ""
+    foreach lib $libs {
+        set own [lmap result $written {expr {[dict get $result lib] eq $lib ? $result : [continue]}}]
+        if {[llength $own]} {
+            lappend lines "The worst $lib point is [describe [worst $own]]."
+        }
+    }
 
     # cost and method
     set record [file join $build immunity $corner.tcl]
@@ -300,8 +509,28 @@ proc ::mazarc::check_immunity::report {corner models results build generator} {
     } else {
         lappend lines "" "## Liberty" "" "The noise immunity tables stay in the side model alone."
     }
-    lappend lines "" "Made by `$generator`. Each table starts at the narrowest width at which a glitch of the full supply flips the output at each of three loads (fanout 1, 2 and 4 of the related pin) and ends at 5 ns. Both axes gain the midpoint of every interval whose midpoint misses a fresh bisection by more than 2.5%, in 1/width on the width axis and in load on the load axis, and heights are interpolated in the same variables. A bisection simulates both ends of its bracket first, stops at 1 mV or 12 steps, and records no flip where a glitch of the full supply leaves the output in its state. Each playback point is a fresh bisection from zero to the full supply with half the time step of the tables, at [format %g $bound]% of the table, at 0.3 or 0.7 of a width interval in 1/width and of a load interval, in the first, the middle and the last intervals."
+    lappend lines "" "Made by `$generator`. Each table starts at the narrowest width at which a glitch of the full supply flips the output at each of three loads (fanout 1, 2 and 4 of the related pin) and ends at 5 ns. Both axes gain the midpoint of every interval whose midpoint misses a fresh bisection by more than 2.5%, the middle in 1/width on the width axis and the middle in load on the load axis. A width midpoint is judged in 1/width, as the side model reads the table, and linearly in width, as a Liberty reader reads the same table. A bisection simulates both ends of its bracket first, stops at 1 mV or 12 steps, and records no flip where a glitch of the full supply leaves the output in its state. Each playback point is a fresh bisection from zero to the full supply with half the time step of the tables, at [format %g $bound]% of the table, at 0.3 or 0.7 of a width interval in 1/width and of a load interval, in the first, the middle and the last intervals."
     return [join $lines \n]\n
+}
+
+# the playback table of RESULTS, with the origin of each point where ORIGIN is set
+proc ::mazarc::check_immunity::result_rows {results origin} {
+    set header "| library | cell | arc | when | input | width (ns) | load (pF) |[expr {$origin ? " point |" : ""}] table (mV) | bisection (mV) | error | result |"
+    set lines [list $header "|[string repeat ---| [expr {$origin ? 12 : 11}]]"]
+    foreach result $results {
+        set shown [lmap key {model fresh} {
+            expr {[dict get $result $key] eq "none" ? "no flip" : [format %.1f [expr {[dict get $result $key] * 1000.0}]]}
+        }]
+        set error [expr {[dict get $result error] eq "" ? "" : [format %+.2f%% [dict get $result error]]}]
+        set row [format "| %s | %s | %s | %s | %s | %.4g | %.4g |" [dict get $result lib] [dict get $result cell] \
+            [dict get $result arc] [when_text [dict get $result when]] [dict get $result level] [dict get $result width] [dict get $result load]]
+        if {$origin} {
+            append row " [dict get $result origin] |"
+        }
+        append row [format " %s | %s | %s | %s |" {*}$shown $error [expr {[dict get $result pass] ? "pass" : "MISS"}]]
+        lappend lines $row
+    }
+    return $lines
 }
 
 # the middle of the three starting loads, fanout 2, which stays on the axis as it grows

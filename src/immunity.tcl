@@ -350,6 +350,12 @@ proc ::mazarc::immunity::between {low high below above width} {
     expr {(1.0 - $fraction) * $below + $fraction * $above}
 }
 
+# linear between two points of an axis, as a Liberty reader interpolates
+proc ::mazarc::immunity::linear {low high below above value} {
+    set fraction [expr {($value - $low) / ($high - $low)}]
+    expr {(1.0 - $fraction) * $below + $fraction * $above}
+}
+
 # the simulation of a list of points across cells: each entry holds its curve's key, the bench and
 # the point of the deck; one batch, decks of one cell each, chunked so the workers share them
 proc ::mazarc::immunity::simulate {entries build round} {
@@ -488,7 +494,8 @@ proc ::mazarc::immunity::grid_points {curve {middles 0}} {
 
 # every interval of both axes judged at its midpoint against a fresh bisection, on every line of
 # the other axis; an interval with a no-flip end is not judged on that line, and a no-flip midpoint
-# between two flips splits it
+# between two flips splits it. The side model reads the width axis in 1/width and a Liberty reader
+# linearly in width, and one table serves both, so each width midpoint is judged in both reads.
 proc ::mazarc::immunity::judge {curve} {
     set widths [dict get $curve widths]
     set loads [dict get $curve loads]
@@ -498,8 +505,11 @@ proc ::mazarc::immunity::judge {curve} {
         foreach load $loads {
             set ends [list [known $curve $low $load] [known $curve $high $load]]
             set fresh [known $curve $middle $load]
+            set flips [expr {"none" ni $ends}]
             lappend checks [check widths $low $high $middle $load $ends $fresh \
-                [expr {"none" in $ends ? "" : [between $low $high {*}$ends $middle]}]]
+                [expr {$flips ? [between $low $high {*}$ends $middle] : ""}]]
+            lappend checks [check widths $low $high $middle $load $ends $fresh \
+                [expr {$flips ? [linear $low $high {*}$ends $middle] : ""}] width]
         }
     }
     foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] {
@@ -507,17 +517,17 @@ proc ::mazarc::immunity::judge {curve} {
         foreach width $widths {
             set ends [list [known $curve $width $low] [known $curve $width $high]]
             set fresh [known $curve $width $middle]
-            set fraction [expr {($middle - $low) / ($high - $low)}]
             lappend checks [check loads $low $high $middle $width $ends $fresh \
-                [expr {"none" in $ends ? "" : (1.0 - $fraction) * [lindex $ends 0] + $fraction * [lindex $ends 1]}]]
+                [expr {"none" in $ends ? "" : [linear $low $high {*}$ends $middle]}] load]
         }
     }
     return $checks
 }
 
-proc ::mazarc::immunity::check {axis low high middle across ends fresh predicted} {
+# READ names the variable interpolated in: 1/width (the side model), width (a Liberty reader) or load
+proc ::mazarc::immunity::check {axis low high middle across ends fresh predicted {read 1/width}} {
     variable refine_pct
-    set check [dict create axis $axis low $low high $high middle $middle across $across fresh $fresh predicted $predicted]
+    set check [dict create axis $axis read $read low $low high $high middle $middle across $across fresh $fresh predicted $predicted]
     if {$fresh eq ""} {
         error "the midpoint $middle of $low to $high on the $axis axis was not simulated"
     }

@@ -129,6 +129,21 @@ test immunity-judge-2 {a no-flip midpoint between two heights splits, and an int
         [catch {mazarc::immunity::check loads 0.01 0.02 0.015 0.1 {1.2 1.4} "" 1.3} message] $message
 } -result {1 0 1 {the midpoint 0.015 of 0.01 to 0.02 on the loads axis was not simulated}}
 
+test immunity-judge-3 {a width midpoint is judged in 1/width and linearly in width, and a miss of either splits} -body {
+    set steep [dict create bench $inverter level 0 widths {0.1 0.3} loads {0.01 0.02} heights [dict create \
+        {0.1 0.01} 1.2 {0.1 0.015} 1.25 {0.1 0.02} 1.3 {0.15 0.01} 1.0 {0.15 0.02} 1.1 \
+        {0.3 0.01} 0.8 {0.3 0.015} 0.85 {0.3 0.02} 0.9]]
+    lmap check [mazarc::immunity::judge $steep] {
+        format "%s %s %s %.2f %d" [dict get $check axis] [dict get $check read] [dict get $check across] \
+            [dict get $check error] [dict get $check split]
+    }
+} -result {{widths 1/width 0.01 0.00 0} {widths width 0.01 10.00 1} {widths 1/width 0.02 0.00 0} {widths width 0.02 9.09 1} {loads load 0.1 0.00 0} {loads load 0.3 0.00 0}}
+
+test immunity-axis-4 {the linear read lies a quarter of the way at 0.15 ns between 0.1 and 0.3 ns, where 1/width lies halfway} -body {
+    list [mazarc::immunity::linear 0.1 0.3 1.2 0.8 0.15] [mazarc::immunity::between 0.1 0.3 1.2 0.8 0.15] \
+        [mazarc::immunity::linear 0.1 0.3 1.2 0.8 0.3]
+} -match within -result {1.1 1.0 0.8}
+
 # side-model lookup on a table whose corners all differ
 set table [dict create input_noise_width {0.1 0.2 0.5 1.0} total_output_net_capacitance {0.01 0.02 0.05} \
     values {{1.5 1.6 1.75} {1.1 1.2 1.35} {0.9 0.95 1.05} {0.82 0.86 0.91}}]
