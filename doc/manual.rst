@@ -574,11 +574,16 @@ comes from the side model (Noise). The width axis starts at the narrowest width
 at which a glitch of the full supply flips the output at each of those loads,
 found by bisection on the logarithm of the width to 1% and rounded up at four
 significant digits, and ends at 5 ns, with at most six points in geometric
-steps. Heights are interpolated in 1/width along the width axis and linearly
-along the load axis. Every interval of both axes is then judged at its
-midpoint (in 1/width on the width axis) on every line of the other axis, and a
-midpoint where the interpolation misses a fresh bisection by more than 2.5%
-joins its axis. Each round bisects the new grid points first and then the new
+steps. The side model interpolates heights in 1/width along the width axis
+and linearly along the load axis, and a Liberty reader interpolates the same
+table linearly along both. Every interval of both axes is then judged at its
+midpoint (in 1/width on the width axis) on every line of the other axis, a
+width midpoint in both reads, and a midpoint where an interpolation misses a
+fresh bisection by more than 2.5% joins its axis. Near the start of the width
+axis the height falls steeply with width, so the linear read needs the denser
+axis there (hd inv_8 A to Y at tt_025C_1v80, A low: 9.45% above a fresh
+bisection at 63.26 ps and 55.67 fF in the tables of 95304ba, whose axis was
+refined in 1/width alone). Each round bisects the new grid points first and then the new
 midpoints, whose brackets come from the grid. Rounds go on until no midpoint misses, and an axis that would
 pass 24 points, or a ninth round, fails the stage. A new point is bracketed by
 its neighbours on both axes with 2 mV to spare, because a narrower glitch or a
@@ -718,11 +723,21 @@ intervals, and each height must agree within 5% of a fresh bisection from 0 V
 to the full supply. These points lie off both axes and off the midpoints that
 the refinement simulated, and a fraction outside 0.2 to 0.8 or inside 0.45 to
 0.55 is refused. Every no-flip entry is simulated again with a glitch of the
-full supply and must not flip. This is an accuracy gate, so a miss fails CI.
-signoff notes that it does not simulate noise_immunity entries, so this check
-is the only comparison of the tables with ngspice.
+full supply and must not flip. The noise_immunity groups of the written
+Liberty in build/liberty/ are read as a Liberty reader reads them, linearly in
+width and in load, at the same three points, at the middle in width of the
+first width interval and 0.7 of the last load interval, at the middle in width
+of the second width interval and 0.3 of the first load interval, and at the
+fixed points of tests/cases/immunity_liberty_points.tcl that fall on the
+tables judged, each within 5% of a fresh bisection. This is an accuracy gate,
+so a miss fails CI. signoff notes that it does not simulate noise_immunity
+entries, so this check is the only comparison of the tables with ngspice.
 The check also fails on a missing or garbled side model, on a side model
-without the tables, and when it judges no point. It writes
+without the tables, and when it judges no point. It fails on a missing
+written Liberty, on units other than ns and pF, on a noise_lut_template over
+other variables or one the library does not define, on a group that no arc
+state owns, on a group missing where the side model's table holds no no-flip
+entry, and on a fixed point that matches no table or lies outside its axes. It writes
 reports/immunity_CORNER.md with the heights of every arc state at 50 ps,
 200 ps and 1 ns at fanout 2, the twins side by side at 0.5 ns, every playback
 point and the cost of the stage. In CI it runs on inv_8 and xnor2_1 of both

@@ -13,8 +13,8 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 | command | what it does |
 |---|---|
-| `make` | at each of the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in turn: characterises the six cells of both libraries for timing and checks it at unseen points, maps yosys/compare_select.v on both libraries and times its paths, and solves every arc state at DC; at tt and ff (NOISE_CORNERS) also characterises noise and noise immunity, plays the side models and the noise immunity tables back and checks p against transient noise on the twelve cells at 0.537 V and 0.837 V, less the side models that signoff/pending leaves out; then writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml, three [[corner]] entries each, those left out of sign-off without a lib), writes reports/corners.md (`bin/mazarc corners`), and copies the CI sample's Liberty of each corner to liberty/, the side models of inv_8 and xnor2_1 of tt and ff to sidemodel/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, which judge the fresh tt sample beside the committed hd ff sample that `make` wrote (CI does not characterise ss and ff, so that its budget holds; ss and hdll ff are left out of sign-off), and prints signoff/pending |
+| `make` | at each of the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in turn: characterises the six cells of both libraries for timing and checks it at unseen points, maps yosys/compare_select.v on both libraries and times its paths, and solves every arc state at DC; at tt and ff (NOISE_CORNERS) also characterises noise and noise immunity, plays the side models and the noise immunity tables back, the tables both as the side model reads them and linearly as a Liberty reader does, and checks p against transient noise on the twelve cells at 0.537 V and 0.837 V, less the side models that signoff/pending leaves out; then writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml, three [[corner]] entries each, those left out of sign-off without a lib), writes reports/corners.md (`bin/mazarc corners`), and copies the CI sample's Liberty of each corner to liberty/, the side models of inv_8 and xnor2_1 of tt and ff to sidemodel/ and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, the tables both as the side model reads them and linearly as a Liberty reader does, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, which judge the fresh tt sample beside the committed hd ff sample that `make` wrote (CI does not characterise ss and ff, so that its budget holds; ss and hdll ff are left out of sign-off), and prints signoff/pending |
 
 | file | written by | committed |
 |---|---|---|
