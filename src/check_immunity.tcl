@@ -238,6 +238,19 @@ proc ::mazarc::check_immunity::load_points {path} {
     return $points
 }
 
+# the fixed points of one table, named by the corner, lib, cell, related_pin, pin, when and level of STATE
+proc ::mazarc::check_immunity::fixed_of {points state} {
+    lmap point $points {
+        dict for {key value} $state {
+            if {[dict get $point $key] ne $value} {
+                set point ""
+                break
+            }
+        }
+        expr {$point eq "" ? [continue] : $point}
+    }
+}
+
 proc ::mazarc::check_immunity::run {chosen corner build generator {fixed ""}} {
     set models [::mazarc::noise::sidemodels $chosen $corner $build]
     set fixed_points [expr {$fixed eq "" ? {} : [load_points $fixed]}]
@@ -288,18 +301,15 @@ proc ::mazarc::check_immunity::run {chosen corner build generator {fixed ""}} {
                     dict lappend points $point [list "side model" none no_flip table]
                 }
                 if {$written ne ""} {
-                    foreach point [liberty_table_points $table] {
+                    set axes [dict create input_noise_width [dict get $written index_1] total_output_net_capacitance [dict get $written index_2]]
+                    foreach point [liberty_table_points $axes] {
                         dict lappend points $point [list Liberty [liberty_value $written {*}$point] height table]
                     }
-                    foreach point $fixed_points {
-                        if {[dict get $point corner] ne $corner || [dict get $point lib] ne $lib || [dict get $point cell] ne $cell
-                                || [dict get $point level] ne $level_name} {
-                            continue
-                        }
-                        if {[dict get $point related_pin] ne [dict get $bench related_pin] || [dict get $point pin] ne [dict get $bench pin]
-                                || [dict get $point when] ne [dict get $bench when]} {
-                            continue
-                        }
+                    set state [dict create corner $corner lib $lib cell $cell level $level_name]
+                    foreach key {related_pin pin when} {
+                        dict set state $key [dict get $bench $key]
+                    }
+                    foreach point [fixed_of $fixed_points $state] {
                         set width [dict get $point width]
                         set load [dict get $point load]
                         if {[catch {liberty_value $written $width $load} value]} {

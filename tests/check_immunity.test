@@ -159,6 +159,15 @@ test check_immunity-fixed-1 {the committed list holds six points, and a missing,
     lappend results [catch {mazarc::check_immunity::load_points [file join $scratch absent.tcl]} message] [file tail $message]
 } -result {6 1 1 1 1 1 1 {absent.tcl: point list is missing}}
 
+test check_immunity-fixed-2 {a fixed point belongs to the table of its corner, library, cell, arc state and level alone} -body {
+    set points [mazarc::check_immunity::load_points [file join $::root tests cases immunity_liberty_points.tcl]]
+    set state [dict create corner ff_100C_1v95 lib hd cell inv_8 level low related_pin A pin Y when ""]
+    list [lmap point [mazarc::check_immunity::fixed_of $points $state] {dict get $point width}] \
+        [llength [mazarc::check_immunity::fixed_of $points [dict replace $state level high]]] \
+        [llength [mazarc::check_immunity::fixed_of $points [dict replace $state corner tt_025C_1v80 lib hdll]]] \
+        [llength [mazarc::check_immunity::fixed_of $points [dict replace $state cell xnor2_1 related_pin B when A level high]]]
+} -result {0.05912 1 1 0}
+
 # the run
 test check_immunity-run-1 {a missing side model fails} -body {
     catch {mazarc::check_immunity::run {hd inv_8} tt_025C_1v80 [file join $scratch empty] test} message
