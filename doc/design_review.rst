@@ -758,3 +758,10 @@ built there.
      - none
      - Stands.
      - tests/immunity.test (immunity-times-1, immunity-deck-2).
+   * - 44
+     - Liberty readers interpolate linearly in width, the tables were
+       refined in 1/width: hd inv_8 A to Y, tt, A low, 63.26 ps, 55.67 fF,
+       9.45% above a fresh bisection.
+     - high
+     - Width midpoints judged in both reads.
+     - Liberty read in playback.

@@ -378,5 +378,15 @@ test immunity-hand-1 {the committed hd inv_8 height at its third width and secon
     list [pulse_flips $width $load [expr {1.02 * $height}]] [pulse_flips $width $load [expr {0.98 * $height}]]
 } -result {1 0}
 
+test immunity-hand-2 {the committed hd CI sample Liberty read linearly at the first fixed point, 2% above flips and 2% below does not} -body {
+    set path [file join $::root liberty mazarc_hd__tt_025C_1v80.lib]
+    set timing [lindex [mazarc::liberty::children [lindex [mazarc::liberty::children \
+        [mazarc::liberty::cell_group $path sky130_fd_sc_hd__inv_8] pin Y] 0] timing] 0]
+    set table [mazarc::check_offgrid::table $timing noise_immunity_low "hd inv_8 A to Y" $path]
+    set height [mazarc::check_immunity::liberty_value $table 0.06326 0.05567]
+    puts "hand check of the hd Liberty at 0.06326 ns and 0.05567 pF: linear read $height V"
+    list [pulse_flips 0.06326 0.05567 [expr {1.02 * $height}]] [pulse_flips 0.06326 0.05567 [expr {0.98 * $height}]]
+} -result {1 0}
+
 file delete -force $scratch
 cleanupTests

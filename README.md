@@ -70,13 +70,15 @@ The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21,
 | supplies at which input coupling is validated | 0.537 V and 0.837 V | 0.537 V and 0.837 V | | `bin/mazarc pnoise` on the twelve cells |
 | E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 17.1% with leakage, 14.3% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells |
 | the linear_sigma_sum fault's point (hdll inv_8, 0.837 V, sigma 0.283 V, sigma_p 0.274 V) | | table 0.8926 against 0.8950 simulated; with the fault 0.8524, a miss of 0.043 | 0.03 | the fault's own deck (tests/cases/pnoise_fault_points.tcl), run here with the patch applied |
-| noise immunity tables, 27 combinational arc states at both input levels | 54 tables, widths from 34.1 ps (inv_8, A low) to 297.5 ps (mux2i_1 S to Y when !A0&A1, S high) up to 5 ns on 6 to 10 points, loads from fanout 1 to 4 of the related pin on 3 to 7 points | 54 tables, from 39.2 ps (inv_8) to 314.2 ps (the same mux2i_1 state), 6 to 9 widths, 3 to 6 loads | | `make` on 41185c4 (`bin/mazarc immunity`) |
-| worst noise immunity playback error, 162 points a library | +2.48% (nand3b_4 B to Y when !A_N&C, B low, 0.09107 ns and 29.72 fF) | +3.65% (mux2i_1 S to Y when A0&!A1, S low, 0.3098 ns and 17.37 fF) | 5% | `make` on 41185c4 (reports/immunity_tt_025C_1v80.md) |
-| noise immunity entries where a glitch of the full supply does not flip the output | 0 | 0 | | `make` on 41185c4 |
-| noise immunity stage on the twelve cells of both libraries, with no glitch deck in the cache and eight workers | 7550 bisections, 74128 glitch transients, 3464 s of CPU, 512 s of wall time | | | `bin/mazarc immunity` on bcbb2fa (reports/immunity_tt_025C_1v80.md) |
-| inv_8 A to Y, A low, at fanout 2: height at 50 ps, 200 ps and 1 ns | 1214.8, 897.9, 802.3 mV | 1292.1, 945.2, 838.2 mV | | `make` on 41185c4 (reports/immunity_tt_025C_1v80.md) |
-| largest hd against hdll difference of the noise immunity height at 0.5 ns and fanout 2 | +51.7 mV (xnor2_1 A to Y when !B, A low), hdll higher | | | `make` on 41185c4 |
-| one noise immunity height against a PULSE deck of its own | hd inv_8, A low, 0.2507 ns and 32.75 fF: table 875.4 mV, 2% above flips and 2% below does not | | 2% | tests/immunity.test on the committed side model |
+| noise immunity tables, 27 combinational arc states at both input levels | 54 tables, widths from 34.1 ps (inv_8, A low) to 297.5 ps (mux2i_1 S to Y when !A0&A1, S high) up to 5 ns on 7 to 11 points, loads from fanout 1 to 4 of the related pin on 3 to 7 points | 54 tables, from 39.2 ps (inv_8) to 314.2 ps (the same mux2i_1 state), 7 to 11 widths, 3 to 6 loads | | `bin/mazarc immunity` on 91a2080 |
+| worst noise immunity playback error, side model read in 1/width, 162 points a library | +2.48% (nand3b_4 B to Y when !A_N&C, B low, 0.09107 ns and 29.72 fF) | +2.52% (mux2i_1 S to Y when A0&!A1, S low, 0.3073 ns and 17.37 fF) | 5% | `bin/mazarc playback` on 91a2080 (reports/immunity_tt_025C_1v80.md) |
+| worst noise immunity error, written Liberty read linearly in width and load, 271 reads a library (side model points, two middles in width a table, and the fixed points) | +2.96% (o2bb2ai_1 A2_N to Y when A1_N&!B1&B2, A2_N low, 0.08837 ns and 7.594 fF) | +2.73% (xnor2_1 B to Y when A, B low, 0.1443 ns and 14.81 fF) | 5% | the same |
+| noise immunity entries where a glitch of the full supply does not flip the output | 0 | 0 | | the same |
+| noise immunity stage on the twelve cells of both libraries, with no glitch deck in the cache and five workers | 9543 bisections, 91573 glitch transients, 1883 s of deck time, 399 s of wall time | | | `bin/mazarc immunity` on 91a2080, beside the ff stage on three other workers |
+| inv_8 A to Y, A low, at fanout 2: height at 50 ps, 200 ps and 1 ns | 1215.5, 898.6, 802.3 mV | 1292.6, 946.2, 838.2 mV | | `bin/mazarc playback` on 91a2080 |
+| largest hd against hdll difference of the noise immunity height at 0.5 ns and fanout 2 | +51.9 mV (xnor2_1 A to Y when !B, A low), hdll higher | | | the same |
+| one noise immunity height against a PULSE deck of its own | hd inv_8, A low, 0.06473 ns and 32.75 fF: table 1123.1 mV, 2% above flips and 2% below does not | | 2% | tests/immunity.test on the committed side model |
+| one linear read of the written Liberty against a PULSE deck of its own | hd inv_8, A low, 0.06326 ns and 55.67 fF: 1287.6 mV, 2% above flips and 2% below does not | | 2% | tests/immunity.test on the committed tt sample |
 | arc states that disagree with the transistors at DC | 0 of 62 | 0 of 62 | none | `make` (reports/sensitise_tt_025C_1v80.md) |
 | cells of yosys/compare_select.v mapped by Yosys on the written library | 5 inv_8, 7 xnor2_1, 7 mux2i_1, 2 nand3b_4, 1 o2bb2ai_1, 1 einvp_1 | the same | at least four of the six cells, proved equal to the RTL | `make` on 04934ef (reports/paths_compare_select_tt_025C_1v80.md) |
 | worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | +4.96% (b3 through xnor2_1, mux2i_1 A1, inv_8, nand3b_4 B and einvp_1 A to bus, launch fall) | +4.55% (the same path) | 10% | `make` on 04934ef (reports/paths_compare_select_tt_025C_1v80.md) |
@@ -101,7 +103,7 @@ The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold r
 
 Each lever was also measured on its own, by a cold `bin/mazarc characterise -libs hd -cells xnor2_1,einvp_1` (1124 grid entries, 4257 transient points) with two workers on two cores of the same machine: fdcc567 took 0.780 s of CPU an entry, the head of this work 0.283 s, the head with its decks put back to `alterparam` and `reset` (the cut model library alone) 0.536 s, and the head with the kit's whole combined library (`alter` alone) 0.470 s. No other simulation ran on the machine meanwhile. A rule that simulated a cell centre only where its edge midpoints predicted a miss saved 12.6% of the points in a replay of fdcc567's simulated points and was withdrawn (doc/design_review.rst, rows 31 to 37).
 
-The noise immunity figures come from `make` started on 41185c4 in a fresh clone on 2026-12-21, with six workers and a deck cache that held the decks of every stage before it from an earlier start of the same run. The report layout of 17c29dc reached that clone before its playback stage ran. Its immunity, sample and playback stages were then run again on bcbb2fa with every glitch deck removed from the cache and eight workers, alone on the machine but for a unit test run on two cores for its first minute, and wrote the same tables, Liberty samples and side models, and the committed report.
+The noise immunity figures come from one fresh clone on 2026-12-21 that ran `bin/mazarc characterise` and `bin/mazarc noise` at tt and ff on 95304ba, then `bin/mazarc immunity`, `bin/mazarc sample` and `bin/mazarc playback` at each of the two corners on 91a2080, with an empty deck cache. The tt immunity stage ran on five workers beside the ff stage on three. The timing tables and the DC side-model tables it wrote equal the committed ones of the earlier runs, so only the noise immunity tables of the committed Liberty samples and side models changed.
 
 The cold `make` on 04934ef took 3769 s of wall time with six workers: characterise 549 s, offgrid 32 s, paths 83 s, noise 237 s, vm 91 s, pnoise 2745 s, sensitise 7 s, and the two full signoff runs 17 s. Its p check of the twelve cells spent 15909 s of CPU in 49 decks (1312000 instants, 12.1 ms each), and its four o2bb2ai_1 decks ran for 2283 s to 2420 s each.
 
@@ -116,7 +118,8 @@ Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corn
 | worst unseen point, share of the bound (5% or 2 ps) | 0.55 (mux2i_1 A0 to Y cell_fall, -4.26 ps on 154.34 ps) | 0.44 (mux2i_1 A0 to Y cell_fall, -7.01 ps on 319.45 ps) | 0.33 (mux2i_1 S to Y fall_transition, +0.99 ps on 60.15 ps) | 0.52 (einvp_1 TE to Z disable cell_rise, +1.04 ps on 17.48 ps) | 0.45 (nand3b_4 C to Y cell_fall, -0.90 ps on 36.69 ps) | 0.53 (einvp_1 TE to Z cell_fall, -1.21 ps on 45.39 ps) | 1 |
 | worst Vm playback error (mV) | -0.16 (mux2i_1 S to Y) | -0.22 (mux2i_1 S to Y) | noise not built | noise not built | -0.06 (o2bb2ai_1 B2 to Y) | -0.15 (mux2i_1 S to Y) | 15 |
 | worst p against transient noise | +0.0280 (mux2i_1 S to Y, supply) | +0.0191 (mux2i_1 S to Y, output) | noise not built | noise not built | +0.0247 (nand3b_4 B to Y, supply) | +0.0274 (nand3b_4 B to Y, supply) | 0.03 |
-| worst noise immunity playback error | +2.48% (nand3b_4 B to Y) | +3.65% (mux2i_1 S to Y) | noise not built | noise not built | +2.78% (o2bb2ai_1 A1_N to Y) | +2.74% (xnor2_1 B to Y) | 5% |
+| worst noise immunity playback error, side model (`bin/mazarc playback` on 91a2080) | +2.48% (nand3b_4 B to Y) | +2.52% (mux2i_1 S to Y) | noise not built | noise not built | +2.73% (o2bb2ai_1 A1_N to Y) | +2.47% (o2bb2ai_1 A2_N to Y) | 5% |
+| worst noise immunity error, written Liberty read linearly (the same run) | +2.96% (o2bb2ai_1 A2_N to Y) | +2.73% (xnor2_1 B to Y) | noise not built | noise not built | +3.01% (xnor2_1 B to Y) | +3.10% (o2bb2ai_1 A2_N to Y) | 5% |
 | worst timed path against ngspice (yosys/compare_select.v) | +5.00% | +4.54% | +5.34% | +3.93% | +4.68% | +4.13% | 10% |
 | side models left out (signoff/pending) | none | none | all: no noise stage at ss | all: no noise stage at ss | mux2i_1 (Vm playback deck) | mux2i_1 (p, 0.0301) | |
 
@@ -131,10 +134,10 @@ What is left out, and why, stands in signoff/pending with its measured error. At
 | transient points, grid entries | 24104, 6911 | 16296, 4814 | 34836, 9318 |
 | transient points per grid entry | 3.49 | 3.39 | 3.74 |
 | CPU per grid entry (s) | 0.374 | 0.575 | 0.506 |
-| noise immunity deck CPU time (s) | 3426 | 2111 (seven cells, left out) | 4466 |
+| noise immunity deck CPU time (s), width axis judged in 1/width alone | 3426 | 2111 (seven cells, left out) | 4466 |
 | p check CPU time (s) | 15909 (04934ef) | 5977 (eight cells, left out) | 14285 (twelve cells) |
 
-The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 56200 s without the DC noise stages, about 117 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 64%. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
+Judging each width midpoint linearly in width as well took the noise immunity stage from 7550 to 9543 bisections at tt and from 6567 to 8483 at ff, in 1883 s and 1793 s of deck time on 91a2080 (tt on five workers beside ff on three, with empty caches), where the table above gives the earlier stage's CPU times on busier cores. The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 56200 s without the DC noise stages, about 117 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 64%. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
 
 ## Layout
 
