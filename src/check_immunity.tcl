@@ -42,6 +42,17 @@ proc ::mazarc::check_immunity::interval {axis which} {
     }
 }
 
+# a point at SHARE of interval WHICH of AXIS, in 1/value where INVERSE is set
+proc ::mazarc::check_immunity::place {axis which share inverse} {
+    set i [interval $axis $which]
+    set low [lindex $axis $i]
+    set high [lindex $axis $i+1]
+    if {$inverse} {
+        return [expr {1.0 / (1.0 / $low - $share * (1.0 / $low - 1.0 / $high))}]
+    }
+    expr {$low + $share * ($high - $low)}
+}
+
 # the playback points of one table, each a width in ns and a load in pF
 proc ::mazarc::check_immunity::table_points {table} {
     variable points
@@ -49,13 +60,7 @@ proc ::mazarc::check_immunity::table_points {table} {
     set loads [dict get $table total_output_net_capacitance]
     lmap point $points {
         lassign $point width_at width_fraction load_at load_fraction
-        set i [interval $widths $width_at]
-        set j [interval $loads $load_at]
-        set low [lindex $widths $i]
-        set high [lindex $widths $i+1]
-        set inverse [expr {1.0 / $low - [fraction $width_fraction] * (1.0 / $low - 1.0 / $high)}]
-        set c0 [lindex $loads $j]
-        list [expr {1.0 / $inverse}] [expr {$c0 + [fraction $load_fraction] * ([lindex $loads $j+1] - $c0)}]
+        list [place $widths $width_at [fraction $width_fraction] 1] [place $loads $load_at [fraction $load_fraction] 0]
     }
 }
 
@@ -66,14 +71,12 @@ proc ::mazarc::check_immunity::liberty_table_points {table} {
     set loads [dict get $table total_output_net_capacitance]
     lmap point $liberty_points {
         lassign $point width_at width_fraction load_at load_fraction
-        lmap axis [list $widths $loads] at [list $width_at $load_at] share [list $width_fraction $load_fraction] {
+        foreach share [list $width_fraction $load_fraction] {
             if {![string is double -strict $share] || $share < 0.2 || $share > 0.8} {
                 error "a Liberty point's fraction must lie between 0.2 and 0.8, got '$share'"
             }
-            set i [interval $axis $at]
-            set low [lindex $axis $i]
-            expr {$low + $share * ([lindex $axis $i+1] - $low)}
         }
+        list [place $widths $width_at $width_fraction 0] [place $loads $load_at $load_fraction 0]
     }
 }
 
