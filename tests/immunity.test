@@ -378,6 +378,21 @@ test immunity-hand-1 {the committed hd inv_8 height at its third width and secon
     list [pulse_flips $width $load [expr {1.02 * $height}]] [pulse_flips $width $load [expr {0.98 * $height}]]
 } -result {1 0}
 
+test immunity-liberty-6 {at the hd inv_8 fixed point a fresh bisection finds the table of 95304ba, refined in 1/width alone, more than 5% high when read linearly, and the committed sample within 5%} -body {
+    set fresh [dict get [glitch $inverter 0 0.06326 0.05567] height]
+    set results {}
+    foreach path [list [file join $::root tests cases check_immunity inv_8_inverse_only.lib] [file join $::root liberty mazarc_hd__tt_025C_1v80.lib]] {
+        set tables [mazarc::check_immunity::liberty_tables $path sky130_fd_sc_hd__inv_8 [list $inverter] \
+            [mazarc::check_immunity::liberty_templates $path]]
+        set read [mazarc::check_immunity::liberty_value [dict get $tables {A Y {} low}] 0.06326 0.05567]
+        set judged [mazarc::check_immunity::judge $read $fresh]
+        puts [format "hd inv_8 at 0.06326 ns and 0.05567 pF in %s: linear read %.4f V, fresh %.4f V, %+.2f%%" \
+            [file tail $path] $read $fresh [dict get $judged error]]
+        lappend results [dict get $judged pass]
+    }
+    set results
+} -result {0 1}
+
 test immunity-hand-2 {the committed hd CI sample Liberty read linearly at the first fixed point, 2% above flips and 2% below does not} -body {
     set path [file join $::root liberty mazarc_hd__tt_025C_1v80.lib]
     set timing [lindex [mazarc::liberty::children [lindex [mazarc::liberty::children \
