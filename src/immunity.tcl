@@ -344,16 +344,15 @@ proc ::mazarc::immunity::midpoint {low high} {
     significant [expr {2.0 * $low * $high / ($low + $high)}]
 }
 
-# linear in 1/width between two widths
-proc ::mazarc::immunity::between {low high below above width} {
-    set fraction [expr {(1.0 / $low - 1.0 / $width) / (1.0 / $low - 1.0 / $high)}]
-    expr {(1.0 - $fraction) * $below + $fraction * $above}
-}
-
 # linear between two points of an axis, as a Liberty reader interpolates
 proc ::mazarc::immunity::linear {low high below above value} {
     set fraction [expr {($value - $low) / ($high - $low)}]
     expr {(1.0 - $fraction) * $below + $fraction * $above}
+}
+
+# linear in 1/width between two widths
+proc ::mazarc::immunity::between {low high below above width} {
+    linear [expr {1.0 / $low}] [expr {1.0 / $high}] $below $above [expr {1.0 / $width}]
 }
 
 # the simulation of a list of points across cells: each entry holds its curve's key, the bench and
