@@ -744,6 +744,10 @@ point and the cost of the stage. In CI it runs on inv_8 and xnor2_1 of both
 libraries, and under ``make`` on all twelve cells. tests/immunity.test checks
 one height of the committed hd inv_8 side model in a deck of its own with a
 PULSE source: a glitch 2% higher flips the output and one 2% lower does not.
+It checks the linear read of the committed hd CI sample Liberty at the first
+fixed point in the same way, and that a fresh bisection there finds the table
+of 95304ba more than 5% high when read linearly
+(tests/cases/check_immunity/inv_8_inverse_only.lib).
 
 ``bin/mazarc pnoise`` checks p against transient noise in ngspice. One deck
 holds every arc state of a cell that has a point at one Vdd, so one model load
