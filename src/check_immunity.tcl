@@ -53,31 +53,36 @@ proc ::mazarc::check_immunity::place {axis which share inverse} {
     expr {$low + $share * ($high - $low)}
 }
 
-# the playback points of one table, each a width in ns and a load in pF
-proc ::mazarc::check_immunity::table_points {table} {
-    variable points
+# a Liberty point's fraction must lie between 0.2 and 0.8; the middle is allowed, because the
+# refinement simulated the middle in 1/width, not in width
+proc ::mazarc::check_immunity::liberty_fraction {value} {
+    if {![string is double -strict $value] || $value < 0.2 || $value > 0.8} {
+        error "a Liberty point's fraction must lie between 0.2 and 0.8, got '$value'"
+    }
+    return $value
+}
+
+# the points of SPECS on one table, each a width in ns and a load in pF, the width placed in
+# 1/width where INVERSE is set and each fraction passed through VALIDATE
+proc ::mazarc::check_immunity::placed {table specs inverse validate} {
     set widths [dict get $table input_noise_width]
     set loads [dict get $table total_output_net_capacitance]
-    lmap point $points {
+    lmap point $specs {
         lassign $point width_at width_fraction load_at load_fraction
-        list [place $widths $width_at [fraction $width_fraction] 1] [place $loads $load_at [fraction $load_fraction] 0]
+        list [place $widths $width_at [$validate $width_fraction] $inverse] [place $loads $load_at [$validate $load_fraction] 0]
     }
 }
 
-# the Liberty points of one table, linear on both axes, each a width in ns and a load in pF
+# the playback points of one table
+proc ::mazarc::check_immunity::table_points {table} {
+    variable points
+    placed $table $points 1 fraction
+}
+
+# the Liberty points of one table, linear on both axes
 proc ::mazarc::check_immunity::liberty_table_points {table} {
     variable liberty_points
-    set widths [dict get $table input_noise_width]
-    set loads [dict get $table total_output_net_capacitance]
-    lmap point $liberty_points {
-        lassign $point width_at width_fraction load_at load_fraction
-        foreach share [list $width_fraction $load_fraction] {
-            if {![string is double -strict $share] || $share < 0.2 || $share > 0.8} {
-                error "a Liberty point's fraction must lie between 0.2 and 0.8, got '$share'"
-            }
-        }
-        list [place $widths $width_at $width_fraction 0] [place $loads $load_at $load_fraction 0]
-    }
+    placed $table $liberty_points 0 liberty_fraction
 }
 
 # the entries of a table without a height, each a width and a load
