@@ -7,10 +7,9 @@ namespace eval ::mazarc::check_immunity {
     # the fresh bisections take half the time step of the tables, so a height that moves with the
     # step shows as a miss
     variable step_scale 0.5
-    # interval and linear fraction on the width axis, and interval and fraction on the load axis, of
-    # the points where each Liberty table is read as a Liberty reader reads it, linearly in both;
-    # the middle in width is where that read errs most, and the refinement simulated the middle in
-    # 1/width alone
+    # interval and fraction on the width axis (in width) and on the load axis of the points where
+    # each Liberty table is read linearly, as a Liberty reader reads it. The middle in width is where
+    # that read errs most, and the refinement simulated only the middle in 1/width.
     variable liberty_points {{first 0.5 last 0.7} {second 0.5 first 0.3}}
 }
 
@@ -53,7 +52,7 @@ proc ::mazarc::check_immunity::place {axis which share inverse} {
     expr {$low + $share * ($high - $low)}
 }
 
-# a Liberty point's fraction must lie between 0.2 and 0.8; the middle is allowed, because the
+# a Liberty point's fraction must lie between 0.2 and 0.8, and the middle is allowed, because the
 # refinement simulated the middle in 1/width, not in width
 proc ::mazarc::check_immunity::liberty_fraction {value} {
     if {![string is double -strict $value] || $value < 0.2 || $value > 0.8} {
