@@ -486,25 +486,14 @@ proc ::mazarc::check_immunity::report {corner models results build generator fix
     # playback in the side model and in the Liberty
     set side [lmap result $results {expr {[dict get $result read] eq "side model" ? $result : [continue]}}]
     set written [lmap result $results {expr {[dict get $result read] eq "Liberty" ? $result : [continue]}}]
-    lappend lines "" "## Playback" "" "The side model read in 1/width and linearly in load." "" {*}[result_rows $side 0] ""
-    foreach lib $libs {
-        set own [lmap result $side {expr {[dict get $result lib] eq $lib ? $result : [continue]}}]
-        if {[llength $own]} {
-            lappend lines "The worst $lib point is [describe [worst $own]]."
-        }
-    }
+    lappend lines "" "## Playback" "" "The side model read in 1/width and linearly in load." "" {*}[result_rows $side 0] "" \
+        {*}[worst_lines $side $libs]
     set no_flip [llength [lmap result $side {expr {[dict get $result kind] eq "no_flip" ? 1 : [continue]}}]]
     lappend lines "" "$no_flip table entries hold no flip."
 
     lappend lines "" "## Liberty read linearly" "" \
         "The noise_immunity groups of the written Liberty (build/liberty) read linearly in width and in load, as a Liberty reader interpolates them, against the same fresh bisections. The table points are the side model's playback points and, in every table, the middle in width of the first width interval at 0.7 of the last load interval and of the second width interval at 0.3 of the first load interval. The fixed points come from the fixed list, $judged_fixed of whose $fixed_count points lie on the tables judged here." "" \
-        {*}[result_rows $written 1] ""
-    foreach lib $libs {
-        set own [lmap result $written {expr {[dict get $result lib] eq $lib ? $result : [continue]}}]
-        if {[llength $own]} {
-            lappend lines "The worst $lib point is [describe [worst $own]]."
-        }
-    }
+        {*}[result_rows $written 1] "" {*}[worst_lines $written $libs]
 
     # cost and method
     set record [file join $build immunity $corner.tcl]
@@ -528,6 +517,18 @@ proc ::mazarc::check_immunity::report {corner models results build generator fix
     }
     lappend lines "" "Made by `$generator`. Each table starts at the narrowest width at which a glitch of the full supply flips the output at each of three loads (fanout 1, 2 and 4 of the related pin) and ends at 5 ns. Both axes gain the midpoint of every interval whose midpoint misses a fresh bisection by more than 2.5%, the middle in 1/width on the width axis and the middle in load on the load axis. A width midpoint is judged in 1/width, as the side model reads the table, and linearly in width, as a Liberty reader reads the same table. A bisection simulates both ends of its bracket first, stops at 1 mV or 12 steps, and records no flip where a glitch of the full supply leaves the output in its state. Each playback point is a fresh bisection from zero to the full supply with half the time step of the tables, at [format %g $bound]% of the table, at 0.3 or 0.7 of a width interval in 1/width and of a load interval, in the first, the middle and the last intervals."
     return [join $lines \n]\n
+}
+
+# a sentence naming the worst of RESULTS in each library of LIBS that has one
+proc ::mazarc::check_immunity::worst_lines {results libs} {
+    set lines {}
+    foreach lib $libs {
+        set own [lmap result $results {expr {[dict get $result lib] eq $lib ? $result : [continue]}}]
+        if {[llength $own]} {
+            lappend lines "The worst $lib point is [describe [worst $own]]."
+        }
+    }
+    return $lines
 }
 
 # the playback table of RESULTS, with the origin of each point where ORIGIN is set
