@@ -48,8 +48,13 @@ proc ::mazarc::check_p::load_points {path} {
                 error "$path: a set without $key: $set"
             }
         }
-        if {[llength [dict get $set supply]] != 2} {
-            error "$path: the supply entry of a set is a sigma and a sigma_p, not '[dict get $set supply]'"
+        if {![llength [dict get $set supply]]} {
+            error "$path: a set without supply points: $set"
+        }
+        foreach pair [dict get $set supply] {
+            if {[llength $pair] != 2} {
+                error "$path: a supply point of a set is a sigma and a sigma_p, not '$pair'"
+            }
         }
         foreach mode [dict get $set modes] {
             if {$mode ni {sample full}} {
@@ -74,11 +79,13 @@ proc ::mazarc::check_p::state_points {spec mode vdd} {
         if {$mode ni [dict get $set modes] || [dict get $set vdd] != $vdd} {
             continue
         }
-        lassign [dict get $set supply] sigma sigma_p
         lappend points \
             [dict create coupling input sigma [dict get $set input] sigma_p "" copies [dict get $spec copies] name ""] \
-            [dict create coupling output sigma [dict get $set output] sigma_p "" copies [dict get $spec copies] name ""] \
-            [dict create coupling supply sigma $sigma sigma_p $sigma_p copies [dict get $spec copies] name ""]
+            [dict create coupling output sigma [dict get $set output] sigma_p "" copies [dict get $spec copies] name ""]
+        foreach pair [dict get $set supply] {
+            lassign $pair sigma sigma_p
+            lappend points [dict create coupling supply sigma $sigma sigma_p $sigma_p copies [dict get $spec copies] name ""]
+        }
     }
     return $points
 }

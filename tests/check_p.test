@@ -119,19 +119,23 @@ test check_p-halves-1 {input noise on a negative arc swaps the two output states
 test check_p-points-1 {the committed list loads, with the sample set at 0.837 V} -body {
     set spec [mazarc::check_p::load_points [file join $::root tests cases pnoise_points.tcl]]
     list [dict get $spec copies] [mazarc::check_p::supplies $spec sample] [llength [mazarc::check_p::state_points $spec sample 0.837]]
-} -result {2 0.837 3}
+} -result {2 0.837 5}
 
-test check_p-points-2 {a missing list, a set without a key and an unknown mode fail} -setup {
+test check_p-points-2 {a missing list, a set without a key or a supply point, a supply point that is no pair and an unknown mode fail} -setup {
     set broken [file join $scratch broken.tcl]
+    set empty [file join $scratch empty.tcl]
+    set single [file join $scratch single.tcl]
     set unknown [file join $scratch unknown.tcl]
     write_text $broken {dict create copies 2 sets {{vdd 0.837 input 0.433 output 0.362 modes sample}} extra {}}
-    write_text $unknown {dict create copies 2 sets {{vdd 0.837 input 0.433 output 0.362 supply {0.313 0.347} modes nightly}} extra {}}
+    write_text $empty {dict create copies 2 sets {{vdd 0.837 input 0.433 output 0.362 supply {} modes sample}} extra {}}
+    write_text $single {dict create copies 2 sets {{vdd 0.837 input 0.433 output 0.362 supply {{0.313 0.347} 0.1833} modes sample}} extra {}}
+    write_text $unknown {dict create copies 2 sets {{vdd 0.837 input 0.433 output 0.362 supply {{0.313 0.347}} modes nightly}} extra {}}
 } -body {
-    lmap path [list [file join $scratch none.tcl] $broken $unknown] {
+    lmap path [list [file join $scratch none.tcl] $broken $empty $single $unknown] {
         catch {mazarc::check_p::load_points $path} message
         string map [list $::scratch/ {}] $message
     }
-} -result {{none.tcl: point list is missing} {broken.tcl: a set without supply: vdd 0.837 input 0.433 output 0.362 modes sample} {unknown.tcl: mode 'nightly' of a set is neither sample nor full}}
+} -result {{none.tcl: point list is missing} {broken.tcl: a set without supply: vdd 0.837 input 0.433 output 0.362 modes sample} {empty.tcl: a set without supply points: vdd 0.837 input 0.433 output 0.362 supply {} modes sample} {single.tcl: a supply point of a set is a sigma and a sigma_p, not '0.1833'} {unknown.tcl: mode 'nightly' of a set is neither sample nor full}}
 
 # plans on the committed side model of hd inv_8
 proc inv_plan {extra} {
@@ -146,7 +150,7 @@ test check_p-plan-1 {an extra point joins the deck of its arc state and supply, 
     set decks [inv_plan $good]
     list [llength $decks] [llength [dict get [lindex [dict get [lindex $decks 0] states] 0] points]] \
         [catch {inv_plan [dict replace $good related_pin B]} message] $message
-} -result {1 4 1 {extra point extra names no arc state of hd inv_8: B to Y when ''}}
+} -result {1 6 1 {extra point extra names no arc state of hd inv_8: B to Y when ''}}
 
 test check_p-plan-2 {the fault's own list plans one deck of its eight copies, with no energy deck and no cross-check} -body {
     set spec [mazarc::check_p::load_points [file join $::root tests cases pnoise_fault_points.tcl]]

@@ -4,6 +4,10 @@
 # input and output coupling, and sigma and sigma_p of supply coupling, off the p tables' grids and
 # unequal; sample sets run on the noise CI sample, full sets under make on the twelve cells
 #
+# the supply points beside the first of each set hold sigma_p at 0.75 to 0.92 of Vdd, where a share
+# of the supply samples passes V_mp and the terms of a flipped output decide p; their sigma and
+# sigma_p lie at a third of a base interval, which no split at midpoints comes within a tenth of
+#
 # linear_sum_fault lies near sigma = sigma_p and Vdd = 3 sigma, where sigma_p and sigma added
 # linearly inside Eq. (26) move p the most, and carries eight copies (16000 samples); it sits on
 # hdll inv_8, whose netlist holds two devices of eight fingers where hd inv_8 holds sixteen, because
@@ -12,8 +16,8 @@
 dict create \
     copies 2 \
     sets {
-        {vdd 0.837 input 0.433 output 0.362 supply {0.313 0.347} modes {sample full}}
-        {vdd 0.537 input 0.277 output 0.233 supply {0.188 0.221} modes {full}}
+        {vdd 0.837 input 0.433 output 0.362 supply {{0.313 0.347} {0.1833 0.6333} {0.1167 0.7667}} modes {sample full}}
+        {vdd 0.537 input 0.277 output 0.233 supply {{0.188 0.221} {0.315 0.4333}} modes {full}}
     } \
     extra {
         {name linear_sum_fault lib hdll cell inv_8 related_pin A pin Y when {} coupling supply vdd 0.837 sigma 0.283 sigma_p 0.274 copies 8}
