@@ -765,3 +765,9 @@ built there.
      - high
      - Width midpoints judged in both reads.
      - Liberty read in playback.
+   * - 45
+     - Supply p 0.728 against 0.662 simulated, hdll xnor2_1 B to Y when A,
+       ff, 0.537 V, sigma 0.315 V, sigma_p 0.4333 V.
+     - high
+     - Flipped outputs read at the far rail.
+     - Supply points to 0.92 Vdd.

@@ -444,37 +444,57 @@ figure (tests/cases/noise/output_ramp_inv_8.sp, run by tests/noise.test).
 
 Supply noise of RMS sigma_p on VPWR, together with output noise of RMS sigma,
 follows Eq. (26) of the reference work (Section 5.2.2), with
-sigma_a = sqrt(sigma_p^2 + sigma^2). V_mp is the rise of VPWR above the nominal
-Vdd at which the output leaves its state. It is found in a DC run that sweeps
-VPWR, with the n-well tied to it, from the nominal Vdd to 3 V above it in
-10 mV steps, with the side inputs held at their levels of the nominal Vdd and
-the related pin once at 0 and once at Vdd. The output leaves its state where it
-crosses Vm of that supply, the level against which p reads it. A run whose
-output never crosses Vm up to the end of the search records no flip, and one
-whose output starts on the wrong side of Vm fails.
+sigma_a = sqrt(sigma_p^2 + sigma^2), and with the terms of an output that the
+supply noise has flipped taken from the transistors. V_mp is the rise of VPWR
+above the nominal Vdd at which the output leaves its state. It is found in a DC
+run that sweeps VPWR, with the n-well tied to it, from the nominal Vdd to 3 V
+above it in 10 mV steps, with the side inputs held at their levels of the
+nominal Vdd and the related pin once at 0 and once at Vdd. The output leaves
+its state where it crosses Vm of that supply, the level against which p reads
+it. The same run records the rises at which the output crosses Vm again, up to
+three crossings in all, and fails on a fourth. A run whose output never crosses
+Vm up to the end of the search records no flip, and one whose output starts on
+the wrong side of Vm fails.
 
-Each flip is used in the term of the output state in which it was found. With
-w_low and w_high the probabilities that the supply noise rises above the V_mp
-of the low and of the high output, 1/2 erfc(V_mp/(sqrt(2) sigma_p)), or 0 where
-no flip was found or sigma_p is 0,
+An output can come back. The high output of every positive arc whose related
+pin drives an inner stage flips and returns higher up (hd xnor2_1 B to Y with
+A high at 0.4 V leaves its state at VPWR 0.81 V and is back at 0.92 V,
+tests/noise.test against a sweep in 1 mV steps), and the low output of
+einvp_1 A to Z and of hd mux2i_1 A1 to Y with A0 and S high flips, returns and
+flips again at some supplies. The side model keeps the crossings of each output
+state, V_mp first, and the flipped share of the supply samples of a state is
 
-    e_low  = (1 - w_low) 1/2 erfc(Vm/(sqrt(2) sigma)) + w_low 1/2 erfc(Vm/(sqrt(2) sigma_a))
-    e_high = (1 - w_high) 1/2 erfc((Vdd - Vm)/(sqrt(2) sigma_a)) + w_high/2
+    w = sum over its crossings V_k of (-1)^(k+1) 1/2 erfc(V_k/(sqrt(2) sigma_p))
+
+or 0 where no flip was found or sigma_p is 0. With w_low and w_high the shares
+of the low and of the high output,
+
+    e_low  = (1 - w_low) 1/2 erfc(Vm/(sqrt(2) sigma))
+             + w_low [1 - 1/2 erfc((Vdd + V_mp,low - Vm)/(sqrt(2) sigma))]
+    e_high = (1 - w_high) 1/2 erfc((Vdd - Vm)/(sqrt(2) sigma_a))
+             + w_high [1 - 1/2 erfc(Vm/(sqrt(2) sigma))]
     p = 1 - (e_low + e_high)/2
 
-With one V_mp in both terms this is Eq. (26) as printed (tests/noise.test
-checks the two agree), and with sigma_p = 0 it is the thermal p. A low output
-sits on VGND, so it sees sigma until the supply noise turns on its pull-up.
-A high output follows VPWR and sees sigma_a until the supply noise passes its
-own V_mp, after which it counts as a coin. In both libraries the high output
-flips only on the positive arcs whose related pin drives an inner stage
-(xnor2_1 A to Y with B high and B to Y with A high, and the six o2bb2ai_1
-states of A1_N and A2_N), because that stage's input stays at the nominal Vdd
-while its supply rises. The low output of 20 hd and 12 hdll states does not
-flip within the search at the upper supplies (hd xnor2_1 A to Y with B high
-from 1.55 V). Because the search ends 3 V above Vdd, a flip beyond it would
-move p by no more than 1/4 erfc(3/(sqrt(2) 0.8)) = 4.4e-5 at the largest
-sigma_p. A positive arc
+With sigma_p = 0 it is the thermal p. A low output sits on VGND, so it sees
+sigma until the supply noise turns on its pull-up. Past its V_mp it has been
+pulled up to VPWR, at least Vdd + V_mp, and it reads right only where the
+output noise takes it back below Vm. A high output follows VPWR and sees
+sigma_a until the supply noise passes its own V_mp, and past it sits on VGND.
+Eq. (26) as printed keeps a flipped low output on VGND with noise sigma_a and
+counts a flipped high output as a coin. Both put p above the transistors once
+sigma_p is a large share of Vdd (tests/noise.test gives 0.7291 against 0.6649
+at 0.537 V, sigma 0.315 V and sigma_p 0.4 V by hand), and the p check's supply
+points with sigma_p at 0.76 to 0.92 of Vdd miss by up to that much with the
+printed terms (Testing).
+
+In both libraries the high output flips only on the positive arcs whose related
+pin drives an inner stage (xnor2_1 A to Y with B high and B to Y with A high,
+and the six o2bb2ai_1 states of A1_N and A2_N), because that stage's input
+stays at the nominal Vdd while its supply rises. The low output of 20 hd and
+12 hdll states does not flip within the search at the upper supplies (hd
+xnor2_1 A to Y with B high from 1.55 V). Because the search ends 3 V above Vdd,
+a crossing beyond it would move p by no more than
+1/4 erfc(3/(sqrt(2) 0.8)) = 4.4e-5 at the largest sigma_p. A positive arc
 holds its low output with the related pin low. hd nand3b_4 A_N to Y with B and
 C at 1.0 V flips at VPWR 1.99 V with A_N at 0 and never with A_N at 1.0 V, and
 hd inv_8 flips at VPWR 2.22 V with A at 1.0 V (tests/noise.test, read against
@@ -500,8 +520,11 @@ over Vdd, sigma and sigma_p, written as Liberty writes 3-D tables (one row per
 pair of Vdd and sigma). V_mp of each output state is a table vmp_low or
 vmp_high over the supplies where the output flipped, beside no_flip_low_vdd or
 no_flip_high_vdd for the others and supply_flip_limit for the end of the
-search. A lookup of V_mp between a supply that flipped and one that did not is
-refused. After ``bin/mazarc immunity`` each arc state also holds its
+search. The later crossings are the tables vmp_return_low and vmp_return_high
+over the supplies where the output came back, and vmp_again_low and
+vmp_again_high over those where it flipped once more. The reader refuses a
+crossing at a supply that lacks the one before it or that does not lie above
+it. After ``bin/mazarc immunity`` each arc state also holds its
 noise_immunity_low and noise_immunity_high tables (Noise immunity). Lookups interpolate
 linearly on each axis and refuse a point outside the grid. ``make`` copies the
 side models to sidemodel/, and signoff's rebuilt check compares the committed
@@ -510,18 +533,20 @@ files with those just built.
 switching_energy lies on the Vdd axis of the Vm tables and the base sigma
 axis. Each p table has axes of its own, refined from those axes and the base
 sigma_p axis, without further simulation, until linear interpolation at every
-cell centre lies within 0.005 of the formula with Vm and V_mp interpolated
-linearly on the Vdd axis of the Vm tables. Each round splits intervals at their
+cell centre lies within 0.005 of the formula with Vm and the crossings
+interpolated linearly on the Vdd axis of the Vm tables. Each round splits intervals at their
 midpoints, rounded to four significant digits. A missed centre splits every axis
 whose own error, that of linear interpolation between the centres of the two
 cell faces across it, reaches 0.005 divided by the number of axes, or else the
-axis of the largest own error. A centre between a supply that flipped and one
-that did not is judged against both ends of the V_mp range, and its Vdd
-interval is never split. A table that still misses after six rounds, whose
+axis of the largest own error. Between two supplies whose output crosses Vm
+unequally often, the crossings have a range. One end holds every crossing, with
+the search limit standing in at the supply that lacks one, and the other holds
+only the crossings both supplies have. A centre there is judged against both
+ends, and its Vdd interval is never split. A table that still misses after six rounds, whose
 axis would pass 128 points, or whose miss only such a Vdd interval could take
 fails the noise stage with the arc state, the centre and its error. p_thermal_centre_error, p_thermal_worst_centre,
 p_supply_centre_error and p_supply_worst_centre hold the worst centre of each
-table, and p_supply_range_centres counts the centres judged on a V_mp range.
+table, and p_supply_range_centres counts the centres judged on a crossing range.
 The reader refuses a p table whose Vdd axis does not run through every point
 of the Vm axis and end where it ends, or has a point across a supply without a
 unity-gain pair.
@@ -699,7 +724,7 @@ sigma and 0.15 V of sigma_p as grid points, so there the read-back reads a
 grid value, and only the transient-noise check below keeps its points off
 every refined axis.
 Each must agree within 0.03 with p computed afresh from the side model's own
-interpolated Vm and V_mp, so a writer that swaps the sigma and sigma_p axes
+interpolated Vm and crossings, so a writer that swaps the sigma and sigma_p axes
 fails even where the table keeps its shape (tests/check_vm.test). The check reads
 the normalised netlist in build/ as the stages left it, and does not write it
 again. This is an accuracy gate, so a miss fails CI. The check writes
@@ -817,8 +842,11 @@ is one whose input noise left the output near Vm at the end of the hold, so
 such a difference moves p by a few in ten thousand.
 
 The tested points are a fixed list in tests/cases/pnoise_points.tcl. Each set
-gives one point of every coupling to every arc state at its Vdd, and every
-point must lie between a tenth and nine tenths of its interval on each axis of
+gives one point of input and one of output coupling and several supply points
+to every arc state at its Vdd. Beside a supply point with sigma_p near sigma,
+each set holds supply points with sigma_p at 0.76 to 0.92 of Vdd (0.6333 V and
+0.7667 V at 0.837 V, 0.4333 V at 0.537 V), where a share of the supply samples
+flips the output and the flipped terms decide p. Every point must lie between a tenth and nine tenths of its interval on each axis of
 the table it reads, with sigma and sigma_p at least 5 mV apart, so a writer that
 swaps two axes fails. p is read from the written tables by the side model's
 own lookups. Every point with 0.6 < p < 0.95, by the table or by the
@@ -848,7 +876,8 @@ printed beside the 7% of the reference work (Probabilistic CMOS Switch
 Realization by Exploiting Noise, Section 4.3.1) and never gated.
 
 The deliberate test bug tests/faults/linear_sigma_sum.patch adds sigma and
-sigma_p linearly inside Eq. (26). It is the fault linear_sigma_sum of
+sigma_p linearly inside Eq. (26), where sigma_a enters the term of a high
+output that the supply noise has not flipped. It is the fault linear_sigma_sum of
 signoff/hdll.toml, which rebuilds the side model of hdll inv_8 and runs the p
 check on it. Its point, linear_sum_fault, lies near sigma = sigma_p and
 Vdd = 3 sigma, where the linear sum moves p the most (about 0.04), and carries

@@ -156,8 +156,8 @@ proc ::mazarc::check_p::analytic {arc vdd point} {
 }
 
 # probability that each output state reads correct, the two halves of the formula, and for supply
-# points p with sigma_a in both terms; input noise acts at the input's level, so on a negative arc
-# the low output takes the term of the high input
+# points p with sigma_a in both terms of the thermal formula; input noise acts at the input's level,
+# so on a negative arc the low output takes the term of the high input
 proc ::mazarc::check_p::halves {arc vdd point} {
     set vm [::mazarc::sidemodel::vdd_value $arc vm $vdd]
     set sigma [dict get $point sigma]
@@ -171,15 +171,10 @@ proc ::mazarc::check_p::halves {arc vdd point} {
         return [dict create low $at_low high $at_high substitution ""]
     }
     set sigma_p [dict get $point sigma_p]
-    set combined [::mazarc::noise::combined_sigma $sigma $sigma_p]
-    set low_flip [::mazarc::noise::flip_probability [lindex [::mazarc::sidemodel::vmp_range $arc low $vdd] 0] $sigma_p]
-    set high_flip [::mazarc::noise::flip_probability [lindex [::mazarc::sidemodel::vmp_range $arc high $vdd] 0] $sigma_p]
-    dict create \
-        low [expr {1.0 - (1.0 - $low_flip) * 0.5 * [::mazarc::noise::erfc [expr {$vm / ($root * $sigma)}]] \
-            - $low_flip * 0.5 * [::mazarc::noise::erfc [expr {$vm / ($root * $combined)}]]}] \
-        high [expr {1.0 - (1.0 - $high_flip) * 0.5 * [::mazarc::noise::erfc [expr {($vdd - $vm) / ($root * $combined)}]] \
-            - $high_flip * 0.5}] \
-        substitution [::mazarc::noise::p_thermal $vdd $vm $combined]
+    set errors [::mazarc::noise::supply_errors $vdd $vm $sigma $sigma_p \
+        [lindex [::mazarc::sidemodel::crossing_range $arc low $vdd] 0] [lindex [::mazarc::sidemodel::crossing_range $arc high $vdd] 0]]
+    dict create low [expr {1.0 - [dict get $errors low]}] high [expr {1.0 - [dict get $errors high]}] \
+        substitution [::mazarc::noise::p_thermal $vdd $vm [::mazarc::noise::combined_sigma $sigma $sigma_p]]
 }
 
 proc ::mazarc::check_p::judge {analytic simulated} {

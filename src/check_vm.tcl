@@ -124,13 +124,11 @@ proc ::mazarc::check_vm::noise_points {sigma_axis sigma_p_axis points} {
     return $points
 }
 
-# p read from both written tables against p computed afresh from the side model's own Vm and V_mp
+# p read from both written tables against p computed afresh from the side model's own Vm and crossings
 proc ::mazarc::check_vm::p_readback {arc vdd sigma sigma_p} {
     set vm [::mazarc::sidemodel::vdd_value $arc vm $vdd]
-    lassign [::mazarc::sidemodel::vmp_range $arc low $vdd] least_low most_low
-    lassign [::mazarc::sidemodel::vmp_range $arc high $vdd] least_high most_high
     set thermal [::mazarc::noise::p_thermal $vdd $vm $sigma]
-    set supply [lmap low [list $least_low $most_low] high [list $least_high $most_high] {
+    set supply [lmap low [::mazarc::sidemodel::crossing_range $arc low $vdd] high [::mazarc::sidemodel::crossing_range $arc high $vdd] {
         ::mazarc::noise::p_supply $vdd $vm $sigma $sigma_p $low $high
     }]
     set results {}
@@ -141,7 +139,7 @@ proc ::mazarc::check_vm::p_readback {arc vdd sigma sigma_p} {
     return $results
 }
 
-# FRESH is p at the least and the most V_mp the side model allows there, and the read p must lie
+# FRESH is p at both ends of the crossing range the side model allows there, and the read p must lie
 # within the bound of both
 proc ::mazarc::check_vm::p_judge {read least {most ""}} {
     variable p_bound
@@ -375,7 +373,7 @@ proc ::mazarc::check_vm::report {cell corner models results readback generator} 
     }
 
     lappend lines "" "## p table grids" "" \
-        "| library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a V_mp range |" \
+        "| library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a crossing range |" \
         "|---|---|---|---|---|---|---|---|"
     foreach lib $libs {
         foreach arc [dict get $models $lib $cell arcs] {
@@ -388,9 +386,9 @@ proc ::mazarc::check_vm::report {cell corner models results readback generator} 
             }
         }
     }
-    lappend lines "" "The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between a Vdd where the output flips and one where it does not is judged against both ends of its V_mp range, and that Vdd interval is not split."
+    lappend lines "" "The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between two supplies whose output crosses Vm unequally often is judged against both ends of its crossing range, and that Vdd interval is not split."
 
-    lappend lines "" "Made by `$generator` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. V_mp is the rise of VPWR and the n-well above the nominal Vdd at which the output leaves its state, read against Vm, with the related pin low or high and the side inputs at their nominal levels, searched up to 3 V. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV. The p read-back reads both p tables at the same supplies and at sigma, sigma_p of (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, and each must agree within 0.03 with p computed afresh from the side model's own Vm and V_mp."
+    lappend lines "" "Made by `$generator` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. V_mp is the rise of VPWR and the n-well above the nominal Vdd at which the output leaves its state, read against Vm, with the related pin low or high and the side inputs at their nominal levels, searched up to 3 V. An output that comes back and flips again keeps those later crossings in the side model (vmp_return and vmp_again). The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV. The p read-back reads both p tables at the same supplies and at sigma, sigma_p of (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, and each must agree within 0.03 with p computed afresh from the side model's own Vm and crossings."
     return [join $lines \n]\n
 }
 

@@ -13,6 +13,7 @@ namespace eval ::mazarc::noise {
     variable sigma_p_step 0.1
     variable flip_limit 3.0
     variable flip_step 0.01
+    variable flip_crossings 3
     variable ac_frequency 1e7
     variable fanout 4
     variable centre_bound 0.005
@@ -98,34 +99,61 @@ proc ::mazarc::noise::combined_sigma {sigma sigma_p} {
     expr {sqrt($sigma_p * $sigma_p + $sigma * $sigma)}
 }
 
-# Pr(Vp >= rise), the supply noise reaching a flip of VPWR; no flip and no supply noise give 0
-proc ::mazarc::noise::flip_probability {rise sigma_p} {
-    if {$rise eq "none" || $sigma_p == 0} {
+# the share of supply samples that hold an output past Vm, from the rises of VPWR at which it crosses
+# Vm in turn (flip, return, flip again); none, no rise or no supply noise give 0
+proc ::mazarc::noise::flipped_share {rises sigma_p} {
+    if {$rises eq "none"} {
+        set rises {}
+    }
+    set previous 0.0
+    foreach rise $rises {
+        if {![string is double -strict $rise] || !($rise > $previous)} {
+            error "the crossings of an output must be positive and rising, got '$rises'"
+        }
+        set previous $rise
+    }
+    if {$sigma_p == 0} {
         return 0.0
     }
-    if {![string is double -strict $rise] || !($rise > 0)} {
-        error "a V_mp must be a positive number or none, got '$rise'"
+    set share 0.0
+    set sign 1.0
+    foreach rise $rises {
+        set share [expr {$share + $sign * 0.5 * [erfc [expr {$rise / (sqrt(2.0) * $sigma_p)}]]}]
+        set sign [expr {-$sign}]
     }
-    expr {0.5 * [erfc [expr {$rise / (sqrt(2.0) * $sigma_p)}]]}
+    return $share
 }
 
-# supply and output noise by Eq. (26) of the reference work, each output state weighted by the flip
-# found in that state: a low output sees sigma until the supply noise passes its V_mp and sigma_a
-# after, a high output sees sigma_a until its own V_mp and a coin after
-proc ::mazarc::noise::p_supply {vdd vm sigma sigma_p vmp_low vmp_high} {
+# error probability of each output state under supply and output noise, Eq. (26) of the reference
+# work with the flipped terms taken from the transistors: an output held by its rail sees sigma at a
+# low output and sigma_a at a high one, which follows VPWR; a low output past its V_mp has been
+# pulled to VPWR, at least Vdd + V_mp, and a high output past its own to VGND, and each reads right
+# only where the output noise takes it back across Vm
+proc ::mazarc::noise::supply_errors {vdd vm sigma sigma_p low high} {
     if {!($sigma > 0)} {
         error "sigma must be positive, got $sigma"
     }
     if {!($sigma_p >= 0)} {
         error "sigma_p must not be negative, got $sigma_p"
     }
+    set root [expr {sqrt(2.0)}]
     set combined [combined_sigma $sigma $sigma_p]
-    set low [flip_probability $vmp_low $sigma_p]
-    set high [flip_probability $vmp_high $sigma_p]
-    set error_low [expr {(1.0 - $low) * 0.5 * [erfc [expr {$vm / (sqrt(2.0) * $sigma)}]] \
-        + $low * 0.5 * [erfc [expr {$vm / (sqrt(2.0) * $combined)}]]}]
-    set error_high [expr {(1.0 - $high) * 0.5 * [erfc [expr {($vdd - $vm) / (sqrt(2.0) * $combined)}]] + $high * 0.5}]
-    expr {1.0 - 0.5 * ($error_low + $error_high)}
+    set low_share [flipped_share $low $sigma_p]
+    set high_share [flipped_share $high $sigma_p]
+    set error_low [expr {(1.0 - $low_share) * 0.5 * [erfc [expr {$vm / ($root * $sigma)}]]}]
+    if {$low_share > 0} {
+        set pulled [expr {$vdd + [lindex $low 0]}]
+        set error_low [expr {$error_low + $low_share * (1.0 - 0.5 * [erfc [expr {($pulled - $vm) / ($root * $sigma)}]])}]
+    }
+    set error_high [expr {(1.0 - $high_share) * 0.5 * [erfc [expr {($vdd - $vm) / ($root * $combined)}]] \
+        + $high_share * (1.0 - 0.5 * [erfc [expr {$vm / ($root * $sigma)}]])}]
+    dict create low $error_low high $error_high
+}
+
+# LOW and HIGH are the crossings of the low and of the high output, or none
+proc ::mazarc::noise::p_supply {vdd vm sigma sigma_p low high} {
+    set errors [supply_errors $vdd $vm $sigma $sigma_p $low $high]
+    expr {1.0 - 0.5 * ([dict get $errors low] + [dict get $errors high])}
 }
 
 # E = 4 C sigma^2 erfinv(2p - 1)^2 in fJ for C in pF, where erfinv(1 - 2q) = -invnorm(q) / sqrt(2)
@@ -291,23 +319,23 @@ proc ::mazarc::noise::output_high {bench level} {
 
 # VPWR and the n-well raised from the nominal Vdd with the related pin at LEVEL (0 or 1) and the side
 # inputs held at their levels of the nominal Vdd; the output leaves its state where it crosses
-# THRESHOLD, the Vm against which p reads it
+# THRESHOLD, the Vm against which p reads it, and may return and leave again higher up
 proc ::mazarc::noise::flip_lines {bench vdd level threshold} {
     variable flip_limit
     variable flip_step
     set output [dict get $bench pin]
-    if {[output_high $bench $level]} {
-        lassign {vecmin <} extreme compare
-    } else {
-        lassign {vecmax >} extreme compare
-    }
-    list {*}[input_alters $bench $vdd [expr {$level ? $vdd : 0}]] \
+    set past [expr {[output_high $bench $level] ? "lt" : "gt"}]
+    set lines [list {*}[input_alters $bench $vdd [expr {$level ? $vdd : 0}]] \
         "dc vsupply [number $vdd] [number [expr {$vdd + $flip_limit}]] $flip_step" \
-        "let start = v($output)\[0\]" "let reach = ${extreme}(v($output))" "let flip = 0" "let found = 0" \
-        "if reach $compare [number $threshold]" \
-        "meas dc flip when v($output)=[number $threshold] cross=1" \
-        "let found = 1" \
-        end
+        "let start = v($output)\[0\]" \
+        "let past = v($output) $past [number $threshold]" \
+        "let last = length(past) - 1" \
+        "let crossings = mean(abs(past\[1,\$&last\] - past\[0,\$&last - 1\])) * last"]
+    foreach name {flip back again} count {1 2 3} {
+        lappend lines "let $name = 0" "if crossings > [expr {$count - 0.5}]" \
+            "meas dc $name when v($output)=[number $threshold] cross=$count" end
+    }
+    return $lines
 }
 
 # one deck per cell; each run is a dict of state (index into BENCHES), vdd, level and threshold
@@ -316,16 +344,17 @@ proc ::mazarc::noise::flip_deck {benches runs} {
     foreach run $runs point [lsearch -all $runs *] {
         dict with run {}
         lappend lines {*}[flip_lines [lindex $benches $state] $vdd $level $threshold] \
-            "echo \"point = $point start = \$&start reach = \$&reach found = \$&found flip = \$&flip\" >> measure.txt"
+            "echo \"point = $point start = \$&start crossings = \$&crossings flip = \$&flip back = \$&back again = \$&again\" >> measure.txt"
     }
     set values [deck_values $benches $lines]
     ::mazarc::deck::fill [::mazarc::deck::template supply_flip] $values
 }
 
-# the rise of VPWR above the nominal Vdd at which the output left its state, or none
+# the rises of VPWR above the nominal Vdd at which the output crossed its threshold, in turn, or none
 proc ::mazarc::noise::flip_result {bench vdd level threshold measured} {
     variable flip_limit
-    foreach key {start reach found flip} {
+    variable flip_crossings
+    foreach key {start crossings flip back again} {
         if {![dict exists $measured $key]} {
             error "[bench_name $bench] at Vdd [format %g $vdd] V: no $key in the V_mp measure"
         }
@@ -333,19 +362,32 @@ proc ::mazarc::noise::flip_result {bench vdd level threshold measured} {
     dict with measured {}
     set high [output_high $bench $level]
     set state [expr {$high ? "high" : "low"}]
+    set context [format "%s at Vdd %g V, related pin %s" [bench_name $bench] $vdd [expr {$level ? "high" : "low"}]]
     if {$high ? !($start > $threshold) : !($start < $threshold)} {
-        error [format "%s at Vdd %g V, related pin %s: the %s output starts at %.6g V, on the wrong side of its threshold %.6g V" \
-            [bench_name $bench] $vdd [expr {$level ? "high" : "low"}] $state $start $threshold]
+        error [format "%s: the %s output starts at %.6g V, on the wrong side of its threshold %.6g V" \
+            $context $state $start $threshold]
     }
-    if {!$found} {
+    set count [expr {round($crossings)}]
+    if {abs($crossings - $count) > 1e-6 || $count < 0} {
+        error "$context: '$crossings' crossings of the threshold is not a count"
+    }
+    if {$count > $flip_crossings} {
+        error [format "%s: the %s output crosses its threshold %d times up to VPWR %g V, more than the %d the side model holds" \
+            $context $state $count [expr {$vdd + $flip_limit}] $flip_crossings]
+    }
+    if {!$count} {
         return none
     }
-    set rise [expr {$flip - $vdd}]
-    if {!($rise > 0) || $rise > $flip_limit + 1e-9} {
-        error [format "%s at Vdd %g V: the %s output flips at VPWR %.6g V, outside the search from %g V to %g V" \
-            [bench_name $bench] $vdd $state $flip $vdd [expr {$vdd + $flip_limit}]]
+    set rises {}
+    foreach value [lrange [list $flip $back $again] 0 $count-1] {
+        set rise [expr {$value - $vdd}]
+        if {!($rise > 0) || $rise > $flip_limit + 1e-9 || ([llength $rises] && !($rise > [lindex $rises end]))} {
+            error [format "%s: the %s output crosses its threshold at VPWR %s V, outside the search from %g V to %g V or out of turn" \
+                $context $state [join [lmap item [list $flip $back $again] {format %.6g $item}] {, }] $vdd [expr {$vdd + $flip_limit}]]
+        }
+        lappend rises $rise
     }
-    return $rise
+    return $rises
 }
 
 # output capacitance from the imaginary part of the output admittance, at both levels of the related pin
@@ -390,8 +432,8 @@ proc ::mazarc::noise::input_capacitance {job measured} {
     expr {0.5 * ([dict get $result rise_capacitance] + [dict get $result fall_capacitance])}
 }
 
-# side-model arc from the sweeps, the V_mp runs and the capacitances; FLIPS holds a dict of low and
-# high V_mp for every Vdd that has a unity-gain pair
+# side-model arc from the sweeps, the V_mp runs and the capacitances; FLIPS holds a dict of the low
+# and the high output's crossings for every Vdd that has a unity-gain pair
 proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
     variable fanout
     variable flip_limit
@@ -400,7 +442,7 @@ proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
         input_capacitance $input output_capacitance $output \
         fo4_capacitance [expr {$fanout * $input + $output}] \
         vdd {} no_pair {} sigma [sigma_grid] flip_limit $flip_limit]
-    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high energy} {
+    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high energy} {
         dict set model $key {}
     }
     foreach vdd [vdd_grid] sweep $sweeps flip $flips {
@@ -413,8 +455,11 @@ proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
             dict lappend model $key [dict get $sweep $key]
         }
         set vm [dict get $sweep vm]
-        dict lappend model vmp_low [dict get $flip low]
-        dict lappend model vmp_high [dict get $flip high]
+        foreach state {low high} {
+            set rises [dict get $flip $state]
+            dict lappend model vmp_$state [expr {$rises eq "none" ? "none" : [lindex $rises 0]}]
+            dict lappend model vmp_later_$state [lrange $rises 1 end]
+        }
         dict lappend model energy [lmap sigma [sigma_grid] {energy [dict get $model fo4_capacitance] $vdd $vm $sigma}]
     }
     if {[llength [dict get $model vdd]] < 2} {
@@ -440,8 +485,9 @@ proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
 
 # refinement of the p tables
 
-# p of TABLE from the formula at a point, with Vm and V_mp read from the DC grid as the side model's
-# lookups read them, and at a Vdd between a flip and no flip p at both the least and the most V_mp
+# p of TABLE from the formula at a point, with Vm and the crossings read from the DC grid as the side
+# model's lookups read them, and between supplies that cross Vm unequally often p at both ends of
+# the crossing range
 proc ::mazarc::noise::p_fresh {arc table point} {
     variable vdd_rows
     set vdd [lindex $point 0]
@@ -457,21 +503,21 @@ proc ::mazarc::noise::p_fresh {arc table point} {
         return [list [p_thermal $vdd $row [lindex $point 1]]]
     }
     lassign $point vdd sigma sigma_p
-    lassign $row vm least_low most_low least_high most_high
-    set found [list [p_supply $vdd $vm $sigma $sigma_p $least_low $least_high]]
-    if {$most_low ne $least_low || $most_high ne $least_high} {
-        lappend found [p_supply $vdd $vm $sigma $sigma_p $most_low $most_high]
+    lassign $row vm every_low shared_low every_high shared_high
+    set found [list [p_supply $vdd $vm $sigma $sigma_p $every_low $every_high]]
+    if {$shared_low ne $every_low || $shared_high ne $every_high} {
+        lappend found [p_supply $vdd $vm $sigma $sigma_p $shared_low $shared_high]
     }
     return $found
 }
 
-# Vm at one Vdd, and for the supply table the V_mp range of both output states after it
+# Vm at one Vdd, and for the supply table the crossing range of both output states after it
 proc ::mazarc::noise::p_row {arc table vdd} {
     set vm [::mazarc::sidemodel::vdd_value $arc vm $vdd]
     if {$table eq "p_thermal"} {
         return $vm
     }
-    list $vm {*}[::mazarc::sidemodel::vmp_range $arc low $vdd] {*}[::mazarc::sidemodel::vmp_range $arc high $vdd]
+    list $vm {*}[::mazarc::sidemodel::crossing_range $arc low $vdd] {*}[::mazarc::sidemodel::crossing_range $arc high $vdd]
 }
 
 # every combination of one item of each list, the last list running fastest
@@ -495,7 +541,7 @@ proc ::mazarc::noise::p_corner {arc table point memoName} {
     if {![dict exists $memo $point]} {
         set fresh [p_fresh $arc $table $point]
         if {[llength $fresh] != 1} {
-            error "arc [::mazarc::sidemodel::describe $arc]: $table grid point [join $point {, }] V lies where V_mp has no value"
+            error "arc [::mazarc::sidemodel::describe $arc]: $table grid point [join $point {, }] V lies where the crossings of Vm have a range"
         }
         dict set memo $point [expr {double([::mazarc::liberty::value [lindex $fresh 0]])}]
     }
@@ -545,7 +591,7 @@ proc ::mazarc::noise::p_cell {arc table lows highs memoName} {
 # of the two faces across the axis, reaches its share of the bound, or else the axis of the largest
 # own error, because the centre error is close to the sum of the own errors (multilinear
 # interpolation is exact for the cross terms) and an axis along which p is nearly linear need not
-# grow, and a Vdd interval where V_mp has no value is never split
+# grow, and a Vdd interval between supplies that cross Vm unequally often is never split
 proc ::mazarc::noise::p_split {arc table lows highs centre fresh} {
     variable centre_bound
     set share [expr {$centre_bound / [llength $centre]}]
@@ -692,7 +738,7 @@ proc ::mazarc::noise::refine_rounds {arc table axes name} {
         }
         foreach miss $misses {
             if {![llength [dict get $miss split]]} {
-                error [format "%s: %s centre at %s misses the formula by %.5f, and only its Vdd interval, where V_mp has no value, would take a split" \
+                error [format "%s: %s centre at %s misses the formula by %.5f, and only its Vdd interval, between supplies that cross Vm unequally often, would take a split" \
                     $name $table [centre_text [dict get $miss centre]] [dict get $miss error]]
             }
         }
@@ -863,7 +909,7 @@ proc ::mazarc::noise::characterise {chosen corner build generator {pending ""}} 
         set benches [dict get $entry benches]
         set outputs [dict get $measured $name/output_capacitance]
 
-        # V_mp of each state and supply, by the output state it was found in
+        # crossings of each state and supply, by the output state they were found in
         set rises {}
         foreach run [dict get $plan $key runs] point [dict get $flipped $name/supply_flip] {
             dict with run {}

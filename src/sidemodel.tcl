@@ -57,9 +57,8 @@ proc ::mazarc::sidemodel::write {path model} {
         set points [llength [dict get $arc vdd]]
         dict set templates vdd_$points [list $points]
         foreach state {low high} {
-            set flipped [llength [lindex [flips $arc $state] 0]]
-            if {$flipped} {
-                dict set templates vdd_$flipped [list $flipped]
+            foreach {kind points values} [crossing_tables $arc $state] {
+                dict set templates vdd_[llength $points] [list [llength $points]]
             }
         }
         foreach key [surface_keys] {
@@ -172,15 +171,13 @@ proc ::mazarc::sidemodel::arc_lines {arc} {
         lappend out "        no_flip_${state}_vdd : [index [lindex [flips $arc $state] 2]];"
     }
     foreach state {low high} {
-        lassign [flips $arc $state] points figures
-        if {![llength $points]} {
-            continue
+        foreach {kind points values} [crossing_tables $arc $state] {
+            lappend out \
+                "        $kind ([quote vdd_[llength $points]]) {" \
+                "          index_1 ([index $points]);" \
+                "          values ([index $values]);" \
+                "        }"
         }
-        lappend out \
-            "        vmp_$state ([quote vdd_[llength $points]]) {" \
-            "          index_1 ([index $points]);" \
-            "          values ([index $figures]);" \
-            "        }"
     }
     lappend out {*}[surface_lines $arc p_supply]
 
@@ -267,6 +264,27 @@ proc ::mazarc::sidemodel::flips {arc state} {
         }
     }
     list $points $figures $none
+}
+
+# kind, supplies and rises of every crossing table of an output state, over the supplies where the
+# output crossed Vm that often: vmp at its flip, vmp_return where it came back and vmp_again where it
+# flipped once more
+proc ::mazarc::sidemodel::crossing_tables {arc state} {
+    set tables {}
+    foreach kind [list vmp_$state vmp_return_$state vmp_again_$state] order {0 1 2} {
+        set points {}
+        set values {}
+        foreach vdd [dict get $arc vdd] rises [crossings $arc $state] {
+            if {[llength $rises] > $order} {
+                lappend points $vdd
+                lappend values [lindex $rises $order]
+            }
+        }
+        if {[llength $points]} {
+            lappend tables $kind $points $values
+        }
+    }
+    return $tables
 }
 
 # reader
@@ -418,8 +436,10 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
     dict set arc p_thermal_sigma [dict get $thermal index_2]
     dict set arc p_thermal [dict get $thermal values]
     dict set arc flip_limit [lindex $limit 0]
-    dict set arc vmp_low [dict get $vmp low]
-    dict set arc vmp_high [dict get $vmp high]
+    foreach state {low high} {
+        dict set arc vmp_$state [dict get $vmp $state vmp]
+        dict set arc vmp_later_$state [dict get $vmp $state later]
+    }
     dict set arc p_supply_vdd [dict get $supply index_1]
     dict set arc p_supply_sigma [dict get $supply index_2]
     dict set arc p_supply_sigma_p [dict get $supply index_3]
@@ -541,7 +561,31 @@ proc ::mazarc::sidemodel::read_vmp {path group state vdd context} {
             error "$path:[attribute_line $path $group $list_key]: $context has Vdd [value $point] V neither in the $kind index_1 nor in $list_key"
         }
     }
-    return $entries
+
+    # later crossings, each at a supply that crossed once less and above that crossing
+    set rises [lmap entry $entries {expr {$entry eq "none" ? {} : [list $entry]}}]
+    foreach later [list vmp_return_$state vmp_again_$state] order {1 2} {
+        if {![llength [children $group $later]]} {
+            continue
+        }
+        set table [table $path $group $later $context 1]
+        set child [dict get $table group]
+        foreach point [dict get $table index_1] rise [dict get $table values] {
+            set at [lsearch -exact -real $vdd $point]
+            if {$at < 0} {
+                error "$path:[attribute_line $path $child index_1]: $context $later index_1 point [value $point] V is not on the vm index_1"
+            }
+            set before [lindex $rises $at]
+            if {[llength $before] != $order} {
+                error "$path:[attribute_line $path $child index_1]: $context $later has Vdd [value $point] V, where the output crosses Vm [count [llength $before] time] before it"
+            }
+            if {!($rise > [lindex $before end])} {
+                error "$path:[attribute_line $path $child values]: $context $later value [value $rise] at Vdd [value $point] V does not lie above the crossing before it, [value [lindex $before end]]"
+            }
+            lset rises $at [list {*}$before $rise]
+        }
+    }
+    dict create vmp $entries later [lmap list $rises {lrange $list 1 end}]
 }
 
 proc ::mazarc::sidemodel::required {path group key context} {
@@ -767,55 +811,51 @@ proc ::mazarc::sidemodel::p_supply_value {arc vdd sigma sigma_p} {
     surface_value $arc p_supply $vdd $sigma $sigma_p
 }
 
-proc ::mazarc::sidemodel::vmp_value {arc state vdd} {
+# the crossings of Vm by the output in STATE at every Vdd of the Vm axis, each a list of rises of
+# VPWR (flip, return, flip again), empty where the output never flipped
+proc ::mazarc::sidemodel::crossings {arc state} {
     if {$state ni {low high}} {
         error "unknown output state $state, expected low or high"
     }
     set axis [dict get $arc vdd]
-    set entries [dict get $arc vmp_$state]
-    if {[llength $entries] != [llength $axis]} {
-        error "arc [describe $arc]: vmp_$state has [count [llength $entries] value] for [count [llength $axis] {Vdd point}]"
+    set found {}
+    foreach key [list vmp_$state vmp_later_$state] {
+        if {[llength [dict get $arc $key]] != [llength $axis]} {
+            error "arc [describe $arc]: $key has [count [llength [dict get $arc $key]] value] for [count [llength $axis] {Vdd point}]"
+        }
     }
+    foreach vmp [dict get $arc vmp_$state] later [dict get $arc vmp_later_$state] {
+        lappend found [expr {$vmp eq "none" ? {} : [list $vmp {*}$later]}]
+    }
+    return $found
+}
+
+# the crossings at VDD, twice: equal on the Vm axis and between supplies that cross Vm equally often,
+# where each crossing is linear in Vdd; between supplies that do not, the first holds every crossing
+# with the search limit standing in for those missing at one end, and the second only the crossings
+# both ends have, and p is judged at both
+proc ::mazarc::sidemodel::crossing_range {arc state vdd} {
+    set axis [dict get $arc vdd]
+    set lists [crossings $arc $state]
     check_vdd $arc $vdd
     set at [lsearch -exact -real $axis $vdd]
     if {$at >= 0} {
-        return [lindex $entries $at]
+        return [list [lindex $lists $at] [lindex $lists $at]]
     }
-
     set interval [::mazarc::timing::interval $axis $vdd]
     set low [lindex $axis $interval]
-    set high [lindex $axis [expr {$interval + 1}]]
-    lassign [lrange $entries $interval [expr {$interval + 1}]] below above
-    if {$below eq "none" && $above eq "none"} {
-        return none
-    }
-    if {$below eq "none" || $above eq "none"} {
-        set ends [lmap entry [list $below $above] {
-            expr {$entry eq "none" ? "none" : "[value $entry] V"}
+    set fraction [expr {($vdd - $low) / double([lindex $axis $interval+1] - $low)}]
+    lassign [lrange $lists $interval $interval+1] below above
+    set shared [expr {min([llength $below], [llength $above])}]
+    set limit [dict get $arc flip_limit]
+    set every {}
+    foreach k [lsearch -all [expr {[llength $below] > [llength $above] ? $below : $above}] *] {
+        set ends [lmap list [list $below $above] {
+            expr {$k < [llength $list] ? [lindex $list $k] : $limit}
         }]
-        error "arc [describe $arc]: Vdd [value $vdd] V lies between [value $low] and [value $high] V, where vmp_$state is [lindex $ends 0] at [value $low] V and [lindex $ends 1] at [value $high] V"
+        lappend every [expr {(1.0 - $fraction) * [lindex $ends 0] + $fraction * [lindex $ends 1]}]
     }
-    set fraction [expr {($vdd - $low) / double($high - $low)}]
-    expr {(1.0 - $fraction) * $below + $fraction * $above}
-}
-
-# least and most V_mp at VDD; between a supply that flipped and one that did not, V_mp lies between
-# the interpolation that puts the search limit at the end without a flip and no flip at all
-proc ::mazarc::sidemodel::vmp_range {arc state vdd} {
-    set axis [dict get $arc vdd]
-    check_vdd $arc $vdd
-    if {[lsearch -exact -real $axis $vdd] < 0} {
-        set interval [::mazarc::timing::interval $axis $vdd]
-        set ends [lrange [dict get $arc vmp_$state] $interval [expr {$interval + 1}]]
-        if {[llength $ends] == 2 && [lsearch -exact $ends none] >= 0 && [lsearch -exact $ends none] == [lsearch -exact -all $ends none]} {
-            set limit [dict get $arc flip_limit]
-            lassign [lmap entry $ends {expr {$entry eq "none" ? $limit : $entry}}] below above
-            set fraction [expr {($vdd - [lindex $axis $interval]) / double([lindex $axis $interval+1] - [lindex $axis $interval])}]
-            return [list [expr {(1.0 - $fraction) * $below + $fraction * $above}] none]
-        }
-    }
-    set value [vmp_value $arc $state $vdd]
-    list $value $value
+    list $every [lrange $every 0 $shared-1]
 }
 
 # the height of a glitch on the related pin at LEVEL (low or high) that flips the output, linear in

@@ -169,7 +169,7 @@ test check_p-plan-3 {an arc state whose Vdd axis starts above the set's Vdd is l
     set model [mazarc::sidemodel::read [file join $::root sidemodel sky130_fd_sc_hd__inv_8__tt_025C_1v80.lib]]
     set arc [lindex [dict get $model arcs] 0]
     set first [lsearch -real -exact [dict get $arc vdd] 0.85]
-    foreach key {vdd vm vil vih vol voh nml nmh vmp_low vmp_high} {
+    foreach key {vdd vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high} {
         dict set arc $key [lrange [dict get $arc $key] $first end]
     }
     dict set model arcs [list $arc]

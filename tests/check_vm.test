@@ -97,7 +97,7 @@ proc square_arc {swap} {
         p_supply_vdd $vdd p_supply_sigma $sigma p_supply_sigma_p $sigma_p \
         p_thermal_centre_error -0.0031 p_thermal_worst_centre {1.05 0.15} \
         p_supply_centre_error 0.0046 p_supply_worst_centre {1.05 0.25 0.15} p_supply_range_centres 3]
-    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high p_thermal energy p_supply} {
+    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high p_thermal energy p_supply} {
         dict set arc $key {}
     }
     foreach supply $vdd {
@@ -109,6 +109,8 @@ proc square_arc {swap} {
         }
         dict lappend arc vmp_low $low
         dict lappend arc vmp_high none
+        dict lappend arc vmp_later_low {}
+        dict lappend arc vmp_later_high {}
         dict lappend arc p_thermal [lmap noise $sigma {mazarc::noise::p_thermal $supply $vm $noise}]
         dict lappend arc energy [lmap noise $sigma {mazarc::noise::energy 0.071 $supply $vm $noise}]
         dict lappend arc p_supply [lmap first $sigma {

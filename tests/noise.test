@@ -109,73 +109,95 @@ test noise-p-supply-1 {no supply noise gives the thermal p, whatever the flips} 
 # hd nand3b_4 A_N to Y with B and C high, a positive arc, at Vdd 1.0 V: Vm 458.655 mV, the low output
 # (A_N low) leaves its state at VPWR 1.98927 V, so V_mp 0.98927 V, and the high output never does.
 # sigma 0.25 V, sigma_p 0.35 V, sigma_a = sqrt(0.0625 + 0.1225) = 0.4301163:
-#   V_mp / (sqrt2 sigma_p)      = 1.9986272, erfc 0.0047061843, so Pr(Vp >= V_mp) = 0.0023530922
-#   Vm / (sqrt2 sigma)          = 1.2972722, erfc 0.0665620132
-#   Vm / (sqrt2 sigma_a)        = 0.7540242, erfc 0.2862649060
-#   (Vdd - Vm) / (sqrt2 sigma_a) = 0.8899657, erfc 0.2081742833
-#   e_low  = (1 - 0.0023530922) x 0.0332810066 + 0.0023530922 x 0.1431324530 = 0.0335394972
+#   w_low = 1/2 erfc(V_mp / (sqrt2 sigma_p))            = 1/2 erfc(1.9986272) = 0.0023530922
+#   1/2 erfc(Vm / (sqrt2 sigma))                        = 1/2 erfc(1.2972722) = 0.0332810066
+#   1/2 erfc((Vdd + V_mp - Vm) / (sqrt2 sigma))         = 1/2 erfc(4.3292275) = 4.607e-10
+#   1/2 erfc((Vdd - Vm) / (sqrt2 sigma_a))              = 1/2 erfc(0.8899657) = 0.1040871417
+#   e_low  = (1 - 0.0023530922) x 0.0332810066 + 0.0023530922 x (1 - 4.607e-10) = 0.0355557855
 #   e_high = 0.1040871417
-#   p = 1 - (0.0335394972 + 0.1040871417) / 2 = 0.9311866806
+#   p = 1 - (0.0355557855 + 0.1040871417) / 2 = 0.9301785364
 test noise-p-supply-2 {supply p by hand at one point of a positive arc} -body {
     mazarc::noise::p_supply 1.0 0.458655 0.25 0.35 0.98927 none
-} -match near -result 0.9311866806
+} -match near -result 0.9301785364
 
-# sigma_a = 0.25 + 0.35 = 0.6 V gives e_high = 0.1834642527 and p = 0.8914049726, 0.0398 lower
+# sigma_a = 0.25 + 0.35 = 0.6 V gives e_high = 0.1834642527 and p = 0.8904899809, 0.0397 lower
 test noise-p-supply-3 {sigma and sigma_p added linearly move the same point by more than 0.03} -body {
     set right [mazarc::noise::p_supply 1.0 0.458655 0.25 0.35 0.98927 none]
-    set low [mazarc::noise::flip_probability 0.98927 0.35]
+    set low [mazarc::noise::flipped_share 0.98927 0.35]
     set linear [expr {1.0 - 0.5 * ((1.0 - $low) * 0.5 * [mazarc::noise::erfc [expr {0.458655 / (sqrt(2.0) * 0.25)}]] \
-        + $low * 0.5 * [mazarc::noise::erfc [expr {0.458655 / (sqrt(2.0) * 0.6)}]] \
+        + $low * (1.0 - 0.5 * [mazarc::noise::erfc [expr {1.530615 / (sqrt(2.0) * 0.25)}]]) \
         + 0.5 * [mazarc::noise::erfc [expr {0.541345 / (sqrt(2.0) * 0.6)}]])}]
     list [format %.10f $linear] [expr {$right - $linear > 0.03}]
-} -result {0.8914049726 1}
+} -result {0.8904899809 1}
 
-# Eq. (26) as the reference work prints it, with one V_mp in every term
-test noise-p-supply-4 {with the same V_mp in both output states the p is Eq. (26) as printed} -body {
-    set factor [expr {sqrt(2.0)}]
-    lassign {1.0 0.458655 0.25 0.35 0.98927} vdd vm sigma sigma_p vmp
-    set combined [expr {sqrt($sigma * $sigma + $sigma_p * $sigma_p)}]
-    set flip [expr {1.0 - [mazarc::noise::erfc [expr {$vmp / ($factor * $sigma_p)}]]}]
-    set thermal [expr {1.0 - [mazarc::noise::erfc [expr {$vm / ($factor * $sigma)}]]}]
-    set low [expr {1.0 - [mazarc::noise::erfc [expr {$vm / ($factor * $combined)}]]}]
-    set high [expr {1.0 - [mazarc::noise::erfc [expr {($vdd - $vm) / ($factor * $combined)}]]}]
-    set printed [expr {0.5 + $thermal / 8 + $low / 8 + $high / 8 + $flip * $thermal / 8 - $flip * $low / 8 + $flip * $high / 8}]
-    expr {abs([mazarc::noise::p_supply $vdd $vm $sigma $sigma_p $vmp $vmp] - $printed) < 1e-12}
-} -result 1
+# at Vdd 0.537 V, Vm 0.27 V, sigma 0.315 V and sigma_p 0.4 V (sigma_a 0.5091414342), a low output
+# that flips at 0.477 V and a high output that flips at 0.38 V and returns at 0.95 V:
+#   w_low  = 1/2 erfc(0.477 / (sqrt2 0.4))                 = 0.1165326254
+#   w_high = 1/2 erfc(0.38 / (sqrt2 0.4)) - 1/2 erfc(0.95 / (sqrt2 0.4)) = 0.1710561263 - 0.0087744751
+#          = 0.1622816512
+#   1/2 erfc(0.27 / (sqrt2 0.315))                         = 0.1956829692
+#   1/2 erfc((0.537 + 0.477 - 0.27) / (sqrt2 0.315))       = 0.0090906561
+#   1/2 erfc(0.267 / (sqrt2 0.5091414342))                 = 0.2999959225
+#   e_low  = (1 - 0.1165326254) 0.1956829692 + 0.1165326254 (1 - 0.0090906561) = 0.2883527864
+#   e_high = (1 - 0.1622816512) 0.2999959225 + 0.1622816512 (1 - 0.1956829692) = 0.3818379847
+#   p = 1 - (0.2883527864 + 0.3818379847) / 2 = 0.6649046145
+# the earlier terms, a flipped low output on sigma_a about VGND and a high output a coin from its
+# V_mp on, give e_low 0.2076004624 and e_high 0.3342078452, so p 0.7290958462, 0.064 higher
+test noise-p-supply-4 {a flipped low output reads near VPWR and a flipped high output near VGND, inside their crossings} -body {
+    list [mazarc::noise::p_supply 0.537 0.27 0.315 0.4 0.477 {0.38 0.95}] \
+        [dict get [mazarc::noise::supply_errors 0.537 0.27 0.315 0.4 0.477 {0.38 0.95}] low] \
+        [dict get [mazarc::noise::supply_errors 0.537 0.27 0.315 0.4 0.477 {0.38 0.95}] high]
+} -match near -result {0.6649046145 0.2883527864 0.3818379847}
 
-test noise-p-supply-5 {a garbled or negative V_mp, a zero sigma and a negative sigma_p fail} -body {
+test noise-p-supply-5 {garbled, negative or falling crossings, a zero sigma and a negative sigma_p fail} -body {
     list [catch {mazarc::noise::p_supply 1.0 0.46 0.25 0.35 abc none} garbled] $garbled \
         [catch {mazarc::noise::p_supply 1.0 0.46 0.25 0.35 none -0.1} negative] $negative \
+        [catch {mazarc::noise::p_supply 1.0 0.46 0.25 0.35 {0.5 0.4} none} falling] $falling \
         [catch {mazarc::noise::p_supply 1.0 0.46 0 0.35 none none} zero] $zero \
         [catch {mazarc::noise::p_supply 1.0 0.46 0.25 -0.01 none none} below] $below
-} -result {1 {a V_mp must be a positive number or none, got 'abc'} 1 {a V_mp must be a positive number or none, got '-0.1'} 1 {sigma must be positive, got 0} 1 {sigma_p must not be negative, got -0.01}}
+} -result {1 {the crossings of an output must be positive and rising, got 'abc'} 1 {the crossings of an output must be positive and rising, got '-0.1'} 1 {the crossings of an output must be positive and rising, got '0.5 0.4'} 1 {sigma must be positive, got 0} 1 {sigma_p must not be negative, got -0.01}}
 
-test noise-p-supply-6 {a lower V_mp gives a lower p in either output state} -body {
+test noise-p-supply-6 {a lower V_mp gives a lower p in either output state, and a return gives it back} -body {
     set base [mazarc::noise::p_supply 1.0 0.46 0.25 0.35 none none]
     list [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 0.5 none] < $base}] \
         [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 none 0.5] < $base}] \
-        [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 0.5 none] < [mazarc::noise::p_supply 1.0 0.46 0.25 0.35 0.9 none]}]
-} -result {1 1 1}
+        [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 0.5 none] < [mazarc::noise::p_supply 1.0 0.46 0.25 0.35 0.9 none]}] \
+        [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 none 0.5] < [mazarc::noise::p_supply 1.0 0.46 0.25 0.35 none {0.5 0.6}]}] \
+        [expr {[mazarc::noise::p_supply 1.0 0.46 0.25 0.35 {0.5 0.6} none] < [mazarc::noise::p_supply 1.0 0.46 0.25 0.35 {0.5 0.7} none]}]
+} -result {1 1 1 1 0}
+
+# at sigma_p 0.4 V, crossings at 0.3, 0.5 and 0.9 V hold the output past Vm from 0.3 to 0.5 V and
+# from 0.9 V on: 0.2266273524 - 0.1056497737 + 0.0122244727 = 0.1332020514
+test noise-flipped-share-1 {the share past Vm alternates over the crossings, none and no supply noise give 0} -body {
+    list [mazarc::noise::flipped_share {0.3 0.5 0.9} 0.4] [mazarc::noise::flipped_share none 0.4] \
+        [mazarc::noise::flipped_share {} 0.4] [mazarc::noise::flipped_share {0.3 0.5} 0]
+} -match near -result {0.1332020514 0.0 0.0 0.0}
 
 # V_mp results by output state
 set flip_negative {related_pin A pin Y when {} sense negative_unate cell c lib hd}
 set flip_positive {related_pin A pin Y when B sense positive_unate cell c lib hd}
-test noise-flip-result-1 {a flip gives the rise above the nominal Vdd, and no crossing gives none} -body {
-    list [mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 reach 3.6 found 1 flip 2.22141}] \
-        [mazarc::noise::flip_result $flip_negative 1.0 0 0.46 {start 1.0 reach 1.0 found 0 flip 0}] \
-        [mazarc::noise::flip_result $flip_positive 1.0 0 0.46 {start 4e-8 reach 3.9 found 1 flip 1.98927}]
-} -match near -result {1.22141 none 0.98927}
+test noise-flip-result-1 {each crossing gives its rise above the nominal Vdd in turn, and no crossing gives none} -body {
+    lmap measured {{start 4e-9 crossings 1 flip 2.22141 back 0 again 0} {start 1.0 crossings 0 flip 0 back 0 again 0}
+            {start 4e-8 crossings 1 flip 1.98927 back 0 again 0} {start 4e-9 crossings 3 flip 1.322 back 1.342 again 3.7}} \
+            bench [list $flip_negative $flip_negative $flip_positive $flip_negative] level {1 0 0 1} {
+        set rises [mazarc::noise::flip_result $bench 1.0 $level 0.46 $measured]
+        expr {$rises eq "none" ? "none" : [lmap rise $rises {format %.6g $rise}]}
+    }
+} -result {1.22141 none 0.98927 {0.322 0.342 2.7}}
 
 test noise-flip-result-2 {an output that starts on the wrong side of its threshold fails, in either state} -body {
-    list [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 0.47 reach 3.6 found 1 flip 2.2}} low] $low \
-        [catch {mazarc::noise::flip_result $flip_positive 1.0 1 0.46 {start 0.45 reach 0.4 found 1 flip 2.2}} high] $high
+    list [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 0.47 crossings 1 flip 2.2 back 0 again 0}} low] $low \
+        [catch {mazarc::noise::flip_result $flip_positive 1.0 1 0.46 {start 0.45 crossings 1 flip 2.2 back 0 again 0}} high] $high
 } -result {1 {hd/c/A-Y at Vdd 1 V, related pin high: the low output starts at 0.47 V, on the wrong side of its threshold 0.46 V} 1 {hd/c/A-Y/B at Vdd 1 V, related pin high: the high output starts at 0.45 V, on the wrong side of its threshold 0.46 V}}
 
-test noise-flip-result-3 {a flip outside the search and a missing measure fail} -body {
-    list [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 reach 3.6 found 1 flip 0.99}} below] $below \
-        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 reach 3.6 found 1 flip 4.01}} above] $above \
-        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 reach 3.6 found 1}} missing] $missing
-} -result {1 {hd/c/A-Y at Vdd 1 V: the low output flips at VPWR 0.99 V, outside the search from 1 V to 4 V} 1 {hd/c/A-Y at Vdd 1 V: the low output flips at VPWR 4.01 V, outside the search from 1 V to 4 V} 1 {hd/c/A-Y at Vdd 1 V: no flip in the V_mp measure}}
+test noise-flip-result-3 {a crossing outside the search or out of turn, four crossings, a garbled count and a missing measure fail} -body {
+    list [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 crossings 1 flip 0.99 back 0 again 0}} below] $below \
+        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 crossings 1 flip 4.01 back 0 again 0}} above] $above \
+        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 crossings 2 flip 2.2 back 2.1 again 0}} turn] $turn \
+        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 crossings 4 flip 1.3 back 1.4 again 1.5}} four] $four \
+        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 crossings 1.5 flip 1.3 back 1.4 again 0}} count] $count \
+        [catch {mazarc::noise::flip_result $flip_negative 1.0 1 0.46 {start 4e-9 crossings 1 back 0 again 0}} missing] $missing
+} -result {1 {hd/c/A-Y at Vdd 1 V, related pin high: the low output crosses its threshold at VPWR 0.99, 0, 0 V, outside the search from 1 V to 4 V or out of turn} 1 {hd/c/A-Y at Vdd 1 V, related pin high: the low output crosses its threshold at VPWR 4.01, 0, 0 V, outside the search from 1 V to 4 V or out of turn} 1 {hd/c/A-Y at Vdd 1 V, related pin high: the low output crosses its threshold at VPWR 2.2, 2.1, 0 V, outside the search from 1 V to 4 V or out of turn} 1 {hd/c/A-Y at Vdd 1 V, related pin high: the low output crosses its threshold 4 times up to VPWR 4 V, more than the 3 the side model holds} 1 {hd/c/A-Y at Vdd 1 V, related pin high: '1.5' crossings of the threshold is not a count} 1 {hd/c/A-Y at Vdd 1 V: no flip in the V_mp measure}}
 
 # sweep figures by sense
 set negative {related_pin A pin Y when {} sense negative_unate cell c lib hd}
@@ -268,7 +290,7 @@ test noise-arc-model-2 {the p tables start from the DC grid and the base sigma a
 
 # refinement of the p tables, on a made-up arc whose Vm and V_mp are linear in Vdd
 set refined_arc [dict create related_pin A pin Y when "" vdd {1.0 1.2} no_pair {} vm {0.46 0.55} \
-    vmp_low {1.1 1.3} vmp_high {none none} flip_limit 3.0]
+    vmp_low {1.1 1.3} vmp_high {none none} vmp_later_low {{} {}} vmp_later_high {{} {}} flip_limit 3.0]
 
 # on sigma 0.1, 0.2, 0.4 and 0.8 V the centres miss by -0.00201, -0.01109 and 0.01323, and along Vdd p is nearly linear
 test noise-refine-1 {an axis gains a point where a centre misses 0.005 and none where it holds} -body {
@@ -342,17 +364,17 @@ test noise-settle-1 {a listed cell is skipped whether it fails or builds, an unl
         [mazarc::noise::settle "hd inv_8 at ss" 0 0 ""]
 } -result {skip skip 1 {misses by 0.02} write}
 
-# V_mp of the low output is 1.1 V at 1.0 V and none at 1.2 V, so every centre lies on a range
-test noise-refine-5 {a Vdd interval between a flip and no flip is judged at both ends of the V_mp range and never split} -body {
-    set mixed [dict replace $refined_arc vmp_low {1.1 none}]
+# V_mp of the low output is 2.9 V at 1.0 V and none at 1.2 V, so every centre lies on a range
+test noise-refine-5 {a Vdd interval between a flip and no flip is judged at both ends of the crossing range and never split} -body {
+    set mixed [dict replace $refined_arc vmp_low {2.9 none}]
     set refined [mazarc::noise::refine_p $mixed p_supply {{1.0 1.2} {0.1 0.2 0.4} {0 0.4 0.8}} test]
     set cells [expr {([llength [lindex [dict get $refined axes] 1]] - 1) * ([llength [lindex [dict get $refined axes] 2]] - 1)}]
     set gapped [dict create related_pin A pin Y when "" vdd {0.3 0.35 0.4} no_pair {} vm {0.12 0.16 0.19} \
-        vmp_low {0.5 0.6 none} vmp_high {none none none} flip_limit 3.0]
+        vmp_low {0.5 0.6 none} vmp_high {none none none} vmp_later_low {{} {} {}} vmp_later_high {{} {} {}} flip_limit 3.0]
     list [lindex [dict get $refined axes] 0] [expr {[dict get $refined range] == $cells}] \
         [expr {abs([dict get $refined worst error]) <= 0.005}] \
         [catch {mazarc::noise::refine_p $gapped p_supply {{0.3 0.35 0.4} {0.05 0.8} {0 0.8}} hd/c/A-Y} message] $message
-} -result {{1.0 1.2} 1 1 1 {hd/c/A-Y: p_supply centre at Vdd 0.375 V, sigma 0.120275 V, sigma_p 0.45 V misses the formula by -0.00674, and only its Vdd interval, where V_mp has no value, would take a split}}
+} -result {{1.0 1.2} 1 1 1 {hd/c/A-Y: p_supply centre at Vdd 0.375 V, sigma 0.70625 V, sigma_p 0.5 V misses the formula by -0.01191, and only its Vdd interval, between supplies that cross Vm unequally often, would take a split}}
 
 # no unity-gain pair at 1.1 V, inside the interval from 1.0 to 1.2 V
 test noise-refine-7 {a cell across a Vdd without a unity-gain pair is not judged, and a table with no other cell fails} -body {
@@ -375,7 +397,7 @@ test noise-refine-6 {the recorded worst centre error is what p_value and p_suppl
         - [mazarc::noise::p_thermal $vdd [mazarc::sidemodel::vdd_value $arc vm $vdd] $sigma]}]
     lassign [dict get $synthetic p_supply_worst_centre] vdd sigma sigma_p
     set supply [expr {[mazarc::sidemodel::p_supply_value $arc $vdd $sigma $sigma_p] - [mazarc::noise::p_supply $vdd \
-        [mazarc::sidemodel::vdd_value $arc vm $vdd] $sigma $sigma_p [mazarc::sidemodel::vmp_value $arc low $vdd] none]}]
+        [mazarc::sidemodel::vdd_value $arc vm $vdd] $sigma $sigma_p [lindex [mazarc::sidemodel::crossing_range $arc low $vdd] 0] none]}]
     list [expr {abs($thermal - [dict get $synthetic p_thermal_centre_error]) < 1e-6}] \
         [expr {abs($supply - [dict get $synthetic p_supply_centre_error]) < 1e-6}]
 } -result {1 1}
@@ -485,9 +507,9 @@ test noise-flip-deck-1 {VPWR swept 3 V up from the nominal Vdd with the n-well t
     set runs [list [dict create state 0 vdd 1.0 level 0 threshold 0.4587] [dict create state 0 vdd 1.0 level 1 threshold 0.4587]]
     set text [mazarc::noise::flip_deck [list $xnor_b_high] $runs]
     list [regexp -all -inline -line {^dc vsupply .*$} $text] [regexp -all -inline -line {^vnwell .*$} $text] \
-        [regexp -all -inline -line {^alter vinput_.*$} $text] [regexp -all -inline -line {^if reach .*$} $text] \
-        [regexp -all -line {^alter vsupply} $text]
-} -result {{{dc vsupply 1 4 0.01} {dc vsupply 1 4 0.01}} {{vnwell VPB VPWR 0}} {{alter vinput_B = 1} {alter vinput_A = 0} {alter vinput_B = 1} {alter vinput_A = 1}} {{if reach > 0.4587} {if reach < 0.4587}} 0}
+        [regexp -all -inline -line {^alter vinput_.*$} $text] [regexp -all -inline -line {^let past .*$} $text] \
+        [regexp -all -inline -line {^meas dc .*$} $text] [regexp -all -line {^alter vsupply} $text]
+} -result {{{dc vsupply 1 4 0.01} {dc vsupply 1 4 0.01}} {{vnwell VPB VPWR 0}} {{alter vinput_B = 1} {alter vinput_A = 0} {alter vinput_B = 1} {alter vinput_A = 1}} {{let past = v(Y) gt 0.4587} {let past = v(Y) lt 0.4587}} {{meas dc flip when v(Y)=0.4587 cross=1} {meas dc back when v(Y)=0.4587 cross=2} {meas dc again when v(Y)=0.4587 cross=3} {meas dc flip when v(Y)=0.4587 cross=1} {meas dc back when v(Y)=0.4587 cross=2} {meas dc again when v(Y)=0.4587 cross=3}} 0}
 
 # ngspice: V_mp at Vdd 1.0 V, read against Vm at 1.0 V from the sweep (458.7 mV on both cells)
 test noise-flip-1 {hd nand3b_4 A_N to Y with B and C at 1.0 V flips only with A_N low, near VPWR 2.0 V, and inv_8 only with A high} -setup {
@@ -510,6 +532,27 @@ test noise-flip-1 {hd nand3b_4 A_N to Y with B and C at 1.0 V flips only with A_
     }
     list [dict get $nand_bench sense] [dict get $nand_bench sides] {*}$found
 } -result {positive_unate {B 1 C 1} 1.99 none none 2.22}
+
+# the flip and the return of a high output against a second deck in 1 mV steps that reads the fall
+# and the rise of Y apart, at Vm 165.7 mV of the committed side model at 0.4 V
+test noise-flip-2 {hd xnor2_1 B to Y with A high at 0.4 V: the high output flips and returns within 2 mV of a 1 mV sweep} -setup {
+    set xnor [mazarc::flow::cell_view hd xnor2_1 [file join $scratch build]]
+    set xnor_arc [lindex [lmap arc [dict get $xnor arcs] {expr {[dict get $arc related_pin] eq "B" ? $arc : [continue]}}] 0]
+    set xnor_state [lindex [lmap state [dict get $xnor_arc states] {expr {[dict get $state when] eq "A" ? $state : [continue]}}] 0]
+    set xnor_bench [dict replace [mazarc::noise::bench hd tt_025C_1v80 $xnor $xnor_arc $xnor_state] vdd 0.4]
+    set runs [list [dict create state 0 vdd 0.4 level 1 threshold 0.1657]]
+    set sweep [mazarc::deck::fill [read_text [file join $::root tests cases noise supply_return_xnor2_1.sp]] \
+        [dict create models [mazarc::kit::model_file] netlist [file normalize [dict get $xnor netlist]]]]
+    set results [quiet_batch [list [dict create name flip text [mazarc::noise::flip_deck [list $xnor_bench] $runs] points 1] \
+        [dict create name sweep text $sweep points 1]]]
+} -body {
+    set rises [mazarc::noise::flip_result $xnor_bench 0.4 1 0.1657 [lindex [dict get $results flip] 0]]
+    set fine [lindex [dict get $results sweep] 0]
+    list [dict get $xnor_bench sense] [llength $rises] \
+        [expr {abs(0.4 + [lindex $rises 0] - [dict get $fine flip]) < 0.002}] \
+        [expr {abs(0.4 + [lindex $rises 1] - [dict get $fine back]) < 0.002}] \
+        [format %.2f [dict get $fine flip]] [format %.2f [dict get $fine back]]
+} -result {positive_unate 2 1 1 0.81 0.92}
 
 # output capacitance against a second simulation: the mean charge of a 10 mV ramp down and up on Y
 test noise-output-capacitance-1 {hd inv_8 with A low, AC against the charge of two ramps within 5%} -setup {

@@ -48,6 +48,7 @@ library ("mazarc_side__sky130_fd_sc_hd__nand3b_4__ss_100C_1v60") {
         no_flip_high_vdd : "";
         vmp_low ("vdd_1") { index_1 ("0.8"); values ("1.46"); }
         vmp_high ("vdd_2") { index_1 ("0.4, 0.8"); values ("0.72, 1.18"); }
+        vmp_return_high ("vdd_1") { index_1 ("0.4"); values ("0.9"); }
         p_supply ("vdd_sigma_sigmap_2x2x3") {
           index_1 ("0.4, 0.8");
           index_2 ("0.1, 0.2");

@@ -7,7 +7,7 @@ make test
 
 `make` runs the main job and `make test` passes the tests. Both start with `bin/setup`, which installs whichever of Debian's tcllib, tcllib-critcl and gnuplot-nox is missing when run as root, and otherwise stops at once with the `sudo apt-get install` command to run. It then fails, naming the tool, if tclsh, ngspice, sta, yosys, signoff or gnuplot is not on PATH, because those come with the machine and are not installed by the project.
 
-Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Yosys maps a small design on each written library, and OpenSTA times its paths, which ngspice confirms on the transistors of the same cells. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. p is checked against seeded transient-noise runs in ngspice for every coupling. Noise immunity, the height of the smallest glitch on the related pin that flips the output against its width and the output load, is built for every combinational arc state, written to the side models and the Liberty, and played back against fresh bisections. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
+Mazarc reads a standard cell's transistor netlist and nothing else. It derives the cell's logic function, its timing arcs and the side-input states that sensitise them, characterises the arcs with ngspice, and writes Liberty that OpenSTA and Yosys read. Yosys maps a small design on each written library, and OpenSTA times its paths, which ngspice confirms on the transistors of the same cells. Its second purpose, the noise tolerance of every arc by the probabilistic-inverter analysis of the reference work (Characterizing the Behavior of a Probabilistic CMOS Switch Through Analytical Models and Its Verification Through Simulations, Sections 5 and 6), is built at DC for all twelve cells: Vm, noise margins, V_mp, thermal p, supply p by Eq. (26) of the reference work with the terms of a flipped output taken from the transistors, and switching energy over the supply and the noise RMS of every combinational arc state, written to side models and played back against the transistors. p is checked against seeded transient-noise runs in ngspice for every coupling. Noise immunity, the height of the smallest glitch on the related pin that flips the output against its width and the output load, is built for every combinational arc state, written to the side models and the Liberty, and played back against fresh bisections. The working set is o2bb2ai_1, mux2i_1, xnor2_1, nand3b_4, einvp_1 and inv_8 in sky130_fd_sc_hd and sky130_fd_sc_hdll.
 
 ## Commands
 
@@ -65,7 +65,7 @@ The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21,
 | worst Vm playback error over the 27 combinational arc states | 0.16 mV (mux2i_1 S to Y) | 0.22 mV (mux2i_1 S to Y) | 15 mV | `make` (`bin/mazarc vm`, 216 points) |
 | V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8_tt_025C_1v80.md) |
 | worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
-| p table grids after refinement (Vdd by sigma, and by sigma_p), and the worst cell centre against the formula | thermal 34 x 17, -0.0044 (o2bb2ai_1); supply up to 35 x 19 x 12, -0.0047 (mux2i_1) | thermal 34 x 17, -0.0047 (mux2i_1); supply up to 34 x 20 x 13, -0.0048 (nand3b_4) | 0.005 | `bin/mazarc noise` on the twelve cells (reports/noise_CELL_CORNER.md) |
+| p table grids after refinement (Vdd by sigma, and by sigma_p), and the worst cell centre against the formula | thermal 34 x 17, -0.0044 (o2bb2ai_1); supply up to 35 x 19 x 13, -0.0047 (mux2i_1) | thermal 34 x 17, -0.0047 (einvp_1); supply up to 35 x 20 x 14, +0.0050 (mux2i_1) | 0.005 | `bin/mazarc noise` on the twelve cells on 2026-12-22 (reports/noise_CELL_CORNER.md) |
 | worst p error against transient noise, input, output and supply coupling (54 judged points each) | -0.0185 (o2bb2ai_1 B1 at 0.537 V), -0.0116 (mux2i_1 A0 at 0.837 V), +0.0280 (mux2i_1 S at 0.537 V) | -0.0154 (nand3b_4 C at 0.837 V), +0.0191 (mux2i_1 S at 0.537 V), +0.0183 (mux2i_1 A1 at 0.537 V, 55 points) | 0.03 | `bin/mazarc pnoise` on the twelve cells (reports/pnoise_tt_025C_1v80.md) |
 | supplies at which input coupling is validated | 0.537 V and 0.837 V | 0.537 V and 0.837 V | | `bin/mazarc pnoise` on the twelve cells |
 | E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 17.1% with leakage, 14.3% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells |
@@ -120,10 +120,10 @@ Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corn
 | worst unseen point, share of the bound (5% or 2 ps) | 0.55 (mux2i_1 A0 to Y cell_fall, -4.26 ps on 154.34 ps) | 0.44 (mux2i_1 A0 to Y cell_fall, -7.01 ps on 319.45 ps) | 0.33 (mux2i_1 S to Y fall_transition, +0.99 ps on 60.15 ps) | 0.52 (einvp_1 TE to Z disable cell_rise, +1.04 ps on 17.48 ps) | 0.45 (nand3b_4 C to Y cell_fall, -0.90 ps on 36.69 ps) | 0.53 (einvp_1 TE to Z cell_fall, -1.21 ps on 45.39 ps) | 1 |
 | worst Vm playback error (mV) | -0.16 (mux2i_1 S to Y) | -0.22 (mux2i_1 S to Y) | noise not built | noise not built | -0.06 (o2bb2ai_1 B2 to Y) | -0.15 (mux2i_1 S to Y) | 15 |
 | worst p against transient noise | +0.0280 (mux2i_1 S to Y, supply) | +0.0191 (mux2i_1 S to Y, output) | noise not built | noise not built | +0.0247 (nand3b_4 B to Y, supply) | +0.0274 (nand3b_4 B to Y, supply) | 0.03 |
-| worst noise immunity playback error, side model (`bin/mazarc playback` on 91a2080) | +2.48% (nand3b_4 B to Y) | +2.52% (mux2i_1 S to Y) | noise not built | noise not built | +2.73% (o2bb2ai_1 A1_N to Y) | +2.47% (o2bb2ai_1 A2_N to Y) | 5% |
-| worst noise immunity error, written Liberty read linearly (the same run) | +2.96% (o2bb2ai_1 A2_N to Y) | +2.73% (xnor2_1 B to Y) | noise not built | noise not built | +3.01% (xnor2_1 B to Y) | +3.10% (o2bb2ai_1 A2_N to Y) | 5% |
+| worst noise immunity playback error, side model (`bin/mazarc playback` on 91a2080, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.48% (nand3b_4 B to Y) | +2.52% (mux2i_1 S to Y) | noise not built | noise not built | +2.73% (o2bb2ai_1 A1_N to Y) | +2.47% (o2bb2ai_1 A2_N to Y) | 5% |
+| worst noise immunity error, written Liberty read linearly (the same run, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.96% (o2bb2ai_1 A2_N to Y) | +2.73% (xnor2_1 B to Y) | noise not built | noise not built | +3.01% (xnor2_1 B to Y) | +3.19% (mux2i_1 S to Y) | 5% |
 | worst timed path against ngspice (yosys/compare_select.v) | +5.00% | +4.54% | +5.34% | +3.93% | +4.68% | +4.13% | 10% |
-| side models left out (signoff/pending) | none | none | all: no noise stage at ss | all: no noise stage at ss | mux2i_1 (Vm playback deck) | mux2i_1 (p, 0.0301) | |
+| side models left out (signoff/pending) | none | none | all: no noise stage at ss | all: no noise stage at ss | mux2i_1 (Vm playback deck) | none | |
 
 What is left out, and why, stands in signoff/pending with its measured error. At ss the kit's tables are slower than the Liberty written here by a median 26.8% (hd) and 30.6% (hdll) where tt gives 9.6% and 13.5% and ff 2.8% faster and 7.4% slower, every cell the same way, while signoff's own runs agree with the hd tables at ss. The hdll tables at ss and ff disagree with signoff's runs where its hvt PMOS matters, because signoff runs ngspice in the compatibility mode hsa that the kit's spinit sets and Mazarc's decks run in ngspice's default mode: the same inv_8 deck gives 71.98 ps in the default mode and 80.07 ps in hsa at ss (mazarc:decks:ngbehavior_hsa).
 

@@ -304,6 +304,42 @@ The side model read in 1/width and linearly in load.
 | hdll | o2bb2ai_1 | B2 to Y | A1_N&!A2_N&!B1 | high | 0.1465 | 0.008063 | 1741.8 | 1738.6 | +0.18% | pass |
 | hdll | o2bb2ai_1 | B2 to Y | A1_N&!A2_N&!B1 | high | 3.795 | 0.003083 | 1090.3 | 1090.2 | +0.01% | pass |
 | hdll | o2bb2ai_1 | B2 to Y | A1_N&!A2_N&!B1 | high | 0.4944 | 0.006166 | 1153.9 | 1150.2 | +0.32% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | low | 0.07632 | 0.008193 | 1726.8 | 1721.5 | +0.31% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | low | 3.559 | 0.003133 | 877.6 | 876.9 | +0.07% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | low | 0.3204 | 0.006266 | 1000.2 | 999.8 | +0.04% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | high | 0.1404 | 0.008193 | 1734.7 | 1732.9 | +0.10% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | high | 3.78 | 0.003133 | 1071.5 | 1071.2 | +0.03% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | high | 0.4808 | 0.006266 | 1146.0 | 1142.6 | +0.30% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | low | 0.0669 | 0.008193 | 1706.9 | 1701.5 | +0.32% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | low | 3.511 | 0.003133 | 877.3 | 876.9 | +0.04% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | low | 0.2933 | 0.006266 | 988.0 | 988.3 | -0.03% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | high | 0.1509 | 0.008193 | 1748.5 | 1746.2 | +0.13% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | high | 3.805 | 0.003133 | 1071.5 | 1071.2 | +0.03% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | high | 0.5042 | 0.006266 | 1147.5 | 1144.5 | +0.27% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | low | 0.07677 | 0.008193 | 1722.8 | 1717.7 | +0.30% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | low | 3.561 | 0.003133 | 877.6 | 876.9 | +0.07% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | low | 0.3216 | 0.006266 | 999.7 | 999.8 | -0.01% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | high | 0.1397 | 0.008193 | 1739.2 | 1736.7 | +0.14% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | high | 3.777 | 0.003133 | 1071.5 | 1071.2 | +0.03% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | high | 0.479 | 0.006266 | 1147.0 | 1143.5 | +0.30% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | low | 0.0669 | 0.008193 | 1709.1 | 1703.4 | +0.34% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | low | 3.511 | 0.003133 | 877.3 | 876.9 | +0.04% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | low | 0.2933 | 0.006266 | 988.0 | 988.3 | -0.03% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | high | 0.1509 | 0.008193 | 1747.3 | 1745.3 | +0.11% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | high | 3.805 | 0.003133 | 1071.5 | 1071.2 | +0.03% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | high | 0.5042 | 0.006266 | 1147.5 | 1144.5 | +0.27% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | low | 0.1194 | 0.01834 | 1790.9 | 1760.5 | +1.72% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | low | 3.736 | 0.00619 | 890.5 | 890.3 | +0.03% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | low | 0.2996 | 0.015 | 1102.5 | 1102.6 | -0.01% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | high | 0.2521 | 0.01762 | 1759.8 | 1723.4 | +2.11% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | high | 4.003 | 0.00619 | 1061.3 | 1061.6 | -0.03% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | high | 0.6529 | 0.01095 | 1129.5 | 1126.4 | +0.27% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | low | 0.2403 | 0.01869 | 1689.7 | 1654.8 | +2.11% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | low | 3.992 | 0.00619 | 895.5 | 896.0 | -0.05% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | low | 0.4091 | 0.015 | 940.4 | 939.8 | +0.07% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | high | 0.1337 | 0.01834 | 1779.3 | 1751.0 | +1.62% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | high | 3.784 | 0.00619 | 1055.9 | 1055.9 | +0.00% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | high | 0.2514 | 0.015 | 1138.3 | 1136.9 | +0.12% | pass |
 | hdll | xnor2_1 | A to Y | !B | low | 0.1146 | 0.01735 | 1782.4 | 1753.9 | +1.63% | pass |
 | hdll | xnor2_1 | A to Y | !B | low | 3.722 | 0.005859 | 890.4 | 890.3 | +0.02% | pass |
 | hdll | xnor2_1 | A to Y | !B | low | 0.2902 | 0.0142 | 1098.6 | 1098.8 | -0.02% | pass |
@@ -703,6 +739,66 @@ The noise_immunity groups of the written Liberty (build/liberty) read linearly i
 | hdll | o2bb2ai_1 | B2 to Y | A1_N&!A2_N&!B1 | high | 0.4944 | 0.006166 | table | 1158.9 | 1150.2 | +0.76% | pass |
 | hdll | o2bb2ai_1 | B2 to Y | A1_N&!A2_N&!B1 | high | 0.1586 | 0.008063 | table | 1691.3 | 1671.0 | +1.21% | pass |
 | hdll | o2bb2ai_1 | B2 to Y | A1_N&!A2_N&!B1 | high | 0.2301 | 0.003083 | table | 1211.2 | 1195.0 | +1.36% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | low | 0.07632 | 0.008193 | table | 1747.7 | 1721.5 | +1.52% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | low | 3.559 | 0.003133 | table | 877.8 | 876.9 | +0.10% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | low | 0.3204 | 0.006266 | table | 1010.6 | 999.8 | +1.09% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | low | 0.0838 | 0.008193 | table | 1663.6 | 1632.0 | +1.94% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | low | 0.1102 | 0.003133 | table | 1172.8 | 1168.3 | +0.39% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | high | 0.1404 | 0.008193 | table | 1749.4 | 1732.9 | +0.95% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | high | 3.78 | 0.003133 | table | 1071.6 | 1071.2 | +0.04% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | high | 0.4808 | 0.006266 | table | 1151.3 | 1142.6 | +0.76% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | high | 0.1522 | 0.008193 | table | 1684.9 | 1665.3 | +1.17% | pass |
+| hdll | mux2i_1 | A0 to Y | !A1&!S | high | 0.2218 | 0.003133 | table | 1191.2 | 1176.9 | +1.22% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | low | 0.0669 | 0.008193 | table | 1728.1 | 1701.5 | +1.56% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | low | 3.511 | 0.003133 | table | 877.4 | 876.9 | +0.05% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | low | 0.2933 | 0.006266 | table | 998.1 | 988.3 | +0.99% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | low | 0.07365 | 0.008193 | table | 1643.8 | 1612.0 | +1.97% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | low | 0.09754 | 0.003133 | table | 1119.7 | 1115.9 | +0.33% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | high | 0.1509 | 0.008193 | table | 1763.2 | 1746.2 | +0.97% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | high | 3.805 | 0.003133 | table | 1071.5 | 1071.2 | +0.03% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | high | 0.5042 | 0.006266 | table | 1153.2 | 1144.5 | +0.76% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | high | 0.1633 | 0.008193 | table | 1698.0 | 1678.6 | +1.16% | pass |
+| hdll | mux2i_1 | A0 to Y | A1&!S | high | 0.2362 | 0.003133 | table | 1212.4 | 1195.9 | +1.38% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | low | 0.07677 | 0.008193 | table | 1743.6 | 1717.7 | +1.51% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | low | 3.561 | 0.003133 | table | 877.8 | 876.9 | +0.10% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | low | 0.3216 | 0.006266 | table | 1010.0 | 999.8 | +1.03% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | low | 0.08428 | 0.008193 | table | 1659.7 | 1628.2 | +1.94% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | low | 0.1108 | 0.003133 | table | 1171.0 | 1166.4 | +0.40% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | high | 0.1397 | 0.008193 | table | 1754.1 | 1736.7 | +1.00% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | high | 3.777 | 0.003133 | table | 1071.6 | 1071.2 | +0.04% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | high | 0.479 | 0.006266 | table | 1152.3 | 1143.5 | +0.76% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | high | 0.1513 | 0.008193 | table | 1688.9 | 1669.1 | +1.19% | pass |
+| hdll | mux2i_1 | A1 to Y | !A0&S | high | 0.2208 | 0.003133 | table | 1192.3 | 1176.9 | +1.31% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | low | 0.0669 | 0.008193 | table | 1730.5 | 1703.4 | +1.59% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | low | 3.511 | 0.003133 | table | 877.4 | 876.9 | +0.05% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | low | 0.2933 | 0.006266 | table | 998.1 | 988.3 | +0.99% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | low | 0.07365 | 0.008193 | table | 1645.7 | 1613.0 | +2.03% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | low | 0.09754 | 0.003133 | table | 1119.8 | 1115.9 | +0.34% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | high | 0.1509 | 0.008193 | table | 1761.9 | 1745.3 | +0.95% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | high | 3.805 | 0.003133 | table | 1071.5 | 1071.2 | +0.03% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | high | 0.5042 | 0.006266 | table | 1153.2 | 1144.5 | +0.76% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | high | 0.1633 | 0.008193 | table | 1697.0 | 1677.7 | +1.15% | pass |
+| hdll | mux2i_1 | A1 to Y | A0&S | high | 0.2362 | 0.003133 | table | 1212.2 | 1195.9 | +1.36% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | low | 0.1194 | 0.01834 | table | 1798.6 | 1760.5 | +2.16% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | low | 3.736 | 0.00619 | table | 891.0 | 890.3 | +0.09% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | low | 0.2996 | 0.015 | table | 1108.0 | 1102.6 | +0.49% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | low | 0.1235 | 0.01834 | table | 1737.5 | 1698.6 | +2.29% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | low | 0.1441 | 0.00619 | table | 1137.6 | 1135.0 | +0.23% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | high | 0.2521 | 0.01762 | table | 1764.9 | 1723.4 | +2.41% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | high | 4.003 | 0.00619 | table | 1061.5 | 1061.6 | -0.01% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | high | 0.6529 | 0.01095 | table | 1139.8 | 1126.4 | +1.19% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | high | 0.2591 | 0.01762 | table | 1718.0 | 1679.6 | +2.29% | pass |
+| hdll | mux2i_1 | S to Y | !A0&A1 | high | 0.2948 | 0.00619 | table | 1186.9 | 1183.5 | +0.29% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | low | 0.2403 | 0.01869 | table | 1694.6 | 1654.8 | +2.40% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | low | 3.992 | 0.00619 | table | 895.6 | 896.0 | -0.04% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | low | 0.4091 | 0.015 | table | 941.3 | 939.8 | +0.16% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | low | 0.2434 | 0.01869 | table | 1610.3 | 1560.6 | +3.19% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | low | 0.2586 | 0.00619 | table | 953.5 | 952.1 | +0.15% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | high | 0.1337 | 0.01834 | table | 1782.3 | 1751.0 | +1.79% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | high | 3.784 | 0.00619 | table | 1055.9 | 1055.9 | +0.00% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | high | 0.2514 | 0.015 | table | 1140.5 | 1136.9 | +0.32% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | high | 0.1356 | 0.01834 | table | 1736.3 | 1705.3 | +1.82% | pass |
+| hdll | mux2i_1 | S to Y | A0&!A1 | high | 0.1454 | 0.00619 | table | 1205.7 | 1202.6 | +0.26% | pass |
 | hdll | xnor2_1 | A to Y | !B | low | 0.1146 | 0.01735 | table | 1790.1 | 1753.9 | +2.07% | pass |
 | hdll | xnor2_1 | A to Y | !B | low | 3.722 | 0.005859 | table | 890.9 | 890.3 | +0.07% | pass |
 | hdll | xnor2_1 | A to Y | !B | low | 0.2902 | 0.0142 | table | 1104.1 | 1098.8 | +0.48% | pass |
@@ -796,19 +892,19 @@ The noise_immunity groups of the written Liberty (build/liberty) read linearly i
 | hdll | inv_8 | A to Y | (none) | high | 0.115 | 0.02509 | table | 1181.6 | 1162.6 | +1.63% | pass |
 
 The worst hd point is hd xnor2_1 B to Y when A, input high, 0.1063 ns, 0.01376 pF: table 1.6732 V, fresh 1.6244 V, +3.01%.
-The worst hdll point is hdll o2bb2ai_1 A2_N to Y when A1_N&B1&!B2, input low, 0.0817 ns, 0.008918 pF: table 1.6688 V, fresh 1.6187 V, +3.10%.
+The worst hdll point is hdll mux2i_1 S to Y when A0&!A1, input low, 0.2434 ns, 0.01869 pF: table 1.6103 V, fresh 1.5606 V, +3.19%.
 
 ## Cost
 
 | figure | value |
 |---|---|
-| curves | 84 |
-| bisections | 8483 |
-| glitch transients | 78350 |
+| curves | 96 |
+| bisections | 9538 |
+| glitch transients | 88292 |
 | brackets from neighbours that had to be widened | 0 |
-| decks | 259 |
-| deck CPU time (s) | 1793 |
-| stage wall time (s) | 614 |
+| decks | 33 |
+| deck CPU time (s) | 214 |
+| stage wall time (s) | 126 |
 
 The tables were made by `bin/mazarc immunity -corner ff_100C_1v95`, and decks found in the deck cache count no time.
 

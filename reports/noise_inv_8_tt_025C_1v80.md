@@ -59,19 +59,19 @@ The worst hd error is -0.04 mV, on A to Y at 1.137 V. The worst hdll error is -0
 | library | arc | when | table | points | worst error | at Vdd, sigma, sigma_p (V) | result |
 |---|---|---|---|---|---|---|---|
 | hd | A to Y | (none) | p_thermal | 16 | -0.00395 | 0.512, 0.125, 0.55 | pass |
-| hd | A to Y | (none) | p_supply | 16 | 0.00064 | 0.512, 0.325, 0.15 | pass |
+| hd | A to Y | (none) | p_supply | 16 | 0.00065 | 0.512, 0.125, 0.55 | pass |
 | hdll | A to Y | (none) | p_thermal | 16 | -0.00459 | 0.512, 0.125, 0.55 | pass |
-| hdll | A to Y | (none) | p_supply | 16 | -0.00123 | 1.137, 0.325, 0.15 | pass |
+| hdll | A to Y | (none) | p_supply | 16 | 0.00081 | 0.512, 0.125, 0.55 | pass |
 
 ## p table grids
 
-| library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a V_mp range |
+| library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a crossing range |
 |---|---|---|---|---|---|---|---|
 | hd | A to Y | (none) | p_thermal | 34 x 17 | -0.00414 | 0.525, 0.125 | 0 |
 | hd | A to Y | (none) | p_supply | 34 x 19 x 12 | -0.00402 | 0.325, 0.0875, 0.025 | 0 |
 | hdll | A to Y | (none) | p_thermal | 34 x 17 | -0.00472 | 0.525, 0.125 | 0 |
-| hdll | A to Y | (none) | p_supply | 34 x 20 x 12 | -0.00482 | 0.675, 0.05625, 0.15 | 0 |
+| hdll | A to Y | (none) | p_supply | 34 x 20 x 13 | -0.00330 | 0.325, 0.08125, 0.125 | 0 |
 
-The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between a Vdd where the output flips and one where it does not is judged against both ends of its V_mp range, and that Vdd interval is not split.
+The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between two supplies whose output crosses Vm unequally often is judged against both ends of its crossing range, and that Vdd interval is not split.
 
-Made by `bin/mazarc vm -corner tt_025C_1v80` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. V_mp is the rise of VPWR and the n-well above the nominal Vdd at which the output leaves its state, read against Vm, with the related pin low or high and the side inputs at their nominal levels, searched up to 3 V. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV. The p read-back reads both p tables at the same supplies and at sigma, sigma_p of (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, and each must agree within 0.03 with p computed afresh from the side model's own Vm and V_mp.
+Made by `bin/mazarc vm -corner tt_025C_1v80` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. V_mp is the rise of VPWR and the n-well above the nominal Vdd at which the output leaves its state, read against Vm, with the related pin low or high and the side inputs at their nominal levels, searched up to 3 V. An output that comes back and flips again keeps those later crossings in the side model (vmp_return and vmp_again). The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV. The p read-back reads both p tables at the same supplies and at sigma, sigma_p of (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, and each must agree within 0.03 with p computed afresh from the side model's own Vm and crossings.

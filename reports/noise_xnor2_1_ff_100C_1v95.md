@@ -200,43 +200,43 @@ The worst hd error is -0.06 mV, on B to Y at 1.537 V. The worst hdll error is -0
 | library | arc | when | table | points | worst error | at Vdd, sigma, sigma_p (V) | result |
 |---|---|---|---|---|---|---|---|
 | hd | A to Y | !B | p_thermal | 16 | -0.00417 | 0.512, 0.125, 0.55 | pass |
-| hd | A to Y | !B | p_supply | 16 | -0.00126 | 1.137, 0.325, 0.15 | pass |
+| hd | A to Y | !B | p_supply | 16 | 0.00087 | 0.512, 0.125, 0.55 | pass |
 | hd | A to Y | B | p_thermal | 16 | -0.00411 | 0.512, 0.125, 0.55 | pass |
-| hd | A to Y | B | p_supply | 16 | 0.00060 | 0.512, 0.125, 0.55 | pass |
+| hd | A to Y | B | p_supply | 16 | 0.00108 | 0.512, 0.125, 0.55 | pass |
 | hd | B to Y | !A | p_thermal | 16 | -0.00413 | 0.512, 0.125, 0.55 | pass |
-| hd | B to Y | !A | p_supply | 16 | -0.00126 | 1.137, 0.325, 0.15 | pass |
+| hd | B to Y | !A | p_supply | 16 | 0.00091 | 0.512, 0.125, 0.55 | pass |
 | hd | B to Y | A | p_thermal | 16 | -0.00427 | 0.512, 0.125, 0.55 | pass |
-| hd | B to Y | A | p_supply | 16 | -0.00059 | 1.537, 0.325, 0.15 | pass |
+| hd | B to Y | A | p_supply | 16 | 0.00104 | 0.512, 0.125, 0.55 | pass |
 | hdll | A to Y | !B | p_thermal | 16 | -0.00340 | 0.512, 0.125, 0.55 | pass |
-| hdll | A to Y | !B | p_supply | 16 | -0.00127 | 1.137, 0.325, 0.15 | pass |
+| hdll | A to Y | !B | p_supply | 16 | 0.00087 | 0.512, 0.125, 0.55 | pass |
 | hdll | A to Y | B | p_thermal | 16 | -0.00337 | 0.512, 0.125, 0.55 | pass |
-| hdll | A to Y | B | p_supply | 16 | -0.00059 | 1.537, 0.325, 0.15 | pass |
+| hdll | A to Y | B | p_supply | 16 | 0.00100 | 0.512, 0.125, 0.55 | pass |
 | hdll | B to Y | !A | p_thermal | 16 | -0.00339 | 0.512, 0.125, 0.55 | pass |
-| hdll | B to Y | !A | p_supply | 16 | -0.00127 | 1.137, 0.325, 0.15 | pass |
+| hdll | B to Y | !A | p_supply | 16 | 0.00089 | 0.512, 0.125, 0.55 | pass |
 | hdll | B to Y | A | p_thermal | 16 | -0.00369 | 0.512, 0.125, 0.55 | pass |
-| hdll | B to Y | A | p_supply | 16 | -0.00059 | 1.537, 0.325, 0.15 | pass |
+| hdll | B to Y | A | p_supply | 16 | 0.00100 | 0.512, 0.125, 0.55 | pass |
 
 ## p table grids
 
-| library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a V_mp range |
+| library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a crossing range |
 |---|---|---|---|---|---|---|---|
 | hd | A to Y | !B | p_thermal | 34 x 17 | -0.00433 | 0.525, 0.125 | 0 |
-| hd | A to Y | !B | p_supply | 34 x 20 x 11 | -0.00482 | 0.725, 0.05625, 0.15 | 190 |
+| hd | A to Y | !B | p_supply | 34 x 20 x 13 | 0.00409 | 0.325, 0.05625, 0.25 | 228 |
 | hd | A to Y | B | p_thermal | 34 x 17 | -0.00427 | 0.525, 0.125 | 0 |
-| hd | A to Y | B | p_supply | 34 x 20 x 13 | -0.00359 | 0.325, 0.0875, 0.0125 | 228 |
+| hd | A to Y | B | p_supply | 36 x 21 x 15 | 0.00331 | 0.3875, 0.05625, 0.35 | 560 |
 | hd | B to Y | !A | p_thermal | 34 x 17 | -0.00429 | 0.525, 0.125 | 0 |
-| hd | B to Y | !A | p_supply | 34 x 20 x 11 | -0.00483 | 0.725, 0.05625, 0.15 | 190 |
+| hd | B to Y | !A | p_supply | 34 x 20 x 13 | 0.00445 | 0.325, 0.05625, 0.25 | 228 |
 | hd | B to Y | A | p_thermal | 34 x 17 | -0.00442 | 0.525, 0.125 | 0 |
-| hd | B to Y | A | p_supply | 34 x 20 x 13 | 0.00310 | 0.325, 0.05625, 0.25 | 228 |
+| hd | B to Y | A | p_supply | 35 x 22 x 14 | -0.00462 | 0.375, 0.1125, 0.125 | 546 |
 | hdll | A to Y | !B | p_thermal | 34 x 17 | -0.00374 | 0.575, 0.125 | 0 |
-| hdll | A to Y | !B | p_supply | 34 x 19 x 11 | -0.00482 | 0.725, 0.05625, 0.15 | 0 |
+| hdll | A to Y | !B | p_supply | 35 x 20 x 13 | 0.00465 | 0.3625, 0.05625, 0.25 | 0 |
 | hdll | A to Y | B | p_thermal | 34 x 17 | -0.00372 | 0.575, 0.125 | 0 |
-| hdll | A to Y | B | p_supply | 34 x 19 x 12 | -0.00406 | 0.425, 0.05625, 0.075 | 198 |
+| hdll | A to Y | B | p_supply | 36 x 20 x 14 | -0.00379 | 0.375, 0.1125, 0.125 | 494 |
 | hdll | B to Y | !A | p_thermal | 34 x 17 | -0.00374 | 0.575, 0.125 | 0 |
-| hdll | B to Y | !A | p_supply | 34 x 19 x 11 | -0.00482 | 0.725, 0.05625, 0.15 | 180 |
+| hdll | B to Y | !A | p_supply | 35 x 20 x 14 | -0.00381 | 0.375, 0.1125, 0.125 | 247 |
 | hdll | B to Y | A | p_thermal | 34 x 17 | -0.00391 | 0.575, 0.125 | 0 |
-| hdll | B to Y | A | p_supply | 34 x 20 x 12 | -0.00437 | 0.375, 0.05625, 0.075 | 0 |
+| hdll | B to Y | A | p_supply | 36 x 20 x 14 | -0.00391 | 0.375, 0.1125, 0.125 | 247 |
 
-The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between a Vdd where the output flips and one where it does not is judged against both ends of its V_mp range, and that Vdd interval is not split.
+The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between two supplies whose output crosses Vm unequally often is judged against both ends of its crossing range, and that Vdd interval is not split.
 
-Made by `bin/mazarc vm -corner ff_100C_1v95` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. V_mp is the rise of VPWR and the n-well above the nominal Vdd at which the output leaves its state, read against Vm, with the related pin low or high and the side inputs at their nominal levels, searched up to 3 V. The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV. The p read-back reads both p tables at the same supplies and at sigma, sigma_p of (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, and each must agree within 0.03 with p computed afresh from the side model's own Vm and V_mp.
+Made by `bin/mazarc vm -corner ff_100C_1v95` from the side models of `bin/mazarc noise`. VIL and VIH are the unity-gain points of a DC sweep of the related pin in 1 mV steps, Vm is the crossing of Vout and Vin between them, NML is VIL - VOL and NMH is VOH - VIH. V_mp is the rise of VPWR and the n-well above the nominal Vdd at which the output leaves its state, read against Vm, with the related pin low or high and the side inputs at their nominal levels, searched up to 3 V. An output that comes back and flips again keeps those later crossings in the side model (vmp_return and vmp_again). The playback solves Vm again by a bisection between VIL and VIH at supplies off the 50 mV grid, and each point must agree with the side model within 15 mV. The p read-back reads both p tables at the same supplies and at sigma, sigma_p of (0.125, 0.55), (0.325, 0.15), (0.575, 0.35) and (0.775, 0.75) V, and each must agree within 0.03 with p computed afresh from the side model's own Vm and crossings.

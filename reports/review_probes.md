@@ -149,3 +149,33 @@ The probe builds the p deck of hd xnor2_1 at 0.837 V with the points of the CI s
 |---|---|---|---|---|
 | check | hold/5 | 100 | 1 of 2800 | 153 of 2800 |
 | default tolerance | hold/5 | 7 | 6 of 2800 | 31 of 2800 |
+
+## Supply p against a DC integration
+
+| corner | library | Vdd | judged points | misses over 0.03 | worst error (table - DC) | at |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | hd | 0.3 to 0.35 V | 6967 | 1135 | +0.0907 | hd mux2i_1 S to Y when A0&!A1 at 0.3 V, sigma 0.05 V, sigma_p 0.15 V |
+| tt_025C_1v80 | hd | 0.4 to 0.45 V | 8999 | 196 | +0.0520 | hd mux2i_1 A0 to Y when A1&!S at 0.4 V, sigma 0.05 V, sigma_p 0.2 V |
+| tt_025C_1v80 | hd | 0.5 to 0.6 V | 15048 | 0 | +0.0273 | hd mux2i_1 A1 to Y when A0&S at 0.5 V, sigma 0.05 V, sigma_p 0.3 V |
+| tt_025C_1v80 | hd | 0.65 to 1.0 V | 39567 | 0 | -0.0168 | hd mux2i_1 A0 to Y when !A1&!S at 0.65 V, sigma 0.55 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hd | above 1.0 V | 64728 | 0 | +0.0110 | hd xnor2_1 A to Y when B at 1.05 V, sigma 0.2 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hdll | 0.3 to 0.35 V | 7274 | 88 | +0.0424 | hdll mux2i_1 A0 to Y when A1&!S at 0.3 V, sigma 0.05 V, sigma_p 0.15 V |
+| tt_025C_1v80 | hdll | 0.4 to 0.45 V | 9550 | 0 | -0.0180 | hdll einvp_1 A to Z when TE at 0.4 V, sigma 0.35 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hdll | 0.5 to 0.6 V | 16058 | 0 | -0.0191 | hdll mux2i_1 A0 to Y when !A1&!S at 0.5 V, sigma 0.35 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hdll | 0.65 to 1.0 V | 42722 | 0 | -0.0147 | hdll mux2i_1 A0 to Y when !A1&!S at 0.65 V, sigma 0.5 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hdll | above 1.0 V | 69564 | 0 | +0.0119 | hdll xnor2_1 A to Y when B at 1.05 V, sigma 0.2 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hd | 0.3 to 0.35 V | 5858 | 0 | -0.0262 | hd einvp_1 A to Z when TE at 0.3 V, sigma 0.35 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hd | 0.4 to 0.45 V | 7906 | 0 | -0.0197 | hd einvp_1 A to Z when TE at 0.4 V, sigma 0.4 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hd | 0.5 to 0.6 V | 13409 | 0 | +0.0176 | hd xnor2_1 A to Y when B at 0.6 V, sigma 0.05 V, sigma_p 0.7 V |
+| ff_100C_1v95 | hd | 0.65 to 1.0 V | 34978 | 0 | +0.0215 | hd xnor2_1 A to Y when B at 0.85 V, sigma 0.1 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hd | above 1.0 V | 56557 | 0 | +0.0173 | hd xnor2_1 A to Y when B at 1.05 V, sigma 0.225 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hdll | 0.3 to 0.35 V | 7174 | 0 | -0.0292 | hdll einvp_1 A to Z when TE at 0.3 V, sigma 0.45 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hdll | 0.4 to 0.45 V | 10147 | 0 | +0.0213 | hdll o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 0.4 V, sigma 0.1 V, sigma_p 0.4 V |
+| ff_100C_1v95 | hdll | 0.5 to 0.6 V | 17639 | 0 | +0.0184 | hdll xnor2_1 A to Y when B at 0.5 V, sigma 0.1 V, sigma_p 0.5 V |
+| ff_100C_1v95 | hdll | 0.65 to 1.0 V | 45680 | 0 | +0.0199 | hdll o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 0.85 V, sigma 0.15 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hdll | above 1.0 V | 73584 | 0 | +0.0164 | hdll xnor2_1 A to Y when B at 1.05 V, sigma 0.2 V, sigma_p 0.8 V |
+
+    tclsh tests/cases/review/supply_dc.tcl BUILD tt_025C_1v80
+    tclsh tests/cases/review/supply_dc.tcl BUILD ff_100C_1v95
+
+BUILD was a clone of the working tree of 2026-12-22 after `bin/mazarc noise` at tt and ff, and after a second `bin/mazarc noise -libs hdll -cells mux2i_1` at ff with that cell's row taken out of signoff/pending. The probe compares the p_supply table of every combinational arc state at its grid points with p integrated over the supply noise from DC sweeps of VPWR and the n-well (-2.5 V to Vdd + 3 V in 10 mV steps), and a point is judged where either p lies between 0.6 and 0.95. It is a DC check only, and p under transient noise is checked by bin/mazarc pnoise. At tt every miss lies at 0.45 V or below (1419 of 280477 judged points), and at ff none of 272932 judged points misses, with hd mux2i_1 printed as absent because signoff/pending leaves its side model out at ff. Each run takes about 5 min on one core.
