@@ -514,6 +514,22 @@ proc ::mazarc::sidemodel::p_axis {path child axis vdd no_pair context} {
     }
 }
 
+# the 1-D table KIND over supplies of the vm axis VDD: its group, and the position on the axis, the
+# supply and the value of each entry
+proc ::mazarc::sidemodel::axis_entries {path group kind vdd context} {
+    set table [table $path $group $kind $context 1]
+    set child [dict get $table group]
+    set placed {}
+    foreach point [dict get $table index_1] value [dict get $table values] {
+        set at [lsearch -exact -real $vdd $point]
+        if {$at < 0} {
+            error "$path:[attribute_line $path $child index_1]: $context $kind index_1 point [value $point] V is not on the vm index_1"
+        }
+        lappend placed [list $at $point $value]
+    }
+    list $child $placed
+}
+
 # V_mp of one output state over the vm axis, with none where no_flip_STATE_vdd lists the Vdd
 proc ::mazarc::sidemodel::read_vmp {path group state vdd context} {
     set kind vmp_$state
@@ -521,13 +537,9 @@ proc ::mazarc::sidemodel::read_vmp {path group state vdd context} {
     set none [numbers $path $group $list_key $context [text $path $group $list_key $context]]
     set figures {}
     if {[llength [children $group $kind]]} {
-        set table [table $path $group $kind $context 1]
-        set child [dict get $table group]
-        foreach point [dict get $table index_1] vmp [dict get $table values] {
-            set at [lsearch -exact -real $vdd $point]
-            if {$at < 0} {
-                error "$path:[attribute_line $path $child index_1]: $context $kind index_1 point [value $point] V is not on the vm index_1"
-            }
+        lassign [axis_entries $path $group $kind $vdd $context] child placed
+        foreach entry $placed {
+            lassign $entry at point vmp
             if {$vmp <= 0.0} {
                 error "$path:[attribute_line $path $child values]: $context $kind value [value $vmp] at Vdd [value $point] V is not positive"
             }
@@ -568,13 +580,9 @@ proc ::mazarc::sidemodel::read_vmp {path group state vdd context} {
         if {![llength [children $group $later]]} {
             continue
         }
-        set table [table $path $group $later $context 1]
-        set child [dict get $table group]
-        foreach point [dict get $table index_1] rise [dict get $table values] {
-            set at [lsearch -exact -real $vdd $point]
-            if {$at < 0} {
-                error "$path:[attribute_line $path $child index_1]: $context $later index_1 point [value $point] V is not on the vm index_1"
-            }
+        lassign [axis_entries $path $group $later $vdd $context] child placed
+        foreach entry $placed {
+            lassign $entry at point rise
             set before [lindex $rises $at]
             if {[llength $before] != $order} {
                 error "$path:[attribute_line $path $child index_1]: $context $later has Vdd [value $point] V, where the output crosses Vm [count [llength $before] time] before it"
