@@ -483,9 +483,17 @@ sigma_a until the supply noise passes its own V_mp, and past it sits on VGND.
 Eq. (26) as printed keeps a flipped low output on VGND with noise sigma_a and
 counts a flipped high output as a coin. Both put p above the transistors once
 sigma_p is a large share of Vdd (tests/noise.test gives 0.7291 against 0.6649
-at 0.537 V, sigma 0.315 V and sigma_p 0.4 V by hand), and the p check's supply
-points with sigma_p at 0.76 to 0.92 of Vdd miss by up to that much with the
-printed terms (Testing).
+at 0.537 V, sigma 0.315 V and sigma_p 0.4 V by hand). With the printed terms,
+the p check at ff on the side models of 91a2080 missed 106 of its 126 supply
+points with sigma_p at 0.76 to 0.92 of Vdd, by up to +0.094 (Testing).
+
+Against a DC integration of both output states over the supply and the output
+noise, on every judged grid point of the tables of the twelve cells
+(tests/cases/review/supply_dc.tcl, reports/review_probes.md), the supply p
+holds 0.03 everywhere at ff and from 0.5 V at tt. At tt 1419 of 280477 judged
+points miss, all at 0.45 V or below, by up to +0.091 (hd mux2i_1 S to Y when
+A0&!A1 at 0.3 V, sigma 0.05 V and sigma_p 0.15 V). The check against
+transient noise tests 0.537 V and 0.837 V.
 
 In both libraries the high output flips only on the positive arcs whose related
 pin drives an inner stage (xnor2_1 A to Y with B high and B to Y with A high,
@@ -666,9 +674,9 @@ latency), a time step from the slower output edge (Timing), a supply where
 Vout meets Vin other than once between the unity-gain points (Noise), a
 playback supply below an arc state's lowest supply with a pair (Checks), and
 an output near its flip height that had not turned back 2 ns after a glitch
-(Noise immunity). After those, the noise of ss still missed: p against
-transient noise at 19 of 109 judged points, mostly at 0.537 V and for supply
-coupling, the p_supply table of four cells in a Vdd interval between a supply
+(Noise immunity). After those, the noise of ss still missed, in a run on
+2026-12-21 with the supply terms of Eq. (26) as printed: p against transient
+noise at 19 of 109 judged points, mostly at 0.537 V and for supply coupling, the p_supply table of four cells in a Vdd interval between a supply
 at which V_mp was found and one at which the output never flipped within 3 V,
 which the refinement does not split, and the Vm playback of one arc state. So
 ``make`` runs the noise stages only at tt and ff (NOISE_CORNERS in the

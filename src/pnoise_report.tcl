@@ -453,8 +453,8 @@ proc ::mazarc::pnoise_report::substitution_table {data} {
     if {![llength $supply]} {
         return [list "No supply coupling point was run, so the substitution was not compared."]
     }
-    set lines [list [row {library cell arc when {Vdd (V)} {sigma (V)} {sigma_p (V)} simulated {Eq. (26)}
-        {Eq. (26) error} substitution {substitution error}}] [rule 12]]
+    set lines [list [row {library cell arc when {Vdd (V)} {sigma (V)} {sigma_p (V)} simulated {side model}
+        {side model error} substitution {substitution error}}] [rule 12]]
     foreach point $supply {
         set simulated [dict get $point simulated]
         lappend lines [row [concat [point_cells $point] [list [dict get $point vdd] [dict get $point sigma] \
@@ -607,7 +607,7 @@ proc ::mazarc::pnoise_report::report {data} {
     lappend lines "## Output states" "" {*}[states_table $data] "" \
         "The low and high columns are the two output states of the formula, each the probability that the output reads correct in that state. They are not gated." ""
     lappend lines "## Supply coupling against the substitution" "" {*}[substitution_table $data] "" \
-        "The substitution puts sigma_a = sqrt(sigma^2 + sigma_p^2) into both terms of the thermal formula, beside Eq. (26) of the side model. Both errors are the analytic p less the simulated p, and neither column of the substitution is gated." ""
+        "The substitution puts sigma_a = sqrt(sigma^2 + sigma_p^2) into both terms of the thermal formula, beside the supply p of the side model (Eq. (26) with the terms of a flipped output from the transistors). Both errors are the analytic p less the simulated p, and neither column of the substitution is gated." ""
     lappend lines "## Error histograms" "" {*}[histogram_lines $data] ""
     lappend lines "## Energy at the simulated p" "" {*}[energy_lines $data] ""
     lappend lines "## Cross-check with trnoise" "" {*}[crosscheck_table $data] "" \

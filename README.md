@@ -66,10 +66,11 @@ The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21,
 | V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8_tt_025C_1v80.md) |
 | worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
 | p table grids after refinement (Vdd by sigma, and by sigma_p), and the worst cell centre against the formula | thermal 34 x 17, -0.0044 (o2bb2ai_1); supply up to 35 x 19 x 13, -0.0047 (mux2i_1) | thermal 34 x 17, -0.0047 (einvp_1); supply up to 35 x 20 x 14, +0.0050 (mux2i_1) | 0.005 | `bin/mazarc noise` on the twelve cells on 2026-12-22 (reports/noise_CELL_CORNER.md) |
-| worst p error against transient noise, input, output and supply coupling (54 judged points each) | -0.0185 (o2bb2ai_1 B1 at 0.537 V), -0.0116 (mux2i_1 A0 at 0.837 V), +0.0280 (mux2i_1 S at 0.537 V) | -0.0154 (nand3b_4 C at 0.837 V), +0.0191 (mux2i_1 S at 0.537 V), +0.0183 (mux2i_1 A1 at 0.537 V, 55 points) | 0.03 | `bin/mazarc pnoise` on the twelve cells (reports/pnoise_tt_025C_1v80.md) |
+| worst p error against transient noise, input, output and supply coupling (54, 54 and 135 judged points, 136 in hdll with the fault's point) | +0.0181 (o2bb2ai_1 A2_N at 0.837 V), -0.0134 (mux2i_1 A0 at 0.837 V), +0.0188 (xnor2_1 B at 0.837 V, sigma_p 0.6333 V) | -0.0181 (mux2i_1 A0 at 0.537 V), -0.0152 (mux2i_1 A1 at 0.837 V), +0.0229 (mux2i_1 S at 0.837 V, sigma_p 0.7667 V) | 0.03 | `bin/mazarc pnoise` on the twelve cells on 2026-12-22 (reports/pnoise_tt_025C_1v80.md) |
+| supply p tables against a DC integration over the transistors, every judged grid point | 1331 of 135309 miss 0.03, all at 0.3 V to 0.45 V, worst +0.0907 (mux2i_1 S to Y at 0.3 V) | 88 of 145168 miss, all at 0.3 V to 0.35 V, worst +0.0424 (mux2i_1 A0 to Y at 0.3 V) | 0.03, not gated | tests/cases/review/supply_dc.tcl on the side models of 2026-12-22 (reports/review_probes.md) |
 | supplies at which input coupling is validated | 0.537 V and 0.837 V | 0.537 V and 0.837 V | | `bin/mazarc pnoise` on the twelve cells |
-| E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 17.1% with leakage, 14.3% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells |
-| the linear_sigma_sum fault's point (hdll inv_8, 0.837 V, sigma 0.283 V, sigma_p 0.274 V) | | table 0.8926 against 0.8950 simulated; with the fault 0.8524, a miss of 0.043 | 0.03 | the fault's own deck (tests/cases/pnoise_fault_points.tcl), run here with the patch applied |
+| E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 16.2% with leakage, 13.2% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells on 2026-12-22 |
+| the linear_sigma_sum fault's point (hdll inv_8, 0.837 V, sigma 0.283 V, sigma_p 0.274 V) | | table 0.8923 against 0.8950 simulated; with the fault 0.8521, a miss of 0.043 | 0.03 | the fault's own deck (tests/cases/pnoise_fault_points.tcl), run on 2026-12-22 with the patch applied |
 | noise immunity tables, 27 combinational arc states at both input levels | 54 tables, widths from 34.1 ps (inv_8, A low) to 297.5 ps (mux2i_1 S to Y when !A0&A1, S high) up to 5 ns on 7 to 11 points, loads from fanout 1 to 4 of the related pin on 3 to 7 points | 54 tables, from 39.2 ps (inv_8) to 314.2 ps (the same mux2i_1 state), 7 to 11 widths, 3 to 6 loads | | `bin/mazarc immunity` on 91a2080 |
 | worst noise immunity playback error, side model read in 1/width, 162 points a library | +2.48% (nand3b_4 B to Y when !A_N&C, B low, 0.09107 ns and 29.72 fF) | +2.52% (mux2i_1 S to Y when A0&!A1, S low, 0.3073 ns and 17.37 fF) | 5% | `bin/mazarc playback` on 91a2080 (reports/immunity_tt_025C_1v80.md) |
 | worst noise immunity error, written Liberty read linearly in width and load, 271 reads a library (side model points, two middles in width a table, and the fixed points) | +2.96% (o2bb2ai_1 A2_N to Y when A1_N&!B1&B2, A2_N low, 0.08837 ns and 7.594 fF) | +2.73% (xnor2_1 B to Y when A, B low, 0.1443 ns and 14.81 fF) | 5% | the same |
@@ -107,11 +108,11 @@ Each lever was also measured on its own, by a cold `bin/mazarc characterise -lib
 
 The noise immunity figures come from one fresh clone on 2026-12-21 that ran `bin/mazarc characterise` and `bin/mazarc noise` at tt and ff on 95304ba, then `bin/mazarc immunity`, `bin/mazarc sample` and `bin/mazarc playback` at each of the two corners on 91a2080, with an empty deck cache. The tt immunity stage ran on five workers beside the ff stage on three. The timing tables and the DC side-model tables it wrote equal the committed ones of the earlier runs, so only the noise immunity tables of the committed Liberty samples and side models changed.
 
-The cold `make` on 04934ef took 3769 s of wall time with six workers: characterise 549 s, offgrid 32 s, paths 83 s, noise 237 s, vm 91 s, pnoise 2745 s, sensitise 7 s, and the two full signoff runs 17 s. Its p check of the twelve cells spent 15909 s of CPU in 49 decks (1312000 instants, 12.1 ms each), and its four o2bb2ai_1 decks ran for 2283 s to 2420 s each.
+The cold `make` on 04934ef took 3769 s of wall time with six workers: characterise 549 s, offgrid 32 s, paths 83 s, noise 237 s, vm 91 s, pnoise 2745 s, sensitise 7 s, and the two full signoff runs 17 s. Its p check of the twelve cells spent 15909 s of CPU in 49 decks (1312000 instants, 12.1 ms each), and its four o2bb2ai_1 decks ran for 2283 s to 2420 s each. The p check of 2026-12-22 at tt, with two more supply points a set, simulated its 49 decks in 15879 s of CPU (1960000 instants, 8.1 ms each) on four workers, beside the ff check on three and other runs, and the committed report judged them again from the cache.
 
 ## Corners
 
-Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corners that both libraries ship (doc/manual.rst, Corners). The figures below come from the stages of `make` run corner by corner as separate commands in one clone on 2026-12-21 (timing on 626087e and 29ddaa1, the later stages on commits up to e524ade), and from the last of those commands on e524ade, which took the decks of the earlier ones from the cache and ran signoff on the full libraries; `make` itself was started once on e524ade and stopped at the p check of ss, whose last deck another command was still running. The kit medians of the corners left out come from the signoff runs on the same Liberty before they were left out, the hdll ff one computed from signoff's reference table of that run. The tt p check is that of the committed report (04934ef), whose decks the later runs took from the cache unchanged. reports/corners.md gives Vm of inv_8 and xnor2_1 at each corner and the median error against the kit's tables.
+Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corners that both libraries ship (doc/manual.rst, Corners). The figures below come from the stages of `make` run corner by corner as separate commands in one clone on 2026-12-21 (timing on 626087e and 29ddaa1, the later stages on commits up to e524ade), and from the last of those commands on e524ade, which took the decks of the earlier ones from the cache and ran signoff on the full libraries; `make` itself was started once on e524ade and stopped at the p check of ss, whose last deck another command was still running. The kit medians of the corners left out come from the signoff runs on the same Liberty before they were left out, the hdll ff one computed from signoff's reference table of that run. The side models of tt and ff and the p checks come from one clone on 2026-12-22, which ran `bin/mazarc noise`, immunity, sample, playback, vm and pnoise at both corners with the DC, glitch and Vm decks of the earlier runs in its cache. reports/corners.md gives Vm of inv_8 and xnor2_1 at each corner and the median error against the kit's tables.
 
 | figure | tt hd | tt hdll | ss hd | ss hdll | ff hd | ff hdll | bound |
 |---|---|---|---|---|---|---|---|
@@ -119,7 +120,7 @@ Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corn
 | median error against the kit's tables | 10.56% | 14.01% | 26.80% | 30.6% | 10.61% | 12.1% | 25% |
 | worst unseen point, share of the bound (5% or 2 ps) | 0.55 (mux2i_1 A0 to Y cell_fall, -4.26 ps on 154.34 ps) | 0.44 (mux2i_1 A0 to Y cell_fall, -7.01 ps on 319.45 ps) | 0.33 (mux2i_1 S to Y fall_transition, +0.99 ps on 60.15 ps) | 0.52 (einvp_1 TE to Z disable cell_rise, +1.04 ps on 17.48 ps) | 0.45 (nand3b_4 C to Y cell_fall, -0.90 ps on 36.69 ps) | 0.53 (einvp_1 TE to Z cell_fall, -1.21 ps on 45.39 ps) | 1 |
 | worst Vm playback error (mV) | -0.16 (mux2i_1 S to Y) | -0.22 (mux2i_1 S to Y) | noise not built | noise not built | -0.06 (o2bb2ai_1 B2 to Y) | -0.15 (mux2i_1 S to Y) | 15 |
-| worst p against transient noise | +0.0280 (mux2i_1 S to Y, supply) | +0.0191 (mux2i_1 S to Y, output) | noise not built | noise not built | +0.0247 (nand3b_4 B to Y, supply) | +0.0274 (nand3b_4 B to Y, supply) | 0.03 |
+| worst p against transient noise (`bin/mazarc pnoise` on 2026-12-22) | +0.0188 (xnor2_1 B to Y, supply) | +0.0229 (mux2i_1 S to Y, supply) | noise not built | noise not built | +0.0261 (xnor2_1 A to Y, supply) | +0.0212 (o2bb2ai_1 A2_N to Y, supply) | 0.03 |
 | worst noise immunity playback error, side model (`bin/mazarc playback` on 91a2080, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.48% (nand3b_4 B to Y) | +2.52% (mux2i_1 S to Y) | noise not built | noise not built | +2.73% (o2bb2ai_1 A1_N to Y) | +2.47% (o2bb2ai_1 A2_N to Y) | 5% |
 | worst noise immunity error, written Liberty read linearly (the same run, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.96% (o2bb2ai_1 A2_N to Y) | +2.73% (xnor2_1 B to Y) | noise not built | noise not built | +3.01% (xnor2_1 B to Y) | +3.19% (mux2i_1 S to Y) | 5% |
 | worst timed path against ngspice (yosys/compare_select.v) | +5.00% | +4.54% | +5.34% | +3.93% | +4.68% | +4.13% | 10% |
@@ -137,9 +138,9 @@ What is left out, and why, stands in signoff/pending with its measured error. At
 | transient points per grid entry | 3.49 | 3.39 | 3.74 |
 | CPU per grid entry (s) | 0.374 | 0.575 | 0.506 |
 | noise immunity deck CPU time (s), width axis judged in 1/width alone | 3426 | 2111 (seven cells, left out) | 4466 |
-| p check CPU time (s) | 15909 (04934ef) | 5977 (eight cells, left out) | 14285 (twelve cells) |
+| p check CPU time (s) | 15879 (twelve cells, 2026-12-22) | 5977 (eight cells, left out) | 10224 (eleven cells, 2026-12-22) |
 
-Judging each width midpoint linearly in width as well took the noise immunity stage from 7550 to 9543 bisections at tt and from 6567 to 8483 at ff, in 1883 s and 1793 s of deck time on 91a2080 (tt on five workers beside ff on three, with empty caches), where the table above gives the earlier stage's CPU times on busier cores. The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 56200 s without the DC noise stages, about 117 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 64%. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
+Judging each width midpoint linearly in width as well took the noise immunity stage from 7550 to 9543 bisections at tt and from 6567 to 8483 at ff, in 1883 s and 1793 s of deck time on 91a2080 (tt on five workers beside ff on three, with empty caches), where the table above gives the earlier stage's CPU times on busier cores. The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 52100 s without the DC noise stages, about 109 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 62%. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
 
 ## Layout
 
