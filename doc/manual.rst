@@ -456,12 +456,15 @@ three crossings in all, and fails on a fourth. A run whose output never crosses
 Vm up to the end of the search records no flip, and one whose output starts on
 the wrong side of Vm fails.
 
-An output can come back. The high output of every positive arc whose related
-pin drives an inner stage flips and returns higher up (hd xnor2_1 B to Y with
-A high at 0.4 V leaves its state at VPWR 0.81 V and is back at 0.92 V,
-tests/noise.test against a sweep in 1 mV steps), and the low output of
-einvp_1 A to Z and of hd mux2i_1 A1 to Y with A0 and S high flips, returns and
-flips again at some supplies. The side model keeps the crossings of each output
+An output can come back. In both libraries the high output flips only on the
+positive arcs whose related pin drives an inner stage (xnor2_1 A to Y with B
+high and B to Y with A high, and the six o2bb2ai_1 states of A1_N and A2_N),
+because that stage's input stays at the nominal Vdd while its supply rises,
+and at the lower supplies it comes back higher up (hd xnor2_1 B to Y with A
+high at 0.4 V leaves its state at VPWR 0.81 V and is back at 0.92 V,
+tests/noise.test against a sweep in 1 mV steps). The low output of einvp_1 A
+to Z and of mux2i_1 A1 to Y with A0 and S high flips, returns and flips again
+at some supplies. The side model keeps the crossings of each output
 state, V_mp first, and the flipped share of the supply samples of a state is
 
     w = sum over its crossings V_k of (-1)^(k+1) 1/2 erfc(V_k/(sqrt(2) sigma_p))
@@ -495,13 +498,9 @@ points miss, all at 0.45 V or below, by up to +0.091 (hd mux2i_1 S to Y when
 A0&!A1 at 0.3 V, sigma 0.05 V and sigma_p 0.15 V). The check against
 transient noise tests 0.537 V and 0.837 V.
 
-In both libraries the high output flips only on the positive arcs whose related
-pin drives an inner stage (xnor2_1 A to Y with B high and B to Y with A high,
-and the six o2bb2ai_1 states of A1_N and A2_N), because that stage's input
-stays at the nominal Vdd while its supply rises. The low output of 20 hd and
-12 hdll states does not flip within the search at the upper supplies (hd
-xnor2_1 A to Y with B high from 1.55 V). Because the search ends 3 V above Vdd,
-a crossing beyond it would move p by no more than
+The low output of 20 hd and 12 hdll states does not flip within the search at
+the upper supplies (hd xnor2_1 A to Y with B high from 1.55 V). Because the
+search ends 3 V above Vdd, a crossing beyond it would move p by no more than
 1/4 erfc(3/(sqrt(2) 0.8)) = 4.4e-5 at the largest sigma_p. A positive arc
 holds its low output with the related pin low. hd nand3b_4 A_N to Y with B and
 C at 1.0 V flips at VPWR 1.99 V with A_N at 0 and never with A_N at 1.0 V, and
