@@ -93,14 +93,15 @@ The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21,
 | cells of yosys/parity_gray.v mapped by Yosys on the CI sample | 4 inv_8, 10 xnor2_1, 2 nand3b_4, 1 einvp_1 | the same | every cell of the sample, proved equal to the RTL | .ci/run on 75869a2 |
 | worst timed path, OpenSTA against ngspice, over 8 paths at both launch edges | -3.45% (g3 through four xnor2_1, xnor2_1 A and nand3b_4 C to hold, launch fall) | -3.75% (the same path) | 10% | .ci/run on 75869a2 |
 | largest change of an arrival with the SDF read back | 0.002 ps | 0.004 ps | 0.5 ps | .ci/run on 75869a2 |
-| worst p error against transient noise at 0.837 V, input, output and supply coupling (5 points each, 6 with the fault's point) | -0.0076, -0.0055, -0.0088 (xnor2_1) | -0.0109, +0.0066, +0.0108 (xnor2_1) | 0.03 | .ci/run on 75869a2 (31 points, 0 misses) |
+| worst p error against transient noise at 0.837 V, input, output and supply coupling (5, 5 and 15 points, 16 in hdll with the fault's point) | -0.0089, -0.0091, +0.0188 (xnor2_1) | -0.0059, -0.0054, +0.0152 (xnor2_1) | 0.03 | .ci/run on 654bfba (51 points, 0 misses) |
 | worst noise immunity playback error, side model read in 1/width, 30 points a library | +2.30% (xnor2_1 B to Y when !A, B low, 0.0922 ns and 12.74 fF) | +2.21% (xnor2_1 B to Y when !A, B low, 0.1085 ns and 14.23 fF) | 5% | .ci/run on 0e2c412 (162 reads, 0 misses) |
 | worst noise immunity error, written Liberty read linearly, 51 reads a library | +2.70% (xnor2_1 B to Y when !A, B low, 0.0922 ns and 12.74 fF) | +2.73% (xnor2_1 B to Y when A, B low, 0.1443 ns and 14.81 fF) | 5% | the same |
-| CI wall time on two cores | 973 s on 0e2c412: unit 34, characterise 333, offgrid 14, paths 44, noise 26, immunity 169 (1951 bisections), playback 26 (102 bisections), vm 5, pnoise 186, sensitise 6, signoff-hd 105, signoff-hdll 25, pending 0 | | 3600 s with 600 s to spare; the noise immunity stages 600 s | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-21 |
+| CI wall time on two cores, three supply points a set | 1466 s on 654bfba: unit 34, characterise 367, offgrid 13, paths 47, noise 30, immunity 177, playback 28, vm 5, pnoise 580 (108 copies), sensitise 10, signoff-hd 148, signoff-hdll 27, pending 0 | | 3600 s with 600 s to spare | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-22 |
+| CI wall time on two cores, one supply point a set | 973 s on 0e2c412: unit 34, characterise 333, offgrid 14, paths 44, noise 26, immunity 169 (1951 bisections), playback 26 (102 bisections), vm 5, pnoise 186, sensitise 6, signoff-hd 105, signoff-hdll 25, pending 0 | | 3600 s with 600 s to spare; the noise immunity stages 600 s | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-21 |
 | CI wall time on two cores, width axis judged in 1/width alone | 2336 s on 2e62587: unit 77, characterise 741, offgrid 32, paths 124, noise 77, immunity 367 (1552 bisections), playback 43 (60 bisections), vm 16, pnoise 559, sensitise 17, signoff-hd 210, signoff-hdll 73, pending 0 | | | the same |
 | CI wall time on two cores before the noise immunity stages | 1663 s on 75869a2: unit 64, characterise 684, offgrid 27, paths 97, noise 81, vm 15, pnoise 461, sensitise 14, signoff-hd 166 (faults 155), signoff-hdll 53 (faults 43), pending 1 | | 2700 s, and 0.7 of fdcc567's 3172 s | the same |
 
-fdcc567 took 3172 s in the same way on the same machine earlier that day: unit 212, characterise 1618, offgrid 111, paths 112, noise 93, vm 25, pnoise 430, sensitise 70, signoff-hd 396, signoff-hdll 101. Both runs shared the machine with other work on its six other cores (the run of fdcc567 with up to six ngspice processes of other tasks, the run of 75869a2 with the p check of the cold `make` on 04934ef), and so did the run of 2e62587, with the p check of the `make` on 41185c4. The run of 0e2c412 shared the machine only with unit test runs and two signoff runs on the full libraries, so its stage times are lower for that reason, and the immunity stage took 26% more bisections than that of 2e62587.
+fdcc567 took 3172 s in the same way on the same machine earlier that day: unit 212, characterise 1618, offgrid 111, paths 112, noise 93, vm 25, pnoise 430, sensitise 70, signoff-hd 396, signoff-hdll 101. Both runs shared the machine with other work on its six other cores (the run of fdcc567 with up to six ngspice processes of other tasks, the run of 75869a2 with the p check of the cold `make` on 04934ef), and so did the run of 2e62587, with the p check of the `make` on 41185c4. The run of 0e2c412 shared the machine only with unit test runs and two signoff runs on the full libraries, so its stage times are lower for that reason, and the immunity stage took 26% more bisections than that of 2e62587. The run of 654bfba shared the machine in its first ten minutes with the last deck of a p check on one core and with short unit test runs and runs of the p check from the cache, and its p check stage ran alone. Its p check holds 108 copies where that of 0e2c412 held 68, because each arc state has two more supply points at 0.837 V.
 
 The cost of the timing stage is in reports/timing_tt_025C_1v80.md, from a cold run of `bin/mazarc characterise` on the six cells of both libraries with eight workers, alone on the machine, in a fresh clone of commit 70a5d52 on 2026-12-21. Beside it the report gives the same run of fdcc567 made on that machine earlier the same day, and that of ee9c124, made in an earlier session on 2026-12-20. The run took 456 s of wall time against 1155 s for fdcc567, and 2801 s of CPU in 217 decks against 7890 s, for the same 27382 transient points and 7404 grid entries, so a grid entry costs 0.378 s of CPU against 1.066 s. Its Liberty files are the same byte for byte as those of the `make` run on 04934ef, and every arc ends on the grid of fdcc567 with the same worst midpoint. The fitted model load of 2.3 s is the intercept of a straight line through decks whose points differ in cost, not a measured load: a deck of three hd mux2i_1 points loads and runs in 0.62 s of CPU on the cut library and in 5.97 s on the kit's whole combined library.
 
