@@ -168,7 +168,10 @@ proc ::mazarc::sidemodel::arc_lines {arc} {
     # supply noise
     lappend out "        supply_flip_limit : [value [dict get $arc flip_limit]];"
     foreach state {low high} {
-        lappend out "        no_flip_${state}_vdd : [index [lindex [flips $arc $state] 2]];"
+        set none [lmap vdd [dict get $arc vdd] rises [crossings $arc $state] {
+            expr {[llength $rises] ? [continue] : $vdd}
+        }]
+        lappend out "        no_flip_${state}_vdd : [index $none];"
     }
     foreach state {low high} {
         foreach {kind points values} [crossing_tables $arc $state] {
@@ -243,27 +246,6 @@ proc ::mazarc::sidemodel::immunity_lines {group table indent} {
         "$indent  index_2 ([index [dict get $table total_output_net_capacitance]]);" \
         "$indent  values ([join [lmap row $rows {quote [join $row {, }]}] ", \\\n$indent    "]);" \
         "$indent\}"
-}
-
-# Vdd points of one output state with a V_mp, those V_mp, and the Vdd points without a flip
-proc ::mazarc::sidemodel::flips {arc state} {
-    set vdd [dict get $arc vdd]
-    set entries [dict get $arc vmp_$state]
-    if {[llength $entries] != [llength $vdd]} {
-        error "arc [describe $arc]: vmp_$state has [count [llength $entries] value] for [count [llength $vdd] {Vdd point}]"
-    }
-    set points {}
-    set figures {}
-    set none {}
-    foreach point $vdd entry $entries {
-        if {$entry eq "none"} {
-            lappend none $point
-        } else {
-            lappend points $point
-            lappend figures $entry
-        }
-    }
-    list $points $figures $none
 }
 
 # kind, supplies and rises of every crossing table of an output state, over the supplies where the
