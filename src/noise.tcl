@@ -13,7 +13,8 @@ namespace eval ::mazarc::noise {
     variable sigma_p_step 0.1
     variable flip_limit 3.0
     variable flip_step 0.01
-    variable flip_crossings 3
+    # the crossings a V_mp run measures, in turn; the side model holds as many
+    variable flip_measures {flip back again}
     variable ac_frequency 1e7
     variable fanout 4
     variable centre_bound 0.005
@@ -331,7 +332,9 @@ proc ::mazarc::noise::flip_lines {bench vdd level threshold} {
         "let past = v($output) $past [number $threshold]" \
         "let last = length(past) - 1" \
         "let crossings = mean(abs(past\[1,\$&last\] - past\[0,\$&last - 1\])) * last"]
-    foreach name {flip back again} count {1 2 3} {
+    variable flip_measures
+    foreach name $flip_measures index [lsearch -all $flip_measures *] {
+        set count [expr {$index + 1}]
         lappend lines "let $name = 0" "if crossings > [expr {$count - 0.5}]" \
             "meas dc $name when v($output)=[number $threshold] cross=$count" end
     }
@@ -340,11 +343,13 @@ proc ::mazarc::noise::flip_lines {bench vdd level threshold} {
 
 # one deck per cell; each run is a dict of state (index into BENCHES), vdd, level and threshold
 proc ::mazarc::noise::flip_deck {benches runs} {
+    variable flip_measures
+    set reads [join [lmap name [list start crossings {*}$flip_measures] {format "%s = \$&%s" $name $name}]]
     set lines {}
     foreach run $runs point [lsearch -all $runs *] {
         dict with run {}
         lappend lines {*}[flip_lines [lindex $benches $state] $vdd $level $threshold] \
-            "echo \"point = $point start = \$&start crossings = \$&crossings flip = \$&flip back = \$&back again = \$&again\" >> measure.txt"
+            "echo \"point = $point $reads\" >> measure.txt"
     }
     set values [deck_values $benches $lines]
     ::mazarc::deck::fill [::mazarc::deck::template supply_flip] $values
@@ -353,8 +358,8 @@ proc ::mazarc::noise::flip_deck {benches runs} {
 # the rises of VPWR above the nominal Vdd at which the output crossed its threshold, in turn, or none
 proc ::mazarc::noise::flip_result {bench vdd level threshold measured} {
     variable flip_limit
-    variable flip_crossings
-    foreach key {start crossings flip back again} {
+    variable flip_measures
+    foreach key [list start crossings {*}$flip_measures] {
         if {![dict exists $measured $key]} {
             error "[bench_name $bench] at Vdd [format %g $vdd] V: no $key in the V_mp measure"
         }
@@ -371,19 +376,20 @@ proc ::mazarc::noise::flip_result {bench vdd level threshold measured} {
     if {abs($crossings - $count) > 1e-6 || $count < 0} {
         error "$context: '$crossings' crossings of the threshold is not a count"
     }
-    if {$count > $flip_crossings} {
+    set measured_rises [lmap name $flip_measures {dict get $measured $name}]
+    if {$count > [llength $flip_measures]} {
         error [format "%s: the %s output crosses its threshold %d times up to VPWR %g V, more than the %d the side model holds" \
-            $context $state $count [expr {$vdd + $flip_limit}] $flip_crossings]
+            $context $state $count [expr {$vdd + $flip_limit}] [llength $flip_measures]]
     }
     if {!$count} {
         return none
     }
     set rises {}
-    foreach value [lrange [list $flip $back $again] 0 $count-1] {
+    foreach value [lrange $measured_rises 0 $count-1] {
         set rise [expr {$value - $vdd}]
         if {!($rise > 0) || $rise > $flip_limit + 1e-9 || ([llength $rises] && !($rise > [lindex $rises end]))} {
             error [format "%s: the %s output crosses its threshold at VPWR %s V, outside the search from %g V to %g V or out of turn" \
-                $context $state [join [lmap item [list $flip $back $again] {format %.6g $item}] {, }] $vdd [expr {$vdd + $flip_limit}]]
+                $context $state [join [lmap item $measured_rises {format %.6g $item}] {, }] $vdd [expr {$vdd + $flip_limit}]]
         }
         lappend rises $rise
     }
