@@ -690,6 +690,17 @@ ngspice's default mode, in which the hvt PMOS of hdll gives other delays (one
 hdll inv_8 point at ss: 71.98 ps in the default mode, 80.07 ps in hsa). Both
 stand in signoff/pending with their measured errors.
 
+Every figure of the corners, the noise figures included, comes from decks run
+in ngspice's default mode, and the mode moves more than the hdll timing. With
+its decks in hsa (the kit's spinit lines), the playback of the committed noise
+immunity tables misses the 5% bound: at ff the hd xnor2_1 tables of A to Y
+when B and B to Y when A with the input low, where the narrowest widths meet
+the largest loads, and hd o2bb2ai_1 A1_N to Y and hdll mux2i_1 S to Y when
+A0&!A1; at tt that hdll mux2i_1 state alone. Leakage and internal energy at ff
+differ as well. The Vm, V_mp and p figures were not run in hsa. The row
+mazarc:decks:ngbehavior_hsa of signoff/pending gives the measured figures,
+and the README's Corners table the count of reads over the bound.
+
 Checks
 ------
 

@@ -46,7 +46,7 @@ Sign-off is `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on
 
 ## Results
 
-The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21, each naming its run; the time step of each output edge and the deck window changed the tt tables since, and the Corners section gives the tt figures of the runs that made the committed tt reports (median error 10.56% and 14.01%, worst unseen point 0.55 and 0.44 of the bound). The figures below come from a cold run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on commit 04934ef on 2026-12-21, which shared the machine with a run of `.ci/run` on two other cores and whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores on commit 75869a2 (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). Commit 04934ef simulated a cell centre only where its edge midpoints predicted a miss, a rule that 75869a2 withdrew (doc/manual.rst, Timing). On the twelve cells both rules ended every arc on the same grid, and the cold characterise run of 75869a2 named below wrote the same Liberty files byte for byte. The committed timing report is that of the cold characterise run.
+The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21, each naming its run; the time step of each output edge and the deck window changed the tt tables since, and the Corners section gives the tt figures of the runs that made the committed tt reports (median error 10.56% and 14.01%, worst unseen point 0.55 and 0.44 of the bound). The figures below come from a cold run of `make` with six workers at tt_025C_1v80 over the six cells of both libraries on commit 04934ef on 2026-12-21, which shared the machine with a run of `.ci/run` on two other cores and whose reports are committed in reports/, from tests/tristate.test and tests/check_paths.test, and from a clean run of `.ci/run` on two cores on commit 75869a2 (CI sample: inv_8, xnor2_1, nand3b_4 and einvp_1 in both libraries). Commit 04934ef simulated a cell centre only where its edge midpoints predicted a miss, a rule that 75869a2 withdrew (doc/manual.rst, Timing). On the twelve cells both rules ended every arc on the same grid, and the cold characterise run of 75869a2 named below wrote the same Liberty files byte for byte. The committed timing report is that of the cold characterise run. Every deck of these runs ran in ngspice's default mode, not in the kit's mode hsa; the Corners section gives what hsa moves.
 
 | figure | hd | hdll | bound | run |
 |---|---|---|---|---|
@@ -122,12 +122,13 @@ Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corn
 | worst unseen point, share of the bound (5% or 2 ps) | 0.55 (mux2i_1 A0 to Y cell_fall, -4.26 ps on 154.34 ps) | 0.44 (mux2i_1 A0 to Y cell_fall, -7.01 ps on 319.45 ps) | 0.33 (mux2i_1 S to Y fall_transition, +0.99 ps on 60.15 ps) | 0.52 (einvp_1 TE to Z disable cell_rise, +1.04 ps on 17.48 ps) | 0.45 (nand3b_4 C to Y cell_fall, -0.90 ps on 36.69 ps) | 0.53 (einvp_1 TE to Z cell_fall, -1.21 ps on 45.39 ps) | 1 |
 | worst Vm playback error (mV) | -0.16 (mux2i_1 S to Y) | -0.22 (mux2i_1 S to Y) | noise not built | noise not built | -0.06 (o2bb2ai_1 B2 to Y) | -0.15 (mux2i_1 S to Y) | 15 |
 | worst p against transient noise (`bin/mazarc pnoise` on 2026-12-22) | +0.0188 (xnor2_1 B to Y, supply) | +0.0229 (mux2i_1 S to Y, supply) | noise not built | noise not built | +0.0261 (xnor2_1 A to Y, supply) | +0.0212 (o2bb2ai_1 A2_N to Y, supply) | 0.03 |
-| worst noise immunity playback error, side model (`bin/mazarc playback` on 91a2080, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.48% (nand3b_4 B to Y) | +2.52% (mux2i_1 S to Y) | noise not built | noise not built | +2.73% (o2bb2ai_1 A1_N to Y) | +2.47% (o2bb2ai_1 A2_N to Y) | 5% |
-| worst noise immunity error, written Liberty read linearly (the same run, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.96% (o2bb2ai_1 A2_N to Y) | +2.73% (xnor2_1 B to Y) | noise not built | noise not built | +3.01% (xnor2_1 B to Y) | +3.19% (mux2i_1 S to Y) | 5% |
+| worst noise immunity playback error, side model, decks in ngspice's default mode (`bin/mazarc playback` on 91a2080, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.48% (nand3b_4 B to Y) | +2.52% (mux2i_1 S to Y) | noise not built | noise not built | +2.73% (o2bb2ai_1 A1_N to Y) | +2.47% (o2bb2ai_1 A2_N to Y) | 5% |
+| worst noise immunity error, written Liberty read linearly (the same run in the default mode, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.96% (o2bb2ai_1 A2_N to Y) | +2.73% (xnor2_1 B to Y) | noise not built | noise not built | +3.01% (xnor2_1 B to Y) | +3.19% (mux2i_1 S to Y) | 5% |
+| noise immunity reads over the bound and the worst, the same tables with the playback decks in the kit's mode hsa (`bin/mazarc playback` at tt and ff on 2026-12-22 with the kit's spinit lines, side model and Liberty reads) | 0 of 433; +2.96% (o2bb2ai_1 A2_N to Y) | 3 of 433; +5.37% (mux2i_1 S to Y when A0&!A1) | noise not built | noise not built | 15 of 339: xnor2_1 A to Y and B to Y, o2bb2ai_1 A1_N to Y; +7.02% (xnor2_1 A to Y when B) | 3 of 433; -10.19% (mux2i_1 S to Y when A0&!A1) | 5% |
 | worst timed path against ngspice (yosys/compare_select.v) | +5.00% | +4.54% | +5.34% | +3.93% | +4.68% | +4.13% | 10% |
 | side models left out (signoff/pending) | none | none | all: no noise stage at ss | all: no noise stage at ss | mux2i_1 (Vm playback deck) | none | |
 
-What is left out, and why, stands in signoff/pending with its measured error. At ss the kit's tables are slower than the Liberty written here by a median 26.8% (hd) and 30.6% (hdll) where tt gives 9.6% and 13.5% and ff 2.8% faster and 7.4% slower, every cell the same way, while signoff's own runs agree with the hd tables at ss. The hdll tables at ss and ff disagree with signoff's runs where its hvt PMOS matters, because signoff runs ngspice in the compatibility mode hsa that the kit's spinit sets and Mazarc's decks run in ngspice's default mode: the same inv_8 deck gives 71.98 ps in the default mode and 80.07 ps in hsa at ss (mazarc:decks:ngbehavior_hsa).
+What is left out, and why, stands in signoff/pending with its measured error. At ss the kit's tables are slower than the Liberty written here by a median 26.8% (hd) and 30.6% (hdll) where tt gives 9.6% and 13.5% and ff 2.8% faster and 7.4% slower, every cell the same way, while signoff's own runs agree with the hd tables at ss. The hdll tables at ss and ff disagree with signoff's runs where its hvt PMOS matters, because signoff runs ngspice in the compatibility mode hsa that the kit's spinit sets and Mazarc's decks run in ngspice's default mode: the same inv_8 deck gives 71.98 ps in the default mode and 80.07 ps in hsa at ss (mazarc:decks:ngbehavior_hsa). Every figure of the table but the row of the kit's mode comes from decks run in ngspice's default mode. In hsa the noise immunity tables fail the 5% playback bound (the row of the kit's mode) and leakage and internal energy at ff differ; the row mazarc:decks:ngbehavior_hsa of signoff/pending gives the figures. The Vm, V_mp and p figures were not run in hsa.
 
 ### Cost of the corners
 
