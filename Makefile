@@ -22,9 +22,12 @@ all: setup
 	bin/mazarc corners -corners $(subst $(space),$(comma),$(NOISE_CORNERS))
 	cp build/sample/mazarc_*__*.lib liberty/
 	mkdir -p sidemodel
-	for corner in $(NOISE_CORNERS); do cp build/sidemodel/*__inv_8__$$corner.lib build/sidemodel/*__xnor2_1__$$corner.lib sidemodel/ || exit 1; done
-	for corner in $(NOISE_CORNERS); do cp build/reports/noise_$$corner.md build/reports/pnoise_$$corner.md build/reports/immunity_$$corner.md \
-		build/reports/noise_inv_8_$$corner.md build/reports/noise_xnor2_1_$$corner.md reports/ || exit 1; done
+	# a side model that signoff/pending leaves out at a corner is not written, and a cell left out in
+	# both libraries has no noise report there; the stage fails on any other that is missing
+	for corner in $(NOISE_CORNERS); do rm -f sidemodel/*__inv_8__$$corner.lib sidemodel/*__xnor2_1__$$corner.lib reports/noise_inv_8_$$corner.md reports/noise_xnor2_1_$$corner.md; \
+		for file in build/sidemodel/*__inv_8__$$corner.lib build/sidemodel/*__xnor2_1__$$corner.lib; do [ ! -f $$file ] || cp $$file sidemodel/ || exit 1; done; \
+		for file in build/reports/noise_inv_8_$$corner.md build/reports/noise_xnor2_1_$$corner.md; do [ ! -f $$file ] || cp $$file reports/ || exit 1; done; done
+	for corner in $(NOISE_CORNERS); do cp build/reports/noise_$$corner.md build/reports/pnoise_$$corner.md build/reports/immunity_$$corner.md reports/ || exit 1; done
 	for corner in $(CORNERS); do cp build/reports/timing_$$corner.md build/reports/offgrid_$$corner.md \
 		build/reports/sensitise_$$corner.md build/reports/paths_compare_select_$$corner.md reports/ || exit 1; done
 	cp build/reports/corners.md reports/

@@ -771,3 +771,9 @@ built there.
      - high
      - Flipped outputs read at the far rail.
      - Supply points to 0.92 Vdd.
+   * - 46
+     - Supply p 0.9053 against 0.8393 simulated, hd xnor2_1 B to Y when !A,
+       tt, 0.3167 V, sigma 0.0667 V, sigma_p 0.1667 V.
+     - high
+     - Outputs under a fallen VPWR taken from a DC run.
+     - Supply set at 0.3167 V.

@@ -445,7 +445,8 @@ figure (tests/cases/noise/output_ramp_inv_8.sp, run by tests/noise.test).
 Supply noise of RMS sigma_p on VPWR, together with output noise of RMS sigma,
 follows Eq. (26) of the reference work (Section 5.2.2), with
 sigma_a = sqrt(sigma_p^2 + sigma^2), and with the terms of an output that the
-supply noise has flipped taken from the transistors. V_mp is the rise of VPWR
+supply noise has flipped, and of an output under a supply that has fallen
+below the nominal Vdd, taken from the transistors. V_mp is the rise of VPWR
 above the nominal Vdd at which the output leaves its state. It is found in a DC
 run that sweeps VPWR, with the n-well tied to it, from the nominal Vdd to 3 V
 above it in 10 mV steps, with the side inputs held at their levels of the
@@ -476,9 +477,10 @@ of the low and of the high output,
              + w_low [1 - 1/2 erfc((Vdd + V_mp,low - Vm)/(sqrt(2) sigma))]
     e_high = (1 - w_high) 1/2 erfc((Vdd - Vm)/(sqrt(2) sigma_a))
              + w_high [1 - 1/2 erfc(Vm/(sqrt(2) sigma))]
-    p = 1 - (e_low + e_high)/2
+    p = 1 - (e_low + e_high + f_low + f_high)/2
 
-With sigma_p = 0 it is the thermal p. A low output sits on VGND, so it sees
+where f_low and f_high are the fall terms below. With sigma_p = 0 it is the
+thermal p. A low output sits on VGND, so it sees
 sigma until the supply noise turns on its pull-up. Past its V_mp it has been
 pulled up to VPWR, at least Vdd + V_mp, and it reads right only where the
 output noise takes it back below Vm. A high output follows VPWR and sees
@@ -490,13 +492,39 @@ at 0.537 V, sigma 0.315 V and sigma_p 0.4 V by hand). With the printed terms,
 the p check at ff on the side models of 91a2080 missed 106 of its 126 supply
 points with sigma_p at 0.76 to 0.92 of Vdd, by up to +0.094 (Testing).
 
+Below the nominal Vdd the terms above hold a high output on VPWR and a low one
+on VGND. That fails at low supplies, because the inputs stay at their nominal
+levels and the cell runs near threshold: hd xnor2_1 B to Y with A low at 0.3 V
+holds its high output at 0.171 V with VPWR at 0.24 V, and its low output at
+0.067 V with VPWR at 0.2 V, against Vm of 0.107 V (tests/noise.test against a
+sweep in 1 mV steps). The fall terms take these outputs from the transistors. A second DC run of each output state and
+supply, with the same levels and the n-well tied to VPWR, sweeps VPWR from the
+nominal Vdd down by up to 3 V in 20 mV steps and writes the output V_out(d) at
+every fall d. Each fall term is the chance, over the falls of the supply
+noise, that this output reads on the wrong side of Vm under the output noise,
+less the chance that Eq. (26) gives there:
+
+    f_high = sum over the falls d_k of w_k [1/2 erfc((V_out(d_k) - Vm)/(sqrt(2) sigma))
+                                           - 1/2 erfc((Vdd - d_k - Vm)/(sqrt(2) sigma))]
+    f_low  = sum over the falls d_k of w_k [1/2 erfc((Vm - V_out(d_k))/(sqrt(2) sigma))
+                                           - 1/2 erfc(Vm/(sqrt(2) sigma))]
+
+w_k is the integral of the Gaussian of RMS sigma_p against the hat function of
+fall d_k, so the sum integrates the bracket, taken linear between falls, over
+the falls from 0 to 3 V, the lower half of the supply noise. An output that
+stays on its rail gives 0, and so does sigma_p = 0. Where the cell follows its
+rails, as at the upper supplies, the terms of Eq. (26) stand, sigma_a with
+them. Between two supplies of the DC grid each fall term is that of the two
+supplies, each with its own Vdd, Vm and outputs, shared linearly.
+
 Against a DC integration of both output states over the supply and the output
 noise, on every judged grid point of the tables of the twelve cells
 (tests/cases/review/supply_dc.tcl, reports/review_probes.md), the supply p
-holds 0.03 everywhere at ff and from 0.5 V at tt. At tt 1419 of 280477 judged
-points miss, all at 0.45 V or below, by up to +0.091 (hd mux2i_1 S to Y when
-A0&!A1 at 0.3 V, sigma 0.05 V and sigma_p 0.15 V). The check against
-transient noise tests 0.537 V and 0.837 V.
+holds 0.03 at both corners on the side models of 2026-12-22. At tt 0 of
+293225 judged points miss, worst +0.0165 (hdll xnor2_1 B to Y when A at 0.3 V,
+sigma 0.25 V and sigma_p 0.3 V), and at ff 0 of 275293, worst +0.0276 (hdll
+xnor2_1 A to Y when B at 0.3 V, sigma 0.2 V and sigma_p 0.25 V). The check
+against transient noise tests 0.3167 V, 0.537 V and 0.837 V.
 
 The low output of 20 hd and 12 hdll states does not flip within the search at
 the upper supplies (hd xnor2_1 A to Y with B high from 1.55 V). Because the
@@ -531,7 +559,10 @@ search. The later crossings are the tables vmp_return_low and vmp_return_high
 over the supplies where the output came back, and vmp_again_low and
 vmp_again_high over those where it flipped once more. The reader refuses a
 crossing at a supply that lacks the one before it or that does not lie above
-it. After ``bin/mazarc immunity`` each arc state also holds its
+it. The outputs under a fallen supply are the 2-D tables supply_fall_low and
+supply_fall_high over the Vdd axis of the Vm tables and the fall of VPWR below
+the nominal Vdd (supply_fall, from 0), and the reader refuses one whose fall
+axis does not start at 0 or differs between the two. After ``bin/mazarc immunity`` each arc state also holds its
 noise_immunity_low and noise_immunity_high tables (Noise immunity). Lookups interpolate
 linearly on each axis and refuse a point outside the grid. ``make`` copies the
 side models to sidemodel/, and signoff's rebuilt check compares the committed
@@ -541,7 +572,8 @@ switching_energy lies on the Vdd axis of the Vm tables and the base sigma
 axis. Each p table has axes of its own, refined from those axes and the base
 sigma_p axis, without further simulation, until linear interpolation at every
 cell centre lies within 0.005 of the formula with Vm and the crossings
-interpolated linearly on the Vdd axis of the Vm tables. Each round splits intervals at their
+interpolated linearly on the Vdd axis of the Vm tables, and the fall terms
+shared between its supplies. Each round splits intervals at their
 midpoints, rounded to four significant digits. A missed centre splits every axis
 whose own error, that of linear interpolation between the centres of the two
 cell faces across it, reaches 0.005 divided by the number of axes, or else the
@@ -560,13 +592,20 @@ unity-gain pair.
 
 A cell whose side model cannot be built at a corner is left out at that
 corner by a row mazarc:noise:LIB:CELL:CORNER of signoff/pending whose reason
-gives the measured miss, from the noise stage or from the Vm playback.
+gives the measured miss, from the noise stage, the Vm playback or the p check
+against transient noise.
 ``bin/mazarc noise`` still builds it, prints its error or that it builds, and
 writes no side model; a cell that fails without a row stops the stage as
 before. Because a listed cell that builds is skipped as well, a row stays until
 it is removed by hand after the cell passes; the stage's printed line says
 when it builds. The immunity, playback, vm and pnoise stages leave the listed cells
-out of their selection.
+out of their selection, and ``bin/mazarc corners`` prints "left out" for their Vm.
+At ff hd and hdll xnor2_1 and hdll o2bb2ai_1 are left out because their supply p
+misses at 0.3167 V. The misses lie on the positive arcs whose related pin drives
+an inner stage, whose high output flips on a rise of VPWR, and there the table
+lies 0.015 to 0.027 above the DC integration at 0.3 V and 0.35 V, so the terms
+of a rising VPWR before and past V_mp are what is not yet taken from the
+transistors (signoff/pending gives the errors).
 
 Noise immunity
 --------------
@@ -864,15 +903,18 @@ gives one point of input and one of output coupling and several supply points
 to every arc state at its Vdd. Beside a supply point with sigma_p near sigma,
 each set holds supply points with sigma_p at 0.76 to 0.92 of Vdd (0.6333 V and
 0.7667 V at 0.837 V, 0.4333 V at 0.537 V), where a share of the supply samples
-flips the output and the flipped terms decide p. Every point must lie between a tenth and nine tenths of its interval on each axis of
+flips the output and the flipped terms decide p. The set at 0.3167 V holds
+supply points of sigma 0.0667 V to 0.1167 V and sigma_p 0.1667 V to 0.2667 V,
+where the cell under a fallen supply runs near threshold and the fall terms
+decide p. Every point must lie between a tenth and nine tenths of its interval on each axis of
 the table it reads, with sigma and sigma_p at least 5 mV apart, so a writer that
 swaps two axes fails. p is read from the written tables by the side model's
 own lookups. Every point with 0.6 < p < 0.95, by the table or by the
 simulation, must agree within 0.03 absolute. Points outside that window are
 reported and not judged. This is an accuracy gate, so a miss fails CI, and the
 check fails when it judges no point. In CI it runs on inv_8 and xnor2_1 of both
-libraries at 0.837 V, and under ``make`` on all twelve cells at 0.537 V and
-0.837 V. A set at 1.237 V was tried under ``make`` and dropped, because the
+libraries at 0.3167 V and 0.837 V, and under ``make`` on all twelve cells at
+0.3167 V, 0.537 V and 0.837 V. A set at 1.237 V was tried under ``make`` and dropped, because the
 decks of o2bb2ai_1 alone took 50 to 59 minutes each with eight runs sharing
 the machine.
 

@@ -171,8 +171,10 @@ proc ::mazarc::check_p::halves {arc vdd point} {
         return [dict create low $at_low high $at_high substitution ""]
     }
     set sigma_p [dict get $point sigma_p]
+    set falls [::mazarc::noise::fall_terms $arc $vdd $sigma $sigma_p]
     set errors [::mazarc::noise::supply_errors $vdd $vm $sigma $sigma_p \
-        [lindex [::mazarc::sidemodel::crossing_range $arc low $vdd] 0] [lindex [::mazarc::sidemodel::crossing_range $arc high $vdd] 0]]
+        [lindex [::mazarc::sidemodel::crossing_range $arc low $vdd] 0] [lindex [::mazarc::sidemodel::crossing_range $arc high $vdd] 0] \
+        [dict get $falls low] [dict get $falls high]]
     dict create low [expr {1.0 - [dict get $errors low]}] high [expr {1.0 - [dict get $errors high]}] \
         substitution [::mazarc::noise::p_thermal $vdd $vm [::mazarc::noise::combined_sigma $sigma $sigma_p]]
 }

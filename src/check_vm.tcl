@@ -124,12 +124,14 @@ proc ::mazarc::check_vm::noise_points {sigma_axis sigma_p_axis points} {
     return $points
 }
 
-# p read from both written tables against p computed afresh from the side model's own Vm and crossings
+# p read from both written tables against p computed afresh from the side model's own Vm, crossings
+# and outputs under a fallen supply
 proc ::mazarc::check_vm::p_readback {arc vdd sigma sigma_p} {
     set vm [::mazarc::sidemodel::vdd_value $arc vm $vdd]
     set thermal [::mazarc::noise::p_thermal $vdd $vm $sigma]
+    set falls [::mazarc::noise::fall_terms $arc $vdd $sigma $sigma_p]
     set supply [lmap low [::mazarc::sidemodel::crossing_range $arc low $vdd] high [::mazarc::sidemodel::crossing_range $arc high $vdd] {
-        ::mazarc::noise::p_supply $vdd $vm $sigma $sigma_p $low $high
+        ::mazarc::noise::p_supply $vdd $vm $sigma $sigma_p $low $high $falls
     }]
     set results {}
     foreach table {p_thermal p_supply} read [list [::mazarc::sidemodel::p_value $arc $vdd $sigma] \

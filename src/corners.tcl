@@ -91,15 +91,21 @@ proc ::mazarc::corners::report {libs corners models medians generator} {
     lappend lines "" "## Vm (mV)" "" $header $rule
     foreach lib $libs {
         foreach cell $cells {
+            # a side model left out at a corner is empty, and its columns read "left out"
             set columns {}
-            foreach corner $corners {
-                lappend columns [vm_rows [dict get $models $lib $cell $corner] [dict get [::mazarc::kit::corner $corner] vdd]]
+            foreach vdd_of {own common} {
+                foreach corner $corners {
+                    set model [dict get $models $lib $cell $corner]
+                    set vdd [expr {$vdd_of eq "own" ? [dict get [::mazarc::kit::corner $corner] vdd] : $common_vdd}]
+                    lappend columns [expr {$model eq "" ? "left" : [vm_rows $model $vdd]}]
+                }
             }
-            foreach corner $corners {
-                lappend columns [vm_rows [dict get $models $lib $cell $corner] $common_vdd]
+            set built [lmap column $columns {expr {$column eq "left" ? [continue] : $column}}]
+            if {![llength $built]} {
+                error "$lib $cell: every corner's side model is left out by signoff/pending"
             }
-            set first [lindex $columns 0]
-            foreach column [lrange $columns 1 end] {
+            set first [lindex $built 0]
+            foreach column [lrange $built 1 end] {
                 if {[lmap row $column {lrange $row 0 1}] ne [lmap row $first {lrange $row 0 1}]} {
                     error "$lib $cell: the side models of the corners hold different arc states"
                 }
@@ -108,13 +114,13 @@ proc ::mazarc::corners::report {libs corners models medians generator} {
                 lassign $row arc when
                 set line "| $lib | $cell | $arc | [expr {$when eq "" ? "(none)" : $when}] |"
                 foreach column $columns {
-                    append line " [millivolts [lindex $column $index 2]] |"
+                    append line [expr {$column eq "left" ? " left out |" : " [millivolts [lindex $column $index 2]] |"}]
                 }
                 lappend lines $line
             }
         }
     }
-    lappend lines "" "Vm of each arc state, read from the side model of its corner (made by `bin/mazarc noise -corner CORNER`, the supply axis 0.3 V to 1.95 V in 50 mV steps, read linearly between its points), at the corner's own supply and at [format %g $common_vdd] V, where the three corners differ by process and temperature alone." \
+    lappend lines "" "Vm of each arc state, read from the side model of its corner (made by `bin/mazarc noise -corner CORNER`, the supply axis 0.3 V to 1.95 V in 50 mV steps, read linearly between its points), at the corner's own supply and at [format %g $common_vdd] V, where the three corners differ by process and temperature alone. A side model left out at a corner by a row mazarc:noise:LIB:CELL:CORNER of signoff/pending reads left out." \
         "" "Made by `$generator`."
     return [join $lines \n]\n
 }
@@ -139,9 +145,18 @@ proc ::mazarc::corners::run {libs corners build generator {pending ""}} {
     variable configurations
     set models {}
     set medians {}
+    set noise_left {}
+    foreach corner $corners {
+        dict set noise_left $corner [expr {$pending eq "" ? {} : [::mazarc::noise::left_out $pending $corner]}]
+    }
     foreach lib $libs {
         foreach cell $cells {
             foreach corner $corners {
+                # a side model that signoff/pending leaves out at a corner has no Vm there
+                if {[dict exists $noise_left $corner [list $lib $cell]]} {
+                    dict set models $lib $cell $corner {}
+                    continue
+                }
                 set path [::mazarc::noise::sidemodel_path $build $lib $corner $cell]
                 if {![file isfile $path]} {
                     error "$path is missing: run bin/mazarc noise -corner $corner first"

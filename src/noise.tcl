@@ -15,6 +15,10 @@ namespace eval ::mazarc::noise {
     variable flip_step 0.01
     # the crossings a V_mp run measures, in turn; the side model holds as many
     variable flip_measures {flip back again}
+    # VPWR lowered from the nominal Vdd by up to fall_limit in steps of fall_step, the output written
+    # at every step
+    variable fall_limit 3.0
+    variable fall_step 0.02
     variable ac_frequency 1e7
     variable fanout 4
     variable centre_bound 0.005
@@ -129,13 +133,20 @@ proc ::mazarc::noise::flipped_share {rises sigma_p} {
 # work with the flipped terms taken from the transistors: an output held by its rail sees sigma at a
 # low output and sigma_a at a high one, which follows VPWR; a low output past its V_mp has been
 # pulled to VPWR, at least Vdd + V_mp, and a high output past its own to VGND, and each reads right
-# only where the output noise takes it back across Vm
-proc ::mazarc::noise::supply_errors {vdd vm sigma sigma_p low high} {
+# only where the output noise takes it back across Vm; FALL_LOW and FALL_HIGH are the fall terms of
+# the two outputs (fall_terms), which take the outputs under a supply below the nominal Vdd from the
+# transistors
+proc ::mazarc::noise::supply_errors {vdd vm sigma sigma_p low high {fall_low 0.0} {fall_high 0.0}} {
     if {!($sigma > 0)} {
         error "sigma must be positive, got $sigma"
     }
     if {!($sigma_p >= 0)} {
         error "sigma_p must not be negative, got $sigma_p"
+    }
+    foreach name {fall_low fall_high} value [list $fall_low $fall_high] {
+        if {![string is double -strict $value]} {
+            error "the $name term '$value' is not a number"
+        }
     }
     set root [expr {sqrt(2.0)}]
     set combined [combined_sigma $sigma $sigma_p]
@@ -148,13 +159,114 @@ proc ::mazarc::noise::supply_errors {vdd vm sigma sigma_p low high} {
     }
     set error_high [expr {(1.0 - $high_share) * 0.5 * [erfc [expr {($vdd - $vm) / ($root * $combined)}]] \
         + $high_share * (1.0 - 0.5 * [erfc [expr {$vm / ($root * $sigma)}]])}]
-    dict create low $error_low high $error_high
+    dict create low [expr {$error_low + $fall_low}] high [expr {$error_high + $fall_high}]
 }
 
-# LOW and HIGH are the crossings of the low and of the high output, or none
-proc ::mazarc::noise::p_supply {vdd vm sigma sigma_p low high} {
-    set errors [supply_errors $vdd $vm $sigma $sigma_p $low $high]
+# LOW and HIGH are the crossings of the low and of the high output, or none, and FALLS the fall terms
+# as a dict of low and high, or empty for none
+proc ::mazarc::noise::p_supply {vdd vm sigma sigma_p low high {falls {}}} {
+    set terms [expr {[llength $falls] ? [list [dict get $falls low] [dict get $falls high]] : {0.0 0.0}}]
+    set errors [supply_errors $vdd $vm $sigma $sigma_p $low $high {*}$terms]
     expr {1.0 - 0.5 * ([dict get $errors low] + [dict get $errors high])}
+}
+
+# weights of the supply noise on the falls of VPWR below the nominal Vdd: the integral of its
+# Gaussian of RMS sigma_p against the hat function of each point of FALLS, which start at 0 and rise,
+# so that a sum over the points of a quantity linear between them is its integral over the falls
+proc ::mazarc::noise::fall_weights {falls sigma_p} {
+    variable weight_memo
+    set key [list $falls $sigma_p]
+    if {[info exists weight_memo] && [dict exists $weight_memo $key]} {
+        return [dict get $weight_memo $key]
+    }
+    if {!($sigma_p > 0)} {
+        error "sigma_p must be positive for fall weights, got $sigma_p"
+    }
+    if {[lindex $falls 0] != 0} {
+        error "the falls must start at 0, got '[lindex $falls 0]'"
+    }
+    set root [expr {sqrt(2.0) * $sigma_p}]
+    set scale [expr {$sigma_p / sqrt(2.0 * acos(-1))}]
+    set weights [lrepeat [llength $falls] 0.0]
+    set k 0
+    foreach a [lrange $falls 0 end-1] b [lrange $falls 1 end] {
+        if {!($b > $a)} {
+            error "the falls must rise, got $a then $b"
+        }
+        # mass and first moment of the Gaussian between a and b
+        set mass [expr {0.5 * ([erfc [expr {$a / $root}]] - [erfc [expr {$b / $root}]])}]
+        set moment [expr {$scale * (exp(-0.5 * ($a / $sigma_p) ** 2) - exp(-0.5 * ($b / $sigma_p) ** 2))}]
+        lset weights $k [expr {[lindex $weights $k] + ($b * $mass - $moment) / ($b - $a)}]
+        lset weights $k+1 [expr {[lindex $weights $k+1] + ($moment - $a * $mass) / ($b - $a)}]
+        incr k
+    }
+    if {[info exists weight_memo]} {
+        dict set weight_memo $key $weights
+    }
+    return $weights
+}
+
+# the fall term of one output state at one supply of the DC grid: over the falls of VPWR below the
+# nominal Vdd, the chance that the output OUTPUTS (one at each fall, taken from the transistors) reads
+# on the wrong side of Vm with output noise sigma, less the chance that Eq. (26) gives there, which
+# holds a low output on VGND and a high one on VPWR
+proc ::mazarc::noise::fall_term {vdd vm sigma sigma_p falls outputs state} {
+    if {$sigma_p == 0} {
+        return 0.0
+    }
+    set term 0.0
+    foreach weight [fall_weights $falls $sigma_p] wrong [fall_wrong $vdd $vm $sigma $falls $outputs $state] {
+        set term [expr {$term + $weight * $wrong}]
+    }
+    return $term
+}
+
+# the difference of the two chances at every fall, which sigma_p does not change, so that a
+# refinement works it out once for each supply, sigma and output state
+proc ::mazarc::noise::fall_wrong {vdd vm sigma falls outputs state} {
+    variable fall_memo
+    set key [list $vdd $vm $sigma $state]
+    if {[info exists fall_memo] && [dict exists $fall_memo $key]} {
+        return [dict get $fall_memo $key]
+    }
+    if {$state ni {low high}} {
+        error "unknown output state $state, expected low or high"
+    }
+    if {[llength $outputs] != [llength $falls]} {
+        error "[llength $outputs] outputs for [llength $falls] falls of VPWR"
+    }
+    if {!($sigma > 0)} {
+        error "sigma must be positive, got $sigma"
+    }
+    set root [expr {sqrt(2.0) * $sigma}]
+    if {$state eq "high"} {
+        set wrong [lmap fall $falls output $outputs {
+            expr {0.5 * ([erfc_value [expr {($output - $vm) / $root}]] - [erfc_value [expr {($vdd - $fall - $vm) / $root}]])}
+        }]
+    } else {
+        set held [erfc_value [expr {$vm / $root}]]
+        set wrong [lmap output $outputs {
+            expr {0.5 * ([erfc_value [expr {($vm - $output) / $root}]] - $held)}
+        }]
+    }
+    if {[info exists fall_memo]} {
+        dict set fall_memo $key $wrong
+    }
+    return $wrong
+}
+
+# fall terms of both output states at VDD: each supply of the side model's fall rows gives its own,
+# with its own Vdd and Vm, and between two supplies of the DC grid they are shared linearly
+proc ::mazarc::noise::fall_terms {arc vdd sigma sigma_p} {
+    set terms [dict create low 0.0 high 0.0]
+    set falls [dict get $arc supply_fall]
+    foreach row [::mazarc::sidemodel::fall_rows $arc $vdd] {
+        lassign $row share row_vdd vm low high
+        foreach state {low high} outputs [list $low $high] {
+            dict set terms $state [expr {[dict get $terms $state] + $share * [fall_term $row_vdd $vm $sigma $sigma_p $falls $outputs $state]}]
+        }
+    }
+    return $terms
 }
 
 # E = 4 C sigma^2 erfinv(2p - 1)^2 in fJ for C in pF, where erfinv(1 - 2q) = -invnorm(q) / sqrt(2)
@@ -341,6 +453,61 @@ proc ::mazarc::noise::flip_lines {bench vdd level threshold} {
     return $lines
 }
 
+# VPWR and the n-well lowered from the nominal Vdd by up to fall_limit with the related pin at LEVEL
+# (0 or 1) and the side inputs at their levels of the nominal Vdd, the output written at every
+# step as out_K; no plot is kept from the run before, so a failed sweep writes no outputs
+proc ::mazarc::noise::fall_lines {bench vdd level point} {
+    variable fall_limit
+    variable fall_step
+    set output [dict get $bench pin]
+    list "destroy all" {*}[input_alters $bench $vdd [expr {$level ? $vdd : 0}]] \
+        "dc vsupply [number $vdd] [number [expr {$vdd - $fall_limit}]] [number [expr {-$fall_step}]]" \
+        "let fall = v($output)" \
+        "let k = 0" \
+        "echo -n \"point = $point\" >> measure.txt" \
+        "while k < length(fall)" \
+        "let value = fall\[k\]" \
+        "echo -n \" out_\$&k = \$&value\" >> measure.txt" \
+        "let k = k + 1" \
+        end \
+        "echo \"\" >> measure.txt"
+}
+
+# the falls at which fall_lines writes the output, from 0
+proc ::mazarc::noise::fall_axis {} {
+    variable fall_limit
+    variable fall_step
+    grid 0.0 $fall_limit $fall_step
+}
+
+# one deck per cell; each run is a dict of state (index into BENCHES), vdd and level, at every
+# supply of the grid
+proc ::mazarc::noise::fall_deck {benches runs} {
+    set lines {}
+    foreach run $runs point [lsearch -all $runs *] {
+        dict with run {}
+        lappend lines {*}[fall_lines [lindex $benches $state] $vdd $level $point]
+    }
+    ::mazarc::deck::fill [::mazarc::deck::template supply_flip] [deck_values $benches $lines]
+}
+
+# the output at every fall of the axis, from the nominal Vdd down
+proc ::mazarc::noise::fall_result {bench vdd level measured} {
+    set context [format "%s at Vdd %g V, related pin %s" [bench_name $bench] $vdd [expr {$level ? "high" : "low"}]]
+    set count [llength [fall_axis]]
+    if {[dict size $measured] != $count} {
+        error "$context: [dict size $measured] outputs of the fall of VPWR, expected $count"
+    }
+    set outputs {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {![dict exists $measured out_$k]} {
+            error "$context: no out_$k in the fall of VPWR"
+        }
+        lappend outputs [dict get $measured out_$k]
+    }
+    return $outputs
+}
+
 # one deck per cell; each run is a dict of state (index into BENCHES), vdd, level and threshold
 proc ::mazarc::noise::flip_deck {benches runs} {
     variable flip_measures
@@ -438,20 +605,21 @@ proc ::mazarc::noise::input_capacitance {job measured} {
     expr {0.5 * ([dict get $result rise_capacitance] + [dict get $result fall_capacitance])}
 }
 
-# side-model arc from the sweeps, the V_mp runs and the capacitances; FLIPS holds a dict of the low
-# and the high output's crossings for every Vdd that has a unity-gain pair
-proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
+# side-model arc from the sweeps, the V_mp runs, the runs of a fallen supply and the capacitances;
+# FLIPS holds a dict of the low and the high output's crossings for every Vdd that has a unity-gain
+# pair, and FALLS a dict of the low and the high output's values over the fall axis for every Vdd
+proc ::mazarc::noise::arc_model {bench sweeps flips falls input output} {
     variable fanout
     variable flip_limit
     set model [dict create related_pin [dict get $bench related_pin] pin [dict get $bench pin] \
         timing_type [dict get $bench timing_type] when [dict get $bench when] sense [dict get $bench sense] \
         input_capacitance $input output_capacitance $output \
         fo4_capacitance [expr {$fanout * $input + $output}] \
-        vdd {} no_pair {} sigma [sigma_grid] flip_limit $flip_limit]
-    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high energy} {
+        vdd {} no_pair {} sigma [sigma_grid] flip_limit $flip_limit supply_fall [fall_axis]]
+    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high fall_low fall_high energy} {
         dict set model $key {}
     }
-    foreach vdd [vdd_grid] sweep $sweeps flip $flips {
+    foreach vdd [vdd_grid] sweep $sweeps flip $flips fall $falls {
         if {![dict get $sweep pair]} {
             dict lappend model no_pair $vdd
             continue
@@ -465,6 +633,7 @@ proc ::mazarc::noise::arc_model {bench sweeps flips input output} {
             set rises [dict get $flip $state]
             dict lappend model vmp_$state [expr {$rises eq "none" ? "none" : [lindex $rises 0]}]
             dict lappend model vmp_later_$state [lrange $rises 1 end]
+            dict lappend model fall_$state [dict get $fall $state]
         }
         dict lappend model energy [lmap sigma [sigma_grid] {energy [dict get $model fo4_capacitance] $vdd $vm $sigma}]
     }
@@ -510,9 +679,10 @@ proc ::mazarc::noise::p_fresh {arc table point} {
     }
     lassign $point vdd sigma sigma_p
     lassign $row vm every_low shared_low every_high shared_high
-    set found [list [p_supply $vdd $vm $sigma $sigma_p $every_low $every_high]]
+    set falls [fall_terms $arc $vdd $sigma $sigma_p]
+    set found [list [p_supply $vdd $vm $sigma $sigma_p $every_low $every_high $falls]]
     if {$shared_low ne $every_low || $shared_high ne $every_high} {
-        lappend found [p_supply $vdd $vm $sigma $sigma_p $shared_low $shared_high]
+        lappend found [p_supply $vdd $vm $sigma $sigma_p $shared_low $shared_high $falls]
     }
     return $found
 }
@@ -705,17 +875,22 @@ proc ::mazarc::noise::p_round {axes misses} {
 
 # axes of one p table refined from AXES until linear interpolation holds at every cell centre, with
 # the values on them and the worst centre, and NAME for the arc state in a failure
-# the erfc values and Vdd rows are dropped after every table, even one that fails, because a row is
-# keyed by Vdd alone and would give the next arc state the Vm of this one
+# the erfc values, Vdd rows, fall differences and fall weights are dropped after every table, even
+# one that fails, because a row or a fall difference is keyed by Vdd and sigma alone and would give
+# the next arc state the Vm or the outputs of this one
 proc ::mazarc::noise::refine_p {arc table axes name} {
     variable erfc_memo
     variable vdd_rows
+    variable fall_memo
+    variable weight_memo
     set erfc_memo {}
     set vdd_rows {}
+    set fall_memo {}
+    set weight_memo {}
     try {
         refine_rounds $arc $table $axes $name
     } finally {
-        unset erfc_memo vdd_rows
+        unset erfc_memo vdd_rows fall_memo weight_memo
     }
 }
 
@@ -867,9 +1042,18 @@ proc ::mazarc::noise::characterise {chosen corner build generator {pending ""}} 
         set name "$lib/[::mazarc::kit::cell_name $lib $cell]"
         lappend jobs [dict create name $name/dc_transfer text [dc_deck $benches] points [expr {[llength $benches] * [llength [vdd_grid]]}]]
         lappend jobs [dict create name $name/output_capacitance text [capacitance_deck $benches] points [expr {2 * [llength $benches]}]]
+        set fall_runs {}
+        foreach bench $benches state [lsearch -all $benches *] {
+            foreach vdd [vdd_grid] {
+                foreach level {0 1} {
+                    lappend fall_runs [dict create state $state vdd $vdd level $level]
+                }
+            }
+        }
+        lappend jobs [dict create name $name/supply_fall text [fall_deck $benches $fall_runs] points [llength $fall_runs]]
         set inputs [input_jobs $lib $corner [dict get $entry view] [lsort -unique [lmap bench $benches {dict get $bench related_pin}]]]
         lappend jobs {*}[lmap job $inputs {dict remove $job bench}]
-        dict set plan $key [dict create name $name inputs $inputs]
+        dict set plan $key [dict create name $name inputs $inputs fall_runs $fall_runs]
     }
     if {![llength $jobs]} {
         error "no cell to characterise for noise"
@@ -924,6 +1108,15 @@ proc ::mazarc::noise::characterise {chosen corner build generator {pending ""}} 
             dict set rises $state $vdd $side [flip_result $bench $vdd $level $threshold $point]
         }
 
+        # outputs of each state and supply under a fallen supply, by output state
+        set fallen {}
+        foreach run [dict get $plan $key fall_runs] point [dict get $measured $name/supply_fall] {
+            dict with run {}
+            set bench [lindex $benches $state]
+            set side [expr {[output_high $bench $level] ? "high" : "low"}]
+            dict set fallen $state $vdd $side [fall_result $bench $vdd $level $point]
+        }
+
         set failed [catch {
             set arcs {}
             foreach bench $benches state [lsearch -all $benches *] {
@@ -935,9 +1128,10 @@ proc ::mazarc::noise::characterise {chosen corner build generator {pending ""}} 
                         dict get $rises $state $vdd
                     }
                 }]
+                set falls [lmap vdd [vdd_grid] {dict get $fallen $state $vdd}]
                 set output [expr {0.5e12 * ([dict get [lindex $outputs [expr {2 * $state}]] output_capacitance] \
                     + [dict get [lindex $outputs [expr {2 * $state + 1}]] output_capacitance])}]
-                lappend arcs [arc_model $bench $own $flips [dict get $capacitances [dict get $bench related_pin]] $output]
+                lappend arcs [arc_model $bench $own $flips $falls [dict get $capacitances [dict get $bench related_pin]] $output]
             }
         } message options]
         set listed [dict exists $left [list $lib $cell]]

@@ -53,6 +53,7 @@ proc ::mazarc::sidemodel::write {path model} {
     # Liberty has no table variable for the supply or for either noise sigma, so supply_voltage, input_noise_sigma and supply_noise_sigma are added
     set templates {}
     set noise_templates {}
+    set fall_templates {}
     foreach arc $arcs {
         set points [llength [dict get $arc vdd]]
         dict set templates vdd_$points [list $points]
@@ -65,6 +66,8 @@ proc ::mazarc::sidemodel::write {path model} {
             set lengths [surface_lengths $arc $key]
             dict set templates [template $lengths] $lengths
         }
+        set lengths [fall_lengths $arc]
+        dict set fall_templates [fall_template $lengths] $lengths
         foreach group [immunity_groups] {
             if {[dict exists $arc $group]} {
                 set lengths [immunity_lengths [dict get $arc $group]]
@@ -74,6 +77,16 @@ proc ::mazarc::sidemodel::write {path model} {
     }
     dict for {template lengths} $noise_templates {
         lappend out {*}[immunity_template_lines $template $lengths]
+    }
+    # nor for the fall of VPWR below the nominal Vdd, so supply_fall is added
+    dict for {template lengths} $fall_templates {
+        lappend out "  lu_table_template ([quote $template]) {" \
+            "    variable_1 : supply_voltage;" \
+            "    variable_2 : supply_fall;"
+        foreach length $lengths number {1 2} {
+            lappend out "    index_$number ([index [positions $length]]);"
+        }
+        lappend out "  }"
     }
     dict for {template lengths} $templates {
         lappend out "  lu_table_template ([quote $template]) {"
@@ -112,6 +125,24 @@ proc ::mazarc::sidemodel::write {path model} {
 proc ::mazarc::sidemodel::template {lengths} {
     set prefix [lindex {vdd vdd_sigma vdd_sigma_sigmap} [llength $lengths]-1]
     return ${prefix}_[join $lengths x]
+}
+
+# the output under a supply fallen below the nominal Vdd, a table of each output state over Vdd and
+# the fall of VPWR
+proc ::mazarc::sidemodel::fall_lengths {arc} {
+    list [llength [dict get $arc vdd]] [llength [dict get $arc supply_fall]]
+}
+
+proc ::mazarc::sidemodel::fall_template {lengths} {
+    return vdd_fall_[join $lengths x]
+}
+
+proc ::mazarc::sidemodel::fall_table_lines {arc state} {
+    list "        supply_fall_$state ([quote [fall_template [fall_lengths $arc]]]) \{" \
+        "          index_1 ([index [dict get $arc vdd]]);" \
+        "          index_2 ([index [dict get $arc supply_fall]]);" \
+        "          values ([rows [dict get $arc fall_$state] {            }]);" \
+        "        \}"
 }
 
 proc ::mazarc::sidemodel::surface_keys {} {
@@ -181,6 +212,9 @@ proc ::mazarc::sidemodel::arc_lines {arc} {
                 "          values ([index $values]);" \
                 "        }"
         }
+    }
+    foreach state {low high} {
+        lappend out {*}[fall_table_lines $arc $state]
     }
     lappend out {*}[surface_lines $arc p_supply]
 
@@ -350,6 +384,7 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
     foreach state {low high} {
         dict set vmp $state [read_vmp $path $group $state $vdd $context]
     }
+    set falls [read_falls $path $group $vdd $context]
     dict set tables p_supply [table $path $group p_supply $context 3]
 
     dict for {key table} $tables {
@@ -421,6 +456,10 @@ proc ::mazarc::sidemodel::read_arc {path pin group} {
     foreach state {low high} {
         dict set arc vmp_$state [dict get $vmp $state vmp]
         dict set arc vmp_later_$state [dict get $vmp $state later]
+    }
+    dict set arc supply_fall [dict get $falls supply_fall]
+    foreach state {low high} {
+        dict set arc fall_$state [dict get $falls $state]
     }
     dict set arc p_supply_vdd [dict get $supply index_1]
     dict set arc p_supply_sigma [dict get $supply index_2]
@@ -510,6 +549,29 @@ proc ::mazarc::sidemodel::axis_entries {path group kind vdd context} {
         lappend placed [list $at $point $value]
     }
     list $child $placed
+}
+
+# the outputs of both states under a fallen supply, on the vm axis and one fall axis that starts at 0
+proc ::mazarc::sidemodel::read_falls {path group vdd context} {
+    set found {}
+    foreach state {low high} {
+        set kind supply_fall_$state
+        set table [table $path $group $kind $context 2 {fall point}]
+        set child [dict get $table group]
+        if {[dict get $table index_1] ne $vdd} {
+            error "$path:[attribute_line $path $child index_1]: $context $kind index_1 differs from the vm index_1"
+        }
+        set falls [dict get $table index_2]
+        if {[lindex $falls 0] != 0} {
+            error "$path:[attribute_line $path $child index_2]: $context $kind index_2 starts at [value [lindex $falls 0]] V, not at the nominal Vdd (0)"
+        }
+        if {[dict exists $found supply_fall] && $falls ne [dict get $found supply_fall]} {
+            error "$path:[attribute_line $path $child index_2]: $context $kind index_2 differs from that of supply_fall_low"
+        }
+        dict set found supply_fall $falls
+        dict set found $state [dict get $table values]
+    }
+    return $found
 }
 
 # V_mp of one output state over the vm axis, with none where no_flip_STATE_vdd lists the Vdd
@@ -615,7 +677,7 @@ proc ::mazarc::sidemodel::one_table {path group kind context} {
     lindex $found 0
 }
 
-proc ::mazarc::sidemodel::table {path group kind context dimensions} {
+proc ::mazarc::sidemodel::table {path group kind context dimensions {across_name {sigma point}}} {
     set child [one_table $path $group $kind $context]
     set context "$context $kind"
     set index_1 [axis $path $child index_1 $context]
@@ -630,7 +692,6 @@ proc ::mazarc::sidemodel::table {path group kind context dimensions} {
 
     set index_2 [axis $path $child index_2 $context]
     set across $index_2
-    set across_name {sigma point}
     set expected [llength $index_1]
     set counted [count [llength $index_1] {Vdd point}]
     if {$dimensions == 3} {
@@ -846,6 +907,41 @@ proc ::mazarc::sidemodel::crossing_range {arc state vdd} {
         lappend every [expr {(1.0 - $fraction) * [lindex $ends 0] + $fraction * [lindex $ends 1]}]
     }
     list $every [lrange $every 0 $shared-1]
+}
+
+# the supplies of the vm axis whose outputs under a fallen supply give the fall terms at VDD, each as
+# its share, its Vdd and Vm and the outputs of the low and of the high state over the fall axis: the
+# one supply at a point of the axis, else the two around VDD, shared linearly
+proc ::mazarc::sidemodel::fall_rows {arc vdd} {
+    set axis [dict get $arc vdd]
+    set falls [dict get $arc supply_fall]
+    foreach state {low high} {
+        set rows [dict get $arc fall_$state]
+        if {[llength $rows] != [llength $axis]} {
+            error "arc [describe $arc]: fall_$state has [count [llength $rows] row] for [count [llength $axis] {Vdd point}]"
+        }
+        foreach row $rows {
+            if {[llength $row] != [llength $falls]} {
+                error "arc [describe $arc]: a row of fall_$state has [count [llength $row] value] for [count [llength $falls] {fall point}]"
+            }
+        }
+    }
+    check_vdd $arc $vdd
+    set at [lsearch -exact -real $axis $vdd]
+    if {$at >= 0} {
+        set shares [list $at 1.0]
+    } else {
+        set interval [::mazarc::timing::interval $axis $vdd]
+        set low [lindex $axis $interval]
+        set fraction [expr {($vdd - $low) / double([lindex $axis $interval+1] - $low)}]
+        set shares [list $interval [expr {1.0 - $fraction}] [expr {$interval + 1}] $fraction]
+    }
+    set found {}
+    foreach {index share} $shares {
+        lappend found [list $share [lindex $axis $index] [lindex [dict get $arc vm] $index] \
+            [lindex [dict get $arc fall_low] $index] [lindex [dict get $arc fall_high] $index]]
+    }
+    return $found
 }
 
 # the height of a glitch on the related pin at LEVEL (low or high) that flips the output, linear in

@@ -116,10 +116,11 @@ test check_p-halves-1 {input noise on a negative arc swaps the two output states
 } -result {{0.8321 0.8708} {0.8708 0.8321} {0.8321 0.8708}}
 
 # the point list
-test check_p-points-1 {the committed list loads, with the sample set at 0.837 V} -body {
+test check_p-points-1 {the committed list loads, with the sample sets at 0.3167 V and 0.837 V, and the full sets at 0.537 V as well} -body {
     set spec [mazarc::check_p::load_points [file join $::root tests cases pnoise_points.tcl]]
-    list [dict get $spec copies] [mazarc::check_p::supplies $spec sample] [llength [mazarc::check_p::state_points $spec sample 0.837]]
-} -result {2 0.837 5}
+    list [dict get $spec copies] [mazarc::check_p::supplies $spec sample] [llength [mazarc::check_p::state_points $spec sample 0.837]] \
+        [llength [mazarc::check_p::state_points $spec sample 0.3167]] [mazarc::check_p::supplies $spec full]
+} -result {2 {0.3167 0.837} 5 5 {0.3167 0.537 0.837}}
 
 test check_p-points-2 {a missing list, a set without a key or a supply point, a supply point that is no pair and an unknown mode fail} -setup {
     set broken [file join $scratch broken.tcl]
@@ -148,9 +149,10 @@ proc inv_plan {extra} {
 test check_p-plan-1 {an extra point joins the deck of its arc state and supply, and one that meets no arc state fails} -body {
     set good {name extra lib hd cell inv_8 related_pin A pin Y when {} coupling supply vdd 0.837 sigma 0.283 sigma_p 0.274 copies 8}
     set decks [inv_plan $good]
-    list [llength $decks] [llength [dict get [lindex [dict get [lindex $decks 0] states] 0] points]] \
+    set own [lsearch -inline -index 1 [lmap deck $decks {list $deck [dict get $deck vdd]}] 0.837]
+    list [llength $decks] [llength [dict get [lindex [dict get [lindex $own 0] states] 0] points]] \
         [catch {inv_plan [dict replace $good related_pin B]} message] $message
-} -result {1 6 1 {extra point extra names no arc state of hd inv_8: B to Y when ''}}
+} -result {2 6 1 {extra point extra names no arc state of hd inv_8: B to Y when ''}}
 
 test check_p-plan-2 {the fault's own list plans one deck of its eight copies, with no energy deck and no cross-check} -body {
     set spec [mazarc::check_p::load_points [file join $::root tests cases pnoise_fault_points.tcl]]
@@ -162,20 +164,21 @@ test check_p-plan-2 {the fault's own list plans one deck of its eight copies, wi
         [mazarc::check_p::has_output [lindex $decks 0]] [mazarc::check_p::crosscheck_deck $spec $decks]
 } -result {1 linear_sum_fault 8 0 {}}
 
-# the committed hd inv_8 model with its Vdd axis cut to start at 0.85 V, above the sample set's 0.837 V
+# the committed hd inv_8 model with its Vdd axis cut to start at 0.85 V, above the sample sets' 0.3167 V
+# and 0.837 V
 test check_p-plan-3 {an arc state whose Vdd axis starts above the set's Vdd is left out of the plan and listed} -body {
     set spec [mazarc::check_p::load_points [file join $::root tests cases pnoise_points.tcl]]
     set cells [mazarc::noise::cells {hd {inv_8}} tt_025C_1v80 $::build 1]
     set model [mazarc::sidemodel::read [file join $::root sidemodel sky130_fd_sc_hd__inv_8__tt_025C_1v80.lib]]
     set arc [lindex [dict get $model arcs] 0]
     set first [lsearch -real -exact [dict get $arc vdd] 0.85]
-    foreach key {vdd vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high} {
+    foreach key {vdd vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high fall_low fall_high} {
         dict set arc $key [lrange [dict get $arc $key] $first end]
     }
     dict set model arcs [list $arc]
     set decks [mazarc::check_p::plan $spec sample $cells [dict create hd [dict create inv_8 $model]] tt_025C_1v80]
     list [llength $decks] $mazarc::check_p::below
-} -result {0 {{hd inv_8 {A to Y} {} 0.837 0.85}}}
+} -result {0 {{hd inv_8 {A to Y} {} 0.3167 0.85} {hd inv_8 {A to Y} {} 0.837 0.85}}}
 
 # hold time
 test check_p-hold-1 {five times the longest crossing, in either order, and never below 1 ns} -body {

@@ -93,11 +93,11 @@ proc square_arc {swap} {
     set vdd {0.9 1.0 1.1 1.2}
     set arc [dict create related_pin A pin Y timing_type combinational when "" sense negative_unate \
         input_capacitance 0.016 output_capacitance 0.007 fo4_capacitance 0.071 vdd $vdd no_pair {0.3} \
-        sigma $sigma flip_limit 3.0 p_thermal_vdd $vdd p_thermal_sigma $sigma \
+        sigma $sigma flip_limit 3.0 supply_fall {0 0.5 3.0} p_thermal_vdd $vdd p_thermal_sigma $sigma \
         p_supply_vdd $vdd p_supply_sigma $sigma p_supply_sigma_p $sigma_p \
         p_thermal_centre_error -0.0031 p_thermal_worst_centre {1.05 0.15} \
         p_supply_centre_error 0.0046 p_supply_worst_centre {1.05 0.25 0.15} p_supply_range_centres 3]
-    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high p_thermal energy p_supply} {
+    foreach key {vm vil vih vol voh nml nmh vmp_low vmp_high vmp_later_low vmp_later_high fall_low fall_high p_thermal energy p_supply} {
         dict set arc $key {}
     }
     foreach supply $vdd {
@@ -111,15 +111,24 @@ proc square_arc {swap} {
         dict lappend arc vmp_high none
         dict lappend arc vmp_later_low {}
         dict lappend arc vmp_later_high {}
+        # a high output that sags below a fallen VPWR and a low output that rises a little
+        set fall_low {0.0 0.01 -0.3}
+        set fall_high [list $supply [expr {$supply - 0.62}] -2.4]
+        dict lappend arc fall_low $fall_low
+        dict lappend arc fall_high $fall_high
         dict lappend arc p_thermal [lmap noise $sigma {mazarc::noise::p_thermal $supply $vm $noise}]
         dict lappend arc energy [lmap noise $sigma {mazarc::noise::energy 0.071 $supply $vm $noise}]
         dict lappend arc p_supply [lmap first $sigma {
             lmap second $sigma_p {
                 if {$swap} {
-                    mazarc::noise::p_supply $supply $vm $second $first $low none
+                    lassign [list $second $first] noise supply_noise
                 } else {
-                    mazarc::noise::p_supply $supply $vm $first $second $low none
+                    lassign [list $first $second] noise supply_noise
                 }
+                set falls [dict create \
+                    low [mazarc::noise::fall_term $supply $vm $noise $supply_noise {0 0.5 3.0} $fall_low low] \
+                    high [mazarc::noise::fall_term $supply $vm $noise $supply_noise {0 0.5 3.0} $fall_high high]]
+                mazarc::noise::p_supply $supply $vm $noise $supply_noise $low none $falls
             }
         }]
     }

@@ -137,6 +137,20 @@ test corners-report-2 {a missing side model of one corner fails, naming it} -bod
     mazarc::corners::run {hd hdll} $corners $build "made by the corners test"
 } -returnCodes error -match glob -result {*sky130_fd_sc_hdll__xnor2_1__ff_100C_1v95.lib is missing: run bin/mazarc noise -corner ff_100C_1v95 first}
 
+test corners-report-6 {a side model left out at a corner by signoff/pending reads left out there, and the other corners keep their Vm} -body {
+    set build [file join $scratch build6]
+    corner_models $build $committed
+    signoff_reports $build
+    file delete [mazarc::noise::sidemodel_path $build hdll ff_100C_1v95 xnor2_1]
+    set pending [write_report [file join $scratch pending6] "mazarc:noise:hdll:xnor2_1:ff_100C_1v95  misses\n"]
+    set path [mazarc::corners::run {hd hdll} $corners $build "made by the corners test" $pending]
+    set text [mazarc::run::read_file $path]
+    regexp {\n\| hdll \| xnor2_1 \| A to Y \| B \|([^\n]*)\|\n} $text -> cells
+    set cells [lmap cell [split $cells |] {string trim $cell}]
+    list [lindex $cells 2] [lindex $cells 5] [string is double -strict [lindex $cells 0]] [string is double -strict [lindex $cells 4]] \
+        [regexp -all {\n\| hd \| xnor2_1 \|[^\n]*left out} $text]
+} -result {{left out} {left out} 1 1 0}
+
 test corners-report-3 {a side model of another corner under a corner's name fails} -body {
     set build [file join $scratch build3]
     corner_models $build $committed

@@ -4,7 +4,7 @@ library ("mazarc_side__sky130_fd_sc_hd__nand3b_4__ss_100C_1v60") {
   capacitive_load_unit (1, "pf");
   energy_unit : "1fJ";
   lu_table_template ("vdd_1") { variable_1 : supply_voltage; index_1 ("1"); }
-  lu_table_template ("vdd_2") { variable_1 : supply_voltage; index_1 ("1, 2"); }
+  lu_table_template ("vdd_2") { variable_1 : supply_voltage; index_1 ("1, 2"); } lu_table_template ("vdd_fall_2x3") { variable_1 : supply_voltage; variable_2 : supply_fall; index_1 ("1, 2"); index_2 ("1, 2, 3"); }
   lu_table_template ("vdd_sigma_2x2") {
     variable_1 : supply_voltage; variable_2 : input_noise_sigma;
     index_1 ("1, 2"); index_2 ("1, 2");
@@ -49,6 +49,18 @@ library ("mazarc_side__sky130_fd_sc_hd__nand3b_4__ss_100C_1v60") {
         vmp_low ("vdd_1") { index_1 ("0.8"); values ("1.46"); }
         vmp_high ("vdd_2") { index_1 ("0.4, 0.8"); values ("0.72, 1.18"); }
         vmp_return_high ("vdd_1") { index_1 ("0.4"); values ("0.9"); }
+        supply_fall_low ("vdd_fall_2x3") {
+          index_1 ("0.4, 0.8");
+          index_2 ("0, 0.5, 1");
+          values ("0.002, 0.004, -0.1", \
+            "0.001, 0.002, -0.2");
+        }
+        supply_fall_high ("vdd_fall_2x3") {
+          index_1 ("0.4, 0.8");
+          index_2 ("0, 0.5, 1");
+          values ("0.398, -0.05, -0.4", \
+            "0.79, 0.28, -0.15");
+        }
         p_supply ("vdd_sigma_sigmap_2x2x3") {
           index_1 ("0.4, 0.8");
           index_2 ("0.1, 0.2");

@@ -13,8 +13,8 @@ Mazarc reads a standard cell's transistor netlist and nothing else. It derives t
 
 | command | what it does |
 |---|---|
-| `make` | at each of the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in turn: characterises the six cells of both libraries for timing and checks it at unseen points, maps yosys/compare_select.v on both libraries and times its paths, and solves every arc state at DC; at tt and ff (NOISE_CORNERS) also characterises noise and noise immunity, plays the side models and the noise immunity tables back, the tables both as the side model reads them and linearly as a Liberty reader does, and checks p against transient noise on the twelve cells at 0.537 V and 0.837 V, less the side models that signoff/pending leaves out; then writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml, three [[corner]] entries each, those left out of sign-off without a lib), writes reports/corners.md (`bin/mazarc corners`), and copies the CI sample's Liberty of each corner to liberty/, the side models of inv_8 and xnor2_1 of tt and ff to sidemodel/ and the reports to reports/ |
-| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, the tables both as the side model reads them and linearly as a Liberty reader does, checks p against transient noise on the noise CI sample at 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, which judge the fresh tt sample beside the committed hd ff sample that `make` wrote (CI does not characterise ss and ff, so that its budget holds; ss and hdll ff are left out of sign-off), and prints signoff/pending |
+| `make` | at each of the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in turn: characterises the six cells of both libraries for timing and checks it at unseen points, maps yosys/compare_select.v on both libraries and times its paths, and solves every arc state at DC; at tt and ff (NOISE_CORNERS) also characterises noise and noise immunity, plays the side models and the noise immunity tables back, the tables both as the side model reads them and linearly as a Liberty reader does, and checks p against transient noise on the twelve cells at 0.3167 V, 0.537 V and 0.837 V, less the side models that signoff/pending leaves out; then writes the twin and arc-difference reports, runs `signoff run` on the full libraries (signoff/hd_full.toml and signoff/hdll_full.toml, three [[corner]] entries each, those left out of sign-off without a lib), writes reports/corners.md (`bin/mazarc corners`), and copies the CI sample's Liberty of each corner to liberty/, the side models of inv_8 and xnor2_1 of tt and ff to sidemodel/, less those that signoff/pending leaves out (hd and hdll xnor2_1 at ff), and the reports to reports/ |
+| `make test` | runs the unit tests, characterises the CI samples afresh (inv_8, xnor2_1, nand3b_4 and einvp_1 for timing, inv_8 and xnor2_1 for noise and noise immunity, both libraries), checks the timing at unseen points, maps yosys/parity_gray.v on both CI sample libraries and times its paths, plays the side models and the noise immunity tables back, the tables both as the side model reads them and linearly as a Liberty reader does, checks p against transient noise on the noise CI sample at 0.3167 V and 0.837 V, solves every arc state of the twelve cells at DC, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, which judge the fresh tt sample beside the committed hd ff sample that `make` wrote (CI does not characterise ss and ff, so that its budget holds; ss and hdll ff are left out of sign-off), and prints signoff/pending |
 
 | file | written by | committed |
 |---|---|---|
@@ -65,12 +65,12 @@ The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21,
 | worst Vm playback error over the 27 combinational arc states | 0.16 mV (mux2i_1 S to Y) | 0.22 mV (mux2i_1 S to Y) | 15 mV | `make` (`bin/mazarc vm`, 216 points) |
 | V_mp of inv_8 A to Y at 1.0 V, low output (the high output never flips) | 1.221 V | 1.179 V | | `make` (reports/noise_inv_8_tt_025C_1v80.md) |
 | worst p read-back error over 864 points a library (both p tables, 27 arc states) | 0.0040 (nand3b_4 B to Y, p_thermal) | 0.0046 (mux2i_1 S to Y, p_thermal) | 0.03 | `make` (`bin/mazarc vm`) |
-| p table grids after refinement (Vdd by sigma, and by sigma_p), and the worst cell centre against the formula | thermal 34 x 17, -0.0044 (o2bb2ai_1); supply up to 35 x 19 x 13, -0.0047 (mux2i_1) | thermal 34 x 17, -0.0047 (einvp_1); supply up to 35 x 20 x 14, +0.0050 (mux2i_1) | 0.005 | `bin/mazarc noise` on the twelve cells on 2026-12-22 (reports/noise_CELL_CORNER.md) |
-| worst p error against transient noise, input, output and supply coupling (54, 54 and 135 judged points, 136 in hdll with the fault's point) | +0.0181 (o2bb2ai_1 A2_N at 0.837 V), -0.0134 (mux2i_1 A0 at 0.837 V), +0.0188 (xnor2_1 B at 0.837 V, sigma_p 0.6333 V) | -0.0181 (mux2i_1 A0 at 0.537 V), -0.0152 (mux2i_1 A1 at 0.837 V), +0.0229 (mux2i_1 S at 0.837 V, sigma_p 0.7667 V) | 0.03 | `bin/mazarc pnoise` on the twelve cells on 2026-12-22 (reports/pnoise_tt_025C_1v80.md) |
-| supply p tables against a DC integration over the transistors, every judged grid point | 1331 of 135309 miss 0.03, all at 0.3 V to 0.45 V, worst +0.0907 (mux2i_1 S to Y at 0.3 V) | 88 of 145168 miss, all at 0.3 V to 0.35 V, worst +0.0424 (mux2i_1 A0 to Y at 0.3 V) | 0.03, not gated | tests/cases/review/supply_dc.tcl on the side models of 2026-12-22 (reports/review_probes.md) |
-| supplies at which input coupling is validated | 0.537 V and 0.837 V | 0.537 V and 0.837 V | | `bin/mazarc pnoise` on the twelve cells |
+| p table grids after refinement (Vdd by sigma, and by sigma_p), and the worst cell centre against the formula | thermal 34 x 17, -0.0044 (o2bb2ai_1); supply up to 35 x 20 x 13, -0.0043 (xnor2_1) | thermal 34 x 17, -0.0047 (einvp_1); supply up to 35 x 21 x 14, +0.0047 (xnor2_1) | 0.005 | `bin/mazarc noise` on the twelve cells on 2026-12-22 with the fall terms (reports/noise_CELL_CORNER.md) |
+| worst p error against transient noise, input, output and supply coupling (81, 81 and 216 judged points, 217 in hdll with the fault's point) | +0.0181 (o2bb2ai_1 A2_N at 0.837 V), +0.0138 (mux2i_1 A1 at 0.3167 V), +0.0185 (o2bb2ai_1 A2_N at 0.3167 V, sigma_p 0.2333 V) | -0.0181 (mux2i_1 A0 at 0.537 V), -0.0152 (mux2i_1 A1 at 0.837 V), +0.0242 (o2bb2ai_1 A1_N at 0.3167 V, sigma_p 0.2667 V) | 0.03 | `bin/mazarc pnoise` on the twelve cells on 2026-12-22, side models with the fall terms (reports/pnoise_tt_025C_1v80.md) |
+| supply p tables against a DC integration over the transistors, every judged grid point | 0 of 145005 miss 0.03, worst +0.0135 (o2bb2ai_1 A1_N to Y at 0.95 V) | 0 of 148220 miss, worst +0.0165 (xnor2_1 B to Y when A at 0.3 V) | 0.03, not gated | tests/cases/review/supply_dc.tcl on the side models of 2026-12-22 with the fall terms (reports/review_probes.md) |
+| supplies at which input coupling is validated | 0.3167 V, 0.537 V and 0.837 V | 0.3167 V, 0.537 V and 0.837 V | | `bin/mazarc pnoise` on the twelve cells |
 | E against 4 C sigma^2 [erfinv(2p - 1)]^2 at the simulated p, mean size of the gap over the output points at 0.837 V (54 points), beside the reference work's 7% | 16.2% with leakage, 13.2% without, over both libraries | | printed, not gated | `bin/mazarc pnoise` on the twelve cells on 2026-12-22 |
-| the linear_sigma_sum fault's point (hdll inv_8, 0.837 V, sigma 0.283 V, sigma_p 0.274 V) | | table 0.8923 against 0.8950 simulated; with the fault 0.8521, a miss of 0.043 | 0.03 | the fault's own deck (tests/cases/pnoise_fault_points.tcl), run on 2026-12-22 with the patch applied |
+| the linear_sigma_sum fault's point (hdll inv_8, 0.837 V, sigma 0.283 V, sigma_p 0.274 V) | | table 0.8922 against 0.8950 simulated; with the fault 0.8520, a miss of 0.043 | 0.03 | the fault's own deck (tests/cases/pnoise_fault_points.tcl), run on 2026-12-22 on the side model with the fall terms, without and with the patch applied |
 | noise immunity tables, 27 combinational arc states at both input levels | 54 tables, widths from 34.1 ps (inv_8, A low) to 297.5 ps (mux2i_1 S to Y when !A0&A1, S high) up to 5 ns on 7 to 11 points, loads from fanout 1 to 4 of the related pin on 3 to 7 points | 54 tables, from 39.2 ps (inv_8) to 314.2 ps (the same mux2i_1 state), 7 to 11 widths, 3 to 6 loads | | `bin/mazarc immunity` on 91a2080 |
 | worst noise immunity playback error, side model read in 1/width, 162 points a library | +2.48% (nand3b_4 B to Y when !A_N&C, B low, 0.09107 ns and 29.72 fF) | +2.52% (mux2i_1 S to Y when A0&!A1, S low, 0.3073 ns and 17.37 fF) | 5% | `bin/mazarc playback` on 91a2080 (reports/immunity_tt_025C_1v80.md) |
 | worst noise immunity error, written Liberty read linearly in width and load, 271 reads a library (side model points, two middles in width a table, and the fixed points) | +2.96% (o2bb2ai_1 A2_N to Y when A1_N&!B1&B2, A2_N low, 0.08837 ns and 7.594 fF) | +2.73% (xnor2_1 B to Y when A, B low, 0.1443 ns and 14.81 fF) | 5% | the same |
@@ -121,12 +121,12 @@ Mazarc characterises tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corn
 | median error against the kit's tables | 10.56% | 14.01% | 26.80% | 30.6% | 10.61% | 12.1% | 25% |
 | worst unseen point, share of the bound (5% or 2 ps) | 0.55 (mux2i_1 A0 to Y cell_fall, -4.26 ps on 154.34 ps) | 0.44 (mux2i_1 A0 to Y cell_fall, -7.01 ps on 319.45 ps) | 0.33 (mux2i_1 S to Y fall_transition, +0.99 ps on 60.15 ps) | 0.52 (einvp_1 TE to Z disable cell_rise, +1.04 ps on 17.48 ps) | 0.45 (nand3b_4 C to Y cell_fall, -0.90 ps on 36.69 ps) | 0.53 (einvp_1 TE to Z cell_fall, -1.21 ps on 45.39 ps) | 1 |
 | worst Vm playback error (mV) | -0.16 (mux2i_1 S to Y) | -0.22 (mux2i_1 S to Y) | noise not built | noise not built | -0.06 (o2bb2ai_1 B2 to Y) | -0.15 (mux2i_1 S to Y) | 15 |
-| worst p against transient noise (`bin/mazarc pnoise` on 2026-12-22) | +0.0188 (xnor2_1 B to Y, supply) | +0.0229 (mux2i_1 S to Y, supply) | noise not built | noise not built | +0.0261 (xnor2_1 A to Y, supply) | +0.0212 (o2bb2ai_1 A2_N to Y, supply) | 0.03 |
+| worst p against transient noise (`bin/mazarc pnoise` on 2026-12-22, side models with the fall terms, less those left out) | +0.0185 (o2bb2ai_1 A2_N to Y, supply) | +0.0242 (o2bb2ai_1 A1_N to Y, supply) | noise not built | noise not built | +0.0272 (o2bb2ai_1 A1_N to Y, supply) | +0.0253 (einvp_1 A to Z, supply) | 0.03 |
 | worst noise immunity playback error, side model, decks in ngspice's default mode (`bin/mazarc playback` on 91a2080, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.48% (nand3b_4 B to Y) | +2.52% (mux2i_1 S to Y) | noise not built | noise not built | +2.73% (o2bb2ai_1 A1_N to Y) | +2.47% (o2bb2ai_1 A2_N to Y) | 5% |
 | worst noise immunity error, written Liberty read linearly (the same run in the default mode, and for hdll mux2i_1 at ff that of 2026-12-22) | +2.96% (o2bb2ai_1 A2_N to Y) | +2.73% (xnor2_1 B to Y) | noise not built | noise not built | +3.01% (xnor2_1 B to Y) | +3.19% (mux2i_1 S to Y) | 5% |
 | noise immunity reads over the bound and the worst, the same tables with the playback decks in the kit's mode hsa (`bin/mazarc playback` at tt and ff on 2026-12-22 with the kit's spinit lines, side model and Liberty reads) | 0 of 433; +2.96% (o2bb2ai_1 A2_N to Y) | 3 of 433; +5.37% (mux2i_1 S to Y when A0&!A1) | noise not built | noise not built | 15 of 339: xnor2_1 A to Y and B to Y, o2bb2ai_1 A1_N to Y; +7.02% (xnor2_1 A to Y when B) | 3 of 433; -10.19% (mux2i_1 S to Y when A0&!A1) | 5% |
 | worst timed path against ngspice (yosys/compare_select.v) | +5.00% | +4.54% | +5.34% | +3.93% | +4.68% | +4.13% | 10% |
-| side models left out (signoff/pending) | none | none | all: no noise stage at ss | all: no noise stage at ss | mux2i_1 (Vm playback deck) | none | |
+| side models left out (signoff/pending) | none | none | all: no noise stage at ss | all: no noise stage at ss | mux2i_1 (Vm playback deck), xnor2_1 (supply p at 0.3167 V, +0.0334) | xnor2_1 (supply p at 0.3167 V, +0.0451), o2bb2ai_1 (+0.0360) | |
 
 What is left out, and why, stands in signoff/pending with its measured error. At ss the kit's tables are slower than the Liberty written here by a median 26.8% (hd) and 30.6% (hdll) where tt gives 9.6% and 13.5% and ff 2.8% faster and 7.4% slower, every cell the same way, while signoff's own runs agree with the hd tables at ss. The hdll tables at ss and ff disagree with signoff's runs where its hvt PMOS matters, because signoff runs ngspice in the compatibility mode hsa that the kit's spinit sets and Mazarc's decks run in ngspice's default mode: the same inv_8 deck gives 71.98 ps in the default mode and 80.07 ps in hsa at ss (mazarc:decks:ngbehavior_hsa). Every figure of the table but the row of the kit's mode comes from decks run in ngspice's default mode. In hsa the noise immunity tables fail the 5% playback bound (the row of the kit's mode) and leakage and internal energy at ff differ; the row mazarc:decks:ngbehavior_hsa of signoff/pending gives the figures. The Vm, V_mp and p figures were not run in hsa.
 
@@ -140,9 +140,9 @@ What is left out, and why, stands in signoff/pending with its measured error. At
 | transient points per grid entry | 3.49 | 3.39 | 3.74 |
 | CPU per grid entry (s) | 0.374 | 0.575 | 0.506 |
 | noise immunity deck CPU time (s), width axis judged in 1/width alone | 3426 | 2111 (seven cells, left out) | 4466 |
-| p check CPU time (s) | 15879 (twelve cells, 2026-12-22) | 5977 (eight cells, left out) | 10224 (eleven cells, 2026-12-22) |
+| p check CPU time (s) | 22128 (twelve cells at three supplies, 73 decks run, 2026-12-22) | 5977 (eight cells, left out) | 16021 (the cells not left out at three supplies, 67 decks run, 2026-12-22) |
 
-Judging each width midpoint linearly in width as well took the noise immunity stage from 7550 to 9543 bisections at tt and from 6567 to 8483 at ff, in 1883 s and 1793 s of deck time on 91a2080 (tt on five workers beside ff on three, with empty caches), where the table above gives the earlier stage's CPU times on busier cores. The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 52100 s without the DC noise stages, about 109 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 62%. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
+Judging each width midpoint linearly in width as well took the noise immunity stage from 7550 to 9543 bisections at tt and from 6567 to 8483 at ff, in 1883 s and 1793 s of deck time on 91a2080 (tt on five workers beside ff on three, with empty caches), where the table above gives the earlier stage's CPU times on busier cores. The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 60100 s without the DC noise stages, about 125 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 73%. The p check CPU times at tt and ff are those of the runs with the side models that carry the fall terms, at 0.3167 V, 0.537 V and 0.837 V; the decks that the cache held from an earlier run of the same text count nothing. The fall terms also slow the DC noise stage: each arc state's refinement of the supply table takes 11 s to 19 s where it took 0.7 s, about 15 minutes of CPU a corner for the twelve cells. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
 
 ## Layout
 

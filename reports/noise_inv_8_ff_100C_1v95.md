@@ -68,7 +68,7 @@ The worst hd error is -0.04 mV, on A to Y at 1.537 V. The worst hdll error is -0
 | library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a crossing range |
 |---|---|---|---|---|---|---|---|
 | hd | A to Y | (none) | p_thermal | 34 x 17 | -0.00443 | 0.525, 0.125 | 0 |
-| hd | A to Y | (none) | p_supply | 34 x 20 x 13 | 0.00442 | 0.325, 0.05625, 0.25 | 0 |
+| hd | A to Y | (none) | p_supply | 34 x 20 x 13 | 0.00443 | 0.325, 0.05625, 0.25 | 0 |
 | hdll | A to Y | (none) | p_thermal | 34 x 17 | -0.00393 | 0.525, 0.125 | 0 |
 | hdll | A to Y | (none) | p_supply | 34 x 20 x 13 | 0.00467 | 0.325, 0.05625, 0.25 | 0 |
 

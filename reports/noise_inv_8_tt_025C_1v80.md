@@ -68,9 +68,9 @@ The worst hd error is -0.04 mV, on A to Y at 1.137 V. The worst hdll error is -0
 | library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a crossing range |
 |---|---|---|---|---|---|---|---|
 | hd | A to Y | (none) | p_thermal | 34 x 17 | -0.00414 | 0.525, 0.125 | 0 |
-| hd | A to Y | (none) | p_supply | 34 x 19 x 12 | -0.00402 | 0.325, 0.0875, 0.025 | 0 |
+| hd | A to Y | (none) | p_supply | 34 x 19 x 13 | -0.00321 | 0.475, 0.0875, 0.125 | 0 |
 | hdll | A to Y | (none) | p_thermal | 34 x 17 | -0.00472 | 0.525, 0.125 | 0 |
-| hdll | A to Y | (none) | p_supply | 34 x 20 x 13 | -0.00330 | 0.325, 0.08125, 0.125 | 0 |
+| hdll | A to Y | (none) | p_supply | 34 x 20 x 13 | 0.00310 | 0.325, 0.05625, 0.25 | 0 |
 
 The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between two supplies whose output crosses Vm unequally often is judged against both ends of its crossing range, and that Vdd interval is not split.
 

@@ -200,42 +200,42 @@ The worst hd error is -0.06 mV, on B to Y at 1.923 V. The worst hdll error is 0.
 | library | arc | when | table | points | worst error | at Vdd, sigma, sigma_p (V) | result |
 |---|---|---|---|---|---|---|---|
 | hd | A to Y | !B | p_thermal | 16 | -0.00385 | 0.512, 0.125, 0.55 | pass |
-| hd | A to Y | !B | p_supply | 16 | 0.00063 | 0.512, 0.325, 0.15 | pass |
+| hd | A to Y | !B | p_supply | 16 | 0.00062 | 0.512, 0.325, 0.15 | pass |
 | hd | A to Y | B | p_thermal | 16 | -0.00397 | 0.512, 0.125, 0.55 | pass |
-| hd | A to Y | B | p_supply | 16 | 0.00089 | 0.512, 0.125, 0.55 | pass |
+| hd | A to Y | B | p_supply | 16 | 0.00087 | 0.512, 0.125, 0.55 | pass |
 | hd | B to Y | !A | p_thermal | 16 | -0.00394 | 0.512, 0.125, 0.55 | pass |
-| hd | B to Y | !A | p_supply | 16 | 0.00063 | 0.512, 0.125, 0.55 | pass |
+| hd | B to Y | !A | p_supply | 16 | 0.00062 | 0.512, 0.325, 0.15 | pass |
 | hd | B to Y | A | p_thermal | 16 | -0.00398 | 0.512, 0.125, 0.55 | pass |
-| hd | B to Y | A | p_supply | 16 | 0.00084 | 0.512, 0.125, 0.55 | pass |
+| hd | B to Y | A | p_supply | 16 | 0.00082 | 0.512, 0.125, 0.55 | pass |
 | hdll | A to Y | !B | p_thermal | 16 | -0.00458 | 0.512, 0.125, 0.55 | pass |
-| hdll | A to Y | !B | p_supply | 16 | 0.00077 | 0.512, 0.125, 0.55 | pass |
+| hdll | A to Y | !B | p_supply | 16 | 0.00076 | 0.512, 0.125, 0.55 | pass |
 | hdll | A to Y | B | p_thermal | 16 | -0.00458 | 0.512, 0.125, 0.55 | pass |
-| hdll | A to Y | B | p_supply | 16 | 0.00098 | 0.512, 0.125, 0.55 | pass |
+| hdll | A to Y | B | p_supply | 16 | 0.00097 | 0.512, 0.125, 0.55 | pass |
 | hdll | B to Y | !A | p_thermal | 16 | -0.00459 | 0.512, 0.125, 0.55 | pass |
-| hdll | B to Y | !A | p_supply | 16 | 0.00080 | 0.512, 0.125, 0.55 | pass |
+| hdll | B to Y | !A | p_supply | 16 | 0.00079 | 0.512, 0.125, 0.55 | pass |
 | hdll | B to Y | A | p_thermal | 16 | -0.00459 | 0.512, 0.125, 0.55 | pass |
-| hdll | B to Y | A | p_supply | 16 | 0.00095 | 0.512, 0.125, 0.55 | pass |
+| hdll | B to Y | A | p_supply | 16 | 0.00094 | 0.512, 0.125, 0.55 | pass |
 
 ## p table grids
 
 | library | arc | when | table | grid | worst centre error | at Vdd, sigma, sigma_p (V) | centres on a crossing range |
 |---|---|---|---|---|---|---|---|
 | hd | A to Y | !B | p_thermal | 34 x 17 | -0.00405 | 0.525, 0.125 | 0 |
-| hd | A to Y | !B | p_supply | 34 x 19 x 12 | -0.00394 | 0.325, 0.0875, 0.025 | 198 |
+| hd | A to Y | !B | p_supply | 34 x 20 x 13 | -0.00348 | 0.325, 0.05625, 0.0375 | 228 |
 | hd | A to Y | B | p_thermal | 34 x 17 | -0.00416 | 0.525, 0.125 | 0 |
-| hd | A to Y | B | p_supply | 35 x 19 x 13 | -0.00359 | 0.375, 0.0875, 0.025 | 432 |
+| hd | A to Y | B | p_supply | 35 x 20 x 13 | 0.00352 | 0.3125, 0.0875, 0.25 | 456 |
 | hd | B to Y | !A | p_thermal | 34 x 17 | -0.00415 | 0.525, 0.125 | 0 |
-| hd | B to Y | !A | p_supply | 35 x 19 x 12 | -0.00350 | 0.375, 0.0875, 0.025 | 198 |
+| hd | B to Y | !A | p_supply | 34 x 20 x 13 | -0.00431 | 0.325, 0.05625, 0.0375 | 228 |
 | hd | B to Y | A | p_thermal | 34 x 17 | -0.00416 | 0.525, 0.125 | 0 |
-| hd | B to Y | A | p_supply | 34 x 19 x 13 | -0.00446 | 0.325, 0.0875, 0.025 | 432 |
+| hd | B to Y | A | p_supply | 34 x 19 x 13 | -0.00340 | 0.325, 0.0875, 0.0375 | 432 |
 | hdll | A to Y | !B | p_thermal | 34 x 17 | -0.00471 | 0.525, 0.125 | 0 |
-| hdll | A to Y | !B | p_supply | 34 x 20 x 13 | -0.00304 | 0.325, 0.08125, 0.125 | 0 |
+| hdll | A to Y | !B | p_supply | 34 x 20 x 13 | -0.00316 | 0.325, 0.06875, 0.0375 | 0 |
 | hdll | A to Y | B | p_thermal | 34 x 17 | -0.00470 | 0.525, 0.125 | 0 |
-| hdll | A to Y | B | p_supply | 35 x 19 x 14 | -0.00486 | 0.375, 0.0875, 0.125 | 468 |
+| hdll | A to Y | B | p_supply | 35 x 20 x 14 | -0.00447 | 0.375, 0.0875, 0.125 | 494 |
 | hdll | B to Y | !A | p_thermal | 34 x 17 | -0.00471 | 0.525, 0.125 | 0 |
-| hdll | B to Y | !A | p_supply | 35 x 19 x 13 | 0.00381 | 0.3125, 0.05625, 0.25 | 216 |
+| hdll | B to Y | !A | p_supply | 35 x 20 x 13 | 0.00390 | 0.3125, 0.05625, 0.25 | 228 |
 | hdll | B to Y | A | p_thermal | 34 x 17 | -0.00471 | 0.525, 0.125 | 0 |
-| hdll | B to Y | A | p_supply | 34 x 20 x 13 | 0.00467 | 0.325, 0.05625, 0.25 | 228 |
+| hdll | B to Y | A | p_supply | 34 x 20 x 13 | 0.00473 | 0.325, 0.05625, 0.25 | 228 |
 
 The p tables start from the Vdd axis of the Vm tables, sigma in 50 mV steps and sigma_p in 0.1 V steps, and each round splits at its midpoint every interval that holds a cell centre more than 0.005 from the formula, along the axes that carry the miss, until linear interpolation holds at every centre. A centre between two supplies whose output crosses Vm unequally often is judged against both ends of its crossing range, and that Vdd interval is not split.
 

@@ -154,28 +154,28 @@ The probe builds the p deck of hd xnor2_1 at 0.837 V with the points of the CI s
 
 | corner | library | Vdd | judged points | misses over 0.03 | worst error (table - DC) | at |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hd | 0.3 to 0.35 V | 6967 | 1135 | +0.0907 | hd mux2i_1 S to Y when A0&!A1 at 0.3 V, sigma 0.05 V, sigma_p 0.15 V |
-| tt_025C_1v80 | hd | 0.4 to 0.45 V | 8999 | 196 | +0.0520 | hd mux2i_1 A0 to Y when A1&!S at 0.4 V, sigma 0.05 V, sigma_p 0.2 V |
-| tt_025C_1v80 | hd | 0.5 to 0.6 V | 15048 | 0 | +0.0273 | hd mux2i_1 A1 to Y when A0&S at 0.5 V, sigma 0.05 V, sigma_p 0.3 V |
-| tt_025C_1v80 | hd | 0.65 to 1.0 V | 39567 | 0 | -0.0168 | hd mux2i_1 A0 to Y when !A1&!S at 0.65 V, sigma 0.55 V, sigma_p 0.8 V |
-| tt_025C_1v80 | hd | above 1.0 V | 64728 | 0 | +0.0110 | hd xnor2_1 A to Y when B at 1.05 V, sigma 0.2 V, sigma_p 0.8 V |
-| tt_025C_1v80 | hdll | 0.3 to 0.35 V | 7274 | 88 | +0.0424 | hdll mux2i_1 A0 to Y when A1&!S at 0.3 V, sigma 0.05 V, sigma_p 0.15 V |
-| tt_025C_1v80 | hdll | 0.4 to 0.45 V | 9550 | 0 | -0.0180 | hdll einvp_1 A to Z when TE at 0.4 V, sigma 0.35 V, sigma_p 0.8 V |
-| tt_025C_1v80 | hdll | 0.5 to 0.6 V | 16058 | 0 | -0.0191 | hdll mux2i_1 A0 to Y when !A1&!S at 0.5 V, sigma 0.35 V, sigma_p 0.8 V |
-| tt_025C_1v80 | hdll | 0.65 to 1.0 V | 42722 | 0 | -0.0147 | hdll mux2i_1 A0 to Y when !A1&!S at 0.65 V, sigma 0.5 V, sigma_p 0.8 V |
-| tt_025C_1v80 | hdll | above 1.0 V | 69564 | 0 | +0.0119 | hdll xnor2_1 A to Y when B at 1.05 V, sigma 0.2 V, sigma_p 0.8 V |
-| ff_100C_1v95 | hd | 0.3 to 0.35 V | 5858 | 0 | -0.0262 | hd einvp_1 A to Z when TE at 0.3 V, sigma 0.35 V, sigma_p 0.8 V |
-| ff_100C_1v95 | hd | 0.4 to 0.45 V | 7906 | 0 | -0.0197 | hd einvp_1 A to Z when TE at 0.4 V, sigma 0.4 V, sigma_p 0.8 V |
-| ff_100C_1v95 | hd | 0.5 to 0.6 V | 13409 | 0 | +0.0176 | hd xnor2_1 A to Y when B at 0.6 V, sigma 0.05 V, sigma_p 0.7 V |
-| ff_100C_1v95 | hd | 0.65 to 1.0 V | 34978 | 0 | +0.0215 | hd xnor2_1 A to Y when B at 0.85 V, sigma 0.1 V, sigma_p 0.8 V |
-| ff_100C_1v95 | hd | above 1.0 V | 56557 | 0 | +0.0173 | hd xnor2_1 A to Y when B at 1.05 V, sigma 0.225 V, sigma_p 0.8 V |
-| ff_100C_1v95 | hdll | 0.3 to 0.35 V | 7174 | 0 | -0.0292 | hdll einvp_1 A to Z when TE at 0.3 V, sigma 0.45 V, sigma_p 0.8 V |
-| ff_100C_1v95 | hdll | 0.4 to 0.45 V | 10147 | 0 | +0.0213 | hdll o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 0.4 V, sigma 0.1 V, sigma_p 0.4 V |
-| ff_100C_1v95 | hdll | 0.5 to 0.6 V | 17639 | 0 | +0.0184 | hdll xnor2_1 A to Y when B at 0.5 V, sigma 0.1 V, sigma_p 0.5 V |
-| ff_100C_1v95 | hdll | 0.65 to 1.0 V | 45680 | 0 | +0.0199 | hdll o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 0.85 V, sigma 0.15 V, sigma_p 0.8 V |
-| ff_100C_1v95 | hdll | above 1.0 V | 73584 | 0 | +0.0164 | hdll xnor2_1 A to Y when B at 1.05 V, sigma 0.2 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hd | 0.3 to 0.35 V | 7646 | 0 | +0.0134 | hd mux2i_1 S to Y when A0&!A1 at 0.3 V, sigma 0.175 V, sigma_p 0 V |
+| tt_025C_1v80 | hd | 0.4 to 0.45 V | 10055 | 0 | +0.0123 | hd xnor2_1 B to Y when A at 0.4 V, sigma 0.4 V, sigma_p 0.5 V |
+| tt_025C_1v80 | hd | 0.5 to 0.6 V | 16658 | 0 | +0.0128 | hd xnor2_1 B to Y when A at 0.5 V, sigma 0.45 V, sigma_p 0.7 V |
+| tt_025C_1v80 | hd | 0.65 to 1.0 V | 42291 | 0 | +0.0135 | hd o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 0.95 V, sigma 0.8 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hd | above 1.0 V | 68355 | 0 | +0.0126 | hd o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 1.05 V, sigma 0.8 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hdll | 0.3 to 0.35 V | 7562 | 0 | +0.0165 | hdll xnor2_1 B to Y when A at 0.3 V, sigma 0.25 V, sigma_p 0.3 V |
+| tt_025C_1v80 | hdll | 0.4 to 0.45 V | 10028 | 0 | +0.0145 | hdll xnor2_1 B to Y when A at 0.45 V, sigma 0.45 V, sigma_p 0.5 V |
+| tt_025C_1v80 | hdll | 0.5 to 0.6 V | 16763 | 0 | +0.0146 | hdll xnor2_1 B to Y when A at 0.5 V, sigma 0.45 V, sigma_p 0.6 V |
+| tt_025C_1v80 | hdll | 0.65 to 1.0 V | 43557 | 0 | +0.0147 | hdll xnor2_1 B to Y when A at 0.9 V, sigma 0.8 V, sigma_p 0.8 V |
+| tt_025C_1v80 | hdll | above 1.0 V | 70310 | 0 | +0.0139 | hdll o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 1.05 V, sigma 0.8 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hd | 0.3 to 0.35 V | 5993 | 0 | +0.0244 | hd xnor2_1 B to Y when A at 0.3 V, sigma 0.25 V, sigma_p 0.3 V |
+| ff_100C_1v95 | hd | 0.4 to 0.45 V | 8074 | 0 | +0.0215 | hd xnor2_1 B to Y when A at 0.4 V, sigma 0.3 V, sigma_p 0.5 V |
+| ff_100C_1v95 | hd | 0.5 to 0.6 V | 13675 | 0 | +0.0206 | hd xnor2_1 B to Y when A at 0.6 V, sigma 0.55 V, sigma_p 0.7 V |
+| ff_100C_1v95 | hd | 0.65 to 1.0 V | 35086 | 0 | +0.0229 | hd o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 0.85 V, sigma 0.55 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hd | above 1.0 V | 56557 | 0 | +0.0197 | hd o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 1.05 V, sigma 0.8 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hdll | 0.3 to 0.35 V | 7338 | 0 | +0.0276 | hdll xnor2_1 A to Y when B at 0.3 V, sigma 0.2 V, sigma_p 0.25 V |
+| ff_100C_1v95 | hdll | 0.4 to 0.45 V | 10437 | 0 | +0.0230 | hdll xnor2_1 A to Y when B at 0.4 V, sigma 0.3 V, sigma_p 0.4 V |
+| ff_100C_1v95 | hdll | 0.5 to 0.6 V | 18162 | 0 | +0.0211 | hdll xnor2_1 A to Y when B at 0.5 V, sigma 0.4 V, sigma_p 0.6 V |
+| ff_100C_1v95 | hdll | 0.65 to 1.0 V | 46141 | 0 | +0.0219 | hdll xnor2_1 B to Y when A at 0.8 V, sigma 0.75 V, sigma_p 0.8 V |
+| ff_100C_1v95 | hdll | above 1.0 V | 73830 | 0 | +0.0186 | hdll o2bb2ai_1 A1_N to Y when A2_N&B1&B2 at 1.05 V, sigma 0.8 V, sigma_p 0.8 V |
 
     tclsh tests/cases/review/supply_dc.tcl BUILD tt_025C_1v80
     tclsh tests/cases/review/supply_dc.tcl BUILD ff_100C_1v95
 
-BUILD was a clone of the working tree of 2026-12-22 after `bin/mazarc noise` at tt and ff, and after a second `bin/mazarc noise -libs hdll -cells mux2i_1` at ff with that cell's row taken out of signoff/pending. The probe compares the p_supply table of every combinational arc state at its grid points with p integrated over the supply noise from DC sweeps of VPWR and the n-well (-2.5 V to Vdd + 3 V in 10 mV steps), and a point is judged where either p lies between 0.6 and 0.95. It is a DC check only, and p under transient noise is checked by bin/mazarc pnoise. At tt every miss lies at 0.45 V or below (1419 of 280477 judged points), and at ff none of 272932 judged points misses, with hd mux2i_1 printed as absent because signoff/pending leaves its side model out at ff. Each run takes about 5 min on one core.
+BUILD was a clone of the working tree of 2026-12-22 with the fall terms, after `bin/mazarc noise` at tt and ff. The probe compares the p_supply table of every combinational arc state at its grid points with p integrated over the supply noise from DC sweeps of VPWR and the n-well (-2.5 V to Vdd + 3 V in 10 mV steps), and a point is judged where either p lies between 0.6 and 0.95. It is a DC check only, and p under transient noise is checked by bin/mazarc pnoise. No judged point misses, 293225 at tt and 275293 at ff, with hd mux2i_1 printed as absent at ff because signoff/pending leaves its side model out there. The tt run took 280 s and the ff run 444 s on one core, beside the p checks of both corners.
