@@ -96,6 +96,7 @@ The rows below describe tt_025C_1v80 as it was before the corners of 2026-12-21,
 | worst p error against transient noise at 0.837 V, input, output and supply coupling (5, 5 and 15 points, 16 in hdll with the fault's point) | -0.0089, -0.0091, +0.0188 (xnor2_1) | -0.0059, -0.0054, +0.0152 (xnor2_1) | 0.03 | .ci/run on 654bfba (51 points, 0 misses) |
 | worst noise immunity playback error, side model read in 1/width, 30 points a library | +2.30% (xnor2_1 B to Y when !A, B low, 0.0922 ns and 12.74 fF) | +2.21% (xnor2_1 B to Y when !A, B low, 0.1085 ns and 14.23 fF) | 5% | .ci/run on 0e2c412 (162 reads, 0 misses) |
 | worst noise immunity error, written Liberty read linearly, 51 reads a library | +2.70% (xnor2_1 B to Y when !A, B low, 0.0922 ns and 12.74 fF) | +2.73% (xnor2_1 B to Y when A, B low, 0.1443 ns and 14.81 fF) | 5% | the same |
+| CI wall time on two cores, with the set at 0.3167 V and the fall terms | 2031 s on 2556096: unit 58, characterise 397, offgrid 13, paths 43, noise 203 (the supply_fall decks and the slower refinement), immunity 191, playback 32, vm 11, pnoise 933 (208 copies), sensitise 6, signoff-hd 106, signoff-hdll 38, pending 0 | | 3600 s with 600 s to spare | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-22 |
 | CI wall time on two cores, three supply points a set | 1466 s on 654bfba: unit 34, characterise 367, offgrid 13, paths 47, noise 30, immunity 177, playback 28, vm 5, pnoise 580 (108 copies), sensitise 10, signoff-hd 148, signoff-hdll 27, pending 0 | | 3600 s with 600 s to spare | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-22 |
 | CI wall time on two cores, one supply point a set | 973 s on 0e2c412: unit 34, characterise 333, offgrid 14, paths 44, noise 26, immunity 169 (1951 bisections), playback 26 (102 bisections), vm 5, pnoise 186, sensitise 6, signoff-hd 105, signoff-hdll 25, pending 0 | | 3600 s with 600 s to spare; the noise immunity stages 600 s | .ci/run with CI=true, an empty HOME and `taskset -c 0,1`, on 2026-12-21 |
 | CI wall time on two cores, width axis judged in 1/width alone | 2336 s on 2e62587: unit 77, characterise 741, offgrid 32, paths 124, noise 77, immunity 367 (1552 bisections), playback 43 (60 bisections), vm 16, pnoise 559, sensitise 17, signoff-hd 210, signoff-hdll 73, pending 0 | | | the same |
@@ -142,7 +143,7 @@ What is left out, and why, stands in signoff/pending with its measured error. At
 | noise immunity deck CPU time (s), width axis judged in 1/width alone | 3426 | 2111 (seven cells, left out) | 4466 |
 | p check CPU time (s) | 22128 (twelve cells at three supplies, 73 decks run, 2026-12-22) | 5977 (eight cells, left out) | 16021 (the cells not left out at three supplies, 67 decks run, 2026-12-22) |
 
-Judging each width midpoint linearly in width as well took the noise immunity stage from 7550 to 9543 bisections at tt and from 6567 to 8483 at ff, in 1883 s and 1793 s of deck time on 91a2080 (tt on five workers beside ff on three, with empty caches), where the table above gives the earlier stage's CPU times on busier cores. The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 60100 s without the DC noise stages, about 125 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 73%. The p check CPU times at tt and ff are those of the runs with the side models that carry the fall terms, at 0.3167 V, 0.537 V and 0.837 V; the decks that the cache held from an earlier run of the same text count nothing. The fall terms also slow the DC noise stage: each arc state's refinement of the supply table takes 11 s to 19 s where it took 0.7 s, about 15 minutes of CPU a corner for the twelve cells. It stands in signoff/pending (mazarc:benchmark:three_corners). The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
+Judging each width midpoint linearly in width as well took the noise immunity stage from 7550 to 9543 bisections at tt and from 6567 to 8483 at ff, in 1883 s and 1793 s of deck time on 91a2080 (tt on five workers beside ff on three, with empty caches), where the table above gives the earlier stage's CPU times on busier cores. The timing figures are those of reports/timing_CORNER.md, each from a characterise run whose delay decks were not in the cache; its capacitance, leakage and three-state decks came from the cache of an earlier run of the same text and count nothing. The ss and ff runs shared the eight cores with each other, and the ff p check and the ss and ff immunity runs shared them with other stages, so their CPU times, which add the wall time of each deck, are higher than on free cores. The benchmark of the issue, all three corners of the twelve cells with timing and noise under 45 minutes of wall time on eight cores from a cold cache, was not run as one run and is not met: the CPU times above add to about 60100 s without the DC noise stages, about 125 minutes on eight cores if every core were kept busy, of which the p check against transient noise takes 73%. It stands in signoff/pending (mazarc:benchmark:three_corners). The p check CPU times at tt and ff are those of the runs with the side models that carry the fall terms, at 0.3167 V, 0.537 V and 0.837 V; the decks that the cache held from an earlier run of the same text count nothing. The fall terms also slow the DC noise stage: each arc state's refinement of the supply table takes 11 s to 19 s where it took 0.7 s, about 15 minutes of CPU a corner for the twelve cells. The lever used was step control: each output edge gets its own time step, which took the points per grid entry at tt from 3.70 to 3.49 and the worst unseen point at tt from 3.1% of the delay (0.62 of the bound) to 2.76% (0.55), and at ss removed the misses that one step for both edges left (two unseen points of hd xnor2_1 B to Y, 9.2% over).
 
 ## Layout
 
